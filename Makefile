@@ -1,0 +1,38 @@
+# Multiphase receive-clock PLL: build and test.
+#   make netlist   xschem leaves -> build/xschem/NAME.spice
+#   make lock      the transistor loop locking at tt (signoff's lock bench at one corner)
+#   make test      what CI runs
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlist lock test behav own signoff clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# One leaf a netlist, as a .subckt in its symbol's pin order.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; exit 1; }
+
+lock: netlist
+	signoff sim signoff/pll.toml lock --corner tt
+
+behav:
+	bash tests/behav_loop.sh
+
+own: netlist
+	bash tests/own_benches.sh
+
+signoff: netlist
+	signoff run signoff/pll.toml
+
+test: netlist behav own signoff
+	@echo "--- signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,182 @@
+osc bench: the ring with its real load (vco), every band over the VCTRL window, and df/dIB_RING
+* The vco (ring, eight phase buffers, DIVCLK converter, three dummy converters) runs from bias_cgm's
+* IB_RING; each phase output carries 150 fF in place of its lane. One transient a band, each from the
+* DC operating point with no kick (the ring starts alone), VCTRL stepped through 0.55, 0.60, 0.85,
+* 1.10, 1.15 V. Frequency is read from the zero crossings of O0P-O0N over 8 cycles (1st to 17th):
+*   level 0.55: from 2 cycles after |O0P-O0N| first reaches 0.2 V (start-up settled);
+*   later levels: from 1.5 ns (0.05 V steps) or 3 ns (0.25 V steps) after VCTRL's 0.2 ns step
+*   (VBNV and VBP settle with tau ~0.4 ns).
+* Each window lasts 8.6 predicted periods: band 0 from a guess 15 % slower than tt, band 1 from
+* band 0 + 9 %, later bands by extrapolating the last two (1/f is linear in the band's capacitance),
+* + 2 %. The post script checks that every window ended inside its segment and started settled.
+* Then, at the band nearest 800 MHz and VCTRL = 0.85 V, IB_RING + 1 uA and - 1 uA (two more runs).
+* Also the mean of V(VBNF) - V(IB_RING) in each window: the tails' kick on the filtered gate, which
+* decays only with the filter's time constant (~3 us), so the frequencies read here sit that high.
+* Raw numbers go to osc_raw.txt in the run folder; benches/osc_post.py prints the figures.
+.include $ROOT/spice/vco.spice
+
+VDD vdd 0 {vdd}
+* bias: bias_cgm, its other outputs into diode loads like their consumers'
+XBIAS ibcp ibugb ibr ibmon vdd 0 bias_cgm
+XLCP ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+XLUGB ibugb ibugb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
+* ammeter on IB_RING, and the +-1 uA step for df/dIB_RING
+VIBM ibr ib 0
+IDIB vdd ib 0
+* 1 Tohm from every node to ground: the operating point of each run starts from the last run's
+* oscillating state, from where Newton can run off to a spurious far solution of the 2.4 Mohm poly
+* resistor's model (V(VBNF) ~ 1e14 V); the shunts remove it and move no node by more than uV
+.option rshunt=1e12
+VC vctrl 0 PWL(0 0.85 1 0.85)
+VB0 b0 0 0
+VB1 b1 0 0
+VB2 b2 0 0
+VB3 b3 0 0
+XVCO vctrl b0 b1 b2 b3 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+* lane stand-ins
+CL0 ph0 0 150f
+CL1 ph1 0 150f
+CL2 ph2 0 150f
+CL3 ph3 0 150f
+CL4 ph4 0 150f
+CL5 ph5 0 150f
+CL6 ph6 0 150f
+CL7 ph7 0 150f
+
+.control
+set num_threads=1
+save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf)
+let vdv = @vdd[dc]
+* levels; predicted periods (s) of this band (osc_te), measured periods of the last two bands
+* (osc_t1b); window starts and segment ends; start-up allowance in cycles (16 for band 0,
+* then the last band's start-up + 4, at least 9)
+let osc_lev = vector(5)
+let osc_lev[0] = 0.55
+let osc_lev[1] = 0.60
+let osc_lev[2] = 0.85
+let osc_lev[3] = 1.10
+let osc_lev[4] = 1.15
+let osc_te = vector(5)
+let osc_te[0] = 1.11e-9
+let osc_te[1] = 1.12e-9
+let osc_te[2] = 1.21e-9
+let osc_te[3] = 1.29e-9
+let osc_te[4] = 1.31e-9
+let osc_t1b = vector(5)
+* settling after each step (ramp included): 0.05 V steps 1.7 ns, 0.25 V steps 3.2 ns
+let osc_set = vector(5)
+let osc_set[1] = 1.7e-9
+let osc_set[2] = 3.2e-9
+let osc_set[3] = 3.2e-9
+let osc_set[4] = 1.7e-9
+let osc_ts = vector(5)
+let osc_tend = vector(5)
+let osc_f085 = vector(16)
+let osc_ncyc = 16
+echo "# vdd $&vdv" > osc_raw.txt
+echo "# band level vctrl t1 t2 t9 tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
+
+foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bv = $bnd
+  let b0v = vdv*(bv - 2*floor(bv/2))
+  let b1v = vdv*(floor(bv/2) - 2*floor(bv/4))
+  let b2v = vdv*(floor(bv/4) - 2*floor(bv/8))
+  let b3v = vdv*(floor(bv/8) - 2*floor(bv/16))
+  alter vb0 dc = $&b0v
+  alter vb1 dc = $&b1v
+  alter vb2 dc = $&b2v
+  alter vb3 dc = $&b3v
+  * windows: level 0 after the start-up allowance; later levels 1.5 or 3 ns after VCTRL's step
+  let osc_ts[0] = osc_ncyc*osc_te[0]
+  let osc_tend[0] = osc_ts[0] + 8.6*osc_te[0]
+  foreach k 1 2 3 4
+    let osc_ts[$k] = osc_tend[$k - 1] + osc_set[$k]
+    let osc_tend[$k] = osc_ts[$k] + 8.6*osc_te[$k]
+  end
+  let e0 = osc_tend[0]
+  let r1 = e0 + 0.2e-9
+  let e1 = osc_tend[1]
+  let r2 = e1 + 0.2e-9
+  let e2 = osc_tend[2]
+  let r3 = e2 + 0.2e-9
+  let e3 = osc_tend[3]
+  let r4 = e3 + 0.2e-9
+  let e4 = osc_tend[4]
+  alter @vc[pwl] = [ 0 0.55 $&e0 0.55 $&r1 0.60 $&e1 0.60 $&r2 0.85 $&e2 0.85 $&r3 1.10 $&e3 1.10 $&r4 1.15 $&e4 1.15 ]
+  * about 50 steps a cycle at the fastest level
+  let tstep = osc_te[0]/50
+  tran $&tstep $&e4 0 $&tstep
+  let vd = v(xvco.o0p) - v(xvco.o0n)
+  let vkick = v(xvco.xring.vbnf) - v(ib)
+  meas tran tst when vd=0.2 rise=1 > /dev/null
+  foreach k 0 1 2 3 4
+    if $k eq 0
+      let tds = tst + 2*osc_te[0]
+    else
+      let tds = osc_ts[$k]
+    end
+    let tse = osc_tend[$k]
+    meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
+    meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
+    meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
+    meas tran ir avg i(v.xvco.viring) from=$&t1 to=$&t9 > /dev/null
+    meas tran ibr avg i(vibm) from=$&t1 to=$&t9 > /dev/null
+    meas tran vbf avg vkick from=$&t1 to=$&t9 > /dev/null
+    let vcl = osc_lev[$k]
+    echo "$bnd $k $&vcl $&t1 $&t2 $&t9 $&tds $&tse $&ir $&ibr $&tst $&vbf" >> osc_raw.txt
+    * next band's period: band 0 + 9 %, then extrapolated from the last two bands, + 2 %
+    let tm = (t9 - t1)/8
+    if $bnd eq 0
+      let osc_te[$k] = 1.09*tm
+    else
+      let osc_te[$k] = 1.02*(2*tm - osc_t1b[$k])
+    end
+    let osc_t1b[$k] = tm
+    if $k eq 2
+      let osc_f085[$bnd] = 8/(t9 - t1)
+    end
+  end
+  let osc_ncyc = tst/osc_t1b[0] + 4
+  if osc_ncyc lt 9
+    let osc_ncyc = 9
+  end
+  destroy $curplot
+end
+
+* df/dIB_RING: the band nearest 800 MHz at VCTRL = 0.85 V, with IB_RING + 1 uA and - 1 uA
+let bs = 0
+let dbest = 1e12
+foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if abs(osc_f085[$bnd] - 800e6) lt dbest
+    let dbest = abs(osc_f085[$bnd] - 800e6)
+    let bs = $bnd
+  end
+end
+let b0v = vdv*(bs - 2*floor(bs/2))
+let b1v = vdv*(floor(bs/2) - 2*floor(bs/4))
+let b2v = vdv*(floor(bs/4) - 2*floor(bs/8))
+let b3v = vdv*(floor(bs/8) - 2*floor(bs/16))
+alter vb0 dc = $&b0v
+alter vb1 dc = $&b1v
+alter vb2 dc = $&b2v
+alter vb3 dc = $&b3v
+let tp = 1.02/osc_f085[bs]
+let e0 = (osc_ncyc + 8.6)*tp
+alter @vc[pwl] = [ 0 0.85 $&e0 0.85 ]
+let tstep = tp/50
+foreach di 1e-6 -1e-6
+  alter idib dc = $di
+  tran $&tstep $&e0 0 $&tstep
+  let vd = v(xvco.o0p) - v(xvco.o0n)
+  meas tran tst when vd=0.2 rise=1 > /dev/null
+  let tds = tst + 2*tp
+  meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
+  meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
+  meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
+  meas tran ibr avg i(vibm) from=$&t1 to=$&t9 > /dev/null
+  echo "dib $&bs $di 0.85 $&t1 $&t2 $&t9 $&tds $&e0 0 $&ibr $&tst" >> osc_raw.txt
+  destroy $curplot
+end
+.endc
+.end

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Figures of the osc bench, from the raw numbers that benches/osc.sp writes to $SIGNOFF_DIR/osc_raw.txt.
+
+Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zero crossings of
+O0P-O0N after the window's start (8 cycles), the window's start and its segment's end, the ring's mean
+supply current and IB_RING over those 8 cycles, and the start-up time (|O0P-O0N| first at 0.2 V).
+
+Per band: f at 0.55, 0.60, 0.85, 1.10, 1.15 V and Kvco at 0.85 V (slope at 0.85 V of the least-squares
+parabola through the five points, with its sign: f falls as VCTRL rises).
+A band's range runs between the monitor's trip points (0.60 V and 1.10 V) for fmin_mhz, fmax_mhz and
+overlap_pct, and between the window's ends (0.55 V and 1.15 V) for the *_win_ figures.
+overlap: the least overlap of the adjacent pairs of which either band reaches into 600-800 MHz, in % of
+the narrower band's range (a gap is negative).
+"""
+import os
+import sys
+
+import numpy as np
+
+LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
+NAMES = ['f055', 'f060', 'f085', 'f110', 'f115']
+
+
+def fig(name, value, fmt='%.4g'):
+    print(('%s = ' + fmt) % (name, value))
+
+
+def overlap(lo, hi):
+    """Least overlap (% of the narrower range) of adjacent bands reaching into 600-800 MHz."""
+    worst = None
+    for b in range(len(lo) - 1):
+        reach = any(lo[c] <= 800.0 and hi[c] >= 600.0 for c in (b, b + 1))
+        if not reach:
+            continue
+        ov = min(hi[b], hi[b + 1]) - max(lo[b], lo[b + 1])
+        pct = 100.0 * ov / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1])
+        worst = pct if worst is None else min(worst, pct)
+    return worst
+
+
+def main():
+    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'osc_raw.txt')
+    vdd = None
+    band = {}
+    dib = {}
+    ok = True
+    startup = []
+    kick = []
+    with open(path) as fh:
+        for line in fh:
+            f = line.split()
+            if not f:
+                continue
+            if f[0] == '#':
+                if len(f) >= 3 and f[1] == 'vdd':
+                    vdd = float(f[2])
+                continue
+            if f[0] == 'dib':
+                t1, t2, t9 = map(float, f[4:7])
+                dib[float(f[2])] = (int(float(f[1])), 8.0 / (t9 - t1) / 1e6)
+                continue
+            b, k = int(float(f[0])), int(float(f[1]))
+            t1, t2, t9, tds, tse, ir, ib, tst = map(float, f[3:11])
+            kick.append(float(f[11]) if len(f) > 11 else 0.0)
+            per = (t9 - t1) / 8.0
+            # the window must end inside its segment, and its first cycle be settled (0.5 %)
+            if t9 > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per:
+                ok = False
+                print('# band %d level %.2f V: window not clean (t9 %.3g > end %.3g or first cycle off)'
+                      % (b, LEVELS[k], t9, tse))
+            band.setdefault(b, {})[k] = (1e-6 / per, ir, ib)
+            startup.append(tst)
+    if vdd is None:
+        vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
+    bands = sorted(band)
+    if len(bands) != 16 or any(len(band[b]) != 5 for b in bands):
+        print('# missing rows in %s' % path)
+        ok = False
+
+    f = {b: [band[b][k][0] for k in range(5)] for b in bands}
+    for b in bands:
+        for k, nm in enumerate(NAMES):
+            fig('b%02d_%s_mhz' % (b, nm), f[b][k], '%.2f')
+        c = np.polyfit(LEVELS, f[b], 2)
+        fig('b%02d_kvco_mhz_per_v' % b, 2 * c[0] * 0.85 + c[1], '%.1f')
+
+    lo = [f[b][3] for b in bands]
+    hi = [f[b][1] for b in bands]
+    fig('fmin_mhz', min(lo), '%.2f')
+    fig('fmax_mhz', max(hi), '%.2f')
+    fig('overlap_pct', overlap(lo, hi), '%.2f')
+    lo_w = [f[b][4] for b in bands]
+    hi_w = [f[b][0] for b in bands]
+    fig('fmin_win_mhz', min(lo_w), '%.2f')
+    fig('fmax_win_mhz', max(hi_w), '%.2f')
+    fig('overlap_win_pct', overlap(lo_w, hi_w), '%.2f')
+
+    # per-band tuning over the window, in % of f at 0.85 V; largest step between adjacent bands
+    fig('tune_min_pct', min(100 * (f[b][0] - f[b][4]) / f[b][2] for b in bands), '%.2f')
+    fig('tune_max_pct', max(100 * (f[b][0] - f[b][4]) / f[b][2] for b in bands), '%.2f')
+    fig('step_max_pct', max(100 * (f[b][2] / f[b + 1][2] - 1) for b in bands[:-1]), '%.2f')
+    fig('startup_max_ns', 1e9 * max(startup), '%.2f')
+    # the tails' kick on the filtered tail gate (V(VBNF) - V(IB_RING)), largest over the windows
+    fig('vbnf_kick_max_mv', 1e3 * max(kick, key=abs), '%.3f')
+
+    # the band nearest 800 MHz at 0.85 V: its Kvco, df/dIB_RING, and the ring's power at 800 MHz
+    bs = min(bands, key=lambda b: abs(f[b][2] - 800.0))
+    fig('band_800', bs, '%d')
+    c = np.polyfit(LEVELS, f[bs], 2)
+    fig('kvco_800_mhz_per_v', 2 * c[0] * 0.85 + c[1], '%.1f')
+    if 1e-6 in dib and -1e-6 in dib:
+        fig('dfdib_mhz_per_ua', (dib[1e-6][1] - dib[-1e-6][1]) / 2.0, '%.3f')
+    else:
+        ok = False
+    p = [1e3 * vdd * (band[bs][k][1] + band[bs][k][2]) for k in range(5)]
+    fs = f[bs]
+    # f falls with VCTRL: interpolate the power at 800 MHz along the band's five points
+    pw = float(np.interp(800.0, fs[::-1], p[::-1]))
+    fig('ring_power_mw', pw, '%.3f')
+    fig('ring_power_085_mw', p[2], '%.3f')
+    fig('ib_ring_ua', 1e6 * band[bs][2][2], '%.2f')
+    fig('osc_windows_ok', 1 if ok else 0, '%d')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,83 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -600 -300 0 0 {name=p1 lab=CLK}
+C {devices/ipin.sym} -600 -270 0 0 {name=p2 lab=NSEL0}
+C {devices/ipin.sym} -600 -240 0 0 {name=p3 lab=NSEL1}
+C {devices/opin.sym} -600 -210 0 0 {name=p4 lab=FB}
+C {devices/iopin.sym} -600 -160 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -600 -130 0 0 {name=p6 lab=VSS}
+T {div678: 3-bit down counter Q2 Q1 Q0 that reloads L = N-1 at terminal count (Q = 0): L = 5, 6, 7 for NSEL = 0, 1, 2 (3 reads as 2)} -620 -560 0 0 0.3 0.3 {}
+T {Every one of the 8 states counts down to 0, so it starts itself from any state; NSEL is read only by the load at Q = 0 (K1, K0 gate it).} -620 -520 0 0 0.25 0.25 {}
+T {FB is a copy of Q2 in a flip-flop of its own (same D): high for states 7..4, so the duty is 4/8, 3/7, 2/6; it rises once per N, on the 0 -> L edge.} -620 -490 0 0 0.25 0.25 {}
+T {Period at 450 MHz input is 2.2 ns: clock to Q, two gates and set-up fit with room at ss_hot.} -620 -460 0 0 0.25 0.25 {}
+C {sky130_stdcells/nor2_1.sym} 0 -300 0 0 {name=XG1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 -320 0 0 {name=l7 lab=Q1}
+C {devices/lab_pin.sym} -60 -280 0 0 {name=l8 lab=Q0}
+C {devices/lab_pin.sym} 60 -300 0 1 {name=l9 lab=Z10}
+T {Z10: Q1 = Q0 = 0, the borrow into Q2} -40 -360 0 0 0.2 0.2 {}
+C {sky130_stdcells/xor2_1.sym} 300 -300 0 0 {name=XG2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 -320 0 0 {name=l10 lab=Q2}
+C {devices/lab_pin.sym} 240 -280 0 0 {name=l11 lab=Z10}
+C {devices/lab_pin.sym} 360 -300 0 1 {name=l12 lab=D2}
+T {D2 = Q2 xor borrow (1 at Q = 0)} 260 -360 0 0 0.2 0.2 {}
+C {sky130_stdcells/xor2_1.sym} 0 -100 0 0 {name=XG3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 -120 0 0 {name=l13 lab=Q1}
+C {devices/lab_pin.sym} -60 -80 0 0 {name=l14 lab=Q0}
+C {devices/lab_pin.sym} 60 -100 0 1 {name=l15 lab=X10}
+C {sky130_stdcells/nor2_1.sym} 300 -100 0 0 {name=XG8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 -120 0 0 {name=l16 lab=X10}
+C {devices/lab_pin.sym} 240 -80 0 0 {name=l17 lab=K1}
+C {devices/lab_pin.sym} 360 -100 0 1 {name=l18 lab=D1}
+T {D1 = xnor(Q1,Q0), or L1 at Q = 0} 240 -160 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 0 100 0 0 {name=XG4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 80 0 0 {name=l19 lab=NSEL0}
+C {devices/lab_pin.sym} -60 120 0 0 {name=l20 lab=NSEL1}
+C {devices/lab_pin.sym} 60 100 0 1 {name=l21 lab=L1}
+T {L1 = NSEL0 | NSEL1} -40 50 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2b_1.sym} 0 260 0 0 {name=XG5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 240 0 0 {name=l22 lab=NSEL1}
+C {devices/lab_pin.sym} -60 280 0 0 {name=l23 lab=NSEL0}
+C {devices/lab_pin.sym} 60 260 0 1 {name=l24 lab=L0}
+T {L0 = NSEL1 | not NSEL0 (A_N = NSEL1)} -40 210 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor4_1.sym} 300 120 0 0 {name=XG6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 60 0 0 {name=l25 lab=Q2}
+C {devices/lab_pin.sym} 240 100 0 0 {name=l26 lab=Q1}
+C {devices/lab_pin.sym} 240 140 0 0 {name=l27 lab=Q0}
+C {devices/lab_pin.sym} 240 180 0 0 {name=l28 lab=L1}
+C {devices/lab_pin.sym} 360 120 0 1 {name=l29 lab=K1}
+T {K1 = (Q = 0) and not L1} 380 90 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor4_1.sym} 300 360 0 0 {name=XG7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 300 0 0 {name=l30 lab=Q2}
+C {devices/lab_pin.sym} 240 340 0 0 {name=l31 lab=Q1}
+C {devices/lab_pin.sym} 240 380 0 0 {name=l32 lab=Q0}
+C {devices/lab_pin.sym} 240 420 0 0 {name=l33 lab=L0}
+C {devices/lab_pin.sym} 360 360 0 1 {name=l34 lab=K0}
+T {K0 = (Q = 0) and not L0} 380 330 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 600 300 0 0 {name=XG9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 540 280 0 0 {name=l35 lab=Q0}
+C {devices/lab_pin.sym} 540 320 0 0 {name=l36 lab=K0}
+C {devices/lab_pin.sym} 660 300 0 1 {name=l37 lab=D0}
+T {D0 = not Q0, or L0 at Q = 0} 560 240 0 0 0.2 0.2 {}
+T {Minimum-drive cells (_1): the busiest net, Q0, has five gate inputs (~10 fF), well inside 2.2 ns.} -40 460 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 900 -300 0 0 {name=XF2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 810 -310 0 0 {name=l38 lab=CLK}
+C {devices/lab_pin.sym} 810 -290 0 0 {name=l39 lab=D2}
+C {devices/lab_pin.sym} 990 -310 0 1 {name=l40 lab=Q2}
+C {sky130_stdcells/dfxtp_1.sym} 900 -100 0 0 {name=XF1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 810 -110 0 0 {name=l41 lab=CLK}
+C {devices/lab_pin.sym} 810 -90 0 0 {name=l42 lab=D1}
+C {devices/lab_pin.sym} 990 -110 0 1 {name=l43 lab=Q1}
+C {sky130_stdcells/dfxtp_1.sym} 900 100 0 0 {name=XF0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 810 90 0 0 {name=l44 lab=CLK}
+C {devices/lab_pin.sym} 810 110 0 0 {name=l45 lab=D0}
+C {devices/lab_pin.sym} 990 90 0 1 {name=l46 lab=Q0}
+C {sky130_stdcells/dfxtp_2.sym} 900 300 0 0 {name=XFB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 810 290 0 0 {name=l47 lab=CLK}
+C {devices/lab_pin.sym} 810 310 0 0 {name=l48 lab=D2}
+C {devices/lab_pin.sym} 990 290 0 1 {name=l49 lab=FB}
+T {state flip-flops, kit cells; Q2 Q1 Q0 drive only the logic} 820 -380 0 0 0.2 0.2 {}
+T {FB: _2 drive for the PFD and the logic's FB-domain flip-flops} 1000 280 0 0 0.2 0.2 {}

@@ -1,0 +1,159 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=CLK}
+C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -400 -90 0 0 {name=p4 lab=VSS}
+T {tspc_div4: CLK -> inverter -> TSPC /2 (A) -> inverter -> TSPC /2 (B) -> inverter -> OUT = CLK/4} -420 -420 0 0 0.3 0.3 {}
+T {Each /2 is a positive-edge TSPC flip-flop (precharged stages 1-3) whose stage-3 output is fed back to its D: one bit, no illegal state, no reset.} -420 -380 0 0 0.25 0.25 {}
+T {Counts right from 20 MHz to 4.6 GHz at ss_hot (5.5 GHz tt, 7 GHz ff_cold) with these near-minimum sizes, 2.5x over the 1.8 GHz asked; wider devices only add power (57 uW at 1.2 GHz, tt).} -420 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MI2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l5 lab=CKA}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l8 lab=CLK}
+T {buffers the converter: ~2 fF on CLK} 80 -128 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=CKA}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l12 lab=CLK}
+T {p 2x n: equal edges} 80 52 0 0 0.2 0.2 {}
+T {stage A: D = QA (own output, so it toggles)} 380 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MA1 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l13 lab=MAP1}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l16 lab=QA}
+T {D pull-up, stacked with the clock pmos} 480 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MA2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l17 lab=MAX}
+C {devices/lab_pin.sym} 420 -110 0 1 {name=l18 lab=MAP1}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 380 -80 0 0 {name=l20 lab=CKA}
+T {0.63: 1.5x n for the 2-high stack} 480 -88 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MA3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=MAX}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 420 60 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 380 60 0 0 {name=l24 lab=QA}
+T {minimum n: X only drives one gate} 480 52 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -200 0 0 {name=MA4 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -170 0 1 {name=l25 lab=MAY}
+C {devices/lab_pin.sym} 780 -230 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 780 -200 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 740 -200 0 0 {name=l28 lab=CKA}
+T {precharge of Y} 840 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -60 0 0 {name=MA5 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -90 0 1 {name=l29 lab=MAY}
+C {devices/lab_pin.sym} 780 -30 0 1 {name=l30 lab=MAN2}
+C {devices/lab_pin.sym} 780 -60 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 740 -60 0 0 {name=l32 lab=MAX}
+T {2-high n stack: 0.52} 840 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 80 0 0 {name=MA6 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 50 0 1 {name=l33 lab=MAN2}
+C {devices/lab_pin.sym} 780 110 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 780 80 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 740 80 0 0 {name=l36 lab=CKA}
+T {clocked foot} 840 72 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=MA7 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -170 0 1 {name=l37 lab=QA}
+C {devices/lab_pin.sym} 1140 -230 0 1 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 1140 -200 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1100 -200 0 0 {name=l40 lab=MAY}
+T {pulls Q up when Y falls} 1200 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -60 0 0 {name=MA8 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -90 0 1 {name=l41 lab=QA}
+C {devices/lab_pin.sym} 1140 -30 0 1 {name=l42 lab=MAN3}
+C {devices/lab_pin.sym} 1140 -60 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 1100 -60 0 0 {name=l44 lab=CKA}
+T {clocked, top of the stack} 1200 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 80 0 0 {name=MA9 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 50 0 1 {name=l45 lab=MAN3}
+C {devices/lab_pin.sym} 1140 110 0 1 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 1140 80 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1100 80 0 0 {name=l48 lab=MAY}
+T {2-high n stack: 0.52} 1200 72 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MJ2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -90 0 1 {name=l49 lab=CKB}
+C {devices/lab_pin.sym} 1620 -150 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 1580 -120 0 0 {name=l52 lab=QA}
+T {inter-stage inverter:} 1680 -128 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=MJ1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l53 lab=CKB}
+C {devices/lab_pin.sym} 1620 90 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1620 60 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 1580 60 0 0 {name=l56 lab=QA}
+T {keeps stage B's clock off QA} 1680 52 0 0 0.2 0.2 {}
+T {stage B: D = QB (own output, so it toggles)} 1980 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MB1 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -170 0 1 {name=l57 lab=MBP1}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 2020 -200 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l60 lab=QB}
+T {D pull-up, stacked with the clock pmos} 2080 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -80 0 0 {name=MB2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -50 0 1 {name=l61 lab=MBX}
+C {devices/lab_pin.sym} 2020 -110 0 1 {name=l62 lab=MBP1}
+C {devices/lab_pin.sym} 2020 -80 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1980 -80 0 0 {name=l64 lab=CKB}
+T {0.63: 1.5x n for the 2-high stack} 2080 -88 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 60 0 0 {name=MB3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l65 lab=MBX}
+C {devices/lab_pin.sym} 2020 90 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 2020 60 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1980 60 0 0 {name=l68 lab=QB}
+T {minimum n: X only drives one gate} 2080 52 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 -200 0 0 {name=MB4 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -170 0 1 {name=l69 lab=MBY}
+C {devices/lab_pin.sym} 2380 -230 0 1 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 2380 -200 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 2340 -200 0 0 {name=l72 lab=CKB}
+T {precharge of Y} 2440 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 -60 0 0 {name=MB5 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -90 0 1 {name=l73 lab=MBY}
+C {devices/lab_pin.sym} 2380 -30 0 1 {name=l74 lab=MBN2}
+C {devices/lab_pin.sym} 2380 -60 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 2340 -60 0 0 {name=l76 lab=MBX}
+T {2-high n stack: 0.52} 2440 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 80 0 0 {name=MB6 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 50 0 1 {name=l77 lab=MBN2}
+C {devices/lab_pin.sym} 2380 110 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 2380 80 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 2340 80 0 0 {name=l80 lab=CKB}
+T {clocked foot} 2440 72 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 -200 0 0 {name=MB7 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -170 0 1 {name=l81 lab=QB}
+C {devices/lab_pin.sym} 2740 -230 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 2740 -200 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 2700 -200 0 0 {name=l84 lab=MBY}
+T {pulls Q up when Y falls} 2800 -208 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 -60 0 0 {name=MB8 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -90 0 1 {name=l85 lab=QB}
+C {devices/lab_pin.sym} 2740 -30 0 1 {name=l86 lab=MBN3}
+C {devices/lab_pin.sym} 2740 -60 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 2700 -60 0 0 {name=l88 lab=CKB}
+T {clocked, top of the stack} 2800 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 80 0 0 {name=MB9 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 50 0 1 {name=l89 lab=MBN3}
+C {devices/lab_pin.sym} 2740 110 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 2740 80 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 2700 80 0 0 {name=l92 lab=MBY}
+T {2-high n stack: 0.52} 2800 72 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -120 0 0 {name=MO2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -90 0 1 {name=l93 lab=OUT}
+C {devices/lab_pin.sym} 3220 -150 0 1 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 3220 -120 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 3180 -120 0 0 {name=l96 lab=QB}
+T {output driver: div678's four} 3280 -128 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 60 0 0 {name=MO1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l97 lab=OUT}
+C {devices/lab_pin.sym} 3220 90 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 3220 60 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 3180 60 0 0 {name=l100 lab=QB}
+T {flip-flop clocks and wire, ~15 fF} 3280 52 0 0 0.2 0.2 {}

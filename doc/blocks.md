@@ -1,0 +1,66 @@
+# Blocks, ports and conventions
+
+This page fixes the subcircuit names, port orders and signal conventions that the leaves
+(`xschem/`), the levels above (`spice/`), the behavioural blocks (`behav/`) and the benches
+(`benches/`) share. It follows the architecture's block table; where it departs from it the
+departure is listed at the end with its reason.
+
+## Conventions
+
+- Supplies: every subcircuit ends its port list with `VDD VSS`. VDD = 1.8 V ±5 %, VSS = 0.
+- Buses are written bit by bit, LSB first: `B0 B1 B2 B3` is BAND[3:0], `ICP0 … ICP6` is ICP[6:0],
+  `NSEL0 NSEL1` is NSEL[1:0]. Logic levels are CMOS at VDD.
+- Sign: UP means REF_D leads FB. The ring's frequency falls as VCTRL rises, so UP **sinks** current
+  from VCTRL and DN **sources** it.
+- Bias currents: `bias_cgm` sources each `IB_*` from a PMOS mirror into the consumer's
+  diode-connected NMOS to VSS (the node sits near one NMOS VGS). A bench may replace it by an ideal
+  current source of the nominal value from VDD into the pin.
+- Band code: `BAND = 0` is the fastest band (no band capacitor switched in); each set bit adds its
+  binary-weighted MIM capacitor on every ring node, so a higher code is a slower band.
+- Ring phases: stage k (k = 0…3) has outputs `OkP OkN`; `O(k+1)P` lags `OkP` by one stage delay,
+  T/8, and `O0P` is driven from `O3N`. The eight phases in 45° steps are
+  `PH0..PH7 = O0P O1P O2P O3P O0N O1N O2N O3N`.
+- Wire loads: before a block is drawn its schematic carries wire-load capacitors, 10 fF on each
+  ring node and 5 fF on each converter output, named `CWL*` and commented as wire loads.
+
+## Leaves (xschem schematics, netlisted to `build/xschem/NAME.spice`)
+
+| subcircuit | ports | nominal |
+|---|---|---|
+| `bias_cgm` | `IB_CP IB_UGB IB_RING IB_MON VDD VSS` | constant-gm with start-up; 10, 10, 20, 5 µA at tt |
+| `noc` | `REF REF_D PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VDD VSS` | φ1 while REF low, φ2 while REF high; early copies fall ≥ 0.5 ns first; REF_D = REF + t_d ≈ 4 ns |
+| `pfd` | `REF_D FB UP UPB DN DNB VDD VSS` | tristate, reset pulse 300–500 ps |
+| `cp` | `UP UPB DN DNB CP_EN FORCE_UP FORCE_DN ICP0 … ICP6 IB_CP IB_UGB VCTRL VDD VSS` | Icp = code × 0.25 µA at IB_CP = 10 µA |
+| `sc_filter` | `VCTRL VC1 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VC_FORCE TRIM_SHORT VCM VDD VSS` | C2 1 pF on VCTRL, Csc 1 pF, C1 20 pF on VC1 |
+| `vc_ref` | `VCM VDD VSS` | VC_MID = 0.85 V at 1.8 V |
+| `vc_mon` | `VCTRL IB_MON VC_LOW VC_HIGH VDD VSS` | VC_LOW below 0.60 V, VC_HIGH above 1.10 V, 20 mV hysteresis |
+| `ring` | `VCTRL B0 B1 B2 B3 IB_RING O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` | four differential stages, symmetric loads, replica bias |
+| `conv` | `INP INN OUT VDD VSS` | differential to CMOS, self-biased; OUT in phase with INP |
+| `pbuf_drv` | `IN PH VDD VSS` | the phase buffer's drivers into one lane trunk; PH in phase with IN |
+| `tspc_div4` | `CLK OUT VDD VSS` | TSPC ÷4 |
+| `div678` | `CLK NSEL0 NSEL1 FB VDD VSS` | ÷6, ÷7, ÷8 for NSEL 0, 1, 2 (3 counts as 2) |
+
+## Levels above (hand-written SPICE in `spice/`)
+
+| subcircuit | file | ports |
+|---|---|---|
+| `phase_buf` | `spice/vco.spice` | `INP INN PH VDD VSS`: `conv` then `pbuf_drv` |
+| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING PH0 … PH7 DIVCLK VDD VSS`: ring, eight phase buffers, the DIVCLK converter on O0 and dummy converters on O1, O2, O3, so that each stage drives three converters |
+| `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS` |
+
+Inner nets that benches probe: `xpll.ref_d`, `xpll.vc1`, `xpll.up`, `xpll.dn`, `xpll.divclk`.
+
+## Bench-only subcircuit
+
+`lane_load` in `benches/lane_load.spice`, ports `PH VDDL VSS`: a 600 µm met3 trunk (≈ 94 Ω,
+120 fF) in four π sections, a `sky130_fd_sc_hd__clkinv_4` at the end of each 150 µm section, each
+inverter driving 20 fF, on the lane supply VDDL of its own.
+
+## Departures from the architecture's block table
+
+- `conv` is self-biased (no bias pin), so `bias_cgm` has no `IB_CONV` output.
+- `cp` takes two bias inputs, `IB_CP` (the DAC's reference) and `IB_UGB` (the dummy branch's
+  unity-gain buffer), where the architecture names one `IB`.
+- `vc_mon` takes `IB_MON` for its comparators.
+- `phase_buf` is a SPICE level above its two leaves, `conv` and `pbuf_drv`, so that only leaves are
+  listed as cells.

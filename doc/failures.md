@@ -1,0 +1,93 @@
+# Design failures
+
+Each failure met while designing, in short: what failed, its cause, its fix. The run named is the
+one that showed it (scratch runs were plain ngspice decks at the corner named; bench runs were
+`signoff sim signoff/pll.toml BENCH --corner X`).
+
+## bias_cgm, vc_ref, vc_mon (bench `bias`)
+
+- **Start-up hung at ff_cold.** What: the core stayed near 0.4 nA for ~20 us after VDD settled and
+  left only through leakage (scratch start-up run, ff_cold). Cause: the kick pulled PB low, but the
+  cascode gate PC, made by a diode fed from NB, floated to ~1.1 V with NB low, so every cascode stayed
+  off. Fix: a second start-up device (MS4) pulls PC towards NB with the same start-up node.
+- **vc_ref overshot by ~20 mV and took ~1 us.** Cause: the OTA sensed VCM itself and wound its whole
+  tail current into the compensation capacitor while the 21 pF load charged. Fix: the OTA servoes a
+  quarter-size replica of the output stage, so the load is outside the loop; settling 110-190 ns.
+- **A plain five-transistor follower settled in ~1.3 us at 40 uA.** Cause: slew limited (tail current
+  over 21 pF) with a resistor-fed tail in triode. Fix: a class-AB output stage (diamond follower).
+- **VC_LOW tripped ~10 mV late on a falling VCTRL.** Cause: the tap switch was gated by a slow inner
+  node; it turned off before the trip and its gate charge pulled the floating reference down. Fix: the
+  tap switches are gated from full-swing complements of the outputs; the trip lands on its tap.
+- **Scratch decks stopped with "Undefined parameter [swx_nrds]".** Cause: short top-level .param names
+  (wn, ln, ...) collide with the kit's FET subcircuit parameters. Fix: prefixed parameter names.
+
+## cp, sc_filter (bench `cp`)
+
+- **The cascode bias VCP railed at -0.05 V.** Cause: a W1/L4 PMOS diode at 2.5 uA needs about 1.1 V
+  of gate drive; no headroom. Fix: the diode at the cascode's density (W4/L1) and a shorter triode
+  device (L = 2); VCP sits at 0.39-0.46 V.
+- **UGB offset of +/-2.4 mV with 32 uA of load.** Cause: too little output transconductance at 50 uA.
+  Fix: output W/L doubled to 40 with the mirror load at the same density; offset <= 1.7 mV at all
+  corners.
+- **VCTRL dropped 3.6 mV at every phi1 end** (a square wave at fref). Cause: once the bottom plate
+  floats, the bottom switch's channel charge couples through Csc onto VCTRL while the top gate is
+  still on. Fix: half-size dummies on the bottom-plate node, driven by PH1EB/PH2EB.
+- **VCTRL stepped -1.8 mV to +2.4 mV at phi1's end, depending on VCTRL.** Cause: about half of the phi1
+  gate's channel charge and feedthrough lands on VCTRL. Fix: dummy devices on VCTRL (0.55x NMOS,
+  0.68x PMOS, sized by simulation); residual <= 0.61 mV over the window and corners.
+
+## noc, pfd (bench `noc`)
+
+- **The bench's FB copies stopped the run with "Timestep too small" at 93 ns.** Cause: FB was made from
+  REF_D through 39-41 ns lossless delay lines with sharp edges. Fix: a short first run finds REF_D's
+  first edge, then `alterparam` places ideal FB pulses aligned and at +/-1 ns.
+- **A PFD of kit flip-flops gave reset pulses of 531, 723 and 362 ps (tt, ss_hot, ff_cold)** against the
+  300-500 ps budget. Cause: gate and RC delays both slow by 1.6-2x from ff_cold to ss_hot, and the
+  starver's gate voltage, from a divider of VDD, fell at ss_hot. Fix: a PFD of our own transistors with
+  a shorter reset path, and a starver biased by a PMOS diode over xhigh-poly whose current rises when
+  hot; 345-431 ps over the corners.
+- **UP lagged UPB by 17.5 ps at ss_hot** once the netlist carried junction areas. Fix: the splitter
+  inverter widened to 0.5/1.2 um; skew <= 4.4 ps.
+- **The drawn schematic's reset pulse was 413-457 ps against the prototype's 375-389 ps** (junction
+  areas). Fix: the starver widened from 6 to 8 um.
+- **A mismatch sample started with one half of the PFD set** and read +1 ns as 39 ns. Cause: with
+  keepers, the starting state is whatever the DC solution gives. Fix: the bench starts every PFD
+  cleared with .ic; in the loop the detector recovers on the next edge.
+- **ngspice's `meas` prints `name = value` lines**, which the sign-off reads as figures. Fix: the
+  bench sends each measure's echo to /dev/null and prints only its figures.
+
+## conv, pbuf_drv (bench `pbuf`)
+
+- **A regular-PMOS mirror load put the input pair in triode.** Cause: regular PMOS |Vt| is about 1.0 V
+  at these currents, so the diode node sat near 0.6 V. Fix: low-Vt PMOS loads.
+- **A single-ended mirror load gave 57-65 % duty, and +/-3 % over corners after trimming.** Cause: only
+  one output edge passes the mirror, whose turn-off is slow, while the other is clamped at the tail.
+  Fix: a symmetric OTA with bleeders, in which both edges pass one mirror.
+- **A resistor-loaded stage with followers and cross-coupled inverters gave 49.6-56.7 % duty over
+  corners at 350-490 uA**, deciding on a 1.7 V/ns slope. Abandoned.
+- **A cross-coupled PMOS latch load either stuck latched or collapsed**, by PMOS strength against the
+  tail; its window is too narrow for the corners. Abandoned.
+- **Fixed PMOS sources on both drains left the common mode undefined**; both drains fell to the tail.
+  Would need common-mode feedback. Abandoned.
+- **Minimum-size devices dominated the timing mismatch** (the kit's nfet sigma(Vt) is about 20 mV at
+  W = 1, L = 0.15). Fix: enlarged; the budget is still unmet (a 20-sample Monte Carlo at tt gave
+  6.4 ps sigma of delay for converter and drivers against R9's 1.25 ps; listed in signoff/pending).
+- **Scratch models without junction areas ran ~50 ps fast.** Fix: the duty was trimmed again on the
+  xschem netlist, which carries the areas.
+
+## tspc_div4, div678 (bench `div`)
+
+- **The bench read periods in the wrong unit** (div678 clocks against the overall N: it printed
+  n24 = 6). Fix: periods are divided by the DIVCLK period, a quarter of div678's clock.
+- **The bench took ~15 min at tt.** Cause: a 320 ns span at 10 ps steps on ~2000 devices, sized in the
+  overall N. Fix: a 100 ns span in two runs with steps fitted to each clock (10 ps for the /4 at 1.8 and
+  3.6 GHz, 40 ps for div678 at 450 MHz); 3.5 min at tt.
+- **A scratch fmax sweep passed falsely at 7 GHz (ss_hot).** Cause: a failed `meas` keeps its old
+  value. Fix: the vector is cleared before each `meas`.
+
+## Integration
+
+- **The analog top joined the non-overlap clocks to the phase outputs.** What: spice/pll.spice named
+  the noc's clocks ph1, ph2, which SPICE, being case-blind, joined to the ports PH1, PH2 (found while
+  wiring the behavioural loop to the top). Fix: the clocks are phi1 ... phi2eb inside `pll`; no inner
+  net reuses a port's name.
