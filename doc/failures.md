@@ -85,9 +85,73 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
 - **A scratch fmax sweep passed falsely at 7 GHz (ss_hot).** Cause: a failed `meas` keeps its old
   value. Fix: the vector is cleared before each `meas`.
 
+## ring, vco (bench `osc`)
+
+- **The first ring's loads were too weak:** VBP at 0.58 V and the tails in triode (tail node 0.21 V).
+  Cause: `pfet_01v8` has |Vt| of about 0.9-1.0 V at L >= 0.3 um in this kit. Fix: low-Vt loads and a
+  low-Vt V-to-I device.
+- **ss_hot runs aborted with BSIM4's "Pclm negative"** for nfets of total W = 4 um (nf = 4, and nf = 2 at
+  L = 1). Cause: a bad model bin at that size and temperature. Fix: unit devices with `mult`.
+- **The ring ran ~35 % slow with its real load.** Cause: the converters' inputs (~24 fF each, three a
+  node) and a pair at twice the minimum length. Fix: the pair at minimum length (2*Lmin cost ~20 % of
+  f at equal power), the current set for ~4.5 mW.
+- **VCTRL steps settled with a ~1.2 ns time constant.** Cause: the V-to-I node drove 57 tail units of
+  2/1 um. Fix: 1/0.5 um units and a 6-unit diode; ~0.4 ns.
+- **f read 1.7 % high for microseconds after start-up.** Cause: as the ring starts, the tails' mean drain
+  voltage rises ~0.13 V and their gate-drain capacitance kicks the high-impedance filtered tail gate
+  by ~5 mV. Fix: a 4.2 pF MOS capacitor on that gate, the resistor cut from 2.4 to 0.6 MOhm so that
+  the pole stays near 50 kHz (R8); the kick is ~1.9 mV (~0.2 % of f).
+- **Repeated runs in one deck failed** (an operating point with the filtered gate at ~5e14 V, then
+  "timestep too small"). Cause: each operating point starts from the previous run's oscillating state
+  and Newton ran off to a spurious solution of the poly resistor's model. Fix: `.option rshunt=1e12`
+  in decks that run several analyses.
+- **Measurement windows were too short** (rising-only crossings can need 9 periods to fit 8). Fix:
+  both crossing directions are counted.
+- **An ngspice control loop never ended.** Cause: a `let` counter made after an analysis belongs to that
+  analysis' plot. Fix: `foreach` loops, state vectors made before the first analysis.
+- **The divider check doubled the cost of every `osc` run.** Fix: it is a bench of its own, `osc_div`.
+- **`osc` takes 6.6-9.9 min a corner** against the ~5 min target (about 0.37 s a ring cycle for ~360
+  BSIM4 devices, half of them in the twelve converters). Not fixed: the bench's limit is 20 min.
+
 ## Integration
 
 - **The analog top joined the non-overlap clocks to the phase outputs.** What: spice/pll.spice named
   the noc's clocks ph1, ph2, which SPICE, being case-blind, joined to the ports PH1, PH2 (found while
   wiring the behavioural loop to the top). Fix: the clocks are phi1 ... phi2eb inside `pll`; no inner
   net reuses a port's name.
+- **The lock bench's band measurement read ~4 % above the loop's own frequency** (band 3 at tt: 810 MHz
+  from the 6th-14th rising edges, 7-17 ns into the run; the loop's pre-run showed FB every 41.08 ns,
+  779 MHz, 40-80 ns in). Cause: the window sat inside the ring's start-up (up to 14 ns, bench `osc`).
+  Fix: the window starts at 30 ns.
+- **A band deck failed with "Timestep too small; initial timepoint"** on its first of two analyses, and
+  a symmetric ring on the sparse solver sat on its balanced DC point for the whole run. Cause: the
+  operating point with stage 0 forced unbalanced by `.ic`; a perfectly balanced ring starts only from
+  round-off. Fix: the bench starts the ring with a 0.3 ns current pulse into O0P at t = 0 (bench only)
+  and, with several analyses in one deck, `rshunt=1e12` (see the ring's note).
+- **The whole transistor loop ran at ~1.7 s per simulated ns at tt** (20 ns test of 6,464 equations,
+  ~1,250 BSIM4 devices: 4.7 Newton iterations a time point, device load 70 % of the time). Cause: the
+  device evaluations. Fix: KLU and device bypass (`.options klu bypass=1`): ~1.0 s/ns. Larger steps
+  did not help: two thirds of the steps are set by the local error, not by the 25 ps limit.
+
+## Bring-up of the loop: blocks swapped to transistors one at a time
+
+`benches/loop_swap.py` runs the behavioural loop (`benches/loop_behav.sp`, N = 32 from VC_MID) with
+the named blocks swapped for their transistor netlists, at tt. Each row adds blocks to the one above;
+lock_us is the first of the 32 REF edges under 50 ps.
+
+| run | transistor blocks | result |
+|---|---|---|
+| behavioural | none | locked, lock_us 3.51, 120 s (`tests/behav_loop.sh`) |
+| s1 | bias_cgm, vc_ref, vc_mon | locked, lock_us 3.63, 711 s |
+| s2 | + noc | locked, lock_us 3.87, 1079 s |
+| s3 | + pfd | locked, lock_us 4.07, 1332 s |
+| s4 | + cp | locked, lock_us 3.39, 1726 s |
+| s5 | + sc_filter | locked, lock_us 3.35, 1815 s |
+| d2 | tspc_div4 alone | locked, lock_us 2.59, 212 s |
+| d1 | tspc_div4, div678 alone | locked, lock_us 3.03, 791 s |
+| s6 | s5 + tspc_div4, div678 | **aborted** at 87.5 ns, "timestep too small" (named node: the VC_FORCE source); run twice, the same |
+| lock | all blocks, ring included | the bench `lock` (model/run.py); see doc/review.md, R10 |
+
+- **s6 aborts** where s5 and d1 each run. Cause: not found; the mix of behavioural converters (soft
+  tanh edges) feeding the transistor divider alongside the transistor filter is a combination that
+  only this bring-up deck has. Not fixed: the all-transistor loop (`lock`) does not contain it.
