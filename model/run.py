@@ -32,7 +32,9 @@ T_CLOSE = 120e-9         # PRECHARGE (VC_FORCE = 1, CP_EN = 0) until here, then 
 # A symmetric ring sits on its balanced DC point until round-off grows (at a time that depends on
 # the solver): a 200 uA, 0.3 ns current pulse into stage 0's O0P at t = 0 starts it (bench only).
 KICK = "Ikick 0 {x}.o0p pulse(0 200u 0 50p 50p 200p 1)"
-T_STOP = float(os.environ.get("PLL_LOCK_TSTOP", "5e-6"))   # longest span, set from R10's run
+# Longest span: ~1.0-1.1 s of CPU per simulated ns at tt (R10, doc/review.md), so that the three
+# corners, run side by side, end within CI's 75 minutes.
+T_STOP = float(os.environ.get("PLL_LOCK_TSTOP", "3.2e-6"))
 T_FIRST_CHECK = 1.5e-6   # first look for lock; then every T_CHECK_STEP until lock + 0.5 us
 T_CHECK_STEP = 0.25e-6
 # The kit's BSIM4 devices dominate the run: KLU and device bypass took the whole loop from 1.7 to
@@ -198,8 +200,9 @@ def loop_deck(vdd, n, band, code, ref_delay, t_stop):
               " force_dn vc_force trim_short ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc_low vc_high"
               " vctrl vdd 0 pll"]
     lines += [f"xl{k} ph{k} vddl 0 lane_load" for k in range(8)]
+    # VC_FORCE = 1 at t = 0 holds VCTRL and VC1 at VCM (VC_MID) in the operating point. No .ic:
+    # with device bypass, ngspice's .ic initial solution landed on a false one (doc/failures.md).
     lines += [KICK.format(x="xpll.xvco"),
-              f".ic v(vctrl)={pll.VC_MID} v(xpll.vc1)={pll.VC_MID}",
               f".options {SPICE_OPTIONS}",
               f".save {SAVED}",
               f".tran 25p {t_stop:.6e} 0 25p",

@@ -155,3 +155,10 @@ lock_us is the first of the 32 REF edges under 50 ps.
 - **s6 aborts** where s5 and d1 each run. Cause: not found; the mix of behavioural converters (soft
   tanh edges) feeding the transistor divider alongside the transistor filter is a combination that
   only this bring-up deck has. Not fixed: the all-transistor loop (`lock`) does not contain it.
+- **The first whole transistor loop ran away**: VCTRL fell from 0.85 to 0.26 V in 1.5 us while FB slowed
+  from 761 to 659 MHz (as ring/32) and the phase error slipped cycles. Cause: the transient's initial
+  solution was false (IB_RING at 1.44 V instead of 0.87 V, VCM at 0.40 V, 334 mA from VDD); it came
+  from `.ic` on VCTRL and VC1 together with `.options bypass=1` (an `op` of the same deck, and the
+  transient without either of the two, gave the right point). The ring's bias then relaxed over
+  microseconds and its frequency fell whatever VCTRL did. Fix: no `.ic` in the loop deck; VC_FORCE = 1
+  at t = 0 already holds VCTRL and VC1 at VCM in the operating point.
