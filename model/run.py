@@ -32,14 +32,15 @@ T_CLOSE = 120e-9         # PRECHARGE (VC_FORCE = 1, CP_EN = 0) until here, then 
 # A symmetric ring sits on its balanced DC point until round-off grows (at a time that depends on
 # the solver): a 200 uA, 0.3 ns current pulse into stage 0's O0P at t = 0 starts it (bench only).
 KICK = "Ikick 0 {x}.o0p pulse(0 200u 0 50p 50p 200p 1)"
-# Longest span: ~1.0-1.1 s of CPU per simulated ns at tt (R10, doc/review.md), so that the three
+# Longest span: ~1.35 s of CPU per simulated ns at tt (R10, doc/review.md), so that the three
 # corners, run side by side, end within CI's 75 minutes.
-T_STOP = float(os.environ.get("PLL_LOCK_TSTOP", "3.2e-6"))
+T_STOP = float(os.environ.get("PLL_LOCK_TSTOP", "2.5e-6"))
 T_FIRST_CHECK = 1.5e-6   # first look for lock; then every T_CHECK_STEP until lock + 0.5 us
 T_CHECK_STEP = 0.25e-6
-# The kit's BSIM4 devices dominate the run: KLU and device bypass took the whole loop from 1.7 to
-# about 1.0 s per simulated ns at tt (doc/review.md, R10); both decks of the bench use them.
-SPICE_OPTIONS = "method=trap klu bypass=1"
+# The kit's BSIM4 devices dominate the run; KLU saves ~15 %. Device bypass saved more but moved
+# the whole loop's ring 4.5 % slow (doc/failures.md), so it is not used. Both decks of the bench
+# use the same options and the same 25 ps step limit, so that the band measured is the band run.
+SPICE_OPTIONS = "method=trap klu"
 
 
 def env(name):
@@ -119,7 +120,7 @@ def band_deck(vdd, runs):
             lines.append(f"alter vb{i} dc={vdd if bit else 0}")
         # start-up (<= 14 ns at every corner, bench osc), then 8 periods from 30 ns
         lines += [f"alter vct dc={vc}",
-                  "tran 10p 55n 0 10p",
+                  "tran 10p 55n 0 25p",
                   "meas tran ta when v(ph0)={:.4f} rise=1 td=30n".format(vdd / 2),
                   "meas tran tb when v(ph0)={:.4f} rise=9 td=30n".format(vdd / 2),
                   f"let f_{tag} = 8/(tb-ta)",

@@ -162,3 +162,9 @@ lock_us is the first of the 32 REF edges under 50 ps.
   transient without either of the two, gave the right point). The ring's bias then relaxed over
   microseconds and its frequency fell whatever VCTRL did. Fix: no `.ic` in the loop deck; VC_FORCE = 1
   at t = 0 already holds VCTRL and VC1 at VCM in the operating point.
+- **Device bypass moved the whole loop's ring 4.5 % slow.** What: in PRECHARGE the loop's ring ran at
+  758.7 MHz (band 3, tt, DIVCLK over 60-90 ns) against 803.8 MHz in the band deck. Cause: with
+  `bypass=1` ngspice skips device evaluations whose terminals moved little; in the 6,464-equation
+  loop that error reached 4.5 %, and 25 ps against 10 ps steps moved the ring another ~1-2 %. Without
+  bypass and with the same 25 ps limit in both decks: 794.7 MHz (band deck) and 794.3 MHz (loop).
+  Fix: no bypass (KLU only), the same step limit in the band and loop decks.
