@@ -168,3 +168,9 @@ lock_us is the first of the 32 REF edges under 50 ps.
   loop that error reached 4.5 %, and 25 ps against 10 ps steps moved the ring another ~1-2 %. Without
   bypass and with the same 25 ps limit in both decks: 794.7 MHz (band deck) and 794.3 MHz (loop).
   Fix: no bypass (KLU only), the same step limit in the band and loop decks.
+- **In the CI run the lock bench hit its 60-minute limit at tt and ff_cold** (tt at 2.0 us of its
+  2.5 us span, ff_cold before its first checkpoint at 1.5 us; ss_hot ran the whole span in 53
+  minutes). Cause: the loop deck costs 1.3-2.3 s of CPU per simulated ns, most at ff_cold, with the
+  corners, `osc`, the own benches and the behavioural loop sharing eight cores. Not fixed: the
+  figures stand in signoff/pending and doc/review.md (R10); the span needed for lock does not fit
+  CI's 75 minutes at any span that would.

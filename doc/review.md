@@ -16,11 +16,31 @@ state. "Open" names the area that will answer it. Figures name the run that made
 | R8 | bias-line noise missing from the jitter budget | IB_RING low-passed in `ring`; `osc` prints df/dIB_RING; the noise line in `noise.py` is open (model) | IB_RING filter pole 53.8 / 47.3 / 62.7 kHz at tt / ss_hot / ff_cold; df/dIB_RING 23.0 / 20.4 / 21.8 MHz/uA (bench `osc`); noise.py open (model) |
 | R9 | spacing budget per pair, worst of eight | `conv` sized for sigma(Vos) <= 2.5 mV; the `phases` bench is open (phases, layout) | open (phases) |
 | R10 | the whole-loop bench cannot run in its time | `lock` is a bench of its own; its runtime is below | noc_pass = 1 at tt, ss_hot, ff_cold (bench `noc`, signoff sim, this issue): pulse start 1.23-2.07 ns after phi2 fully on, pulse end 12.6-15.2 ns before PH2E falls, gaps >= 1.19 ns, early leads >= 0.74 ns, phases >= 18.0 ns, reset 345-431 ps, skews <= 4.4 ps; spur bench open (spur)0 |
-| S1 | window monitor aborts a healthy acquisition | `lock` prints VCTRL's swing after CLOSE and the monitor's trips; the sequencer's rule is open (logic) | RESULT_S1 |
+| S1 | window monitor aborts a healthy acquisition | `lock` prints VCTRL's swing after CLOSE and the monitor's trips; the sequencer's rule is open (logic) | CI run (commit 644b0ed): after CLOSE, VCTRL stayed within 0.849-0.888 V at tt (first 2.0 us) and 0.808-0.839 V at ss_hot (2.5 us), with no VC_LOW or VC_HIGH trip (phase-aligned close); the sequencer's rule is open (logic) |
 | S2 | LOCKED with the loop open after REF starts late | open: sequencer rule and two logic scenarios (`doc/design_review.rst`) | open (logic) |
 | S3 | stopped REF rails VCTRL before the watchdog | `osc` runs the slowest band at VCTRL = VDD (the ring keeps running); watchdog rule open (logic) | `osc_div` runs band 15 at VCTRL = VDD: the ring keeps running (371 MHz at tt) and the divider counts it, so the "ring stops, watchdog freezes" part does not hold here; the rail part does; watchdog open (logic) |
 | S4 | band rows pass where the monitor forces restarts | `osc` measures band ranges between the trip points 0.60 V and 1.10 V | fixed: fmin/fmax/overlap between 0.60 and 1.10 V: 399.7 / 1082.8 MHz / 56.3 % at tt, 356.1 / 994.1 / 36.6 at ss_hot, 507.1 / 1303.4 / 74.0 at ff_cold (bench `osc`, signoff sim); the logic scenarios open (logic) |
 
 ## R10: runtime of the whole-loop bench
 
-RESULT_RUNTIME
+Measured in CI on a clean clone of commit 644b0ed (`.ci/run`, 8 cores; the three corners of `lock`
+ran side by side with `osc`, the own benches and the behavioural loop; whole CI ~63 minutes):
+
+| corner | band, f at VC_MID | Kvco | code | simulated | CPU | rate | outcome |
+|---|---|---|---|---|---|---|---|
+| tt | 3, 808.9 MHz (+1.1 %) | -280.9 MHz/V | 41 | 2.0 us at the last checkpoint | 60 min, then the bench's time-out | ~1.47 s/ns | phase error -170 ps and falling; not locked |
+| ss_hot | 2, 796.4 MHz (-0.45 %) | -212.5 MHz/V | 54 | 2.5 us | 53.0 min | 0.047 us per CPU-minute (1.27 s/ns) | phase error -7 ps, 8 of 32 edges under 50 ps; not locked |
+| ff_cold | 7, 793.4 MHz (-0.8 %) | -324.9 MHz/V | 36 | under 1.5 us | 60 min, then the time-out | > 2.2 s/ns | no checkpoint reached |
+
+Before that, a 20 ns piece of the tt deck (6,464 equations, ~1,250 BSIM4 devices) took 1.7 s/ns on
+the sparse solver; KLU saves ~15 %; device bypass saved ~40 % but moved the ring 4.5 % slow and was
+dropped (doc/failures.md). The transistor loop behaves as the behavioural one: phase-aligned close,
+the band's error pulls VCTRL, VC1 follows through the switched-capacitor zero with its slow tail
+(`doc/plots/lock_tt.png`, `doc/plots/lock_ss_hot.png`). The behavioural loop with tt's measured band,
+Kvco and code (`benches/loop_behav.sp` with the ring at 808.9 MHz and -281 MHz/V, a scratch run) puts
+the first of 32 edges under 50 ps at 4.47 us, so lock is declared at ~5.8 us and power is known at
+~6.3 us: ~2.4 hours of CPU at tt, against 30 minutes targeted and CI's 75. ss_hot needs ~3.3 us.
+The span is therefore 2.5 us and the rows lock and power stay pending. The ways out are a decision
+for the architecture: run `lock` outside the 75-minute CI (a nightly of ~2.5-3.5 hours a corner), a
+start nearer the lock point than the specification's precharged VC_MID allows as written, or a
+faster loop deck.
