@@ -28,7 +28,7 @@ departure is listed at the end with its reason.
 | subcircuit | ports | nominal |
 |---|---|---|
 | `bias_cgm` | `IB_CP IB_UGB IB_RING IB_MON VDD VSS` | constant-gm with start-up; 10, 10, 20, 5 µA at tt |
-| `noc` | `REF REF_D PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VDD VSS` | φ1 while REF low, φ2 while REF high; early copies fall ≥ 0.5 ns first; REF_D = REF + t_d ≈ 4 ns |
+| `noc` | `REF REF_D PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VDD VSS` | φ1 while REF low, φ2 while REF high; early copies fall ≥ 0.5 ns first; REF_D is PH2 delayed ~1.6 ns, so t_d = 3.6 / 4.8 / 6.3 ns at ff_cold / tt / ss_hot (bench `noc`) |
 | `pfd` | `REF_D FB UP UPB DN DNB VDD VSS` | tristate, reset pulse 300–500 ps |
 | `cp` | `UP UPB DN DNB CP_EN FORCE_UP FORCE_DN ICP0 … ICP6 IB_CP IB_UGB VCTRL VDD VSS` | Icp = code × 0.25 µA at IB_CP = 10 µA |
 | `sc_filter` | `VCTRL VC1 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VC_FORCE TRIM_SHORT VCM VDD VSS` | C2 1 pF on VCTRL, Csc 1 pF, C1 20 pF on VC1 |
@@ -64,3 +64,6 @@ inverter driving 20 fF, on the lane supply VDDL of its own.
 - `vc_mon` takes `IB_MON` for its comparators.
 - `phase_buf` is a SPICE level above its two leaves, `conv` and `pbuf_drv`, so that only leaves are
   listed as cells.
+- REF_D is taken from PH2 rather than straight from REF, so that the pump pulse's start follows
+  the non-overlap clocks' own delay (R1 margins at every corner); t_d is then 3.6-6.3 ns, not
+  "about 4 ns", and alpha in the model takes t_d and phi1's delay from the `noc` bench.
