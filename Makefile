@@ -1,6 +1,6 @@
 # Multiphase receive-clock PLL: build and test.
 #   make netlist   xschem leaves -> build/xschem/NAME.spice
-#   make lock      the transistor loop locking at tt (signoff's lock bench at one corner)
+#   make lock      the transistor loop at tt, N = 32 (signoff's lock bench at one corner)
 #   make test      what CI runs: behavioural loop, own benches and signoff run, side by side
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -32,8 +32,9 @@ T_CLOSE = 120e-9         # PRECHARGE (VC_FORCE = 1, CP_EN = 0) until here, then 
 # A symmetric ring sits on its balanced DC point until round-off grows (at a time that depends on
 # the solver): a 200 uA, 0.3 ns current pulse into stage 0's O0P at t = 0 starts it (bench only).
 KICK = "Ikick 0 {x}.o0p pulse(0 200u 0 50p 50p 200p 1)"
-# Longest span: ~1.35 s of CPU per simulated ns at tt (R10, doc/review.md), so that the three
-# corners, run side by side, end within CI's 75 minutes.
+# Longest span, chosen for CI's 75 minutes from ~1.35 s of CPU per simulated ns at tt. In the CI
+# run the corners cost 1.3-2.3 s/ns and tt and ff_cold hit the bench's 60-minute limit before it
+# (doc/review.md, R10); the span that lock needs (~3.3-6.3 us) does not fit CI at all.
 T_STOP = float(os.environ.get("PLL_LOCK_TSTOP", "2.5e-6"))
 T_FIRST_CHECK = 1.5e-6   # first look for lock; then every T_CHECK_STEP until lock + 0.5 us
 T_CHECK_STEP = 0.25e-6
@@ -201,8 +202,8 @@ def loop_deck(vdd, n, band, code, ref_delay, t_stop):
               " force_dn vc_force trim_short ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vc_low vc_high"
               " vctrl vdd 0 pll"]
     lines += [f"xl{k} ph{k} vddl 0 lane_load" for k in range(8)]
-    # VC_FORCE = 1 at t = 0 holds VCTRL and VC1 at VCM (VC_MID) in the operating point. No .ic:
-    # with device bypass, ngspice's .ic initial solution landed on a false one (doc/failures.md).
+    # VC_FORCE = 1 at t = 0 holds VCTRL and VC1 at VCM (VC_MID) in the operating point, so no .ic
+    # is needed (an .ic with device bypass once gave a false initial solution, doc/failures.md).
     lines += [KICK.format(x="xpll.xvco"),
               f".options {SPICE_OPTIONS}",
               f".save {SAVED}",

@@ -130,8 +130,9 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   and, with several analyses in one deck, `rshunt=1e12` (see the ring's note).
 - **The whole transistor loop ran at ~1.7 s per simulated ns at tt** (20 ns test of 6,464 equations,
   ~1,250 BSIM4 devices: 4.7 Newton iterations a time point, device load 70 % of the time). Cause: the
-  device evaluations. Fix: KLU and device bypass (`.options klu bypass=1`): ~1.0 s/ns. Larger steps
-  did not help: two thirds of the steps are set by the local error, not by the 25 ps limit.
+  device evaluations. Fix, in part: KLU (~15 %). Device bypass made it ~1.0 s/ns but was dropped
+  (below: it moved the ring 4.5 % slow), so the loop runs at 1.3-2.3 s/ns. Larger steps did not
+  help: two thirds of the steps are set by the local error, not by the 25 ps limit. Not fixed.
 
 ## Bring-up of the loop: blocks swapped to transistors one at a time
 
