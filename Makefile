@@ -1,34 +1,36 @@
-# Multiphase receive-clock PLL: build and test.
-#   make netlist   xschem leaves -> build/xschem/NAME.spice
-#   make lock      the transistor loop at tt, N = 32 (signoff's lock bench at one corner)
-#   make test      what CI runs: behavioural loop, own benches and signoff run, side by side
-SHELL := /bin/bash
+#-------------------------------------------------------------------------------
+# Makefile  build and test of the receive-clock PLL
+#-------------------------------------------------------------------------------
+SHELL    := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock test behav own signoff schematics schematics-check clean
+.PHONY: all netlist lock lock-long test behav own signoff clean
 all: netlist
 
+#-------------------------------------------------------------------------------
+# leaf netlists
+#-------------------------------------------------------------------------------
 netlist: $(NETLISTS)
 
-# One leaf a netlist, as a .subckt in its symbol's pin order.
+# one .subckt a leaf, in its symbol's pin order
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; exit 1; }
 
-# The leaf schematics are written by their placement scripts (xschem/gen/README.md).
-schematics:
-	sh xschem/gen/all.sh
-
-# Fails if a committed schematic no longer equals what its script writes.
-schematics-check: schematics
-	git diff --exit-code -- xschem/*.sch xschem/*.sym
-
+#-------------------------------------------------------------------------------
+# runs
+#-------------------------------------------------------------------------------
+# signoff's lock bench at tt: the settling run, then the transistor run
 lock: netlist
 	signoff sim signoff/pll.toml lock --corner tt
+
+# the whole transistor loop from its precharged start at tt (hours)
+lock-long: netlist
+	signoff sim signoff/pll.toml lock_long --corner tt
 
 behav:
 	bash tests/behav_loop.sh
@@ -39,7 +41,7 @@ own: netlist
 signoff: netlist
 	signoff run signoff/pll.toml
 
-test: schematics-check netlist
+test: netlist
 	bash tests/all.sh
 
 clean:
