@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# sim.py  ngspice runs and figures for the command benches
+# ------------------------------------------------------------------------------
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix")
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{name} is not set (the bench runs under signoff)")
+    return value
+
+
+def figure(name, value):
+    text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
+    print(f"{name} = {text}", flush=True)
+
+
+def note(text):
+    # free text must never read as a figure (word = value)
+    print("# " + text.replace("=", ":"), flush=True)
+
+
+def header(vdd):
+    return (f"* command bench deck\n"
+            f".include {env('SIGNOFF_HEADER')}\n"
+            f".include {env('SIGNOFF_NETLIST')}\n"
+            f".include {ROOT}/spice/vco.spice\n"
+            f".param vdd={vdd}\n")
+
+
+def failures(log_text):
+    return [line for line in log_text.splitlines()
+            if line.lower().startswith(("error", "fatal"))
+            or any(mark in line.lower() for mark in FAILURE_MARKS)]
+
+
+def rising_edges(t, v, level):
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# batch run
+# ------------------------------------------------------------------------------
+class Sim:
+    cpu_s = 0.0
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+    def run(self, name, text, timeout_s):
+        deck = os.path.join(self.workdir, name + ".sp")
+        log = os.path.join(self.workdir, name + ".log")
+        with open(deck, "w") as f:
+            f.write(text)
+        before = cpu_of_children()
+        try:
+            with open(log, "w") as out:
+                proc = subprocess.run(["ngspice", "-b", deck], cwd=self.workdir, stdout=out,
+                                      stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            sys.exit(f"{name} timed out after {timeout_s} s")
+        Sim.cpu_s += cpu_of_children() - before
+        text_log = open(log).read()
+        bad = failures(text_log)
+        if proc.returncode != 0 or bad:
+            sys.exit(f"ngspice failed in {name} (exit {proc.returncode}): {bad[:3]}; see {log}")
+        return text_log
+
+
+# ------------------------------------------------------------------------------
+# pipe-mode run with checkpoints
+# ------------------------------------------------------------------------------
+class Session:
+    """A transient that stops at checkpoints, writes its saved vectors and can resume."""
+
+    def __init__(self, workdir, name, deck_text, saved):
+        self.workdir, self.name, self.saved = workdir, name, saved
+        self.deck = os.path.join(workdir, name + ".sp")
+        self.log = os.path.join(workdir, name + ".log")
+        with open(self.deck, "w") as f:
+            f.write(deck_text)
+        self.out = open(self.log, "w")
+        self.before = cpu_of_children()
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck], cwd=workdir,
+                                     stdin=subprocess.PIPE, stdout=self.out,
+                                     stderr=subprocess.STDOUT, text=True)
+        self.k = 0
+        self.send("set num_threads=1")
+
+    def send(self, cmd):
+        self.proc.stdin.write(cmd + "\n")
+        self.proc.stdin.flush()
+
+    def run_to(self, t, timeout_s):
+        self.k += 1
+        data_file = os.path.join(self.workdir, f"{self.name}.txt")
+        marker = os.path.join(self.workdir, f"{self.name}.done{self.k}")
+        self.send("delete all")
+        self.send(f"stop when time > {t:.6e}")
+        self.send("run" if self.k == 1 else "resume")
+        self.send(f"wrdata {data_file} {' '.join(self.saved)}")
+        self.send(f"shell touch {marker}")
+        start = time.time()
+        while not os.path.exists(marker):
+            if self.proc.poll() is not None:
+                sys.exit(f"ngspice ended in {self.name} (exit {self.proc.returncode}); "
+                         f"see {self.log}")
+            if time.time() - start > timeout_s:
+                self.proc.kill()
+                sys.exit(f"{self.name} timed out before {t * 1e6:.3f} us")
+            time.sleep(1)
+        os.remove(marker)
+        self.out.flush()
+        bad = failures(open(self.log).read())
+        if bad:
+            sys.exit(f"ngspice failed in {self.name}: {bad[:3]}; see {self.log}")
+        data = np.loadtxt(data_file)
+        if data.ndim != 2 or data.shape[1] != 2 * len(self.saved):
+            sys.exit(f"{data_file} is malformed")
+        return data[:, [0] + list(range(1, 2 * len(self.saved), 2))]
+
+    def close(self):
+        self.send("quit")
+        try:
+            self.proc.communicate(timeout=120)
+        except subprocess.TimeoutExpired:
+            self.proc.kill()
+        self.out.close()
+        Sim.cpu_s += cpu_of_children() - self.before

@@ -1,0 +1,98 @@
+// -----------------------------------------------------------------------------
+// lock_detect.sv  lock and loss-of-lock detection
+// -----------------------------------------------------------------------------
+// FB is counted in its own domain and handed to REF as Gray code through two
+// flip-flops, so a sample caught mid-change is off by one count at most; the
+// +/-1 tolerance of a good window absorbs it.
+
+module lock_detect #(
+    parameter int WINDOW      = 64,   // REF cycles a window
+    parameter int LOCK_GOOD   = 4,    // good windows in a row to lock
+    parameter int LOSS_BAD    = 2     // bad windows in a row to unlock
+) (
+    input  logic clk_ref,
+    input  logic rst_n,
+    input  logic fb,
+    input  logic loop_closed,         // CP_EN and not VC_FORCE, TRIM_SHORT
+    output logic locked
+);
+
+    localparam int CW = 8;
+
+    // -------------------------------------------------------------------------
+    // FB-domain Gray counter
+    // -------------------------------------------------------------------------
+    logic [CW-1:0] fb_count, fb_gray;
+
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) fb_count <= '0;
+        else        fb_count <= fb_count + 1'b1;
+
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) fb_gray <= '0;
+        else        fb_gray <= (fb_count + 1'b1) ^ ((fb_count + 1'b1) >> 1);
+
+    // -------------------------------------------------------------------------
+    // hand-over to REF
+    // -------------------------------------------------------------------------
+    logic [CW-1:0] gray_meta, gray_sync, fb_seen;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= fb_gray;
+            gray_sync <= gray_meta;
+        end
+
+    for (genvar i = 0; i < CW; i++) begin : g_bin
+        assign fb_seen[i] = ^(gray_sync >> i);
+    end
+
+    // -------------------------------------------------------------------------
+    // windows of REF cycles
+    // -------------------------------------------------------------------------
+    localparam int RW = $clog2(WINDOW);
+
+    logic [RW-1:0]             ref_count;
+    logic [CW-1:0]             fb_start;
+    logic [CW-1:0]             fb_delta;
+    logic                      window_end, good, bad;
+
+    assign window_end = (ref_count == RW'(WINDOW - 1));
+    assign fb_delta   = fb_seen - fb_start - CW'(WINDOW);
+    assign good       = (fb_delta == '0) || (fb_delta == CW'(1)) || (fb_delta == '1);
+    assign bad        = !good;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            ref_count <= '0;
+            fb_start  <= '0;
+        end else begin
+            ref_count <= ref_count + 1'b1;
+            if (window_end) fb_start <= fb_seen;
+        end
+
+    // -------------------------------------------------------------------------
+    // lock decision
+    // -------------------------------------------------------------------------
+    logic [2:0] good_run, bad_run;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            good_run <= '0;
+            bad_run  <= '0;
+            locked   <= 1'b0;
+        end else if (!loop_closed) begin
+            good_run <= '0;
+            bad_run  <= '0;
+            locked   <= 1'b0;
+        end else if (window_end) begin
+            good_run <= good ? ((good_run < 3'(LOCK_GOOD)) ? good_run + 1'b1 : good_run) : '0;
+            bad_run  <= bad  ? ((bad_run  < 3'(LOSS_BAD))  ? bad_run  + 1'b1 : bad_run)  : '0;
+            if (good && good_run + 1'b1 >= 3'(LOCK_GOOD)) locked <= 1'b1;
+            else if (bad && bad_run + 1'b1 >= 3'(LOSS_BAD)) locked <= 1'b0;
+        end
+
+endmodule
