@@ -30,7 +30,7 @@ lock: netlist
 
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist
-	signoff sim signoff/pll.toml lock_long --corner tt
+	signoff sim sweeps/lock_long.toml lock_long --corner tt
 
 behav:
 	bash tests/behav_loop.sh

@@ -1,56 +1,136 @@
-Second review of the plan: cases that held
-============================================
+.. ------------------------------------------------------------------------------
+.. design_review.rst  review findings, their fixes and tests
+.. ------------------------------------------------------------------------------
 
-A second review read the plan and the specification (nothing was simulated) and found four cases.
-Each case below held for the plan as written; how the project answers it, and the run that shows it,
-is in ``doc/review.md`` (rows S1-S4). Where the part that must answer a case is not built yet, the
-rule it must follow is written here and the case stands in ``signoff/pending``.
+1. Review table
+===============
 
-S1. The window monitor aborts a healthy acquisition
-----------------------------------------------------
-At CLOSE the band may be a few per cent off, so the first pump pulses can last tens of ns. C2 alone
-takes the charge during phi2, and VCTRL can swing from VC_MID past the monitor's 0.60 V trip within
-two or three REF edges. If the sequencer answers VC_LOW/VC_HIGH at once after CLOSE, a normal
-acquisition is sent back to PRECHARGE and a new trim, at random.
+The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
+the first transistor loop. Each row gives the failing case, its severity, the fix or the reason
+there is none, and the test or run that covers it with what that run printed. Severity is
+*serious* where the failing case stops lock, calibration or a row of the specification, and
+*moderate* where it costs margin or time. A part that is not built yet is named as open, and its
+case stands in ``signoff/pending``.
 
-Rule for ``pll_seq`` (not built yet): in LOCK_WAIT, VC_LOW/VC_HIGH are ignored until the LOCK_WAIT
-timeout; in LOCKED they count only after they have held for 64 REF cycles in a row. The transistor
-``lock`` bench reports how far VCTRL swings after CLOSE (``vctrl_min_v``, ``vctrl_max_v``) and how
-often the monitor trips (``vc_low_rises``, ``vc_high_rises``) in a real acquisition.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 30 31
 
-S2. LOCKED with the loop open after REF starts late or pauses
--------------------------------------------------------------
-If the watchdog resumes the sequencer at LOCK_WAIT whatever state REF stopped in, a REF that starts
-after reset, or pauses during band search or trim, skips the calibration and leaves the loop open
-(VC_FORCE = 1, CP_EN = 0). A band within 1.6 % of the target then passes the 64-cycle count test and
-LOCKED is set on an unlocked clock.
-
-Rule for ``pll_seq`` and ``lock_detect`` (not built yet): after a REF loss, resume at LOCK_WAIT only if
-REF stopped in LOCK_WAIT or LOCKED, otherwise restart at BIAS_WAIT; LOCKED may be set only while
-CP_EN = 1, VC_FORCE = 0 and TRIM_SHORT = 0. A logic scenario with REF absent at reset release and one
-with REF pausing during band search must end in a real lock.
-
-S3. A stopped REF rails VCTRL before the watchdog acts
-------------------------------------------------------
-With REF stopped high, phi2 stays on and the pump's DN pulse, set by the next FB edge, charges C2
-alone: 13 uA for about three FB periods (80 ns) on 1 pF is about 1 V, so VCTRL reaches the rail
-before a watchdog of three FB periods trips, and no hold-over frequency is left. The plan also feared
-the ring stops at the rail, so that FB, the watchdog and LOCKED all freeze.
-
-In this design the ring's tail current is mostly IB_RING ("light starving"), so the ring keeps
-running with VCTRL at VDD; the ``osc`` bench's R6 sweep runs the slowest band at VCTRL = VDD with the
-divider counting. Rule for the REF watchdog (not built yet): after CLOSE it is clocked from the /4
-output and trips about 60 ns after the last REF edge; a trip forces CP_EN = 0, clears LOCKED and
-asserts TRIM_SHORT so that C1 holds VCTRL.
-
-S4. Band rows pass where the monitor forces endless restarts
-------------------------------------------------------------
-If a band's range is measured between VC_LO and VC_HI, the top band can reach 800 MHz only below the
-monitor's 0.60 V trip, so ``band_ceiling`` passes while the sequencer, at that frequency, steps
-bands for ever. The same holds near 600 MHz at VC_HI.
-
-Answer: the ``osc`` bench measures every band's range between the monitor's trip points, 0.60 V and
-1.10 V, for ``fmin_mhz``, ``fmax_mhz`` and ``overlap_pct`` (stricter than the window's ends, which it
-prints beside them as ``fmin_win_mhz``, ``fmax_win_mhz``, ``overlap_win_pct``). Rule for the logic's
-bench (not built yet): the scenarios on the ss_hot and ff_cold tables run on to a stable LOCKED at
-600 and at 800 MHz.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The pump's pulse lands on the switched capacitor's edges, so α and the bandwidth follow a
+       race of gate delays.
+     - serious
+     - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
+     - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold, pulse start
+       1.23-2.07 ns after φ2 is fully on. The spur at ±1 ns is open (bench ``spur``).
+   * - R2
+     - Trim forcing drives the pump out of compliance.
+     - serious
+     - TRIM_SHORT ties VCTRL to VC1 while forcing, so the charge ramps C1 + C2 + Csc.
+     - Bench ``cp``: trim_step_err_pct -0.36, -0.41, -0.65 % at tt, ss_hot, ff_cold, VCTRL
+       inside the window.
+   * - R3
+     - Trim counts too coarse, passes off-centre.
+     - serious
+     - M = 4096 and passes that return to their start (logic); quantisation in the model.
+     - Open (logic bench compares the code with the trim equation; ``model``).
+   * - R4
+     - The trim divides by bad counts.
+     - serious
+     - Δc accepted only where it maps to codes 16-127, else TRIM_FAIL and the default code.
+     - Open (logic scenario with Δc of 0, negative and overflowing).
+   * - R5
+     - The lock point falls outside the window, or drifts there.
+     - serious
+     - Per-band tuning of 18 % or more, ``vc_mon`` window comparators, band step on a trip.
+     - Bench ``bias``: trips 0.600/0.622 V and 1.102/1.079 V at 1.8 V. Bench ``osc``: overlap
+       between the trip points 56.3, 36.6, 74.0 % at tt, ss_hot, ff_cold. Logic open.
+   * - R6
+     - A lost reference runs the loop away and leaves LOCKED set; the fastest band outruns the
+       divider.
+     - serious
+     - REF watchdog (logic); the divider counts every band at VCTRL = 0 and VDD.
+     - Own bench ``osc_div`` (CI at tt): band 0 at VCTRL = 0 (1251.5 MHz) and band 15 at VDD
+       (371 MHz) divided by exactly 32. Watchdog open (logic).
+   * - R7
+     - N or registers changed while running; reset mid-sequence.
+     - moderate
+     - The divider starts itself from every state and takes NSEL at terminal count; shadow
+       registers (logic).
+     - Own bench ``div`` (CI at tt): div_pass = 1 at tt, ss_hot, ff_cold. Registers open.
+   * - R8
+     - Bias-line noise missing from the jitter budget.
+     - moderate
+     - IB_RING low-passed at the ring (pole 47-63 kHz); a line of its own in the noise budget.
+     - Bench ``osc``: df/dIB_RING 20.4-23.0 MHz/µA. Noise budget open (``model``).
+   * - R9
+     - Spacing budget stacked per path but judged per pair, worst of eight.
+     - serious
+     - Per-path σ of 1.45 ps or less; converter σVos of 2.5 mV or less.
+     - Open (bench ``phases``); see V1.
+   * - R10
+     - The whole-loop bench cannot run in CI's time.
+     - serious
+     - Lock by two runs (V3); the whole loop from precharge is ``make lock-long``, outside CI.
+     - Bench ``lock`` (section 2).
+   * - S1
+     - The window monitor aborts a healthy acquisition.
+     - serious
+     - In LOCK_WAIT the sequencer ignores VC_LOW/VC_HIGH until its timeout; in LOCKED they count
+       after 64 REF cycles.
+     - Bench ``lock``, settling run: VCTRL's swing after the close and the monitor's trips
+       (section 2). Sequencer open (logic).
+   * - S2
+     - LOCKED with the loop open after REF starts late or pauses.
+     - serious
+     - Resume at LOCK_WAIT only from LOCK_WAIT or LOCKED; LOCKED only with the loop closed.
+     - ``lock_detect`` clears LOCKED while the loop is open (input loop_closed). Scenarios open
+       (logic).
+   * - S3
+     - A stopped REF rails VCTRL before the watchdog acts.
+     - serious
+     - Watchdog clocked from the ÷4 output, trip about 60 ns after the last REF edge, then
+       TRIM_SHORT.
+     - ``osc_div``: the slowest band runs at VCTRL = VDD and is counted. Watchdog open (logic).
+   * - S4
+     - Band rows pass where the monitor forces endless restarts.
+     - moderate
+     - Band ranges between the monitor's trip points.
+     - Bench ``osc``: fmin, fmax, overlap between 0.60 and 1.10 V. Corner scenarios open (logic).
+   * - V1
+     - The phase path's mismatch breaks spacing and duty (6.4 ps σ a path at tt against 1.25).
+     - serious
+     - Redesign of the ring's pairs and the converters (complementary outputs, fast decision
+       node).
+     - Open (bench ``phases``, 30 samples at ss_hot).
+   * - V2
+     - VCTRL is held against VSS while the ring is steered from VDD: ∂f/∂VDD above |Kvco|.
+     - serious
+     - Return the filter's capacitors to the V-to-I device's rail.
+     - Open; ``osc`` is to print Δf/ΔVDD.
+   * - V3
+     - The lock bench does not use two runs and starts phase-aligned from an ideal source.
+     - serious
+     - Two-run lock bench, at least 2 ns of error at the close, REF from a kit inverter.
+     - Bench ``lock`` (section 2); ``make lock-long``.
+   * - V4
+     - The band rows' window is neither the window's ends nor the monitor's.
+     - moderate
+     - Trip points found at the corner's supply in the same run.
+     - Open (bench ``osc``).
+   * - V5
+     - The steps windows do not fit CI.
+     - moderate
+     - Steps from the settling run's voltages, 30 REF edges, one run a step.
+     - Open (bench ``steps``).
+   * - V6
+     - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
+       of +128 ps.
+     - serious
+     - Dummies on the VC1 side as on the VCTRL side.
+     - ``lock`` prints static_offset_ps (section 2); ``cp`` to print the net charge a side.

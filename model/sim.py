@@ -57,6 +57,34 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
+def read_raw(path, names):
+    """Vectors of an ngspice binary raw file; every name asked for must be in it."""
+    try:
+        blob = open(path, "rb").read()
+    except OSError:
+        sys.exit(f"{path} is missing")
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        sys.exit(f"{path} is not a binary raw file")
+    head = blob[:mark].decode("ascii", "replace").splitlines()
+    try:
+        count = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        first = head.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        sys.exit(f"{path} has no readable header")
+    labels = [head[first + i].split()[1].lower() for i in range(count)]
+    values = np.frombuffer(blob, dtype="<f8", offset=mark + 8)
+    if values.size < count * points:
+        sys.exit(f"{path} holds {values.size} values, not {count * points}")
+    table = values[:count * points].reshape(points, count)
+    vectors = {label: table[:, i] for i, label in enumerate(labels)}
+    missing = [name for name in ["time"] + list(names) if name.lower() not in vectors]
+    if missing:
+        sys.exit(f"{path} lacks {missing}")
+    return {name: vectors[name.lower()] for name in ["time"] + list(names)}
+
+
 # ------------------------------------------------------------------------------
 # batch run
 # ------------------------------------------------------------------------------
@@ -66,15 +94,18 @@ class Sim:
     def __init__(self, workdir):
         self.workdir = workdir
 
-    def run(self, name, text, timeout_s):
+    def run(self, name, text, timeout_s, raw=False):
         deck = os.path.join(self.workdir, name + ".sp")
         log = os.path.join(self.workdir, name + ".log")
+        command = ["ngspice", "-b", deck]
+        if raw:
+            command[2:2] = ["-r", os.path.join(self.workdir, name + ".raw")]
         with open(deck, "w") as f:
             f.write(text)
         before = cpu_of_children()
         try:
             with open(log, "w") as out:
-                proc = subprocess.run(["ngspice", "-b", deck], cwd=self.workdir, stdout=out,
+                proc = subprocess.run(command, cwd=self.workdir, stdout=out,
                                       stderr=subprocess.STDOUT, timeout=timeout_s)
         except subprocess.TimeoutExpired:
             sys.exit(f"{name} timed out after {timeout_s} s")

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The behavioural loop (benches/loop_behav.sp) on plain ngspice, no kit: it must lock.
-# Runs the deck in a temporary folder, prints its figures, and exits non-zero on an ngspice error,
-# a missing figure, or locked != 1.
+# ------------------------------------------------------------------------------
+# behav_loop.sh  behavioural loop on plain ngspice must lock
+# ------------------------------------------------------------------------------
 set -u
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 DECK="$ROOT/benches/loop_behav.sp"

@@ -1,11 +1,8 @@
 #!/usr/bin/env bash
-# Own benches at tt (no row of the specification): each deck prints its figures and pass figures
-# against the architecture's budget; this script fails unless every pass figure is 1, or the miss
-# is listed in signoff/pending under own:BENCH (a listed miss does not fail CI).
-#   noc:     non-overlap and REF_D timing margins against the detector's pulses (R1)
-#   div:     the /4 at its top frequency, div678 from each unused state and at each NSEL (R6, R7)
-#   osc_div: the divider counting the fastest band at VCTRL = 0 and the slowest at VDD (R6, S3)
-# The benches run side by side, one signoff sim (one ngspice thread) each.
+# ------------------------------------------------------------------------------
+# own_benches.sh  own benches at tt against their budgets
+# ------------------------------------------------------------------------------
+# A miss listed in signoff/pending under own:BENCH does not fail CI.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 benches="noc:noc_pass div:div_pass osc_div:div_ok_fast,div_ok_slow"

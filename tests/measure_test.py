@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# measure_test.py  tests of the benches' own measurement code
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lock_bench  # noqa: E402
+import osc_post  # noqa: E402
+from sim import read_raw, rising_edges  # noqa: E402
+
+results = []
+
+
+def check(name, ok):
+    results.append((name, bool(ok)))
+    print(f"{'pass' if ok else 'FAIL'}  {name}")
+
+
+def fails(function, *args):
+    try:
+        function(*args)
+    except (ValueError, IndexError, SystemExit, TypeError):
+        return True
+    return False
+
+
+def errors_of(name):
+    return np.loadtxt(os.path.join(CASES, name), comments="#") * 1e-12
+
+
+# ------------------------------------------------------------------------------
+# lock criterion
+# ------------------------------------------------------------------------------
+start, mean = lock_bench.settled(errors_of("settling_errors_ps.txt"))
+check("settles at edge 11", start == 11)
+check("static offset 100 ps", mean is not None and abs(mean - 100e-12) < 0.5e-12)
+
+start, mean = lock_bench.settled(errors_of("wide_errors_ps.txt"))
+check("30 ps either side does not settle", start is None)
+start, _ = lock_bench.settled(errors_of("wide_errors_ps.txt") * 0.8)
+check("24 ps either side settles", start == 0)
+check("31 edges do not settle", lock_bench.settled(np.zeros(31))[0] is None)
+check("NaN error fails", fails(lock_bench.settled, [0.0] * 40 + [float("nan")]))
+check("garbled list fails", fails(lock_bench.settled, [[0.0, 1.0]] * 40))
+
+# ------------------------------------------------------------------------------
+# phase error: FB less REF_D
+# ------------------------------------------------------------------------------
+t_refd = np.arange(10) * 40e-9 + 5e-9
+t_fb = t_refd + 100e-12
+_, err = lock_bench.phase_errors(t_refd, t_fb, 0.0)
+check("FB late reads +100 ps", np.allclose(err, 100e-12))
+_, err = lock_bench.phase_errors(t_fb, t_refd, 0.0)
+check("FB early reads -100 ps", np.allclose(err, -100e-12))
+_, err = lock_bench.phase_errors(t_refd, t_fb, 100e-9)
+check("edges before the close left out", len(err) == 7)
+
+t = np.linspace(0, 10e-9, 10001)
+v = np.where(t > 3e-9, 1.8, 0.0)
+edges = rising_edges(t, v, 0.9)
+check("one rising edge at 3 ns", len(edges) == 1 and abs(edges[0] - 3e-9) < 2e-12)
+check("no edge in a falling step", len(rising_edges(t, 1.8 - v, 0.9)) == 0)
+
+# ------------------------------------------------------------------------------
+# transistor run: count, sign and shrink
+# ------------------------------------------------------------------------------
+t_div = np.arange(32 * 5) * 1.25e-9
+t_fb = t_div[::32]
+check("32 DIVCLK edges a FB period", lock_bench.counts_per_period(t_fb, t_div) == [32] * 4)
+check("a missing DIVCLK edge counts 31",
+      lock_bench.counts_per_period(t_fb, np.delete(t_div, 40))[1] == 31)
+
+check("shrink 300 -> 50 ps passes", lock_bench.right_correction(400e-12, 150e-12, 100e-12))
+check("shrink 300 -> 160 ps fails", not lock_bench.right_correction(400e-12, 260e-12, 100e-12))
+check("growth fails", not lock_bench.right_correction(150e-12, 400e-12, 100e-12))
+check("shrink below the offset passes", lock_bench.right_correction(-200e-12, 0.0, -50e-12))
+
+# f falls as VCTRL rises: a late FB needs VCTRL down
+check("late FB, VCTRL down, Kvco < 0", lock_bench.right_sign(-1e-3, 400e-12, 100e-12, -280e6))
+check("late FB, VCTRL up, Kvco < 0", not lock_bench.right_sign(1e-3, 400e-12, 100e-12, -280e6))
+check("early FB, VCTRL up, Kvco < 0", lock_bench.right_sign(1e-3, -200e-12, 100e-12, -280e6))
+check("late FB, VCTRL up, Kvco > 0", lock_bench.right_sign(1e-3, 400e-12, 100e-12, 280e6))
+check("no error, no sign", not lock_bench.right_sign(1e-3, 100e-12, 100e-12, -280e6))
+
+# ------------------------------------------------------------------------------
+# raw files
+# ------------------------------------------------------------------------------
+check("garbled raw fails", fails(read_raw, os.path.join(CASES, "garbled.raw"), ["v(fb)"]))
+check("missing raw fails", fails(read_raw, os.path.join(CASES, "none.raw"), ["v(fb)"]))
+
+# ------------------------------------------------------------------------------
+# band overlap
+# ------------------------------------------------------------------------------
+low = [700.0, 600.0, 500.0]
+high = [800.0, 720.0, 610.0]
+check("least overlap 10 of 110 MHz", abs(osc_post.overlap(low, high) - 10 / 110 * 100) < 1e-9)
+check("overlap order reversed", abs(osc_post.overlap(low[::-1], high[::-1])
+                                    - 10 / 110 * 100) < 1e-9)
+check("a gap is negative", osc_post.overlap([700.0, 550.0], [800.0, 690.0]) < 0)
+check("a pair under 600 MHz does not count",
+      abs(osc_post.overlap([700.0, 590.0, 400.0, 100.0], [800.0, 720.0, 595.0, 300.0])
+          - 5 / 130 * 100) < 1e-9)
+check("missing band fails", fails(osc_post.overlap, [700.0, 600.0], [800.0]))
+
+failed = [name for name, ok in results if not ok]
+print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
+sys.exit(1 if failed else 0)
