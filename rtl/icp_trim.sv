@@ -6,7 +6,7 @@ module icp_trim #(
     parameter int FORCE_CYCLES = 8,     // k, REF periods of forced current
     parameter int WAIT_CYCLES  = 16,
     parameter int COUNT_CYCLES = 4096,  // M
-    parameter int DC_TARGET    = 215,   // count difference of a trimmed pump
+    parameter int DC_TARGET    = 215,   // count difference of a trimmed pump, see below
     parameter int PASSES       = 2,
     parameter int CODE_MIN     = 16,
     parameter int CODE_MAX     = 127,
@@ -27,6 +27,9 @@ module icp_trim #(
     output logic          done
 );
 
+    // With TRIM_SHORT the forced charge lands on C1 + C2 + Csc (22.0 pF), so for
+    // 800 kHz DC_TARGET = 2 pi fc (C1 + C2) M k / (Reff C1 (C1 + C2 + Csc) fref^2),
+    // 215 with Reff = 58.4 kOhm; the capacitors' and the unit current's spread cancel.
     typedef enum logic [3:0] {
         IDLE, DOWN_HALF, WAIT_LOW, COUNT_LOW, UP_FULL, WAIT_HIGH, COUNT_HIGH,
         DOWN_BACK, DIVIDE, JUDGE, FINISHED
@@ -140,7 +143,8 @@ module icp_trim #(
                     divisor   <= {1'b0, difference[CW-1:0], 1'b0};
                     remainder <= '0;
                     bit_count <= '0;
-                    phase     <= difference_bad ? JUDGE : DIVIDE;
+                    if (difference_bad) phase <= JUDGE;
+                    else                phase <= DIVIDE;
                 end
 
                 DIVIDE: begin

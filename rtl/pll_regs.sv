@@ -129,10 +129,10 @@ module pll_regs #(
     // -------------------------------------------------------------------------
     localparam int PAD = 16 - CW;
 
-    logic [15:0] low_wide, high_wide;
+    logic [7:0] low_0, low_1, high_0, high_1;
 
-    assign low_wide  = {{PAD{1'b0}}, count_low};
-    assign high_wide = {{PAD{1'b0}}, count_high};
+    assign {low_1, low_0}   = {{PAD{1'b0}}, count_low};
+    assign {high_1, high_0} = {{PAD{1'b0}}, count_high};
 
     always_comb
         case (address)
@@ -143,10 +143,10 @@ module pll_regs #(
             STATUS:    read_data = {calibration_fail, ref_lost, locked, 1'b0, state};
             BAND_USED: read_data = {4'b0, band};
             CODE_USED: read_data = {1'b0, code};
-            LOW_0:     read_data = low_wide[7:0];
-            LOW_1:     read_data = low_wide[15:8];
-            HIGH_0:    read_data = high_wide[7:0];
-            HIGH_1:    read_data = high_wide[15:8];
+            LOW_0:     read_data = low_0;
+            LOW_1:     read_data = low_1;
+            HIGH_0:    read_data = high_0;
+            HIGH_1:    read_data = high_1;
             FLAGS:     read_data = {4'b0, nsel_refused, vc_high, vc_low, calibration_fail};
             default:   read_data = 8'h00;
         endcase

@@ -7,7 +7,7 @@ module pll_seq #(
     parameter int PRECHARGE_CYCLES = 16,
     parameter int LOCK_TIMEOUT     = 2048,
     parameter int MONITOR_HOLD     = 64,    // monitor cycles in a row that count in LOCKED
-    parameter int FB_SILENT        = 4,     // REF cycles without FB that mean FB is lost
+    parameter int FB_SILENT        = 2,     // REF cycles without FB that mean FB is lost
     parameter int FB_BACK          = 16,    // REF cycles of FB before leaving FB_LOST
     parameter int TRIM_ATTEMPTS    = 3,
     parameter int CW               = 14
@@ -136,7 +136,7 @@ module pll_seq #(
     // -------------------------------------------------------------------------
     logic [TW-1:0] timer;
     logic [1:0]    attempts;
-    logic          band_stepped, resumable;
+    logic          band_stepped, resumable, restarting;
     logic [3:0]    next;
 
     // VCTRL low asks for more frequency, so a faster band (lower code)
@@ -171,12 +171,13 @@ module pll_seq #(
             default:     ;
         endcase
 
-        // REF loss outranks every state, a register restart every state but REF_LOST
-        if (trip_seen)                      next = REF_LOST;
-        else if (state == REF_LOST)         ;
-        else if (restart_full)              next = BIAS_WAIT;
-        else if (restart_precharge)         next = PRECHARGE;
+        // REF loss outranks every state; a register write never cuts the bias wait short
+        if (trip_seen)       next = REF_LOST;
+        else if (restarting) next = restart_full ? BIAS_WAIT : PRECHARGE;
     end
+
+    assign restarting = !trip_seen && state != REF_LOST
+                        && (restart_full || (restart_precharge && state != BIAS_WAIT));
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
@@ -190,7 +191,7 @@ module pll_seq #(
             calibration_fail <= 1'b0;
         end else begin
             state <= next;
-            timer <= (next != state) ? '0 : timer + 1'b1;
+            timer <= (next != state || restarting) ? '0 : timer + 1'b1;
 
             // REF lost: resume at CLOSE only from a closed loop
             if (next == REF_LOST && state != REF_LOST)
@@ -211,13 +212,13 @@ module pll_seq #(
             band_stepped <= 1'b0;
             if (state == PRECHARGE)  band_stepped <= band_stepped;
             if (next == PRECHARGE && (state == LOCK_WAIT || state == LOCKED)
-                && !restart_precharge && !restart_full
+                && !restarting
                 && (vc_low_seen ^ vc_high_seen) && !band_override) begin
                 band         <= stepped(band, vc_low_seen);
                 band_stepped <= 1'b1;
             end
 
-            if (restart_full || restart_precharge || state == BIAS_WAIT) begin
+            if (restarting || state == BIAS_WAIT) begin
                 attempts         <= '0;
                 calibration_fail <= 1'b0;
             end
@@ -242,7 +243,7 @@ module pll_seq #(
 
     assign search_run   = (state == BAND_SEARCH);
     assign trim_run     = (state == TRIM);
-    assign apply        = (next == PRECHARGE || next == BIAS_WAIT) && (next != state);
+    assign apply        = (next == PRECHARGE || next == BIAS_WAIT) && (next != state || restarting);
     assign watchdog_ack = (state == REF_LOST);
 
 endmodule

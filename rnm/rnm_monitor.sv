@@ -1,0 +1,30 @@
+// -----------------------------------------------------------------------------
+// rnm_monitor.sv  VCTRL window comparators with hysteresis
+// -----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+module rnm_monitor (
+    input  real  vctrl,
+    input  logic force_low,           // the bench's stand-in for a swing past the trip
+    output logic vc_low,
+    output logic vc_high
+);
+
+    logic below, above;
+
+    initial begin
+        below = 1'b0;
+        above = 1'b0;
+    end
+
+    always @(vctrl) begin
+        if (vctrl < rnm_pkg::at_supply(rnm_pkg::mon_low_on))         below = 1'b1;
+        else if (vctrl > rnm_pkg::at_supply(rnm_pkg::mon_low_off))   below = 1'b0;
+        if (vctrl > rnm_pkg::at_supply(rnm_pkg::mon_high_on))        above = 1'b1;
+        else if (vctrl < rnm_pkg::at_supply(rnm_pkg::mon_high_off))  above = 1'b0;
+    end
+
+    assign vc_low  = below || force_low;
+    assign vc_high = above;
+
+endmodule

@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# run_logic.sh  logic bench on the models, then the reset test
+# ------------------------------------------------------------------------------
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+RTL=(rtl/reset_sync.sv rtl/fb_count.sv rtl/band_search.sv rtl/icp_trim.sv rtl/ref_watchdog.sv
+     rtl/pll_seq.sv rtl/pll_regs.sv rtl/lock_detect.sv rtl/pll_logic.sv)
+RNM=(rnm/rnm_pkg.sv rnm/rnm_bias.sv rnm/rnm_monitor.sv rnm/rnm_osc.sv rnm/rnm_pump_filter.sv)
+
+mkdir -p build
+work=$(mktemp -d build/logic.XXXXXX)
+trap 'rm -rf "$work"' EXIT
+
+# ------------------------------------------------------------------------------
+# lint: every warning counts as a failure
+# ------------------------------------------------------------------------------
+lint_failures=0
+if ! verilator --lint-only -Wall --top-module pll_logic "${RTL[@]}" > "$work/lint.log" 2>&1; then
+  lint_failures=1
+  sed 's/^/# lint: /' "$work/lint.log" | head -20
+fi
+
+# ------------------------------------------------------------------------------
+# Verilator bench
+# ------------------------------------------------------------------------------
+if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+     --top-module pll_tb --Mdir "$work/verilator" -o pll_tb -j 2 \
+     "${RNM[@]}" "${RTL[@]}" tb/pll_tb.sv > "$work/build.log" 2>&1; then
+  sed 's/^/# build: /' "$work/build.log" | grep -i error | head -20
+  echo "run_logic.sh: the Verilator bench did not build" >&2
+  exit 1
+fi
+"$work/verilator/pll_tb" > "$work/bench.log" 2>&1 || true
+grep '^#' "$work/bench.log" || true
+bench_failures=$(awk '$1 == "failures"  {print $2}' "$work/bench.log")
+bench_scenarios=$(awk '$1 == "scenarios" {print $2}' "$work/bench.log")
+if [ -z "$bench_failures" ] || [ -z "$bench_scenarios" ]; then
+  tail -5 "$work/bench.log" | sed 's/^/# bench: /'
+  echo "run_logic.sh: the Verilator bench ended without its counts" >&2
+  exit 1
+fi
+
+# ------------------------------------------------------------------------------
+# Icarus reset test: an unknown output, or a test that cannot run, is a failure
+# ------------------------------------------------------------------------------
+reset_failures=0
+if iverilog -g2012 -o "$work/reset_test.vvp" -s reset_test tb/reset_test.sv "${RTL[@]}" \
+     > "$work/icarus.log" 2>&1 && vvp -n "$work/reset_test.vvp" >> "$work/icarus.log" 2>&1; then
+  grep '^#' "$work/icarus.log" || true
+else
+  reset_failures=1
+  sed 's/^/# reset test: /' "$work/icarus.log" | tail -10
+fi
+
+echo "failures $((bench_failures + reset_failures + lint_failures))"
+echo "scenarios $bench_scenarios"
