@@ -8,8 +8,9 @@ module fb_count #(
     parameter int WIDTH = 14
 ) (
     input  logic             clk_ref,
-    input  logic             rst_n,
+    input  logic             rst_n,       // released on REF
     input  logic             fb,
+    input  logic             fb_rst_n,    // released on FB
     output logic [WIDTH-1:0] count
 );
 
@@ -18,8 +19,8 @@ module fb_count #(
     // -------------------------------------------------------------------------
     logic [WIDTH-1:0] fb_binary, fb_gray;
 
-    always_ff @(posedge fb or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge fb or negedge fb_rst_n)
+        if (!fb_rst_n) begin
             fb_binary <= '0;
             fb_gray   <= '0;
         end else begin

@@ -45,10 +45,11 @@ module pll_logic (
     logic [CW-1:0] fb_seen;
 
     fb_count #(.WIDTH(CW)) counter (
-        .clk_ref (clk_ref),
-        .rst_n   (ref_rst_n),
-        .fb      (fb),
-        .count   (fb_seen)
+        .clk_ref  (clk_ref),
+        .rst_n    (ref_rst_n),
+        .fb       (fb),
+        .fb_rst_n (fb_rst_n),
+        .count    (fb_seen)
     );
 
     // -------------------------------------------------------------------------
