@@ -557,7 +557,7 @@ module pll_tb;
 
     task automatic n_change();
         begin_scenario("n_changed_while_locked", "tt");
-        wait_locked(2500.0, "lock at N = 32");
+        wait_locked(2500.0, "lock at 800 MHz");
         hold_lock(256, 32.0);
         write_register(1, 0);
         cycles(2);
@@ -565,7 +565,7 @@ module pll_tb;
         wait_state(BAND_SEARCH, 5.0, "restart after the NSEL write");
         check(nsel == 2'd0, "NSEL not at the divider");
         trim_checks = 0;
-        wait_locked(2500.0, "lock at N = 24");
+        wait_locked(2500.0, "lock at 600 MHz");
         check_calibration(24.0);
         hold_lock(512, 24.0);
         end_scenario();
@@ -690,8 +690,8 @@ module pll_tb;
         lock_scenario("lock_800_ff_cold", "ff_cold", 2, 4096);
 
         foreach (misses[i]) $display("# miss %s", misses[i]);
-        $display("failures %0d", failures);
-        $display("scenarios %0d", scenarios);
+        $display("failures = %0d", failures);
+        $display("scenarios = %0d", scenarios);
         $finish;
     end
 

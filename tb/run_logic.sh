@@ -34,8 +34,8 @@ if ! verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
 fi
 "$work/verilator/pll_tb" > "$work/bench.log" 2>&1 || true
 grep '^#' "$work/bench.log" || true
-bench_failures=$(awk '$1 == "failures"  {print $2}' "$work/bench.log")
-bench_scenarios=$(awk '$1 == "scenarios" {print $2}' "$work/bench.log")
+bench_failures=$(awk '$1 == "failures"  && $2 == "=" {print $3}' "$work/bench.log")
+bench_scenarios=$(awk '$1 == "scenarios" && $2 == "=" {print $3}' "$work/bench.log")
 if [ -z "$bench_failures" ] || [ -z "$bench_scenarios" ]; then
   tail -5 "$work/bench.log" | sed 's/^/# bench: /'
   echo "run_logic.sh: the Verilator bench ended without its counts" >&2
@@ -54,5 +54,5 @@ else
   sed 's/^/# reset test: /' "$work/icarus.log" | tail -10
 fi
 
-echo "failures $((bench_failures + reset_failures + lint_failures))"
-echo "scenarios $bench_scenarios"
+echo "failures = $((bench_failures + reset_failures + lint_failures))"
+echo "scenarios = $bench_scenarios"
