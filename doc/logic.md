@@ -1,0 +1,124 @@
+# Calibration and control logic
+
+## 1. Design
+
+`pll_logic` (`rtl/`) starts the PLL, picks its band, trims its pump current, watches lock and the
+reference, and holds the registers. It is clocked by REF_D, the reference as the phase detector
+sees it, so that the divider is released on the same edge that the detector compares. FB edges are
+counted in their own domain and handed to REF_D as Gray code through two flip-flops. The REF
+watchdog runs on the ÷4 output. Each domain has its own reset synchroniser, and reset forces
+CP_EN = 0, FORCE_UP = FORCE_DN = 0 and VC_FORCE = 1 at once.
+
+The table below lists the ports.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk_ref` | in | REF_D from `noc` |
+| `rst_n` | in | asynchronous reset, active low |
+| `fb`, `clk_div4` | in | divider output and ÷4 output |
+| `vc_low`, `vc_high` | in | window monitor, asynchronous |
+| `reg_write`, `reg_address[3:0]`, `reg_write_data[7:0]` | in | register bus, sampled on REF_D |
+| `reg_read_data[7:0]` | out | read-back of the addressed register |
+| `band[3:0]`, `icp[6:0]` | out | ring band and pump DAC code |
+| `nsel[1:0]` | out | divider select, re-timed by FB |
+| `cp_en`, `force_up`, `force_dn`, `vc_force`, `trim_short` | out | pump and filter controls |
+| `div_hold` | out | holds `div678` at its terminal count for one REF cycle before CLOSE ends |
+| `locked`, `trim_fail` | out | status |
+
+## 2. Sequencer
+
+`pll_seq` steps through the states below. Every control output is registered.
+
+| Code | State | CP_EN | VC_FORCE | TRIM_SHORT | Leaves when |
+|---|---|---|---|---|---|
+| 0 | BIAS_WAIT | 0 | 1 | 0 | 512 cycles (20.5 µs) have passed, for the ring's tail filter |
+| 1 | PRECHARGE | 0 | 1 | 0 | 16 cycles; then BAND_SEARCH, or TRIM after a band step or override |
+| 2 | BAND_SEARCH | 0 | 1 | 0 | five counts of 256 cycles have chosen the band nearest N·fref |
+| 3 | TRIM | 0 | 0 | 1 | two passes have set the code; a failure returns to PRECHARGE |
+| 4 | CLOSE | 0 | 0 | 1 | one cycle with the divider held |
+| 5 | LOCK_WAIT | 1 | 0 | 0 | lock detection reports lock, or 2048 cycles pass |
+| 6 | LOCKED | 1 | 0 | 0 | loss of lock, a monitor trip held 64 cycles, or FB lost |
+| 7 | REF_LOST | 0 | 0 | 1 | REF is back and the watchdog has cleared |
+| 8 | FB_LOST | 0 | 0 | 1 | FB has run again for 16 cycles; then CLOSE |
+| 9 | FAILED | 0 | 1 | 0 | a register restart or a reset |
+
+The rules that the design review asked for are kept as follows.
+
+- In LOCK_WAIT the window monitor is ignored until the timeout. At the timeout, or after VC_LOW or
+  VC_HIGH has held for 64 cycles in LOCKED, the band steps one towards the tripped side (VC_LOW
+  asks for a faster band, a lower code) and the sequencer returns to PRECHARGE and trims again.
+  A timeout with no trip runs a whole band search.
+- LOCKED is set only in state LOCKED with CP_EN = 1, VC_FORCE = 0 and TRIM_SHORT = 0.
+- The watchdog trips about 60 ns after the last REF_D edge (6, 7 or 9 cycles of ÷4 for N = 24, 28,
+  32, after two synchroniser stages). A trip clears CP_EN and sets TRIM_SHORT at once, so C1 holds
+  VCTRL, and LOCKED falls with it. When REF returns the sequencer resumes at CLOSE if REF stopped
+  in CLOSE, LOCK_WAIT or LOCKED, and restarts at BIAS_WAIT otherwise.
+- At CLOSE the divider waits at its terminal count, so its first FB edge follows the release on
+  REF_D by less than one ÷4 period, and the detector's first pulse is that short.
+- FB unchanged for two cycles in LOCK_WAIT or LOCKED enters FB_LOST, a hold-over like REF_LOST.
+- Three failed trims in a row stop the sequencer in FAILED with the loop open and the default code.
+
+## 3. Trim
+
+With TRIM_SHORT = 1 the forced charge ramps C1 + C2 + Csc (22.0 pF at tt). One pass forces DN for
+4 cycles, waits 16, counts FB over M = 4096 cycles (c1), forces UP for 8 cycles, waits 16, counts
+again (c2) and forces DN for 4 cycles back to the start. The new code is
+
+    code = round(code_test · 215 / (c2 − c1))
+
+where 215 is the count difference of a pump trimmed to 800 kHz. A difference of zero or less, or a
+code outside 16 to 127, sets TRIM_FAIL and keeps the default code. The second pass uses the first
+pass's code as code_test.
+
+## 4. Registers
+
+Writes land in shadow registers and are taken into use when the sequencer enters PRECHARGE or
+BIAS_WAIT. A write to CONTROL, NSEL, BAND_SET or CODE_SET restarts at PRECHARGE (bit 7 of CONTROL
+restarts at BIAS_WAIT), except during BIAS_WAIT. The table below gives the map.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x09 | 0 trim enable, 1 band override, 2 code override, 3 auto relock, 7 restart (write only) |
+| 0x1 | NSEL | rw | 2 | 1:0 divider select (0: 24, 1: 28, 2: 32); 3 is refused and the old value kept |
+| 0x2 | BAND_SET | rw | 8 | 3:0 band override |
+| 0x3 | CODE_SET | rw | 40 | 6:0 default and override pump code |
+| 0x4 | STATUS | r | | 3:0 state, 5 locked, 6 watchdog tripped, 7 trim failed |
+| 0x5 | BAND | r | | 3:0 band in use |
+| 0x6 | CODE | r | | 6:0 code in use |
+| 0x7, 0x8 | C1 | r | | low and high byte of the last c1 |
+| 0x9, 0xA | C2 | r | | low and high byte of the last c2 |
+| 0xB | FLAGS | r | | 0 trim failed, 1 VC_LOW, 2 VC_HIGH, 3 NSEL refused |
+
+## 5. Bench
+
+`tb/run_logic.sh` lints the logic (Verilator `-Wall`, every warning a failure), runs the Verilator
+bench `tb/pll_tb.sv` on the real-number models of `rnm/`, and runs the Icarus reset test
+`tb/reset_test.sv`, which fails on any unknown output. It prints `failures` and `scenarios`.
+
+The models read one table a corner, `tests/cases/rnm_CORNER.txt`, written by
+`tests/cases/make_rnm_tables.py`. The project stores no per-band sweep, so each corner's sixteen
+bands are fitted to four printed figures (the band floor and ceiling of bench `osc`, and the band,
+frequency and gain that bench `lock` measured at VC_MID); every other entry names its source. The
+models report a broken limit (VCTRL outside the window, the ring past the dividers' tested speed,
+the pump driving out of compliance, the ring counted before its tail current settled) as a failure,
+except between a fault that the bench injects and the logic's answer, which the bench bounds on its
+own.
+
+The bench runs the scenarios below. A trimmed code is compared with the trim equation for the same
+counts, and with the code that gives 800 kHz for the model's gain (within 10%).
+
+| Scenario | Table | What is checked |
+|---|---|---|
+| lock_n24_tt, lock_n28_tt, lock_n32_tt | tt | nearest band, code, first phase error after CLOSE, LOCKED held 1024 cycles, phase error settled |
+| search_trim_ss_hot, search_trim_ff_cold | ss_hot, ff_cold | band and trim |
+| ref_stops_and_returns | tt | REF stopped high and low: hold-over time, VCTRL held, relock without recalibration |
+| fb_stops | tt | hold-over within 6 cycles, no lock without FB, relock without recalibration |
+| drift_to_window_edge | tt | ring slowed until VC_LOW trips; one band step, a new trim, lock |
+| monitor_trips_in_acquisition | tt | VC_LOW in LOCK_WAIT ignored, 50 cycles in LOCKED ignored, 70 answered |
+| trim_dc_zero, trim_dc_negative, trim_dc_overflow | tt | TRIM_FAIL, default code, FAILED after three trims, loop never closed |
+| n_changed_while_locked | tt | LOCKED cleared, new search and trim, lock at 600 MHz |
+| illegal_nsel_and_writes | tt | NSEL 3 refused and flagged, lock kept; code override and read-back |
+| reset_during_trim | tt | safe outputs at once in reset, whole calibration after it |
+| ref_absent_at_reset | tt | watchdog trip, no action without REF, whole calibration once REF starts |
+| ref_pauses_in_band_search | tt | restart at BIAS_WAIT, whole calibration, real lock |
+| lock_600_ss_hot, lock_800_ss_hot, lock_600_ff_cold, lock_800_ff_cold | ss_hot, ff_cold | as the tt locks, LOCKED held 4096 cycles |
