@@ -304,7 +304,7 @@ module pll_tb;
         first_excused     = rnm_pkg::excused_breaks;
         rnm_pkg::defaults();
         path = {"tests/cases/rnm_", corner, ".txt"};
-        check(rnm_pkg::load(path, corner), {"table ", path, " not read"});
+        if (!rnm_pkg::load(path, corner)) $fatal(1, "table %s not read", path);
 
         // power down, then up with reset held
         rst_n          = 1'b0;
@@ -429,6 +429,8 @@ module pll_tb;
 
         for (int level = 1; level >= 0; level--) begin
             realtime stop_time;
+            string   level_name;
+            level_name = (level == 1) ? "high" : "low";
             if (level == 1) @(posedge ref_clock);
             else            @(negedge ref_clock);
             ref_running         = 1'b0;
@@ -439,7 +441,7 @@ module pll_tb;
             check($realtime - stop_time <= 90000 && $realtime - stop_time >= 40000,
                   $sformatf("watchdog tripped %0.1f ns after the last REF edge",
                             ($realtime - stop_time) / 1e3));
-            $display("# REF stopped %s: hold-over %0.1f ns after the last REF edge", level ? "high" : "low",
+            $display("# REF stopped %0s: hold-over %0.1f ns after the last REF edge", level_name,
                      ($realtime - stop_time) / 1e3);
             #200000;
             vctrl_held = vctrl;
