@@ -398,6 +398,7 @@ module pll_tb;
         check_calibration(n_of(select));
         check(close_error >= 0.0 && close_error <= 4.0e6 / (n_of(select) * 25.0) + 500.0,
               $sformatf("first phase error after CLOSE %0.2f ns, past one /4 period", close_error / 1e3));
+        check(fb_losses == 0 && ref_losses == 0, "FB or REF loss seen with both running");
         hold_lock(hold_cycles, n_of(select));
         end_scenario();
     endtask
