@@ -18,8 +18,9 @@ module rnm_osc (
     // -------------------------------------------------------------------------
     // ring and /4
     // -------------------------------------------------------------------------
-    // The frequency is taken at every /4 edge (two ring periods), and edges are
-    // placed on an exact time line so that rounding to 1 ps never accumulates.
+    // The frequency is taken at every /4 edge, that is every two ring periods,
+    // and edges are placed on an exact time line so that rounding to 1 ps never
+    // accumulates.
     realtime edge_time;
 
     initial begin
@@ -35,6 +36,7 @@ module rnm_osc (
                 f_mhz = (1.0 + rnm_pkg::drift) * rnm_pkg::band_frequency(int'(band), vctrl)
                         + rnm_pkg::dfdib_mhz_per_ua * (ib_ring - rnm_pkg::ib_ring_ua);
                 check_limits();
+                if (f_mhz < 10.0) f_mhz = 10.0;
                 edge_time = edge_time + 2.0e6 / f_mhz;
                 #(edge_time - $realtime);
                 div4 = !div4;
@@ -49,6 +51,8 @@ module rnm_osc (
         real low, high;
         low  = rnm_pkg::at_supply(rnm_pkg::vc_lo);
         high = rnm_pkg::at_supply(rnm_pkg::vc_hi);
+        if (f_mhz < 10.0)
+            rnm_pkg::limit_broken("osc", $sformatf("ring at %0.1f MHz, below any band", f_mhz));
         if (f_mhz > rnm_pkg::div_fmax_mhz)
             rnm_pkg::limit_broken("osc", $sformatf("ring at %0.1f MHz, past the dividers' %0.1f",
                                                    f_mhz, rnm_pkg::div_fmax_mhz));
