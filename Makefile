@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long test behav own signoff clean
+.PHONY: all netlist lock lock-long logic test behav own signoff clean
 all: netlist
 
 #-------------------------------------------------------------------------------
@@ -31,6 +31,9 @@ lock: netlist
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist
 	signoff sim sweeps/lock_long.toml lock_long --corner tt
+
+logic:
+	bash tb/run_logic.sh
 
 behav:
 	bash tests/behav_loop.sh

@@ -175,3 +175,31 @@ lock_us is the first of the 32 REF edges under 50 ps.
   corners, `osc`, the own benches and the behavioural loop sharing eight cores. Not fixed: the
   figures stand in signoff/pending and doc/review.md (R10); the span needed for lock does not fit
   CI's 75 minutes at any span that would.
+
+## Lock bench by two runs (bench `lock`)
+
+- **The whole transistor loop could not show lock in CI** (the entry above). Fix: the two runs of
+  the specification's lock definition. The settling run keeps every block in transistors except
+  the ring and dividers, which become one phase integrator fitted to the band's f(VCTRL) measured
+  in the same bench; at tt it costs 13.7 minutes of CPU for 14.1 us (about 0.06 s per ns against
+  1.3-2.3 s for the whole loop). The transistor run covers 14 REF cycles in 6-8 minutes.
+- **The transistor run's phase error grew from 181 to 252 ps** over its 14 cycles while VCTRL moved
+  the right way (tt, first run of the bench). Cause: the band was fitted on a ring with nothing on
+  DIVCLK and no lane loads; loaded by the divider and the lane trunks the ring ran 0.57 MHz
+  (0.07 %) slower at the same VCTRL (scratch pair of band decks, band 3, 0.8809 V: 800.09 against
+  799.52 MHz), which adds about 28 ps a cycle, more than the loop's proportional path takes back
+  at that error. Fix: the band search and the fit run on the loaded ring (`bands.band_deck`,
+  loaded), so the settling run's VCTRL is the loaded ring's lock point; the next run's error fell
+  from 273 to 76 ps against a static offset of -25 ps.
+- **The first judged edge missed its aim by 74 ps** (181 against 255 ps). Cause: the pre-run that
+  finds FB's edges had REF starting 30 ns earlier than the run itself, so the switched capacitor
+  moved VCTRL differently before the close. Fix: a second pre-run of the run's own deck up to the
+  first judged edge; REF is moved by what that edge missed. The aim is now met within 4 ps (tt and
+  ss_hot).
+- **A deck run by hand gave the ring 1.7 % slow** (band 3 at VC_MID: 794.8 against 808.7 MHz).
+  Cause: signoff's runs read a .spiceinit with `set ngbehavior=hsa`; the hand run had none. Fix:
+  scratch decks copy the run folder's .spiceinit (noted for the lead in signoff/pending).
+- **Lock detection rose 2.4 us after the loop had settled** (tt: settled 4.93 us after the close,
+  LOCKED at 12.66 us). Cause: the detector's first window after reset holds the windows' start-up,
+  so lock needs five window ends of 64 REF cycles. Not a fault: the settling run's span (14.1 us)
+  covers it at every corner.
