@@ -10,6 +10,12 @@ cp bench: pump currents and match over the window, UGB offset, SC filter ripple 
 *    charge pulled over the settled voltage step gives the capacitance the trim ramps (C1 + C2 + Csc).
 *  C (tran): cp + sc_filter, TRIM_SHORT = 1, CP_EN = 0, FORCE_DN for 8 REF periods at code 52; VCTRL's
 *    step against 8 Idn T / Ctot, with Idn from A and Ctot from B (R2 of the design review).
+*  D (tran): cp idle (CP_EN = 0) + sc_filter clocked by noc from REF at 25 MHz, VCTRL and VC1 both
+*    held at 0.85 V by sources; the charge each source takes over one settled REF period is the net
+*    charge that side receives (qnet_vctrl_fc from the filter, qnet_pump_fc from the idle pump,
+*    qnet_vc1_fc). No switch conducts from VCTRL, CT and VC1 to a rail, so the two filter figures
+*    are one exchange through Csc and qnet_sum_fc is zero; in the loop VC1 floats and settles
+*    qnet_vc1_fc / Csc away from VCTRL instead, leaving the pump nothing to take back.
 * Phases: phi2 while REF is high, phi1 while REF is low; 1 ns non-overlap, early phases fall 0.5 ns first.
 
 .param tref=40n code=52 fu=0 fd=0
@@ -65,6 +71,33 @@ IBUGB2 vdd ibugb2 10u
 VFD2 fd2 0 PWL(0 0 200n 0 200.1n {vdd} 520n {vdd} 520.1n 0)
 XCP2 up upb dn dnb en 0 fd2 b0 b1 b2 b3 b4 b5 b6 ibcp2 ibugb2 vctc vdd 0 cp
 XFC vctc vc1c ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vcf ts1 vcm vdd 0 sc_filter
+
+* ---------------- D: net charge a REF period, pump idle ----------------
+* REF through 200 Ohm with 200 ps edges; rises at 2 ns + k T
+VREFQ refs 0 PULSE(0 {vdd} 2n 200p 200p 19.8n {tref})
+RREFQ refs refq 200
+XNOCQ refq refdq q1 q1b q2 q2b q1e q1eb q2e q2eb vdd 0 noc
+* REF_D's load, the detector
+XPFDQ refdq 0 upq upbq dnq dnbq vdd 0 pfd
+IBCP3 vdd ibcp3 10u
+IBUGB3 vdd ibugb3 10u
+XCPQ up upb dn dnb en 0 0 b0 b1 b2 b3 b4 b5 b6 ibcp3 ibugb3 vcpq vdd 0 cp
+* ammeter: the idle pump's share of VCTRL's charge
+VAMPQ vcpq vctq 0
+VHOLDC vctq 0 {vcm}
+VHOLD1 vc1q 0 {vcm}
+XFQ vctq vc1q q1 q1b q2 q2b q1e q1eb q2e q2eb ts0 ts0 vcm vdd 0 sc_filter
+* charge integrators, 1 mV per fC: each copies a source's current into 1 pF, so the sum follows
+* the solver's own steps; meas integ reads backward-Euler steps at breakpoints as trapezoids
+FQC 0 qc VHOLDC 1
+CQC qc 0 1p
+RQC qc 0 1G
+FQ1 0 q1n VHOLD1 1
+CQ1 q1n 0 1p
+RQ1 q1n 0 1G
+FQP 0 qp VAMPQ 1
+CQP qp 0 1p
+RQP qp 0 1G
 
 .control
 set num_threads=1
@@ -137,7 +170,9 @@ alterparam code=52
 alterparam fu=0
 alterparam fd=0
 reset
-tran 0.1n 1000n 0 0.2n
+* fC-level switch charges need reltol 1e-4: at 1e-3 the filter read 0.96 fC where 0.02 is settled
+option reltol=1e-4
+tran 0.1n 1000n 0 50p
 * B: Req from VC1's step in the 8th period (pull on): sample at PH1E's fall, VC1 at PH2E's falls
 meas tran vs find v(vctb) at=319.4n > /dev/null
 meas tran c1a find v(vc1b) at=299.4n > /dev/null
@@ -172,5 +207,20 @@ echo "ctot_pf = $&ctot_pf"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_expect_mv = $&trim_expect_mv"
 echo "trim_step_err_pct = $&trim_step_err_pct"
+* D: the 21st REF period, mid phi1 to mid phi1 (REF fall + 10 ns)
+meas tran qc0 find v(qc) at=832n > /dev/null
+meas tran qc1 find v(qc) at=872n > /dev/null
+meas tran q10 find v(q1n) at=832n > /dev/null
+meas tran q11 find v(q1n) at=872n > /dev/null
+meas tran qp0 find v(qp) at=832n > /dev/null
+meas tran qp1 find v(qp) at=872n > /dev/null
+let qnet_pump_fc = (qp1-qp0)*1e3
+let qnet_vctrl_fc = (qc1-qc0)*1e3 - qnet_pump_fc
+let qnet_vc1_fc = (q11-q10)*1e3
+let qnet_sum_fc = qnet_vctrl_fc + qnet_vc1_fc
+echo "qnet_vctrl_fc = $&qnet_vctrl_fc"
+echo "qnet_vc1_fc = $&qnet_vc1_fc"
+echo "qnet_pump_fc = $&qnet_pump_fc"
+echo "qnet_sum_fc = $&qnet_sum_fc"
 .endc
 .end
