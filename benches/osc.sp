@@ -1,4 +1,4 @@
-osc bench: the ring with its real load (vco), every band over the VCTRL window, and df/dIB_RING
+osc bench: the ring with its real load (vco), every band over the VCTRL window, df/dIB_RING, df/dVDD
 * The vco (ring, eight phase buffers, DIVCLK converter, three dummy converters) runs from bias_cgm's
 * IB_RING; each phase output carries 150 fF in place of its lane. One transient a band, each from the
 * DC operating point with no kick (the ring starts alone), VCTRL stepped through 0.55, 0.60, 0.85,
@@ -9,7 +9,8 @@ osc bench: the ring with its real load (vco), every band over the VCTRL window, 
 * Each window lasts 8.6 predicted periods: band 0 from a guess 15 % slower than tt, band 1 from
 * band 0 + 9 %, later bands by extrapolating the last two (1/f is linear in the band's capacitance),
 * + 2 %. The post script checks that every window ended inside its segment and started settled.
-* Then, at the band nearest 800 MHz and VCTRL = 0.85 V, IB_RING + 1 uA and - 1 uA (two more runs).
+* Then, at the band nearest 800 MHz and VCTRL = 0.85 V, IB_RING + 1 uA and - 1 uA (two more runs),
+* and VDD + 10 mV and - 10 mV with VCTRL held against VSS (two more).
 * Also the mean of V(VBNF) - V(IB_RING) in each window: the tails' kick on the filtered gate, which
 * decays only with the filter's time constant (~3 us), so the frequencies read here sit that high.
 * Raw numbers go to osc_raw.txt in the run folder; benches/osc_post.py prints the figures.
@@ -176,6 +177,31 @@ foreach di 1e-6 -1e-6
   meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
   meas tran ibr avg i(vibm) from=$&t1 to=$&t9 > /dev/null
   echo "dib $&bs $di 0.85 $&t1 $&t2 $&t9 $&tds $&e0 0 $&ibr $&tst" >> osc_raw.txt
+  destroy $curplot
+end
+
+* df/dVDD: the same band at VCTRL = 0.85 V, VDD + 10 mV and - 10 mV; VCTRL stays on VSS, where
+* the filter holds it, and the band bits follow VDD
+alter idib dc = 0
+foreach dv 10e-3 -10e-3
+  let vds = vdv + $dv
+  alter vdd dc = $&vds
+  let b0v = vds*(bs - 2*floor(bs/2))
+  let b1v = vds*(floor(bs/2) - 2*floor(bs/4))
+  let b2v = vds*(floor(bs/4) - 2*floor(bs/8))
+  let b3v = vds*(floor(bs/8) - 2*floor(bs/16))
+  alter vb0 dc = $&b0v
+  alter vb1 dc = $&b1v
+  alter vb2 dc = $&b2v
+  alter vb3 dc = $&b3v
+  tran $&tstep $&e0 0 $&tstep
+  let vd = v(xvco.o0p) - v(xvco.o0n)
+  meas tran tst when vd=0.2 rise=1 > /dev/null
+  let tds = tst + 2*tp
+  meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
+  meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
+  meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
+  echo "dvdd $&bs $dv 0.85 $&t1 $&t2 $&t9 $&tds $&e0 $&vds" >> osc_raw.txt
   destroy $curplot
 end
 .endc

@@ -5,6 +5,9 @@ Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zer
 O0P-O0N after the window's start (8 cycles), the window's start and its segment's end, the ring's mean
 supply current and IB_RING over those 8 cycles, and the start-up time (|O0P-O0N| first at 0.2 V).
 
+The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA and with VDD +-10 mV (VCTRL held
+against VSS): df/dIB_RING and df/dVDD.
+
 Per band: f at 0.55, 0.60, 0.85, 1.10, 1.15 V and Kvco at 0.85 V (slope at 0.85 V of the least-squares
 parabola through the five points, with its sign: f falls as VCTRL rises).
 A band's range runs between the monitor's trip points (0.60 V and 1.10 V) for fmin_mhz, fmax_mhz and
@@ -43,6 +46,7 @@ def main():
     vdd = None
     band = {}
     dib = {}
+    dvdd = {}
     ok = True
     startup = []
     kick = []
@@ -58,6 +62,10 @@ def main():
             if f[0] == 'dib':
                 t1, t2, t9 = map(float, f[4:7])
                 dib[float(f[2])] = (int(float(f[1])), 8.0 / (t9 - t1) / 1e6)
+                continue
+            if f[0] == 'dvdd':
+                t1, t2, t9 = map(float, f[4:7])
+                dvdd[float(f[2])] = 8.0 / (t9 - t1) / 1e6
                 continue
             b, k = int(float(f[0])), int(float(f[1]))
             t1, t2, t9, tds, tse, ir, ib, tst = map(float, f[3:11])
@@ -103,11 +111,16 @@ def main():
     # the tails' kick on the filtered tail gate (V(VBNF) - V(IB_RING)), largest over the windows
     fig('vbnf_kick_max_mv', 1e3 * max(kick, key=abs), '%.3f')
 
-    # the band nearest 800 MHz at 0.85 V: its Kvco, df/dIB_RING, and the ring's power at 800 MHz
+    # the band nearest 800 MHz at 0.85 V: its Kvco, df/dVDD, df/dIB_RING, and the ring's power at 800 MHz
     bs = min(bands, key=lambda b: abs(f[b][2] - 800.0))
     fig('band_800', bs, '%d')
     c = np.polyfit(LEVELS, f[bs], 2)
     fig('kvco_800_mhz_per_v', 2 * c[0] * 0.85 + c[1], '%.1f')
+    if 10e-3 in dvdd and -10e-3 in dvdd:
+        fig('dfdvdd_mhz_per_v', (dvdd[10e-3] - dvdd[-10e-3]) / 20e-3, '%.1f')
+    else:
+        print('# df/dVDD runs missing in %s' % path)
+        ok = False
     if 1e-6 in dib and -1e-6 in dib:
         fig('dfdib_mhz_per_ua', (dib[1e-6][1] - dib[-1e-6][1]) / 2.0, '%.3f')
     else:
