@@ -41,7 +41,7 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   clock breakpoint as a trapezoid, and at reltol 1e-3 the solver does not resolve the switch edges
   (an integrator inside the solver read +0.96 / -0.96 fC at tt, then -0.015 fC with 5 ps steps).
   Fix: integrators inside the solver and reltol 1e-4 for the bench's transient; the exchange through
-  Csc is 0.05 fC or less at every corner. Dummies on VC1 were tried and moved it by 0.016 fC: their
+  Csc is at most 0.051 fC at every corner. Dummies on VC1 were tried and moved it by 0.016 fC: their
   terminals share one node, so they move charge within the period and never add any to it.
 
 ## noc, pfd (bench `noc`)
