@@ -88,7 +88,7 @@ VHOLDC vctq 0 {vcm}
 VHOLD1 vc1q 0 {vcm}
 XFQ vctq vc1q q1 q1b q2 q2b q1e q1eb q2e q2eb ts0 ts0 vcm vdd 0 sc_filter
 * charge integrators, 1 mV per fC: each copies a source's current into 1 pF, so the sum follows
-* the solver's own steps; meas integ reads backward-Euler steps at breakpoints as trapezoids
+* the solver's own integration; meas integ over the saved points did not (its sides missed zero)
 FQC 0 qc VHOLDC 1
 CQC qc 0 1p
 RQC qc 0 1G

@@ -37,9 +37,10 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   0.68x PMOS, sized by simulation); residual <= 0.61 mV over the window and corners.
 - **The filter seemed to leave about 1 fC on VCTRL each REF period.** What: with VCTRL and VC1 held
   at 0.85 V, the holding sources' charge read +1.04 / -0.16 fC at tt and +6.7 / -2.3 fC at ss_hot
-  (bench `cp`, meas integ, reltol 1e-3). Cause: meas integ reads the backward-Euler step after each
-  clock breakpoint as a trapezoid, and at reltol 1e-3 the solver does not resolve the switch edges
-  (an integrator inside the solver read +0.96 / -0.96 fC at tt, then -0.015 fC with 5 ps steps).
+  (bench `cp`, meas integ, reltol 1e-3). Cause: meas integ's trapezoids over the saved points do
+  not follow the solver's own integration (its two sides did not even add to zero), and at reltol
+  1e-3 the solver does not resolve the switch edges (an integrator inside the solver read
+  +0.96 / -0.96 fC at tt, then -0.015 fC with 5 ps steps).
   Fix: integrators inside the solver and reltol 1e-4 for the bench's transient; the exchange through
   Csc is at most 0.051 fC at every corner. Dummies on VC1 were tried and moved it by 0.016 fC: their
   terminals share one node, so they move charge within the period and never add any to it.
