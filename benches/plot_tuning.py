@@ -21,7 +21,7 @@ def read(path):
     with open(path) as fh:
         for line in fh:
             w = line.split()
-            if not w or w[0] in ('#', 'dib'):
+            if not w or w[0] in ('#', 'dib', 'dvdd'):
                 continue
             b, k = int(float(w[0])), int(float(w[1]))
             t1, t9 = float(w[3]), float(w[5])
