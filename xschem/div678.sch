@@ -82,3 +82,52 @@ C {devices/lab_pin.sym} 810 310 0 0 {name=l48 lab=D2}
 C {devices/lab_pin.sym} 990 290 0 1 {name=l49 lab=FB}
 T {state flip-flops, kit cells; Q2 Q1 Q0 drive only the logic} 820 -380 0 0 0.2 0.2 {}
 T {FB: _2 drive for the PFD and the logic's FB-domain flip-flops} 1000 280 0 0 0.2 0.2 {}
+C {devices/capa.sym} -40 560 0 0 {name=CWLCLK m=1 value=4f}
+C {devices/lab_pin.sym} -40 530 0 1 {name=l50 lab=CLK}
+C {devices/lab_pin.sym} -40 590 0 1 {name=l51 lab=VSS}
+T {wire load, to the four flip-flops} -65 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 560 0 0 {name=CWLQ0 m=1 value=3f}
+C {devices/lab_pin.sym} 200 530 0 1 {name=l52 lab=Q0}
+C {devices/lab_pin.sym} 200 590 0 1 {name=l53 lab=VSS}
+T {wire load, five gate inputs} 175 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 560 0 0 {name=CWLQ1 m=1 value=3f}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l54 lab=Q1}
+C {devices/lab_pin.sym} 400 590 0 1 {name=l55 lab=VSS}
+T {wire load, four gate inputs} 375 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 560 0 0 {name=CWLQ2 m=1 value=2f}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l56 lab=Q2}
+C {devices/lab_pin.sym} 600 590 0 1 {name=l57 lab=VSS}
+T {wire load} 575 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 560 0 0 {name=CWLD2 m=1 value=2f}
+C {devices/lab_pin.sym} 700 530 0 1 {name=l58 lab=D2}
+C {devices/lab_pin.sym} 700 590 0 1 {name=l59 lab=VSS}
+T {wire load, to two flip-flops} 675 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 900 560 0 0 {name=CWLD1 m=1 value=1f}
+C {devices/lab_pin.sym} 900 530 0 1 {name=l60 lab=D1}
+C {devices/lab_pin.sym} 900 590 0 1 {name=l61 lab=VSS}
+T {wire load} 875 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 560 0 0 {name=CWLD0 m=1 value=1f}
+C {devices/lab_pin.sym} 1000 530 0 1 {name=l62 lab=D0}
+C {devices/lab_pin.sym} 1000 590 0 1 {name=l63 lab=VSS}
+T {wire load} 975 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1100 560 0 0 {name=CWLZ10 m=1 value=1f}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=l64 lab=Z10}
+C {devices/lab_pin.sym} 1100 590 0 1 {name=l65 lab=VSS}
+T {wire load} 1075 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 560 0 0 {name=CWLX10 m=1 value=1f}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l66 lab=X10}
+C {devices/lab_pin.sym} 1200 590 0 1 {name=l67 lab=VSS}
+T {wire load} 1175 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 560 0 0 {name=CWLK1 m=1 value=1f}
+C {devices/lab_pin.sym} 1300 530 0 1 {name=l68 lab=K1}
+C {devices/lab_pin.sym} 1300 590 0 1 {name=l69 lab=VSS}
+T {wire load} 1275 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 560 0 0 {name=CWLK0 m=1 value=1f}
+C {devices/lab_pin.sym} 1400 530 0 1 {name=l70 lab=K0}
+C {devices/lab_pin.sym} 1400 590 0 1 {name=l71 lab=VSS}
+T {wire load} 1375 605 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 560 0 0 {name=CWLFB m=1 value=2f}
+C {devices/lab_pin.sym} 1500 530 0 1 {name=l72 lab=FB}
+C {devices/lab_pin.sym} 1500 590 0 1 {name=l73 lab=VSS}
+T {wire load, to the port} 1475 605 0 0 0.15 0.15 {}
+T {CWL*: estimated wire loads of a first floorplan, about 0.1 fF per um of met1 (removed once drawn)} -40 650 0 0 0.2 0.2 {}

@@ -449,3 +449,176 @@ C {devices/lab_pin.sym} 1320 2060 0 1 {name=l333 sig_type=std_logic lab=VSS}
 T {REF_D driver} 1360 1990 0 0 0.2 0.2 {}
 T {REF_D = PH2 + 31 um high-poly (~33 kOhm) into a 5x5 um MIM (~51 fF):} 380 2200 0 0 0.2 0.2 {}
 T {>= 1.1 ns after PH2 is fully on at ff_cold; follows the noc delay at every corner (t_d 4.8 ns at tt)} 380 2225 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 -600 0 0 {name=CWLREF m=1 value=2f}
+C {devices/lab_pin.sym} 100 -630 0 1 {name=l401 sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} 100 -570 0 1 {name=l402 sig_type=std_logic lab=VSS}
+T {wire load} 75 -555 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 -600 0 0 {name=CWLREFB m=1 value=3f}
+C {devices/lab_pin.sym} 200 -630 0 1 {name=l403 sig_type=std_logic lab=refb}
+C {devices/lab_pin.sym} 200 -570 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {wire load, to both NORs} 175 -555 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 -600 0 0 {name=CWLREFP m=1 value=2f}
+C {devices/lab_pin.sym} 400 -630 0 1 {name=l405 sig_type=std_logic lab=refp}
+C {devices/lab_pin.sym} 400 -570 0 1 {name=l406 sig_type=std_logic lab=VSS}
+T {wire load} 375 -555 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 520 0 0 {name=CWLR1 m=1 value=1f}
+C {devices/lab_pin.sym} 0 490 0 1 {name=l407 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 0 550 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {wire load} -25 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 100 520 0 0 {name=CWLA1B m=1 value=1f}
+C {devices/lab_pin.sym} 100 490 0 1 {name=l409 sig_type=std_logic lab=a1b}
+C {devices/lab_pin.sym} 100 550 0 1 {name=l410 sig_type=std_logic lab=VSS}
+T {wire load} 75 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 520 0 0 {name=CWLA1 m=1 value=2f}
+C {devices/lab_pin.sym} 200 490 0 1 {name=l411 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 200 550 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {wire load} 175 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 520 0 0 {name=CWLX1 m=1 value=1f}
+C {devices/lab_pin.sym} 300 490 0 1 {name=l413 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 300 550 0 1 {name=l414 sig_type=std_logic lab=VSS}
+T {wire load} 275 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 520 0 0 {name=CWLB1 m=1 value=2f}
+C {devices/lab_pin.sym} 400 490 0 1 {name=l415 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 400 550 0 1 {name=l416 sig_type=std_logic lab=VSS}
+T {wire load} 375 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 520 0 0 {name=CWLE1N m=1 value=1f}
+C {devices/lab_pin.sym} 500 490 0 1 {name=l417 sig_type=std_logic lab=e1n}
+C {devices/lab_pin.sym} 500 550 0 1 {name=l418 sig_type=std_logic lab=VSS}
+T {wire load} 475 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 520 0 0 {name=CWLP1N m=1 value=1f}
+C {devices/lab_pin.sym} 600 490 0 1 {name=l419 sig_type=std_logic lab=p1n}
+C {devices/lab_pin.sym} 600 550 0 1 {name=l420 sig_type=std_logic lab=VSS}
+T {wire load} 575 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 520 0 0 {name=CWLE1 m=1 value=3f}
+C {devices/lab_pin.sym} 700 490 0 1 {name=l421 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 700 550 0 1 {name=l422 sig_type=std_logic lab=VSS}
+T {wire load, to the far splitter} 675 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 900 520 0 0 {name=CWLP1 m=1 value=2f}
+C {devices/lab_pin.sym} 900 490 0 1 {name=l423 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 900 550 0 1 {name=l424 sig_type=std_logic lab=VSS}
+T {wire load} 875 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 520 0 0 {name=CWLSP1I m=1 value=1f}
+C {devices/lab_pin.sym} 1000 490 0 1 {name=l425 sig_type=std_logic lab=sp1i}
+C {devices/lab_pin.sym} 1000 550 0 1 {name=l426 sig_type=std_logic lab=VSS}
+T {wire load} 975 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1100 520 0 0 {name=CWLSP1T m=1 value=1f}
+C {devices/lab_pin.sym} 1100 490 0 1 {name=l427 sig_type=std_logic lab=sp1t}
+C {devices/lab_pin.sym} 1100 550 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {wire load} 1075 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 520 0 0 {name=CWLSE1I m=1 value=1f}
+C {devices/lab_pin.sym} 1200 490 0 1 {name=l429 sig_type=std_logic lab=se1i}
+C {devices/lab_pin.sym} 1200 550 0 1 {name=l430 sig_type=std_logic lab=VSS}
+T {wire load} 1175 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 520 0 0 {name=CWLSE1T m=1 value=1f}
+C {devices/lab_pin.sym} 1300 490 0 1 {name=l431 sig_type=std_logic lab=se1t}
+C {devices/lab_pin.sym} 1300 550 0 1 {name=l432 sig_type=std_logic lab=VSS}
+T {wire load} 1275 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 520 0 0 {name=CWLPH1 m=1 value=4f}
+C {devices/lab_pin.sym} 1400 490 0 1 {name=l433 sig_type=std_logic lab=PH1}
+C {devices/lab_pin.sym} 1400 550 0 1 {name=l434 sig_type=std_logic lab=VSS}
+T {wire load, also to the phi2 NOR} 1375 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 520 0 0 {name=CWLPH1B m=1 value=4f}
+C {devices/lab_pin.sym} 1600 490 0 1 {name=l435 sig_type=std_logic lab=PH1B}
+C {devices/lab_pin.sym} 1600 550 0 1 {name=l436 sig_type=std_logic lab=VSS}
+T {wire load} 1575 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1700 520 0 0 {name=CWLPH1E m=1 value=4f}
+C {devices/lab_pin.sym} 1700 490 0 1 {name=l437 sig_type=std_logic lab=PH1E}
+C {devices/lab_pin.sym} 1700 550 0 1 {name=l438 sig_type=std_logic lab=VSS}
+T {wire load} 1675 565 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1800 520 0 0 {name=CWLPH1EB m=1 value=4f}
+C {devices/lab_pin.sym} 1800 490 0 1 {name=l439 sig_type=std_logic lab=PH1EB}
+C {devices/lab_pin.sym} 1800 550 0 1 {name=l440 sig_type=std_logic lab=VSS}
+T {wire load} 1775 565 0 0 0.15 0.15 {}
+T {CWL*: estimated wire loads of a first floorplan, about 0.1 fF per um of met1 (removed once drawn)} 0 620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1420 0 0 {name=CWLR2 m=1 value=1f}
+C {devices/lab_pin.sym} 0 1390 0 1 {name=l441 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} 0 1450 0 1 {name=l442 sig_type=std_logic lab=VSS}
+T {wire load} -25 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 100 1420 0 0 {name=CWLA2B m=1 value=1f}
+C {devices/lab_pin.sym} 100 1390 0 1 {name=l443 sig_type=std_logic lab=a2b}
+C {devices/lab_pin.sym} 100 1450 0 1 {name=l444 sig_type=std_logic lab=VSS}
+T {wire load} 75 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 1420 0 0 {name=CWLA2 m=1 value=2f}
+C {devices/lab_pin.sym} 200 1390 0 1 {name=l445 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 200 1450 0 1 {name=l446 sig_type=std_logic lab=VSS}
+T {wire load} 175 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 1420 0 0 {name=CWLX2 m=1 value=1f}
+C {devices/lab_pin.sym} 300 1390 0 1 {name=l447 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 300 1450 0 1 {name=l448 sig_type=std_logic lab=VSS}
+T {wire load} 275 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 1420 0 0 {name=CWLB2 m=1 value=2f}
+C {devices/lab_pin.sym} 400 1390 0 1 {name=l449 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 400 1450 0 1 {name=l450 sig_type=std_logic lab=VSS}
+T {wire load} 375 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 1420 0 0 {name=CWLE2N m=1 value=1f}
+C {devices/lab_pin.sym} 500 1390 0 1 {name=l451 sig_type=std_logic lab=e2n}
+C {devices/lab_pin.sym} 500 1450 0 1 {name=l452 sig_type=std_logic lab=VSS}
+T {wire load} 475 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 1420 0 0 {name=CWLP2N m=1 value=1f}
+C {devices/lab_pin.sym} 600 1390 0 1 {name=l453 sig_type=std_logic lab=p2n}
+C {devices/lab_pin.sym} 600 1450 0 1 {name=l454 sig_type=std_logic lab=VSS}
+T {wire load} 575 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 1420 0 0 {name=CWLE2 m=1 value=3f}
+C {devices/lab_pin.sym} 700 1390 0 1 {name=l455 sig_type=std_logic lab=e2}
+C {devices/lab_pin.sym} 700 1450 0 1 {name=l456 sig_type=std_logic lab=VSS}
+T {wire load, to the far splitter} 675 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 900 1420 0 0 {name=CWLP2 m=1 value=2f}
+C {devices/lab_pin.sym} 900 1390 0 1 {name=l457 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 900 1450 0 1 {name=l458 sig_type=std_logic lab=VSS}
+T {wire load} 875 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 1420 0 0 {name=CWLSP2I m=1 value=1f}
+C {devices/lab_pin.sym} 1000 1390 0 1 {name=l459 sig_type=std_logic lab=sp2i}
+C {devices/lab_pin.sym} 1000 1450 0 1 {name=l460 sig_type=std_logic lab=VSS}
+T {wire load} 975 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1100 1420 0 0 {name=CWLSP2T m=1 value=1f}
+C {devices/lab_pin.sym} 1100 1390 0 1 {name=l461 sig_type=std_logic lab=sp2t}
+C {devices/lab_pin.sym} 1100 1450 0 1 {name=l462 sig_type=std_logic lab=VSS}
+T {wire load} 1075 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 1420 0 0 {name=CWLSE2I m=1 value=1f}
+C {devices/lab_pin.sym} 1200 1390 0 1 {name=l463 sig_type=std_logic lab=se2i}
+C {devices/lab_pin.sym} 1200 1450 0 1 {name=l464 sig_type=std_logic lab=VSS}
+T {wire load} 1175 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1300 1420 0 0 {name=CWLSE2T m=1 value=1f}
+C {devices/lab_pin.sym} 1300 1390 0 1 {name=l465 sig_type=std_logic lab=se2t}
+C {devices/lab_pin.sym} 1300 1450 0 1 {name=l466 sig_type=std_logic lab=VSS}
+T {wire load} 1275 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 1420 0 0 {name=CWLPH2 m=1 value=4f}
+C {devices/lab_pin.sym} 1400 1390 0 1 {name=l467 sig_type=std_logic lab=PH2}
+C {devices/lab_pin.sym} 1400 1450 0 1 {name=l468 sig_type=std_logic lab=VSS}
+T {wire load, also to the phi1 NOR} 1375 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 1420 0 0 {name=CWLPH2B m=1 value=4f}
+C {devices/lab_pin.sym} 1600 1390 0 1 {name=l469 sig_type=std_logic lab=PH2B}
+C {devices/lab_pin.sym} 1600 1450 0 1 {name=l470 sig_type=std_logic lab=VSS}
+T {wire load} 1575 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1700 1420 0 0 {name=CWLPH2E m=1 value=4f}
+C {devices/lab_pin.sym} 1700 1390 0 1 {name=l471 sig_type=std_logic lab=PH2E}
+C {devices/lab_pin.sym} 1700 1450 0 1 {name=l472 sig_type=std_logic lab=VSS}
+T {wire load} 1675 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1800 1420 0 0 {name=CWLPH2EB m=1 value=4f}
+C {devices/lab_pin.sym} 1800 1390 0 1 {name=l473 sig_type=std_logic lab=PH2EB}
+C {devices/lab_pin.sym} 1800 1450 0 1 {name=l474 sig_type=std_logic lab=VSS}
+T {wire load} 1775 1465 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2350 0 0 {name=CWLD0 m=1 value=3f}
+C {devices/lab_pin.sym} 0 2320 0 1 {name=l475 sig_type=std_logic lab=d0}
+C {devices/lab_pin.sym} 0 2380 0 1 {name=l476 sig_type=std_logic lab=VSS}
+T {wire load, tap from PH2} -25 2395 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 2350 0 0 {name=CWLDX m=1 value=1f}
+C {devices/lab_pin.sym} 200 2320 0 1 {name=l477 sig_type=std_logic lab=dx}
+C {devices/lab_pin.sym} 200 2380 0 1 {name=l478 sig_type=std_logic lab=VSS}
+T {wire load} 175 2395 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 2350 0 0 {name=CWLXD m=1 value=1f}
+C {devices/lab_pin.sym} 300 2320 0 1 {name=l479 sig_type=std_logic lab=xd}
+C {devices/lab_pin.sym} 300 2380 0 1 {name=l480 sig_type=std_logic lab=VSS}
+T {wire load} 275 2395 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 2350 0 0 {name=CWLRD0 m=1 value=1f}
+C {devices/lab_pin.sym} 400 2320 0 1 {name=l481 sig_type=std_logic lab=rd0}
+C {devices/lab_pin.sym} 400 2380 0 1 {name=l482 sig_type=std_logic lab=VSS}
+T {wire load} 375 2395 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 2350 0 0 {name=CWLRD1 m=1 value=2f}
+C {devices/lab_pin.sym} 500 2320 0 1 {name=l483 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 500 2380 0 1 {name=l484 sig_type=std_logic lab=VSS}
+T {wire load} 475 2395 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 2350 0 0 {name=CWLREFD m=1 value=4f}
+C {devices/lab_pin.sym} 600 2320 0 1 {name=l485 sig_type=std_logic lab=REF_D}
+C {devices/lab_pin.sym} 600 2380 0 1 {name=l486 sig_type=std_logic lab=VSS}
+T {wire load, to the PFD} 575 2395 0 0 0.15 0.15 {}

@@ -14,8 +14,8 @@ C {devices/opin.sym} -600 -400 0 0 {name=p6 lab=DNB}
 C {devices/iopin.sym} -600 -360 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 -320 0 0 {name=p8 lab=VSS}
 T {pfd: tristate phase-frequency detector. Each half arms X while its clock and RST are low; the clock edge then} -600 -800 0 0 0.2 0.2 {}
-T {pulls Y low (UP/DN high). With both high, a starved NAND discharges n after 100-140 ps and RST clears both halves.} -600 -775 0 0 0.2 0.2 {}
-T {The starving current rises at ss_hot (PMOS-diode bias over xhigh-poly), so the reset pulse stays 345-430 ps over the corners.} -600 -750 0 0 0.2 0.2 {}
+T {pulls Y low (UP/DN high). With both high, a starved NAND discharges n and RST clears both halves 150-185 ps later.} -600 -775 0 0 0.2 0.2 {}
+T {The starving current rises at ss_hot (PMOS-diode bias over xhigh-poly), so the reset pulse stays 366-464 ps over the corners.} -600 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l9 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l10 sig_type=std_logic lab=VDD}
@@ -273,11 +273,11 @@ C {devices/lab_pin.sym} -20 2200 0 0 {name=l201 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l202 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1950 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1950 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1920 0 1 {name=l205 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 300 1980 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {reset delay: NAND(upi, dni) whose pull-down is starved by a 8/0.5 um NMOS at vb;} -250 1610 0 0 0.2 0.2 {}
-T {n carries a 2x2 um MIM (~8 fF) and its devices: 100-140 ps to the RST inverter threshold} -250 1635 0 0 0.2 0.2 {}
+T {n carries a 1x1 um MIM (~3 fF), its devices and wire: 150-185 ps from upi to RST rising (the wire loads take the rest)} -250 1635 0 0 0.2 0.2 {}
 T {starver: vb sits near the zero-TC gate bias; vb rises at ss_hot, so its current is larger there} 60 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1840 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1840 0 0 {name=l207 sig_type=std_logic lab=n}
@@ -304,3 +304,84 @@ C {devices/lab_pin.sym} 1300 1970 0 1 {name=l222 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 2030 0 1 {name=l223 sig_type=std_logic lab=VSS}
 T {bias: PMOS diode 4/0.5 over 200 um xhigh-poly (~1.5 MOhm, ~0.6 uA): vb ~0.87 V at tt,} 1060 1780 0 0 0.2 0.2 {}
 T {0.95 V at ss_hot (Vsg falls when hot), 0.83 V at ff_cold; 15x15 um MIM (~460 fF) holds vb against n kicks} 1060 1805 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 480 0 0 {name=CWLREFD m=1 value=2f}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l301 sig_type=std_logic lab=REF_D}
+C {devices/lab_pin.sym} 0 510 0 1 {name=l302 sig_type=std_logic lab=VSS}
+T {wire load} -25 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 100 480 0 0 {name=CWLXU m=1 value=2f}
+C {devices/lab_pin.sym} 100 450 0 1 {name=l303 sig_type=std_logic lab=xu}
+C {devices/lab_pin.sym} 100 510 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {wire load} 75 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 480 0 0 {name=CWLYU m=1 value=2f}
+C {devices/lab_pin.sym} 200 450 0 1 {name=l305 sig_type=std_logic lab=yu}
+C {devices/lab_pin.sym} 200 510 0 1 {name=l306 sig_type=std_logic lab=VSS}
+T {wire load} 175 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 480 0 0 {name=CWLUPI m=1 value=3f}
+C {devices/lab_pin.sym} 300 450 0 1 {name=l307 sig_type=std_logic lab=upi}
+C {devices/lab_pin.sym} 300 510 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {wire load, to splitter and reset NAND} 275 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 480 0 0 {name=CWLXBU m=1 value=1f}
+C {devices/lab_pin.sym} 500 450 0 1 {name=l309 sig_type=std_logic lab=xbu}
+C {devices/lab_pin.sym} 500 510 0 1 {name=l310 sig_type=std_logic lab=VSS}
+T {wire load} 475 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 480 0 0 {name=CWLSUI m=1 value=1f}
+C {devices/lab_pin.sym} 600 450 0 1 {name=l311 sig_type=std_logic lab=sui}
+C {devices/lab_pin.sym} 600 510 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {wire load} 575 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 480 0 0 {name=CWLSUT m=1 value=1f}
+C {devices/lab_pin.sym} 700 450 0 1 {name=l313 sig_type=std_logic lab=sut}
+C {devices/lab_pin.sym} 700 510 0 1 {name=l314 sig_type=std_logic lab=VSS}
+T {wire load} 675 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 800 480 0 0 {name=CWLUP m=1 value=3f}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l315 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 800 510 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {wire load, to the pump} 775 525 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 480 0 0 {name=CWLUPB m=1 value=3f}
+C {devices/lab_pin.sym} 1000 450 0 1 {name=l317 sig_type=std_logic lab=UPB}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=l318 sig_type=std_logic lab=VSS}
+T {wire load, to the pump} 975 525 0 0 0.15 0.15 {}
+T {CWL*: estimated wire loads of a first floorplan, about 0.1 fF per um of met1 (removed once drawn)} 0 575 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1380 0 0 {name=CWLFB m=1 value=2f}
+C {devices/lab_pin.sym} 0 1350 0 1 {name=l319 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 0 1410 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {wire load} -25 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 100 1380 0 0 {name=CWLXD m=1 value=2f}
+C {devices/lab_pin.sym} 100 1350 0 1 {name=l321 sig_type=std_logic lab=xd}
+C {devices/lab_pin.sym} 100 1410 0 1 {name=l322 sig_type=std_logic lab=VSS}
+T {wire load} 75 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 1380 0 0 {name=CWLYD m=1 value=2f}
+C {devices/lab_pin.sym} 200 1350 0 1 {name=l323 sig_type=std_logic lab=yd}
+C {devices/lab_pin.sym} 200 1410 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {wire load} 175 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 1380 0 0 {name=CWLDNI m=1 value=3f}
+C {devices/lab_pin.sym} 300 1350 0 1 {name=l325 sig_type=std_logic lab=dni}
+C {devices/lab_pin.sym} 300 1410 0 1 {name=l326 sig_type=std_logic lab=VSS}
+T {wire load, to splitter and reset NAND} 275 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 1380 0 0 {name=CWLXBD m=1 value=1f}
+C {devices/lab_pin.sym} 500 1350 0 1 {name=l327 sig_type=std_logic lab=xbd}
+C {devices/lab_pin.sym} 500 1410 0 1 {name=l328 sig_type=std_logic lab=VSS}
+T {wire load} 475 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 1380 0 0 {name=CWLSDI m=1 value=1f}
+C {devices/lab_pin.sym} 600 1350 0 1 {name=l329 sig_type=std_logic lab=sdi}
+C {devices/lab_pin.sym} 600 1410 0 1 {name=l330 sig_type=std_logic lab=VSS}
+T {wire load} 575 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 1380 0 0 {name=CWLSDT m=1 value=1f}
+C {devices/lab_pin.sym} 700 1350 0 1 {name=l331 sig_type=std_logic lab=sdt}
+C {devices/lab_pin.sym} 700 1410 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {wire load} 675 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 800 1380 0 0 {name=CWLDN m=1 value=3f}
+C {devices/lab_pin.sym} 800 1350 0 1 {name=l333 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 800 1410 0 1 {name=l334 sig_type=std_logic lab=VSS}
+T {wire load, to the pump} 775 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 1380 0 0 {name=CWLDNB m=1 value=3f}
+C {devices/lab_pin.sym} 1000 1350 0 1 {name=l335 sig_type=std_logic lab=DNB}
+C {devices/lab_pin.sym} 1000 1410 0 1 {name=l336 sig_type=std_logic lab=VSS}
+T {wire load, to the pump} 975 1425 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2400 0 0 {name=CWLN m=1 value=1f}
+C {devices/lab_pin.sym} 0 2370 0 1 {name=l337 sig_type=std_logic lab=n}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l338 sig_type=std_logic lab=VSS}
+T {wire load} -25 2445 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 2400 0 0 {name=CWLRST m=1 value=5f}
+C {devices/lab_pin.sym} 200 2370 0 1 {name=l339 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 200 2430 0 1 {name=l340 sig_type=std_logic lab=VSS}
+T {wire load, RST across both halves} 175 2445 0 0 0.15 0.15 {}

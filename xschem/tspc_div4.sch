@@ -11,74 +11,74 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 -90 0 0 {name=p4 lab=VSS}
 T {tspc_div4: CLK -> inverter -> TSPC /2 (A) -> inverter -> TSPC /2 (B) -> inverter -> OUT = CLK/4} -420 -420 0 0 0.3 0.3 {}
 T {Each /2 is a positive-edge TSPC flip-flop (precharged stages 1-3) whose stage-3 output is fed back to its D: one bit, no illegal state, no reset.} -420 -380 0 0 0.25 0.25 {}
-T {Counts right from 20 MHz to 4.6 GHz at ss_hot (5.5 GHz tt, 7 GHz ff_cold) with these near-minimum sizes, 2.5x over the 1.8 GHz asked; wider devices only add power (57 uW at 1.2 GHz, tt).} -420 -350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MI2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Counts right from 20 MHz to 4.0 GHz at ss_hot (4.7 GHz tt, 5.4 GHz ff_cold) with the wire loads, 2.2x over the 1.8 GHz asked; 152 uW at 1.2 GHz, tt, into 15 fF.} -420 -350 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MI2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l5 lab=CKA}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l8 lab=CLK}
-T {buffers the converter: ~2 fF on CLK} 80 -128 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {buffers the converter: ~4 fF on CLK; 2x for stage A} 80 -128 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MI1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 lab=CKA}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l12 lab=CLK}
 T {p 2x n: equal edges} 80 52 0 0 0.2 0.2 {}
-T {stage A: D = QA (own output, so it toggles)} 380 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MA1 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {stage A: D = QA (own output, so it toggles); 3x stage B, whose sizes fail at 2.9 GHz at ss_hot with 1 fF on X and Y} 380 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MA1 L=0.15 W=1.89 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l13 lab=MAP1}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l16 lab=QA}
 T {D pull-up, stacked with the clock pmos} 480 -208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MA2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MA2 L=0.15 W=1.89 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l17 lab=MAX}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l18 lab=MAP1}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l20 lab=CKA}
-T {0.63: 1.5x n for the 2-high stack} 480 -88 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MA3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.89: 1.5x n for the 2-high stack} 480 -88 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MA3 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=MAX}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l24 lab=QA}
-T {minimum n: X only drives one gate} 480 52 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 -200 0 0 {name=MA4 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.26: X only drives one gate} 480 52 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -200 0 0 {name=MA4 L=0.15 W=1.89 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -170 0 1 {name=l25 lab=MAY}
 C {devices/lab_pin.sym} 780 -230 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l28 lab=CKA}
 T {precharge of Y} 840 -208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -60 0 0 {name=MA5 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -60 0 0 {name=MA5 L=0.15 W=1.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -90 0 1 {name=l29 lab=MAY}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l30 lab=MAN2}
 C {devices/lab_pin.sym} 780 -60 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 740 -60 0 0 {name=l32 lab=MAX}
-T {2-high n stack: 0.52} 840 -68 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 80 0 0 {name=MA6 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2-high n stack: 1.56} 840 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 80 0 0 {name=MA6 L=0.15 W=1.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 50 0 1 {name=l33 lab=MAN2}
 C {devices/lab_pin.sym} 780 110 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 780 80 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 740 80 0 0 {name=l36 lab=CKA}
 T {clocked foot} 840 72 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=MA7 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -200 0 0 {name=MA7 L=0.15 W=1.89 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -170 0 1 {name=l37 lab=QA}
 C {devices/lab_pin.sym} 1140 -230 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1140 -200 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1100 -200 0 0 {name=l40 lab=MAY}
 T {pulls Q up when Y falls} 1200 -208 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -60 0 0 {name=MA8 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -60 0 0 {name=MA8 L=0.15 W=1.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -90 0 1 {name=l41 lab=QA}
 C {devices/lab_pin.sym} 1140 -30 0 1 {name=l42 lab=MAN3}
 C {devices/lab_pin.sym} 1140 -60 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1100 -60 0 0 {name=l44 lab=CKA}
 T {clocked, top of the stack} 1200 -68 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 80 0 0 {name=MA9 L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 80 0 0 {name=MA9 L=0.15 W=1.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 50 0 1 {name=l45 lab=MAN3}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1140 80 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1100 80 0 0 {name=l48 lab=MAY}
-T {2-high n stack: 0.52} 1200 72 0 0 0.2 0.2 {}
+T {2-high n stack: 1.56} 1200 72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MJ2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l49 lab=CKB}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l50 lab=VDD}
@@ -158,3 +158,44 @@ C {devices/lab_pin.sym} 3220 90 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 3220 60 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 3180 60 0 0 {name=l100 lab=QB}
 T {flip-flop clocks and wire, ~15 fF} 3280 52 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 250 0 0 {name=CWLCLK m=1 value=1f}
+C {devices/lab_pin.sym} 0 220 0 1 {name=l101 lab=CLK}
+C {devices/lab_pin.sym} 0 280 0 1 {name=l102 lab=VSS}
+T {wire load} -25 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 250 0 0 {name=CWLCKA m=1 value=3f}
+C {devices/lab_pin.sym} 400 220 0 1 {name=l103 lab=CKA}
+C {devices/lab_pin.sym} 400 280 0 1 {name=l104 lab=VSS}
+T {wire load, clock trunk of stage A} 375 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 700 250 0 0 {name=CWLMAX m=1 value=1f}
+C {devices/lab_pin.sym} 700 220 0 1 {name=l105 lab=MAX}
+C {devices/lab_pin.sym} 700 280 0 1 {name=l106 lab=VSS}
+T {wire load} 675 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 900 250 0 0 {name=CWLMAY m=1 value=1f}
+C {devices/lab_pin.sym} 900 220 0 1 {name=l107 lab=MAY}
+C {devices/lab_pin.sym} 900 280 0 1 {name=l108 lab=VSS}
+T {wire load} 875 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 250 0 0 {name=CWLQA m=1 value=2f}
+C {devices/lab_pin.sym} 1200 220 0 1 {name=l109 lab=QA}
+C {devices/lab_pin.sym} 1200 280 0 1 {name=l110 lab=VSS}
+T {wire load, back to D} 1175 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2000 250 0 0 {name=CWLCKB m=1 value=3f}
+C {devices/lab_pin.sym} 2000 220 0 1 {name=l111 lab=CKB}
+C {devices/lab_pin.sym} 2000 280 0 1 {name=l112 lab=VSS}
+T {wire load, clock trunk of stage B} 1975 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2300 250 0 0 {name=CWLMBX m=1 value=1f}
+C {devices/lab_pin.sym} 2300 220 0 1 {name=l113 lab=MBX}
+C {devices/lab_pin.sym} 2300 280 0 1 {name=l114 lab=VSS}
+T {wire load} 2275 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2500 250 0 0 {name=CWLMBY m=1 value=1f}
+C {devices/lab_pin.sym} 2500 220 0 1 {name=l115 lab=MBY}
+C {devices/lab_pin.sym} 2500 280 0 1 {name=l116 lab=VSS}
+T {wire load} 2475 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2800 250 0 0 {name=CWLQB m=1 value=2f}
+C {devices/lab_pin.sym} 2800 220 0 1 {name=l117 lab=QB}
+C {devices/lab_pin.sym} 2800 280 0 1 {name=l118 lab=VSS}
+T {wire load, back to D} 2775 295 0 0 0.15 0.15 {}
+C {devices/capa.sym} 3200 250 0 0 {name=CWLOUT m=1 value=3f}
+C {devices/lab_pin.sym} 3200 220 0 1 {name=l119 lab=OUT}
+C {devices/lab_pin.sym} 3200 280 0 1 {name=l120 lab=VSS}
+T {wire load, to div678} 3175 295 0 0 0.15 0.15 {}
+T {CWL*: estimated wire loads of a first floorplan, about 0.1 fF per um of met1 (removed once drawn)} 0 350 0 0 0.2 0.2 {}

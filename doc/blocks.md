@@ -20,15 +20,17 @@ departure is listed at the end with its reason.
 - Ring phases: stage k (k = 0…3) has outputs `OkP OkN`; `O(k+1)P` lags `OkP` by one stage delay,
   T/8, and `O0P` is driven from `O3N`. The eight phases in 45° steps are
   `PH0..PH7 = O0P O1P O2P O3P O0N O1N O2N O3N`.
-- Wire loads: before a block is drawn its schematic carries wire-load capacitors, 10 fF on each
-  ring node and 5 fF on each converter output, named `CWL*` and commented as wire loads.
+- Wire loads: before a block is drawn its schematic carries wire-load capacitors, named `CWL*` and
+  commented as wire loads: 10 fF on each ring node, 5 fF on each converter output, and 1-5 fF on
+  the nets that set timing in `noc`, `pfd`, `tspc_div4` and `div678`, at about 0.1 fF per µm of
+  met1 over the net's estimated length.
 
 ## Leaves (xschem schematics, netlisted to `build/xschem/NAME.spice`)
 
 | subcircuit | ports | nominal |
 |---|---|---|
 | `bias_cgm` | `IB_CP IB_UGB IB_RING IB_MON VDD VSS` | constant-gm with start-up; 10, 10, 20, 5 µA at tt |
-| `noc` | `REF REF_D PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VDD VSS` | φ1 while REF low, φ2 while REF high; early copies fall ≥ 0.5 ns first; REF_D is PH2 delayed ~1.6 ns, so t_d = 3.6 / 4.8 / 6.3 ns at ff_cold / tt / ss_hot (bench `noc`) |
+| `noc` | `REF REF_D PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VDD VSS` | φ1 while REF low, φ2 while REF high; early copies fall ≥ 0.5 ns first; REF_D is PH2 delayed ~1.6 ns, so t_d = 3.9 / 5.2 / 6.8 ns at ff_cold / tt / ss_hot (bench `noc`, with wire loads) |
 | `pfd` | `REF_D FB UP UPB DN DNB VDD VSS` | tristate, reset pulse 300–500 ps |
 | `cp` | `UP UPB DN DNB CP_EN FORCE_UP FORCE_DN ICP0 … ICP6 IB_CP IB_UGB VCTRL VDD VSS` | Icp = code × 0.25 µA at IB_CP = 10 µA |
 | `sc_filter` | `VCTRL VC1 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VC_FORCE TRIM_SHORT VCM VDD VSS` | C2 1 pF on VCTRL, Csc 1 pF, C1 20 pF on VC1 |
@@ -65,5 +67,5 @@ inverter driving 20 fF, on the lane supply VDDL of its own.
 - `phase_buf` is a SPICE level above its two leaves, `conv` and `pbuf_drv`, so that only leaves are
   listed as cells.
 - REF_D is taken from PH2 rather than straight from REF, so that the pump pulse's start follows
-  the non-overlap clocks' own delay (R1 margins at every corner); t_d is then 3.6-6.3 ns, not
+  the non-overlap clocks' own delay (R1 margins at every corner); t_d is then 3.9-6.8 ns, not
   "about 4 ns", and alpha in the model takes t_d and phi1's delay from the `noc` bench.

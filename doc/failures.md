@@ -55,6 +55,10 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   cleared with .ic; in the loop the detector recovers on the next edge.
 - **ngspice's `meas` prints `name = value` lines**, which the sign-off reads as figures. Fix: the
   bench sends each measure's echo to /dev/null and prints only its figures.
+- **The wire loads put the reset pulse at 431-526 ps, over 500 at ss_hot** (bench `noc` at tt,
+  ss_hot, ff_cold: 457, 526, 431 ps; 366 ps at tt without them). Cause: 1-5 fF on upi, dni, n, RST
+  and the armed halves' nodes lengthen every gate of the reset loop. Fix: the MIM on n cut from 2x2
+  to 1x1 um; 366-464 ps over the corners.
 
 ## conv, pbuf_drv (bench `pbuf`)
 
@@ -84,6 +88,11 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   3.6 GHz, 40 ps for div678 at 450 MHz); 3.5 min at tt.
 - **A scratch fmax sweep passed falsely at 7 GHz (ss_hot).** Cause: a failed `meas` keeps its old
   value. Fix: the vector is cleared before each `meas`.
+- **With the wire loads the /4 stopped counting above 2.9 GHz at ss_hot** (was 4.6 GHz), so the
+  bench's 3.6 GHz check found no edges and voided the run (bench `div` at ss_hot; scratch fmax
+  sweeps at ss_hot). Cause: 1 fF on stage A's X and Y roughly doubles those nodes at near-minimum
+  sizes. Fix: stage A 3x wider and its clock inverter 2x; 4.0 / 4.7 / 5.4 GHz at ss_hot / tt /
+  ff_cold (scratch sweeps, 40 ps edges), 152 uW at 1.2 GHz, tt, into 15 fF.
 
 ## ring, vco (bench `osc`)
 
