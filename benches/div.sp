@@ -10,10 +10,12 @@
 
 VDD vdd 0 {vdd}
 
-* (a) tspc_div4 fed by ideal CMOS clocks: 1.8 GHz (the fastest band asked at ff_cold, also run at
-* every other corner) and 3.6 GHz (2x margin). 40 ps edges.
-VC18 ck18 0 PULSE(0 {vdd} {tda} 40p 40p {0.5/1.8g-40p} {1/1.8g} 100)
-VC36 ck36 0 PULSE(0 {vdd} {tda} 40p 40p {0.5/3.6g-40p} {1/3.6g} 100)
+* (a) tspc_div4 fed by CMOS clocks: 1.8 GHz (the fastest band asked at ff_cold, also run at every
+* other corner) and 3.6 GHz (2x margin), each a 40 ps-edge pulse through a kit clock inverter.
+VC18 ck18s 0 PULSE({vdd} 0 {tda} 40p 40p {0.5/1.8g-40p} {1/1.8g} 100)
+VC36 ck36s 0 PULSE({vdd} 0 {tda} 40p 40p {0.5/3.6g-40p} {1/3.6g} 100)
+XD18 ck18s 0 0 vdd vdd ck18 sky130_fd_sc_hd__clkinv_4
+XD36 ck36s 0 0 vdd vdd ck36 sky130_fd_sc_hd__clkinv_4
 XA18 ck18 o18 vdd 0 tspc_div4
 XA36 ck36 o36 vdd 0 tspc_div4
 CA18 o18 0 15f
@@ -22,13 +24,19 @@ CA36 o36 0 15f
 * (b) div678 clocked at 450 MHz (1.8 GHz / 4, the top of its input range), each copy forced into a
 * start state by .ic on the kit flip-flops' slave latch (a_891_413# = Q, a_1059_315# = not Q); the
 * clock starts low, so the masters follow D and the slaves hold the forced state until the first edge.
-VCK ck 0 PULSE(0 {vdd} {tdb} 100p 100p {tck/2-100p} {tck})
+* Each copy's clock comes from a 100 ps-edge pulse through a kit clock inverter of its own.
+VCK cks 0 PULSE({vdd} 0 {tdb} 100p 100p {tck/2-100p} {tck})
+XDB1 cks 0 0 vdd vdd ck1 sky130_fd_sc_hd__clkinv_4
+XDB2 cks 0 0 vdd vdd ck2 sky130_fd_sc_hd__clkinv_4
+XDB3 cks 0 0 vdd vdd ck3 sky130_fd_sc_hd__clkinv_4
+XDB4 cks 0 0 vdd vdd ck4 sky130_fd_sc_hd__clkinv_4
+XDB5 cks 0 0 vdd vdd ck5 sky130_fd_sc_hd__clkinv_4
 * copy          CLK NSEL0 NSEL1 FB
-XB1 ck 0    0    fb1 vdd 0 div678
-XB2 ck 0    0    fb2 vdd 0 div678
-XB3 ck vdd  0    fb3 vdd 0 div678
-XB4 ck 0    vdd  fb4 vdd 0 div678
-XB5 ck vdd  vdd  fb5 vdd 0 div678
+XB1 ck1 0    0    fb1 vdd 0 div678
+XB2 ck2 0    0    fb2 vdd 0 div678
+XB3 ck3 vdd  0    fb3 vdd 0 div678
+XB4 ck4 0    vdd  fb4 vdd 0 div678
+XB5 ck5 vdd  vdd  fb5 vdd 0 div678
 .subckt fbload FB
 * the PFD input and the logic's FB-domain flip-flops, as a lump
 C1 FB 0 10f
@@ -44,13 +52,18 @@ XL5 fb5 fbload
 
 * (c) NSEL changed while running, as the logic does it: a request re-timed by a flip-flop on FB
 * (the logic's FB-domain synchroniser), so NSEL moves just after an FB rising edge.
-* XC1 runs 8 -> 6 (NSEL 2 -> 0), XC2 runs 6 -> 8 (NSEL 0 -> 2); the request flips at 25 ns.
-VR1 req1 0 PWL(0 {vdd} 25n {vdd} 25.1n 0)
-VR2 req2 0 PWL(0 0 25n 0 25.1n {vdd})
+* XC1 runs 8 -> 6 (NSEL 2 -> 0), XC2 runs 6 -> 8 (NSEL 0 -> 2); the request, through a kit inverter,
+* flips at 25 ns.
+VR1 req1s 0 PWL(0 0 25n 0 25.1n {vdd})
+VR2 req2s 0 PWL(0 {vdd} 25n {vdd} 25.1n 0)
+XDR1 req1s 0 0 vdd vdd req1 sky130_fd_sc_hd__clkinv_4
+XDR2 req2s 0 0 vdd vdd req2 sky130_fd_sc_hd__clkinv_4
 XS1 fbc1 req1 0 0 vdd vdd nsc1 sky130_fd_sc_hd__dfxtp_1
 XS2 fbc2 req2 0 0 vdd vdd nsc2 sky130_fd_sc_hd__dfxtp_1
-XC1 ck 0 nsc1 fbc1 vdd 0 div678
-XC2 ck 0 nsc2 fbc2 vdd 0 div678
+XDC1 cks 0 0 vdd vdd ckc1 sky130_fd_sc_hd__clkinv_4
+XDC2 cks 0 0 vdd vdd ckc2 sky130_fd_sc_hd__clkinv_4
+XC1 ckc1 0 nsc1 fbc1 vdd 0 div678
+XC2 ckc2 0 nsc2 fbc2 vdd 0 div678
 XL8 fbc1 fbload
 XL9 fbc2 fbload
 

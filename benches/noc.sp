@@ -1,8 +1,10 @@
 noc bench: SC clock margins of noc and the PFD pulse of pfd at 25 MHz
-* REF at 25 MHz, 50 % duty, drives noc; its outputs carry 40 fF each (the SC filter's transmission
-* gates and wire). A first short run finds REF_D's first rise; FB is then an ideal edge aligned with
-* it (pfd XP0, on the noc's own REF_D), 1 ns late (XP1: an UP pulse) and 1 ns early (XP2: a DN pulse).
-* XP1 and XP2 take an ideal copy of REF_D, so that REF_D drives one PFD as in the loop.
+* REF at 25 MHz, 50 % duty, drives noc through a kit clock inverter; its outputs carry 40 fF each
+* (the SC filter's transmission gates and wire). A first short run finds REF_D's first rise and the FB
+* driver's delay; FB is then an edge aligned with it (pfd XP0, on the noc's own REF_D), 1 ns late (XP1:
+* an UP pulse) and 1 ns early (XP2: a DN pulse). XP1 and XP2 take a copy of REF_D from a driver of
+* their own, so that REF_D drives one PFD as in the loop. Every clock comes from a pulse with 100 ps
+* edges through a sky130_fd_sc_hd__clkinv_4 on VDD.
 * Figures (cycle 5, ns and ps): td_ns REF rise to REF_D rise; m_start_ns REF_D rise minus phi2 fully
 * on (PH2, PH2E at 90 %, PH2B, PH2EB at 10 %); m_end_ns PH2E fall minus the end of the later UP/DN
 * pulse at +/-1 ns; gap12_ns/gap21_ns from the last phi1 (phi2) signal off to the first phi2 (phi1)
@@ -12,7 +14,8 @@ noc bench: SC clock margins of noc and the PFD pulse of pfd at 25 MHz
 * crossing difference; noc_pass = 1 when every margin meets its budget.
 .param T=40n duty=0.5
 VDD vdd 0 {vdd}
-VREF ref 0 pulse(0 {vdd} 1n 50p 50p {duty*T-50p} {T})
+VREF refs 0 pulse({vdd} 0 1n 100p 100p {duty*T-100p} {T})
+XDREF refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_4
 XNOC ref refd ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd 0 noc
 * loads: the SC filter's transmission gates and wire
 CP1 ph1 0 40f
@@ -23,14 +26,18 @@ CP5 ph1e 0 40f
 CP6 ph1eb 0 40f
 CP7 ph2e 0 40f
 CP8 ph2eb 0 40f
-* FB: ideal edges at REF_D's first rise (dfb, found by a first short run), + 1 ns, - 1 ns;
-* the late and early pair also get an ideal REF_D copy, so that REF_D drives one PFD as in the loop
+* FB: edges at REF_D's first rise (dfb, found by a first short run less the driver's delay), + 1 ns,
+* - 1 ns; the late and early pair also get a REF_D copy, so that REF_D drives one PFD as in the loop
 .param dfb=5n
-VFB0 fb0 0 pulse(0 {vdd} {dfb} 100p 100p {duty*T-100p} {T})
-VFBL fbl 0 pulse(0 {vdd} {dfb+1n} 100p 100p {duty*T-100p} {T})
-VFBE fbe 0 pulse(0 {vdd} {dfb-1n} 100p 100p {duty*T-100p} {T})
-VRC refc 0 pulse(0 {vdd} {dfb} 100p 100p {duty*T-100p} {T})
-* PFD on the noc's REF_D with FB aligned; two more on an ideal copy of REF_D, FB late and early
+VFB0 fb0s 0 pulse({vdd} 0 {dfb} 100p 100p {duty*T-100p} {T})
+VFBL fbls 0 pulse({vdd} 0 {dfb+1n} 100p 100p {duty*T-100p} {T})
+VFBE fbes 0 pulse({vdd} 0 {dfb-1n} 100p 100p {duty*T-100p} {T})
+VRC refcs 0 pulse({vdd} 0 {dfb} 100p 100p {duty*T-100p} {T})
+XDFB0 fb0s 0 0 vdd vdd fb0 sky130_fd_sc_hd__clkinv_4
+XDFBL fbls 0 0 vdd vdd fbl sky130_fd_sc_hd__clkinv_4
+XDFBE fbes 0 0 vdd vdd fbe sky130_fd_sc_hd__clkinv_4
+XDRC refcs 0 0 vdd vdd refc sky130_fd_sc_hd__clkinv_4
+* PFD on the noc's REF_D with FB aligned; two more on a copy of REF_D, FB late and early
 XP0 refd fb0 up0 upb0 dn0 dnb0 vdd 0 pfd
 XP1 refc fbl up1 upb1 dn1 dnb1 vdd 0 pfd
 XP2 refc fbe up2 upb2 dn2 dnb2 vdd 0 pfd
@@ -59,7 +66,8 @@ run
 meas tran vd find v(vdd) at=1n > /dev/null
 let vh = vd/2
 meas tran trd0 when v(refd)=$&vh rise=1 > /dev/null
-let dfbv = trd0 - 50p
+meas tran tfb0 when v(fb0)=$&vh rise=1 > /dev/null
+let dfbv = trd0 - (tfb0 - 5n)
 alterparam dfb = $&dfbv
 reset
 tran 10p 212n 0 10p
