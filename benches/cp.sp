@@ -3,8 +3,8 @@ cp bench: pump currents and match over the window, UGB offset, SC filter ripple 
 *  A (DC): cp alone, VCTRL held by VCT and swept 0.55-1.15 V; FORCE_UP alone gives Iup (sunk from VCTRL),
 *    FORCE_DN alone gives Idn (sourced into it), at codes 52 and 127. UGB offset = V(DUM) - V(VCTRL)
 *    while the buffer sinks or sources the idle leg's current.
-*  B (tran): sc_filter alone with ideal two-phase clocks at 25 MHz; 10 uA pulled from VCTRL for five
-*    periods, then released. Req from VC1's step per period, against nominal C1 (so it reads T/Csc
+*  B (tran): sc_filter alone with two-phase clocks at 25 MHz from kit inverters; 10 uA pulled from VCTRL
+*    for five periods, then released. Req from VC1's step per period, against nominal C1 (so it reads T/Csc
 *    through the ratio C1/Csc); ripple of VCTRL once settled, peak to peak (ripple_mv, with the sub-ns
 *    edge glitches) and as the step from late phi1 to phi2 (ripple_step_mv, what the spur sees); the
 *    charge pulled over the settled voltage step gives the capacitance the trim ramps (C1 + C2 + Csc).
@@ -36,20 +36,31 @@ VB6 b6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 XCP up upb dn dnb en fu fd b0 b1 b2 b3 b4 b5 b6 ibcp ibugb vct vdd 0 cp
 VDD vdd 0 {vdd}
 
-* ---------------- clocks for B and C (ideal, 0.1 ns edges) ----------------
+* ---------------- clocks for B and C (0.1 ns-edge pulses through kit inverters) ----------------
+* Each source is the complement of its phase and drives a sky130_fd_sc_hd__clkinv_4 on VDD, which
+* drives the switches of both filters. Times below are the phases' (the sources' inverses).
 * PH1 starts high (so the DC point has CT on VCTRL), falls at 0, rises at 21 ns: high 21.1-40 ns.
-VPH1 ph1 0 PULSE({vdd} 0 0 0.1n 0.1n 20.9n {tref})
-VPH1B ph1b 0 PULSE(0 {vdd} 0 0.1n 0.1n 20.9n {tref})
-VPH2 ph2 0 PULSE(0 {vdd} 1n 0.1n 0.1n 18.9n {tref})
-VPH2B ph2b 0 PULSE({vdd} 0 1n 0.1n 0.1n 18.9n {tref})
+VPH1 ph1s 0 PULSE(0 {vdd} 0 0.1n 0.1n 20.9n {tref})
+VPH1B ph1bs 0 PULSE({vdd} 0 0 0.1n 0.1n 20.9n {tref})
+VPH2 ph2s 0 PULSE({vdd} 0 1n 0.1n 0.1n 18.9n {tref})
+VPH2B ph2bs 0 PULSE(0 {vdd} 1n 0.1n 0.1n 18.9n {tref})
 * early phases: rise with their phase, fall 0.5 ns before it
-VPH1E ph1e 0 PULSE({vdd} 0 39.5n 0.1n 0.1n 21.4n {tref})
-VPH1EB ph1eb 0 PULSE(0 {vdd} 39.5n 0.1n 0.1n 21.4n {tref})
-VPH2E ph2e 0 PULSE(0 {vdd} 1n 0.1n 0.1n 18.4n {tref})
-VPH2EB ph2eb 0 PULSE({vdd} 0 1n 0.1n 0.1n 18.4n {tref})
+VPH1E ph1es 0 PULSE(0 {vdd} 39.5n 0.1n 0.1n 21.4n {tref})
+VPH1EB ph1ebs 0 PULSE({vdd} 0 39.5n 0.1n 0.1n 21.4n {tref})
+VPH2E ph2es 0 PULSE({vdd} 0 1n 0.1n 0.1n 18.4n {tref})
+VPH2EB ph2ebs 0 PULSE(0 {vdd} 1n 0.1n 0.1n 18.4n {tref})
+XDPH1 ph1s 0 0 vdd vdd ph1 sky130_fd_sc_hd__clkinv_4
+XDPH1B ph1bs 0 0 vdd vdd ph1b sky130_fd_sc_hd__clkinv_4
+XDPH2 ph2s 0 0 vdd vdd ph2 sky130_fd_sc_hd__clkinv_4
+XDPH2B ph2bs 0 0 vdd vdd ph2b sky130_fd_sc_hd__clkinv_4
+XDPH1E ph1es 0 0 vdd vdd ph1e sky130_fd_sc_hd__clkinv_4
+XDPH1EB ph1ebs 0 0 vdd vdd ph1eb sky130_fd_sc_hd__clkinv_4
+XDPH2E ph2es 0 0 vdd vdd ph2e sky130_fd_sc_hd__clkinv_4
+XDPH2EB ph2ebs 0 0 vdd vdd ph2eb sky130_fd_sc_hd__clkinv_4
 VVCM vcm 0 {vcm}
-* VC_FORCE holds both filters at VCM until 110 ns
-VVCF vcf 0 PWL(0 {vdd} 110n {vdd} 110.1n 0)
+* VC_FORCE holds both filters at VCM until 110 ns (its source inverted, through a kit inverter)
+VVCF vcfs 0 PWL(0 0 110n 0 110.1n {vdd})
+XDVCF vcfs 0 0 vdd vdd vcf sky130_fd_sc_hd__clkinv_4
 VTS0 ts0 0 0
 VTS1 ts1 0 {vdd}
 
@@ -61,8 +72,9 @@ XFB vctb vc1b ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vcf ts0 vcm vdd 0 sc_filte
 * ---------------- C: forced trim pass, pump + filter ----------------
 IBCP2 vdd ibcp2 10u
 IBUGB2 vdd ibugb2 10u
-* FORCE_DN for 8 REF periods, from 200 ns (REF rise) to 520 ns
-VFD2 fd2 0 PWL(0 0 200n 0 200.1n {vdd} 520n {vdd} 520.1n 0)
+* FORCE_DN for 8 REF periods, from 200 ns (REF rise) to 520 ns (source inverted, kit inverter)
+VFD2 fd2s 0 PWL(0 {vdd} 200n {vdd} 200.1n 0 520n 0 520.1n {vdd})
+XDFD2 fd2s 0 0 vdd vdd fd2 sky130_fd_sc_hd__clkinv_4
 XCP2 up upb dn dnb en 0 fd2 b0 b1 b2 b3 b4 b5 b6 ibcp2 ibugb2 vctc vdd 0 cp
 XFC vctc vc1c ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vcf ts1 vcm vdd 0 sc_filter
 
