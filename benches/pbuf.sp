@@ -1,7 +1,9 @@
-* pbuf: one phase buffer (conv, then pbuf_drv) into one lane trunk, from an ideal ring-node pair
-* An ideal differential source stands in for a ring node pair: two sines in antiphase, 0.7 V per
-* side, top at VDD (common mode VDD - 0.35 V), 800 MHz. The lane inverters sit on VDDL, a source of
-* their own, so power_mw counts the converter, the drivers and the charging of trunk and lane inputs.
+* pbuf: one phase buffer (conv, then pbuf_drv) into one lane trunk, from a ring-node pair
+* A differential source stands in for a ring node pair: two sines in antiphase, 0.7 V per side, top
+* at VDD (common mode VDD - 0.35 V), 800 MHz, each through 1 kOhm, the ring load's large-signal
+* resistance (0.63 V swing at 0.6 mA); INP and INN are the converter's pins. The lane inverters sit
+* on VDDL, a source of their own, so power_mw counts the converter, the drivers and the charging of
+* trunk and lane inputs.
 * Figures: delay_ps, input crossing (INP = INN, rising) to PH at the farthest lane input (T4)
 * crossing VDD/2; duty_pct at T4; power_mw from VDD over 16 cycles; cin_ff, the converter's input
 * capacitance from the in-phase part of INP's current (its fundamental over 16 cycles).
@@ -9,8 +11,10 @@
 .param f=800e6 sw=0.7
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
-VP inp 0 sin({vdd-sw/2} {sw/2} {f} 0 0 0)
-VN inn 0 sin({vdd-sw/2} {sw/2} {f} 0 0 180)
+VP inps 0 sin({vdd-sw/2} {sw/2} {f} 0 0 0)
+VN inns 0 sin({vdd-sw/2} {sw/2} {f} 0 0 180)
+RP inps inp 1k
+RN inns inn 1k
 XC inp inn out vdd 0 conv
 XD out ph vdd 0 pbuf_drv
 XL ph vddl 0 lane_load
