@@ -50,10 +50,13 @@ behavioural PLL loop: lock at N = 32 from VC_MID
 .csparam vexp={vexp}
 
 VDD vdd 0 {vdd}
-* REF: 25 MHz, 50 % duty, first rising edge at 27.5 ns. The divider's first FB edge comes at
-* ~1.4 ns, before any REF_D edge, so the PFD takes FB as leading from the start; with this REF
-* phase FB leads REF_D by ~5 ns (45 deg) when the loop closes at 0.2 us.
-VREF ref 0 pulse(0 {vdd} 27.5n 50p 50p {0.5/fref - 50p} {1/fref})
+* REF: 25 MHz, 50 % duty, first rising edge at 27.5 ns, 200 ps edges through 100 Ohm into the REF
+* net's 50 fF; the deck runs without the kit, so a resistor stands for the driver. The divider's
+* first FB edge comes at ~1.4 ns, before any REF_D edge, so the PFD takes FB as leading from the
+* start; with this REF phase FB leads REF_D by ~5 ns (45 deg) when the loop closes at 0.2 us.
+VREF refs 0 pulse(0 {vdd} 27.5n 200p 200p {0.5/fref - 200p} {1/fref})
+RREF refs ref 100
+CREF ref 0 50f
 VB0 b0 0 {vdd*(band - 2*floor(band/2))}
 VB1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 VB2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}

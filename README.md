@@ -67,7 +67,7 @@ What the runs show, in short:
   so power after lock is not measured either. Both rows are pending (`signoff/pending`,
   `doc/review.md` R10). Plots: `doc/plots/lock_tt.png`, `doc/plots/lock_ss_hot.png` (from
   `model/plot_lock.py` on the CI run's folders). The behavioural loop (`tests/behav_loop.sh`) locks
-  in 3.5 us: `doc/plots/lock_behav.png` (from `benches/plot_lock_behav.py`).
+  in 3.8 us: `doc/plots/lock_behav.png` (from `benches/plot_lock_behav.py`).
 - **Own benches at tt** (`tests/own_benches.sh`): non-overlap and REF_D timing (R1), the divider from
   every unused state and at each NSEL (R7), and the divider counting the extreme bands at VCTRL = 0
   and VDD (R6) all pass.
