@@ -7,7 +7,7 @@ state. "Open" names the area that will answer it. Figures name the run that made
 | # | finding | answered by | state |
 |---|---|---|---|
 | R1 | pump pulse on the SC switch edges | `noc` delays REF by t_d into REF_D; own bench `noc` (`tests/own_benches.sh`, run by CI at tt) prints the pulse-to-phi2 margins, gaps and early-phase leads and fails outside the budget; the `spur` bench at +/-1 ns comes with the spur row | noc_pass = 1 at tt, ss_hot, ff_cold with the wire loads (bench `noc`, signoff sim): pulse start 1.31-2.20 ns after phi2 fully on, pulse end 12.1-14.9 ns before PH2E falls, gaps >= 1.31 ns, early leads >= 0.76 ns, phases >= 17.8 ns, reset 366-464 ps, skews <= 5.4 ps; spur bench open (spur) |
-| R2 | trim forcing drives the pump out of compliance | `sc_filter` has TRIM_SHORT; the `cp` bench runs one forced pass (TRIM_SHORT = 1, CP_EN = 0, FORCE_DN 8 periods) and prints VCTRL's step against k*Icp*T/(C1+C2) | trim_step_err_pct -0.36 / -0.41 / -0.65 % at tt / ss_hot / ff_cold (bench `cp`, signoff sim); VCTRL rises ~0.19 V from 0.85 V, inside the window. The ramp lands on C1 + C2 + Csc (22.0 pF at tt), which the model's trim equation must use: answered for the pump and filter; the trim itself is open (logic) |
+| R2 | trim forcing drives the pump out of compliance | `sc_filter` has TRIM_SHORT; the `cp` bench runs one forced pass (TRIM_SHORT = 1, CP_EN = 0, FORCE_DN 8 periods) and prints VCTRL's step against k*Icp*T/(C1+C2) | trim_step_err_pct -0.46 / -0.51 / -0.48 % at tt / ss_hot / ff_cold (bench `cp`, signoff sim, clocks from kit inverters); VCTRL rises ~0.19 V from 0.85 V, inside the window. The ramp lands on C1 + C2 + Csc (22.0 pF at tt), which the model's trim equation must use: answered for the pump and filter; the trim itself is open (logic) |
 | R3 | trim counts too coarse, passes off-centre | open: the logic (`icp_trim`, M = 4096) and the model's trim equation | open (logic, model) |
 | R4 | trim divides by bad counts | open: logic scenario "trim with delta-c of 0, negative and overflowing" | open (logic) |
 | R5 | lock point outside the window, drift, LOCK_WAIT for ever | `vc_mon` window comparators exist; `osc` prints each band's range between the monitor's trip points; the logic's band stepping and LOCK_WAIT timeout are open | monitor trips 0.600/0.622 V and 1.102/1.079 V (scaled to 1.8 V) at all corners (bench `bias`); band overlap between the trip points 56.3 / 36.6 / 74.0 % at tt / ss_hot / ff_cold (bench `osc`); the logic is open |
