@@ -18,7 +18,7 @@ from sim import ROOT, Sim, env, figure, header, note, read_raw, rising_edges
 SETTLE_EDGES     = 32          # edges in a row ...
 SETTLE_BAND_S    = 25e-12      # ... within this of their mean
 OFFSET_BUDGET_S  = 50e-12      # static offset budget (architecture)
-CLOSE_ERROR_S    = 5e-9        # phase error aimed at the close
+CLOSE_ERROR_S    = 6e-9        # phase error aimed at the close
 CLOSE_ERROR_MIN  = 2e-9        # least error the close may have
 T_CLOSE          = 120e-9      # PRECHARGE until here
 SETTLE_SPAN_S    = 14e-6       # lock detection needs 4 windows of 64 REF cycles
