@@ -1,49 +1,420 @@
-"""Loop equations of the charge-pump PLL with a switched-capacitor zero resistor.
-
-This first part holds the design point and the pump-current rule that the `lock` bench uses as
-its stand-in for the trim logic; the sampled-loop transfer functions, step responses and the
-trim's count quantisation come with the model bench (architecture.md, "Model and budgets").
-Symbols follow architecture.md, "Design point".
-"""
+# ------------------------------------------------------------------------------
+# pll.py  sampled loop, trim and phase noise
+# ------------------------------------------------------------------------------
 import math
+from dataclasses import dataclass, replace
 
-F_REF = 25e6            # reference, Hz
-T = 1.0 / F_REF         # reference period, s
-C1 = 20e-12             # series capacitor on VC1
-C2 = 1.0e-12            # shunt capacitor on VCTRL, parasitics included
-CSC = 1.0e-12           # switched capacitor: Req = T / Csc
-T_D = 4.76e-9           # REF rise -> REF_D rise inside noc (R1); bench `noc` at tt
-T_PH1 = 3.13e-9         # REF fall -> phi1 fully on (the noc's delay and gap); bench `noc` at tt
-FC = 800e3              # target open-loop unity-gain frequency, Hz
-I_UNIT = 0.25e-6        # pump DAC unit, A
-CODE_MIN, CODE_MAX = 16, 127
-VC_LO, VC_MID, VC_HI = 0.55, 0.85, 1.15
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# design point (tt)
+# ------------------------------------------------------------------------------
+F_REF      = 25e6            # Hz
+T          = 1.0 / F_REF     # s
+C1         = 20e-12          # series capacitor on VC1
+C2         = 1.0e-12         # shunt on VCTRL, parasitics included
+CSC        = 1.0e-12         # switched capacitor, Req = T/Csc
+C_TRIM     = 22.0e-12        # C1 + C2 + Csc under TRIM_SHORT (bench cp, tt)
+FC         = 800e3           # unity-gain target, Hz
+KVCO       = -240e6          # Hz/V, per band
+I_UNIT     = 0.25e-6         # pump DAC unit, A
+CODE_MIN   = 16
+CODE_MAX   = 127
+VC_LO      = 0.55
+VC_MID     = 0.85
+VC_HI      = 1.15
+
+# noc timing at tt (bench noc), seconds after the REF edge named
+T_D        = 4.76e-9         # REF rise to REF_D rise
+T_PH1      = 3.13e-9         # REF fall to phi1 on
+T_PH1_OFF  = 1.9e-9          # REF rise to phi1 off
+T_PH2_ON   = 3.1e-9          # REF rise to phi2 on
+T_PH2_OFF  = 1.0e-9          # REF fall to phi2 off
+
+# icp_trim
+M_COUNT    = 4096            # REF cycles a count
+K_FORCE    = 8               # forced periods a pass (k/2 down, k up, k/2 down)
+CODE_TEST  = 52              # first pass, and the code kept on a failed trim
+PASSES     = 2
+DC_TARGET  = 223             # counts; fc = FC at the design point (dc_target_for)
+
+# phase noise
+K_B        = 1.380649e-23    # J/K
+F_LOW      = 10e3            # integration band, Hz
+F_HIGH     = 12.5e6
+REF_PN_10K = -145.0          # dBc/Hz at 10 kHz, assumed reference
+REF_PN_END = -150.0          # dBc/Hz floor, assumed reference
 
 
-def alpha():
-    """Share of the period that the pump's charge waits on C2 alone before phi1 shares it:
-    from the pulse at REF_D until phi1 connects Csc, alpha = (T/2 - t_d + t_phi1)/T."""
-    return (T / 2 - T_D + T_PH1) / T
+# ------------------------------------------------------------------------------
+# loop description
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Loop:
+    icp: float                 # A, mean of UP and DN
+    kvco: float                # Hz/V, signed; negative for this ring
+    n: int
+    c1: float = C1
+    c2: float = C2
+    csc: float = CSC
+    t: float = T
+    t_d: float = T_D           # pump pulse after REF rise
+    t_ph1: float = T_PH1       # phi1 on after REF fall
+    t_ph1_off: float = T_PH1_OFF
+    t_ph2_on: float = T_PH2_ON
+    t_ph2_off: float = T_PH2_OFF
+    duty: float = 0.5          # REF high time over T
+    up_sinks: bool = True      # UP pulls charge from VCTRL
+
+    def __post_init__(self):
+        for name in ("icp", "c1", "c2", "csc", "t"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if not (isinstance(self.kvco, (int, float)) and math.isfinite(self.kvco)
+                and self.kvco != 0):
+            raise ValueError(f"kvco must be a non-zero number, not {self.kvco!r}")
+        if not (isinstance(self.n, int) and self.n > 0):
+            raise ValueError(f"n must be a positive integer, not {self.n!r}")
+        for name in ("t_d", "t_ph1", "t_ph1_off", "t_ph2_on", "t_ph2_off"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and 0 <= value < self.t / 2):
+                raise ValueError(f"{name} must lie in [0, T/2), not {value!r}")
+        if not 0.2 < self.duty < 0.8:
+            raise ValueError(f"duty {self.duty!r} is out of range")
+
+    @property
+    def alpha(self):
+        # share of T that the pulse's charge waits on C2 before phi1; 0 inside phi1
+        start, end = _windows(self)["phi1"]
+        if _inside(self.t_d, (start, end), self.t):
+            return 0.0
+        return ((start - self.t_d) % self.t) / self.t
+
+    @property
+    def r_eff(self):
+        # Reff = T/Csc + alpha T/C2
+        return self.t / self.csc + self.alpha * self.t / self.c2
+
+    @property
+    def sign(self):
+        # charge into VCTRL per second of UP
+        return -1.0 if self.up_sinks else 1.0
 
 
-def r_eff():
-    """Effective zero resistor: Reff = T/Csc + alpha*T/C2."""
-    return T / CSC + alpha() * T / C2
+def with_alpha(loop, alpha):
+    # move the pulse so that it waits alpha*T on C2 before phi1 shares it
+    t_d = loop.duty * loop.t + loop.t_ph1 - alpha * loop.t
+    return replace(loop, t_d=t_d)
 
 
-def icp_for(n, kvco_hz_per_v, fc=FC):
-    """Pump current for unity gain at fc:
-    fc = Icp*|Kvco|*Reff*C1 / (2*pi*N*(C1+C2))  =>  Icp = 2*pi*N*fc*(C1+C2) / (|Kvco|*Reff*C1)."""
-    return 2 * math.pi * n * fc * (C1 + C2) / (abs(kvco_hz_per_v) * r_eff() * C1)
+# ------------------------------------------------------------------------------
+# one period of pump, SC filter and ring
+# ------------------------------------------------------------------------------
+def _windows(loop):
+    fall = loop.duty * loop.t
+    return {"phi1": (fall + loop.t_ph1, loop.t + loop.t_ph1_off),
+            "phi2": (loop.t_ph2_on, fall + loop.t_ph2_off)}
 
 
-def icp_code(n, kvco_hz_per_v, fc=FC):
-    """The DAC code nearest icp_for(), saturated to the codes the trim may give."""
-    code = round(icp_for(n, kvco_hz_per_v, fc) / I_UNIT)
-    return max(CODE_MIN, min(CODE_MAX, code))
+def _inside(t, window, period):
+    start, end = window
+    return (t - start) % period < (end - start)
 
 
-def fc_of(code, n, kvco_hz_per_v):
-    """Unity-gain frequency that a code gives (continuous-time approximation)."""
-    icp = code * I_UNIT
-    return icp * abs(kvco_hz_per_v) * r_eff() * C1 / (2 * math.pi * n * (C1 + C2))
+def _share(caps, i, j):
+    # switch closes: nodes i and j meet at their charge-weighted mean
+    m = np.eye(4)
+    total = caps[i] + caps[j]
+    for row in (i, j):
+        m[row, :] = 0.0
+        m[row, i] = caps[i] / total
+        m[row, j] = caps[j] / total
+    return m
+
+
+def period_matrices(loop):
+    """State x = (V(VCTRL), V(Csc), V(VC1)) just before the pump pulse; q the pulse's charge.
+    x[k+1] = A x[k] + B q[k]; integral of VCTRL from pulse k to pulse k+1 = C x[k] + D q[k]."""
+    caps = (loop.c2, loop.csc, loop.c1)
+    period = loop.t
+    windows = _windows(loop)
+    node = {"phi1": 0, "phi2": 2}
+
+    # switch closings after the pulse
+    events = []
+    for phase, (start, end) in windows.items():
+        events.append(((start - loop.t_d) % period, phase, True))
+        events.append(((end - loop.t_d) % period, phase, False))
+    events.sort(key=lambda e: (e[0], not e[2]))
+
+    # pulse, shared at once where a switch already holds Csc
+    m = np.eye(4)
+    m[0, 3] = 1.0 / caps[0]
+    for phase, window in windows.items():
+        if phase == "phi1" and _inside(loop.t_d, window, period):
+            m = _share(caps, 0, 1) @ m
+
+    # VCTRL piecewise constant, integrated between events
+    integral = np.zeros(4)
+    tau = 0.0
+    for when, phase, closing in events:
+        integral += (when - tau) * m[0]
+        tau = when
+        if closing:
+            m = _share(caps, node[phase], 1) @ m
+    integral += (period - tau) * m[0]
+
+    return m[:3, :3], m[:3, 3], integral[:3], integral[3]
+
+
+# ------------------------------------------------------------------------------
+# loop gain on the unit circle
+# ------------------------------------------------------------------------------
+def loop_gain(loop, f_hz):
+    # L(z) = sign Icp Kvco H(z) T / (N (z - 1)), z = exp(j 2 pi f T)
+    a, b, c, d = period_matrices(loop)
+    f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    z = np.exp(2j * np.pi * f_hz * loop.t)
+    h = np.array([c @ np.linalg.solve(zk * np.eye(3) - a, b) + d for zk in z])
+    return loop.sign * loop.icp * loop.kvco * h * loop.t / ((z - 1) * loop.n)
+
+
+def loop_gain_ct(loop, f_hz):
+    # continuous-time cross-check: C2 shunt, Reff + 1/(s C1) series
+    s = 2j * np.pi * np.atleast_1d(np.asarray(f_hz, dtype=float))
+    c_total = loop.c1 + loop.c2
+    z_filter = (1 + s * loop.r_eff * loop.c1) / (
+        s * c_total * (1 + s * loop.r_eff * loop.c1 * loop.c2 / c_total))
+    return loop.sign * loop.icp * loop.kvco * z_filter / (loop.n * s)
+
+
+def _grid(loop):
+    return np.logspace(3, math.log10(0.4999 / loop.t), 3000)
+
+
+def _crossing(func, f_lo, f_hi):
+    # bisection on a sign change of func between f_lo and f_hi
+    for _ in range(60):
+        f_mid = math.sqrt(f_lo * f_hi)
+        if func(f_mid) > 0:
+            f_lo = f_mid
+        else:
+            f_hi = f_mid
+    return math.sqrt(f_lo * f_hi)
+
+
+def _margin(gain, f_grid, f_c):
+    # phase taken from DC, where a type-II loop sits in (-360, 0]
+    phase = np.unwrap(np.angle(gain(np.append(f_grid[f_grid < f_c], f_c))))
+    phase -= 2 * np.pi * math.ceil(phase[0] / (2 * np.pi))
+    return 180.0 + math.degrees(phase[-1])
+
+
+def figures_of(loop, gain=None):
+    """Unity-gain frequency, phase margin there, closed-loop -3 dB; None where absent."""
+    gain = gain or (lambda f: loop_gain(loop, f))
+    f_grid = _grid(loop)
+    mag = np.abs(gain(f_grid))
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        return {"bw": None, "pm": None, "f3db": None}
+    i = below[0]
+    f_c = _crossing(lambda f: abs(gain(f)[0]) - 1, f_grid[i - 1], f_grid[i])
+    pm = _margin(gain, f_grid, f_c)
+
+    closed = np.abs(gain(f_grid) / (1 + gain(f_grid)))
+    low = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    f3db = None
+    if len(low) and low[0] > 0:
+        j = low[0]
+        f3db = _crossing(lambda f: abs(gain(f)[0] / (1 + gain(f)[0])) - 1 / math.sqrt(2),
+                         f_grid[j - 1], f_grid[j])
+    return {"bw": f_c, "pm": pm, "f3db": f3db}
+
+
+def figures_ct(loop):
+    return figures_of(loop, lambda f: loop_gain_ct(loop, f))
+
+
+def closed_loop_poles(loop):
+    a, b, c, d = period_matrices(loop)
+    g = loop.sign * loop.icp * loop.t / loop.n        # pulse charge per cycle of ring phase
+    m = np.zeros((4, 4))
+    m[:3, :3] = a
+    m[:3, 3] = -b * g
+    m[3, :3] = loop.kvco * c
+    m[3, 3] = 1 - loop.kvco * d * g
+    return np.linalg.eigvals(m)
+
+
+def stable(loop):
+    return bool(np.all(np.abs(closed_loop_poles(loop)) < 1 - 1e-12))
+
+
+# ------------------------------------------------------------------------------
+# responses at REF edges
+# ------------------------------------------------------------------------------
+def response(loop, t_ref):
+    """Phase error t_FB - t_REF_D (s) at each REF edge for REF edge displacements t_ref (s)."""
+    a, b, c, d = period_matrices(loop)
+    x = np.zeros(3)
+    cycles = 0.0                                        # ring phase, cycles
+    errors = []
+    for shift in t_ref:
+        e = -cycles * loop.t / loop.n - shift
+        q = loop.sign * loop.icp * e
+        cycles += loop.kvco * (c @ x + d * q)
+        x = a @ x + b * q
+        errors.append(e)
+    return np.array(errors)
+
+
+def phase_step(loop, step_s=1e-9, edges=30):
+    """REF moves step_s later from edge 0 on."""
+    return response(loop, np.full(edges, step_s))
+
+
+def frequency_step(loop, fraction=0.005, edges=30):
+    """REF runs fraction faster from edge 0 on; edge k comes k T fraction/(1 + fraction) early."""
+    k = np.arange(edges)
+    return response(loop, -k * loop.t * fraction / (1 + fraction))
+
+
+# ------------------------------------------------------------------------------
+# icp_trim
+# ------------------------------------------------------------------------------
+def count(f_hz, n, m=M_COUNT, phase=0.0):
+    # FB edges in m REF cycles; phase is the first FB edge's place in its period
+    if not (math.isfinite(f_hz) and f_hz > 0):
+        raise ValueError(f"frequency {f_hz!r} cannot be counted")
+    return int(math.floor(m * f_hz / (n * F_REF) + phase))
+
+
+def trim_step(icp, c_trim=C_TRIM, k=K_FORCE):
+    # DeltaV = k Icp T / Ctrim
+    return k * icp * T / c_trim
+
+
+def delta_counts(kvco, dv, n, m=M_COUNT):
+    # Delta_c = M |Kvco| DeltaV / (N fref)
+    return m * abs(kvco) * dv / (n * F_REF)
+
+
+def dc_target_for(fc=FC, n=32, kvco=KVCO, **filter_values):
+    """Delta_c of a pump that puts the sampled loop's unity gain at fc; filter_values go to Loop."""
+    def bw(icp):
+        return figures_of(Loop(icp=icp, kvco=kvco, n=n, **filter_values))["bw"] or 0.0
+    icp_lo, icp_hi = 0.5e-6, 200e-6
+    for _ in range(60):
+        icp = math.sqrt(icp_lo * icp_hi)
+        if bw(icp) < fc:
+            icp_lo = icp
+        else:
+            icp_hi = icp
+    c_trim = filter_values.get("c1", C1) + filter_values.get("c2", C2) + filter_values.get("csc", CSC)
+    return delta_counts(kvco, trim_step(icp, c_trim), n)
+
+
+def trim_code(code_test, dc, dc_target=DC_TARGET):
+    """code = code_test dc_target / dc, rounded as the logic divides; (code, ok).
+    A dc of 0 or less, or a code outside 16..127, fails."""
+    if not all(isinstance(v, int) for v in (code_test, dc, dc_target)):
+        raise ValueError("counts and codes are integers")
+    if dc <= 0:
+        return None, False
+    code = (2 * code_test * dc_target + dc) // (2 * dc)
+    return code, CODE_MIN <= code <= CODE_MAX
+
+
+def trim_pass(code_test, f_of_v, i_up, i_dn, n, c_trim=C_TRIM, v_start=VC_MID, k=K_FORCE):
+    """One pass on counts: FORCE_DN k/2, count c1; FORCE_UP k, count c2; FORCE_DN k/2.
+    f_of_v(V) is the band's frequency; i_up(code, V), i_dn(code, V) the pump's currents."""
+    v_low_f = v_start + (k // 2) * i_dn(code_test, v_start) * T / c_trim
+    c_1 = count(f_of_v(v_low_f), n)
+    v_high_f = v_low_f - k * i_up(code_test, v_low_f) * T / c_trim
+    c_2 = count(f_of_v(v_high_f), n)
+    code, ok = trim_code(code_test, c_2 - c_1)
+    return {"code_test": code_test, "code": code, "ok": ok, "c1": c_1, "c2": c_2,
+            "dc": c_2 - c_1, "v1": v_low_f, "v2": v_high_f}
+
+
+def trim(f_of_v, i_up, i_dn, n, c_trim=C_TRIM, v_start=VC_MID, passes=PASSES):
+    """Passes as icp_trim runs them; a failed pass keeps CODE_TEST and ends the trim."""
+    code_test = CODE_TEST
+    records = []
+    for _ in range(passes):
+        record = trim_pass(code_test, f_of_v, i_up, i_dn, n, c_trim, v_start)
+        records.append(record)
+        if not record["ok"]:
+            return CODE_TEST, False, records
+        code_test = record["code"]
+    return code_test, True, records
+
+
+# ------------------------------------------------------------------------------
+# phase noise at the output
+# ------------------------------------------------------------------------------
+def ring_thermal_pn(f_hz, f0, power, vdd, v_swing, v_char, stages=4, eta=0.75, temp_k=300.0):
+    """Differential ring, thermal noise only, single-sideband dBc/Hz:
+    L = 8/(3 eta) Nst kT/P (VDD/Vchar + VDD/(R I)) (f0/f)^2, R I being the swing."""
+    factor = 8.0 / (3.0 * eta) * stages * K_B * temp_k / power
+    return 10 * np.log10(factor * (vdd / v_char + vdd / v_swing)
+                         * (f0 / np.asarray(f_hz, dtype=float)) ** 2)
+
+
+def reference_pn(f_hz):
+    """Assumed reference, dBc/Hz: -145 at 10 kHz falling 10 dB a decade to a -150 floor."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    return 10 * np.log10(10 ** (REF_PN_10K / 10) * (F_LOW / f_hz) + 10 ** (REF_PN_END / 10))
+
+
+def output_noise(loop, f_hz, vco_side=(), ref_side=()):
+    """Output phase noise, rad^2/Hz one-sided. vco_side: PSDs (rad^2/Hz at the output,
+    open loop) high-passed by 1/(1 + L); ref_side: PSDs (rad^2/Hz of REF phase)
+    low-passed by N L/(1 + L)."""
+    gain = loop_gain(loop, f_hz)
+    high = np.abs(1 / (1 + gain)) ** 2
+    low = np.abs(loop.n * gain / (1 + gain)) ** 2
+    total = np.zeros(len(np.atleast_1d(f_hz)))
+    parts = {}
+    for name, psd in vco_side:
+        parts[name] = high * psd
+    for name, psd in ref_side:
+        parts[name] = low * psd
+    for value in parts.values():
+        total = total + value
+    return total, parts
+
+
+def sc_resistor_psd(loop, f_hz, temp_k=300.0):
+    """Switched capacitor's noise at VCTRL, open loop, V^2/Hz: 4kT T/Csc in series with C1,
+    divided against C2."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    r_sc = loop.t / loop.csc
+    divider = (1 / (s * loop.c2)) / (r_sc + 1 / (s * loop.c1) + 1 / (s * loop.c2))
+    return 4 * K_B * temp_k * r_sc * np.abs(divider) ** 2
+
+
+def vctrl_to_phase(loop, f_hz, psd_v):
+    # phi = Kvco V / (j f): rad^2/Hz at the output
+    return (loop.kvco / np.asarray(f_hz)) ** 2 * psd_v
+
+
+def pump_to_ref_phase(loop, psd_i, duty):
+    # theta = 2 pi i / Icp while the pump conducts, duty of the period
+    return (2 * np.pi / loop.icp) ** 2 * psd_i * duty
+
+
+def rms_jitter(f_hz, psd_rad2, f_out, f_low=F_LOW, f_high=F_HIGH):
+    """rms jitter, s, of a one-sided phase PSD integrated over f_low..f_high."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    keep = (f_hz >= f_low) & (f_hz <= f_high)
+    if keep.sum() < 2:
+        raise ValueError("the frequency grid does not cover the integration band")
+    power = np.trapezoid(psd_rad2[keep], f_hz[keep])
+    return math.sqrt(power) / (2 * np.pi * f_out)
+
+
+def noise_grid(points=400):
+    return np.logspace(math.log10(F_LOW), math.log10(F_HIGH), points)
