@@ -1,0 +1,532 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  loop figures from the blocks measured at the corner
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+import bands
+import pll
+from sim import Sim, env, figure, header, note
+
+# ------------------------------------------------------------------------------
+# bench constants
+# ------------------------------------------------------------------------------
+N_VALUES   = (24, 28, 32)
+F_AC       = 10e3            # Hz, capacitance read-out, well below the switches' RC
+R_HOLD     = 1e9             # ohm, DC path of a node under AC read-out
+R_NOISE    = 10e3            # ohm, pump current noise into a known load
+R_SOURCE   = 50              # ohm, REF source
+EDGE       = 100e-12         # s, REF edges
+DI_RING    = 1e-6            # A, IB_RING step for df/dIB
+V_GRID     = np.round(np.arange(0.40, 1.3001, 0.05), 3)
+NOISE_DEC  = 20              # .noise points a decade
+
+BIAS_LOADS = ["* other bias consumers",
+              "xlcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+              "xlugb ib_ugb ib_ugb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+              "xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1"]
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def parse_tagged(text, tag):
+    """Lines 'tag v0 v1 ...' as float arrays, in order."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == tag:
+            try:
+                rows.append(np.array([float(p) for p in parts[1:]]))
+            except ValueError:
+                sys.exit(f"unreadable line: {line!r}")
+    return rows
+
+
+def run_deck(sim, name, text, timeout_s):
+    """Run a deck whose echo lines append to @OUT; return what they wrote. The log
+    cannot serve: ngspice's convergence notes land inside echoed lines there."""
+    out = os.path.join(sim.workdir, name + ".dat")
+    if os.path.exists(out):
+        os.remove(out)
+    sim.run(name, text.replace("@OUT", name + ".dat"), timeout_s)
+    if not os.path.exists(out):
+        sys.exit(f"{name} wrote no values; see {name}.log")
+    with open(out) as f:
+        return f.read()
+
+
+def one(text, tag):
+    rows = parse_tagged(text, tag)
+    if len(rows) != 1 or len(rows[0]) != 1 or not math.isfinite(rows[0][0]):
+        sys.exit(f"no single value for {tag}")
+    return float(rows[0][0])
+
+
+# ------------------------------------------------------------------------------
+# non-overlap clocks and detector pulse
+# ------------------------------------------------------------------------------
+def noc_deck(vdd):
+    vmid = bands.vc_mid(vdd)
+    level = vdd / 2
+    lines = [header(vdd),
+             "Vdd vdd 0 {vdd}",
+             f"Vsrc refs 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {20e-9 - EDGE} 40n)",
+             f"Rsrc refs ref {R_SOURCE}",
+             "xnoc ref ref_d ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd 0 noc",
+             "",
+             "* loads as in the loop: the SC filter on the clocks, the pump on the detector",
+             f"Vct vctrl 0 {vmid:.4f}",
+             f"Vc1 vc1 0 {vmid:.4f}",
+             f"Vcm vcm 0 {vmid:.4f}",
+             "xsc vctrl vc1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb 0 0 vcm vdd 0 sc_filter",
+             "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
+             "xlring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+             "xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1",
+             "",
+             "* REF_D on both inputs: both pulses start together and last the reset delay",
+             "xpfd ref_d ref_d up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb vdd 0 0 " + " ".join(["0"] * 7) + " ib_cp ib_ugb vctrl vdd 0 cp",
+             ".control", "set num_threads=1",
+             "tran 10p 112n 0 20p"]
+    after = {"rise": "rise=3", "fall": "fall=3"}
+    lines += [f"meas tran t_rr when v(ref)={level} {after['rise']}",
+              f"meas tran t_rf when v(ref)={level} {after['fall']}",
+              "let a_r = t_rr - 0.2n",
+              "let a_f = t_rf - 0.2n",
+              f"meas tran t_refd when v(ref_d)={level} rise=1 td=$&a_r",
+              f"meas tran t_up when v(up)={level} rise=1 td=$&a_r",
+              f"meas tran t_upf when v(up)={level} fall=1 td=$&a_r",
+              f"meas tran t_dn when v(dn)={level} rise=1 td=$&a_r",
+              f"meas tran t_dnf when v(dn)={level} fall=1 td=$&a_r",
+              f"meas tran t_p2on when v(ph2)={level} rise=1 td=$&a_r",
+              f"meas tran t_p1off when v(ph1)={level} fall=1 td=$&a_r",
+              f"meas tran t_p2off when v(ph2)={level} fall=1 td=$&a_f",
+              f"meas tran t_p1on when v(ph1)={level} rise=1 td=$&a_f",
+              "let td = t_refd - t_rr",
+              "let tup = t_up - t_rr",
+              "let tdn = t_dn - t_rr",
+              "let wup = t_upf - t_up",
+              "let wdn = t_dnf - t_dn",
+              "let p2on = t_p2on - t_rr",
+              "let p1off = t_p1off - t_rr",
+              "let p2off = t_p2off - t_rf",
+              "let p1on = t_p1on - t_rf",
+              "let duty = (t_rf - t_rr)/40n"]
+    for name in ("td", "tup", "tdn", "wup", "wdn", "p2on", "p1off", "p2off", "p1on", "duty"):
+        lines.append(f"echo noc_{name} $&{name} >> @OUT")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_noc(sim, vdd):
+    values = run_deck(sim, "noc", noc_deck(vdd), 600)
+    got = {name: one(values, f"noc_{name}") for name in
+           ("td", "tup", "tdn", "wup", "wdn", "p2on", "p1off", "p2off", "p1on", "duty")}
+    for name in ("td", "tup", "p2on", "p1off", "p2off", "p1on"):
+        if not 0 < got[name] < 20e-9:
+            sys.exit(f"noc timing {name} = {got[name]!r} s is outside (0, T/2)")
+    return got
+
+
+# ------------------------------------------------------------------------------
+# pump currents over code and VCTRL, and the pump's noise
+# ------------------------------------------------------------------------------
+def pump_deck(vdd, codes):
+    lines = [header(vdd),
+             "Vdd vdd 0 {vdd}",
+             "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
+             "xlring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+             "xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1",
+             "Vct vctrl 0 0.85",
+             "Vfu fu 0 0", "Vfd fd 0 0"]
+    lines += [f"Vi{i} icp{i} 0 0" for i in range(7)]
+    lines += ["xcp 0 vdd 0 vdd 0 fu fd " + " ".join(f"icp{i}" for i in range(7))
+              + " ib_cp ib_ugb vctrl vdd 0 cp",
+              ".control", "set num_threads=1"]
+    start, stop = V_GRID[0], V_GRID[-1]
+    step = V_GRID[1] - V_GRID[0]
+    for code in codes:
+        for i, bit in enumerate(bits(code, 7)):
+            lines.append(f"alter vi{i} dc={vdd if bit else 0}")
+        lines += [f"alter vfu dc={vdd}", "alter vfd dc=0",
+                  f"dc vct {start} {stop} {step:.3f}",
+                  "let iu = -i(vct)",
+                  f"echo iup_{code} $&iu >> @OUT",
+                  "alter vfu dc=0", f"alter vfd dc={vdd}",
+                  f"dc vct {start} {stop} {step:.3f}",
+                  "let id = i(vct)",
+                  f"echo idn_{code} $&id >> @OUT",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+class Pump:
+    """Iup and Idn over VCTRL, measured for each code as it is asked for."""
+
+    def __init__(self, sim, vdd):
+        self.sim, self.vdd = sim, vdd
+        self.up, self.dn = {}, {}
+
+    def _measure(self, code):
+        if not (isinstance(code, int) and 0 <= code <= pll.CODE_MAX):
+            raise ValueError(f"no pump code {code!r}")
+        if code in self.up:
+            return
+        values = run_deck(self.sim, f"pump{code:03d}", pump_deck(self.vdd, [code]), 600)
+        for table, tag in ((self.up, "iup"), (self.dn, "idn")):
+            rows = parse_tagged(values, f"{tag}_{code}")
+            if len(rows) != 1 or len(rows[0]) != len(V_GRID):
+                sys.exit(f"pump table {tag} at code {code} is incomplete")
+            if not np.all(rows[0] > 0):
+                sys.exit(f"pump {tag} at code {code} is not positive over the grid")
+            table[code] = rows[0]
+
+    def i_up(self, code, v):
+        self._measure(code)
+        return float(np.interp(v, V_GRID, self.up[code]))
+
+    def i_dn(self, code, v):
+        self._measure(code)
+        return float(np.interp(v, V_GRID, self.dn[code]))
+
+
+def pump_noise_deck(vdd, code, v_hold):
+    lines = [header(vdd),
+             "Vdd vdd 0 {vdd}",
+             "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
+             "xlring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+             "xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1",
+             f"Vhold hold 0 dc {v_hold:.4f} ac 1",
+             f"Rload hold vctrl {R_NOISE}"]
+    lines += [f"Vi{i} icp{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(code, 7))]
+    lines += ["* both legs on, as during the detector's reset pulse",
+              "xcp 0 vdd 0 vdd 0 vdd vdd " + " ".join(f"icp{i}" for i in range(7))
+              + " ib_cp ib_ugb vctrl vdd 0 cp",
+              ".control", "set num_threads=1",
+              f"noise v(vctrl) vhold dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              "setplot noise1",
+              "let fr = frequency",
+              "let sv = onoise_spectrum^2",
+              "echo pn_f $&fr >> @OUT",
+              "echo pn_s $&sv >> @OUT",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_pump_noise(sim, vdd, code, v_hold):
+    values = run_deck(sim, "pump_noise", pump_noise_deck(vdd, code, v_hold), 600)
+    f_hz, psd_v = parse_tagged(values, "pn_f"), parse_tagged(values, "pn_s")
+    if len(f_hz) != 1 or len(psd_v) != 1 or len(f_hz[0]) != len(psd_v[0]) or len(f_hz[0]) < 10:
+        sys.exit("pump noise spectrum is missing")
+    return f_hz[0], psd_v[0] / R_NOISE ** 2
+
+
+# ------------------------------------------------------------------------------
+# filter capacitances at VCTRL and VC1
+# ------------------------------------------------------------------------------
+PHASE_STATES = {
+    # phi2: Csc on VC1; phi1: Csc on VCTRL
+    "p2": {"ph1": 0, "ph1b": 1, "ph1e": 0, "ph1eb": 1, "ph2": 1, "ph2b": 0, "ph2e": 1, "ph2eb": 0},
+    "p1": {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph1eb": 0, "ph2": 0, "ph2b": 1, "ph2e": 0, "ph2eb": 1},
+}
+
+
+def caps_deck(vdd, v_lock, band):
+    vmid = bands.vc_mid(vdd)
+    lines = [header(vdd),
+             "Vdd vdd 0 {vdd}",
+             "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
+             "xvref vcm vdd 0 vc_ref",
+             f"Vhc hc 0 {v_lock:.4f}",
+             f"Vh1 h1 0 {v_lock:.4f}",
+             f"Rhc hc vctrl {R_HOLD:.0e}",
+             f"Rh1 h1 vc1 {R_HOLD:.0e}",
+             "Iac_c 0 vctrl dc 0 ac 0",
+             "Iac_1 0 vc1 dc 0 ac 0",
+             "Vts ts 0 0",
+             "Vvf vf 0 0"]
+    lines += [f"V{name} {name} 0 {vdd if level else 0}"
+              for name, level in PHASE_STATES["p2"].items()]
+    lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
+    lines += ["",
+              "* every block on VCTRL: pump (idle), filter, monitor, ring",
+              "xcp 0 vdd 0 vdd 0 0 0 " + " ".join(["0"] * 7) + " ib_cp ib_ugb vctrl vdd 0 cp",
+              "xsc vctrl vc1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vf ts vcm vdd 0 sc_filter",
+              "xmon vctrl ib_mon vc_low vc_high vdd 0 vc_mon",
+              "xvco vctrl b0 b1 b2 b3 ib_ring ph0 ph1o ph2o ph3o ph4 ph5 ph6 ph7 divclk vdd 0 vco",
+              ".options rshunt=1e12",
+              ".control", "set num_threads=1"]
+    omega = 2 * math.pi * F_AC
+    runs = [("p2", "c", 0), ("p2", "1", 0), ("p1", "c", 0), ("p1", "1", 0), ("p2", "c", 1)]
+    for state, node, short in runs:
+        for name, level in PHASE_STATES[state].items():
+            lines.append(f"alter v{name} dc={vdd if level else 0}")
+        lines += [f"alter vts dc={vdd if short else 0}",
+                  f"alter @iac_{node}[acmag]=1",
+                  f"ac lin 1 {F_AC} {F_AC}",
+                  f"let cap = imag(1/v({'vctrl' if node == 'c' else 'vc1'}))/{omega}",
+                  f"echo cap_{state}_{node}_{short} $&cap >> @OUT",
+                  f"alter @iac_{node}[acmag]=0",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_caps(sim, vdd, v_lock, band):
+    values = run_deck(sim, "caps", caps_deck(vdd, v_lock, band), 600)
+    read = lambda tag: one(values, tag)
+    c_vctrl_p2 = read("cap_p2_c_0")
+    c_vc1_p2 = read("cap_p2_1_0")
+    c_vctrl_p1 = read("cap_p1_c_0")
+    c_vc1_p1 = read("cap_p1_1_0")
+    c_trim = read("cap_p2_c_1")
+    caps = {"c2": c_vctrl_p2, "c1": c_vc1_p1, "csc": c_vctrl_p1 - c_vctrl_p2,
+            "csc_vc1": c_vc1_p2 - c_vc1_p1, "c_trim": c_trim}
+    for name, value in caps.items():
+        if not 0.1e-12 < value < 100e-12:
+            sys.exit(f"capacitance {name} = {value!r} F is out of range")
+    return caps
+
+
+# ------------------------------------------------------------------------------
+# ring at the lock point: frequency, power, swing, overdrive, bias-line noise
+# ------------------------------------------------------------------------------
+def ring_deck(vdd, band, v_lock):
+    level = f"{vdd / 2:.4f}"
+    pair = "@m.xvco.xring.xm01.msky130_fd_pr__nfet_01v8"
+    lines = [header(vdd),
+             "Vdd vdd 0 {vdd}",
+             f"Vct vctrl 0 dc {v_lock:.5f} ac 1",
+             "Iinj 0 ib_ring dc 0 ac 0"]
+    lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
+    lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
+              "xvco vctrl b0 b1 b2 b3 ib_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco",
+              bands.KICK.format(x="xvco"),
+              ".options rshunt=1e12",
+              ".control", "set num_threads=1",
+              "op",
+              f"let vov = 2*{pair}[id]/{pair}[gm]",
+              "echo ring_vov $&vov >> @OUT",
+              f"noise v(xvco.xring.vbnv) vct dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              "setplot noise1",
+              "let fr = frequency",
+              "let sv = inoise_spectrum^2",
+              "let ov = onoise_spectrum^2",
+              "echo nv_f $&fr >> @OUT",
+              "echo nv_s $&sv >> @OUT",
+              "echo nv_o $&ov >> @OUT",
+              "alter @vct[acmag]=0",
+              "alter @iinj[acmag]=1",
+              f"noise v(xvco.xring.vbnf) iinj dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              "setplot noise3",
+              "let si = inoise_spectrum^2",
+              "let oi = onoise_spectrum^2",
+              "echo ni_s $&si >> @OUT",
+              "echo ni_o $&oi >> @OUT",
+              "alter @iinj[acmag]=0",
+              "destroy all"]
+    for tag, inject in (("0", 0.0), ("p", DI_RING), ("m", -DI_RING)):
+        lines += [f"alter iinj dc={inject:.3e}",
+                  f"tran 10p 55n 0 {bands.STEP_LIMIT}",
+                  f"meas tran ta when v(ph0)={level} rise=1 td=30n",
+                  f"meas tran tb when v(ph0)={level} rise=9 td=30n",
+                  f"let f_{tag} = 8/(tb-ta)",
+                  f"echo ring_f_{tag} $&f_{tag} >> @OUT"]
+        if tag == "0":
+            lines += ["meas tran iring avg i(v.xvco.viring) from=$&ta to=$&tb",
+                      "meas tran omax max v(xvco.o0p) from=$&ta to=$&tb",
+                      "meas tran omin min v(xvco.o0p) from=$&ta to=$&tb",
+                      "let swing = omax - omin",
+                      "echo ring_i $&iring >> @OUT",
+                      "echo ring_swing $&swing >> @OUT"]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def referred_at_low_end(input_psd, output_psd):
+    """Output noise referred to the input by the gain at the lowest frequency, so that the
+    line's own low-pass (the IB_RING filter) stays in the spectrum; the ring's frequency
+    follows the line, and its sensitivity is measured at DC."""
+    return output_psd * input_psd[0] / output_psd[0]
+
+
+def measure_ring(sim, vdd, band, v_lock):
+    values = run_deck(sim, "ring", ring_deck(vdd, band, v_lock), 900)
+    got = {name: one(values, f"ring_{name}") for name in ("vov", "f_0", "f_p", "f_m", "i", "swing")}
+    f_hz = parse_tagged(values, "nv_f")
+    spectra = [parse_tagged(values, tag) for tag in ("nv_s", "nv_o", "ni_s", "ni_o")]
+    if len(f_hz) != 1 or any(len(rows) != 1 or len(rows[0]) != len(f_hz[0]) for rows in spectra):
+        sys.exit("ring bias-line noise spectra are missing")
+    got["noise_f"] = f_hz[0]
+    got["noise_vctrl"] = referred_at_low_end(spectra[0][0], spectra[1][0])
+    got["noise_ib"] = referred_at_low_end(spectra[2][0], spectra[3][0])
+    got["df_dib"] = (got["f_p"] - got["f_m"]) / (2 * DI_RING)
+    if not (got["i"] > 0 and got["swing"] > 0.05 and got["vov"] > 0):
+        sys.exit(f"ring at the lock point looks dead: {got['i']!r} A, swing {got['swing']!r} V")
+    return got
+
+
+# ------------------------------------------------------------------------------
+# band and lock point
+# ------------------------------------------------------------------------------
+def lock_point(coeff, f_target, span):
+    """VCTRL - VC_MID where the cubic meets f_target, nearest VC_MID inside +-span."""
+    poly = np.polynomial.Polynomial(coeff) - f_target
+    roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-9 and abs(r.real) <= span]
+    if not roots:
+        return None
+    return min(roots, key=abs)
+
+
+# ------------------------------------------------------------------------------
+# bench
+# ------------------------------------------------------------------------------
+def main():
+    started = time.time()
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    n_text = env("SIGNOFF_N")
+    try:
+        n = int(float(n_text))
+    except ValueError:
+        sys.exit(f"N = {n_text!r} is not a number")
+    if n != float(n_text) or n not in N_VALUES:
+        sys.exit(f"N = {n} is not one of {N_VALUES}")
+    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+    sim = Sim(env("SIGNOFF_DIR"))
+    vmid = bands.vc_mid(vdd)
+    f_target = n * pll.F_REF
+    note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
+
+    # band search and tuning
+    freqs, band = bands.search(sim, vdd, f_target)
+    vctrl, freq = bands.tuning(sim, vdd, band)
+    coeff, fit_error = bands.fit(vctrl, freq, vmid)
+    x_lock = lock_point(coeff, f_target, max(bands.FIT_OFFSETS))
+    if x_lock is None:
+        sys.exit(f"band {band} does not reach {f_target / 1e6:.0f} MHz between "
+                 f"{vctrl[0]:.2f} and {vctrl[-1]:.2f} V")
+    v_lock = vmid + x_lock
+    kvco = bands.kvco_at(coeff, x_lock)
+    f_of_v = lambda v: float(np.polynomial.Polynomial(coeff)(v - vmid))
+    figure("band", band)
+    figure("f_band_mid_mhz", freqs[band] / 1e6)
+    figure("fit_error_pct", 100 * fit_error)
+    figure("vctrl_lock_v", v_lock)
+    figure("kvco_mhz_per_v", kvco / 1e6)
+
+    # noc timing
+    timing = measure_noc(sim, vdd)
+    for name, value in timing.items():
+        figure(f"noc_{name}_{'pct' if name == 'duty' else 'ns'}",
+               100 * value if name == "duty" else value * 1e9)
+
+    # filter capacitances
+    caps = measure_caps(sim, vdd, v_lock, band)
+    for name, value in caps.items():
+        figure(f"{name}_pf", value * 1e12)
+
+    # pump table and trim
+    pump = Pump(sim, vdd)
+    code, trimmed, passes = pll.trim(f_of_v, pump.i_up, pump.i_dn, n,
+                                     c_trim=caps["c_trim"], v_start=vmid)
+    for k, record in enumerate(passes, 1):
+        figure(f"trim{k}_c1", record["c1"])
+        figure(f"trim{k}_c2", record["c2"])
+        figure(f"trim{k}_dc", record["dc"])
+        figure(f"trim{k}_code", record["code"] if record["code"] is not None else -1)
+    figure("trim_ok", int(trimmed))
+    figure("icp_code", code)
+    i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
+    icp = (i_up + i_dn) / 2
+    figure("iup_ua", i_up * 1e6)
+    figure("idn_ua", i_dn * 1e6)
+    figure("updn_mismatch_pct", 100 * (i_up - i_dn) / icp)
+
+    # loop after trim
+    loop = pll.Loop(icp=icp, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"], csc=caps["csc"],
+                    t_d=timing["tup"], t_ph1=timing["p1on"], t_ph1_off=timing["p1off"],
+                    t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"])
+    result = pll.figures_of(loop)
+    if result["bw"] is None or result["pm"] is None:
+        sys.exit("the loop gain has no unity-gain crossing below fref/2")
+    figure("alpha", loop.alpha)
+    figure("reff_kohm", loop.r_eff / 1e3)
+    figure("stable", int(pll.stable(loop)))
+    figure("bw_khz", result["bw"] / 1e3)
+    figure("pm_deg", result["pm"])
+    if result["f3db"] is not None:
+        figure("f3db_khz", result["f3db"] / 1e3)
+
+    # steps sampled at REF edges
+    workdir = env("SIGNOFF_DIR")
+    for name, errors in (("phase_step", pll.phase_step(loop)),
+                         ("frequency_step", pll.frequency_step(loop))):
+        np.savetxt(os.path.join(workdir, name + ".txt"), errors,
+                   header=f"{name}: phase error (s) at REF edges 0..{len(errors) - 1}, model")
+    figure("phase_step_edge10_ps", pll.phase_step(loop)[10] * 1e12)
+
+    # ring and pump noise
+    ring = measure_ring(sim, vdd, band, v_lock)
+    figure("ring_f_mhz", ring["f_0"] / 1e6)
+    figure("ring_power_mw", ring["i"] * vdd * 1e3)
+    figure("ring_swing_v", ring["swing"])
+    figure("ring_vov_v", ring["vov"])
+    figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
+    pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
+    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, caps, pump_f, pump_psd)
+    write_phase_noise(os.path.join(workdir, "phase_noise.txt"), spectra, n, corner)
+    for name, value in parts.items():
+        figure(f"jitter_{name}_ps", value * 1e12)
+    figure("jitter_ps", jitter * 1e12)
+    note("jitter_ps is a model estimate: ring thermal noise (differential-ring formula on the "
+         "measured power, swing and overdrive), the ring's control and IB_RING lines (.noise at "
+         "the bias point, flicker included), the pump (.noise, both legs, times the reset pulse's "
+         "duty), the SC resistor (4kT T/Csc) and an assumed reference; it leaves out the flicker "
+         "of the ring's own tail and pair devices, the divider and the detector")
+    figure("model_wall_min", (time.time() - started) / 60)
+    figure("model_cpu_min", Sim.cpu_s / 60)
+
+
+def jitter_of(loop, ring, vdd, temp_k, timing, caps, pump_f, pump_psd):
+    f_hz = pll.noise_grid()
+    log_interp = lambda f_src, psd: np.exp(np.interp(np.log(f_hz), np.log(f_src), np.log(psd)))
+    f_out = loop.n * pll.F_REF
+
+    ring_l = pll.ring_thermal_pn(f_hz, ring["f_0"], ring["i"] * vdd, vdd, ring["swing"],
+                                 ring["vov"], temp_k=temp_k)
+    ring_phase = 2 * 10 ** (ring_l / 10)
+    control = pll.vctrl_to_phase(loop, f_hz, log_interp(ring["noise_f"], ring["noise_vctrl"]))
+    bias = (ring["df_dib"] / f_hz) ** 2 * log_interp(ring["noise_f"], ring["noise_ib"])
+    sc = pll.vctrl_to_phase(loop, f_hz, pll.sc_resistor_psd(loop, f_hz, temp_k))
+    duty = (timing["wup"] + timing["wdn"]) / 2 / loop.t
+    pump = pll.pump_to_ref_phase(loop, log_interp(pump_f, pump_psd), duty)
+    reference = 2 * 10 ** (pll.reference_pn(f_hz) / 10)
+
+    total, parts = pll.output_noise(loop, f_hz,
+                                    vco_side=[("ring", ring_phase), ("control", control),
+                                              ("bias", bias), ("sc", sc)],
+                                    ref_side=[("pump", pump), ("reference", reference)])
+    jitters = {name: pll.rms_jitter(f_hz, psd, f_out) for name, psd in parts.items()}
+    return pll.rms_jitter(f_hz, total, f_out), jitters, (f_hz, total, parts)
+
+
+def write_phase_noise(path, spectra, n, corner):
+    f_hz, total, parts = spectra
+    names = list(parts)
+    columns = np.column_stack([f_hz, total] + [parts[name] for name in names])
+    np.savetxt(path, columns, fmt="%.6e",
+               header=f"model estimate, {corner}, N {n}: output phase noise, rad^2/Hz one-sided\n"
+                      + "f_hz total " + " ".join(names))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------------------
+# test_pll.py  known answers for the loop, trim and noise equations
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pll           # noqa: E402
+import model_bench   # noqa: E402
+
+
+def design_loop(**changes):
+    values = {"icp": 12.5e-6, "kvco": pll.KVCO, "n": 32}
+    values.update(changes)
+    return pll.Loop(**values)
+
+
+def linear_ring(kvco, f_mid, v_mid=pll.VC_MID):
+    return lambda v: f_mid + kvco * (v - v_mid)
+
+
+def ideal_pump(code, v):
+    return code * pll.I_UNIT
+
+
+# ------------------------------------------------------------------------------
+# sampled loop
+# ------------------------------------------------------------------------------
+class LoopGain(unittest.TestCase):
+
+    def test_sampled_against_continuous(self):
+        loop = design_loop()
+        sampled, continuous = pll.figures_of(loop), pll.figures_ct(loop)
+        self.assertAlmostEqual(sampled["bw"] / continuous["bw"], 1.0, delta=0.03)
+        self.assertAlmostEqual(sampled["pm"], continuous["pm"], delta=2.0)
+
+    def test_design_point(self):
+        result = pll.figures_of(design_loop())
+        self.assertTrue(780e3 < result["bw"] < 840e3, result)
+        self.assertTrue(60 < result["pm"] < 70, result)
+        self.assertTrue(result["f3db"] > result["bw"])
+
+    def test_gain_scales_bandwidth(self):
+        base = pll.figures_of(design_loop())["bw"]
+        double_n = pll.figures_of(design_loop(n=64))["bw"]
+        double_icp = pll.figures_of(design_loop(icp=25e-6))["bw"]
+        self.assertTrue(0.4 < double_n / base < 0.65)
+        self.assertTrue(1.5 < double_icp / base < 2.5)
+
+    def test_alpha_moves_bandwidth(self):
+        loop = design_loop()
+        self.assertAlmostEqual(pll.with_alpha(loop, 0.45).alpha, 0.45, places=9)
+        low = pll.figures_of(pll.with_alpha(loop, 0.15))["bw"]
+        high = pll.figures_of(pll.with_alpha(loop, 0.45))["bw"]
+        self.assertTrue(low < 0.85 * high)
+
+    def test_pulse_inside_phi1(self):
+        # REF_D's delay gone: the pulse meets phi1 at once
+        loop = design_loop()
+        early = design_loop(t_d=0.2e-9)
+        self.assertEqual(early.alpha, 0.0)
+        ratio = pll.figures_of(early)["bw"] / pll.figures_of(loop)["bw"]
+        self.assertTrue(0.6 < ratio < 0.85, ratio)
+
+    def test_wrong_sign_is_unstable(self):
+        self.assertTrue(pll.stable(design_loop()))
+        self.assertFalse(pll.stable(design_loop(up_sinks=False)))
+
+    def test_garbled_values_fail(self):
+        for bad in ({"icp": -1e-6}, {"icp": float("nan")}, {"kvco": 0.0}, {"n": 32.0},
+                    {"t_d": 25e-9}, {"duty": 0.9}):
+            with self.assertRaises(ValueError):
+                design_loop(**bad)
+
+
+# ------------------------------------------------------------------------------
+# steps at REF edges
+# ------------------------------------------------------------------------------
+class Steps(unittest.TestCase):
+
+    def test_phase_step_settles_with_its_sign(self):
+        errors = pll.phase_step(design_loop(), 1e-9, 30)
+        self.assertAlmostEqual(errors[0], -1e-9, delta=1e-15)
+        self.assertTrue(abs(errors[1]) < 1e-9)
+        self.assertTrue(abs(errors[-1]) < 0.1e-9)
+
+    def test_frequency_step_sign(self):
+        errors = pll.frequency_step(design_loop(), 0.005, 30)
+        self.assertEqual(errors[0], 0.0)
+        self.assertTrue(errors[1] > 0)
+        peak = errors.max()
+        self.assertTrue(peak > 0.1e-9)
+        self.assertTrue(abs(errors[-1]) < peak)
+
+    def test_step_scales(self):
+        one = pll.phase_step(design_loop(), 1e-9, 20)
+        two = pll.phase_step(design_loop(), 2e-9, 20)
+        np.testing.assert_allclose(two, 2 * one, rtol=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# trim
+# ------------------------------------------------------------------------------
+class Trim(unittest.TestCase):
+
+    def test_count_quantisation(self):
+        self.assertEqual(pll.count(32 * pll.F_REF, 32), pll.M_COUNT)
+        self.assertEqual(pll.count(32 * pll.F_REF * (1 - 1e-6), 32), pll.M_COUNT - 1)
+        with self.assertRaises(ValueError):
+            pll.count(float("nan"), 32)
+
+    def test_code_rule(self):
+        self.assertEqual(pll.trim_code(52, pll.DC_TARGET), (52, True))
+        self.assertEqual(pll.trim_code(52, 2 * pll.DC_TARGET), (26, True))
+        self.assertEqual(pll.trim_code(52, 200)[0], round(52 * pll.DC_TARGET / 200))
+        self.assertEqual(pll.trim_code(52, 0), (None, False))
+        self.assertEqual(pll.trim_code(52, -5), (None, False))
+        self.assertFalse(pll.trim_code(52, 50)[1])
+        self.assertFalse(pll.trim_code(52, 2000)[1])
+        with self.assertRaises(ValueError):
+            pll.trim_code(52, 200.0)
+
+    def test_target_is_the_design_point(self):
+        self.assertAlmostEqual(pll.dc_target_for(), pll.DC_TARGET, delta=1.0)
+
+    def test_trim_centres_bandwidth(self):
+        for kvco in (-150e6, -400e6, -240e6):
+            ring = linear_ring(kvco, 800e6)
+            code, ok, passes = pll.trim(ring, ideal_pump, ideal_pump, 32)
+            self.assertTrue(ok, passes)
+            self.assertEqual(len(passes), pll.PASSES)
+            bw = pll.figures_of(design_loop(icp=code * pll.I_UNIT, kvco=kvco))["bw"]
+            self.assertAlmostEqual(bw / pll.FC, 1.0, delta=0.06)
+
+    def test_trim_follows_n(self):
+        codes = {n: pll.trim(linear_ring(pll.KVCO, n * pll.F_REF), ideal_pump, ideal_pump, n)[0]
+                 for n in (24, 32)}
+        self.assertAlmostEqual(codes[32] / codes[24], 32 / 24, delta=0.06)
+
+    def test_failed_trim_keeps_test_code(self):
+        flat = lambda v: 800e6
+        code, ok, passes = pll.trim(flat, ideal_pump, ideal_pump, 32)
+        self.assertEqual((code, ok, len(passes)), (pll.CODE_TEST, False, 1))
+        rising = linear_ring(+240e6, 800e6)
+        self.assertEqual(pll.trim(rising, ideal_pump, ideal_pump, 32)[:2], (pll.CODE_TEST, False))
+
+
+# ------------------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------------------
+class Noise(unittest.TestCase):
+
+    def test_white_phase_jitter(self):
+        f_hz = pll.noise_grid()
+        psd = np.full(len(f_hz), 1e-10)
+        expect = math.sqrt(1e-10 * (pll.F_HIGH - pll.F_LOW)) / (2 * math.pi * 800e6)
+        self.assertAlmostEqual(pll.rms_jitter(f_hz, psd, 800e6) / expect, 1.0, delta=1e-3)
+        with self.assertRaises(ValueError):
+            pll.rms_jitter(np.array([1.0, 2.0]), np.array([1.0, 1.0]), 800e6)
+
+    def test_ring_formula(self):
+        one = pll.ring_thermal_pn(np.array([1e6, 1e7]), 800e6, 4e-3, 1.8, 0.6, 0.2)
+        two = pll.ring_thermal_pn(np.array([1e6]), 800e6, 8e-3, 1.8, 0.6, 0.2)
+        self.assertAlmostEqual(one[0] - one[1], 20.0, places=6)
+        self.assertAlmostEqual(one[0] - two[0], 10 * math.log10(2), places=6)
+        self.assertTrue(-110 < one[0] < -80, one)
+
+    def test_loop_shapes_noise(self):
+        loop = design_loop()
+        f_hz = np.array([10e3, 10e6])
+        flat = np.ones(2)
+        total, parts = pll.output_noise(loop, f_hz, vco_side=[("vco", flat)], ref_side=[("ref", flat)])
+        self.assertTrue(parts["vco"][0] < 1e-3 * parts["vco"][1])
+        self.assertAlmostEqual(parts["ref"][0] / loop.n ** 2, 1.0, delta=0.01)
+        self.assertTrue(parts["ref"][1] < 0.1 * parts["ref"][0])
+        np.testing.assert_allclose(total, parts["vco"] + parts["ref"])
+
+
+# ------------------------------------------------------------------------------
+# bench helpers
+# ------------------------------------------------------------------------------
+class BenchHelpers(unittest.TestCase):
+
+    def test_lock_point(self):
+        coeff = [800e6, -300e6, 0.0, 0.0]
+        self.assertAlmostEqual(model_bench.lock_point(coeff, 770e6, 0.3), 0.1, places=9)
+        self.assertIsNone(model_bench.lock_point(coeff, 500e6, 0.3))
+
+    def test_log_reading(self):
+        log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
+        self.assertEqual(model_bench.one(log, "noc_td"), 4.6e-9)
+        np.testing.assert_array_equal(model_bench.parse_tagged(log, "pn_f")[0], [1, 2, 3])
+        with self.assertRaises(SystemExit):
+            model_bench.one(log, "noc_tup")
+        with self.assertRaises(SystemExit):
+            model_bench.one("noc_td nan\n", "noc_td")
+        with self.assertRaises(SystemExit):
+            model_bench.parse_tagged("pn_f 1 x\n", "pn_f")
+
+
+if __name__ == "__main__":
+    unittest.main()
