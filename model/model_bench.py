@@ -94,9 +94,8 @@ def noc_deck(vdd):
              "xcp up upb dn dnb vdd 0 0 " + " ".join(["0"] * 7) + " ib_cp ib_ugb vctrl vdd 0 cp",
              ".control", "set num_threads=1",
              "tran 10p 112n 0 20p"]
-    after = {"rise": "rise=3", "fall": "fall=3"}
-    lines += [f"meas tran t_rr when v(ref)={level} {after['rise']}",
-              f"meas tran t_rf when v(ref)={level} {after['fall']}",
+    lines += [f"meas tran t_rr when v(ref)={level} rise=3",
+              f"meas tran t_rf when v(ref)={level} fall=3",
               "let a_r = t_rr - 0.2n",
               "let a_f = t_rf - 0.2n",
               f"meas tran t_refd when v(ref_d)={level} rise=1 td=$&a_r",
@@ -482,7 +481,7 @@ def main():
     figure("ring_vov_v", ring["vov"])
     figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
     pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
-    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, caps, pump_f, pump_psd)
+    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd)
     write_phase_noise(os.path.join(workdir, "phase_noise.txt"), spectra, n, corner)
     for name, value in parts.items():
         figure(f"jitter_{name}_ps", value * 1e12)
@@ -496,7 +495,7 @@ def main():
     figure("model_cpu_min", Sim.cpu_s / 60)
 
 
-def jitter_of(loop, ring, vdd, temp_k, timing, caps, pump_f, pump_psd):
+def jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd):
     f_hz = pll.noise_grid()
     log_interp = lambda f_src, psd: np.exp(np.interp(np.log(f_hz), np.log(f_src), np.log(psd)))
     f_out = loop.n * pll.F_REF

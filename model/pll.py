@@ -7,16 +7,16 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 # ------------------------------------------------------------------------------
-# design point (tt)
+# design point (tt, bench model)
 # ------------------------------------------------------------------------------
 F_REF      = 25e6            # Hz
 T          = 1.0 / F_REF     # s
-C1         = 20e-12          # series capacitor on VC1
-C2         = 1.0e-12         # shunt on VCTRL, parasitics included
-CSC        = 1.0e-12         # switched capacitor, Req = T/Csc
-C_TRIM     = 22.0e-12        # C1 + C2 + Csc under TRIM_SHORT (bench cp, tt)
+C1         = 20.02e-12       # series capacitor on VC1
+C2         = 1.117e-12       # VCTRL to ground in phi2: MIM, pump, switches, monitor, ring
+CSC        = 1.017e-12       # switched capacitor, Req = T/Csc
+C_TRIM     = 22.17e-12       # VCTRL to ground under TRIM_SHORT
 FC         = 800e3           # unity-gain target, Hz
-KVCO       = -240e6          # Hz/V, per band
+KVCO       = -276e6          # Hz/V, band 3 at its lock point, N = 32
 I_UNIT     = 0.25e-6         # pump DAC unit, A
 CODE_MIN   = 16
 CODE_MAX   = 127
@@ -24,19 +24,19 @@ VC_LO      = 0.55
 VC_MID     = 0.85
 VC_HI      = 1.15
 
-# noc timing at tt (bench noc), seconds after the REF edge named
-T_D        = 4.76e-9         # REF rise to REF_D rise
-T_PH1      = 3.13e-9         # REF fall to phi1 on
-T_PH1_OFF  = 1.9e-9          # REF rise to phi1 off
-T_PH2_ON   = 3.1e-9          # REF rise to phi2 on
-T_PH2_OFF  = 1.0e-9          # REF fall to phi2 off
+# noc and pfd timing, seconds after the REF edge named
+T_D        = 4.83e-9         # REF rise to UP and DN rise
+T_PH1      = 2.91e-9         # REF fall to phi1 on
+T_PH1_OFF  = 1.45e-9         # REF rise to phi1 off
+T_PH2_ON   = 2.93e-9         # REF rise to phi2 on
+T_PH2_OFF  = 1.44e-9         # REF fall to phi2 off
 
 # icp_trim
 M_COUNT    = 4096            # REF cycles a count
 K_FORCE    = 8               # forced periods a pass (k/2 down, k up, k/2 down)
 CODE_TEST  = 52              # first pass, and the code kept on a failed trim
 PASSES     = 2
-DC_TARGET  = 223             # counts; fc = FC at the design point (dc_target_for)
+DC_TARGET  = 235             # counts; fc = FC at the design point (dc_target_for)
 
 # phase noise
 K_B        = 1.380649e-23    # J/K

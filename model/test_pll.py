@@ -14,7 +14,7 @@ import model_bench   # noqa: E402
 
 
 def design_loop(**changes):
-    values = {"icp": 12.5e-6, "kvco": pll.KVCO, "n": 32}
+    values = {"icp": 11.5e-6, "kvco": pll.KVCO, "n": 32}
     values.update(changes)
     return pll.Loop(**values)
 
