@@ -26,43 +26,48 @@ case stands in ``signoff/pending``.
        race of gate delays.
      - serious
      - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
-     - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold, pulse start
-       1.23-2.07 ns after φ2 is fully on. The spur at ±1 ns is open (bench ``spur``).
+     - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
+       and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur at
+       ±1 ns is open (bench ``spur``).
    * - R2
      - Trim forcing drives the pump out of compliance.
      - serious
      - TRIM_SHORT ties VCTRL to VC1 while forcing, so the charge ramps C1 + C2 + Csc.
-     - Bench ``cp``: trim_step_err_pct -0.36, -0.41, -0.65 % at tt, ss_hot, ff_cold, VCTRL
-       inside the window.
+     - Bench ``cp``: trim_step_err_pct -0.46, -0.51, -0.48 % at tt, ss_hot, ff_cold with its
+       clocks from kit inverters, VCTRL inside the window.
    * - R3
      - Trim counts too coarse, passes off-centre.
      - serious
      - M = 4096 and passes that return to their start (logic); quantisation in the model.
-     - Open (logic bench compares the code with the trim equation; ``model``).
+     - Bench ``logic``: the trimmed code against the trim equation for the same counts
+       (failures = 0, scenarios = 21). The model's equation is open (``model``).
    * - R4
      - The trim divides by bad counts.
      - serious
      - Δc accepted only where it maps to codes 16-127, else TRIM_FAIL and the default code.
-     - Open (logic scenario with Δc of 0, negative and overflowing).
+     - Bench ``logic``: scenario with Δc of 0, negative and overflowing, and a case where
+       calibration cannot succeed (TRIM_FAIL, default code, no lock).
    * - R5
      - The lock point falls outside the window, or drifts there.
      - serious
      - Per-band tuning of 18 % or more, ``vc_mon`` window comparators, band step on a trip.
      - Bench ``bias``: trips 0.600/0.622 V and 1.102/1.079 V at 1.8 V. Bench ``osc``: overlap
-       between the trip points 56.3, 36.6, 74.0 % at tt, ss_hot, ff_cold. Logic open.
+       between the trip points 56.3, 36.6, 74.0 % at tt, ss_hot, ff_cold. Bench ``logic``:
+       drift to the window's edge steps the band.
    * - R6
      - A lost reference runs the loop away and leaves LOCKED set; the fastest band outruns the
        divider.
      - serious
      - REF watchdog (logic); the divider counts every band at VCTRL = 0 and VDD.
      - Own bench ``osc_div`` (CI at tt): band 0 at VCTRL = 0 (1251.5 MHz) and band 15 at VDD
-       (371 MHz) divided by exactly 32. Watchdog open (logic).
+       (371 MHz) divided by exactly 32. Bench ``logic``: REF stops and returns, FB stops.
    * - R7
      - N or registers changed while running; reset mid-sequence.
      - moderate
      - The divider starts itself from every state and takes NSEL at terminal count; shadow
        registers (logic).
-     - Own bench ``div`` (CI at tt): div_pass = 1 at tt, ss_hot, ff_cold. Registers open.
+     - Own bench ``div`` (CI at tt): div_pass = 1 at tt, ss_hot, ff_cold. Bench ``logic``: N
+       changed while locked, reset during trim, illegal NSEL.
    * - R8
      - Bias-line noise missing from the jitter budget.
      - moderate
@@ -84,24 +89,26 @@ case stands in ``signoff/pending``.
      - In LOCK_WAIT the sequencer ignores VC_LOW/VC_HIGH until its timeout; in LOCKED they count
        after 64 REF cycles.
      - Bench ``lock``, settling run: VCTRL's swing after the close and the monitor's trips
-       (section 2). Sequencer open (logic).
+       (section 2). Bench ``logic``: monitor trip in acquisition.
    * - S2
      - LOCKED with the loop open after REF starts late or pauses.
      - serious
      - Resume at LOCK_WAIT only from LOCK_WAIT or LOCKED; LOCKED only with the loop closed.
-     - ``lock_detect`` clears LOCKED while the loop is open (input loop_closed). Scenarios open
-       (logic).
+     - Bench ``logic``: REF absent at reset release, REF pausing in band search, each ending in a
+       real lock.
    * - S3
      - A stopped REF rails VCTRL before the watchdog acts.
      - serious
      - Watchdog clocked from the ÷4 output, trip about 60 ns after the last REF edge, then
        TRIM_SHORT.
-     - ``osc_div``: the slowest band runs at VCTRL = VDD and is counted. Watchdog open (logic).
+     - ``osc_div``: the slowest band runs at VCTRL = VDD and is counted. Bench ``logic``: the
+       watchdog trips 65.5 ns (REF stopped high) and 66.3 ns (low) after the last REF edge.
    * - S4
      - Band rows pass where the monitor forces endless restarts.
      - moderate
      - Band ranges between the monitor's trip points.
-     - Bench ``osc``: fmin, fmax, overlap between 0.60 and 1.10 V. Corner scenarios open (logic).
+     - Bench ``osc``: fmin, fmax, overlap between 0.60 and 1.10 V. Bench ``logic``: stable
+       LOCKED at 600 and 800 MHz on the ss_hot and ff_cold tables.
    * - V1
      - The phase path's mismatch breaks spacing and duty (6.4 ps σ a path at tt against 1.25).
      - serious
@@ -112,7 +119,8 @@ case stands in ``signoff/pending``.
      - VCTRL is held against VSS while the ring is steered from VDD: ∂f/∂VDD above |Kvco|.
      - serious
      - Return the filter's capacitors to the V-to-I device's rail.
-     - Open; ``osc`` is to print Δf/ΔVDD.
+     - Bench ``osc`` prints Δf/ΔVDD: +360.7, +298.7, +424.2 MHz/V against Kvco -270.4,
+       -202.3, -320.7 MHz/V at tt, ss_hot, ff_cold. The fix is open.
    * - V3
      - The lock bench does not use two runs and starts phase-aligned from an ideal source.
      - serious
@@ -132,5 +140,8 @@ case stands in ``signoff/pending``.
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
      - serious
-     - Dummies on the VC1 side as on the VCTRL side.
-     - ``lock`` prints static_offset_ps (section 2); ``cp`` to print the net charge a side.
+     - None in the filter: no switch of VCTRL, VC1 or the top plate reaches a rail, so the two
+       sides only trade charge through Csc. The whole loop's offset has another source (open).
+     - Bench ``cp`` (part D): under 0.06 fC a period on either side at every corner, so no
+       dummies were added (they moved the figure by 0.016 fC). ``lock`` prints static_offset_ps
+       (section 2); the transistor run's drift to about +72 ps is open.

@@ -18,7 +18,12 @@ def lock_long():
     lock_bench.lock_long()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long}
+def model():
+    import model_bench
+    model_bench.main()
+
+
+BENCHES = {"lock": lock, "lock_long": lock_long, "model": model}
 
 
 def main():
