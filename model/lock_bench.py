@@ -37,6 +37,20 @@ TRAN_SAVED = ["v(ref)", "v(xpll.ref_d)", "v(fb)", "v(xpll.divclk)", "v(vctrl)",
 
 
 # ------------------------------------------------------------------------------
+# pump code, standing in for the trim
+# ------------------------------------------------------------------------------
+# Icp for unity gain at 800 kHz on the first-cut design point (C1 20 pF, C2
+# and Csc 1 pF, alpha from t_d 4.76 ns and phi1 3.13 ns); model/pll.py holds
+# the trim on counts that replaces it.
+def pump_code(n, kvco):
+    c1, c2, csc, t = 20e-12, 1.0e-12, 1.0e-12, 1 / pll.F_REF
+    alpha = (t / 2 - 4.76e-9 + 3.13e-9) / t
+    r_eff = t / csc + alpha * t / c2
+    icp = 2 * np.pi * n * pll.FC * (c1 + c2) / (abs(kvco) * r_eff * c1)
+    return max(pll.CODE_MIN, min(pll.CODE_MAX, round(icp / pll.I_UNIT)))
+
+
+# ------------------------------------------------------------------------------
 # phase error and the lock criterion
 # ------------------------------------------------------------------------------
 def phase_errors(t_refd, t_fb, after):
@@ -329,14 +343,14 @@ def lock():
     vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
     coeff, residual = bands.fit(vctrl_points, f_points, vmid)
     kvco = bands.kvco_at(coeff, 0.0)
-    code = pll.icp_code(n, kvco)
+    code = pump_code(n, kvco)
     figure("band", band)
     figure("f_band_mid_mhz", coeff[0] / 1e6)
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("fit_residual_pct", residual * 100)
     figure("icp_code", code)
     note(f"stand-in for the trim: band nearest {n * 25} MHz at VC_MID, "
-         f"code from Icp proportional to N/|Kvco| (model/pll.py)")
+         f"code from Icp proportional to N/|Kvco| (pump_code)")
 
     # settling run
     span = max(abs(d) for d in bands.FIT_OFFSETS)
@@ -403,7 +417,7 @@ def lock_long():
     vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
     coeff, _ = bands.fit(vctrl_points, f_points, vmid)
     kvco = bands.kvco_at(coeff, 0.0)
-    code = pll.icp_code(n, kvco)
+    code = pump_code(n, kvco)
     figure("band", band)
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("icp_code", code)
