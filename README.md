@@ -1,14 +1,16 @@
 # Multiphase receive-clock PLL (SKY130)
 
+## 1. Design
+
 Clocking IP for a four-lane serial receiver on SKY130: an integer-N charge-pump PLL that locks a
 banded differential ring oscillator to a 25 MHz reference and delivers eight phases, 45° apart, at
-600, 700 or 800 MHz (N = 24, 28, 32) to the lanes. The loop filter's zero resistor is a
-switched capacitor clocked at the reference (Req = 1/(fref·Csc)), driven by non-overlapping clocks
-with bottom-plate switching, so the zero follows the reference and a ratio of MIM capacitors. This
-issue's state: every analog block exists as a first-cut transistor circuit (xschem leaves, SPICE
-levels above), and the whole transistor loop is simulated at N = 32; the calibration logic, the
-real-number models, the loop model and jitter budget, the layout and the digital flow come later
-(`signoff/pending` lists what is not built yet).
+600, 700 or 800 MHz (N = 24, 28, 32) to the lanes. The loop filter's zero resistor is a switched
+capacitor clocked at the reference (Req = 1/(fref·Csc)), driven by non-overlapping clocks with
+bottom-plate switching, so the zero follows the reference and a ratio of MIM capacitors. Every
+analog block is a transistor circuit (xschem leaves, SPICE levels above); the calibration logic is
+SystemVerilog, closed around real-number models of the blocks in its own bench; a sampled-loop
+model in Python gives bandwidth, phase margin, step responses and a jitter estimate from the blocks
+measured at each corner. The layout and the logic's digital flow are not built yet.
 
 ```
  REF -+-> noc (phi1/phi2, early phases, REF_D = REF + t_d)
@@ -20,78 +22,71 @@ real-number models, the loop model and jitter budget, the layout and the digital
       |                                                                                         v
       |   bias_cgm -> IB_CP, IB_UGB, IB_RING, IB_MON          vco: ring (4 differential stages,
       |                                                        symmetric loads, replica bias,
-      +--> logic (later): band search, Icp trim, lock detect   BAND[3:0] MIM bank) -> 8 phase
+      +--> logic: sequencer, band search, Icp trim, lock detect   BAND[3:0] MIM bank) -> 8 phase
                                                                buffers -> PH0..PH7 -> lane trunks
 ```
 
-## Results
+## 2. Results
 
-From `signoff run signoff/pll.toml` in CI on a clean clone of commit 644b0ed (2026-12-22,
-`build/signoff/pll/spec/table.md`); the verdict was SIGNOFF OPEN: every failure is on the pending
-list. "Met on the schematic" means the leaves' netlists, not yet a drawn layout.
+The figures below come from `signoff sim signoff/pll.toml BENCH --corner X` runs named beside
+them; every figure is from the schematics (no layout exists), and those of the `model` bench are
+model estimates from block measurements. A row not met, or not built, stands in `signoff/pending`
+with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 600 | 507.11 | MHz | ff_cold | 356.08 | 507.11 | met on the schematic |
-| Highest frequency of the bands | at least 800 | 994.13 | MHz | ss_hot | 994.13 | 1303.4 | met on the schematic |
-| Least overlap of adjacent bands reaching 600-800 MHz, of the narrower band's range | at least 10 | 36.6 | % | ss_hot | 36.6 | 74.03 | met on the schematic |
-| Loop bandwidth (open-loop unity gain) after trim | at least 600, at most 1000 |  | kHz |  |  |  | not measured |
-| Phase margin after trim | at least 55 |  | deg |  |  |  | not measured |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 |  | ps |  |  |  | not measured |
-| Adjacent phase spacing error at the lanes' inputs, worst of eight | at most 8 |  | ps |  |  |  | not measured |
-| Adjacent phase spacing error, stretch | at most 5 |  | ps |  |  |  | not measured (stretch) |
-| Lowest duty cycle of the eight phases at the lanes' inputs | at least 47 |  | % |  |  |  | not measured |
-| Highest duty cycle of the eight phases at the lanes' inputs | at most 53 |  | % |  |  |  | not measured |
-| Reference spur | at most -32 |  | dBc |  |  |  | not measured |
-| The transistor loop locks from its precharged start | at least 1 |  |  |  |  |  | not measured |
-| Power at 800 MHz, locked, eight phases loaded | at most 30 |  | mW |  |  |  | not measured |
-| Model against transistors, settling after a reference phase step | at most 20 |  | % |  |  |  | not measured |
-| Model against transistors, settling after a reference frequency step | at most 20 |  | % |  |  |  | not measured |
-| Failed checks and assertions in the logic's bench | at most 0 |  |  |  |  |  | not measured |
-| Scenarios of the logic's bench run to their end | at least 12 |  |  |  |  |  | not measured |
-| Setup slack of the logic at its slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the logic at its fast corner | at least 0 |  | ns |  |  |  | not measured |
-| DRC errors in the logic's layout | at most 0 |  |  |  |  |  | not measured |
-| LVS mismatches in the logic's layout | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Lowest frequency of the bands | at most 600 MHz | 399.7 | 356.1 | 507.1 | schematic, bench `osc` (CI run of commit 644b0ed) |
+| Highest frequency of the bands | at least 800 MHz | 1082.8 | 994.1 | 1303.4 | schematic, bench `osc` (same run) |
+| Least overlap of adjacent bands | at least 10 % | 56.3 | 36.6 | 74.0 | schematic, bench `osc` (same run) |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 806/796/801 | 790/804/803 | 817/804/776 | model, bench `model` (commit 82e3b68) |
+| Phase margin after trim | at least 55° | 63.4-63.5 | 63.6-63.7 | 63.1-63.4 | model, bench `model` (same run) |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |
+| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (commits ab24661 at tt and ss_hot, b8fdf37 at ff_cold) |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | | | schematic, bench `lock`, transistor run (commit ab24661) |
+| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
+| Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
+| Phase spacing, duty, spur, settling error, flow rows | | | | | not built (`signoff/pending`) |
 
-What the runs show, in short:
+The lock bench works in two runs, as the specification allows. The settling run keeps every block
+in transistors except the ring and the dividers, which become a phase integrator fitted to the
+band measured on the loaded ring in the same bench; it starts 4-6 ns off FB and settles within
+4.7-6.5 us, and the lock detection RTL, run through Icarus, asserts LOCKED 12.66 us after the
+close. The transistor run starts every block and the lane loads from the settling run's voltages,
+300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an error that
+shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
+section 2; the lock transient at tt is `doc/plots/lock_tt.png` (from `model/plot_lock.py`, schematic).
+The whole transistor loop from its precharged start (`make lock-long`) locked at tt in 5.17 us
+after 1.58 hours of CPU (`doc/failures.md`).
 
-- **Bands** (bench `osc`): the sixteen bands cover 600-800 MHz at every corner with 36.6 % or more
-  overlap between the window monitor's trip points (0.60-1.10 V), which is stricter than the
-  window's ends. Tuning curves at tt: `doc/plots/tuning_tt.png` (from `benches/plot_tuning.py`).
-- **Lock** (bench `lock`): the whole transistor loop runs from VCTRL = VC1 = VC_MID with the band
-  nearest the target and a pump code from Icp proportional to N/|Kvco| (a stand-in for the trim
-  logic). In the CI run it was converging at every corner it reached (ss_hot: phase error down to
-  -7 ps at 2.5 us; tt: -170 ps at 2.0 us) but had not met the specification's criterion, 32 REF
-  edges in a row under 50 ps, within what CI's 75 minutes allow (1.3-2.3 s of CPU per simulated ns);
-  so power after lock is not measured either. Both rows are pending (`signoff/pending`,
-  `doc/review.md` R10). Plots: `doc/plots/lock_tt.png`, `doc/plots/lock_ss_hot.png` (from
-  `model/plot_lock.py` on the CI run's folders). The behavioural loop (`tests/behav_loop.sh`) locks
-  in 3.8 us: `doc/plots/lock_behav.png` (from `benches/plot_lock_behav.py`).
-- **Own benches at tt** (`tests/own_benches.sh`): non-overlap and REF_D timing (R1), the divider from
-  every unused state and at each NSEL (R7), and the divider counting the extreme bands at VCTRL = 0
-  and VDD (R6) all pass.
+The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
+VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
+(model). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic). The behavioural loop
+(`tests/behav_loop.sh`) locks in 3.8 us: `doc/plots/lock_behav.png` (behavioural).
 
-## Use
+## 3. Use
 
-Tools the project needs on the machine: ngspice, xschem, the SKY130 kit under `$PDK_ROOT`,
-Python 3 with numpy, and **`signoff`**, this machine's sign-off command. `signoff run` prints a
-verdict as its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failure
-is on the pending list, `signoff/pending`.
+Tools the project needs on the machine: ngspice, xschem, Icarus Verilog, Verilator, the SKY130
+kit under `$PDK_ROOT`, Python 3 with numpy, and **`signoff`**, this machine's sign-off command.
+`signoff run` prints a verdict as its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means every failure is on the pending list, `signoff/pending`.
 
-On a fresh machine:
+The make targets are listed below.
 
-    make lock     # the transistor loop at tt, N = 32: band, pump code, locked, lock_us, power_mw
-                  # (about an hour on one core; the span does not yet reach lock, see above)
-    make test     # what CI runs: netlists, the behavioural loop, the own benches, signoff run
+| Target | Runs |
+|---|---|
+| `make lock` | the lock bench at tt, N = 32 (about 30 minutes on one core) |
+| `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
+| `make logic` | the logic's Verilator bench and the Icarus reset test |
+| `make test` | what CI runs: the measurement tests, the behavioural loop, the own benches and `signoff run` |
 
 `make test` is the test command that `.ci/run` calls.
 
-## Layout of the project
+## 4. Layout of the project
 
 `xschem/` leaf schematics and symbols · `spice/` the levels above (`vco.spice`, `pll.spice`) ·
-`behav/` behavioural blocks with the same ports · `benches/` ngspice decks · `model/` the loop
-equations and the command bench (`run.py`) · `signoff/` the sign-off configuration, the locked
-limits and the pending list · `tests/` own tests · `doc/` block ports (`blocks.md`), review table
-(`review.md`), failure notes (`failures.md`), the second review's cases (`design_review.rst`) and
-plots.
+`behav/` behavioural blocks with the same ports · `benches/` ngspice decks · `rtl/` the logic ·
+`rnm/` real-number models · `tb/` the logic's bench · `model/` the loop model and the command
+benches (`run.py`) · `sweeps/` runs outside CI · `signoff/` the sign-off configuration, the locked
+limits and the pending list · `tests/` own tests and their cases · `doc/` block ports
+(`blocks.md`), the logic (`logic.md`), the review table (`design_review.rst`), failure notes
+(`failures.md`) and plots.

@@ -169,7 +169,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
 | d2 | tspc_div4 alone | locked, lock_us 2.59, 212 s |
 | d1 | tspc_div4, div678 alone | locked, lock_us 3.03, 791 s |
 | s6 | s5 + tspc_div4, div678 | **aborted** at 87.5 ns, "timestep too small" (named node: the VC_FORCE source); run twice, the same |
-| lock | all blocks, ring included | the bench `lock` (model/run.py); see doc/review.md, R10 |
+| lock | all blocks, ring included | the bench `lock` (model/run.py); see doc/design_review.rst, R10 |
 
 - **s6 aborts** where s5 and d1 each run. Cause: not found; the mix of behavioural converters (soft
   tanh edges) feeding the transistor divider alongside the transistor filter is a combination that
@@ -191,7 +191,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   2.5 us span, ff_cold before its first checkpoint at 1.5 us; ss_hot ran the whole span in 53
   minutes). Cause: the loop deck costs 1.3-2.3 s of CPU per simulated ns, most at ff_cold, with the
   corners, `osc`, the own benches and the behavioural loop sharing eight cores. Not fixed: the
-  figures stand in signoff/pending and doc/review.md (R10); the span needed for lock does not fit
+  figures stood in signoff/pending (R10); the span needed for lock does not fit
   CI's 75 minutes at any span that would.
 
 ## Lock bench by two runs (bench `lock`)
@@ -221,3 +221,9 @@ lock_us is the first of the 32 REF edges under 50 ps.
   LOCKED at 12.66 us). Cause: the detector's first window after reset holds the windows' start-up,
   so lock needs five window ends of 64 REF cycles. Not a fault: the settling run's span (14.1 us)
   covers it at every corner.
+- **The whole transistor loop from its precharged start** (`make lock-long`, tt, run once on the
+  schematics of commit 6497d77 with the bench of commit b8fdf37, before the wire loads): the close
+  came 16.2 ns from FB, the loop settled 5.17 us after the close (32 edges within ±25 ps, their
+  mean +79.4 ps) and drew 14.66 mW over the next 0.5 us; the error was +31.9 ps at the end of the
+  8.12 us span, so the tail was still moving. 1.58 hours of CPU (0.70 s per simulated ns). Not a
+  failure; recorded because it is the run the two-run bench stands in for.
