@@ -9,7 +9,8 @@ cd "$(dirname "$0")/.."
 mkdir -p build/test
 
 # side by side, one ngspice thread each
-python3 tests/measure_test.py > build/test/measure.log 2>&1 & p_measure=$!
+{ python3 tests/measure_test.py && (cd model && python3 -m unittest test_pll); } \
+  > build/test/measure.log 2>&1 & p_measure=$!
 bash tests/behav_loop.sh > build/test/behav.log 2>&1 & p_behav=$!
 bash tests/own_benches.sh > build/test/own.log 2>&1 & p_own=$!
 signoff run signoff/pll.toml > build/test/signoff.log 2>&1 & p_signoff=$!
@@ -19,7 +20,7 @@ wait $p_own; rc_own=$?
 wait $p_signoff; rc_signoff=$?
 
 # reports
-echo "=== measurement code (tests/measure_test.py): exit $rc_measure"; cat build/test/measure.log
+echo "=== measurement code and loop model (tests/measure_test.py, model/test_pll.py): exit $rc_measure"; cat build/test/measure.log
 echo "=== behavioural loop (tests/behav_loop.sh): exit $rc_behav"; cat build/test/behav.log
 echo "=== own benches at tt (tests/own_benches.sh): exit $rc_own"; cat build/test/own.log
 echo "=== signoff run signoff/pll.toml: exit $rc_signoff"; cat build/test/signoff.log

@@ -227,3 +227,11 @@ lock_us is the first of the 32 REF edges under 50 ps.
   mean +79.4 ps) and drew 14.66 mW over the next 0.5 us; the error was +31.9 ps at the end of the
   8.12 us span, so the tail was still moving. 1.58 hours of CPU (0.70 s per simulated ns). Not a
   failure; recorded because it is the run the two-run bench stands in for.
+
+## Logic against the model
+
+- **DC_TARGET 235 (the sampled loop's figure) made two logic scenarios miss** (lock_n28_tt: code 45
+  against 40.8 for 800 kHz; search_trim_ss_hot: 60 against 54.4; `bash tb/run_logic.sh`, scratch
+  edit). Cause: the real-number pump and filter models and the bench's check still describe the
+  first-cut design point (Reff 58.4 kOhm), on which 215 is right. Not fixed: the models' tables and
+  the target must move together; the item stands in signoff/pending (trim-target).
