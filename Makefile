@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long logic test behav own signoff clean
+.PHONY: all netlist lock lock-long logic logic-check test behav own signoff clean
 all: netlist
 
 #-------------------------------------------------------------------------------
@@ -34,6 +34,11 @@ lock-long: netlist
 
 logic:
 	bash tb/run_logic.sh
+
+# fails unless the logic's bench ends with no failure
+logic-check:
+	bash tb/run_logic.sh | tee build/logic.log
+	grep -qx 'failures = 0' build/logic.log
 
 behav:
 	bash tests/behav_loop.sh

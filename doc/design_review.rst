@@ -155,9 +155,8 @@ transistors, and replaces the ring and dividers by a phase integrator fitted to 
 in the same bench on the loaded ring; lock detection is the RTL in Icarus through d_cosim. The
 transistor run starts every block in transistors, with the lane loads, from the settling run's
 VCTRL and VC1 and 300 ps from its static offset, for 14 REF cycles. The table below gives what
-each run printed in ``signoff sim signoff/pll.toml lock --corner X`` on the schematics of commit
-ab24661 (tt, ss_hot) and of commit b8fdf37 (ff_cold, before the wire loads of ``noc``, ``pfd``
-and the dividers).
+each run printed in ``signoff sim signoff/pll.toml lock --corner X`` on the schematics and
+bench of commit ab24661.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +172,15 @@ and the dividers).
    * - Error at the close (settling run)
      - 5.39 ns
      - 3.90 ns
-     - 6.19 ns
+     - 6.42 ns
    * - Settled after the close (settling run)
      - 4.94 µs
      - 4.70 µs
-     - 6.49 µs
+     - 7.01 µs
    * - static_offset_ps (settling run, budget ±50)
      - -13.1
      - +1.0
-     - +11.6
+     - +1.2
    * - LOCKED from the RTL after the close (settling run)
      - 12.66 µs
      - 12.66 µs
@@ -189,11 +188,11 @@ and the dividers).
    * - VCTRL after the close, monitor trips (settling run)
      - 0.788-0.894 V, none
      - 0.748-0.844 V, none
-     - 0.913-1.241 V, one VC_HIGH
+     - 0.818-0.967 V, none
    * - Error at the first and last edge (transistor run)
      - 289.0, 82.7 ps
      - 300.2, 56.1 ps
-     - 297.6, 146.6 ps
+     - 297.7, 146.1 ps
    * - DIVCLK edges a FB period (transistor run)
      - 32 in every period
      - 32 in every period
@@ -201,16 +200,17 @@ and the dividers).
    * - power_mw (transistor run)
      - 14.74
      - 13.19
-     - 17.02
+     - 17.11
    * - CPU, settling run and transistor run
      - 14.4, 7.8 min
      - 13.3, 7.0 min
-     - 15.3, 11.5 min
+     - 13.9, 9.6 min
 
-Every corner shows lock (locked = 1). At ff_cold the band's lock point is 2 % above VC_MID, so
-VCTRL overshoots through the monitor's upper trip once in acquisition; the sequencer ignores the
-monitor in LOCK_WAIT (S1). The transistor run's error does not fall back to the settling run's
+Every corner shows lock (locked = 1). At ff_cold the band's lock point is 2 % above VC_MID; an
+earlier run (commit b8fdf37, before the wire loads) swung VCTRL to 1.241 V and through the
+monitor's upper trip once in acquisition, which the sequencer ignores in LOCK_WAIT (S1). The
+transistor run's error does not fall back to the settling run's
 offset: at tt it levels at about +75 ps, which the filter does not explain (V6 above). At ff_cold
-the error's distance from the offset fell to 0.47 of its start, near the bench's limit of one half.
+the error's distance from the offset fell to 0.49 of its start, near the bench's limit of one half.
 The whole transistor loop from its precharged start is ``make lock-long``; its outcome is in
 ``doc/failures.md``.

@@ -41,7 +41,7 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 806/796/801 | 790/804/803 | 817/804/776 | model, bench `model` (commit 82e3b68) |
 | Phase margin after trim | at least 55° | 63.4-63.5 | 63.6-63.7 | 63.1-63.4 | model, bench `model` (same run) |
 | Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |
-| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (commits ab24661 at tt and ss_hot, b8fdf37 at ff_cold) |
+| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (commit ab24661) |
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | | | schematic, bench `lock`, transistor run (commit ab24661) |
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
@@ -49,8 +49,8 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
-band measured on the loaded ring in the same bench; it starts 4-6 ns off FB and settles within
-4.7-6.5 us, and the lock detection RTL, run through Icarus, asserts LOCKED 12.66 us after the
+band measured on the loaded ring in the same bench; it starts 4-6.5 ns off FB and settles within
+4.7-7.0 us, and the lock detection RTL, run through Icarus, asserts LOCKED 12.66 us after the
 close. The transistor run starts every block and the lane loads from the settling run's voltages,
 300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an error that
 shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
