@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 
 import numpy as np
 
@@ -93,7 +94,25 @@ check("no error, no sign", not lock_bench.right_sign(1e-3, 100e-12, 100e-12, -28
 # ------------------------------------------------------------------------------
 # raw files
 # ------------------------------------------------------------------------------
-check("garbled raw fails", fails(read_raw, os.path.join(CASES, "garbled.raw"), ["v(fb)"]))
+# a header promising 100 points over a 16-byte body
+garbled = os.path.join(tempfile.mkdtemp(), "garbled.raw")
+with open(garbled, "wb") as f:
+    f.write(b"Title: * garbled\nNo. Variables: 3\nNo. Points: 100\nVariables:\n"
+            b"\t0\ttime\ttime\n\t1\tv(fb)\tvoltage\n\t2\tv(ref_d)\tvoltage\n"
+            b"Binary:\n0123456789abcdef")
+check("garbled raw fails", fails(read_raw, garbled, ["v(fb)"]))
+
+# the same header over a whole body reads back column by column
+whole = os.path.join(os.path.dirname(garbled), "whole.raw")
+table = np.arange(300, dtype="<f8").reshape(100, 3)
+with open(whole, "wb") as f:
+    f.write(b"Title: * whole\nNo. Variables: 3\nNo. Points: 100\nVariables:\n"
+            b"\t0\ttime\ttime\n\t1\tv(fb)\tvoltage\n\t2\tv(ref_d)\tvoltage\n"
+            b"Binary:\n" + table.tobytes())
+vectors = read_raw(whole, ["v(ref_d)", "v(fb)"])
+check("raw columns in their order", np.array_equal(vectors["v(fb)"], table[:, 1])
+      and np.array_equal(vectors["v(ref_d)"], table[:, 2]))
+check("a vector not in the raw fails", fails(read_raw, whole, ["v(vctrl)"]))
 check("missing raw fails", fails(read_raw, os.path.join(CASES, "none.raw"), ["v(fb)"]))
 
 # ------------------------------------------------------------------------------
