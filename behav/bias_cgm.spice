@@ -1,4 +1,6 @@
-* bias_cgm - behavioural constant-gm bias.
+*------------------------------------------------------------------------------
+* bias_cgm.spice  behavioural constant-gm bias
+*------------------------------------------------------------------------------
 * The transistor cell sources each IB_* from a PMOS mirror into the consumer's diode-connected
 * NMOS. Here each output is an ideal current from VDD into its pin, at its nominal value, present
 * from t = 0 (no start-up transient). The consumers' behavioural blocks load their pins with a

@@ -1,4 +1,6 @@
-* conv - behavioural differential-to-CMOS converter.
+*------------------------------------------------------------------------------
+* conv.spice  behavioural differential-to-CMOS converter
+*------------------------------------------------------------------------------
 * A 50 ps pole on INP - INN (1 kohm, 50 fF: at 800 MHz atan(w tau)/w = 49 ps of delay, 3 % of
 * amplitude lost), then an ideal comparator: tanh of 260 mV width, which still reaches the rails
 * within 1 % for the ring's +-0.7 V swing, and whose ~60 ps edge spans a few time steps, so that

@@ -1,4 +1,6 @@
-* cp - behavioural steering charge pump with a 7-bit current DAC.
+*------------------------------------------------------------------------------
+* cp.spice  behavioural steering charge pump and DAC
+*------------------------------------------------------------------------------
 * Icp = code * 0.25 uA * I(IB_CP)/10 uA, code = ICP[6:0]. UP sinks Icp from VCTRL, DN sources it
 * from VDD (the ring's f falls as VCTRL rises). CP_EN = 0 steers the detector's pulses to the
 * dummy branch (no charge on VCTRL); FORCE_UP / FORCE_DN drive the pump whatever CP_EN is:

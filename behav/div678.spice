@@ -1,4 +1,6 @@
-* div678 - behavioural divide-by-6/7/8.
+*------------------------------------------------------------------------------
+* div678.spice  behavioural divide-by-6/7/8
+*------------------------------------------------------------------------------
 * A three-bit synchronous counter s = q0 + 2 q1 + 4 q2 on CLK's rising edges, modulus
 * M = 6, 7, 8 for NSEL = 0, 1, 2 (3 counts as 2):
 *   s' = 0 if s >= M-1 else s+1       (every state >= M-1 returns to 0: self-starting)

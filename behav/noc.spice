@@ -1,4 +1,6 @@
-* noc - behavioural non-overlap clocks and REF delay.
+*------------------------------------------------------------------------------
+* noc.spice  behavioural non-overlap clocks and REF delay
+*------------------------------------------------------------------------------
 * phi1 (PH1) while REF is low, phi2 (PH2) while REF is high. Timing from each REF edge:
 *   the phase that ends: early copy falls at +0.1 ns, main phase at +0.6 ns (early 0.5 ns first);
 *   the phase that starts: main and early copy rise together at +1.6 ns (1.0 ns gap after the

@@ -1,4 +1,6 @@
-* pbuf_drv - behavioural phase-buffer driver into one lane trunk.
+*------------------------------------------------------------------------------
+* pbuf_drv.spice  behavioural phase-buffer driver
+*------------------------------------------------------------------------------
 * A 50 ps pole on IN (1 kohm, 50 fF, through a unity buffer so that IN is not loaded), then an
 * ideal comparator against VDD/2 (tanh, 150 mV wide): about 50 ps from IN to PH at VDD/2 for a
 * CMOS edge. PH is in phase with IN; 50 ohm output into the lane trunk.

@@ -1,4 +1,6 @@
-* pfd - behavioural tristate phase-frequency detector.
+*------------------------------------------------------------------------------
+* pfd.spice  behavioural tristate phase-frequency detector
+*------------------------------------------------------------------------------
 * Two D flip-flops with D = 1, clocked by REF_D (-> UP) and FB (-> DN); when both are set, an AND
 * with 300 ps of delay resets them. UP and DN then overlap for the reset pulse, ~0.4 ns (AND
 * 300 ps + reset 50 ps + output edges), inside the 300-500 ps the transistor cell must meet.

@@ -1,4 +1,6 @@
-* ring - behavioural four-stage differential ring oscillator with bands.
+*------------------------------------------------------------------------------
+* ring.spice  behavioural banded differential ring
+*------------------------------------------------------------------------------
 * Frequency (the band's f steps 9 % per code, BAND = 0 fastest; f falls as VCTRL rises):
 *   f = f_b * (1 - kv*(VCTRL - vmid)),  f_b = fnom * 1.09^(7 - BAND),  floor 0.1*f_b
 * so band 7 gives 800 MHz at VC_MID = 0.85 V with -240 MHz/V.

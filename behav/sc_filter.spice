@@ -1,4 +1,6 @@
-* sc_filter - behavioural switched-capacitor loop filter.
+*------------------------------------------------------------------------------
+* sc_filter.spice  behavioural switched-capacitor loop filter
+*------------------------------------------------------------------------------
 * C2 = 1 pF on VCTRL; C1 = 20 pF on VC1; Csc = 1 pF whose top plate goes to VCTRL on phi1 (PH1)
 * and to VC1 on phi2 (PH2), and whose bottom plate goes to VSS on PH1E or PH2E (bottom-plate
 * switching: the early phase opens first, so the top-plate switch opens on a floating plate).

@@ -1,4 +1,6 @@
-* tspc_div4 - behavioural divide-by-4.
+*------------------------------------------------------------------------------
+* tspc_div4.spice  behavioural divide-by-4
+*------------------------------------------------------------------------------
 * A two-bit synchronous counter on CLK's rising edges: q0 toggles every edge, q1 when q0 = 1;
 * OUT = q1 (50 % duty, rising every fourth CLK edge). Self-starting (every state counts).
 * Clock-to-output 50 ps; CLK threshold VDD/2; all XSPICE delays set explicitly.

@@ -1,4 +1,6 @@
-* vc_mon - behavioural VCTRL window comparators.
+*------------------------------------------------------------------------------
+* vc_mon.spice  behavioural VCTRL window comparators
+*------------------------------------------------------------------------------
 * VC_LOW = 1 while VCTRL < 0.60 V, VC_HIGH = 1 while VCTRL > 1.10 V, each with 20 mV of
 * hysteresis (ideal switches with vh = 10 mV about the threshold). Thresholds are absolute,
 * referred to VSS. Each output is a 100 ohm switch to VDD against a 100 kohm pull-down.

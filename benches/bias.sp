@@ -1,4 +1,6 @@
-bias: bias_cgm outputs and start-up, vc_ref level and precharge, vc_mon trip points
+*------------------------------------------------------------------------------
+* bias.sp  bias, reference and window monitor bench
+*------------------------------------------------------------------------------
 * Own bench of the helper blocks bias_cgm, vc_ref and vc_mon (no row of the specification).
 * Each block has a supply of its own so that its power is read alone.
 *  - X1 bias_cgm, its four outputs into 0.6 V: ib_*_ua (operating point), bias_cgm_uw

@@ -1,4 +1,6 @@
-cp bench: pump currents and match over the window, UGB offset, SC filter ripple and Req, forced trim pass
+*------------------------------------------------------------------------------
+* cp.sp  pump, filter and trim bench
+*------------------------------------------------------------------------------
 * Three circuits share the deck.
 *  A (DC): cp alone, VCTRL held by VCT and swept 0.55-1.15 V; FORCE_UP alone gives Iup (sunk from VCTRL),
 *    FORCE_DN alone gives Idn (sourced into it), at codes 52 and 127. UGB offset = V(DUM) - V(VCTRL)

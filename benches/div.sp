@@ -1,4 +1,6 @@
-* div: feedback divider bench - tspc_div4 at its top rate, div678 from unused states and across NSEL changes
+*------------------------------------------------------------------------------
+* div.sp  feedback divider bench
+*------------------------------------------------------------------------------
 * Prints div4_fmax_ok, div4_ok_3g6, n24/n28/n32_from_*, fb_duty_*_pct, nsel_change_ok, div_pass.
 .param vdd=1.8
 * tck: div678 CLK period, 450 MHz = 1.8 GHz / 4, the top of its input range

@@ -1,4 +1,6 @@
-* lane_load: bench-only model of one lane trunk and its four lane inputs (not a cell, not drawn).
+*------------------------------------------------------------------------------
+* lane_load.spice  one lane trunk with four lane inputs
+*------------------------------------------------------------------------------
 * A 600 um met3 trunk, about 94 ohm and 120 fF in all, as four pi sections of 150 um
 * (23.5 ohm each, half of its 30 fF at each end). At the end of each section a lane input, a
 * sky130_fd_sc_hd__clkinv_4, drives 20 fF. The lane inverters sit on a lane supply of their own,

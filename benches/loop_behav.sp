@@ -1,4 +1,7 @@
-behavioural PLL loop: lock at N = 32 from VC_MID
+*------------------------------------------------------------------------------
+* loop_behav.sp  behavioural loop lock at N = 32
+*------------------------------------------------------------------------------
+* behavioural PLL loop: lock at N = 32 from VC_MID
 * The analog top (spice/pll.spice, spice/vco.spice) on the behavioural leaves (behav/): no
 * transistor models, so it runs on plain ngspice without the kit. It starts with VCTRL = VC1 =
 * VC_MID (VC_FORCE = 1 for the first 0.2 us), then closes the loop with CP_EN = 1. At each REF_D

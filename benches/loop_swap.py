@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop_swap.py  behavioural loop with blocks in transistors
+# ------------------------------------------------------------------------------
 """The behavioural loop with some blocks swapped for their transistor netlists.
 
     python3 benches/loop_swap.py OUTDIR [CORNER] BLOCK [BLOCK ...]

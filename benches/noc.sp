@@ -1,4 +1,6 @@
-noc bench: SC clock margins of noc and the PFD pulse of pfd at 25 MHz
+*------------------------------------------------------------------------------
+* noc.sp  non-overlap clocks and detector pulse bench
+*------------------------------------------------------------------------------
 * REF at 25 MHz, 50 % duty, drives noc through a kit clock inverter; its outputs carry 40 fF each
 * (the SC filter's transmission gates and wire). A first short run finds REF_D's first rise and the FB
 * driver's delay; FB is then an edge aligned with it (pfd XP0, on the noc's own REF_D), 1 ns late (XP1:

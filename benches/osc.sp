@@ -1,4 +1,6 @@
-osc bench: the ring with its real load (vco), every band over the VCTRL window, df/dIB_RING, df/dVDD
+*------------------------------------------------------------------------------
+* osc.sp  oscillator bands over the VCTRL window
+*------------------------------------------------------------------------------
 * The vco (ring, eight phase buffers, DIVCLK converter, three dummy converters) runs from bias_cgm's
 * IB_RING; each phase output carries 150 fF in place of its lane. One transient a band, each from the
 * DC operating point with no kick (the ring starts alone), VCTRL stepped through 0.55, 0.60, 0.85,

@@ -1,4 +1,6 @@
-osc_div bench: the feedback divider counting the ring at its extreme bands over VCTRL 0...VDD (R6)
+*------------------------------------------------------------------------------
+* osc_div.sp  divider counting the extreme bands
+*------------------------------------------------------------------------------
 * The vco as in osc (bias_cgm, 150 fF on each phase) with DIVCLK driving tspc_div4 and div678 at
 * NSEL = 2 (/8), i.e. /32 in all. Two runs from the DC operating point: BAND 0 at VCTRL = 0 (the
 * fastest the ring can go) and BAND 15 at VCTRL = VDD (the slowest). In each, the ring's frequency

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# osc_post.py  figures of the osc bench
+# ------------------------------------------------------------------------------
 """Figures of the osc bench, from the raw numbers that benches/osc.sp writes to $SIGNOFF_DIR/osc_raw.txt.
 
 Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zero crossings of

@@ -1,4 +1,6 @@
-* pbuf: one phase buffer (conv, then pbuf_drv) into one lane trunk, from a ring-node pair
+*------------------------------------------------------------------------------
+* pbuf.sp  one phase buffer into its lane trunk
+*------------------------------------------------------------------------------
 * A differential source stands in for a ring node pair: two sines in antiphase, 0.7 V per side, top
 * at VDD (common mode VDD - 0.35 V), 800 MHz, each through 1 kOhm, the ring load's large-signal
 * resistance (0.63 V swing at 0.6 mA); INP and INN are the converter's pins. The lane inverters sit

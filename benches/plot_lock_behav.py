@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# plot_lock_behav.py  plot of the behavioural loop lock
+# ------------------------------------------------------------------------------
 """Lock transient of the behavioural loop: VCTRL and phase error at each REF edge.
 
 Runs benches/loop_behav.sp with ngspice in a temporary folder (or reads an edges file given as

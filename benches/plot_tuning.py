@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_tuning.py  plot of the tuning curves
+# ------------------------------------------------------------------------------
 """Tuning curves of the ring, f against VCTRL for every band, from an osc run's raw numbers.
 
     python3 benches/plot_tuning.py [RUN_DIR [PNG]]
