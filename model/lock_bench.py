@@ -195,7 +195,8 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop):
 # ------------------------------------------------------------------------------
 def cosim_model(workdir):
     vvp = os.path.join(workdir, "lock_cosim.vvp")
-    sources = [os.path.join(ROOT, "rtl", name) for name in ("lock_detect.sv", "lock_cosim.sv")]
+    sources = [os.path.join(ROOT, "rtl", name)
+               for name in ("fb_count.sv", "lock_detect.sv", "lock_cosim.sv")]
     proc = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources,
                           capture_output=True, text=True)
     if proc.returncode != 0 or not os.path.exists(vvp):

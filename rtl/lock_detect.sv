@@ -1,9 +1,8 @@
 // -----------------------------------------------------------------------------
 // lock_detect.sv  lock and loss-of-lock detection
 // -----------------------------------------------------------------------------
-// FB is counted in its own domain and handed to REF as Gray code through two
-// flip-flops, so a sample caught mid-change is off by one count at most; the
-// +/-1 tolerance of a good window absorbs it.
+// FB is counted by fb_count, whose Gray hand-over can be off by one count;
+// the +/-1 tolerance of a good window absorbs it.
 
 module lock_detect #(
     parameter int WINDOW      = 64,   // REF cycles a window
@@ -20,35 +19,17 @@ module lock_detect #(
     localparam int CW = 8;
 
     // -------------------------------------------------------------------------
-    // FB-domain Gray counter
+    // FB count in the REF domain
     // -------------------------------------------------------------------------
-    logic [CW-1:0] fb_count, fb_gray;
+    logic [CW-1:0] fb_seen;
 
-    always_ff @(posedge fb or negedge rst_n)
-        if (!rst_n) fb_count <= '0;
-        else        fb_count <= fb_count + 1'b1;
-
-    always_ff @(posedge fb or negedge rst_n)
-        if (!rst_n) fb_gray <= '0;
-        else        fb_gray <= (fb_count + 1'b1) ^ ((fb_count + 1'b1) >> 1);
-
-    // -------------------------------------------------------------------------
-    // hand-over to REF
-    // -------------------------------------------------------------------------
-    logic [CW-1:0] gray_meta, gray_sync, fb_seen;
-
-    always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-        end else begin
-            gray_meta <= fb_gray;
-            gray_sync <= gray_meta;
-        end
-
-    for (genvar i = 0; i < CW; i++) begin : g_bin
-        assign fb_seen[i] = ^(gray_sync >> i);
-    end
+    fb_count #(.WIDTH(CW)) counter (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_n),
+        .fb       (fb),
+        .fb_rst_n (rst_n),
+        .count    (fb_seen)
+    );
 
     // -------------------------------------------------------------------------
     // windows of REF cycles

@@ -14,12 +14,21 @@ work=$(mktemp -d build/logic.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 
 # ------------------------------------------------------------------------------
-# lint: every warning counts as a failure
+# lint: every warning of Verilator or Yosys counts as a failure
 # ------------------------------------------------------------------------------
 lint_failures=0
 if ! verilator --lint-only -Wall --top-module pll_logic "${RTL[@]}" > "$work/lint.log" 2>&1; then
   lint_failures=1
   sed 's/^/# lint: /' "$work/lint.log" | head -20
+fi
+
+# Yosys through read_slang: a warning or a failed check counts as a failure
+if ! yosys -p "read_slang --top pll_logic ${RTL[*]}; hierarchy -check -top pll_logic; proc; check -assert" \
+     > "$work/yosys.log" 2>&1 \
+   || ! grep -q "Build succeeded: 0 errors, 0 warnings" "$work/yosys.log" \
+   || grep -q "^Warning:" "$work/yosys.log"; then
+  lint_failures=$((lint_failures + 1))
+  grep -i "warning\|error" "$work/yosys.log" | sed 's/^/# yosys: /' | head -20
 fi
 
 # ------------------------------------------------------------------------------

@@ -221,6 +221,15 @@ lock_us is the first of the 32 REF edges under 50 ps.
   LOCKED at 12.66 us). Cause: the detector's first window after reset holds the windows' start-up,
   so lock needs five window ends of 64 REF cycles. Not a fault: the settling run's span (14.1 us)
   covers it at every corner.
+- **The settling run's static offset was read while the tail still moved** (first cut of the
+  settled test: the mean of the first window of 32 edges within ±25 ps). Cause: the switched
+  capacitor's zero leaves a slow tail, so the first window that passes can still drift by tens of
+  ps, and the transistor run then aimed 300 ps from a stale offset. Fix: the offset is the mean of
+  the last 32 edges of the settling run, once the settled test has passed.
+- **The lock bench stopped when the loop model lost its pump rule** (merge of model/pll.py, which
+  dropped the first-cut icp_code). Cause: the lock bench called the model's rule for the pump code.
+  Fix: `lock_bench.pump_code` keeps the first-cut rule (current proportional to N/|Kvco|) as the
+  bench's own stand-in for the trim, and the bench says so in a note.
 - **The whole transistor loop from its precharged start** (`make lock-long`, tt, run once on the
   schematics of commit 6497d77 with the bench of commit b8fdf37, before the wire loads): the close
   came 16.2 ns from FB, the loop settled 5.17 us after the close (32 edges within ±25 ps, their
