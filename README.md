@@ -49,9 +49,9 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
-band measured on the loaded ring in the same bench; it starts 4-6.5 ns off FB and settles within
-4.7-7.0 us, and the lock detection RTL, run through Icarus, asserts LOCKED 12.66 us after the
-close. The transistor run starts every block and the lane loads from the settling run's voltages,
+band measured on the loaded ring in the same bench; in the runs of commit ab24661 it starts
+4-6.5 ns off FB and settles within 4.7-7.0 us, and the lock detection RTL, run through Icarus,
+asserts LOCKED 12.66 us after the close (tt). The transistor run starts every block and the lane loads from the settling run's voltages,
 300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an error that
 shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
 section 2; the lock transient at tt is `doc/plots/lock_tt.png` (from `model/plot_lock.py`, schematic).
