@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lock_bench  # noqa: E402
 import osc_post  # noqa: E402
+import phases_post  # noqa: E402
 from sim import read_raw, rising_edges  # noqa: E402
 
 results = []
@@ -28,7 +29,7 @@ def check(name, ok):
 def fails(function, *args):
     try:
         function(*args)
-    except (ValueError, IndexError, SystemExit, TypeError):
+    except (ValueError, IndexError, SystemExit, TypeError, OSError):
         return True
     return False
 
@@ -128,6 +129,96 @@ check("a pair under 600 MHz does not count",
       abs(osc_post.overlap([700.0, 590.0, 400.0, 100.0], [800.0, 720.0, 595.0, 300.0])
           - 5 / 130 * 100) < 1e-9)
 check("missing band fails", fails(osc_post.overlap, [700.0, 600.0], [800.0]))
+
+# ------------------------------------------------------------------------------
+# phase spacing and duty
+# ------------------------------------------------------------------------------
+PERIOD = 1.25e-9
+VDD = 1.8
+
+
+def phase_wave(t, delay, duty, edge=40e-12):
+    """Trapezoid from 0 to VDD, its rising mid-point at delay and its falling one duty periods later."""
+    u = np.mod(t - delay + edge, PERIOD) - edge
+    up = (u + edge / 2) / edge
+    down = (duty * PERIOD - u + edge / 2) / edge
+    return VDD * np.clip(np.minimum(up, down), 0.0, 1.0)
+
+
+def eight_phases(shift_ps=None, duty_pct=None, span=30e-9):
+    shift_ps, duty_pct = shift_ps or {}, duty_pct or {}
+    t = np.arange(0.0, span, 1e-12)
+    waves = [phase_wave(t, 2e-9 + k * PERIOD / 8 + shift_ps.get(k, 0.0) * 1e-12,
+                        duty_pct.get(k, 50.0) / 100) for k in range(8)]
+    return t, waves
+
+
+def lanes_of(shift_ps=None, duty_pct=None, span=30e-9):
+    t, waves = eight_phases(shift_ps, duty_pct, span)
+    return phases_post.lane_figures(t, waves, VDD, 3e-9)
+
+
+t = np.linspace(0.0, 1e-9, 1001)
+edge = phases_post.crossings(t, np.clip((t - 0.3e-9) / 0.1e-9, 0.0, 1.0) * VDD, VDD / 2)
+check("mid-level crossing at 350 ps", len(edge) == 1 and abs(edge[0] - 350e-12) < 1e-15)
+
+ideal = lanes_of()
+check("even phases: period 1250 ps", abs(ideal["period"] - PERIOD) < 1e-15)
+check("even phases: no spacing error", ideal["spacing_err"] < 1e-15)
+check("even phases: 50 % duty", abs(ideal["duty_min"] - 50) < 1e-9 and abs(ideal["duty_max"] - 50) < 1e-9)
+
+late = lanes_of({3: 10.0})
+check("PH3 10 ps late reads 10 ps", abs(late["spacing_err"] - 10e-12) < 1e-15)
+check("PH3 early reads 10 ps", abs(lanes_of({3: -10.0})["spacing_err"] - 10e-12) < 1e-15)
+
+# the worst pair, larger error first and last
+first = lanes_of({1: 12.0, 2: 4.0})
+last = lanes_of({1: 4.0, 2: 12.0})
+check("worst of +12, -8, -4 ps is 12 at pair 0", abs(first["spacing_err"] - 12e-12) < 1e-15
+      and first["worst_pair"] == 0)
+check("worst of +4, +8, -12 ps is 12 at pair 2", abs(last["spacing_err"] - 12e-12) < 1e-15
+      and last["worst_pair"] == 2)
+check("pair 7 to 0 counted", lanes_of({0: -9.0})["worst_pair"] in (7, 0)
+      and abs(lanes_of({0: -9.0})["spacing_err"] - 9e-12) < 1e-15)
+
+# spacing from rising edges only: a short high time moves no rising edge
+short = lanes_of(duty_pct={3: 45.0})
+check("duty leaves spacing alone", short["spacing_err"] < 1e-15)
+check("45 % duty reads 45 %, not 55", abs(short["duty_min"] - 45) < 1e-9)
+
+wide = lanes_of(duty_pct={2: 47.0, 6: 53.5})
+wide_swapped = lanes_of(duty_pct={2: 53.5, 6: 47.0})
+check("duty extremes 47 and 53.5 %", abs(wide["duty_min"] - 47) < 1e-9
+      and abs(wide["duty_max"] - 53.5) < 1e-9)
+check("duty extremes, phases swapped", abs(wide_swapped["duty_min"] - 47) < 1e-9
+      and abs(wide_swapped["duty_max"] - 53.5) < 1e-9)
+
+# too few cycles, a phase missing, a stopped lane, a glitch, NaN
+t_short, w_short = eight_phases(span=22e-9)
+check("15 cycles fail", fails(phases_post.lane_figures, t_short, w_short, VDD, 3e-9))
+t_all, w_all = eight_phases()
+check("seven phases fail", fails(phases_post.lane_figures, t_all, w_all[:7], VDD, 3e-9))
+check("a stopped lane fails", fails(phases_post.lane_figures, t_all,
+                                    w_all[:4] + [np.zeros_like(t_all)] + w_all[5:], VDD, 3e-9))
+glitch = w_all[2].copy()
+glitch[(t_all > 10.30e-9) & (t_all < 10.31e-9)] = 0.0
+check("a glitch in a high time fails", fails(phases_post.lane_figures, t_all,
+                                             w_all[:2] + [glitch] + w_all[3:], VDD, 3e-9))
+nan = w_all[6].copy()
+nan[5000] = float("nan")
+check("NaN fails", fails(phases_post.lane_figures, t_all, w_all[:6] + [nan, w_all[7]], VDD, 3e-9))
+
+# the deck's run file
+folder = tempfile.mkdtemp()
+for name, text in [("good", "vdd 1.71\ntmeas 9.3e-09\n"), ("lacking", "vdd 1.71\n"),
+                   ("garbled", "vdd 1.71\ntmeas\n"), ("unparsed", "vdd 1.71\ntmeas 9.3e-09x\n")]:
+    with open(os.path.join(folder, name), "w") as f:
+        f.write(text)
+check("run file read", phases_post.read_run(os.path.join(folder, "good")) == (1.71, 9.3e-09))
+check("run file without tmeas fails", fails(phases_post.read_run, os.path.join(folder, "lacking")))
+check("garbled run file fails", fails(phases_post.read_run, os.path.join(folder, "garbled")))
+check("unparsed value fails", fails(phases_post.read_run, os.path.join(folder, "unparsed")))
+check("missing run file fails", fails(phases_post.read_run, os.path.join(folder, "none")))
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")

@@ -1,0 +1,140 @@
+*------------------------------------------------------------------------------
+* phases.sp  phase spacing and duty at the farthest lane inputs
+*------------------------------------------------------------------------------
+* The vco (ring, twelve converters, eight phase buffers) with a lane trunk on every phase, DIVCLK
+* into tspc_div4 and IB_RING from bias_cgm, as in the PLL. A quick measure tunes the ring to 800 MHz
+* in the run, on this sample's devices and loads, then one transient gives the phases;
+* benches/phases_post.py prints the figures from the waveforms at the farthest lane inputs (node T4
+* of each trunk) and at the ring's nodes.
+.include $ROOT/spice/vco.spice
+.include $ROOT/benches/lane_load.spice
+
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+
+* bias: bias_cgm, its other outputs into diode loads like their consumers'
+XBIAS ibcp ibugb ib ibmon vdd 0 bias_cgm
+XLCP  ibcp  ibcp  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+XLUGB ibugb ibugb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
+VC vctrl 0 PWL(0 0.85 1 0.85)
+VB0 b0 0 0
+VB1 b1 0 0
+VB2 b2 0 0
+VB3 b3 0 0
+XVCO vctrl b0 b1 b2 b3 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XL0 ph0 vddl 0 lane_load
+XL1 ph1 vddl 0 lane_load
+XL2 ph2 vddl 0 lane_load
+XL3 ph3 vddl 0 lane_load
+XL4 ph4 vddl 0 lane_load
+XL5 ph5 vddl 0 lane_load
+XL6 ph6 vddl 0 lane_load
+XL7 ph7 vddl 0 lane_load
+* DIVCLK into the divider's first stage, as in the PLL
+XD4 divclk clk4 vdd 0 tspc_div4
+
+* 1 Tohm shunts keep Newton off the poly resistor's spurious far solution (as in osc)
+.option rshunt=1e12
+* Gear in place of the project's trap, as in the runs of record; on sample 1 at ss_hot trap at
+* 2 ps steps agreed within 0.01 ps of spacing error
+.option method=gear
+
+.control
+set num_threads=1
+set filetype=binary
+let vdv = @vdd[dc]
+let vmid = 0.85*vdv/1.8
+let ftarget = 800e6
+
+* Tuning: band 2 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
+* more than 4 % at VC_MID is stepped once at a time. Each try starts from the DC point, where the
+* ring starts alone on its mismatch; 2 ns after O0P - O0N first reaches 0.2 V it runs 8 cycles at
+* VC_MID, then 8 more from 3 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
+* line through the two points.
+let band = 2
+let tries = 0
+let tuned = 0
+while tuned eq 0
+  let b0v = vdv*(band - 2*floor(band/2))
+  let b1v = vdv*(floor(band/2) - 2*floor(band/4))
+  let b2v = vdv*(floor(band/4) - 2*floor(band/8))
+  let b3v = vdv*(floor(band/8) - 2*floor(band/16))
+  alter vb0 dc = $&b0v
+  alter vb1 dc = $&b1v
+  alter vb2 dc = $&b2v
+  alter vb3 dc = $&b3v
+  let vlow = vmid - 0.05
+  alter @vc[pwl] = [ 0 $&vmid 21.0n $&vmid 21.2n $&vlow 1 $&vlow ]
+  save v(xvco.o0p) v(xvco.o0n)
+  tran 5p 36n 0 5p
+  let vd = v(xvco.o0p) - v(xvco.o0n)
+  meas tran tstart when vd=0.2 rise=1 > /dev/null
+  let tda = tstart + 2n
+  meas tran ta1 when vd=0 cross=1 td=$&tda > /dev/null
+  meas tran ta9 when vd=0 cross=17 td=$&tda > /dev/null
+  meas tran tb1 when vd=0 cross=1 td=24.2n > /dev/null
+  meas tran tb9 when vd=0 cross=17 td=24.2n > /dev/null
+  let fa = 8/(ta9 - ta1)
+  let fb = 8/(tb9 - tb1)
+  * measures live in the tran plot, which destroy empties: keep them as variables
+  set keep_fa = $&fa
+  set keep_fb = $&fb
+  set keep_ta9 = $&ta9
+  set keep_tstart = $&tstart
+  destroy all
+  let fa = $keep_fa
+  let fb = $keep_fb
+  let ta9 = $keep_ta9
+  let tstart = $keep_tstart
+  let tries = tries + 1
+  if ta9 gt 21n
+    echo "tuning window at VC_MID ran past the step (band $&band, start $&tstart)"
+    quit 1
+  end
+  if fa gt 1.04*ftarget
+    if band lt 15
+      let band = band + 1
+    else
+      let tuned = 1
+    end
+  else
+    if fa lt 0.96*ftarget
+      if band gt 0
+        let band = band - 1
+      else
+        let tuned = 1
+      end
+    else
+      let tuned = 1
+    end
+  end
+  if tries ge 4
+    let tuned = 1
+  end
+end
+let vtune = vmid + (ftarget - fa)*(vlow - vmid)/(fb - fa)
+let tstart_tune_ns = tstart*1e9
+print band vtune tstart_tune_ns
+
+* measuring run: start-up, 3 ns to settle, then at least 17 cycles
+* The stop is rounded up to a whole ns: a stop a hair past the last step (tstart + 26 ns as printed)
+* left a 3e-24 s step there and "timestep too small" (samples 17 and 18 at ss_hot).
+let tstop = 1n*ceil((tstart + 26n)/1n)
+alter @vc[pwl] = [ 0 $&vtune 1 $&vtune ]
+save v(xl0.t4) v(xl1.t4) v(xl2.t4) v(xl3.t4) v(xl4.t4) v(xl5.t4) v(xl6.t4) v(xl7.t4) v(xvco.o0p) v(xvco.o0n) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vdd)
+tran 2.5p $&tstop 0 2.5p
+let vd = v(xvco.o0p) - v(xvco.o0n)
+meas tran tstart when vd=0.2 rise=1 > /dev/null
+let tmeas = tstart + 3n
+meas tran t1 when vd=0 rise=1 td=$&tmeas > /dev/null
+meas tran t17 when vd=0 rise=17 td=$&tmeas > /dev/null
+meas tran iv avg i(vdd) from=$&t1 to=$&t17 > /dev/null
+let f_mhz = 16/(t17 - t1)/1e6
+let power_mw = -iv*vdv*1e3
+print f_mhz power_mw
+write phases.raw v(xl0.t4) v(xl1.t4) v(xl2.t4) v(xl3.t4) v(xl4.t4) v(xl5.t4) v(xl6.t4) v(xl7.t4) v(xvco.o0p) v(xvco.o0n) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n)
+echo "vdd $&vdv" > phases_run.txt
+echo "tmeas $&tmeas" >> phases_run.txt
+.endc
+.end

@@ -228,6 +228,20 @@ lock_us is the first of the 32 REF edges under 50 ps.
   8.12 us span, so the tail was still moving. 1.58 hours of CPU (0.70 s per simulated ns). Not a
   failure; recorded because it is the run the two-run bench stands in for.
 
+## Phases at the lanes (bench `phases`)
+
+- **The first draft of the bench fed IB_RING from an ideal 20 uA source and started the ring with a
+  current pulse into O0P.** Fix: bias_cgm feeds IB_RING as in the PLL, with its other outputs into
+  diode loads, and the ring starts alone from its DC point on the sample's own mismatch (O0P - O0N
+  reaches 0.2 V 5.5-6.6 ns into each run at ss_hot). DIVCLK drives tspc_div4 as in the PLL.
+- **The draft's tuning loop lost its measures.** Cause: `meas` results belong to the transient's plot,
+  which `destroy all` empties at the end of each try. Fix: they are kept as variables across it.
+- **Runs stopped on "timestep too small" at their very end** (ss_hot: sample 1 with trap at
+  31.55 ns, then samples 17 and 18 of 30 with Gear at 32.13 and 31.81 ns, 3e-24 s steps). Cause: the
+  measuring run's stop, tstart + 26 ns, fell a hair past the last step. Fix: the stop is rounded up
+  to a whole ns; samples 17 and 18 then ran. The bench stays on Gear, with which the 30-sample figures
+  were made; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error.
+
 ## Logic against the model
 
 - **DC_TARGET 235 (the sampled loop's figure) made two logic scenarios miss** (lock_n28_tt: code 45
