@@ -242,6 +242,29 @@ lock_us is the first of the 32 REF edges under 50 ps.
   to a whole ns; samples 17 and 18 then ran. The bench stays on Gear, with which the 30-sample figures
   were made; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error.
 
+- **Spacing and duty miss their rows by far** (bench `phases`, ss_hot, 30 samples, schematics of
+  commit 682f1af; samples 17 and 18 rerun alone with the stop fix, the rest from the signoff run).
+  The worst pair's error at the lanes is 29.2 ps mean, 9.6 ps sigma, 58.0 ps mean + 3 sigma against 8;
+  the lowest duty 47.4 % mean, 43.6 % mean - 3 sigma against 47; the highest 52.7 % mean, 56.0 %
+  mean + 3 sigma against 53. The ring's own crossings alone give 4.0 ps mean, 8.7 ps mean + 3 sigma.
+  Cause: the converter and drivers (design review, V1). Not fixed.
+- **Larger converter devices barely help** (one redesign step of V1, screened on bench `pbuf`, ss_hot,
+  30 samples, scratch copies of the schematics; sigma of one path's delay and the duty's range).
+  The table gives each variant against the landed path.
+
+| variant | delay sigma (ps) | duty (%) | power a path (mW) | input (fF) |
+|---|---|---|---|---|
+| landed | 10.8 | 46.2-52.2 | 0.87-0.90 | 22.4-23.0 |
+| second stage and its inverters 2-3x in parallel | 11.7 | 45.1-51.5 | 1.09-1.14 | 21.9-22.5 |
+| the same and the driver's first inverter 2x | 11.7 | 44.2-50.6 | 1.14-1.18 | 21.9-22.5 |
+| first-stage loads and bleeders 2x | 18.5 | 42.5-52.5 | 0.85-0.87 | 21.4-21.8 |
+| whole first stage 2x (pair, loads, bleeders, tail) | 9.1 | 47.2-52.3 | 0.98-1.01 | 43.7-44.7 |
+
+  Only the first stage matters, and doubling it (twice the current and twice the ring's load) takes
+  16 % off the sigma; area alone would need about 75 times the first stage to reach R9's 1.25 ps.
+  Not adopted: the fix lies in V1's other steps (complementary outputs from one converter, a fast
+  decision node, a phase-averaging network).
+
 ## Logic against the model
 
 - **DC_TARGET 235 (the sampled loop's figure) made two logic scenarios miss** (lock_n28_tt: code 45
