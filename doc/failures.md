@@ -260,10 +260,11 @@ lock_us is the first of the 32 REF edges under 50 ps.
 | first-stage loads and bleeders 2x | 18.5 | 42.5-52.5 | 0.85-0.87 | 21.4-21.8 |
 | whole first stage 2x (pair, loads, bleeders, tail) | 9.1 | 47.2-52.3 | 0.98-1.01 | 43.7-44.7 |
 
-  Only the first stage matters, and doubling it (twice the current and twice the ring's load) takes
-  16 % off the sigma; area alone would need about 75 times the first stage to reach R9's 1.25 ps.
-  Not adopted: the fix lies in V1's other steps (complementary outputs from one converter, a fast
-  decision node, a phase-averaging network).
+  Only the whole first stage at twice its size lowers the sigma, by 16 %, at twice the current and
+  twice the ring's load. Sizing alone comes nowhere near R9's 1.25 ps: even if the first stage held
+  all of the mismatch, 1/sqrt(area) would need about 75 times its area. Not adopted; V1's other
+  steps (complementary outputs from one converter, a fast decision node, a phase-averaging network)
+  remain.
 
 ## Logic against the model
 
