@@ -237,6 +237,44 @@ lock_us is the first of the 32 REF edges under 50 ps.
   8.12 us span, so the tail was still moving. 1.58 hours of CPU (0.70 s per simulated ns). Not a
   failure; recorded because it is the run the two-run bench stands in for.
 
+## Phases at the lanes (bench `phases`)
+
+- **The first draft of the bench fed IB_RING from an ideal 20 uA source and started the ring with a
+  current pulse into O0P.** Fix: bias_cgm feeds IB_RING as in the PLL, with its other outputs into
+  diode loads, and the ring starts alone from its DC point on the sample's own mismatch (O0P - O0N
+  reaches 0.2 V 5.5-6.6 ns into each run at ss_hot). DIVCLK drives tspc_div4 as in the PLL.
+- **The draft's tuning loop lost its measures.** Cause: `meas` results belong to the transient's plot,
+  which `destroy all` empties at the end of each try. Fix: they are kept as variables across it.
+- **Runs stopped on "timestep too small" at their very end** (ss_hot: sample 1 with trap at
+  31.55 ns, then samples 17 and 18 of 30 with Gear at 32.13 and 31.81 ns, 3e-24 s steps). Cause: the
+  measuring run's stop, tstart + 26 ns, fell a hair past the last step. Fix: the stop is rounded up
+  to a whole ns; samples 17 and 18 then ran. The bench stays on Gear, with which the 30-sample figures
+  were made; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error.
+
+- **Spacing and duty miss their rows by far** (bench `phases`, ss_hot, 30 samples, schematics of
+  commit 682f1af; samples 17 and 18 rerun alone with the stop fix, the rest from the signoff run).
+  The worst pair's error at the lanes is 29.2 ps mean, 9.6 ps sigma, 58.0 ps mean + 3 sigma against 8;
+  the lowest duty 47.4 % mean, 43.6 % mean - 3 sigma against 47; the highest 52.7 % mean, 56.0 %
+  mean + 3 sigma against 53. The ring's own crossings alone give 4.0 ps mean, 8.7 ps mean + 3 sigma.
+  Cause: the converter and drivers (design review, V1). Not fixed.
+- **Larger converter devices barely help** (one redesign step of V1, screened on bench `pbuf`, ss_hot,
+  30 samples, scratch copies of the schematics; sigma of one path's delay and the duty's range).
+  The table gives each variant against the landed path.
+
+| variant | delay sigma (ps) | duty (%) | power a path (mW) | input (fF) |
+|---|---|---|---|---|
+| landed | 10.8 | 46.2-52.2 | 0.87-0.90 | 22.4-23.0 |
+| second stage and its inverters 2-3x in parallel | 11.7 | 45.1-51.5 | 1.09-1.14 | 21.9-22.5 |
+| the same and the driver's first inverter 2x | 11.7 | 44.2-50.6 | 1.14-1.18 | 21.9-22.5 |
+| first-stage loads and bleeders 2x | 18.5 | 42.5-52.5 | 0.85-0.87 | 21.4-21.8 |
+| whole first stage 2x (pair, loads, bleeders, tail) | 9.1 | 47.2-52.3 | 0.98-1.01 | 43.7-44.7 |
+
+  Only the whole first stage at twice its size lowers the sigma, by 16 %, at twice the current and
+  twice the ring's load. Sizing alone comes nowhere near R9's 1.25 ps: even if the first stage held
+  all of the mismatch, 1/sqrt(area) would need about 75 times its area. Not adopted; V1's other
+  steps (complementary outputs from one converter, a fast decision node, a phase-averaging network)
+  remain.
+
 ## Logic against the model
 
 - **DC_TARGET 235 (the sampled loop's figure) made two logic scenarios miss** (lock_n28_tt: code 45
