@@ -2,12 +2,20 @@
 * osc.sp  oscillator bands over the VCTRL window
 *------------------------------------------------------------------------------
 * The vco (ring, eight phase buffers, DIVCLK converter, three dummy converters) runs from bias_cgm's
-* IB_RING; each phase output carries 150 fF in place of its lane. One transient a band, each from the
-* DC operating point with no kick (the ring starts alone), VCTRL stepped through 0.55, 0.60, 0.85,
-* 1.10, 1.15 V. Frequency is read from the zero crossings of O0P-O0N over 8 cycles (1st to 17th):
-*   level 0.55: from 2 cycles after |O0P-O0N| first reaches 0.2 V (start-up settled);
-*   later levels: from 1.5 ns (0.05 V steps) or 3 ns (0.25 V steps) after VCTRL's 0.2 ns step
-*   (VBNV and VBP settle with tau ~0.4 ns).
+* IB_RING; each phase output carries 150 fF in place of its lane. vc_mon sits on VCTRL and IB_MON as in
+* the PLL, each output into a kit flop's D as the logic's synchronizer.
+* First the monitor's trip points: the ring stopped (its 0 V supply ammeter set to VDD), VCTRL ramped
+* at 10 mV/us from VC_MID up through the high threshold, down through both and back to VC_MID. The
+* trips are where VC_HIGH rises on the way up and VC_LOW rises on the way down (the band steps there);
+* the releases are printed beside them. The comparators' delay moves each trip outwards by about 0.5 mV
+* at this rate (0.6 mV against a 5 mV/us ramp at tt).
+* Then one transient a band, each from the DC operating point with no kick (the ring starts alone),
+* VCTRL stepped through the window's low end, the low trip, 0.85 V, the high trip and the window's high
+* end (0.55 and 1.15 V at 1.8 V, scaled with VDD as VC_LO and VC_HI are). Frequency is read from the
+* zero crossings of O0P-O0N over 8 cycles (1st to 17th):
+*   first level: from 2 cycles after |O0P-O0N| first reaches 0.2 V (start-up settled);
+*   later levels: from 1.5 ns (steps near 0.05 V) or 3 ns (steps near 0.25 V) after VCTRL's 0.2 ns
+*   step (VBNV and VBP settle with tau ~0.4 ns).
 * Each window lasts 8.6 predicted periods: band 0 from a guess 15 % slower than tt, band 1 from
 * band 0 + 9 %, later bands by extrapolating the last two (1/f is linear in the band's capacitance),
 * + 2 %. The post script checks that every window ended inside its segment and started settled.
@@ -23,7 +31,6 @@ VDD vdd 0 {vdd}
 XBIAS ibcp ibugb ibr ibmon vdd 0 bias_cgm
 XLCP ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 XLUGB ibugb ibugb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
 * ammeter on IB_RING, and the +-1 uA step for df/dIB_RING
 VIBM ibr ib 0
 IDIB vdd ib 0
@@ -46,20 +53,24 @@ CL4 ph4 0 150f
 CL5 ph5 0 150f
 CL6 ph6 0 150f
 CL7 ph7 0 150f
+* window monitor, into the logic's synchronizer flops
+XMON vctrl ibmon vclow vchigh vdd 0 vc_mon
+XSYL 0 vclow 0 0 vdd vdd lowsync sky130_fd_sc_hd__dfxtp_1
+XSYH 0 vchigh 0 0 vdd vdd highsync sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf)
+save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(vctrl) v(vclow) v(vchigh)
 let vdv = @vdd[dc]
-* levels; predicted periods (s) of this band (osc_te), measured periods of the last two bands
-* (osc_t1b); window starts and segment ends; start-up allowance in cycles (16 for band 0,
-* then the last band's start-up + 4, at least 9)
+let vscale = vdv/1.8
+* levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
+* of the last two bands (osc_t1b); window starts and segment ends; start-up allowance in cycles (16
+* for band 0, then the last band's start-up + 4, at least 9)
 let osc_lev = vector(5)
-let osc_lev[0] = 0.55
-let osc_lev[1] = 0.60
+let osc_lev[0] = 0.55*vscale
 let osc_lev[2] = 0.85
-let osc_lev[3] = 1.10
-let osc_lev[4] = 1.15
+let osc_lev[4] = 1.15*vscale
+let osc_trip = vector(4)
 let osc_te = vector(5)
 let osc_te[0] = 1.11e-9
 let osc_te[1] = 1.12e-9
@@ -67,7 +78,7 @@ let osc_te[2] = 1.21e-9
 let osc_te[3] = 1.29e-9
 let osc_te[4] = 1.31e-9
 let osc_t1b = vector(5)
-* settling after each step (ramp included): 0.05 V steps 1.7 ns, 0.25 V steps 3.2 ns
+* settling after each step (ramp included): steps near 0.05 V 1.7 ns, near 0.25 V 3.2 ns
 let osc_set = vector(5)
 let osc_set[1] = 1.7e-9
 let osc_set[2] = 3.2e-9
@@ -77,7 +88,41 @@ let osc_ts = vector(5)
 let osc_tend = vector(5)
 let osc_f085 = vector(16)
 let osc_ncyc = 16
+
+*------------------------------------------------------------------------------
+* monitor's trip points
+*------------------------------------------------------------------------------
+* A missing trip fails its measure and voids the run.
+alter v.xvco.viring dc = $&vdv
+let half = vdv/2
+let vmid = 0.85*vscale
+let vtop = 1.25*vscale
+let vbot = 0.45*vscale
+alter @vc[pwl] = [ 0 $&vmid 2e-6 $&vmid 42e-6 $&vtop 122e-6 $&vbot 162e-6 $&vmid ]
+tran 10n 162u 0 10n
+meas tran trip_hi find v(vctrl) when v(vchigh)=$&half rise=1 > /dev/null
+meas tran release_hi find v(vctrl) when v(vchigh)=$&half fall=1 > /dev/null
+meas tran trip_lo find v(vctrl) when v(vclow)=$&half rise=1 > /dev/null
+meas tran release_lo find v(vctrl) when v(vclow)=$&half fall=1 > /dev/null
+let osc_trip[0] = trip_lo
+let osc_trip[1] = trip_hi
+let osc_trip[2] = release_lo
+let osc_trip[3] = release_hi
+let osc_lev[1] = trip_lo
+let osc_lev[3] = trip_hi
+destroy $curplot
+alter v.xvco.viring dc = 0
+
+*------------------------------------------------------------------------------
+* bands
+*------------------------------------------------------------------------------
 echo "# vdd $&vdv" > osc_raw.txt
+echo "# trip trip_lo trip_hi release_lo release_hi" >> osc_raw.txt
+let tlo = osc_trip[0]
+let thi = osc_trip[1]
+let rlo = osc_trip[2]
+let rhi = osc_trip[3]
+echo "trip $&tlo $&thi $&rlo $&rhi" >> osc_raw.txt
 echo "# band level vctrl t1 t2 t9 tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
 
 foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -90,7 +135,7 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&b1v
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
-  * windows: level 0 after the start-up allowance; later levels 1.5 or 3 ns after VCTRL's step
+  * windows: level 0 after the start-up allowance; later ones 1.5 or 3 ns after VCTRL's step
   let osc_ts[0] = osc_ncyc*osc_te[0]
   let osc_tend[0] = osc_ts[0] + 8.6*osc_te[0]
   foreach k 1 2 3 4
@@ -106,7 +151,12 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let e3 = osc_tend[3]
   let r4 = e3 + 0.2e-9
   let e4 = osc_tend[4]
-  alter @vc[pwl] = [ 0 0.55 $&e0 0.55 $&r1 0.60 $&e1 0.60 $&r2 0.85 $&e2 0.85 $&r3 1.10 $&e3 1.10 $&r4 1.15 $&e4 1.15 ]
+  let l0 = osc_lev[0]
+  let l1 = osc_lev[1]
+  let l2 = osc_lev[2]
+  let l3 = osc_lev[3]
+  let l4 = osc_lev[4]
+  alter @vc[pwl] = [ 0 $&l0 $&e0 $&l0 $&r1 $&l1 $&e1 $&l1 $&r2 $&l2 $&e2 $&l2 $&r3 $&l3 $&e3 $&l3 $&r4 $&l4 $&e4 $&l4 ]
   * about 50 steps a cycle at the fastest level
   let tstep = osc_te[0]/50
   tran $&tstep $&e4 0 $&tstep

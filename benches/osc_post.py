@@ -4,17 +4,21 @@
 # ------------------------------------------------------------------------------
 """Figures of the osc bench, from the raw numbers that benches/osc.sp writes to $SIGNOFF_DIR/osc_raw.txt.
 
+The trip row holds the window monitor's trip points found in the same run (VCTRL where VC_LOW rises
+on the way down and VC_HIGH rises on the way up) and its release points.
+
 Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zero crossings of
 O0P-O0N after the window's start (8 cycles), the window's start and its segment's end, the ring's mean
 supply current and IB_RING over those 8 cycles, and the start-up time (|O0P-O0N| first at 0.2 V).
+The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
 The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA and with VDD +-10 mV (VCTRL held
 against VSS): df/dIB_RING and df/dVDD.
 
-Per band: f at 0.55, 0.60, 0.85, 1.10, 1.15 V and Kvco at 0.85 V (slope at 0.85 V of the least-squares
-parabola through the five points, with its sign: f falls as VCTRL rises).
-A band's range runs between the monitor's trip points (0.60 V and 1.10 V) for fmin_mhz, fmax_mhz and
-overlap_pct, and between the window's ends (0.55 V and 1.15 V) for the *_win_ figures.
+Per band: f at the five levels and Kvco at 0.85 V (slope at 0.85 V of the least-squares parabola
+through the five points, with its sign: f falls as VCTRL rises).
+A band's range runs between the monitor's trip points for fmin_mhz, fmax_mhz and overlap_pct, and
+between the window's ends for the *_win_ figures.
 overlap: the least overlap of the adjacent pairs of which either band reaches into 600-800 MHz, in % of
 the narrower band's range (a gap is negative).
 """
@@ -23,8 +27,8 @@ import sys
 
 import numpy as np
 
-LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
-NAMES = ['f055', 'f060', 'f085', 'f110', 'f115']
+NAMES = ['f_window_lo', 'f_trip_lo', 'f085', 'f_trip_hi', 'f_window_hi']
+END_LO, TRIP_LO, MID, TRIP_HI, END_HI = range(5)
 
 
 def fig(name, value, fmt='%.4g'):
@@ -44,15 +48,10 @@ def overlap(lo, hi):
     return worst
 
 
-def main():
-    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'osc_raw.txt')
-    vdd = None
-    band = {}
-    dib = {}
-    dvdd = {}
-    ok = True
-    startup = []
-    kick = []
+def read(path):
+    """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
+    raw = {'vdd': None, 'trip': None, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
+           'startup': [], 'kick': [], 'unclean': []}
     with open(path) as fh:
         for line in fh:
             f = line.split()
@@ -60,27 +59,70 @@ def main():
                 continue
             if f[0] == '#':
                 if len(f) >= 3 and f[1] == 'vdd':
-                    vdd = float(f[2])
+                    raw['vdd'] = float(f[2])
+                continue
+            if f[0] == 'trip':
+                raw['trip'] = tuple(map(float, f[1:5]))
                 continue
             if f[0] == 'dib':
                 t1, t2, t9 = map(float, f[4:7])
-                dib[float(f[2])] = (int(float(f[1])), 8.0 / (t9 - t1) / 1e6)
+                raw['dib'][float(f[2])] = (int(float(f[1])), 8.0 / (t9 - t1) / 1e6)
                 continue
             if f[0] == 'dvdd':
                 t1, t2, t9 = map(float, f[4:7])
-                dvdd[float(f[2])] = 8.0 / (t9 - t1) / 1e6
+                raw['dvdd'][float(f[2])] = 8.0 / (t9 - t1) / 1e6
                 continue
             b, k = int(float(f[0])), int(float(f[1]))
+            vctrl = float(f[2])
             t1, t2, t9, tds, tse, ir, ib, tst = map(float, f[3:11])
-            kick.append(float(f[11]) if len(f) > 11 else 0.0)
+            raw['kick'].append(float(f[11]) if len(f) > 11 else 0.0)
             per = (t9 - t1) / 8.0
             # the window must end inside its segment, and its first cycle be settled (0.5 %)
             if t9 > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per:
-                ok = False
-                print('# band %d level %.2f V: window not clean (t9 %.3g > end %.3g or first cycle off)'
-                      % (b, LEVELS[k], t9, tse))
-            band.setdefault(b, {})[k] = (1e-6 / per, ir, ib)
-            startup.append(tst)
+                raw['unclean'].append((b, vctrl, t9, tse))
+            raw['band'].setdefault(b, {})[k] = (1e-6 / per, ir, ib)
+            raw['level'].setdefault(k, set()).add(vctrl)
+            raw['startup'].append(tst)
+
+    trip = raw['trip']
+    if trip is None:
+        raise ValueError('no trip points in %s' % path)
+    trip_lo, trip_hi, release_lo, release_hi = trip
+    if not trip_lo < release_lo < release_hi < trip_hi:
+        raise ValueError('trip points out of order: %g %g %g %g' % trip)
+    levels = []
+    for k in range(5):
+        used = raw['level'].get(k, set())
+        if len(used) != 1:
+            raise ValueError('level %d not the same in every band: %s' % (k, sorted(used)))
+        levels.append(used.pop())
+    # the bands must have run at the trip points found, inside the window's ends
+    if abs(levels[TRIP_LO] - trip_lo) > 1e-4 or abs(levels[TRIP_HI] - trip_hi) > 1e-4:
+        raise ValueError('bands ran at %g and %g V, not at the trip points %g and %g V'
+                         % (levels[TRIP_LO], levels[TRIP_HI], trip_lo, trip_hi))
+    if not levels[END_LO] < trip_lo < levels[MID] < trip_hi < levels[END_HI]:
+        raise ValueError('trip points %g and %g V outside the window %g to %g V'
+                         % (trip_lo, trip_hi, levels[END_LO], levels[END_HI]))
+    raw['levels'] = levels
+    return raw
+
+
+def ranges(f, bands, low, high):
+    """Per band, the lowest and highest frequency between two levels (f falls as VCTRL rises)."""
+    return [f[b][high] for b in bands], [f[b][low] for b in bands]
+
+
+def main():
+    path = os.path.join(os.environ.get('SIGNOFF_DIR', '.'), 'osc_raw.txt')
+    raw = read(path)
+    levels = raw['levels']
+    band = raw['band']
+    ok = True
+    for b, vctrl, t9, tse in raw['unclean']:
+        ok = False
+        print('# band %d level %.3f V: window not clean (t9 %.3g > end %.3g or first cycle off)'
+              % (b, vctrl, t9, tse))
+    vdd = raw['vdd']
     if vdd is None:
         vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))
     bands = sorted(band)
@@ -88,37 +130,44 @@ def main():
         print('# missing rows in %s' % path)
         ok = False
 
+    trip_lo, trip_hi, release_lo, release_hi = raw['trip']
+    fig('trip_lo_v', trip_lo, '%.4f')
+    fig('trip_hi_v', trip_hi, '%.4f')
+    fig('release_lo_v', release_lo, '%.4f')
+    fig('release_hi_v', release_hi, '%.4f')
+    fig('window_lo_v', levels[END_LO], '%.4f')
+    fig('window_hi_v', levels[END_HI], '%.4f')
+
     f = {b: [band[b][k][0] for k in range(5)] for b in bands}
     for b in bands:
         for k, nm in enumerate(NAMES):
             fig('b%02d_%s_mhz' % (b, nm), f[b][k], '%.2f')
-        c = np.polyfit(LEVELS, f[b], 2)
+        c = np.polyfit(levels, f[b], 2)
         fig('b%02d_kvco_mhz_per_v' % b, 2 * c[0] * 0.85 + c[1], '%.1f')
 
-    lo = [f[b][3] for b in bands]
-    hi = [f[b][1] for b in bands]
+    lo, hi = ranges(f, bands, TRIP_LO, TRIP_HI)
     fig('fmin_mhz', min(lo), '%.2f')
     fig('fmax_mhz', max(hi), '%.2f')
     fig('overlap_pct', overlap(lo, hi), '%.2f')
-    lo_w = [f[b][4] for b in bands]
-    hi_w = [f[b][0] for b in bands]
+    lo_w, hi_w = ranges(f, bands, END_LO, END_HI)
     fig('fmin_win_mhz', min(lo_w), '%.2f')
     fig('fmax_win_mhz', max(hi_w), '%.2f')
     fig('overlap_win_pct', overlap(lo_w, hi_w), '%.2f')
 
     # per-band tuning over the window, in % of f at 0.85 V; largest step between adjacent bands
-    fig('tune_min_pct', min(100 * (f[b][0] - f[b][4]) / f[b][2] for b in bands), '%.2f')
-    fig('tune_max_pct', max(100 * (f[b][0] - f[b][4]) / f[b][2] for b in bands), '%.2f')
-    fig('step_max_pct', max(100 * (f[b][2] / f[b + 1][2] - 1) for b in bands[:-1]), '%.2f')
-    fig('startup_max_ns', 1e9 * max(startup), '%.2f')
+    fig('tune_min_pct', min(100 * (f[b][END_LO] - f[b][END_HI]) / f[b][MID] for b in bands), '%.2f')
+    fig('tune_max_pct', max(100 * (f[b][END_LO] - f[b][END_HI]) / f[b][MID] for b in bands), '%.2f')
+    fig('step_max_pct', max(100 * (f[b][MID] / f[b + 1][MID] - 1) for b in bands[:-1]), '%.2f')
+    fig('startup_max_ns', 1e9 * max(raw['startup']), '%.2f')
     # the tails' kick on the filtered tail gate (V(VBNF) - V(IB_RING)), largest over the windows
-    fig('vbnf_kick_max_mv', 1e3 * max(kick, key=abs), '%.3f')
+    fig('vbnf_kick_max_mv', 1e3 * max(raw['kick'], key=abs), '%.3f')
 
     # the band nearest 800 MHz at 0.85 V: its Kvco, df/dVDD, df/dIB_RING, and the ring's power at 800 MHz
-    bs = min(bands, key=lambda b: abs(f[b][2] - 800.0))
+    bs = min(bands, key=lambda b: abs(f[b][MID] - 800.0))
     fig('band_800', bs, '%d')
-    c = np.polyfit(LEVELS, f[bs], 2)
+    c = np.polyfit(levels, f[bs], 2)
     fig('kvco_800_mhz_per_v', 2 * c[0] * 0.85 + c[1], '%.1f')
+    dvdd, dib = raw['dvdd'], raw['dib']
     if 10e-3 in dvdd and -10e-3 in dvdd:
         fig('dfdvdd_mhz_per_v', (dvdd[10e-3] - dvdd[-10e-3]) / 20e-3, '%.1f')
     else:
@@ -129,12 +178,12 @@ def main():
     else:
         ok = False
     p = [1e3 * vdd * (band[bs][k][1] + band[bs][k][2]) for k in range(5)]
-    fs = f[bs]
     # f falls with VCTRL: interpolate the power at 800 MHz along the band's five points
-    pw = float(np.interp(800.0, fs[::-1], p[::-1]))
+    order = np.argsort(f[bs])
+    pw = float(np.interp(800.0, np.array(f[bs])[order], np.array(p)[order]))
     fig('ring_power_mw', pw, '%.3f')
-    fig('ring_power_085_mw', p[2], '%.3f')
-    fig('ib_ring_ua', 1e6 * band[bs][2][2], '%.2f')
+    fig('ring_power_085_mw', p[MID], '%.3f')
+    fig('ib_ring_ua', 1e6 * band[bs][MID][2], '%.2f')
     fig('osc_windows_ok', 1 if ok else 0, '%d')
     return 0
 

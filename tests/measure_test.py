@@ -3,6 +3,7 @@
 # measure_test.py  tests of the benches' own measurement code
 # ------------------------------------------------------------------------------
 import os
+import subprocess
 import sys
 import tempfile
 
@@ -128,6 +129,62 @@ check("a pair under 600 MHz does not count",
       abs(osc_post.overlap([700.0, 590.0, 400.0, 100.0], [800.0, 720.0, 595.0, 300.0])
           - 5 / 130 * 100) < 1e-9)
 check("missing band fails", fails(osc_post.overlap, [700.0, 600.0], [800.0]))
+
+# ------------------------------------------------------------------------------
+# band ranges between the monitor's trip points
+# ------------------------------------------------------------------------------
+def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False):
+    """An osc_raw.txt of 16 bands at 1.71 V; band b runs at 1000 - 25 b - 300 (VCTRL - 0.5) MHz."""
+    if levels is None:
+        levels = [0.5225, trip[0], 0.85, trip[1], 1.0925]
+    rows = ["# vdd 1.71"]
+    if not drop_trip:
+        rows.append("trip %.6g %.6g %.6g %.6g" % trip)
+    for b in range(16):
+        for k, vctrl in enumerate(levels):
+            per = 1e-6 / (1000.0 - 25.0 * b - 300.0 * (vctrl - 0.5))
+            t1 = 20e-9 * (k + 1)
+            rows.append("%d %d %.6g %.9e %.9e %.9e %.9e %.9e 2e-3 2e-5 5e-9 1e-3"
+                        % (b, k, vctrl, t1, t1 + per, t1 + 8 * per, t1 - 1e-9, t1 + 9 * per))
+    rows += ["dib 6 1e-6 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 0 2e-5 5e-9",
+             "dib 6 -1e-6 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 0 2e-5 5e-9",
+             "dvdd 6 0.01 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
+             "dvdd 6 -0.01 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70"]
+    path = os.path.join(tempfile.mkdtemp(), "osc_raw.txt")
+    with open(path, "w") as f:
+        f.write("\n".join(rows) + "\n")
+    return path
+
+
+def osc_figures(path):
+    """osc_post's printed figures, run on one raw file."""
+    env = dict(os.environ, SIGNOFF_DIR=os.path.dirname(path))
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "osc_post.py")],
+                          capture_output=True, text=True, env=env)
+    if done.returncode != 0:
+        return None
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in done.stdout.splitlines()) if value}
+
+
+raw = osc_post.read(osc_raw())
+check("trip points read", raw["trip"] == (0.5701, 1.0523, 0.5902, 1.0321))
+check("levels read from the rows", np.allclose(raw["levels"], [0.5225, 0.5701, 0.85, 1.0523, 1.0925]))
+figures = osc_figures(osc_raw())
+check("post runs on a whole raw file", figures is not None)
+figures = figures or {}
+check("trip points printed", figures.get("trip_lo_v") == 0.5701 and figures.get("trip_hi_v") == 1.0523)
+check("floor at the high trip", abs(figures.get("fmin_mhz", 0) - (625.0 - 300.0 * 0.5523)) < 0.01)
+check("ceiling at the low trip", abs(figures.get("fmax_mhz", 0) - (1000.0 - 300.0 * 0.0701)) < 0.01)
+check("window figures at the window's ends",
+      abs(figures.get("fmin_win_mhz", 0) - (625.0 - 300.0 * 0.5925)) < 0.01)
+check("missing trip points fail", fails(osc_post.read, osc_raw(drop_trip=True))
+      and osc_figures(osc_raw(drop_trip=True)) is None)
+check("bands not run at the trip points fail",
+      fails(osc_post.read, osc_raw(levels=[0.5225, 0.60, 0.85, 1.0523, 1.0925])))
+check("trip outside the window fails",
+      fails(osc_post.read, osc_raw(trip=(0.51, 1.0523, 0.53, 1.0321))))
+check("trips out of order fail", fails(osc_post.read, osc_raw(trip=(0.5902, 1.0523, 0.5701, 1.0321))))
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
