@@ -9,11 +9,12 @@
 * trips are where VC_HIGH rises on the way up and VC_LOW rises on the way down (the band steps there);
 * the releases are printed beside them. The comparators' delay moves each trip outwards by about 0.5 mV
 * at this rate (0.6 mV against a 5 mV/us ramp at tt).
-* Then one transient a band, each from the DC operating point with no kick (the ring starts alone),
-* VCTRL stepped through the window's low end, the low trip, 0.85 V, the high trip and the window's high
+* Then one transient a band, each from the DC operating point, the ring started by a 0.3 ns pulse
+* into O0P (a ring left to start from round-off took up to 34 ns, past its first window), VCTRL
+* stepped through the window's low end, the low trip, 0.85 V, the high trip and the window's high
 * end (0.55 and 1.15 V at 1.8 V, scaled with VDD as VC_LO and VC_HI are). Frequency is read from the
 * zero crossings of O0P-O0N over 8 cycles (1st to 17th):
-*   first level: from 2 cycles after |O0P-O0N| first reaches 0.2 V (start-up settled);
+*   first level: from 6 cycles after |O0P-O0N| first reaches 0.2 V (the kick's transient gone);
 *   later levels: from 1.5 ns (steps near 0.05 V) or 3 ns (steps near 0.25 V) after VCTRL's 0.2 ns
 *   step (VBNV and VBP settle with tau ~0.4 ns).
 * Each window lasts 8.6 predicted periods: band 0 from a guess 15 % slower than tt, band 1 from
@@ -53,6 +54,8 @@ CL4 ph4 0 150f
 CL5 ph5 0 150f
 CL6 ph6 0 150f
 CL7 ph7 0 150f
+* start-up kick, bench only
+IKICK 0 xvco.o0p pulse(0 200u 0 50p 50p 200p 1)
 * window monitor, into the logic's synchronizer flops
 XMON vctrl ibmon vclow vchigh vdd 0 vc_mon
 XSYL 0 vclow 0 0 vdd vdd lowsync sky130_fd_sc_hd__dfxtp_1
@@ -71,6 +74,7 @@ let osc_lev[0] = 0.55*vscale
 let osc_lev[2] = 0.85
 let osc_lev[4] = 1.15*vscale
 let osc_trip = vector(4)
+let osc_edges = 0
 let osc_te = vector(5)
 let osc_te[0] = 1.11e-9
 let osc_te[1] = 1.12e-9
@@ -100,10 +104,20 @@ let vtop = 1.25*vscale
 let vbot = 0.45*vscale
 alter @vc[pwl] = [ 0 $&vmid 2e-6 $&vmid 42e-6 $&vtop 122e-6 $&vbot 162e-6 $&vmid ]
 tran 10n 162u 0 10n
+* each trip is the first rise in its ramp, each release the first fall after the turn, so that
+* a glitch at a trip (VC_LOW at ff_cold) does not read as a release
 meas tran trip_hi find v(vctrl) when v(vchigh)=$&half rise=1 > /dev/null
-meas tran release_hi find v(vctrl) when v(vchigh)=$&half fall=1 > /dev/null
-meas tran trip_lo find v(vctrl) when v(vclow)=$&half rise=1 > /dev/null
-meas tran release_lo find v(vctrl) when v(vclow)=$&half fall=1 > /dev/null
+meas tran release_hi find v(vctrl) when v(vchigh)=$&half fall=1 td=42u > /dev/null
+meas tran trip_lo find v(vctrl) when v(vclow)=$&half rise=1 td=42u > /dev/null
+meas tran release_lo find v(vctrl) when v(vclow)=$&half fall=1 td=122u > /dev/null
+* edges of both outputs over the ramp, four when neither glitches
+let lowstate = v(vclow) gt half
+let highstate = v(vchigh) gt half
+let npoint = length(lowstate)
+let last = npoint - 1
+let before = npoint - 2
+let osc_edges = mean(abs(lowstate[1,$&last] - lowstate[0,$&before]))*last
+let osc_edges = osc_edges + mean(abs(highstate[1,$&last] - highstate[0,$&before]))*last
 let osc_trip[0] = trip_lo
 let osc_trip[1] = trip_hi
 let osc_trip[2] = release_lo
@@ -117,12 +131,13 @@ alter v.xvco.viring dc = 0
 * bands
 *------------------------------------------------------------------------------
 echo "# vdd $&vdv" > osc_raw.txt
-echo "# trip trip_lo trip_hi release_lo release_hi" >> osc_raw.txt
+echo "# trip trip_lo trip_hi release_lo release_hi edges" >> osc_raw.txt
 let tlo = osc_trip[0]
 let thi = osc_trip[1]
 let rlo = osc_trip[2]
 let rhi = osc_trip[3]
-echo "trip $&tlo $&thi $&rlo $&rhi" >> osc_raw.txt
+let edg = osc_edges
+echo "trip $&tlo $&thi $&rlo $&rhi $&edg" >> osc_raw.txt
 echo "# band level vctrl t1 t2 t9 tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
 
 foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -165,7 +180,7 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tst when vd=0.2 rise=1 > /dev/null
   foreach k 0 1 2 3 4
     if $k eq 0
-      let tds = tst + 2*osc_te[0]
+      let tds = tst + 6*osc_te[0]
     else
       let tds = osc_ts[$k]
     end
@@ -223,7 +238,7 @@ foreach di 1e-6 -1e-6
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 2*tp
+  let tds = tst + 6*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
   meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
@@ -249,7 +264,7 @@ foreach dv 10e-3 -10e-3
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 2*tp
+  let tds = tst + 6*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
   meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null

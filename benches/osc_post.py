@@ -5,7 +5,8 @@
 """Figures of the osc bench, from the raw numbers that benches/osc.sp writes to $SIGNOFF_DIR/osc_raw.txt.
 
 The trip row holds the window monitor's trip points found in the same run (VCTRL where VC_LOW rises
-on the way down and VC_HIGH rises on the way up) and its release points.
+on the way down and VC_HIGH rises on the way up), its release points, and the number of edges of both
+outputs over the ramp (four without a glitch).
 
 Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zero crossings of
 O0P-O0N after the window's start (8 cycles), the window's start and its segment's end, the ring's mean
@@ -63,6 +64,7 @@ def read(path):
                 continue
             if f[0] == 'trip':
                 raw['trip'] = tuple(map(float, f[1:5]))
+                raw['edges'] = int(float(f[5]))
                 continue
             if f[0] == 'dib':
                 t1, t2, t9 = map(float, f[4:7])
@@ -137,6 +139,7 @@ def main():
     fig('release_hi_v', release_hi, '%.4f')
     fig('window_lo_v', levels[END_LO], '%.4f')
     fig('window_hi_v', levels[END_HI], '%.4f')
+    fig('monitor_edges', raw['edges'], '%d')
 
     f = {b: [band[b][k][0] for k in range(5)] for b in bands}
     for b in bands:
@@ -185,6 +188,10 @@ def main():
     fig('ring_power_085_mw', p[MID], '%.3f')
     fig('ib_ring_ua', 1e6 * band[bs][MID][2], '%.2f')
     fig('osc_windows_ok', 1 if ok else 0, '%d')
+    # a band read from an unclean window is no measurement
+    if not ok:
+        print('# windows not clean: the band figures above are not a measurement')
+        return 1
     return 0
 
 
