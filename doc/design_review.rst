@@ -52,8 +52,8 @@ case stands in ``signoff/pending``.
      - serious
      - Per-band tuning of 18 % or more, ``vc_mon`` window comparators, band step on a trip.
      - Bench ``bias``: trips 0.600/0.622 V and 1.102/1.079 V at 1.8 V. Bench ``osc``: overlap
-       between the trip points 56.3, 36.6, 74.0 % at tt, ss_hot, ff_cold. Bench ``logic``:
-       drift to the window's edge steps the band.
+       between the trip points found in the same run 56.3, 33.7, 75.4 % at tt, ss_hot, ff_cold
+       (commit 57da029). Bench ``logic``: drift to the window's edge steps the band.
    * - R6
      - A lost reference runs the loop away and leaves LOCKED set; the fastest band outruns the
        divider.
@@ -107,7 +107,7 @@ case stands in ``signoff/pending``.
      - Band rows pass where the monitor forces endless restarts.
      - moderate
      - Band ranges between the monitor's trip points.
-     - Bench ``osc``: fmin, fmax, overlap between 0.60 and 1.10 V. Bench ``logic``: stable
+     - Bench ``osc``: fmin, fmax, overlap between the trip points it finds (V4). Bench ``logic``: stable
        LOCKED at 600 and 800 MHz on the ss_hot and ff_cold tables.
    * - V1
      - The phase path's mismatch breaks spacing and duty (6.4 ps σ a path at tt against 1.25).
@@ -129,8 +129,12 @@ case stands in ``signoff/pending``.
    * - V4
      - The band rows' window is neither the window's ends nor the monitor's.
      - moderate
-     - Trip points found at the corner's supply in the same run.
-     - Open (bench ``osc``).
+     - Bench ``osc`` ramps VCTRL at 10 mV/µs through ``vc_mon`` (on IB_MON, its outputs into kit
+       flops) with the ring stopped, then runs every band at both trips; the window's ends follow
+       VDD.
+     - Bench ``osc`` (commit 57da029): trips 0.600/1.102, 0.571/1.047, 0.630/1.157 V; fmin 399.5,
+       360.8, 495.8 MHz; fmax 1082.7, 1001.3, 1288.0 MHz; overlap 56.3, 33.7, 75.4 % at tt,
+       ss_hot, ff_cold.
    * - V5
      - The steps windows do not fit CI.
      - moderate

@@ -35,9 +35,9 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 600 MHz | 399.7 | 356.1 | 507.1 | schematic, bench `osc` (CI run of commit 644b0ed) |
-| Highest frequency of the bands | at least 800 MHz | 1082.8 | 994.1 | 1303.4 | schematic, bench `osc` (same run) |
-| Least overlap of adjacent bands | at least 10 % | 56.3 | 36.6 | 74.0 | schematic, bench `osc` (same run) |
+| Lowest frequency of the bands | at most 600 MHz | 399.5 | 360.8 | 495.8 | schematic, bench `osc`, between the monitor's trip points (commit 57da029) |
+| Highest frequency of the bands | at least 800 MHz | 1082.7 | 1001.3 | 1288.0 | schematic, bench `osc` (same runs) |
+| Least overlap of adjacent bands | at least 10 % | 56.3 | 33.7 | 75.4 | schematic, bench `osc` (same runs) |
 | Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 806/796/801 | 790/804/803 | 817/804/776 | model, bench `model` (commit 82e3b68) |
 | Phase margin after trim | at least 55° | 63.4-63.5 | 63.6-63.7 | 63.1-63.4 | model, bench `model` (same run) |
 | Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |

@@ -18,6 +18,12 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
 - **VC_LOW tripped ~10 mV late on a falling VCTRL.** Cause: the tap switch was gated by a slow inner
   node; it turned off before the trip and its gate charge pulled the floating reference down. Fix: the
   tap switches are gated from full-swing complements of the outputs; the trip lands on its tap.
+- **VC_LOW glitched once at its trip at ff_cold.** What: on the falling ramp it rose, fell and rose
+  again within 10 ns at 0.6285 V, and bench `osc` read the glitch's fall as the release (bench `osc`
+  at ff_cold, commit a4acf29). A deck that differed only by a start-up pulse into the stopped ring
+  tripped clean at 0.6302 V (same bench, commit 57da029). Not fixed in the circuit: the logic answers
+  VC_LOW only after it has held for 64 cycles. The bench reads each release after its ramp's turn and
+  prints monitor_edges (4 without a glitch).
 - **Scratch decks stopped with "Undefined parameter [swx_nrds]".** Cause: short top-level .param names
   (wn, ln, ...) collide with the kit's FET subcircuit parameters. Fix: prefixed parameter names.
 
@@ -127,9 +133,17 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   both crossing directions are counted.
 - **An ngspice control loop never ended.** Cause: a `let` counter made after an analysis belongs to that
   analysis' plot. Fix: `foreach` loops, state vectors made before the first analysis.
+- **Band 6 at ss_hot read 885 MHz at the monitor's low trip** (bench `osc` at ss_hot, commit a4acf29).
+  Cause: left to start from round-off, the ring started 34 ns into the run, past its first window, so
+  the next window fell inside the start-up. The bench printed osc_windows_ok = 0 but still gave the
+  band rows their figures. Fix: a 0.3 ns, 200 uA pulse into O0P starts every run, the first window
+  opens 6 cycles after start-up, and the post script fails the run on any unclean window; the clean
+  bands moved by 0.05 MHz or less (commit 57da029).
 - **The divider check doubled the cost of every `osc` run.** Fix: it is a bench of its own, `osc_div`.
 - **`osc` takes 6.6-9.9 min a corner** against the ~5 min target (about 0.37 s a ring cycle for ~360
   BSIM4 devices, half of them in the twelve converters). Not fixed: the bench's limit is 20 min.
+  With the monitor's trip ramp (about 1 min) the runs of commit 57da029 took 11.1, 9.9 and 14.2 min
+  at tt, ss_hot and ff_cold on a shared machine.
 
 ## Integration
 
