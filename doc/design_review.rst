@@ -28,7 +28,9 @@ case stands in ``signoff/pending``.
      - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
      - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
        and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur at
-       ±1 ns is open (bench ``spur``).
+       ±1 ns is open (bench ``spur``). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
+       buffer): the pulse starts 0.37 ns after REF, inside φ1 (α = 0), and the model bench at tt
+       gives 502-508 kHz against 794-804 kHz without it, so the row bandwidth fails.
    * - R2
      - Trim forcing drives the pump out of compliance.
      - serious
@@ -143,8 +145,11 @@ case stands in ``signoff/pending``.
      - None in the filter: no switch of VCTRL, VC1 or the top plate reaches a rail, so the two
        sides only trade charge through Csc. The whole loop's offset has another source (open).
      - Bench ``cp`` (part D): under 0.06 fC a period on either side at every corner, so no
-       dummies were added (they moved the figure by 0.016 fC). ``lock`` prints static_offset_ps
-       (section 2); the transistor run's drift to about +72 ps is open.
+       dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
+       VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
+       ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives
+       -2.55 fC at tt and -2.85 fC at ss_hot. ``lock`` prints static_offset_ps (section 2); the
+       transistor run's drift to about +72 ps is open.
 
 2. Lock bench
 =============

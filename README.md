@@ -45,6 +45,7 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | | | schematic, bench `lock`, transistor run (commit ab24661) |
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
+| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |
 | Phase spacing, duty, spur, settling error, flow rows | | | | | not built (`signoff/pending`) |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
