@@ -148,8 +148,8 @@ case stands in ``signoff/pending``.
        dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
        ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives
-       -2.55 fC at tt and -2.85 fC at ss_hot. ``lock`` prints static_offset_ps (section 2); the
-       transistor run's drift to about +72 ps is open.
+       -2.55, -2.85, -2.08 fC at the same corners. ``lock`` prints static_offset_ps (section 2);
+       the transistor run's drift to about +72 ps is open.
 
 2. Lock bench
 =============
