@@ -30,8 +30,8 @@ case stands in ``signoff/pending``.
        and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur at
        ±1 ns is open (bench ``spur``). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
-       gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804 and 788-801 kHz
-       at tt and ss_hot without it, so the row bandwidth fails.
+       gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,
+       775-815 kHz without it, so the row bandwidth fails.
    * - R2
      - Trim forcing drives the pump out of compliance.
      - serious
