@@ -127,23 +127,29 @@ def reference(vdd, first_edge):
             "xrefdrv refi 0 0 vddr vddr ref sky130_fd_sc_hd__clkinv_4"]
 
 
-def settling_deck(vdd, n, band_fit, code, psi0):
+def core_and_oscillator(n, band_fit, psi0, t_close):
+    """Detector, pump, filter, clocks, bias and monitor in transistors; the ring
+    and dividers a phase integrator fitted to the band, running from t_close."""
     coeff, vmid, span = band_fit
+    return ["xcore ref icp0 icp1 icp2 icp3 icp4 icp5 icp6 cp_en force_up force_dn"
+            " vc_force trim_short fb vc_low vc_high vctrl vc1 ref_d ib_ring vdd 0"
+            " pll_core",
+            "",
+            "* ring and dividers, fitted to the band at this corner",
+            "xosc vctrl ib_ring fb vdd 0 osc_fb"
+            f" f0={coeff[0]:.9e} f1={coeff[1]:.9e} f2={coeff[2]:.9e} f3={coeff[3]:.9e}"
+            f" vmid={vmid:.5f} vlo={vmid - span:.5f} vhi={vmid + span:.5f}"
+            f" n={n} fref={pll.F_REF:.6e} psi0={psi0:.6f} tstart={t_close:.6e}"]
+
+
+def settling_deck(vdd, n, band_fit, code, psi0):
     lines = [header(vdd),
              f".include {ROOT}/spice/pll.spice",
              f".include {ROOT}/behav/osc_fb.spice"]
     lines += supplies_and_controls(vdd, code, T_CLOSE, vc_force=True)
     lines += reference(vdd, REF_DELAY_S)
-    lines += ["xcore ref icp0 icp1 icp2 icp3 icp4 icp5 icp6 cp_en force_up force_dn"
-              " vc_force trim_short fb vc_low vc_high vctrl vc1 ref_d ib_ring vdd 0"
-              " pll_core",
-              "",
-              "* ring and dividers, fitted to the band at this corner",
-              "xosc vctrl ib_ring fb vdd 0 osc_fb"
-              f" f0={coeff[0]:.9e} f1={coeff[1]:.9e} f2={coeff[2]:.9e} f3={coeff[3]:.9e}"
-              f" vmid={vmid:.5f} vlo={vmid - span:.5f} vhi={vmid + span:.5f}"
-              f" n={n} fref={pll.F_REF:.6e} psi0={psi0:.6f} tstart={T_CLOSE:.6e}",
-              "",
+    lines += core_and_oscillator(n, band_fit, psi0, T_CLOSE)
+    lines += ["",
               "* lock detection, the RTL through Icarus",
               f"Vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5n 0 5.1n {vdd})",
               f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}"

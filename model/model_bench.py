@@ -10,7 +10,7 @@ import numpy as np
 
 import bands
 import pll
-from sim import Sim, env, figure, header, note
+from sim import Sim, env, figure, header, note, signoff_n
 
 # ------------------------------------------------------------------------------
 # bench constants
@@ -392,13 +392,7 @@ def main():
     started = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    n_text = env("SIGNOFF_N")
-    try:
-        n = int(float(n_text))
-    except ValueError:
-        sys.exit(f"N = {n_text!r} is not a number")
-    if n != float(n_text) or n not in N_VALUES:
-        sys.exit(f"N = {n} is not one of {N_VALUES}")
+    n = signoff_n(N_VALUES)
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
     sim = Sim(env("SIGNOFF_DIR"))
     vmid = bands.vc_mid(vdd)

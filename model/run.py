@@ -23,7 +23,12 @@ def model():
     model_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "model": model}
+def spur():
+    import spur_bench
+    spur_bench.main()
+
+
+BENCHES = {"lock": lock, "lock_long": lock_long, "model": model, "spur": spur}
 
 
 def main():

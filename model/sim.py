@@ -21,6 +21,18 @@ def env(name):
     return value
 
 
+def signoff_n(allowed):
+    """The division ratio signoff gives this run, one of `allowed`."""
+    text = env("SIGNOFF_N")
+    try:
+        n = int(float(text))
+    except ValueError:
+        sys.exit(f"N = {text!r} is not a number")
+    if n != float(text) or n not in allowed:
+        sys.exit(f"N = {text} is not one of {tuple(allowed)}")
+    return n
+
+
 def figure(name, value):
     text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
     print(f"{name} = {text}", flush=True)

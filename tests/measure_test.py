@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lock_bench  # noqa: E402
 import osc_post  # noqa: E402
+import spur_bench  # noqa: E402
 from sim import read_raw, rising_edges  # noqa: E402
 
 results = []
@@ -128,6 +129,58 @@ check("a pair under 600 MHz does not count",
       abs(osc_post.overlap([700.0, 590.0, 400.0, 100.0], [800.0, 720.0, 595.0, 300.0])
           - 5 / 130 * 100) < 1e-9)
 check("missing band fails", fails(osc_post.overlap, [700.0, 600.0], [800.0]))
+
+# ------------------------------------------------------------------------------
+# reference spur: VCTRL's component at fref, and the sideband
+# ------------------------------------------------------------------------------
+F_REF = 25e6
+periods = 16
+t_end = 2e-6
+# uneven steps, as a transient's
+rng = np.random.default_rng(7)
+t = np.cumsum(rng.uniform(20e-12, 100e-12, 40000))
+t = t[t <= t_end + 1e-9]
+tone = 2e-3 * np.sin(2 * np.pi * F_REF * t + 0.3)
+a = spur_bench.fourier_amplitude(t, 0.85 + tone, F_REF, t_end, periods)
+check("2 mV tone reads 2 mV peak", abs(a - 2e-3) < 1e-6)
+a = spur_bench.fourier_amplitude(t, 0.85 + tone + 5e3 * (t - 1e-6), F_REF, t_end, periods)
+check("a 5 mV/us drift leaves the tone within 1 %", abs(a - 2e-3) < 2e-5)
+a = spur_bench.fourier_amplitude(t, 0.85 + 2e-3 * np.sin(4 * np.pi * F_REF * t), F_REF, t_end,
+                                 periods)
+check("a tone at 2 fref reads nothing at fref", a < 1e-6)
+saw = 10e-3 * ((t * F_REF) % 1.0 - 0.5)
+a = spur_bench.fourier_amplitude(t, saw, F_REF, t_end, periods)
+check("10 mV sawtooth reads 10/pi mV", abs(a - 10e-3 / np.pi) < 1e-5)
+check("unequal lengths fail", fails(spur_bench.fourier_amplitude, t, tone[:-1], F_REF, t_end,
+                                    periods))
+check("NaN in VCTRL fails", fails(spur_bench.fourier_amplitude, t,
+                                  np.where(t > 1.5e-6, np.nan, tone), F_REF, t_end, periods))
+check("window before the waveform fails", fails(spur_bench.fourier_amplitude, t, tone, F_REF,
+                                                t_end, 60))
+check("window after the waveform fails", fails(spur_bench.fourier_amplitude, t, tone, F_REF,
+                                               t_end + 10e-9, periods))
+check("half a period fails", fails(spur_bench.fourier_amplitude, t, tone, F_REF, t_end, 15.5))
+check("falling time fails", fails(spur_bench.fourier_amplitude, t[::-1], tone, F_REF, t_end,
+                                  periods))
+
+# 276 MHz/V and 1 mV: 20 log10(276e6 * 1e-3 / 50e6) = -45.16 dBc
+check("1 mV at 276 MHz/V is -45.16 dBc",
+      abs(spur_bench.spur_dbc(-276e6, 1e-3, F_REF) - (-45.1611)) < 1e-3)
+check("the sign of Kvco does not count",
+      spur_bench.spur_dbc(276e6, 1e-3, F_REF) == spur_bench.spur_dbc(-276e6, 1e-3, F_REF))
+check("half the tone is 6.02 dB less",
+      abs(spur_bench.spur_dbc(-276e6, 1e-3, F_REF) - spur_bench.spur_dbc(-276e6, 0.5e-3, F_REF)
+          - 6.0206) < 1e-3)
+check("no tone fails", fails(spur_bench.spur_dbc, -276e6, 0.0, F_REF))
+check("no gain fails", fails(spur_bench.spur_dbc, 0.0, 1e-3, F_REF))
+check("missing gain fails", fails(spur_bench.spur_dbc, None, 1e-3, F_REF))
+check("NaN tone fails", fails(spur_bench.spur_dbc, -276e6, float("nan"), F_REF))
+check("garbled fref fails", fails(spur_bench.spur_dbc, -276e6, 1e-3, "25e6"))
+
+# FB late by 1 ns at code 40: 10 uA for 1 ns of 40 ns
+check("hold current 250 nA into VCTRL for +1 ns",
+      abs(spur_bench.hold_current(40, 1e-9) - 250e-9) < 1e-15)
+check("hold current out of VCTRL for -1 ns", spur_bench.hold_current(40, -1e-9) < 0)
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
