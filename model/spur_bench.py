@@ -146,6 +146,8 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
             t_stop = T_CLOSE + periods * T_REF
             data = session.run_to(t_stop, 3600)
             t = data[:, 0]
+            if t[-1] < t_stop:
+                sys.exit(f"the {name} run ended at {t[-1] * 1e6:.3f} us, before its stop")
             t_refd, err = lock_bench.phase_errors(rising_edges(t, data[:, 2], level),
                                                   rising_edges(t, data[:, 3], level),
                                                   T_CLOSE)
@@ -157,7 +159,7 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
                     break
             if periods >= MAX_PERIODS:
                 return None
-            periods += STEP_PERIODS
+            periods = min(periods + STEP_PERIODS, MAX_PERIODS)
     finally:
         session.close()
     return {"t": t, "vctrl": data[:, 4], "vc1": data[:, 5], "t_end": float(t_stop),
