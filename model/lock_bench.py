@@ -161,8 +161,10 @@ def settling_deck(vdd, n, band_fit, code, psi0):
     return "\n".join(lines)
 
 
-def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop):
-    """Whole PLL with its lane loads; VCTRL = None precharges to VCM."""
+def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
+                    ref_lines=None, saved=TRAN_SAVED):
+    """Whole PLL with its lane loads; VCTRL = None precharges to VCM. ref_lines
+    replace the periodic REF that starts at t_ref."""
     nsel = {24: 0, 28: 1, 32: 2}[n]
     bits = bands.band_bits(band)
     lines = [header(vdd),
@@ -174,7 +176,7 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop):
     lines += [f"Vb{i} b{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits)]
     lines += [f"Vn0 nsel0 0 {vdd if nsel & 1 else 0}",
               f"Vn1 nsel1 0 {vdd if nsel >> 1 else 0}"]
-    lines += reference(vdd, t_ref)
+    lines += ref_lines if ref_lines is not None else reference(vdd, t_ref)
     lines += ["xpll ref b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 icp6 nsel0 nsel1 cp_en"
               " force_up force_dn vc_force trim_short ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb"
               " vc_low vc_high vctrl vdd 0 pll"]
@@ -184,7 +186,7 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop):
         lines.append(f".ic v(vctrl)={vctrl:.6f} v(xpll.vc1)={vc1:.6f}")
     lines += [
               f".options {bands.SPICE_OPTIONS}",
-              f".save {' '.join(TRAN_SAVED)}",
+              f".save {' '.join(saved)}",
               f".tran 25p {t_stop:.6e} 0 {bands.STEP_LIMIT}",
               ".end", ""]
     return "\n".join(lines)
@@ -251,7 +253,9 @@ def settling_run(sim, vdd, n, band_fit, code):
     }
 
 
-def transistor_run(sim, vdd, n, band, code, start, kvco):
+def align(sim, vdd, n, band, code, start, aim):
+    """REF timing that puts the first judged FB edge `aim` after REF_D on the
+    transistor loop started from the settling run's voltages."""
     level = vdd / 2
 
     # pre-run: the loop open, FB's edges and REF_D's delay
@@ -267,15 +271,13 @@ def transistor_run(sim, vdd, n, band, code, start, kvco):
     t_d = float(refd[0] - ref[0])
     period = float(fb[-1] - fb[-2])
 
-    # REF_D leads the first judged FB edge by offset + KICK_OFFSET_S
+    # REF_D leads the first judged FB edge by aim
     k = int(np.ceil((T_PRE - 20e-9 - fb[-1]) / period))
     first_fb = fb[-1] + max(k, 1) * period
-    aim = start["offset"] + KICK_OFFSET_S
     t_ref = (first_fb - aim - t_d) % 40e-9
     while t_ref < 2e-9:
         t_ref += 40e-9
     t_close = first_fb - period / 2
-    t_stop = first_fb + TRANSISTOR_EDGES * 40e-9 + 10e-9
 
     # second pre-run: the same deck up to the first judged edge, REF then
     # moved by what that edge missed the aim by
@@ -287,6 +289,16 @@ def transistor_run(sim, vdd, n, band, code, start, kvco):
     if len(err) != 1:
         sys.exit(f"the second pre-run shows {len(err)} REF_D edges after the close, not 1")
     t_ref -= aim - err[0]
+    return {"t_ref": t_ref, "t_close": t_close, "first_fb": first_fb, "t_d": t_d,
+            "fb_period": period}
+
+
+def transistor_run(sim, vdd, n, band, code, start, kvco):
+    level = vdd / 2
+    timing = align(sim, vdd, n, band, code, start, start["offset"] + KICK_OFFSET_S)
+    t_ref, t_close, first_fb = timing["t_ref"], timing["t_close"], timing["first_fb"]
+    t_d, period = timing["t_d"], timing["fb_period"]
+    t_stop = first_fb + TRANSISTOR_EDGES * 40e-9 + 10e-9
 
     cpu0 = Sim.cpu_s
     sim.run("transistor", transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"],

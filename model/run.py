@@ -23,7 +23,12 @@ def model():
     model_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "model": model}
+def steps():
+    import steps_bench
+    steps_bench.main()
+
+
+BENCHES = {"lock": lock, "lock_long": lock_long, "model": model, "steps": steps}
 
 
 def main():

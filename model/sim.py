@@ -117,6 +117,47 @@ class Sim:
         return text_log
 
 
+    def run_side_by_side(self, decks, timeout_s):
+        """Batch runs at once, each writing NAME.raw; returns the CPU seconds of each.
+        Each child is reaped by wait4, since the children's total cannot split them."""
+        procs = {}
+        for name, text in decks.items():
+            deck = os.path.join(self.workdir, name + ".sp")
+            with open(deck, "w") as f:
+                f.write(text)
+            out = open(os.path.join(self.workdir, name + ".log"), "w")
+            procs[name] = (subprocess.Popen(
+                ["ngspice", "-b", "-r", os.path.join(self.workdir, name + ".raw"), deck],
+                cwd=self.workdir, stdout=out, stderr=subprocess.STDOUT), out)
+        cpu, status = {}, {}
+        start = time.time()
+        while len(cpu) < len(procs):
+            for name, (proc, out) in procs.items():
+                if name in cpu:
+                    continue
+                pid, code, usage = os.wait4(proc.pid, os.WNOHANG)
+                if pid:
+                    cpu[name] = usage.ru_utime + usage.ru_stime
+                    status[name] = os.waitstatus_to_exitcode(code)
+                    proc.returncode = status[name]
+                    out.close()
+            if time.time() - start > timeout_s:
+                for name, (proc, _) in procs.items():
+                    if name not in cpu:
+                        proc.kill()
+                        proc.wait()
+                sys.exit(f"{', '.join(n for n in procs if n not in cpu)} timed out "
+                         f"after {timeout_s} s")
+            time.sleep(2)
+        Sim.cpu_s += sum(cpu.values())
+        for name in procs:
+            log = os.path.join(self.workdir, name + ".log")
+            bad = failures(open(log).read())
+            if status[name] != 0 or bad:
+                sys.exit(f"ngspice failed in {name} (exit {status[name]}): {bad[:3]}; see {log}")
+        return cpu
+
+
 # ------------------------------------------------------------------------------
 # pipe-mode run with checkpoints
 # ------------------------------------------------------------------------------
