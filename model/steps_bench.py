@@ -88,6 +88,9 @@ def step_response(t_refd, err, t_step, offset_edges=OFFSET_EDGES, edges=STEP_EDG
         raise ValueError(f"{len(before)} edges before the step, not {offset_edges}")
     if len(after) < edges:
         raise ValueError(f"{len(after)} edges after the step, not {edges}")
+    gaps = np.diff(t_refd[t_refd >= t_step][:edges])
+    if np.any(np.abs(gaps - pll.T) > 0.1 * pll.T):
+        raise ValueError("a REF_D edge after the step is missing or doubled")
     offset = float(before[-offset_edges:].mean())
     return offset, after[:edges] - offset, before
 
@@ -184,6 +187,8 @@ def main():
     decks, steps = {}, {}
     for kind in KINDS:
         rises, highs = reference_edges(t_ref, edges, step_index, kind)
+        if rises[0] <= RAMP:
+            sys.exit(f"REF's first edge at {rises[0] * 1e9:.2f} ns leaves no room for its PWL")
         t_stop = rises[-1] + aligned["t_d"] + 10e-9
         steps[kind] = rises[step_index]
         decks[f"{kind}_step"] = lock_bench.transistor_deck(

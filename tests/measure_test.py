@@ -15,6 +15,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lock_bench  # noqa: E402
 import osc_post  # noqa: E402
+import pll  # noqa: E402
+import steps_bench  # noqa: E402
 from sim import read_raw, rising_edges  # noqa: E402
 
 results = []
@@ -128,6 +130,75 @@ check("a pair under 600 MHz does not count",
       abs(osc_post.overlap([700.0, 590.0, 400.0, 100.0], [800.0, 720.0, 595.0, 300.0])
           - 5 / 130 * 100) < 1e-9)
 check("missing band fails", fails(osc_post.overlap, [700.0, 600.0], [800.0]))
+
+# ------------------------------------------------------------------------------
+# steps: response after the step and settling error
+# ------------------------------------------------------------------------------
+# 10 edges drifting to +100 ps, then 30 edges of a known response about it
+t_refd = np.arange(40) * 40e-9 + 5e-9
+t_step = t_refd[10] - 4e-9
+drift = np.array([300, 250, 200, 150, 120, 110, 96, 104, 98, 102]) * 1e-12
+shape = np.linspace(-1e-9, 0.0, 30)
+err = np.concatenate([drift, 100e-12 + shape])
+offset, x, before = steps_bench.step_response(t_refd, err, t_step)
+check("offset from the last 4 edges before the step", abs(offset - 100e-12) < 1e-15)
+check("response is the error less the offset", np.allclose(x, shape, rtol=0, atol=1e-15))
+check("10 edges before the step", len(before) == 10)
+check("9 edges before the step fail with 10 asked",
+      fails(steps_bench.step_response, t_refd[1:], err[1:], t_step, 10))
+check("29 edges after the step fail",
+      fails(steps_bench.step_response, t_refd[:-1], err[:-1], t_step))
+check("a missing edge after the step fails",
+      fails(steps_bench.step_response, np.delete(t_refd, 20), np.delete(err, 20), t_step, 4, 29))
+check("NaN error fails", fails(steps_bench.step_response, t_refd,
+                               np.append(err[:-1], np.nan), t_step))
+check("lists of two lengths fail", fails(steps_bench.step_response, t_refd, err[:-1], t_step))
+check("edge times out of order fail",
+      fails(steps_bench.step_response, t_refd[::-1], err, t_step))
+
+model = np.array([-1000.0, -800.0, -500.0, -200.0, 0.0, 100.0]) * 1e-12
+check("agreement reads 0 %", steps_bench.settling_error(model, model, 0.0) == 0.0)
+check("transistors 10 % larger read 10 %",
+      abs(steps_bench.settling_error(1.1 * model, model, 0.0) - 10.0) < 1e-9)
+check("transistors of half the size read 50 %",
+      abs(steps_bench.settling_error(0.5 * model, model, 0.0) - 50.0) < 1e-9)
+check("a swapped sign reads 200 %",
+      abs(steps_bench.settling_error(-model, model, 0.0) - 200.0) < 1e-9)
+# rms(x_model - x_final) is 1 ns here and rms of the difference 0.1 ns
+final = np.full(4, 500e-12)
+swing = np.array([1, -1, 1, -1]) * 1e-9
+check("the final value comes off the span",
+      abs(steps_bench.settling_error(final + 1.1 * swing, final + swing, 500e-12) - 10.0) < 1e-9)
+check("a model that does not move fails",
+      fails(steps_bench.settling_error, model, np.zeros(6), 0.0))
+check("responses of two lengths fail", fails(steps_bench.settling_error, model[:-1], model, 0.0))
+check("NaN response fails",
+      fails(steps_bench.settling_error, np.append(model[:-1], np.nan), model, 0.0))
+check("empty responses fail", fails(steps_bench.settling_error, [], [], 0.0))
+
+# REF steps: 1 ns later, and +0.5 % in the model's sense
+rises, highs = steps_bench.reference_edges(5e-9, 40, 10, "phase")
+nominal = 5e-9 + np.arange(40) * pll.T
+check("phase step moves REF 1 ns later from the step on",
+      np.allclose(rises - nominal, np.r_[np.zeros(10), np.full(30, 1e-9)], atol=1e-18))
+rises, highs = steps_bench.reference_edges(5e-9, 40, 10, "frequency")
+k = np.arange(30)
+check("frequency step moves edge k by -k T 0.005/1.005, as the model",
+      np.allclose(rises[10:] - nominal[10:], -k * pll.T * 0.005 / 1.005, atol=1e-18)
+      and np.allclose(rises[:10], nominal[:10], atol=1e-18))
+check("REF stays half high after the frequency step",
+      np.allclose(highs[10:], pll.T / 1.005 / 2, atol=1e-18))
+check("a step at the first edge fails", fails(steps_bench.reference_edges, 5e-9, 40, 0, "phase"))
+check("an unknown step fails", fails(steps_bench.reference_edges, 5e-9, 40, 10, "ramp"))
+
+# a transistor loop that follows the model reads 0 % either way
+loop = pll.Loop(icp=13e-6, kvco=-276e6, n=32)
+for kind in ("phase", "frequency"):
+    x_model = steps_bench.model_response(loop, kind, 30)
+    err = np.concatenate([np.full(10, -25e-12), -25e-12 + x_model])
+    _, x, _ = steps_bench.step_response(t_refd, err, t_step)
+    check(f"{kind} step: the model against itself reads 0 %",
+          steps_bench.settling_error(x, x_model, 0.0) < 1e-9)
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
