@@ -22,9 +22,10 @@ OFFSET_EDGES   = 4           # last pre-step edges averaged for the offset
 FINAL_EDGES    = 2000        # model edges to its final value
 RAMP           = lock_bench.RAMP
 
-# The whole loop holds an offset some 80 ps from the settling run's (V6) and
-# drifts there from the start; ten edges let the drift fall to about 5 % of the
-# phase step's rms before the step.
+# The whole loop does not start settled. At tt its FB period grew from 39.996
+# to 40.012 ns over the ten edges before the step with VCTRL and VC1 held, and
+# the error drifted from -15 to +65 ps, still about 10 ps an edge at the step;
+# that drift stays in both responses.
 PRE_EDGES      = 10
 
 STEP_SAVED = ["v(ref)", "v(xpll.ref_d)", "v(fb)", "v(vctrl)", "v(xpll.vc1)"]
