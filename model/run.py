@@ -28,7 +28,13 @@ def spur():
     spur_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "model": model, "spur": spur}
+def steps():
+    import steps_bench
+    steps_bench.main()
+
+
+BENCHES = {"lock": lock, "lock_long": lock_long, "model": model, "spur": spur,
+           "steps": steps}
 
 
 def main():
