@@ -6,7 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long logic logic-check test behav own signoff clean
+.PHONY: all netlist lock lock-long steps logic logic-check test behav own signoff clean
+
+CORNER   ?= tt
 all: netlist
 
 #-------------------------------------------------------------------------------
@@ -31,6 +33,10 @@ lock: netlist
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist
 	signoff sim sweeps/lock_long.toml lock_long --corner tt
+
+# model against transistors after REF steps, at one corner (over an hour)
+steps: netlist
+	signoff sim sweeps/steps.toml steps --corner $(CORNER)
 
 logic:
 	bash tb/run_logic.sh
