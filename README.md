@@ -46,18 +46,34 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
 | Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |
-| Phase spacing, duty, spur, settling error, flow rows | | | | | not built (`signoff/pending`) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold: each N in a run of its own, commits bb01885 and ff0fc60) |
+| Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (commit 682f1af); **unmet** |
+| Lowest duty cycle, mean - 3σ | at least 47 % | | 43.6 | | schematic, bench `phases` (same run); **unmet** |
+| Highest duty cycle, mean + 3σ | at most 53 % | | 56.0 | | schematic, bench `phases` (same run); **unmet** |
+| Model against transistors, phase step | at most 20 % | 51.3 | | | schematic and model, bench `steps`, outside CI (commit 938dadb); **unmet** |
+| Model against transistors, frequency step | at most 20 % | 34.5 | | | schematic and model, bench `steps` (same run); **unmet** |
+| Flow rows of the logic | | | | | not built (`signoff/pending`) |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
 band measured on the loaded ring in the same bench; in the runs of commit ab24661 it starts
 4-6.5 ns off FB and settles within 4.7-7.0 us, and the lock detection RTL, run through Icarus,
-asserts LOCKED 12.66 us after the close (tt). The transistor run starts every block and the lane loads from the settling run's voltages,
-300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an error that
-shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
+asserts LOCKED 12.66 us after the close (tt). The transistor run starts every block and the
+lane loads from the settling run's voltages, 300 ps off the static offset, and shows 32 DIVCLK
+edges in every FB period and an error that shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
 section 2; the lock transient at tt is `doc/plots/lock_tt.png` (from `model/plot_lock.py`, schematic).
 The whole transistor loop from its precharged start (`make lock-long`) locked at tt in 5.17 us
 after 1.58 hours of CPU (`doc/failures.md`).
+
+The spur bench holds detector, pump, filter and non-overlap clocks in transistors around the
+same fitted phase integrator, and reads VCTRL's component at the reference once locked; with the
+static error held at ±1 ns (R1) it gives -38.8 to -43.9 dBc at tt and ss_hot and down to -28.6 dBc
+at ff_cold (`signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters and
+phase buffers with the lane loads, tuned to 800 MHz in the run; the ring alone gives 8.7 ps
+mean + 3σ, and the converters and drivers bring the lanes' inputs to 58.0 ps (V1). The steps bench
+runs the whole transistor loop for 40 reference edges twice, 99 CPU minutes a corner, so it runs
+outside CI (`make steps`); at tt the loop's error still drifts at the step, which the model does
+not describe (`doc/failures.md`).
 
 The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
 VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
@@ -76,6 +92,7 @@ The make targets are listed below.
 | Target | Runs |
 |---|---|
 | `make lock` | the lock bench at tt, N = 32 (about 30 minutes on one core) |
+| `make steps` | the steps bench at one corner, `CORNER=tt` by default (over an hour, outside CI) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make test` | what CI runs: the measurement tests, the behavioural loop, the own benches and `signoff run` |

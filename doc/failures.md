@@ -296,3 +296,23 @@ lock_us is the first of the 32 REF edges under 50 ps.
   edit). Cause: the real-number pump and filter models and the bench's check still describe the
   first-cut design point (Reff 58.4 kOhm), on which 215 is right. Not fixed: the models' tables and
   the target must move together; the item stands in signoff/pending (trim-target).
+
+## Reference spur and steps (benches `spur`, `steps`)
+
+- **At ff_cold, N = 24, the spur bench's locked run did not settle within 120 REF periods** (first
+  ff_cold run of the bench). Cause: at ff_cold the phase error wanders in 30-60 ps steps and VC1
+  stands 3.2-3.7 mV above VCTRL; the wander is sensitive to small numerical differences, so a
+  plain ngspice run of the same deck parted from the bench's after edge 64. Fix: up to 160 periods
+  to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander's cause is open
+  (`signoff/pending`, r1-spur-1ns).
+- **The steps bench misses both rows at tt** (51.3 % for the phase step, 34.5 % for the frequency
+  step, commit 938dadb). Cause: the whole transistor loop started from the settling run's VCTRL and
+  VC1 is not settled at the step. A run with no step drifted from -15 to +267 ps over 40 edges, and
+  with the loop open and VCTRL and VC1 held, FB's period grew from 39.996 to 40.012 ns in 12
+  periods, so a node other than the filter's still settles (perhaps the unselected band
+  capacitors' bottom plates; not checked). With the no-step run subtracted edge by edge, the model
+  agrees within 9.8 % and 12.2 %. Not fixed: the node is not found yet.
+- **The steps bench takes 74 minutes and 99 CPU minutes at tt** (two whole-loop runs of 1.69 us at
+  1.55 s of CPU a ns, beside a settling run of 17.8 CPU minutes). At three corners beside the other
+  benches CI would pass its time, so the bench runs outside CI (`make steps`) and its rows stand in
+  `signoff/pending`.
