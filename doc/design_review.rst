@@ -27,8 +27,9 @@ case stands in ``signoff/pending``.
      - serious
      - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
      - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
-       and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur at
-       ±1 ns is open (bench ``spur``). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
+       and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. Bench ``spur``
+       (own figures): -38.8 to -43.9 dBc with the static error held at ±1 ns at tt and ss_hot,
+       down to -28.6 dBc at ff_cold, which stays open (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
        gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,
        775-815 kHz without it, so the row bandwidth fails.
@@ -80,7 +81,8 @@ case stands in ``signoff/pending``.
      - Spacing budget stacked per path but judged per pair, worst of eight.
      - serious
      - Per-path σ of 1.45 ps or less; converter σVos of 2.5 mV or less.
-     - Open (bench ``phases``); see V1.
+     - Unmet. Bench ``phases`` (ss_hot, 30 samples, commit 682f1af): worst pair mean + 3σ
+       58.0 ps at the lanes' inputs, 8.7 ps from the ring's own crossings; see V1.
    * - R10
      - The whole-loop bench cannot run in CI's time.
      - serious
@@ -117,13 +119,15 @@ case stands in ``signoff/pending``.
      - serious
      - Redesign of the ring's pairs and the converters (complementary outputs, fast decision
        node).
-     - Open (bench ``phases``, 30 samples at ss_hot).
+     - Unmet. Bench ``phases`` (ss_hot, 30 samples, commit 682f1af): spacing mean + 3σ
+       58.0 ps, duty 43.6 to 56.0 % at ±3σ. A 2x first converter stage gave 9.1 against 10.8 ps
+       σ of path delay on bench ``pbuf``, not adopted; the redesign is open.
    * - V2
      - VCTRL is held against VSS while the ring is steered from VDD: ∂f/∂VDD above |Kvco|.
      - serious
      - Return the filter's capacitors to the V-to-I device's rail.
-     - Bench ``osc`` prints Δf/ΔVDD: +360.7, +298.7, +424.2 MHz/V against Kvco -270.4,
-       -202.3, -320.7 MHz/V at tt, ss_hot, ff_cold. The fix is open.
+     - Bench ``osc`` prints Δf/ΔVDD: +359.7, +298.6, +421.9 MHz/V against Kvco -270.1,
+       -203.3, -319.3 MHz/V at tt, ss_hot, ff_cold (commit 57da029). The fix is open.
    * - V3
      - The lock bench does not use two runs and starts phase-aligned from an ideal source.
      - serious
@@ -142,7 +146,9 @@ case stands in ``signoff/pending``.
      - The steps windows do not fit CI.
      - moderate
      - Steps from the settling run's voltages, 30 REF edges, one run a step.
-     - Open (bench ``steps``).
+     - Bench ``steps`` outside CI (``make steps``, 99 CPU minutes a corner): at tt 51.3 and
+       34.5 % against 20, the whole loop still drifting at the step (``doc/failures.md``);
+       ss_hot and ff_cold not run.
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
