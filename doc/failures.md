@@ -316,3 +316,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   1.55 s of CPU a ns, beside a settling run of 17.8 CPU minutes). At three corners beside the other
   benches CI would pass its time, so the bench runs outside CI (`make steps`) and its rows stand in
   `signoff/pending`.
+- **At ff_cold, N = 24, the spur bench's -1 ns held run did not settle within 160 REF periods**
+  (signoff sim spur at ff_cold, commit 2248276), so the bench exits and the row has no figure there,
+  although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Not fixed; the
+  row stands in `signoff/pending`.
