@@ -46,7 +46,7 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
 | Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold: commit 2248276, where N = 24 gives no figure: its -1 ns run did not settle) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold: commit 2248276; at N = 24 the locked run printed -47.5, then the -1 ns run did not settle and the bench exited, so signoff has no figure there) |
 | Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (commit 682f1af); **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 43.6 | | schematic, bench `phases` (same run); **unmet** |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 56.0 | | schematic, bench `phases` (same run); **unmet** |
