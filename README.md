@@ -41,8 +41,8 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 806/796/801 | 790/804/803 | 817/804/776 | model, bench `model` (commit 82e3b68) |
 | Phase margin after trim | at least 55° | 63.4-63.5 | 63.6-63.7 | 63.1-63.4 | model, bench `model` (same run) |
 | Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |
-| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (commit ab24661) |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | | | schematic, bench `lock`, transistor run (commit ab24661) |
+| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (CI run of commit a424f58); static offset -13.2, +1.0, +1.5 ps |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | 13.19 | 17.11 | schematic, bench `lock`, transistor run (CI run of commit a424f58; the row holds at tt) |
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
 | Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |

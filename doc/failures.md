@@ -320,3 +320,11 @@ lock_us is the first of the 32 REF edges under 50 ps.
   (signoff sim spur at ff_cold, commit 2248276), so the bench exits and the row has no figure there,
   although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Not fixed; the
   row stands in `signoff/pending`.
+
+## CI
+
+- **The clean-clone CI run took 85.5 minutes against the 75-minute aim** (commit a424f58, 5127 s,
+  green, SIGNOFF OPEN with every failure listed). Cause: signoff's spec group took 66 minutes, the
+  lock bench starting about 24 minutes in behind the 30 phases samples and nine spur runs, and the
+  fault check took 19 minutes after it (nine model runs for ref_delay_bypassed). Not fixed yet;
+  `signoff/pending` holds it (ci-time).
