@@ -1,30 +1,10 @@
 *------------------------------------------------------------------------------
 * osc.sp  oscillator bands over the VCTRL window
 *------------------------------------------------------------------------------
-* The vco (ring, eight phase buffers, DIVCLK converter, three dummy converters) runs from bias_cgm's
-* IB_RING; each phase output carries 150 fF in place of its lane. vc_mon sits on VCTRL and IB_MON as in
-* the PLL, each output into a kit flop's D as the logic's synchronizer.
-* First the monitor's trip points: the ring stopped (its 0 V supply ammeter set to VDD), VCTRL ramped
-* at 10 mV/us from VC_MID up through the high threshold, down through both and back to VC_MID. The
-* trips are where VC_HIGH rises on the way up and VC_LOW rises on the way down (the band steps there);
-* the releases are printed beside them. The comparators' delay moves each trip outwards by about 0.5 mV
-* at this rate (0.6 mV against a 5 mV/us ramp at tt).
-* Then one transient a band, each from the DC operating point, the ring started by a 0.3 ns pulse
-* into O0P (a ring left to start from round-off took up to 34 ns, past its first window), VCTRL
-* stepped through the window's low end, the low trip, 0.85 V, the high trip and the window's high
-* end (0.55 and 1.15 V at 1.8 V, scaled with VDD as VC_LO and VC_HI are). Frequency is read from the
-* zero crossings of O0P-O0N over 8 cycles (1st to 17th):
-*   first level: from 6 cycles after |O0P-O0N| first reaches 0.2 V (the kick's transient gone);
-*   later levels: from 1.5 ns (steps near 0.05 V) or 3 ns (steps near 0.25 V) after VCTRL's 0.2 ns
-*   step (VBNV and VBP settle with tau ~0.4 ns).
-* Each window lasts 8.6 predicted periods: band 0 from a guess 15 % slower than tt, band 1 from
-* band 0 + 9 %, later bands by extrapolating the last two (1/f is linear in the band's capacitance),
-* + 2 %. The post script checks that every window ended inside its segment and started settled.
-* Then, at the band nearest 800 MHz and VCTRL = 0.85 V, IB_RING + 1 uA and - 1 uA (two more runs),
-* and VDD + 10 mV and - 10 mV with VCTRL held against VSS (two more).
-* Also the mean of V(VBNF) - V(IB_RING) in each window: the tails' kick on the filtered gate, which
-* decays only with the filter's time constant (~3 us), so the frequencies read here sit that high.
-* Raw numbers go to osc_raw.txt in the run folder; benches/osc_post.py prints the figures.
+* The ring is started by a 0.3 ns pulse into O0P: left to start from round-off it took up to
+* 34 ns, past its first window.
+* The monitor's trips read about 0.5 mV outside the static ones at the 10 mV/us ramp.
+* Frequencies sit with the tails' kick on VBNF, which decays only with its ~3 us filter.
 .include $ROOT/spice/vco.spice
 
 VDD vdd 0 {vdd}

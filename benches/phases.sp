@@ -1,11 +1,6 @@
 *------------------------------------------------------------------------------
 * phases.sp  phase spacing and duty at the farthest lane inputs
 *------------------------------------------------------------------------------
-* The vco (ring, twelve converters, eight phase buffers) with a lane trunk on every phase, DIVCLK
-* into tspc_div4 and IB_RING from bias_cgm, as in the PLL. A quick measure tunes the ring to 800 MHz
-* in the run, on this sample's devices and loads, then one transient gives the phases;
-* benches/phases_post.py prints the figures from the waveforms at the farthest lane inputs (node T4
-* of each trunk) and at the ring's nodes.
 .include $ROOT/spice/vco.spice
 .include $ROOT/benches/lane_load.spice
 

@@ -29,10 +29,12 @@ case stands in ``signoff/pending``.
      - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
        and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. Bench ``spur``
        (own figures): -38.8 to -43.9 dBc with the static error held at ±1 ns at tt and ss_hot,
-       down to -28.6 dBc at ff_cold, which stays open (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
+       down to -28.6 dBc at ff_cold (CI run of commit a424f58), which stays open
+       (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
        gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,
-       775-815 kHz without it, so the row bandwidth fails.
+       775-815 kHz without it, so the row bandwidth fails (signoff's fault check in the CI run of
+       commit a424f58 gave the same nine figures).
    * - R2
      - Trim forcing drives the pump out of compliance.
      - serious
@@ -159,7 +161,7 @@ case stands in ``signoff/pending``.
        dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
        ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives
-       -2.55, -2.85, -2.08 fC at the same corners. ``lock`` prints static_offset_ps (section 2);
+       -2.55, -2.85, -2.08 fC at the same corners (both from the CI run of commit a424f58). ``lock`` prints static_offset_ps (section 2);
        the transistor run's drift to about +72 ps is open.
 
 2. Lock bench
