@@ -11,10 +11,20 @@ module lock_cosim (
     output wire locked
 );
 
-    lock_detect detect (
+    logic [7:0] fb_seen;
+
+    fb_count #(.WIDTH(8)) counter (
+        .clk_ref  (ref_d),
+        .rst_n    (rst_n),
+        .fb       (fb),
+        .fb_rst_n (rst_n),
+        .count    (fb_seen)
+    );
+
+    lock_detect #(.CW(8)) detect (
         .clk_ref     (ref_d),
         .rst_n       (rst_n),
-        .fb          (fb),
+        .fb_seen     (fb_seen),
         .loop_closed (loop_closed),
         .locked      (locked)
     );

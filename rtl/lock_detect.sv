@@ -1,35 +1,21 @@
 // -----------------------------------------------------------------------------
 // lock_detect.sv  lock and loss-of-lock detection
 // -----------------------------------------------------------------------------
-// FB is counted by fb_count, whose Gray hand-over can be off by one count;
-// the +/-1 tolerance of a good window absorbs it.
+// FB's count comes from the top's fb_count, whose Gray hand-over can be off
+// by one count; the +/-1 tolerance of a good window absorbs it.
 
 module lock_detect #(
     parameter int WINDOW      = 64,   // REF cycles a window
     parameter int LOCK_GOOD   = 4,    // good windows in a row to lock
-    parameter int LOSS_BAD    = 2     // bad windows in a row to unlock
+    parameter int LOSS_BAD    = 2,    // bad windows in a row to unlock
+    parameter int CW          = 8     // FB count width
 ) (
-    input  logic clk_ref,
-    input  logic rst_n,
-    input  logic fb,
-    input  logic loop_closed,         // CP_EN and not VC_FORCE, TRIM_SHORT
-    output logic locked
+    input  logic          clk_ref,
+    input  logic          rst_n,
+    input  logic [CW-1:0] fb_seen,    // FB edges, REF domain
+    input  logic          loop_closed, // CP_EN and not VC_FORCE, TRIM_SHORT
+    output logic          locked
 );
-
-    localparam int CW = 8;
-
-    // -------------------------------------------------------------------------
-    // FB count in the REF domain
-    // -------------------------------------------------------------------------
-    logic [CW-1:0] fb_seen;
-
-    fb_count #(.WIDTH(CW)) counter (
-        .clk_ref  (clk_ref),
-        .rst_n    (rst_n),
-        .fb       (fb),
-        .fb_rst_n (rst_n),
-        .count    (fb_seen)
-    );
 
     // -------------------------------------------------------------------------
     // windows of REF cycles

@@ -191,10 +191,10 @@ module pll_logic (
 
     assign loop_closed = cp_en && !vc_force && !trim_short;
 
-    lock_detect detect (
+    lock_detect #(.CW(CW)) detect (
         .clk_ref     (clk_ref),
         .rst_n       (ref_rst_n),
-        .fb          (fb),
+        .fb_seen     (fb_seen),
         .loop_closed (loop_closed),
         .locked      (lock_seen)
     );
