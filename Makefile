@@ -34,9 +34,9 @@ lock: netlist
 lock-long: netlist
 	signoff sim sweeps/lock_long.toml lock_long --corner tt
 
-# model against transistors after REF steps, at one corner (over an hour)
+# model against transistors after REF steps, at one corner
 steps: netlist
-	signoff sim sweeps/steps.toml steps --corner $(CORNER)
+	signoff sim signoff/pll.toml steps --corner $(CORNER)
 
 logic:
 	bash tb/run_logic.sh

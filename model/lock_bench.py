@@ -51,6 +51,19 @@ def pump_code(n, kvco):
 
 
 # ------------------------------------------------------------------------------
+# band and code at this corner
+# ------------------------------------------------------------------------------
+def band_and_code(sim, vdd, n):
+    """Band nearest N fref at VC_MID on the loaded ring, its f(VCTRL) fit about
+    VC_MID with the fit's residual, and the pump code from the gain there."""
+    vmid = bands.vc_mid(vdd)
+    freqs, band = bands.search(sim, vdd, n * pll.F_REF, loaded=True)
+    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
+    coeff, residual = bands.fit(vctrl_points, f_points, vmid)
+    return freqs, band, coeff, residual, pump_code(n, bands.kvco_at(coeff, 0.0))
+
+
+# ------------------------------------------------------------------------------
 # phase error and the lock criterion
 # ------------------------------------------------------------------------------
 def phase_errors(t_refd, t_fb, after):
@@ -102,6 +115,14 @@ def counts_per_period(t_fb, t_div):
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
+# The ring's tail filter (XRF, XMCF: about 2 us) jumps about 1.3 mV when the
+# ring starts and relaxes over microseconds, moving f by up to 0.4 % at tt; a
+# 10 ohm bench switch across XRF until the ring runs starts it settled.
+TAIL_HOLD = ("Vtailh tailh 0 pwl(0 1 {t:.6e} 1 {t2:.6e} 0)\n"
+             "Stailh {x}.vbnf {ib} tailh 0 tail_hold\n"
+             ".model tail_hold sw vt=0.5 vh=0.1 ron=10 roff=1e15")
+
+
 def supplies_and_controls(vdd, code, t_close, vc_force):
     icp = [(code >> i) & 1 for i in range(7)]
     lines = ["Vdd  vdd  0 {vdd}",
@@ -142,7 +163,7 @@ def core_and_oscillator(n, band_fit, psi0, t_close):
             f" n={n} fref={pll.F_REF:.6e} psi0={psi0:.6f} tstart={t_close:.6e}"]
 
 
-def settling_deck(vdd, n, band_fit, code, psi0):
+def settling_deck(vdd, n, band_fit, code, psi0, span=SETTLE_SPAN_S):
     lines = [header(vdd),
              f".include {ROOT}/spice/pll.spice",
              f".include {ROOT}/behav/osc_fb.spice"]
@@ -162,20 +183,21 @@ def settling_deck(vdd, n, band_fit, code, psi0):
               "",
               f".options {bands.SPICE_OPTIONS}",
               f".save {' '.join(SETTLE_SAVED)}",
-              f".tran 50p {T_CLOSE + SETTLE_SPAN_S:.6e} 0 {STEP_SETTLE}",
+              f".tran 50p {T_CLOSE + span:.6e} 0 {STEP_SETTLE}",
               ".end", ""]
     return "\n".join(lines)
 
 
 def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
-                    ref_lines=None, saved=TRAN_SAVED):
+                    ref_lines=None, saved=TRAN_SAVED, lane="lane_load", tail_hold=None):
     """Whole PLL with its lane loads; VCTRL = None precharges to VCM. ref_lines
-    replace the periodic REF that starts at t_ref."""
+    replace the periodic REF that starts at t_ref. tail_hold: the ring's tail
+    filter held to its input until then."""
     nsel = {24: 0, 28: 1, 32: 2}[n]
     bits = bands.band_bits(band)
     lines = [header(vdd),
              f".include {ROOT}/spice/pll.spice",
-             f".include {ROOT}/benches/lane_load.spice"]
+             f".include {ROOT}/benches/{lane}.spice"]
     lines += supplies_and_controls(vdd, code, t_close, vc_force=vctrl is None)
     lines += ["* lane inverters on their own supply",
               "Vddl vddl 0 {vdd}"]
@@ -186,8 +208,10 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
     lines += ["xpll ref b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 icp6 nsel0 nsel1 cp_en"
               " force_up force_dn vc_force trim_short ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb"
               " vc_low vc_high vctrl vdd 0 pll"]
-    lines += [f"xl{k} ph{k} vddl 0 lane_load" for k in range(8)]
+    lines += [f"xl{k} ph{k} vddl 0 {lane}" for k in range(8)]
     lines += [bands.KICK.format(x="xpll.xvco")]
+    if tail_hold is not None:
+        lines += [TAIL_HOLD.format(t=tail_hold, t2=tail_hold + RAMP, x="xpll.xvco.xring", ib="xpll.ib_ring")]
     if vctrl is not None:
         lines.append(f".ic v(vctrl)={vctrl:.6f} v(xpll.vc1)={vc1:.6f}")
     lines += [
@@ -211,13 +235,13 @@ def cosim_model(workdir):
         sys.exit(f"iverilog failed: {proc.stderr.strip()[:400]}")
 
 
-def settling_run(sim, vdd, n, band_fit, code):
+def settling_run(sim, vdd, n, band_fit, code, span=SETTLE_SPAN_S):
     # FB's first edge at the close lags REF_D by CLOSE_ERROR_S
     t_refd = REF_DELAY_S + pll.T_D
     psi0 = -(pll.F_REF * (t_refd + CLOSE_ERROR_S)) % 1.0
     cosim_model(sim.workdir)
     cpu0 = Sim.cpu_s
-    sim.run("settling", settling_deck(vdd, n, band_fit, code, psi0), 3 * 3600,
+    sim.run("settling", settling_deck(vdd, n, band_fit, code, psi0, span), 3 * 3600,
             raw=True)
     cpu = Sim.cpu_s - cpu0
     data = read_raw(os.path.join(sim.workdir, "settling.raw"), SETTLE_SAVED)
@@ -260,15 +284,22 @@ def settling_run(sim, vdd, n, band_fit, code):
     }
 
 
-def align(sim, vdd, n, band, code, start, aim):
+def pre_run(sim, name, vdd, n, band, code, vctrl, vc1, **deck):
+    """The loop open from VCTRL and VC1 for T_PRE, REF from REF_DELAY_S."""
+    sim.run(name, transistor_deck(vdd, n, band, code, vctrl, vc1, REF_DELAY_S, 1.0, T_PRE,
+                                  **deck), 3600, raw=True)
+    return read_raw(os.path.join(sim.workdir, name + ".raw"), TRAN_SAVED)
+
+
+def align(sim, vdd, n, band, code, start, aim, pre=None, **deck):
     """REF timing that puts the first judged FB edge `aim` after REF_D on the
-    transistor loop started from the settling run's voltages."""
+    transistor loop started from the settling run's voltages; `pre`, if
+    given, is pre_run's data from those voltages and deck."""
     level = vdd / 2
 
     # pre-run: the loop open, FB's edges and REF_D's delay
-    sim.run("prerun", transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"],
-                                      REF_DELAY_S, 1.0, T_PRE), 3600, raw=True)
-    pre = read_raw(os.path.join(sim.workdir, "prerun.raw"), TRAN_SAVED)
+    if pre is None:
+        pre = pre_run(sim, "prerun", vdd, n, band, code, start["vctrl"], start["vc1"], **deck)
     t = pre["time"]
     fb = rising_edges(t, pre["v(fb)"], level)
     ref = rising_edges(t, pre["v(ref)"], level)
@@ -289,7 +320,8 @@ def align(sim, vdd, n, band, code, start, aim):
     # second pre-run: the same deck up to the first judged edge, REF then
     # moved by what that edge missed the aim by
     sim.run("prerun2", transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"],
-                                       t_ref, t_close, first_fb + 3e-9), 3600, raw=True)
+                                       t_ref, t_close, first_fb + 3e-9, **deck), 3600,
+            raw=True)
     pre = read_raw(os.path.join(sim.workdir, "prerun2.raw"), TRAN_SAVED)
     _, err = phase_errors(rising_edges(pre["time"], pre["v(xpll.ref_d)"], level),
                           rising_edges(pre["time"], pre["v(fb)"], level), t_close)
@@ -356,13 +388,10 @@ def lock():
     vmid = bands.vc_mid(vdd)
 
     # bands at this corner
-    freqs, band = bands.search(sim, vdd, n * pll.F_REF, loaded=True)
+    freqs, band, coeff, residual, code = band_and_code(sim, vdd, n)
     for b in sorted(freqs):
         figure(f"f_b{b:02d}_mid_mhz", freqs[b] / 1e6)
-    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
-    coeff, residual = bands.fit(vctrl_points, f_points, vmid)
     kvco = bands.kvco_at(coeff, 0.0)
-    code = pump_code(n, kvco)
     figure("band", band)
     figure("f_band_mid_mhz", coeff[0] / 1e6)
     figure("kvco_mhz_per_v", kvco / 1e6)
@@ -429,14 +458,10 @@ def lock_long():
     vdd = float(env("SIGNOFF_VDD"))
     n = int(os.environ.get("SIGNOFF_N", "32"))
     sim = Sim(env("SIGNOFF_DIR"))
-    vmid = bands.vc_mid(vdd)
     level = vdd / 2
 
-    freqs, band = bands.search(sim, vdd, n * pll.F_REF, loaded=True)
-    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
-    coeff, _ = bands.fit(vctrl_points, f_points, vmid)
+    _, band, coeff, _, code = band_and_code(sim, vdd, n)
     kvco = bands.kvco_at(coeff, 0.0)
-    code = pump_code(n, kvco)
     figure("band", band)
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("icp_code", code)

@@ -132,7 +132,8 @@ def ref_d_delay(sim, vdd, n, band_fit, code, v_start):
 
 def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
     """Run from near lock, checking every STEP_PERIODS, until the last
-    SETTLE_EDGES phase errors have settled; None if they never do."""
+    SETTLE_EDGES phase errors have settled or MAX_PERIODS have passed;
+    "settled" says which, and "offset" is then the last edges' mean."""
     t_refd = lock_bench.REF_DELAY_S + t_d
     psi0 = -(pll.F_REF * (t_refd + offset + CLOSE_ERROR_S)) % 1.0
     i_hold = hold_current(code, offset)
@@ -153,18 +154,23 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
                                                   T_CLOSE)
             # an edge is judged only once a half period may follow it
             err = err[t_refd < t[-1] - 20e-9]
+            start = None
             if len(err) >= lock_bench.SETTLE_EDGES:
                 start, mean = lock_bench.settled(err[-lock_bench.SETTLE_EDGES:])
                 if start is not None:
                     break
             if periods >= MAX_PERIODS:
-                return None
+                break
             periods = min(periods + STEP_PERIODS, MAX_PERIODS)
     finally:
         session.close()
+    last = err[-lock_bench.SETTLE_EDGES:]
+    if len(last) < lock_bench.SETTLE_EDGES:
+        sys.exit(f"the {name} run shows {len(err)} REF_D edges after the close")
     return {"t": t, "vctrl": data[:, 4], "vc1": data[:, 5], "t_end": float(t_stop),
-            "close_error": float(err[0]), "offset": mean, "i_hold": i_hold,
-            "span": t_stop - T_CLOSE}
+            "close_error": float(err[0]), "settled": start is not None,
+            "offset": mean if start is not None else float(last.mean()),
+            "wander": float(np.ptp(last)), "i_hold": i_hold, "span": t_stop - T_CLOSE}
 
 
 # ------------------------------------------------------------------------------
@@ -183,9 +189,7 @@ def main():
          "integrator fitted to the loaded band measured in this run")
 
     # band and its gain
-    freqs, band = bands.search(sim, vdd, f_target, loaded=True)
-    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
-    coeff, residual = bands.fit(vctrl_points, f_points, vmid)
+    freqs, band, coeff, residual, code = lock_bench.band_and_code(sim, vdd, n)
     span = max(abs(d) for d in bands.FIT_OFFSETS)
     x_lock = lock_point(coeff, f_target, span)
     if x_lock is None:
@@ -194,7 +198,6 @@ def main():
     band_fit = (coeff, vmid, span)
     v_lock = vmid + x_lock
     kvco = float(bands.kvco_at(coeff, x_lock))
-    code = lock_bench.pump_code(n, bands.kvco_at(coeff, 0.0))
     figure("band", band)
     figure("f_band_mid_mhz", freqs[band] / 1e6)
     figure("fit_residual_pct", residual * 100)
@@ -214,16 +217,23 @@ def main():
         cpu0 = Sim.cpu_s
         name = prefix.rstrip("_") or "locked"
         r = locked_run(sim, name, vdd, n, band_fit, code, v_lock, t_d, offset)
-        if r is None:
-            sys.exit(f"the {name} run did not settle within {MAX_PERIODS} REF periods")
+        figure(f"{prefix}settled", int(r["settled"]))
+        if not r["settled"]:
+            # the locked run gives the row; a held run is an own figure
+            if not offset:
+                sys.exit(f"the {name} run did not settle within {MAX_PERIODS} REF periods")
+            note(f"the {name} run did not settle within {MAX_PERIODS} REF periods (its last "
+                 f"{lock_bench.SETTLE_EDGES} errors spread {r['wander'] * 1e12:.0f} ps); its "
+                 f"figures are read at the end of that span and are not a settled spur")
         amplitude = fourier_amplitude(r["t"], r["vctrl"], pll.F_REF, r["t_end"],
                                       MEASURE_PERIODS)
         window = r["t"] >= r["t_end"] - MEASURE_PERIODS * T_REF
         if offset:
             figure(f"{prefix}hold_current_na", r["i_hold"] * 1e9)
         figure(f"{prefix}close_error_ps", r["close_error"] * 1e12)
-        figure(f"{prefix}settled_after_us", r["span"] * 1e6)
-        figure(f"{prefix}static_offset_ps", r["offset"] * 1e12)
+        figure(f"{prefix}{'settled_after' if r['settled'] else 'ran'}_us", r["span"] * 1e6)
+        figure(f"{prefix}{'static_offset' if r['settled'] else 'mean_error'}_ps",
+               r["offset"] * 1e12)
         figure(f"{prefix}vctrl_end_v", float(r["vctrl"][-1]))
         figure(f"{prefix}vc1_end_v", float(r["vc1"][-1]))
         figure(f"{prefix}vctrl_ripple_mv", float(np.ptp(r["vctrl"][window])) * 1e3)
@@ -234,7 +244,7 @@ def main():
             on_aim = abs(r["offset"] - offset) <= OFFSET_MISS_S
             figure(f"{prefix}on_aim", int(on_aim))
             if not on_aim:
-                note(f"the {name} run settled at {r['offset'] * 1e12:.0f} ps, more than "
+                note(f"the {name} run stood at {r['offset'] * 1e12:.0f} ps, more than "
                      f"{OFFSET_MISS_S * 1e12:.0f} ps from its aim; its spur is at that offset")
         figure(f"spur_{prefix}dbc", spur_dbc(kvco, amplitude, pll.F_REF))
     figure("spur_cpu_min", Sim.cpu_s / 60)

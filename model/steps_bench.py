@@ -10,7 +10,7 @@ import bands
 import lock_bench
 import model_bench
 import pll
-from sim import Sim, env, figure, note, read_raw, rising_edges
+from sim import ROOT, Sim, env, figure, header, note, read_raw, rising_edges, signoff_n
 
 # ------------------------------------------------------------------------------
 # steps and windows
@@ -19,14 +19,22 @@ PHASE_STEP_S   = 1e-9        # REF edges later from the step on
 FREQ_STEP      = 0.005       # REF faster from the step on
 STEP_EDGES     = 30          # REF edges compared after the step
 OFFSET_EDGES   = 4           # last pre-step edges averaged for the offset
+PRE_EDGES      = 6           # REF edges from the close to the step
 FINAL_EDGES    = 2000        # model edges to its final value
+SETTLE_SPAN_S  = 9e-6        # settled by 7 us at every corner (lock bench)
 RAMP           = lock_bench.RAMP
 
-# The whole loop does not start settled. At tt its FB period grew from 39.996
-# to 40.012 ns over the ten edges before the step with VCTRL and VC1 held, and
-# the error drifted from -15 to +65 ps, still about 10 ps an edge at the step;
-# that drift stays in both responses.
-PRE_EDGES      = 10
+# The transistor loop starts settled: the ring's tail filter held until
+# TAIL_HOLD_S (lock_bench.TAIL_HOLD), then VCTRL and VC1 moved together until
+# the open ring runs at N fref within RING_TOL (the fit is read on 55 ns runs
+# whose tail filter has not settled).
+TAIL_HOLD_S    = 50e-9
+RING_FROM_S    = 40e-9       # DIVCLK edges counted from here to T_PRE
+RING_TOL       = 3e-5
+RING_TRIES     = 4
+LANE           = "lane_lumped"
+LANE_TOL_PCT   = 2.0
+LANE_CYCLES    = 4           # 5 to 10 ns at 800 MHz
 
 STEP_SAVED = ["v(ref)", "v(xpll.ref_d)", "v(fb)", "v(vctrl)", "v(xpll.vc1)"]
 KINDS = {"phase": "phase", "frequency": "freq"}
@@ -66,6 +74,112 @@ def reference_pwl(vdd, rises, highs):
     lines += ["+ )",
               "xrefdrv refi 0 0 vddr vddr ref sky130_fd_sc_hd__clkinv_4"]
     return lines
+
+
+# ------------------------------------------------------------------------------
+# lumped lane load against the trunk
+# ------------------------------------------------------------------------------
+def lane_deck(vdd):
+    """A converter and driver on each load, from one ring-like pair through
+    500 ohm; each driver on its own supply."""
+    level = vdd / 2
+    lo = 1.0 * vdd / 1.8
+    return "\n".join([
+        header(vdd),
+        f".include {ROOT}/benches/lane_load.spice",
+        f".include {ROOT}/benches/{LANE}.spice",
+        "Vdd  vdd  0 {vdd}",
+        "Vdda vdda 0 {vdd}",
+        "Vddb vddb 0 {vdd}",
+        "Vddl vddl 0 {vdd}",
+        "* ring-like pair at 800 MHz",
+        f"Vp sp 0 pulse({lo:.4f} {vdd} 0 150p 150p 475p 1.25n)",
+        f"Vn sn 0 pulse({vdd} {lo:.4f} 0 150p 150p 475p 1.25n)",
+        "Rp sp inp 500",
+        "Rn sn inn 500",
+        "* trunk, lumped",
+        "xca inp inn mida vdd 0 conv",
+        "xda mida pha vdda 0 pbuf_drv",
+        "xla pha vddl 0 lane_load",
+        "xcb inp inn midb vdd 0 conv",
+        "xdb midb phb vddb 0 pbuf_drv",
+        f"xlb phb vddl 0 {LANE}",
+        f".options {bands.SPICE_OPTIONS}",
+        ".control",
+        "set num_threads=1",
+        "tran 5p 12n 0 5p",
+        f"meas tran mr when v(mida)={level} rise=4",
+        f"meas tran mf when v(mida)={level} fall=4",
+        f"meas tran af when v(pha)={level} fall=4",
+        f"meas tran bf when v(phb)={level} fall=4",
+        f"meas tran ar when v(pha)={level} rise=5",
+        f"meas tran br when v(phb)={level} rise=5",
+        "meas tran qa integ i(vdda) from=5n to=10n",
+        "meas tran qb integ i(vddb) from=5n to=10n",
+        "echo lane $&mr $&mf $&af $&bf $&ar $&br $&qa $&qb",
+        ".endc",
+        ".end", ""])
+
+
+def lane_errors(log_text):
+    """From the lane run's line: the worse edge's delay error and the charge
+    error, percent, then the trunk's mean delay (s) and charge a cycle (C)."""
+    rows = [l.split()[1:] for l in log_text.splitlines() if l.startswith("lane ")]
+    if len(rows) != 1 or len(rows[0]) != 8:
+        raise ValueError(f"{len(rows)} comparison lines of 8 values, not 1")
+    mr, mf, af, bf, ar, br, qa, qb = (float(x) for x in rows[0])
+    if min(af - mr, ar - mf, bf - mr, br - mf) <= 0 or qa >= 0 or qb >= 0:
+        raise ValueError("a driver edge comes before its input, or a supply gives no charge")
+    delay = max(abs(bf - af) / (af - mr), abs(br - ar) / (ar - mf)) * 100
+    charge = abs(qb - qa) / abs(qa) * 100
+    return delay, charge, (af - mr + ar - mf) / 2, -qa / LANE_CYCLES
+
+
+def lane_check(sim, vdd):
+    """Driver delay (each edge) and supply charge on the lumped load against
+    the trunk, within LANE_TOL_PCT."""
+    try:
+        delay, charge, t_trunk, q_trunk = lane_errors(sim.run("lane", lane_deck(vdd), 900))
+    except ValueError as e:
+        sys.exit(f"the lane run: {e}")
+    figure("lane.delay_trunk_ps", t_trunk * 1e12)
+    figure("lane.charge_trunk_fc", q_trunk * 1e15)
+    figure("lane_delay_err_pct", delay)
+    figure("lane_charge_err_pct", charge)
+    return delay <= LANE_TOL_PCT and charge <= LANE_TOL_PCT
+
+
+# ------------------------------------------------------------------------------
+# ring on frequency
+# ------------------------------------------------------------------------------
+def ring_frequency(data, level):
+    """The open transistor loop's DIVCLK rate from RING_FROM_S on."""
+    edges = rising_edges(data["time"], data["v(xpll.divclk)"], level)
+    edges = edges[edges > RING_FROM_S]
+    if len(edges) < 20:
+        sys.exit(f"{len(edges)} DIVCLK edges after {RING_FROM_S * 1e9:.0f} ns, not 20")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def on_frequency(sim, vdd, n, band, code, start, kvco):
+    """VCTRL and VC1 moved together until the ring runs at N fref; secant
+    steps from the fit's gain. Returns the shift, f and the last pre-run."""
+    target = n * pll.F_REF
+    shift, slope = 0.0, kvco
+    previous = None
+    for k in range(RING_TRIES):
+        data = lock_bench.pre_run(sim, f"ring{k}", vdd, n, band, code, start["vctrl"] + shift,
+                                  start["vc1"] + shift, lane=LANE, tail_hold=TAIL_HOLD_S)
+        f = ring_frequency(data, vdd / 2)
+        error = f / target - 1
+        figure(f"ring.try{k}_error_ppm", error * 1e6)
+        if abs(error) <= RING_TOL:
+            return shift, f, data
+        if previous is not None and f != previous[1]:
+            slope = (f - previous[1]) / (shift - previous[0])
+        previous = (shift, f)
+        shift += (target - f) / slope
+    sys.exit(f"the open ring is {error * 1e6:.0f} ppm off N fref after {RING_TRIES} tries")
 
 
 # ------------------------------------------------------------------------------
@@ -123,23 +237,26 @@ def model_response(loop, kind, edges):
 def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    n = int(os.environ.get("SIGNOFF_N", "32"))
+    n = signoff_n((32,))
     sim = Sim(env("SIGNOFF_DIR"))
     vmid = bands.vc_mid(vdd)
     level = vdd / 2
 
     # band and pump code, as the lock bench
-    freqs, band = bands.search(sim, vdd, n * pll.F_REF, loaded=True)
-    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
-    coeff, residual = bands.fit(vctrl_points, f_points, vmid)
-    code = lock_bench.pump_code(n, bands.kvco_at(coeff, 0.0))
+    _, band, coeff, residual, code = lock_bench.band_and_code(sim, vdd, n)
     figure("band", band)
     figure("fit_residual_pct", residual * 100)
     figure("icp_code", code)
 
+    # lumped lanes against the trunk
+    lane_ok = lane_check(sim, vdd)
+    if not lane_ok:
+        note(f"the lumped lane load misses the trunk by more than {LANE_TOL_PCT} %; "
+             "the steps still run on it (rows lane_delay, lane_charge)")
+
     # settling run
     span = max(abs(d) for d in bands.FIT_OFFSETS)
-    start = lock_bench.settling_run(sim, vdd, n, (coeff, vmid, span), code)
+    start = lock_bench.settling_run(sim, vdd, n, (coeff, vmid, span), code, SETTLE_SPAN_S)
     figure("settling.close_error_ns", start["close_error"] * 1e9)
     figure("settling.settled", int(start["offset"] is not None))
     figure("settling.cpu_min", start["cpu"] / 60)
@@ -175,8 +292,13 @@ def main():
          f"Icp the mean of UP and DN at code {code} and that VCTRL, caps and non-overlap "
          f"timing measured as the model bench does (pump table, AC read-out, noc transient)")
 
-    # REF timing in lock
-    aligned = lock_bench.align(sim, vdd, n, band, code, start, start["offset"])
+    # ring on frequency, then REF timing in lock
+    shift, f_ring, pre = on_frequency(sim, vdd, n, band, code, start, kvco)
+    figure("ring.vctrl_shift_mv", shift * 1e3)
+    figure("ring.f_mhz", f_ring / 1e6)
+    start = dict(start, vctrl=start["vctrl"] + shift, vc1=start["vc1"] + shift)
+    deck = {"lane": LANE, "tail_hold": TAIL_HOLD_S}
+    aligned = lock_bench.align(sim, vdd, n, band, code, start, start["offset"], pre, **deck)
     t_ref = aligned["t_ref"]
     first = int(round((aligned["first_fb"] - start["offset"] - aligned["t_d"] - t_ref)
                       / pll.T))
@@ -194,7 +316,7 @@ def main():
         steps[kind] = rises[step_index]
         decks[f"{kind}_step"] = lock_bench.transistor_deck(
             vdd, n, band, code, start["vctrl"], start["vc1"], t_ref, aligned["t_close"],
-            t_stop, ref_lines=reference_pwl(vdd, rises, highs), saved=STEP_SAVED)
+            t_stop, ref_lines=reference_pwl(vdd, rises, highs), saved=STEP_SAVED, **deck)
     cpu = sim.run_side_by_side(decks, 4 * 3600)
 
     # settling error of each step
@@ -224,8 +346,9 @@ def main():
         figure(f"{tag}_err_pct", error)
         figure(f"{tag}.span_ns", t[-1] * 1e9)
         figure(f"{tag}.cpu_min", cpu[f"{kind}_step"] / 60)
-    note("phase_err_pct and freq_err_pct compare the schematic's whole transistor loop, lane "
-         "loads included, with the model over the 30 REF edges from the step")
+    note("phase_err_pct and freq_err_pct compare the schematic's whole transistor loop "
+         "(lane loads lumped, tail filter started settled, VCTRL and VC1 shifted together "
+         "until the open ring ran at N fref) with the model over the 30 REF edges from the step")
     figure("cpu_min", Sim.cpu_s / 60)
 
 
