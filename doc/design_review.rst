@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -125,7 +125,7 @@ case stands in ``signoff/pending``.
        58.0 ps, duty 43.6 to 56.0 % at ±3σ. A 2x first converter stage gave 9.1 against 10.8 ps
        σ of path delay on bench ``pbuf``, not adopted; the redesign is open.
    * - V2
-     - VCTRL is held against VSS while the ring is steered from VDD: ∂f/∂VDD above |Kvco|.
+     - VCTRL is held against VSS while the ring is steered from VDD: ∂f/∂VDD above \|Kvco\|.
      - serious
      - Return the filter's capacitors to the V-to-I device's rail.
      - Bench ``osc`` prints Δf/ΔVDD: +359.7, +298.6, +421.9 MHz/V against Kvco -270.1,
@@ -147,10 +147,12 @@ case stands in ``signoff/pending``.
    * - V5
      - The steps windows do not fit CI.
      - moderate
-     - Steps from the settling run's voltages, 30 REF edges, one run a step.
-     - Bench ``steps`` outside CI (``make steps``, 99 CPU minutes a corner): at tt 51.3 and
-       34.5 % against 20, the whole loop still drifting at the step (``doc/failures.md``);
-       ss_hot and ff_cold not run.
+     - Steps from the settling run's voltages, 30 REF edges, one run a step; the ring's tail
+       filter held until the ring runs and the ring put on N·fref first; lane trunks lumped,
+       checked against the trunk at each corner.
+     - Bench ``steps`` in CI at three corners (commit 6a3f66c): phase step 18.3, 12.6, 11.5 %;
+       frequency step 17.9, 10.3, 26.8 % at tt, ss_hot, ff_cold (ff_cold pending); lumped lanes
+       within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
@@ -162,7 +164,18 @@ case stands in ``signoff/pending``.
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
        ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives
        -2.55, -2.85, -2.08 fC at the same corners (both from the CI run of commit a424f58). ``lock`` prints static_offset_ps (section 2);
-       the transistor run's drift to about +72 ps is open.
+       the transistor run's drift to about +72 ps comes from the ring's tail filter, kicked
+       when the ring starts (bench ``steps``, ``doc/failures.md``); the lock bench does not
+       hold that filter yet.
+   * - K1
+     - The ring's tail filter is kicked about 1.3 mV when the ring starts and relaxes over 2 µs,
+       so a band read on a short run is 0.2-0.45 % fast of the settled ring.
+     - moderate
+     - None in the circuit yet (a switch across XRF during BIAS_WAIT would start it settled); the
+       steps bench holds the filter with a bench switch until the ring runs and puts the ring on
+       N·fref before the step.
+     - Bench ``steps`` (commit 6a3f66c): ring.try0_error_ppm -3345, -2134, -4507 at tt, ss_hot,
+       ff_cold; pending item ``tail-filter-kick``.
 
 2. Lock bench
 =============

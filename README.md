@@ -43,15 +43,17 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |
 | Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (CI run of commit a424f58); static offset -13.2, +1.0, +1.5 ps |
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | 13.19 | 17.11 | schematic, bench `lock`, transistor run (CI run of commit a424f58; the row holds at tt) |
-| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit d94f34b) |
+| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit 6375b93) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
 | Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold: commit 2248276; at N = 24 the locked run printed -47.5, then the -1 ns run did not settle and the bench exited, so signoff has no figure there) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold N = 28, 32: commit 2248276; ff_cold N = 24: commit 6a3f66c) |
 | Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (commit 682f1af); **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 43.6 | | schematic, bench `phases` (same run); **unmet** |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 56.0 | | schematic, bench `phases` (same run); **unmet** |
-| Model against transistors, phase step | at most 20 % | 51.3 | | | schematic and model, bench `steps`, outside CI (commit 938dadb); **unmet** |
-| Model against transistors, frequency step | at most 20 % | 34.5 | | | schematic and model, bench `steps` (same run); **unmet** |
+| Model against transistors, phase step | at most 20 % | 18.3 | 12.6 | 11.5 | schematic and model, bench `steps` (commit 6a3f66c) |
+| Model against transistors, frequency step | at most 20 % | 17.9 | 10.3 | 26.8 | schematic and model, bench `steps` (same runs); **unmet** at ff_cold |
+| Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same runs) |
+| Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same runs) |
 | Flow rows of the logic | | | | | not built (`signoff/pending`) |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
@@ -71,9 +73,11 @@ static error held at ±1 ns (R1) it gives -38.8 to -43.9 dBc at tt and ss_hot an
 at ff_cold (`signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters and
 phase buffers with the lane loads, tuned to 800 MHz in the run; the ring alone gives 8.7 ps
 mean + 3σ, and the converters and drivers bring the lanes' inputs to 58.0 ps (V1). The steps bench
-runs the whole transistor loop for 40 reference edges twice, 99 CPU minutes a corner, so it runs
-outside CI (`make steps`); at tt the loop's error still drifts at the step, which the model does
-not describe (`doc/failures.md`).
+starts the whole transistor loop in lock from its own settling run: the ring's tail filter is held
+to its input until the ring runs, and VCTRL and VC1 move together until the open ring runs at
+N·fref, since the band runs read the ring 0.2-0.45 % fast of its settled rate (`doc/failures.md`).
+The lane trunks are lumped there, within 0.82 % of the trunk's driver delay and supply charge at
+every corner. A corner takes 50-76 CPU minutes; at ff_cold the frequency step misses (26.8 %).
 
 The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
 VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
@@ -92,7 +96,7 @@ The make targets are listed below.
 | Target | Runs |
 |---|---|
 | `make lock` | the lock bench at tt, N = 32 (about 30 minutes on one core) |
-| `make steps` | the steps bench at one corner, `CORNER=tt` by default (over an hour, outside CI) |
+| `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-55 minutes) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make test` | what CI runs: the measurement tests, the behavioural loop, the own benches and `signoff run` |

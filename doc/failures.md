@@ -125,6 +125,11 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   voltage rises ~0.13 V and their gate-drain capacitance kicks the high-impedance filtered tail gate
   by ~5 mV. Fix: a 4.2 pF MOS capacitor on that gate, the resistor cut from 2.4 to 0.6 MOhm so that
   the pole stays near 50 kHz (R8); the kick is ~1.9 mV (~0.2 % of f).
+- **The kick still moves f by 0.21-0.45 %** (settled against the 55 ns band runs: 3345, 2134, 4507
+  ppm slower at tt, ss_hot, ff_cold, bench `steps`). Bands, Kvco and the fits of every bench are read
+  on the kicked ring, so they stand that much fast of the settled loop. Not fixed in the circuit
+  (a switch across XRF while the logic waits, or a smaller R with a larger C); the steps bench holds
+  the filter until the ring runs (below), and the item stands in `signoff/pending` (tail-filter-kick).
 - **Repeated runs in one deck failed** (an operating point with the filtered gate at ~5e14 V, then
   "timestep too small"). Cause: each operating point starts from the previous run's oscillating state
   and Newton ran off to a spurious solution of the poly resistor's model. Fix: `.option rshunt=1e12`
@@ -296,6 +301,12 @@ lock_us is the first of the 32 REF edges under 50 ps.
   edit). Cause: the real-number pump and filter models and the bench's check still describe the
   first-cut design point (Reff 58.4 kOhm), on which 215 is right. Not fixed: the models' tables and
   the target must move together; the item stands in signoff/pending (trim-target).
+- **The logic counted FB twice** (found reading the change after the CI run of commit a424f58).
+  Cause: lock_detect held its own fb_count, released by the REF-domain reset, beside the top's,
+  released on FB. Fix (commit 6375b93): lock_detect takes the top's count as an input and the lock
+  bench's co-simulation top holds the counter. `bash tb/run_logic.sh`: lint clean, 0 failures in
+  21 scenarios; `signoff sim signoff/pll.toml lock --corner tt`: locked = 1, LOCKED from the RTL
+  12.66 us after the close, as before.
 
 ## Reference spur and steps (benches `spur`, `steps`)
 
@@ -305,21 +316,38 @@ lock_us is the first of the 32 REF edges under 50 ps.
   plain ngspice run of the same deck parted from the bench's after edge 64. Fix: up to 160 periods
   to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander's cause is open
   (`signoff/pending`, r1-spur-1ns).
-- **The steps bench misses both rows at tt** (51.3 % for the phase step, 34.5 % for the frequency
+- **The steps bench missed both rows at tt** (51.3 % for the phase step, 34.5 % for the frequency
   step, commit 938dadb). Cause: the whole transistor loop started from the settling run's VCTRL and
-  VC1 is not settled at the step. A run with no step drifted from -15 to +267 ps over 40 edges, and
-  with the loop open and VCTRL and VC1 held, FB's period grew from 39.996 to 40.012 ns in 12
-  periods, so a node other than the filter's still settles (perhaps the unselected band
-  capacitors' bottom plates; not checked). With the no-step run subtracted edge by edge, the model
-  agrees within 9.8 % and 12.2 %. Not fixed: the node is not found yet.
-- **The steps bench takes 74 minutes and 99 CPU minutes at tt** (two whole-loop runs of 1.69 us at
-  1.55 s of CPU a ns, beside a settling run of 17.8 CPU minutes). At three corners beside the other
-  benches CI would pass its time, so the bench runs outside CI (`make steps`) and its rows stand in
-  `signoff/pending`.
+  VC1 was not settled at the step: a run with no step drifted from -15 to +267 ps over 40 edges.
+  The drifting node is the ring's tail filter (XRF, about 0.46 MOhm, on XMCF, about 4.2 pF: 2 us).
+  When the ring starts, the tails' gate capacitance kicks it about 1.3 mV above IB_RING, and it
+  relaxes over microseconds: with the loop open and VCTRL held, FB's period grew from 39.996 to
+  40.018 ns in 320 ns (tt, scratch run). Held to IB_RING by a bench switch until 60 ns, the same
+  run kept its period within 40.151-40.157 ns. The band runs that the fit reads (55 ns) see the
+  kicked filter, so the settled ring runs slower than the fit at the same VCTRL: by 3345, 2134 and
+  4507 ppm at tt, ss_hot and ff_cold (bench `steps`, ring.try0_error_ppm). Fix, in the bench: a
+  10 Ohm switch holds the filter to IB_RING until 50 ns, and VCTRL and VC1 move together (by
+  -9.7, -8.1 and -10.8 mV) until the open ring runs at N fref within 30 ppm. The rows then read
+  18.3 and 17.9 % at tt, 12.6 and 10.3 % at ss_hot, 11.5 and 26.8 % at ff_cold (`signoff sim
+  signoff/pll.toml steps --corner tt,ss_hot,ff_cold`, the bench of commit 6a3f66c before its
+  align step took the last ring run as its pre-run, the same deck). The frequency step at ff_cold
+  still misses: the transistors' error ends at 621 ps against the model's 402 (pending).
+- **The steps bench took 74 minutes and 99 CPU minutes at tt**, too long for CI at three corners
+  (two whole-loop runs of 1.69 us at 1.55 s of CPU a ns, beside a settling run of 17.8 CPU minutes).
+  Fix: the lane trunks lumped to a pi (129 fF, 45 Ohm, 26 fF; `benches/lane_lumped.spice`), which
+  the bench compares with the trunk and its four lane inputs at each corner (driver delay within
+  0.67-0.82 %, supply charge within 0.20-0.40 %: own rows lane_delay and lane_charge, 2 %
+  allowed): about 20 % off the whole loop's cost (400 ns scratch runs at tt, 288 against 359 s).
+  With a 9 us settling run in place of 14 us and 6 edges before the step in place of 10, a corner
+  took 49.8-75.9 CPU minutes and 43-54 minutes beside the other two corners, so the bench runs in CI.
 - **At ff_cold, N = 24, the spur bench's -1 ns held run did not settle within 160 REF periods**
-  (signoff sim spur at ff_cold, commit 2248276), so the bench exits and the row has no figure there,
-  although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Not fixed; the
-  row stands in `signoff/pending`.
+  (signoff sim spur at ff_cold, commit 2248276), so the bench exited and the row had no figure there,
+  although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Fix: a held
+  run that does not settle prints `settled = 0` for its prefix and its figures read at the end of
+  its span, and the locked run alone gives the row: spur_dbc -47.5 dBc, the unsettled -1 ns run
+  -32.5 dBc at a mean error of -1272 ps, its last 32 errors spread 67 ps (`signoff sim spur
+  --corner ff_cold --at n=24`, the bench of commit 6a3f66c before the band search moved into
+  lock_bench). The wander stays open (r1-spur-1ns).
 
 ## CI
 
