@@ -97,7 +97,7 @@ def lane_deck(vdd):
         f"Vn sn 0 pulse({vdd} {lo:.4f} 0 150p 150p 475p 1.25n)",
         "Rp sp inp 500",
         "Rn sn inn 500",
-        "* trunk, lumped",
+        "* a on the trunk, b on the lumped load",
         "xca inp inn mida vdd 0 conv",
         "xda mida pha vdda 0 pbuf_drv",
         "xla pha vddl 0 lane_load",
