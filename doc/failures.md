@@ -340,6 +340,8 @@ lock_us is the first of the 32 REF edges under 50 ps.
   allowed): about 20 % off the whole loop's cost (400 ns scratch runs at tt, 288 against 359 s).
   With a 9 us settling run in place of 14 us and 6 edges before the step in place of 10, a corner
   took 49.8-75.9 CPU minutes and 43-54 minutes beside the other two corners, so the bench runs in CI.
+  A second run at ff_cold on commit 6a3f66c as committed (its pre-run shared) gave the same figures
+  in 85.9 CPU minutes and 54 minutes: the machine's speed varies by about a fifth between runs.
 - **At ff_cold, N = 24, the spur bench's -1 ns held run did not settle within 160 REF periods**
   (signoff sim spur at ff_cold, commit 2248276), so the bench exited and the row had no figure there,
   although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Fix: a held
