@@ -50,7 +50,7 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 | Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (commit 682f1af); **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 43.6 | | schematic, bench `phases` (same run); **unmet** |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 56.0 | | schematic, bench `phases` (same run); **unmet** |
-| Model against transistors, phase step | at most 20 % | 18.3 | 12.6 | 11.5 | schematic and model, bench `steps` (commit 6a3f66c) |
+| Model against transistors, phase step | at most 20 % | 18.3 | 12.6 | 11.5 | schematic and model, bench `steps` (commit 6a3f66c; the same in the CI run of commit 82d8e7b) |
 | Model against transistors, frequency step | at most 20 % | 17.9 | 10.3 | 26.8 | schematic and model, bench `steps` (same runs); **unmet** at ff_cold |
 | Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same runs) |
 | Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same runs) |

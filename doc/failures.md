@@ -358,3 +358,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   lock bench starting about 24 minutes in behind the 30 phases samples and nine spur runs, and the
   fault check took 19 minutes after it (nine model runs for ref_delay_bypassed). Not fixed yet;
   `signoff/pending` holds it (ci-time).
+- **With the steps bench in, the clean-clone CI run took 109.1 minutes** (commit 82d8e7b, 6548 s,
+  green, SIGNOFF OPEN with every failure listed): spec group 91.8 minutes, the steps bench's ff_cold
+  run starting 36.5 minutes in and taking 61; fault check 17.3 minutes. Under the 120-minute limit,
+  over the 75-minute aim; not fixed (ci-time).
