@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # bands.py  band search and f(VCTRL) of the transistor oscillator
 # ------------------------------------------------------------------------------
+import os
 import sys
 
 import numpy as np
 
 import pll
-from sim import ROOT, header
+from sim import ROOT, Session, header
 
 # A balanced ring sits on its DC point until round-off grows; a short pulse
 # into O0P starts it at once (bench only).
@@ -21,6 +22,11 @@ STEP_LIMIT = "25p"
 # f(VCTRL) fit points about VC_MID, volts
 FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
 
+# First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,
+# read off tt's loaded bands; other corners scale PERIOD_BASE_S alone.
+PERIOD_BASE_S = 0.981e-9
+PERIOD_STEP   = 0.0872
+
 
 def vc_mid(vdd):
     # VCM is a resistor divider of VDD
@@ -31,7 +37,7 @@ def band_bits(band):
     return [(band >> i) & 1 for i in range(4)]
 
 
-def band_deck(vdd, runs, loaded=False):
+def band_deck(vdd, loaded=False):
     """loaded: the divider on DIVCLK and lane loads on the phases, as in the loop."""
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
@@ -56,63 +62,122 @@ def band_deck(vdd, runs, loaded=False):
                   "xd4 divclk clk4 vdd 0 tspc_div4",
                   "xd678 clk4 nsel0 nsel1 fb vdd 0 div678"]
         lines += [f"xl{k} ph{k} vddl 0 lane_load" for k in range(8)]
-    lines += [f".options {SPICE_OPTIONS} rshunt=1e12",
-             ".control", "set num_threads=1", "set noaskquit"]
-    level = f"{vdd / 2:.4f}"
-    for tag, band, vc in runs:
-        for i, bit in enumerate(band_bits(band)):
-            lines.append(f"alter vb{i} dc={vdd if bit else 0}")
-        # start-up takes up to 14 ns; 8 periods from 30 ns
-        lines += [f"alter vct dc={vc:.5f}",
-                  f"tran 10p 55n 0 {STEP_LIMIT}",
-                  f"meas tran ta when v(ph0)={level} rise=1 td=30n",
-                  f"meas tran tb when v(ph0)={level} rise=9 td=30n",
-                  f"let f_{tag} = 8/(tb-ta)",
-                  f"echo f_{tag} $&f_{tag}",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += [f".options {SPICE_OPTIONS} rshunt=1e12", ".end", ""]
     return "\n".join(lines)
 
 
-def measure(sim, vdd, name, runs, loaded=False):
-    log = sim.run(name, band_deck(vdd, runs, loaded), 1200)
+def point_commands(vdd, tag, band, vc, out):
+    lines = [f"alter vb{i} dc={vdd if bit else 0}" for i, bit in enumerate(band_bits(band))]
+    # The kick starts the ring within 3 ns. Single periods scatter by about
+    # 1 ps in the solver, so 16 are read, from 6 ns (down to 420 MHz).
+    level = f"{vdd / 2:.4f}"
+    lines += [f"alter vct dc={vc:.5f}",
+              f"tran 10p 44n 0 {STEP_LIMIT}",
+              f"meas tran ta when v(ph0)={level} rise=1 td=6n",
+              f"meas tran tb when v(ph0)={level} rise=17 td=6n",
+              f"let f_{tag} = 16/(tb-ta)",
+              f"echo f_{tag} $&f_{tag} >> {out}",
+              "destroy all"]
+    return lines
+
+
+def read_points(text, tags, source):
+    """Lines 'f_TAG value', exactly one finite positive value a tag asked for."""
     got = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         parts = line.split()
-        if len(parts) == 2 and parts[0].startswith("f_"):
-            got[parts[0][2:]] = float(parts[1])
-    if len(got) != len(runs):
-        sys.exit(f"{name} measured {len(got)} of {len(runs)} frequencies; see {name}.log")
+        if len(parts) != 2 or not parts[0].startswith("f_") or parts[0][2:] in got:
+            sys.exit(f"unreadable or repeated line {line!r}; see {source}")
+        try:
+            value = float(parts[1])
+        except ValueError:
+            sys.exit(f"unreadable line {line!r}; see {source}")
+        if not (np.isfinite(value) and value > 0):
+            sys.exit(f"no frequency in {line!r}; see {source}")
+        got[parts[0][2:]] = value
+    if sorted(got) != sorted(tags):
+        sys.exit(f"measured {sorted(got)} of {sorted(tags)}; see {source}")
     return got
 
 
-def search(sim, vdd, f_target, loaded=False):
-    """Binary search over BAND at VC_MID as the logic's band search does
-    (f falls as the code rises), then the nearer of the two neighbours."""
-    vmid = vc_mid(vdd)
+class Ring:
+    """The oscillator's deck loaded once in an ngspice session; each point
+    (band, VCTRL) a transient of its own. Parsing the deck costs about as
+    much as a point, so the band search and the fit share one session."""
+
+    def __init__(self, sim, vdd, loaded=False):
+        self.vdd = vdd
+        name = "ring_loaded" if loaded else "ring_bare"
+        self.out = os.path.join(sim.workdir, name + ".txt")
+        self.session = Session(sim.workdir, name, band_deck(vdd, loaded), [])
+        self.session.send("set noaskquit")
+
+    def measure(self, runs):
+        """f at each (tag, band, VCTRL) of runs, by tag."""
+        if os.path.exists(self.out):
+            os.remove(self.out)
+        lines = []
+        for tag, band, vc in runs:
+            lines += point_commands(self.vdd, tag, band, vc, self.out)
+        self.session.commands(lines, 1200)
+        text = open(self.out).read() if os.path.exists(self.out) else ""
+        return read_points(text, [tag for tag, _, _ in runs], self.session.log)
+
+    def close(self):
+        self.session.close()
+
+
+def guess(f, f_known=None, band_known=None):
+    """Band code whose frequency at VC_MID is nearest f, from the period law;
+    a band measured at this corner sets the law's base."""
+    base = PERIOD_BASE_S
+    if f_known is not None:
+        base = 1 / (f_known * (1 + PERIOD_STEP * band_known))
+    code = (1 / (f * base) - 1) / PERIOD_STEP
+    return int(min(15, max(0, round(code))))
+
+
+def search(ring, f_target):
+    """Band nearest f_target at VC_MID (f falls as the code rises): the guessed
+    band, the band that its frequency predicts, then neighbours until two
+    adjacent bands measured bracket the target."""
+    vmid = vc_mid(ring.vdd)
     freqs = {}
-    low, high = 0, 15
-    while low < high:
-        mid = (low + high) // 2
-        freqs[mid] = measure(sim, vdd, f"band{mid:02d}", [("b", mid, vmid)],
-                              loaded)["b"]
-        if freqs[mid] <= f_target:
-            high = mid
+
+    def at(band):
+        if band not in freqs:
+            freqs[band] = ring.measure([(f"b{band:02d}", band, vmid)])[f"b{band:02d}"]
+        return freqs[band]
+
+    first = guess(f_target)
+    band = guess(f_target, at(first), first)
+    while True:
+        f = at(band)
+        if f > f_target:
+            if band == 15:
+                break
+            if band + 1 in freqs and freqs[band + 1] <= f_target:
+                break
+            band += 1
         else:
-            low = mid + 1
-    for band in (low - 1, low):
-        if 0 <= band <= 15 and band not in freqs:
-            freqs[band] = measure(sim, vdd, f"band{band:02d}", [("b", band, vmid)],
-                                   loaded)["b"]
-    near = [b for b in (low - 1, low) if b in freqs]
+            if band == 0:
+                break
+            if band - 1 in freqs and freqs[band - 1] > f_target:
+                break
+            band -= 1
+    near = [b for b in (band - 1, band, band + 1) if b in freqs]
     return freqs, min(near, key=lambda b: abs(freqs[b] - f_target))
 
 
-def tuning(sim, vdd, band, loaded=False):
-    """f at the fit points of one band; returns (VCTRL, f) arrays."""
-    vmid = vc_mid(vdd)
-    runs = [(f"p{i}", band, vmid + dv) for i, dv in enumerate(FIT_OFFSETS)]
-    got = measure(sim, vdd, "tuning", runs, loaded)
+def tuning(ring, band, f_mid=None):
+    """f at the fit points of one band; returns (VCTRL, f) arrays. f_mid, the
+    band's frequency at VC_MID from the same deck, stands for that point."""
+    vmid = vc_mid(ring.vdd)
+    runs = [(f"p{i}", band, vmid + dv) for i, dv in enumerate(FIT_OFFSETS)
+            if not (dv == 0.0 and f_mid is not None)]
+    got = ring.measure(runs)
+    if f_mid is not None:
+        got[f"p{FIT_OFFSETS.index(0.0)}"] = f_mid
     vctrl = np.array([vmid + dv for dv in FIT_OFFSETS])
     freq = np.array([got[f"p{i}"] for i in range(len(FIT_OFFSETS))])
     return vctrl, freq

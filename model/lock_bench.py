@@ -21,7 +21,7 @@ OFFSET_BUDGET_S  = 50e-12      # static offset budget (architecture)
 CLOSE_ERROR_S    = 6e-9        # phase error aimed at the close
 CLOSE_ERROR_MIN  = 2e-9        # least error the close may have
 T_CLOSE          = 120e-9      # PRECHARGE until here
-SETTLE_SPAN_S    = 14e-6       # lock detection needs 4 windows of 64 REF cycles
+SETTLE_SPAN_S    = 13e-6       # LOCKED after 5 windows of 64 REF cycles, the first acquiring
 STEP_SETTLE      = "100p"
 KICK_OFFSET_S    = 300e-12     # transistor run starts this far from the offset
 TRANSISTOR_EDGES = 14          # REF cycles of the transistor run
@@ -57,8 +57,10 @@ def band_and_code(sim, vdd, n):
     """Band nearest N fref at VC_MID on the loaded ring, its f(VCTRL) fit about
     VC_MID with the fit's residual, and the pump code from the gain there."""
     vmid = bands.vc_mid(vdd)
-    freqs, band = bands.search(sim, vdd, n * pll.F_REF, loaded=True)
-    vctrl_points, f_points = bands.tuning(sim, vdd, band, loaded=True)
+    ring = bands.Ring(sim, vdd, loaded=True)
+    freqs, band = bands.search(ring, n * pll.F_REF)
+    vctrl_points, f_points = bands.tuning(ring, band, f_mid=freqs[band])
+    ring.close()
     coeff, residual = bands.fit(vctrl_points, f_points, vmid)
     return freqs, band, coeff, residual, pump_code(n, bands.kvco_at(coeff, 0.0))
 
@@ -211,7 +213,8 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
     lines += [f"xl{k} ph{k} vddl 0 {lane}" for k in range(8)]
     lines += [bands.KICK.format(x="xpll.xvco")]
     if tail_hold is not None:
-        lines += [TAIL_HOLD.format(t=tail_hold, t2=tail_hold + RAMP, x="xpll.xvco.xring", ib="xpll.ib_ring")]
+        lines += [TAIL_HOLD.format(t=tail_hold, t2=tail_hold + RAMP, x="xpll.xvco.xring",
+                                   ib="xpll.ib_ring")]
     if vctrl is not None:
         lines.append(f".ic v(vctrl)={vctrl:.6f} v(xpll.vc1)={vc1:.6f}")
     lines += [

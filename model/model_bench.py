@@ -333,10 +333,10 @@ def ring_deck(vdd, band, v_lock):
               "destroy all"]
     for tag, inject in (("0", 0.0), ("p", DI_RING), ("m", -DI_RING)):
         lines += [f"alter iinj dc={inject:.3e}",
-                  f"tran 10p 55n 0 {bands.STEP_LIMIT}",
-                  f"meas tran ta when v(ph0)={level} rise=1 td=30n",
-                  f"meas tran tb when v(ph0)={level} rise=9 td=30n",
-                  f"let f_{tag} = 8/(tb-ta)",
+                  f"tran 10p 44n 0 {bands.STEP_LIMIT}",
+                  f"meas tran ta when v(ph0)={level} rise=1 td=6n",
+                  f"meas tran tb when v(ph0)={level} rise=17 td=6n",
+                  f"let f_{tag} = 16/(tb-ta)",
                   f"echo ring_f_{tag} $&f_{tag} >> @OUT"]
         if tag == "0":
             lines += ["meas tran iring avg i(v.xvco.viring) from=$&ta to=$&tb",
@@ -400,8 +400,10 @@ def main():
     note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
 
     # band search and tuning
-    freqs, band = bands.search(sim, vdd, f_target)
-    vctrl, freq = bands.tuning(sim, vdd, band)
+    oscillator = bands.Ring(sim, vdd)
+    freqs, band = bands.search(oscillator, f_target)
+    vctrl, freq = bands.tuning(oscillator, band, f_mid=freqs[band])
+    oscillator.close()
     coeff, fit_error = bands.fit(vctrl, freq, vmid)
     x_lock = lock_point(coeff, f_target, max(bands.FIT_OFFSETS))
     if x_lock is None:

@@ -51,10 +51,24 @@ def header(vdd):
             f".param vdd={vdd}\n")
 
 
+# A singular matrix met while ngspice steps gmin or the sources towards the
+# operating point is not a failure when a later step finds it (the last resort
+# is a transient from zero supplies); an operating point that fails stops the
+# run with an error.
+OP_FOUND = ("stepping completed", "transient op finished successfully")
+
+
 def failures(log_text):
-    return [line for line in log_text.splitlines()
-            if line.lower().startswith(("error", "fatal"))
-            or any(mark in line.lower() for mark in FAILURE_MARKS)]
+    lines = log_text.splitlines()
+    bad = []
+    for k, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith(("error", "fatal")) or any(m in low for m in FAILURE_MARKS):
+            if ("singular matrix" in low
+                    and any(m in later.lower() for later in lines[k + 1:] for m in OP_FOUND)):
+                continue
+            bad.append(line)
+    return bad
 
 
 def rising_edges(t, v, level):
@@ -221,6 +235,28 @@ class Session:
         if data.ndim != 2 or data.shape[1] != 2 * len(self.saved):
             sys.exit(f"{data_file} is malformed")
         return data[:, [0] + list(range(1, 2 * len(self.saved), 2))]
+
+    def commands(self, lines, timeout_s):
+        """Control lines run in order; returns once the last has run."""
+        self.k += 1
+        marker = os.path.join(self.workdir, f"{self.name}.done{self.k}")
+        for line in lines:
+            self.send(line)
+        self.send(f"shell touch {marker}")
+        start = time.time()
+        while not os.path.exists(marker):
+            if self.proc.poll() is not None:
+                sys.exit(f"ngspice ended in {self.name} (exit {self.proc.returncode}); "
+                         f"see {self.log}")
+            if time.time() - start > timeout_s:
+                self.proc.kill()
+                sys.exit(f"{self.name} timed out after {timeout_s} s")
+            time.sleep(0.5)
+        os.remove(marker)
+        self.out.flush()
+        bad = failures(open(self.log).read())
+        if bad:
+            sys.exit(f"ngspice failed in {self.name}: {bad[:3]}; see {self.log}")
 
     def close(self):
         self.send("quit")

@@ -26,7 +26,7 @@ RAMP           = lock_bench.RAMP
 
 # The transistor loop starts settled: the ring's tail filter held until
 # TAIL_HOLD_S (lock_bench.TAIL_HOLD), then VCTRL and VC1 moved together until
-# the open ring runs at N fref within RING_TOL (the fit is read on 55 ns runs
+# the open ring runs at N fref within RING_TOL (the fit is read on 44 ns runs
 # whose tail filter has not settled).
 TAIL_HOLD_S    = 50e-9
 RING_FROM_S    = 40e-9       # DIVCLK edges counted from here to T_PRE

@@ -14,13 +14,14 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import bands  # noqa: E402
 import lock_bench  # noqa: E402
 import osc_post  # noqa: E402
 import phases_post  # noqa: E402
 import spur_bench  # noqa: E402
 import pll  # noqa: E402
 import steps_bench  # noqa: E402
-from sim import read_raw, rising_edges  # noqa: E402
+from sim import failures, read_raw, rising_edges  # noqa: E402
 
 results = []
 
@@ -119,6 +120,63 @@ check("raw columns in their order", np.array_equal(vectors["v(fb)"], table[:, 1]
       and np.array_equal(vectors["v(ref_d)"], table[:, 2]))
 check("a vector not in the raw fails", fails(read_raw, whole, ["v(vctrl)"]))
 check("missing raw fails", fails(read_raw, os.path.join(CASES, "none.raw"), ["v(fb)"]))
+
+# ------------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------------
+rescued = ("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\n"
+           "Warning: singular matrix:  check node xpll.xcore.xref.t1\n\n"
+           "Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+check("a singular matrix on the way to a found operating point passes", failures(rescued) == [])
+check("a singular matrix with no operating point after it fails",
+      len(failures(rescued.rsplit("Note: Transient op finished", 1)[0])) == 1)
+check("timestep too small fails", len(failures("doAnalyses: TRAN:  Timestep too small\n")) == 1)
+check("an error line fails", len(failures("x\nError: no such vector v(fb)\n")) == 1)
+check("an aborted run fails after a found operating point",
+      len(failures(rescued + "tran simulation(s) aborted\n")) == 1)
+
+
+# ------------------------------------------------------------------------------
+# band search: nearest band at VC_MID
+# ------------------------------------------------------------------------------
+class FakeRing:
+    """A ring whose band b runs at scale*(1000 - 45 b + b^2) MHz; counts its points."""
+
+    def __init__(self, scale):
+        self.vdd, self.scale, self.points = 1.8, scale, []
+
+    def measure(self, runs):
+        self.points.extend(band for _, band, _ in runs)
+        return {tag: self.scale * (1000 - 45 * band + band * band) * 1e6
+                for tag, band, _ in runs}
+
+
+for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.0, 1e8)):
+    ring = FakeRing(scale)
+    freqs, band = bands.search(ring, target)
+    best = min(range(16), key=lambda b: abs(scale * (1000 - 45 * b + b * b) * 1e6 - target))
+    check(f"band search at {target / 1e6:.0f} MHz, ring x{scale}: band {band} is {best}",
+          band == best and len(set(ring.points)) == len(ring.points) and len(ring.points) <= 6)
+ring = FakeRing(1.0)
+vctrl, freq = bands.tuning(ring, 5, f_mid=123e6)
+check("the fit reuses the band's own VC_MID point",
+      len(ring.points) == len(bands.FIT_OFFSETS) - 1
+      and freq[list(bands.FIT_OFFSETS).index(0.0)] == 123e6)
+points = "f_b03 8.08134E+08\nf_p0 8.9e+08\n"
+check("band points read back by tag",
+      bands.read_points(points, ["p0", "b03"], "x") == {"b03": 808.134e6, "p0": 890e6})
+check("a missing point fails", fails(bands.read_points, points, ["p0", "b03", "p1"], "x"))
+tags = ["p0", "b03"]
+check("a repeated point fails", fails(bands.read_points, points + "f_p0 8.9e+08\n", tags, "x"))
+check("a NaN point fails", fails(bands.read_points, points.replace("8.9e+08", "nan"), tags, "x"))
+check("a garbled point fails",
+      fails(bands.read_points, points.replace("8.9e+08", "8.9e+0x"), tags, "x"))
+check("a stray line fails", fails(bands.read_points, points + "Note: x\n", tags, "x"))
+check("the first guess for 800 MHz is tt's band 3", bands.guess(800e6) == 3)
+check("a faster corner moves the guess up", bands.guess(800e6, 780e6, 7) > bands.guess(800e6))
+
 
 # ------------------------------------------------------------------------------
 # band overlap
