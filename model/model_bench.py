@@ -331,12 +331,13 @@ def ring_deck(vdd, band, v_lock):
               "echo ni_o $&oi >> @OUT",
               "alter @iinj[acmag]=0",
               "destroy all"]
+    # at the lock point, 600 MHz or more: 8 periods from 6 ns
     for tag, inject in (("0", 0.0), ("p", DI_RING), ("m", -DI_RING)):
         lines += [f"alter iinj dc={inject:.3e}",
-                  f"tran 10p 44n 0 {bands.STEP_LIMIT}",
+                  f"tran 10p 22n 0 {bands.STEP_LIMIT}",
                   f"meas tran ta when v(ph0)={level} rise=1 td=6n",
-                  f"meas tran tb when v(ph0)={level} rise=17 td=6n",
-                  f"let f_{tag} = 16/(tb-ta)",
+                  f"meas tran tb when v(ph0)={level} rise=9 td=6n",
+                  f"let f_{tag} = 8/(tb-ta)",
                   f"echo ring_f_{tag} $&f_{tag} >> @OUT"]
         if tag == "0":
             lines += ["meas tran iring avg i(v.xvco.viring) from=$&ta to=$&tb",
