@@ -31,9 +31,6 @@ XD4 divclk clk4 vdd 0 tspc_div4
 
 * 1 Tohm shunts keep Newton off the poly resistor's spurious far solution (as in osc)
 .option rshunt=1e12
-* Gear in place of the project's trap, as in the runs of record; on sample 1 at ss_hot trap at
-* 2 ps steps agreed within 0.01 ps of spacing error
-.option method=gear
 
 .control
 set num_threads=1
@@ -44,12 +41,14 @@ let ftarget = 800e6
 
 * Tuning: band 2 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
 * more than 4 % at VC_MID is stepped once at a time. Each try starts from the DC point, where the
-* ring starts alone on its mismatch; 2 ns after O0P - O0N first reaches 0.2 V it runs 8 cycles at
-* VC_MID, then 8 more from 3 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
-* line through the two points.
+* ring starts alone on its mismatch; 2 ns after O0P - O0N first reaches 0.2 V it runs 4 cycles at
+* VC_MID, then 4 more from 2 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
+* line through the two points. The ring's period settles within a cycle of its start.
+* The step comes at 16 ns, and later where a start-up runs the first window past it (a retry).
 let band = 2
 let tries = 0
 let tuned = 0
+let tdown = 16n
 while tuned eq 0
   let b0v = vdv*(band - 2*floor(band/2))
   let b1v = vdv*(floor(band/2) - 2*floor(band/4))
@@ -60,52 +59,61 @@ while tuned eq 0
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
   let vlow = vmid - 0.05
-  alter @vc[pwl] = [ 0 $&vmid 21.0n $&vmid 21.2n $&vlow 1 $&vlow ]
+  let tdown_end = tdown + 0.2n
+  let tdb = tdown + 2.2n
+  let ttune = 1n*ceil((tdown + 9n)/1n)
+  alter @vc[pwl] = [ 0 $&vmid $&tdown $&vmid $&tdown_end $&vlow 1 $&vlow ]
   save v(xvco.o0p) v(xvco.o0n)
-  tran 5p 36n 0 5p
+  * trap at 10 ps (125 steps a cycle) read both frequencies as Gear at 5 ps did, within 1 kHz
+  * (sample 1, ss_hot)
+  tran 10p $&ttune 0 10p
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tstart when vd=0.2 rise=1 > /dev/null
   let tda = tstart + 2n
   meas tran ta1 when vd=0 cross=1 td=$&tda > /dev/null
-  meas tran ta9 when vd=0 cross=17 td=$&tda > /dev/null
-  meas tran tb1 when vd=0 cross=1 td=24.2n > /dev/null
-  meas tran tb9 when vd=0 cross=17 td=24.2n > /dev/null
-  let fa = 8/(ta9 - ta1)
-  let fb = 8/(tb9 - tb1)
+  meas tran ta5 when vd=0 cross=9 td=$&tda > /dev/null
+  meas tran tb1 when vd=0 cross=1 td=$&tdb > /dev/null
+  meas tran tb5 when vd=0 cross=9 td=$&tdb > /dev/null
+  let fa = 4/(ta5 - ta1)
+  let fb = 4/(tb5 - tb1)
   * measures live in the tran plot, which destroy empties: keep them as variables
   set keep_fa = $&fa
   set keep_fb = $&fb
-  set keep_ta9 = $&ta9
+  set keep_ta5 = $&ta5
   set keep_tstart = $&tstart
   destroy all
   let fa = $keep_fa
   let fb = $keep_fb
-  let ta9 = $keep_ta9
+  let ta5 = $keep_ta5
   let tstart = $keep_tstart
   let tries = tries + 1
-  if ta9 gt 21n
-    echo "tuning window at VC_MID ran past the step (band $&band, start $&tstart)"
-    quit 1
-  end
-  if fa gt 1.04*ftarget
-    if band lt 15
-      let band = band + 1
-    else
-      let tuned = 1
+  if ta5 gt tdown
+    if tries ge 4
+      echo "tuning window at VC_MID ran past the step (band $&band, start $&tstart)"
+      quit 1
     end
+    let tdown = 1n*ceil((ta5 + 1n)/1n)
   else
-    if fa lt 0.96*ftarget
-      if band gt 0
-        let band = band - 1
+    if fa gt 1.04*ftarget
+      if band lt 15
+        let band = band + 1
       else
         let tuned = 1
       end
     else
+      if fa lt 0.96*ftarget
+        if band gt 0
+          let band = band - 1
+        else
+          let tuned = 1
+        end
+      else
+        let tuned = 1
+      end
+    end
+    if tries ge 4
       let tuned = 1
     end
-  end
-  if tries ge 4
-    let tuned = 1
   end
 end
 let vtune = vmid + (ftarget - fa)*(vlow - vmid)/(fb - fa)
@@ -118,7 +126,9 @@ print band vtune tstart_tune_ns
 let tstop = 1n*ceil((tstart + 26n)/1n)
 alter @vc[pwl] = [ 0 $&vtune 1 $&vtune ]
 save v(xl0.t4) v(xl1.t4) v(xl2.t4) v(xl3.t4) v(xl4.t4) v(xl5.t4) v(xl6.t4) v(xl7.t4) v(xvco.o0p) v(xvco.o0n) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vdd)
-tran 2.5p $&tstop 0 2.5p
+* trap at 5 ps (250 steps a cycle) agreed with Gear at 2.5 ps within 0.01 ps of spacing error and
+* 0.001 % of duty (sample 1, ss_hot)
+tran 5p $&tstop 0 5p
 let vd = v(xvco.o0p) - v(xvco.o0n)
 meas tran tstart when vd=0.2 rise=1 > /dev/null
 let tmeas = tstart + 3n

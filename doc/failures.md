@@ -267,8 +267,10 @@ lock_us is the first of the 32 REF edges under 50 ps.
 - **Runs stopped on "timestep too small" at their very end** (ss_hot: sample 1 with trap at
   31.55 ns, then samples 17 and 18 of 30 with Gear at 32.13 and 31.81 ns, 3e-24 s steps). Cause: the
   measuring run's stop, tstart + 26 ns, fell a hair past the last step. Fix: the stop is rounded up
-  to a whole ns; samples 17 and 18 then ran. The bench stays on Gear, with which the 30-sample figures
-  were made; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error.
+  to a whole ns; samples 17 and 18 then ran. The 30-sample figures of commit 682f1af were made with
+  Gear; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error. The bench
+  later moved to trap, at 5 ps steps for the measuring run and 10 ps for the tuning runs, to halve
+  its CPU time.
 
 - **Spacing and duty miss their rows by far** (bench `phases`, ss_hot, 30 samples, schematics of
   commit 682f1af; samples 17 and 18 rerun alone with the stop fix, the rest from the signoff run).
