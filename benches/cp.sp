@@ -115,17 +115,26 @@ RQP qp 0 1G
 
 .control
 set num_threads=1
+let vdv = @vdd[dc]
 * ---- A: DC sweeps, code 52 then 127 ----
+* Each sweep point starts a fresh operating point (HSPICE compatibility mode), which part D's logic
+* makes costly. REF held high and no plain Newton try first cut the iterations a point from about
+* 1040 to 215 at ss_hot and from 440 to 195 at tt, though from 550 up to 645 at ff_cold. Part A sees
+* neither, and reset undoes both before the next run.
 alterparam code=52
 alterparam fu=1
 alterparam fd=0
 reset
+alter vrefq dc = $&vdv
+option noopiter
 dc VCT 0.55 1.15 0.01
 let iu = -i(vct)*1e6
 let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
 alterparam fd=1
 reset
+alter vrefq dc = $&vdv
+option noopiter
 dc VCT 0.55 1.15 0.01
 let id = i(vct)*1e6
 let od = (v(xcp.dum)-v(vct))*1e3
@@ -135,12 +144,16 @@ alterparam code=127
 alterparam fu=1
 alterparam fd=0
 reset
+alter vrefq dc = $&vdv
+option noopiter
 dc VCT 0.55 1.15 0.01
 let iu = -i(vct)*1e6
 let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
 alterparam fd=1
 reset
+alter vrefq dc = $&vdv
+option noopiter
 dc VCT 0.55 1.15 0.01
 let id = i(vct)*1e6
 let od = (v(xcp.dum)-v(vct))*1e3

@@ -50,6 +50,12 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   Fix: integrators inside the solver and reltol 1e-4 for the bench's transient; the exchange through
   Csc is at most 0.051 fC at every corner. Dummies on VC1 were tried and moved it by 0.016 fC: their
   terminals share one node, so they move charge within the period and never add any to it.
+- **The bench's DC sweeps took most of its time** (about 370 of 474 CPU s at ss_hot). Cause: in the
+  HSPICE compatibility mode every sweep point starts a fresh operating point, and part D's logic sent
+  each through gmin stepping (about 1040 iterations a point at ss_hot, 440 at tt, 550 at ff_cold).
+  Fix: REF held high and `option noopiter` during the sweeps (215, 195 and 645 iterations); every
+  figure is unchanged in its printed digits, and the runs took 3.7, 4.1 and 5.9 CPU min at tt,
+  ss_hot and ff_cold.
 
 ## noc, pfd (bench `noc`)
 
