@@ -47,8 +47,8 @@ save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf) v
 let vdv = @vdd[dc]
 let vscale = vdv/1.8
 * levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
-* of the last two bands (osc_t1b); window starts and segment ends; start-up allowance in cycles (16
-* for band 0, then the last band's start-up + 4, at least 9)
+* of the last two bands (osc_t1b); window starts and segment ends; start-up allowance in cycles (8
+* for band 0, then the last band's start-up + 4, at least 5); cycles a window (osc_cyc)
 let osc_lev = vector(5)
 let osc_lev[0] = 0.55*vscale
 let osc_lev[2] = 0.85
@@ -71,7 +71,10 @@ let osc_set[4] = 1.7e-9
 let osc_ts = vector(5)
 let osc_tend = vector(5)
 let osc_f085 = vector(16)
-let osc_ncyc = 16
+let osc_ncyc = 8
+let osc_cyc = 3
+let osc_cross = 2*osc_cyc + 1
+let osc_seg = osc_cyc + 0.6
 
 *------------------------------------------------------------------------------
 * monitor's trip points
@@ -118,7 +121,8 @@ let rlo = osc_trip[2]
 let rhi = osc_trip[3]
 let edg = osc_edges
 echo "trip $&tlo $&thi $&rlo $&rhi $&edg" >> osc_raw.txt
-echo "# band level vctrl t1 t2 t9 tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
+echo "# cycles $&osc_cyc" >> osc_raw.txt
+echo "# band level vctrl t1 t2 tn tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
 
 foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bv = $bnd
@@ -132,10 +136,10 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb3 dc = $&b3v
   * windows: level 0 after the start-up allowance; later ones 1.5 or 3 ns after VCTRL's step
   let osc_ts[0] = osc_ncyc*osc_te[0]
-  let osc_tend[0] = osc_ts[0] + 8.6*osc_te[0]
+  let osc_tend[0] = osc_ts[0] + osc_seg*osc_te[0]
   foreach k 1 2 3 4
     let osc_ts[$k] = osc_tend[$k - 1] + osc_set[$k]
-    let osc_tend[$k] = osc_ts[$k] + 8.6*osc_te[$k]
+    let osc_tend[$k] = osc_ts[$k] + osc_seg*osc_te[$k]
   end
   let e0 = osc_tend[0]
   let r1 = e0 + 0.2e-9
@@ -160,21 +164,21 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran tst when vd=0.2 rise=1 > /dev/null
   foreach k 0 1 2 3 4
     if $k eq 0
-      let tds = tst + 6*osc_te[0]
+      let tds = tst + 3*osc_te[0]
     else
       let tds = osc_ts[$k]
     end
     let tse = osc_tend[$k]
     meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
     meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
-    meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
-    meas tran ir avg i(v.xvco.viring) from=$&t1 to=$&t9 > /dev/null
-    meas tran ibr avg i(vibm) from=$&t1 to=$&t9 > /dev/null
-    meas tran vbf avg vkick from=$&t1 to=$&t9 > /dev/null
+    meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
+    meas tran ir avg i(v.xvco.viring) from=$&t1 to=$&tn > /dev/null
+    meas tran ibr avg i(vibm) from=$&t1 to=$&tn > /dev/null
+    meas tran vbf avg vkick from=$&t1 to=$&tn > /dev/null
     let vcl = osc_lev[$k]
-    echo "$bnd $k $&vcl $&t1 $&t2 $&t9 $&tds $&tse $&ir $&ibr $&tst $&vbf" >> osc_raw.txt
+    echo "$bnd $k $&vcl $&t1 $&t2 $&tn $&tds $&tse $&ir $&ibr $&tst $&vbf" >> osc_raw.txt
     * next band's period: band 0 + 9 %, then extrapolated from the last two bands, + 2 %
-    let tm = (t9 - t1)/8
+    let tm = (tn - t1)/osc_cyc
     if $bnd eq 0
       let osc_te[$k] = 1.09*tm
     else
@@ -182,12 +186,12 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     let osc_t1b[$k] = tm
     if $k eq 2
-      let osc_f085[$bnd] = 8/(t9 - t1)
+      let osc_f085[$bnd] = osc_cyc/(tn - t1)
     end
   end
   let osc_ncyc = tst/osc_t1b[0] + 4
-  if osc_ncyc lt 9
-    let osc_ncyc = 9
+  if osc_ncyc lt 5
+    let osc_ncyc = 5
   end
   destroy $curplot
 end
@@ -210,7 +214,7 @@ alter vb1 dc = $&b1v
 alter vb2 dc = $&b2v
 alter vb3 dc = $&b3v
 let tp = 1.02/osc_f085[bs]
-let e0 = (osc_ncyc + 8.6)*tp
+let e0 = (osc_ncyc + osc_seg)*tp
 alter @vc[pwl] = [ 0 0.85 $&e0 0.85 ]
 let tstep = tp/50
 foreach di 1e-6 -1e-6
@@ -218,12 +222,12 @@ foreach di 1e-6 -1e-6
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 6*tp
+  let tds = tst + 3*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
-  meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
-  meas tran ibr avg i(vibm) from=$&t1 to=$&t9 > /dev/null
-  echo "dib $&bs $di 0.85 $&t1 $&t2 $&t9 $&tds $&e0 0 $&ibr $&tst" >> osc_raw.txt
+  meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
+  meas tran ibr avg i(vibm) from=$&t1 to=$&tn > /dev/null
+  echo "dib $&bs $di 0.85 $&t1 $&t2 $&tn $&tds $&e0 0 $&ibr $&tst" >> osc_raw.txt
   destroy $curplot
 end
 
@@ -244,11 +248,11 @@ foreach dv 10e-3 -10e-3
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 6*tp
+  let tds = tst + 3*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
-  meas tran t9 when vd=0 cross=17 td=$&tds > /dev/null
-  echo "dvdd $&bs $dv 0.85 $&t1 $&t2 $&t9 $&tds $&e0 $&vds" >> osc_raw.txt
+  meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
+  echo "dvdd $&bs $dv 0.85 $&t1 $&t2 $&tn $&tds $&e0 $&vds" >> osc_raw.txt
   destroy $curplot
 end
 .endc

@@ -8,9 +8,10 @@ The trip row holds the window monitor's trip points found in the same run (VCTRL
 on the way down and VC_HIGH rises on the way up), its release points, and the number of edges of both
 outputs over the ramp (four without a glitch).
 
-Each band row holds, for one VCTRL level, the times of the 1st, 3rd and 17th zero crossings of
-O0P-O0N after the window's start (8 cycles), the window's start and its segment's end, the ring's mean
-supply current and IB_RING over those 8 cycles, and the start-up time (|O0P-O0N| first at 0.2 V).
+Each band row holds, for one VCTRL level, the times of the 1st, 3rd and (2n+1)th zero crossings of
+O0P-O0N after the window's start (n cycles, from the line "# cycles n", 8 where it is missing), the
+window's start and its segment's end, the ring's mean supply current and IB_RING over those n cycles,
+and the start-up time (|O0P-O0N| first at 0.2 V).
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
 The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA and with VDD +-10 mV (VCTRL held
@@ -51,7 +52,7 @@ def overlap(lo, hi):
 
 def read(path):
     """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
-    raw = {'vdd': None, 'trip': None, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
+    raw = {'vdd': None, 'trip': None, 'cycles': 8, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
            'startup': [], 'kick': [], 'unclean': []}
     with open(path) as fh:
         for line in fh:
@@ -61,27 +62,30 @@ def read(path):
             if f[0] == '#':
                 if len(f) >= 3 and f[1] == 'vdd':
                     raw['vdd'] = float(f[2])
+                if len(f) >= 3 and f[1] == 'cycles':
+                    raw['cycles'] = int(float(f[2]))
                 continue
             if f[0] == 'trip':
                 raw['trip'] = tuple(map(float, f[1:5]))
                 raw['edges'] = int(float(f[5]))
                 continue
+            cycles = raw['cycles']
             if f[0] == 'dib':
-                t1, t2, t9 = map(float, f[4:7])
-                raw['dib'][float(f[2])] = (int(float(f[1])), 8.0 / (t9 - t1) / 1e6)
+                t1, t2, tn = map(float, f[4:7])
+                raw['dib'][float(f[2])] = (int(float(f[1])), cycles / (tn - t1) / 1e6)
                 continue
             if f[0] == 'dvdd':
-                t1, t2, t9 = map(float, f[4:7])
-                raw['dvdd'][float(f[2])] = 8.0 / (t9 - t1) / 1e6
+                t1, t2, tn = map(float, f[4:7])
+                raw['dvdd'][float(f[2])] = cycles / (tn - t1) / 1e6
                 continue
             b, k = int(float(f[0])), int(float(f[1]))
             vctrl = float(f[2])
-            t1, t2, t9, tds, tse, ir, ib, tst = map(float, f[3:11])
+            t1, t2, tn, tds, tse, ir, ib, tst = map(float, f[3:11])
             raw['kick'].append(float(f[11]) if len(f) > 11 else 0.0)
-            per = (t9 - t1) / 8.0
+            per = (tn - t1) / cycles
             # the window must end inside its segment, and its first cycle be settled (0.5 %)
-            if t9 > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per:
-                raw['unclean'].append((b, vctrl, t9, tse))
+            if tn > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per:
+                raw['unclean'].append((b, vctrl, tn, tse))
             raw['band'].setdefault(b, {})[k] = (1e-6 / per, ir, ib)
             raw['level'].setdefault(k, set()).add(vctrl)
             raw['startup'].append(tst)
@@ -120,10 +124,10 @@ def main():
     levels = raw['levels']
     band = raw['band']
     ok = True
-    for b, vctrl, t9, tse in raw['unclean']:
+    for b, vctrl, tn, tse in raw['unclean']:
         ok = False
-        print('# band %d level %.3f V: window not clean (t9 %.3g > end %.3g or first cycle off)'
-              % (b, vctrl, t9, tse))
+        print('# band %d level %.3f V: window not clean (tn %.3g > end %.3g or first cycle off)'
+              % (b, vctrl, tn, tse))
     vdd = raw['vdd']
     if vdd is None:
         vdd = float(os.environ.get('SIGNOFF_VDD', '1.8'))

@@ -21,14 +21,17 @@ LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
 
 def read(path):
     f = {}
+    cycles = 8
     with open(path) as fh:
         for line in fh:
             w = line.split()
-            if not w or w[0] in ('#', 'dib', 'dvdd'):
+            if len(w) >= 3 and w[:2] == ['#', 'cycles']:
+                cycles = int(float(w[2]))
+            if not w or w[0] in ('#', 'trip', 'dib', 'dvdd'):
                 continue
             b, k = int(float(w[0])), int(float(w[1]))
-            t1, t9 = float(w[3]), float(w[5])
-            f.setdefault(b, {})[k] = 8e-6 / (t9 - t1)
+            t1, tn = float(w[3]), float(w[5])
+            f.setdefault(b, {})[k] = cycles * 1e-6 / (tn - t1)
     return f
 
 

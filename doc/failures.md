@@ -148,13 +148,20 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   Cause: left to start from round-off, the ring started 34 ns into the run, past its first window, so
   the next window fell inside the start-up. The bench printed osc_windows_ok = 0 but still gave the
   band rows their figures. Fix: a 0.3 ns, 200 uA pulse into O0P starts every run, the first window
-  opens 6 cycles after start-up, and the post script fails the run on any unclean window; the clean
-  bands moved by 0.05 MHz or less (commit 57da029).
+  opens 6 cycles after start-up (3 since the windows were cut, below), and the post script fails the
+  run on any unclean window; the clean bands moved by 0.05 MHz or less (commit 57da029).
 - **The divider check doubled the cost of every `osc` run.** Fix: it is a bench of its own, `osc_div`.
 - **`osc` takes 6.6-9.9 min a corner** against the ~5 min target (about 0.37 s a ring cycle for ~360
   BSIM4 devices, half of them in the twelve converters). Not fixed: the bench's limit is 20 min.
   With the monitor's trip ramp (about 1 min) the runs of commit 57da029 took 11.1, 9.9 and 14.2 min
-  at tt, ss_hot and ff_cold on a shared machine.
+  at tt, ss_hot and ff_cold on a shared machine. Windows of 3 cycles in place of 8, the first opening
+  3 cycles after start-up in place of 6, and start-up allowances cut to match (8 cycles for band 0,
+  at least 5 after) took about half the band runs' time points away: 6.4, 5.2 and 7.3 CPU min at tt,
+  ss_hot and ff_cold beside other runs. Every band's frequency stayed within 0.07 % of the 8-cycle
+  run at ff_cold, the band floor and ceiling within 0.03 % at every corner, and the overlap within
+  0.35 points (33.34 against 33.69 % at ss_hot). The trip ramp stays at 10 ns steps, since 20 and
+  40 ns steps moved the trips by up to 0.6 mV and counted 6 and 8 monitor edges at ff_cold where
+  10 ns steps count 4.
 
 ## Integration
 
