@@ -156,7 +156,7 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   With the monitor's trip ramp (about 1 min) the runs of commit 57da029 took 11.1, 9.9 and 14.2 min
   at tt, ss_hot and ff_cold on a shared machine. Windows of 3 cycles in place of 8, the first opening
   3 cycles after start-up in place of 6, and start-up allowances cut to match (8 cycles for band 0,
-  at least 5 after) took about half the band runs' time points away: 6.4, 5.2 and 7.3 CPU min at tt,
+  at least 5 after) took about half the band runs' time points away: 6.4, 5.2 and 6.8 CPU min at tt,
   ss_hot and ff_cold beside other runs. Every band's frequency stayed within 0.07 % of the 8-cycle
   run at ff_cold, the band floor and ceiling within 0.03 % at every corner, and the overlap within
   0.35 points (33.34 against 33.69 % at ss_hot). The trip ramp stays at 10 ns steps, since 20 and
