@@ -54,7 +54,7 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   HSPICE compatibility mode every sweep point starts a fresh operating point, and part D's logic sent
   each through gmin stepping (about 1040 iterations a point at ss_hot, 440 at tt, 550 at ff_cold).
   Fix: REF held high and `option noopiter` during the sweeps (215, 195 and 645 iterations); every
-  figure is unchanged in its printed digits, and the runs took 3.7, 4.1 and 5.9 CPU min at tt,
+  figure is unchanged in its printed digits, and the runs took 3.7, 3.8 and 5.9 CPU min at tt,
   ss_hot and ff_cold.
 
 ## noc, pfd (bench `noc`)
@@ -156,7 +156,7 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   With the monitor's trip ramp (about 1 min) the runs of commit 57da029 took 11.1, 9.9 and 14.2 min
   at tt, ss_hot and ff_cold on a shared machine. Windows of 3 cycles in place of 8, the first opening
   3 cycles after start-up in place of 6, and start-up allowances cut to match (8 cycles for band 0,
-  at least 5 after) took about half the band runs' time points away: 6.4, 5.2 and 6.8 CPU min at tt,
+  at least 5 after) took about half the band runs' time points away: 6.4, 4.9 and 6.8 CPU min at tt,
   ss_hot and ff_cold beside other runs. Every band's frequency stayed within 0.07 % of the 8-cycle
   run at ff_cold, the band floor and ceiling within 0.03 % at every corner, and the overlap within
   0.35 points (33.34 against 33.69 % at ss_hot). The trip ramp stays at 10 ns steps, since 20 and
