@@ -50,6 +50,12 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   Fix: integrators inside the solver and reltol 1e-4 for the bench's transient; the exchange through
   Csc is at most 0.051 fC at every corner. Dummies on VC1 were tried and moved it by 0.016 fC: their
   terminals share one node, so they move charge within the period and never add any to it.
+- **The bench's DC sweeps took most of its time** (about 370 of 474 CPU s at ss_hot). Cause: in the
+  HSPICE compatibility mode every sweep point starts a fresh operating point, and part D's logic sent
+  each through gmin stepping (about 1040 iterations a point at ss_hot, 440 at tt, 550 at ff_cold).
+  Fix: REF held high and `option noopiter` during the sweeps (215, 195 and 645 iterations); every
+  figure is unchanged in its printed digits, and the runs took 3.7, 3.8 and 5.9 CPU min at tt,
+  ss_hot and ff_cold.
 
 ## noc, pfd (bench `noc`)
 
@@ -142,13 +148,20 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   Cause: left to start from round-off, the ring started 34 ns into the run, past its first window, so
   the next window fell inside the start-up. The bench printed osc_windows_ok = 0 but still gave the
   band rows their figures. Fix: a 0.3 ns, 200 uA pulse into O0P starts every run, the first window
-  opens 6 cycles after start-up, and the post script fails the run on any unclean window; the clean
-  bands moved by 0.05 MHz or less (commit 57da029).
+  opens 6 cycles after start-up (3 since the windows were cut, below), and the post script fails the
+  run on any unclean window; the clean bands moved by 0.05 MHz or less (commit 57da029).
 - **The divider check doubled the cost of every `osc` run.** Fix: it is a bench of its own, `osc_div`.
 - **`osc` takes 6.6-9.9 min a corner** against the ~5 min target (about 0.37 s a ring cycle for ~360
   BSIM4 devices, half of them in the twelve converters). Not fixed: the bench's limit is 20 min.
   With the monitor's trip ramp (about 1 min) the runs of commit 57da029 took 11.1, 9.9 and 14.2 min
-  at tt, ss_hot and ff_cold on a shared machine.
+  at tt, ss_hot and ff_cold on a shared machine. Windows of 3 cycles in place of 8, the first opening
+  3 cycles after start-up in place of 6, and start-up allowances cut to match (8 cycles for band 0,
+  at least 5 after) took about half the band runs' time points away: 6.4, 4.9 and 6.8 CPU min at tt,
+  ss_hot and ff_cold beside other runs. Every band's frequency stayed within 0.07 % of the 8-cycle
+  run at ff_cold, the band floor and ceiling within 0.03 % at every corner, and the overlap within
+  0.35 points (33.34 against 33.69 % at ss_hot). The trip ramp stays at 10 ns steps, since 20 and
+  40 ns steps moved the trips by up to 0.6 mV and counted 6 and 8 monitor edges at ff_cold where
+  10 ns steps count 4.
 
 ## Integration
 
@@ -267,8 +280,10 @@ lock_us is the first of the 32 REF edges under 50 ps.
 - **Runs stopped on "timestep too small" at their very end** (ss_hot: sample 1 with trap at
   31.55 ns, then samples 17 and 18 of 30 with Gear at 32.13 and 31.81 ns, 3e-24 s steps). Cause: the
   measuring run's stop, tstart + 26 ns, fell a hair past the last step. Fix: the stop is rounded up
-  to a whole ns; samples 17 and 18 then ran. The bench stays on Gear, with which the 30-sample figures
-  were made; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error.
+  to a whole ns; samples 17 and 18 then ran. The 30-sample figures of commit 682f1af were made with
+  Gear; sample 1 with trap at 2 ps steps agreed with Gear within 0.01 ps of spacing error. The bench
+  later moved to trap, at 5 ps steps for the measuring run and 10 ps for the tuning runs, to halve
+  its CPU time.
 
 - **Spacing and duty miss their rows by far** (bench `phases`, ss_hot, 30 samples, schematics of
   commit 682f1af; samples 17 and 18 rerun alone with the stop fix, the rest from the signoff run).
