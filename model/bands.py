@@ -66,16 +66,16 @@ def band_deck(vdd, loaded=False):
     return "\n".join(lines)
 
 
-def point_commands(vdd, tag, band, vc, out):
+def point_commands(vdd, tag, band, vc, out, periods):
     lines = [f"alter vb{i} dc={vdd if bit else 0}" for i, bit in enumerate(band_bits(band))]
-    # The kick starts the ring within 3 ns. Single periods scatter by about
-    # 1 ps in the solver, so 16 are read, from 6 ns (down to 420 MHz).
+    # The kick starts the ring within 3 ns; periods from 6 ns, down to 450 MHz.
     level = f"{vdd / 2:.4f}"
+    t_stop = 6e-9 + (periods + 1) / 450e6
     lines += [f"alter vct dc={vc:.5f}",
-              f"tran 10p 44n 0 {STEP_LIMIT}",
+              f"tran 10p {t_stop:.4e} 0 {STEP_LIMIT}",
               f"meas tran ta when v(ph0)={level} rise=1 td=6n",
-              f"meas tran tb when v(ph0)={level} rise=17 td=6n",
-              f"let f_{tag} = 16/(tb-ta)",
+              f"meas tran tb when v(ph0)={level} rise={periods + 1} td=6n",
+              f"let f_{tag} = {periods}/(tb-ta)",
               f"echo f_{tag} $&f_{tag} >> {out}",
               "destroy all"]
     return lines
@@ -103,10 +103,13 @@ def read_points(text, tags, source):
 class Ring:
     """The oscillator's deck loaded once in an ngspice session; each point
     (band, VCTRL) a transient of its own. Parsing the deck costs about as
-    much as a point, so the band search and the fit share one session."""
+    much as a point, so the band search and the fit share one session.
+    Single periods scatter by about 1 ps in the solver: the loaded ring, whose
+    fit the loop runs on, is read over 16 of them, the bare ring over 8."""
 
     def __init__(self, sim, vdd, loaded=False):
         self.vdd = vdd
+        self.periods = 16 if loaded else 8
         name = "ring_loaded" if loaded else "ring_bare"
         self.out = os.path.join(sim.workdir, name + ".txt")
         self.session = Session(sim.workdir, name, band_deck(vdd, loaded), [])
@@ -118,7 +121,7 @@ class Ring:
             os.remove(self.out)
         lines = []
         for tag, band, vc in runs:
-            lines += point_commands(self.vdd, tag, band, vc, self.out)
+            lines += point_commands(self.vdd, tag, band, vc, self.out, self.periods)
         self.session.commands(lines, 1200)
         text = open(self.out).read() if os.path.exists(self.out) else ""
         return read_points(text, [tag for tag, _, _ in runs], self.session.log)
