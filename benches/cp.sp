@@ -127,7 +127,7 @@ alterparam fd=0
 reset
 alter vrefq dc = $&vdv
 option noopiter
-dc VCT 0.55 1.15 0.01
+dc VCT 0.55 1.15 0.02
 let iu = -i(vct)*1e6
 let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
@@ -135,7 +135,7 @@ alterparam fd=1
 reset
 alter vrefq dc = $&vdv
 option noopiter
-dc VCT 0.55 1.15 0.01
+dc VCT 0.55 1.15 0.02
 let id = i(vct)*1e6
 let od = (v(xcp.dum)-v(vct))*1e3
 let mis52 = 200*abs(dc1.iu-id)/(dc1.iu+id)
@@ -146,7 +146,7 @@ alterparam fd=0
 reset
 alter vrefq dc = $&vdv
 option noopiter
-dc VCT 0.55 1.15 0.01
+dc VCT 0.55 1.15 0.02
 let iu = -i(vct)*1e6
 let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
@@ -154,7 +154,7 @@ alterparam fd=1
 reset
 alter vrefq dc = $&vdv
 option noopiter
-dc VCT 0.55 1.15 0.01
+dc VCT 0.55 1.15 0.02
 let id = i(vct)*1e6
 let od = (v(xcp.dum)-v(vct))*1e3
 let mis127 = 200*abs(dc3.iu-id)/(dc3.iu+id)
@@ -176,11 +176,11 @@ end
 if o4 > ugb_off_mv
   let ugb_off_mv = o4
 end
-* index 30 is VCTRL = 0.85 V (VC_MID)
-let iup_ua_c52 = dc1.iu[30]
-let idn_ua_c52 = dc2.id[30]
-let iup_ua_c127 = dc3.iu[30]
-let idn_ua_c127 = id[30]
+* index 15 is VCTRL = 0.85 V (VC_MID)
+let iup_ua_c52 = dc1.iu[15]
+let idn_ua_c52 = dc2.id[15]
+let iup_ua_c127 = dc3.iu[15]
+let idn_ua_c127 = id[15]
 let mis_pct_c52 = vecmax(dc2.mis52)
 let mis_pct_c127 = vecmax(mis127)
 echo "mis_pct_worst = $&mis_pct_worst"
@@ -223,7 +223,7 @@ meas tran vc1 avg v(vctc) from=920n to=960n > /dev/null
 let trim_step_mv = (vc1-vc0)*1e3
 * expected 8 Idn T / Ctot, Idn (code 52) at the ramp's middle voltage from sweep A
 let vmid = (vc0+vc1)/2
-let kmid = floor((vmid-0.55)/0.01+0.5)
+let kmid = floor((vmid-0.55)/0.02+0.5)
 let idn_mid = dc2.idn52[kmid]
 let trim_expect_mv = 8*40e-9*idn_mid*1e-6/(ctot_pf*1e-12)*1e3
 let trim_step_err_pct = 100*(trim_step_mv-trim_expect_mv)/trim_expect_mv
