@@ -27,6 +27,7 @@ MAX_PERIODS      = 160           # no settling within this many is a failure
 MEASURE_PERIODS  = 16            # Fourier window, inside the last settled edges
 OFFSET_MISS_S    = 250e-12       # a held run this far from its aim is off aim
 RUNS             = (("", 0.0), ("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
+HELD_N           = 32            # the held runs at this N only
 SAVED            = ["v(ref)", "v(ref_d)", "v(fb)", "v(vctrl)", "v(vc1)"]
 
 
@@ -213,7 +214,12 @@ def main():
     figure("ref_d_delay_ns", t_d * 1e9)
 
     # locked, then held at +-1 ns by a leakage
-    for prefix, offset in RUNS:
+    if n != HELD_N:
+        # R1 weighs the pump's pulse against the switched capacitor's phases,
+        # which N does not move; N = 32 has the largest Kvco
+        note(f"the held +-1 ns runs (R1) run at N = {HELD_N} only, which gave the largest held "
+             "spur at every corner when all three N ran them; this N runs locked alone")
+    for prefix, offset in (RUNS if n == HELD_N else RUNS[:1]):
         cpu0 = Sim.cpu_s
         name = prefix.rstrip("_") or "locked"
         r = locked_run(sim, name, vdd, n, band_fit, code, v_lock, t_d, offset)
