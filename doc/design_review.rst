@@ -28,8 +28,9 @@ case stands in ``signoff/pending``.
      - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
      - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
        and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. Bench ``spur``
-       (own figures): -38.8 to -43.9 dBc with the static error held at ±1 ns at tt and ss_hot,
-       down to -28.6 dBc at ff_cold (CI run of commit a424f58), which stays open
+       (own figures, held runs at N = 32, the worst N at every corner when all three ran them):
+       -38.8 to -42.1 dBc with the static error held at ±1 ns at tt and ss_hot, -28.6 and
+       -29.5 dBc at ff_cold (CI run of commit 82d8e7b), which stays open
        (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
        gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,

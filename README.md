@@ -68,10 +68,11 @@ The whole transistor loop from its precharged start (`make lock-long`) locked at
 after 1.58 hours of CPU (`doc/failures.md`).
 
 The spur bench holds detector, pump, filter and non-overlap clocks in transistors around the
-same fitted phase integrator, and reads VCTRL's component at the reference once locked; with the
-static error held at ±1 ns (R1) it gives -38.8 to -43.9 dBc at tt and ss_hot and down to -28.6 dBc
-at ff_cold (`signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters and
-phase buffers with the lane loads, tuned to 800 MHz in the run; the ring alone gives 8.7 ps
+same fitted phase integrator, and reads VCTRL's component at the reference once locked at each N.
+It holds the static error at ±1 ns (R1) at N = 32 only, the worst of the three N at every corner
+when all three ran it: -38.8 to -42.1 dBc at tt and ss_hot, -28.6 and -29.5 dBc at ff_cold (CI run
+of commit 82d8e7b; `signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters
+and phase buffers with the lane loads, tuned to 800 MHz in the run; the ring alone gives 8.7 ps
 mean + 3σ, and the converters and drivers bring the lanes' inputs to 58.0 ps (V1). The steps bench
 starts the whole transistor loop in lock from its own settling run: the ring's tail filter is held
 to its input until the ring runs, and VCTRL and VC1 move together until the open ring runs at
