@@ -217,7 +217,7 @@ def main():
     if n != HELD_N:
         # R1 weighs the pump's pulse against the switched capacitor's phases,
         # which N does not move; N = 32 has the largest Kvco
-        note(f"the held +-1 ns runs (R1) run at N = {HELD_N} only, which gave the largest held "
+        note(f"the held +-1 ns runs (R1) run at N {HELD_N} only, which gave the largest held "
              "spur at every corner when all three N ran them; this N runs locked alone")
     for prefix, offset in (RUNS if n == HELD_N else RUNS[:1]):
         cpu0 = Sim.cpu_s
