@@ -136,6 +136,10 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   on the kicked ring, so they stand that much fast of the settled loop. Not fixed in the circuit
   (a switch across XRF while the logic waits, or a smaller R with a larger C); the steps bench holds
   the filter until the ring runs (below), and the item stands in `signoff/pending` (tail-filter-kick).
+  A scratch band run at tt (band 3, VCTRL held at 0.85 V by a source, loaded ring) with the filter
+  held by the same switch until 20 ns read 0.15 % below the run without it, so the rest of the
+  0.33 % comes from the loop's own nodes (VCTRL on its filter among them): holding the tail filter
+  in the band runs alone would not put the fits onto the loop.
 - **Repeated runs in one deck failed** (an operating point with the filtered gate at ~5e14 V, then
   "timestep too small"). Cause: each operating point starts from the previous run's oscillating state
   and Newton ran off to a spurious solution of the poly resistor's model. Fix: `.option rshunt=1e12`
