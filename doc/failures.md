@@ -369,6 +369,12 @@ lock_us is the first of the 32 REF edges under 50 ps.
   -32.5 dBc at a mean error of -1272 ps, its last 32 errors spread 67 ps (`signoff sim spur
   --corner ff_cold --at n=24`, the bench of commit 6a3f66c before the band search moved into
   lock_bench). The wander stays open (r1-spur-1ns).
+- **The steps bench at ff_cold stopped at its third ring run** (`signoff sim steps --corner ff_cold`
+  on the band read-out of commit 3ecf4d5 before its log check was mended): the operating point of the
+  whole loop from its .ic failed gmin stepping, met a singular matrix at vc_ref's divider node while
+  stepping the sources, and was then found by ngspice's transient from zero supplies, after which the
+  run went on normally; the benches' log check failed every singular-matrix line. Fix: such a line is
+  not a failure when a later line reports the operating point found (`sim.failures`, with tests).
 
 ## CI
 
