@@ -151,9 +151,9 @@ case stands in ``signoff/pending``.
      - Steps from the settling run's voltages, 30 REF edges, one run a step; the ring's tail
        filter held until the ring runs and the ring put on N·fref first; lane trunks lumped,
        checked against the trunk at each corner.
-     - Bench ``steps`` in CI at three corners (commit 6a3f66c): phase step 18.3, 12.6, 11.5 %;
-       frequency step 17.9, 10.3, 26.8 % at tt, ss_hot, ff_cold (ff_cold pending); lumped lanes
-       within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
+     - Bench ``steps`` in CI at three corners (CI run of commit 4295a0d): phase step 19.3, 12.6,
+       13.2 %; frequency step 19.3, 11.0, 29.2 % at tt, ss_hot, ff_cold (ff_cold pending); lumped
+       lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
@@ -187,8 +187,7 @@ transistors, and replaces the ring and dividers by a phase integrator fitted to 
 in the same bench on the loaded ring; lock detection is the RTL in Icarus through d_cosim. The
 transistor run starts every block in transistors, with the lane loads, from the settling run's
 VCTRL and VC1 and 300 ps from its static offset, for 14 REF cycles. The table below gives what
-each run printed in ``signoff sim signoff/pll.toml lock --corner X`` on the schematics and
-bench of commit ab24661.
+each run printed in the CI run of commit 4295a0d (bench ``lock``, schematics).
 
 .. list-table::
    :header-rows: 1
@@ -199,32 +198,32 @@ bench of commit ab24661.
      - ff_cold
    * - Band, pump code
      - 3, 41
-     - 2, 55
+     - 2, 54
      - 6, 34
    * - Error at the close (settling run)
-     - 5.39 ns
-     - 3.90 ns
-     - 6.42 ns
+     - 5.46 ns
+     - 3.96 ns
+     - 6.49 ns
    * - Settled after the close (settling run)
      - 4.94 µs
-     - 4.70 µs
-     - 7.01 µs
+     - 4.74 µs
+     - 6.81 µs
    * - static_offset_ps (settling run, budget ±50)
-     - -13.1
+     - -13.0
+     - +0.8
      - +1.0
-     - +1.2
    * - LOCKED from the RTL after the close (settling run)
      - 12.66 µs
      - 12.66 µs
      - 12.65 µs
    * - VCTRL after the close, monitor trips (settling run)
-     - 0.788-0.894 V, none
-     - 0.748-0.844 V, none
+     - 0.787-0.894 V, none
+     - 0.748-0.845 V, none
      - 0.818-0.967 V, none
    * - Error at the first and last edge (transistor run)
-     - 289.0, 82.7 ps
-     - 300.2, 56.1 ps
-     - 297.7, 146.1 ps
+     - 289.2, 124.0 ps
+     - 299.7, 95.8 ps
+     - 314.0, 155.8 ps
    * - DIVCLK edges a FB period (transistor run)
      - 32 in every period
      - 32 in every period
@@ -234,15 +233,17 @@ bench of commit ab24661.
      - 13.19
      - 17.11
    * - CPU, settling run and transistor run
-     - 14.4, 7.8 min
-     - 13.3, 7.0 min
-     - 13.9, 9.6 min
+     - 14.2, 11.2 min
+     - 13.8, 8.7 min
+     - 14.8, 15.2 min
 
 Every corner shows lock (locked = 1). At ff_cold the band's lock point is 2 % above VC_MID; an
 earlier run (commit b8fdf37, before the wire loads) swung VCTRL to 1.241 V and through the
 monitor's upper trip once in acquisition, which the sequencer ignores in LOCK_WAIT (S1). The
 transistor run's error does not fall back to the settling run's
-offset: at tt it levels at about +75 ps, which the filter does not explain (V6 above). At ff_cold
-the error's distance from the offset fell to 0.49 of its start, near the bench's limit of one half.
+offset: at tt it stands at +124 ps at the 14th edge, which the filter does not explain (V6 above;
+the ring's tail filter, kicked as the ring starts, is not held in this run). At ff_cold the
+error's distance from the offset fell to 0.495 of its start, at the bench's limit of one half
+(``signoff/pending``, lock-ff-margin).
 The whole transistor loop from its precharged start is ``make lock-long``; its outcome is in
 ``doc/failures.md``.

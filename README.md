@@ -35,32 +35,33 @@ with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landi
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 600 MHz | 399.5 | 360.8 | 495.8 | schematic, bench `osc`, between the monitor's trip points (commit 57da029) |
-| Highest frequency of the bands | at least 800 MHz | 1082.7 | 1001.3 | 1288.0 | schematic, bench `osc` (same runs) |
-| Least overlap of adjacent bands | at least 10 % | 56.3 | 33.7 | 75.4 | schematic, bench `osc` (same runs) |
-| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 806/796/801 | 790/804/803 | 817/804/776 | model, bench `model` (commit 82e3b68) |
-| Phase margin after trim | at least 55° | 63.4-63.5 | 63.6-63.7 | 63.1-63.4 | model, bench `model` (same run) |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.8-21.2 | 16.5-16.9 | 25.0-25.7 | model estimate, bench `model` (same run); **unmet** |
-| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (CI run of commit a424f58); static offset -13.2, +1.0, +1.5 ps |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | 13.19 | 17.11 | schematic, bench `lock`, transistor run (CI run of commit a424f58; the row holds at tt) |
-| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (commit 6375b93) |
+| Lowest frequency of the bands | at most 600 MHz | 399.5 | 360.9 | 495.8 | schematic, bench `osc`, between the monitor's trip points (CI run of commit 4295a0d) |
+| Highest frequency of the bands | at least 800 MHz | 1083.0 | 1001.6 | 1288.2 | schematic, bench `osc` (same runs) |
+| Least overlap of adjacent bands | at least 10 % | 56.4 | 33.3 | 75.3 | schematic, bench `osc` (same runs) |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 804/791/799 | 788/812/789 | 796/800/777 | model, bench `model` (CI run of commit 4295a0d) |
+| Phase margin after trim | at least 55° | 63.4-63.5 | 63.5-63.6 | 63.2-63.4 | model, bench `model` (same run) |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.5-21.3 | 16.3-17.0 | 24.9-25.6 | model estimate, bench `model` (same run); **unmet** |
+| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (CI run of commit 4295a0d); static offset -13.0, +0.8, +1.0 ps |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.74 | 13.19 | 17.11 | schematic, bench `lock`, transistor run (CI run of commit 4295a0d; the row holds at tt) |
+| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (CI run of commit 4295a0d) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
-| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (commit d084d8e) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -72.7/-68.1/-67.0 | -71.1/-78.9/-72.0 | -47.5/-45.3/-43.6 | schematic, bench `spur` (tt, ss_hot: commit e09d897; ff_cold N = 28, 32: commit 2248276; ff_cold N = 24: commit 6a3f66c) |
-| Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (commit 682f1af); **unmet** |
+| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0076 | -0.00002 | 0.0048 | schematic, bench `cp` (CI run of commit 4295a0d) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -69.6/-68.1/-67.0 | -71.2/-78.9/-71.8 | -47.4/-52.9/-48.0 | schematic, bench `spur` (CI run of commit 4295a0d); ff_cold N = 28 and 32 read before VC1 settled (`signoff/pending`, spur-readout) |
+| Phase spacing error, mean + 3σ | at most 8 ps | | 58.0 | | schematic, bench `phases`, 30 samples (CI run of commit 4295a0d); **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 43.6 | | schematic, bench `phases` (same run); **unmet** |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 56.0 | | schematic, bench `phases` (same run); **unmet** |
-| Model against transistors, phase step | at most 20 % | 18.3 | 12.6 | 11.5 | schematic and model, bench `steps` (commit 6a3f66c; the same in the CI run of commit 82d8e7b) |
-| Model against transistors, frequency step | at most 20 % | 17.9 | 10.3 | 26.8 | schematic and model, bench `steps` (same runs); **unmet** at ff_cold |
+| Model against transistors, phase step | at most 20 % | 19.3 | 12.6 | 13.2 | schematic and model, bench `steps` (CI run of commit 4295a0d) |
+| Model against transistors, frequency step | at most 20 % | 19.3 | 11.0 | 29.2 | schematic and model, bench `steps` (same runs); **unmet** at ff_cold |
 | Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same runs) |
 | Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same runs) |
 | Flow rows of the logic | | | | | not built (`signoff/pending`) |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
-band measured on the loaded ring in the same bench; in the runs of commit ab24661 it starts
-4-6.5 ns off FB and settles within 4.7-7.0 us, and the lock detection RTL, run through Icarus,
-asserts LOCKED 12.66 us after the close (tt). The transistor run starts every block and the
+band measured on the loaded ring in the same bench; in the CI run of commit 4295a0d it starts
+4.0-6.5 ns off FB, settles within 4.7-6.8 us, and the lock detection RTL, run through Icarus,
+asserts LOCKED 12.65-12.66 us after the close, five 64-cycle windows, the first of them still
+acquiring; the run ends at 13 us. The transistor run starts every block and the
 lane loads from the settling run's voltages, 300 ps off the static offset, and shows 32 DIVCLK
 edges in every FB period and an error that shrinks the right way. The figures of both runs at each corner are in `doc/design_review.rst`,
 section 2; the lock transient at tt is `doc/plots/lock_tt.png` (from `model/plot_lock.py`, schematic).
@@ -70,15 +71,16 @@ after 1.58 hours of CPU (`doc/failures.md`).
 The spur bench holds detector, pump, filter and non-overlap clocks in transistors around the
 same fitted phase integrator, and reads VCTRL's component at the reference once locked at each N.
 It holds the static error at ±1 ns (R1) at N = 32 only, the worst of the three N at every corner
-when all three ran it: -38.8 to -42.1 dBc at tt and ss_hot, -28.6 and -29.5 dBc at ff_cold (CI run
-of commit 82d8e7b; `signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters
+when all three ran it: -38.9 to -42.0 dBc at tt and ss_hot, -28.6 and -30.4 dBc at ff_cold (CI run
+of commit 4295a0d; `signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters
 and phase buffers with the lane loads, tuned to 800 MHz in the run; the ring alone gives 8.7 ps
 mean + 3σ, and the converters and drivers bring the lanes' inputs to 58.0 ps (V1). The steps bench
 starts the whole transistor loop in lock from its own settling run: the ring's tail filter is held
 to its input until the ring runs, and VCTRL and VC1 move together until the open ring runs at
-N·fref, since the band runs read the ring 0.2-0.45 % fast of its settled rate (`doc/failures.md`).
+N·fref, since the band runs read the ring 0.2-0.46 % fast of its settled rate (`doc/failures.md`).
 The lane trunks are lumped there, within 0.82 % of the trunk's driver delay and supply charge at
-every corner. A corner takes 50-76 CPU minutes; at ff_cold the frequency step misses (26.8 %).
+every corner. A corner took 46-70 CPU minutes in the CI run of commit 4295a0d; at ff_cold the
+frequency step misses (29.2 %).
 
 The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
 VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
@@ -97,7 +99,7 @@ The make targets are listed below.
 | Target | Runs |
 |---|---|
 | `make lock` | the lock bench at tt, N = 32 (about 30 minutes on one core) |
-| `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-55 minutes) |
+| `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-70 minutes) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make test` | what CI runs: the measurement tests, the behavioural loop, the own benches and `signoff run` |

@@ -387,3 +387,20 @@ lock_us is the first of the 32 REF edges under 50 ps.
   green, SIGNOFF OPEN with every failure listed): spec group 91.8 minutes, the steps bench's ff_cold
   run starting 36.5 minutes in and taking 61; fault check 17.3 minutes. Under the 120-minute limit,
   over the 75-minute aim; not fixed (ci-time).
+- **The project's CI did not finish commit 9a832b1 within its 7200 s**, where the clean-clone run
+  here had taken 6548 s, so that machine runs at least a tenth slower. Cause: besides the steps
+  tail above, every command bench spent 3-6 CPU minutes on its band search and fit (four or five
+  ngspice runs of 55 ns, each reading the whole oscillator's kit devices for about 17 s, then five
+  points), the lock bench's settling run went on to 14 us, the spur bench held +-1 ns at every N,
+  and the osc, phases and cp decks used more time points than their figures need; the fault check
+  ran the 4.5-minute model bench nine times, two at a time. Fix: the band search starts from a band
+  guessed by the period law and walks to the bracket, the fit takes the band's own VC_MID point,
+  one ngspice session reads the deck once for all of them, and each point reads 16 periods from
+  6 ns in 44 ns (the bare ring of the model bench 8 periods); the settling run ends at 13 us,
+  five windows of the lock detector; the spur bench holds +-1 ns at N = 32 only; osc windows of 3
+  cycles, phases on trap at 5 and 10 ps steps, cp's DC sweeps at 20 mV with REF held high.
+  The clean-clone CI run of commit 4295a0d took 4356 s (72.6 minutes; spec group 64.6, fault
+  check 8.0), green, SIGNOFF OPEN with every failure listed; the model bench takes 1.7-2.6
+  minutes. A settling run stopped at a check once settled (ngspice's pipe mode, a check every
+  0.4 us) was tried for lock and steps and dropped: the steps run stopped at ff_cold with its
+  offset at -35 ps against -11 ps after 9 us.
