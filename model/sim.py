@@ -202,6 +202,7 @@ class Session:
                                      stdin=subprocess.PIPE, stdout=self.out,
                                      stderr=subprocess.STDOUT, text=True)
         self.k = 0
+        self.running = False
         self.send("set num_threads=1")
 
     def send(self, cmd):
@@ -209,28 +210,12 @@ class Session:
         self.proc.stdin.flush()
 
     def run_to(self, t, timeout_s):
-        self.k += 1
         data_file = os.path.join(self.workdir, f"{self.name}.txt")
-        marker = os.path.join(self.workdir, f"{self.name}.done{self.k}")
-        self.send("delete all")
-        self.send(f"stop when time > {t:.6e}")
-        self.send("run" if self.k == 1 else "resume")
-        self.send(f"wrdata {data_file} {' '.join(self.saved)}")
-        self.send(f"shell touch {marker}")
-        start = time.time()
-        while not os.path.exists(marker):
-            if self.proc.poll() is not None:
-                sys.exit(f"ngspice ended in {self.name} (exit {self.proc.returncode}); "
-                         f"see {self.log}")
-            if time.time() - start > timeout_s:
-                self.proc.kill()
-                sys.exit(f"{self.name} timed out before {t * 1e6:.3f} us")
-            time.sleep(1)
-        os.remove(marker)
-        self.out.flush()
-        bad = failures(open(self.log).read())
-        if bad:
-            sys.exit(f"ngspice failed in {self.name}: {bad[:3]}; see {self.log}")
+        self.commands(["delete all",
+                       f"stop when time > {t:.6e}",
+                       "resume" if self.running else "run",
+                       f"wrdata {data_file} {' '.join(self.saved)}"], timeout_s)
+        self.running = True
         data = np.loadtxt(data_file)
         if data.ndim != 2 or data.shape[1] != 2 * len(self.saved):
             sys.exit(f"{data_file} is malformed")
