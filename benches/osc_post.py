@@ -9,7 +9,7 @@ on the way down and VC_HIGH rises on the way up), its release points, and the nu
 outputs over the ramp (four without a glitch).
 
 Each band row holds, for one VCTRL level, the times of the 1st, 3rd and (2n+1)th zero crossings of
-O0P-O0N after the window's start (n cycles, from the line "# cycles n", 8 where it is missing), the
+O0P-O0N after the window's start (n cycles, from the line "# cycles n" ahead of the rows), the
 window's start and its segment's end, the ring's mean supply current and IB_RING over those n cycles,
 and the start-up time (|O0P-O0N| first at 0.2 V).
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
@@ -52,7 +52,7 @@ def overlap(lo, hi):
 
 def read(path):
     """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
-    raw = {'vdd': None, 'trip': None, 'cycles': 8, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
+    raw = {'vdd': None, 'trip': None, 'cycles': None, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
            'startup': [], 'kick': [], 'unclean': []}
     with open(path) as fh:
         for line in fh:
@@ -70,6 +70,8 @@ def read(path):
                 raw['edges'] = int(float(f[5]))
                 continue
             cycles = raw['cycles']
+            if cycles is None or cycles < 1:
+                raise ValueError('no "# cycles" line ahead of the rows in %s' % path)
             if f[0] == 'dib':
                 t1, t2, tn = map(float, f[4:7])
                 raw['dib'][float(f[2])] = (int(float(f[1])), cycles / (tn - t1) / 1e6)

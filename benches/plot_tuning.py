@@ -21,7 +21,7 @@ LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
 
 def read(path):
     f = {}
-    cycles = 8
+    cycles = None
     with open(path) as fh:
         for line in fh:
             w = line.split()
@@ -29,6 +29,8 @@ def read(path):
                 cycles = int(float(w[2]))
             if not w or w[0] in ('#', 'trip', 'dib', 'dvdd'):
                 continue
+            if cycles is None:
+                sys.exit(f'no "# cycles" line ahead of the rows in {path}')
             b, k = int(float(w[0])), int(float(w[1]))
             t1, tn = float(w[3]), float(w[5])
             f.setdefault(b, {})[k] = cycles * 1e-6 / (tn - t1)

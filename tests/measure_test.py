@@ -285,21 +285,26 @@ check("missing run file fails", fails(phases_post.read_run, os.path.join(folder,
 # ------------------------------------------------------------------------------
 # band ranges between the monitor's trip points
 # ------------------------------------------------------------------------------
-def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False, late=False):
-    """An osc_raw.txt of 16 bands at 1.71 V; band b runs at 1000 - 25 b - 300 (VCTRL - 0.5) MHz."""
+def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False, late=False,
+            cycles=8):
+    """An osc_raw.txt of 16 bands at 1.71 V; band b runs at 1000 - 25 b - 300 (VCTRL - 0.5) MHz,
+    each window `cycles` long (no cycles line where None)."""
     if levels is None:
         levels = [0.5225, trip[0], 0.85, trip[1], 1.0925]
     rows = ["# vdd 1.71"]
     if not drop_trip:
         rows.append("trip %.6g %.6g %.6g %.6g 4" % trip)
+    if cycles is not None:
+        rows.append("# cycles %d" % cycles)
+    n = cycles or 8
     for b in range(16):
         for k, vctrl in enumerate(levels):
             per = 1e-6 / (1000.0 - 25.0 * b - 300.0 * (vctrl - 0.5))
             t1 = 20e-9 * (k + 1)
             # a window that ran past its segment's end
-            end = t1 + (7 if late and b == 6 and k == 0 else 9) * per
+            end = t1 + (n - 1 if late and b == 6 and k == 0 else n + 1) * per
             rows.append("%d %d %.6g %.9e %.9e %.9e %.9e %.9e 2e-3 2e-5 5e-9 1e-3"
-                        % (b, k, vctrl, t1, t1 + per, t1 + 8 * per, t1 - 1e-9, end))
+                        % (b, k, vctrl, t1, t1 + per, t1 + n * per, t1 - 1e-9, end))
     rows += ["dib 6 1e-6 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 0 2e-5 5e-9",
              "dib 6 -1e-6 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 0 2e-5 5e-9",
              "dvdd 6 0.01 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
@@ -341,6 +346,10 @@ check("trip outside the window fails",
 check("edges read", raw["edges"] == 4 and figures.get("monitor_edges") == 4)
 check("an unclean window fails the run", osc_figures(osc_raw(late=True)) is None)
 check("trips out of order fail", fails(osc_post.read, osc_raw(trip=(0.5902, 1.0523, 0.5701, 1.0321))))
+three = osc_figures(osc_raw(cycles=3)) or {}
+check("3-cycle windows read the same floor",
+      abs(three.get("fmin_mhz", 0) - (625.0 - 300.0 * 0.5523)) < 0.01)
+check("a raw file without its cycles line fails", fails(osc_post.read, osc_raw(cycles=None)))
 
 # ------------------------------------------------------------------------------
 # reference spur: VCTRL's component at fref, and the sideband
