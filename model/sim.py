@@ -51,11 +51,22 @@ def header(vdd):
             f".param vdd={vdd}\n")
 
 
-# A singular matrix met while ngspice steps gmin or the sources towards the
-# operating point is not a failure when a later step finds it (the last resort
-# is a transient from zero supplies); an operating point that fails stops the
-# run with an error.
+# A singular matrix met while ngspice steps gmin or the sources towards an
+# operating point is passed over only when that same search then reports the
+# point found (its last resort is a transient from zero supplies); a new
+# search, or none found, leaves it a failure.
 OP_FOUND = ("stepping completed", "transient op finished successfully")
+OP_SEARCH = "starting dynamic gmin stepping"
+
+
+def op_found_after(lines, k):
+    for later in lines[k + 1:]:
+        low = later.lower()
+        if any(m in low for m in OP_FOUND):
+            return True
+        if OP_SEARCH in low:
+            return False
+    return False
 
 
 def failures(log_text):
@@ -64,8 +75,7 @@ def failures(log_text):
     for k, line in enumerate(lines):
         low = line.lower()
         if low.startswith(("error", "fatal")) or any(m in low for m in FAILURE_MARKS):
-            if ("singular matrix" in low
-                    and any(m in later.lower() for later in lines[k + 1:] for m in OP_FOUND)):
+            if "singular matrix" in low and op_found_after(lines, k):
                 continue
             bad.append(line)
     return bad

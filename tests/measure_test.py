@@ -132,6 +132,10 @@ rescued = ("Note: Starting true gmin stepping\nWarning: True gmin stepping faile
 check("a singular matrix on the way to a found operating point passes", failures(rescued) == [])
 check("a singular matrix with no operating point after it fails",
       len(failures(rescued.rsplit("Note: Transient op finished", 1)[0])) == 1)
+check("a singular matrix whose search ends unfound fails though a later search succeeds",
+      len(failures(rescued.rsplit("Note: Transient op finished", 1)[0]
+                   + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"))
+      == 1)
 check("timestep too small fails", len(failures("doAnalyses: TRAN:  Timestep too small\n")) == 1)
 check("an error line fails", len(failures("x\nError: no such vector v(fb)\n")) == 1)
 check("an aborted run fails after a found operating point",
