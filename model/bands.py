@@ -186,6 +186,17 @@ def tuning(ring, band, f_mid=None):
     return vctrl, freq
 
 
+def band_and_tuning(sim, vdd, f_target, loaded=False):
+    """Band nearest f_target and its fit points, in one session."""
+    ring = Ring(sim, vdd, loaded)
+    try:
+        freqs, band = search(ring, f_target)
+        vctrl, freq = tuning(ring, band, f_mid=freqs[band])
+    finally:
+        ring.close()
+    return freqs, band, vctrl, freq
+
+
 def fit(vctrl, freq, vmid):
     """Cubic in (VCTRL - VC_MID); coefficients f0..f3 in Hz/V^k."""
     coeff = np.polyfit(vctrl - vmid, freq, 3)[::-1]

@@ -57,10 +57,8 @@ def band_and_code(sim, vdd, n):
     """Band nearest N fref at VC_MID on the loaded ring, its f(VCTRL) fit about
     VC_MID with the fit's residual, and the pump code from the gain there."""
     vmid = bands.vc_mid(vdd)
-    ring = bands.Ring(sim, vdd, loaded=True)
-    freqs, band = bands.search(ring, n * pll.F_REF)
-    vctrl_points, f_points = bands.tuning(ring, band, f_mid=freqs[band])
-    ring.close()
+    freqs, band, vctrl_points, f_points = bands.band_and_tuning(sim, vdd, n * pll.F_REF,
+                                                                loaded=True)
     coeff, residual = bands.fit(vctrl_points, f_points, vmid)
     return freqs, band, coeff, residual, pump_code(n, bands.kvco_at(coeff, 0.0))
 

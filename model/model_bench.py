@@ -401,10 +401,7 @@ def main():
     note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
 
     # band search and tuning
-    oscillator = bands.Ring(sim, vdd)
-    freqs, band = bands.search(oscillator, f_target)
-    vctrl, freq = bands.tuning(oscillator, band, f_mid=freqs[band])
-    oscillator.close()
+    freqs, band, vctrl, freq = bands.band_and_tuning(sim, vdd, f_target)
     coeff, fit_error = bands.fit(vctrl, freq, vmid)
     x_lock = lock_point(coeff, f_target, max(bands.FIT_OFFSETS))
     if x_lock is None:
