@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long steps logic logic-check test behav own signoff clean
+.PHONY: all netlist lock lock-long spur-held steps logic logic-check trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -30,6 +30,10 @@ build/xschem/%.spice: xschem/%.sch
 lock: netlist
 	signoff sim signoff/pll.toml lock --corner tt
 
+# the spur held at +-1 ns of phase error, N = 32, at one corner
+spur-held: netlist
+	signoff sim sweeps/spur_held.toml spur_held --corner $(CORNER)
+
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist
 	signoff sim sweeps/lock_long.toml lock_long --corner tt
@@ -41,6 +45,10 @@ steps: netlist
 logic:
 	bash tb/run_logic.sh
 
+# the trim's count target, from the tt measurements through the model (committed)
+trim-target:
+	python3 model/trim_target.py
+
 # fails unless the logic's bench ends with no failure
 logic-check:
 	bash tb/run_logic.sh | tee build/logic.log
@@ -48,9 +56,6 @@ logic-check:
 
 behav:
 	bash tests/behav_loop.sh
-
-own: netlist
-	bash tests/own_benches.sh
 
 signoff: netlist
 	signoff run signoff/pll.toml

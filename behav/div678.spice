@@ -11,23 +11,27 @@
 *   d0..d2, fb over [q0 q1 q2 r0 r1]   (index q0 + 2 q1 + 4 q2 + 8 r0 + 16 r1)
 *   r0 over [q0 q1 q2 r0 r1 NSEL0], r1 over [q0 q1 q2 r0 r1 NSEL1]   (NSEL bit at 32)
 * each table written out from the two equations above. Clock-to-FB 50 ps; all delays explicit.
-.subckt div678 CLK NSEL0 NSEL1 FB VDD VSS
+* HOLD (high) sets s = 7 and clears FB at once: a terminal count for every M, so the first clock
+* after HOLD falls takes NSEL, goes to s = 0 and raises FB, then every M clocks, as the transistor
+* divider does (held at its terminal count with FB low).
+.subckt div678 CLK HOLD NSEL0 NSEL1 FB VDD VSS
 BNC  nclk 0 V = (V(CLK)-V(VSS))/V(VDD,VSS)
+BNH  nhld 0 V = (V(HOLD)-V(VSS))/V(VDD,VSS)
 BN0  nn0  0 V = (V(NSEL0)-V(VSS))/V(VDD,VSS)
 BN1  nn1  0 V = (V(NSEL1)-V(VSS))/V(VDD,VSS)
-AADC [nclk nn0 nn1] [dclk n0 n1] adcd678
+AADC [nclk nhld nn0 nn1] [dclk dhold n0 n1] adcd678
 AL0  [q0 q1 q2 r0 r1] d0 lutd0
 AL1  [q0 q1 q2 r0 r1] d1 lutd1
 AL2  [q0 q1 q2 r0 r1] d2 lutd2
 ALF  [q0 q1 q2 r0 r1] dfb lutfb
 ALR0 [q0 q1 q2 r0 r1 n0] dr0 lutr0
 ALR1 [q0 q1 q2 r0 r1 n1] dr1 lutr1
-AQ0  d0  dclk NULL NULL q0 q0b dffd678
-AQ1  d1  dclk NULL NULL q1 q1b dffd678
-AQ2  d2  dclk NULL NULL q2 q2b dffd678
-AR0  dr0 dclk NULL NULL r0 r0b dffd678
-AR1  dr1 dclk NULL NULL r1 r1b dffd678
-AFB  dfb dclk NULL NULL fbq fbqb dffd678
+AQ0  d0  dclk dhold NULL q0 q0b dffd678
+AQ1  d1  dclk dhold NULL q1 q1b dffd678
+AQ2  d2  dclk dhold NULL q2 q2b dffd678
+AR0  dr0 dclk NULL  NULL r0 r0b dffd678
+AR1  dr1 dclk NULL  NULL r1 r1b dffd678
+AFB  dfb dclk NULL  dhold fbq fbqb dffd678
 ADAC [fbq] [afb] dacd678
 BFB  FB VSS V = V(VDD,VSS)*V(afb)
 .model adcd678 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)

@@ -8,10 +8,12 @@
 * dphi/dt = f); it starts at 0 (no current at t = 0, when the operating point is found).
 * Outputs: OkP = VDD - vdrop + amp * lim(sin(2 pi (phi - k/8))), OkN its mirror about VDD - vdrop,
 * lim a tanh with gain 2.5 normalised to 1: stage k lags stage k-1 by T/8, O0P follows O3N by T/8.
-* IB_RING only loads the bias (f does not depend on it here).
-.subckt ring VCTRL B0 B1 B2 B3 IB_RING O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS
+* IB_RING only loads the bias (f does not depend on it here); TAIL_HOLD (the tail filter's hold) and
+* the filter are not modelled, so the input only sees a gate's load.
+.subckt ring VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS
 + fnom=800e6 fstep=1.09 kv=0.30 vmid=0.85 amp=0.35 vdrop=0.45
 RIB   IB_RING VSS 30k           $ replica bias diode: 0.6 V at 20 uA
+CTH   TAIL_HOLD VSS 10f         $ hold switch gates
 BBAND band 0 V = 0.5*(1+tanh(40*(V(B0,VSS)/V(VDD,VSS)-0.5)))
 +              + 1*(1+tanh(40*(V(B1,VSS)/V(VDD,VSS)-0.5)))
 +              + 2*(1+tanh(40*(V(B2,VSS)/V(VDD,VSS)-0.5)))

@@ -3,13 +3,16 @@
 *------------------------------------------------------------------------------
 * A two-bit synchronous counter on CLK's rising edges: q0 toggles every edge, q1 when q0 = 1;
 * OUT = q1 (50 % duty, rising every fourth CLK edge). Self-starting (every state counts).
+* HOLD (high) sets q0 and clears q1: OUT low, and the first CLK edge after HOLD falls makes OUT
+* rise, as the transistor divider does (held QA = QB = 1, OUT rising on the first counted edge).
 * Clock-to-output 50 ps; CLK threshold VDD/2; all XSPICE delays set explicitly.
-.subckt tspc_div4 CLK OUT VDD VSS
-BN   nclk 0 V = (V(CLK)-V(VSS))/V(VDD,VSS)
-AADC [nclk] [dclk] adcd4
+.subckt tspc_div4 CLK HOLD OUT VDD VSS
+BN   nclk  0 V = (V(CLK)-V(VSS))/V(VDD,VSS)
+BH   nhold 0 V = (V(HOLD)-V(VSS))/V(VDD,VSS)
+AADC [nclk nhold] [dclk dhold] adcd4
 AONE one pud4
-AQ0  one dclk NULL NULL q0 q0b tffd4
-AQ1  q0  dclk NULL NULL q1 q1b tffd4
+AQ0  one dclk dhold NULL  q0 q0b tffd4
+AQ1  q0  dclk NULL  dhold q1 q1b tffd4
 ADAC [q1] [aout] dacd4
 BOUT OUT VSS V = V(VDD,VSS)*V(aout)
 .model adcd4 adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)

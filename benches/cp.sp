@@ -18,6 +18,11 @@
 *    qnet_vc1_fc). No switch conducts from VCTRL, CT and VC1 to a rail, so the two filter figures
 *    are one exchange through Csc and qnet_sum_fc is zero; in the loop VC1 floats and settles
 *    qnet_vc1_fc / Csc away from VCTRL instead, leaving the pump nothing to take back.
+*  E (tran): the detector and a pump at code 41 (10.25 uA), VCTRL held at the window's
+*    middle (0.85 V at 1.8 V, following VDD). REF_D and FB come through kit inverters, FB's
+*    period 100 ps longer, so each REF period carries its own error, from -1.3 ns (warm-up) through
+*    -1.0 to +1.0 ns. The charge a period against the error at the detector's inputs goes to
+*    cp_slope.txt with the DC current at the same code and VCTRL; benches/cp_post.py fits each leg.
 * Phases: phi2 while REF is high, phi1 while REF is low; 1 ns non-overlap, early phases fall 0.5 ns first.
 
 .param tref=40n code=52 fu=0 fd=0
@@ -113,9 +118,41 @@ FQP 0 qp VAMPQ 1
 CQP qp 0 1p
 RQP qp 0 1G
 
+* ---------------- E: charge a REF period against the phase error ----------------
+.param slope_code=41
+* REF_D and FB: sources inverted, 200 Ohm, kit inverters. Both start high, so the detector's
+* operating point is its reset state; REF_D rises at 19.9 ns + k T, FB 1.3 ns earlier at k = 0
+* and 100 ps later each period.
+VREFE refes 0 PULSE(0 {vdd} 0 200p 200p 19.6n {tref})
+RREFE refes refei 200
+XDREFE refei 0 0 vdd vdd refde sky130_fd_sc_hd__clkinv_4
+VFBE fbes 0 PULSE(0 {vdd} 0 200p 200p 18.3n {tref+100p})
+RFBE fbes fbei 200
+XDFBE fbei 0 0 vdd vdd fbe sky130_fd_sc_hd__clkinv_4
+XPFDE refde fbe upde upbde dnde dnbde vdd 0 pfd
+VENE ene 0 {vdd}
+VE0 e0 0 {vdd*(slope_code-2*floor(slope_code/2))}
+VE1 e1 0 {vdd*(floor(slope_code/2)-2*floor(slope_code/4))}
+VE2 e2 0 {vdd*(floor(slope_code/4)-2*floor(slope_code/8))}
+VE3 e3 0 {vdd*(floor(slope_code/8)-2*floor(slope_code/16))}
+VE4 e4 0 {vdd*(floor(slope_code/16)-2*floor(slope_code/32))}
+VE5 e5 0 {vdd*(floor(slope_code/32)-2*floor(slope_code/64))}
+VE6 e6 0 {vdd*(floor(slope_code/64)-2*floor(slope_code/128))}
+IBCP4 vdd ibcp4 10u
+IBUGB4 vdd ibugb4 10u
+XCPE upde upbde dnde dnbde ene 0 0 e0 e1 e2 e3 e4 e5 e6 ibcp4 ibugb4 vcpe vdd 0 cp
+VAMPE vcpe vcte 0
+VHOLDE vcte 0 {0.85*vdd/1.8}
+FQE 0 qe VAMPE 1
+CQE qe 0 1p
+RQE qe 0 1G
+* the integrator counts from zero, not from the operating point's current
+.ic v(qe)=0
+
 .control
 set num_threads=1
 let vdv = @vdd[dc]
+let vlock = 0.85*vdv/1.8
 * ---- A: DC sweeps, code 52 then 127 ----
 * Each sweep point starts a fresh operating point (HSPICE compatibility mode), which part D's logic
 * makes costly. REF held high and no plain Newton try first cut the iterations a point from about
@@ -192,6 +229,29 @@ echo "iup_ua_c127 = $&iup_ua_c127"
 echo "idn_ua_c127 = $&idn_ua_c127"
 echo "ugb_off_mv = $&ugb_off_mv"
 
+* ---- E: DC current at code 41 and the lock VCTRL ----
+alterparam code=41
+alterparam fu=1
+alterparam fd=0
+reset
+alter vrefq dc = $&vdv
+option noopiter
+dc VCT $&vlock $&vlock 0.01
+let iup_ua_c41 = -i(vct)*1e6
+echo "iup_ua_c41 = $&iup_ua_c41"
+* kept as text: the next reset leaves this plot behind
+set iup_c41 = "$&iup_ua_c41"
+alterparam fu=0
+alterparam fd=1
+reset
+alter vrefq dc = $&vdv
+option noopiter
+dc VCT $&vlock $&vlock 0.01
+let idn_ua_c41 = i(vct)*1e6
+echo "idn_ua_c41 = $&idn_ua_c41"
+echo "# vdd $&vdv" > cp_slope.txt
+echo "dc $iup_c41 $&idn_ua_c41" >> cp_slope.txt
+
 * ---- B and C: one transient at code 52, no force on the DC pump ----
 alterparam code=52
 alterparam fu=0
@@ -249,5 +309,24 @@ echo "qnet_vctrl_fc = $&qnet_vctrl_fc"
 echo "qnet_vc1_fc = $&qnet_vc1_fc"
 echo "qnet_pump_fc = $&qnet_pump_fc"
 echo "qnet_sum_fc = $&qnet_sum_fc"
+* E: REF periods 3 to 23 (-1.0 to +1.0 ns), each from 15 ns before its REF_D edge to 25 ns after;
+* the last 10 ns of the window show whether its charge has settled
+let half = vdv/2
+let k = 3
+while k < 24
+  let ta = 5n + k*40n
+  let tb = ta + 40n
+  let tc = tb - 10n
+  let edge = k + 1
+  meas tran qea find v(qe) at=$&ta > /dev/null
+  meas tran qeb find v(qe) at=$&tb > /dev/null
+  meas tran qec find v(qe) at=$&tc > /dev/null
+  meas tran err trig v(refde) val=$&half rise=$&edge targ v(fbe) val=$&half rise=$&edge > /dev/null
+  let err_ps = err*1e12
+  let q_fc = (qeb-qea)*1e3
+  let tail_fc = (qeb-qec)*1e3
+  echo "period $&k $&err_ps $&q_fc $&tail_fc" >> cp_slope.txt
+  let k = k + 1
+end
 .endc
 .end

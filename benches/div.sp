@@ -2,6 +2,7 @@
 * div.sp  feedback divider bench
 *------------------------------------------------------------------------------
 * Prints div4_fmax_ok, div4_ok_3g6, n24/n28/n32_from_*, fb_duty_*_pct, nsel_change_ok, div_pass.
+* Every copy's HOLD is low; the hold and its release are bench div_hold's.
 .param vdd=1.8
 * tck: div678 CLK period, 450 MHz = 1.8 GHz / 4, the top of its input range
 .param tck=2.2222n
@@ -18,14 +19,16 @@ VC18 ck18s 0 PULSE({vdd} 0 {tda} 40p 40p {0.5/1.8g-40p} {1/1.8g} 100)
 VC36 ck36s 0 PULSE({vdd} 0 {tda} 40p 40p {0.5/3.6g-40p} {1/3.6g} 100)
 XD18 ck18s 0 0 vdd vdd ck18 sky130_fd_sc_hd__clkinv_4
 XD36 ck36s 0 0 vdd vdd ck36 sky130_fd_sc_hd__clkinv_4
-XA18 ck18 o18 vdd 0 tspc_div4
-XA36 ck36 o36 vdd 0 tspc_div4
+* copy  CLK  HOLD OUT
+XA18 ck18 0    o18 vdd 0 tspc_div4
+XA36 ck36 0    o36 vdd 0 tspc_div4
 CA18 o18 0 15f
 CA36 o36 0 15f
 
 * (b) div678 clocked at 450 MHz (1.8 GHz / 4, the top of its input range), each copy forced into a
-* start state by .ic on the kit flip-flops' slave latch (a_891_413# = Q, a_1059_315# = not Q); the
-* clock starts low, so the masters follow D and the slaves hold the forced state until the first edge.
+* start state by .ic on the kit flip-flops' slave latch (dfrtp: a_1108_47# = Q, a_1283_21# = not Q);
+* the clock starts low, so the masters follow D and the slaves hold the forced state until the first
+* edge.
 * Each copy's clock comes from a 100 ps-edge pulse through a kit clock inverter of its own.
 VCK cks 0 PULSE({vdd} 0 {tdb} 100p 100p {tck/2-100p} {tck})
 XDB1 cks 0 0 vdd vdd ck1 sky130_fd_sc_hd__clkinv_4
@@ -33,12 +36,12 @@ XDB2 cks 0 0 vdd vdd ck2 sky130_fd_sc_hd__clkinv_4
 XDB3 cks 0 0 vdd vdd ck3 sky130_fd_sc_hd__clkinv_4
 XDB4 cks 0 0 vdd vdd ck4 sky130_fd_sc_hd__clkinv_4
 XDB5 cks 0 0 vdd vdd ck5 sky130_fd_sc_hd__clkinv_4
-* copy          CLK NSEL0 NSEL1 FB
-XB1 ck1 0    0    fb1 vdd 0 div678
-XB2 ck2 0    0    fb2 vdd 0 div678
-XB3 ck3 vdd  0    fb3 vdd 0 div678
-XB4 ck4 0    vdd  fb4 vdd 0 div678
-XB5 ck5 vdd  vdd  fb5 vdd 0 div678
+* copy CLK HOLD NSEL0 NSEL1 FB
+XB1 ck1 0    0    0    fb1 vdd 0 div678
+XB2 ck2 0    0    0    fb2 vdd 0 div678
+XB3 ck3 0    vdd  0    fb3 vdd 0 div678
+XB4 ck4 0    0    vdd  fb4 vdd 0 div678
+XB5 ck5 0    vdd  vdd  fb5 vdd 0 div678
 .subckt fbload FB
 * the PFD input and the logic's FB-domain flip-flops, as a lump
 C1 FB 0 10f
@@ -64,26 +67,26 @@ XS1 fbc1 req1 0 0 vdd vdd nsc1 sky130_fd_sc_hd__dfxtp_1
 XS2 fbc2 req2 0 0 vdd vdd nsc2 sky130_fd_sc_hd__dfxtp_1
 XDC1 cks 0 0 vdd vdd ckc1 sky130_fd_sc_hd__clkinv_4
 XDC2 cks 0 0 vdd vdd ckc2 sky130_fd_sc_hd__clkinv_4
-XC1 ckc1 0 nsc1 fbc1 vdd 0 div678
-XC2 ckc2 0 nsc2 fbc2 vdd 0 div678
+XC1 ckc1 0 0 nsc1 fbc1 vdd 0 div678
+XC2 ckc2 0 0 nsc2 fbc2 vdd 0 div678
 XL8 fbc1 fbload
 XL9 fbc2 fbload
 
 * forced start states (slave latch of each kit flip-flop)
-.ic v(xb1.xfb.a_891_413#)={vdd} v(xb1.xfb.a_1059_315#)=0 v(xb1.xf2.a_891_413#)={vdd} v(xb1.xf2.a_1059_315#)=0
-+ v(xb1.xf1.a_891_413#)={vdd} v(xb1.xf1.a_1059_315#)=0 v(xb1.xf0.a_891_413#)=0 v(xb1.xf0.a_1059_315#)={vdd}
-.ic v(xb2.xfb.a_891_413#)={vdd} v(xb2.xfb.a_1059_315#)=0 v(xb2.xf2.a_891_413#)={vdd} v(xb2.xf2.a_1059_315#)=0
-+ v(xb2.xf1.a_891_413#)={vdd} v(xb2.xf1.a_1059_315#)=0 v(xb2.xf0.a_891_413#)={vdd} v(xb2.xf0.a_1059_315#)=0
-.ic v(xb3.xfb.a_891_413#)={vdd} v(xb3.xfb.a_1059_315#)=0 v(xb3.xf2.a_891_413#)={vdd} v(xb3.xf2.a_1059_315#)=0
-+ v(xb3.xf1.a_891_413#)={vdd} v(xb3.xf1.a_1059_315#)=0 v(xb3.xf0.a_891_413#)={vdd} v(xb3.xf0.a_1059_315#)=0
-.ic v(xb4.xfb.a_891_413#)={vdd} v(xb4.xfb.a_1059_315#)=0 v(xb4.xf2.a_891_413#)=0 v(xb4.xf2.a_1059_315#)={vdd}
-+ v(xb4.xf1.a_891_413#)=0 v(xb4.xf1.a_1059_315#)={vdd} v(xb4.xf0.a_891_413#)=0 v(xb4.xf0.a_1059_315#)={vdd}
-.ic v(xb5.xfb.a_891_413#)=0 v(xb5.xfb.a_1059_315#)={vdd} v(xb5.xf2.a_891_413#)={vdd} v(xb5.xf2.a_1059_315#)=0
-+ v(xb5.xf1.a_891_413#)={vdd} v(xb5.xf1.a_1059_315#)=0 v(xb5.xf0.a_891_413#)={vdd} v(xb5.xf0.a_1059_315#)=0
-.ic v(xc1.xfb.a_891_413#)=0 v(xc1.xfb.a_1059_315#)={vdd} v(xc1.xf2.a_891_413#)=0 v(xc1.xf2.a_1059_315#)={vdd}
-+ v(xc1.xf1.a_891_413#)=0 v(xc1.xf1.a_1059_315#)={vdd} v(xc1.xf0.a_891_413#)=0 v(xc1.xf0.a_1059_315#)={vdd}
-.ic v(xc2.xfb.a_891_413#)=0 v(xc2.xfb.a_1059_315#)={vdd} v(xc2.xf2.a_891_413#)=0 v(xc2.xf2.a_1059_315#)={vdd}
-+ v(xc2.xf1.a_891_413#)=0 v(xc2.xf1.a_1059_315#)={vdd} v(xc2.xf0.a_891_413#)=0 v(xc2.xf0.a_1059_315#)={vdd}
+.ic v(xb1.xfb.a_1108_47#)={vdd} v(xb1.xfb.a_1283_21#)=0 v(xb1.xf2.a_1108_47#)={vdd} v(xb1.xf2.a_1283_21#)=0
++ v(xb1.xf1.a_1108_47#)={vdd} v(xb1.xf1.a_1283_21#)=0 v(xb1.xf0.a_1108_47#)=0 v(xb1.xf0.a_1283_21#)={vdd}
+.ic v(xb2.xfb.a_1108_47#)={vdd} v(xb2.xfb.a_1283_21#)=0 v(xb2.xf2.a_1108_47#)={vdd} v(xb2.xf2.a_1283_21#)=0
++ v(xb2.xf1.a_1108_47#)={vdd} v(xb2.xf1.a_1283_21#)=0 v(xb2.xf0.a_1108_47#)={vdd} v(xb2.xf0.a_1283_21#)=0
+.ic v(xb3.xfb.a_1108_47#)={vdd} v(xb3.xfb.a_1283_21#)=0 v(xb3.xf2.a_1108_47#)={vdd} v(xb3.xf2.a_1283_21#)=0
++ v(xb3.xf1.a_1108_47#)={vdd} v(xb3.xf1.a_1283_21#)=0 v(xb3.xf0.a_1108_47#)={vdd} v(xb3.xf0.a_1283_21#)=0
+.ic v(xb4.xfb.a_1108_47#)={vdd} v(xb4.xfb.a_1283_21#)=0 v(xb4.xf2.a_1108_47#)=0 v(xb4.xf2.a_1283_21#)={vdd}
++ v(xb4.xf1.a_1108_47#)=0 v(xb4.xf1.a_1283_21#)={vdd} v(xb4.xf0.a_1108_47#)=0 v(xb4.xf0.a_1283_21#)={vdd}
+.ic v(xb5.xfb.a_1108_47#)=0 v(xb5.xfb.a_1283_21#)={vdd} v(xb5.xf2.a_1108_47#)={vdd} v(xb5.xf2.a_1283_21#)=0
++ v(xb5.xf1.a_1108_47#)={vdd} v(xb5.xf1.a_1283_21#)=0 v(xb5.xf0.a_1108_47#)={vdd} v(xb5.xf0.a_1283_21#)=0
+.ic v(xc1.xfb.a_1108_47#)=0 v(xc1.xfb.a_1283_21#)={vdd} v(xc1.xf2.a_1108_47#)=0 v(xc1.xf2.a_1283_21#)={vdd}
++ v(xc1.xf1.a_1108_47#)=0 v(xc1.xf1.a_1283_21#)={vdd} v(xc1.xf0.a_1108_47#)=0 v(xc1.xf0.a_1283_21#)={vdd}
+.ic v(xc2.xfb.a_1108_47#)=0 v(xc2.xfb.a_1283_21#)={vdd} v(xc2.xf2.a_1108_47#)=0 v(xc2.xf2.a_1283_21#)={vdd}
++ v(xc2.xf1.a_1108_47#)=0 v(xc2.xf1.a_1283_21#)={vdd} v(xc2.xf0.a_1108_47#)=0 v(xc2.xf0.a_1283_21#)={vdd}
 .ic v(xs1.a_891_413#)={vdd} v(xs1.a_1059_315#)=0 v(xs2.a_891_413#)=0 v(xs2.a_1059_315#)={vdd}
 
 .control

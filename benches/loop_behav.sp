@@ -4,7 +4,12 @@
 * behavioural PLL loop: lock at N = 32 from VC_MID
 * The analog top (spice/pll.spice, spice/vco.spice) on the behavioural leaves (behav/): no
 * transistor models, so it runs on plain ngspice without the kit. It starts with VCTRL = VC1 =
-* VC_MID (VC_FORCE = 1 for the first 0.2 us), then closes the loop with CP_EN = 1. At each REF_D
+* VC_MID (VC_FORCE = 1, CP_EN = 0), then closes the loop on REF_D's edges as the sequencer does:
+* VC_FORCE low and DIV_HOLD high for one REF cycle (CLOSE, from the edge at 191.6 ns), then
+* DIV_HOLD low (231.6 ns). pll_core retimes DIV_HOLD on REF_D, so the dividers are held from
+* 231.6 ns and released on the edge at 271.6 ns; CP_EN rises on that releasing edge, when FB's
+* first rise (about 2 ns later) clears the UP that the edge sets in the PFD (CP_EN on a REF cycle
+* earlier, with the dividers held, pumps UP for a whole cycle: doc/failures.md). At each REF_D
 * rising edge the phase error is t(first FB rising edge after REF_D - T/2) - t(REF_D rising edge);
 * lock is |error| < 50 ps for 32 REF edges in a row. 5.5 us at 20 ps steps, ~110 s on one thread.
 * Figures: locked, lock_us (the first of those 32 edges), vctrl_v (mean VCTRL over the last REF
@@ -24,6 +29,7 @@
 .include ../behav/pbuf_drv.spice
 .include ../behav/tspc_div4.spice
 .include ../behav/div678.spice
+.include ../behav/kit_cells.spice
 * the levels above, as the transistor decks use them
 .include ../spice/vco.spice
 .include ../spice/pll.spice
@@ -54,9 +60,8 @@
 
 VDD vdd 0 {vdd}
 * REF: 25 MHz, 50 % duty, first rising edge at 27.5 ns, 200 ps edges through 100 Ohm into the REF
-* net's 50 fF; the deck runs without the kit, so a resistor stands for the driver. The divider's
-* first FB edge comes at ~1.4 ns, before any REF_D edge, so the PFD takes FB as leading from the
-* start; with this REF phase FB leads REF_D by ~5 ns (45 deg) when the loop closes at 0.2 us.
+* net's 50 fF; the deck runs without the kit, so a resistor stands for the driver. REF_D rises
+* 4 ns after REF, at 31.5 ns + k 40 ns.
 VREF refs 0 pulse(0 {vdd} 27.5n 200p 200p {0.5/fref - 200p} {1/fref})
 RREF refs ref 100
 CREF ref 0 50f
@@ -74,20 +79,24 @@ VI6 i6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 * NSEL = 2: N = 4 * 8 = 32
 VN0 ns0 0 0
 VN1 ns1 0 {vdd}
-VEN cpen 0 {vdd}
+* the sequencer's registered outputs, 0.5 ns after REF_D's edges at 191.6 ns (CLOSE), 231.6 ns
+* (DIV_HOLD low) and 271.6 ns (CP_EN high, on the release)
+VEN cpen 0 pwl(0 0 272n 0 272.1n {vdd})
 VFU fu 0 0
 VFD fd 0 0
 VTS ts 0 0
-* VC_FORCE = 1 for the first 0.2 us, then 0
-VVF vcf 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+VVF vcf 0 pwl(0 {vdd} 192n {vdd} 192.1n 0)
+VDH dh 0 pwl(0 0 192n 0 192.1n {vdd} 232n {vdd} 232.1n 0)
+* TAIL_HOLD = 1 for the first 0.1 us (the logic's BIAS_WAIT, shortened), then 0
+VTH th 0 pwl(0 {vdd} 0.1u {vdd} 0.1002u 0)
 
-XPLL ref b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 i6 ns0 ns1 cpen fu fd vcf ts
+XPLL ref b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 i6 ns0 ns1 cpen fu fd vcf ts dh th
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vclow vchigh vctrl vdd 0 pll
 
 .option method=trap
 .control
 set num_threads=1
-save v(xpll.ref_d) v(fb) v(vctrl)
+save v(xpll.ref_d) v(fb) v(vctrl) v(xpll.hold) v(cpen)
 * 20 ps steps: the XSPICE bridges place each digital edge on the next time step, so 20 ps bounds
 * that error below the 50 ps lock criterion (62 steps per 800 MHz cycle)
 tran 20p 5.5u 0 20p

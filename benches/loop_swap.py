@@ -11,7 +11,7 @@ by its leaf netlist (build/xschem/BLOCK.spice; `vco` stands for ring, conv and p
 spice/vco.spice), loads the kit's models at the corner (default tt) and its standard cells, and
 runs it with ngspice in OUTDIR. It prints the deck's figures (locked, lock_us, ...) and the run
 time. This is the bring-up path of the loop (swap one block at a time); the sign-off bench of the
-whole transistor loop is `lock` (model/run.py).
+whole transistor loop is `lock` (benches/run.py).
 """
 import os
 import re
@@ -38,6 +38,8 @@ def main():
 
     def swap(m):
         name = m.group(1)
+        if name == "kit_cells":
+            return "* kit cells: the kit's own, included above"
         if name == "vco" and "vco" in blocks:
             inc = [os.path.join(ROOT, "build", "xschem", l + ".spice") for l in VCO_LEAVES]
             inc.append(os.path.join(ROOT, "spice", "vco.spice"))

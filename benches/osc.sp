@@ -1,10 +1,11 @@
 *------------------------------------------------------------------------------
 * osc.sp  oscillator bands over the VCTRL window
 *------------------------------------------------------------------------------
-* The ring is started by a 0.3 ns pulse into O0P: left to start from round-off it took up to
-* 34 ns, past its first window.
+* Each run starts the ring from .ic (O0P and O0N 5 mV apart), as the logic's BIAS_WAIT holds
+* TAIL_HOLD high until osc_hold: the start's kick on VBNF decays through the hold in about 40-60 ns
+* instead of the filter's 2 us, and the windows open 5 ns after the hold does. VCTRL's steps
+* between levels still kick VBNF (the tails' Cgd); vkick reads V(VBNF) - V(IB_RING) each window.
 * The monitor's trips read about 0.5 mV outside the static ones at the 10 mV/us ramp.
-* Frequencies sit with the tails' kick on VBNF, which decays only with its ~3 us filter.
 .include $ROOT/spice/vco.spice
 
 VDD vdd 0 {vdd}
@@ -19,12 +20,15 @@ IDIB vdd ib 0
 * oscillating state, from where Newton can run off to a spurious far solution of the 2.4 Mohm poly
 * resistor's model (V(VBNF) ~ 1e14 V); the shunts remove it and move no node by more than uV
 .option rshunt=1e12
+* truncation-error tolerance twice ngspice's 7, as the loop benches' band decks: about a fifth less
+* CPU, the ring 0.025 % slower (loaded ring, ff_cold, band 6)
+.option trtol=14
 VC vctrl 0 PWL(0 0.85 1 0.85)
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
 * lane stand-ins
 CL0 ph0 0 150f
 CL1 ph1 0 150f
@@ -34,8 +38,11 @@ CL4 ph4 0 150f
 CL5 ph5 0 150f
 CL6 ph6 0 150f
 CL7 ph7 0 150f
-* start-up kick, bench only
-IKICK 0 xvco.o0p pulse(0 200u 0 50p 50p 200p 1)
+* TAIL_HOLD from a kit inverter, high from 0 until osc_hold (set below)
+VTHI holdi 0 PWL(0 0 150n 0 150.2n {vdd})
+XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
+* start: one ring pair 5 mV apart near its balanced level
+.ic v(xvco.o0p)={vdd-0.4475} v(xvco.o0n)={vdd-0.4525}
 * window monitor, into the logic's synchronizer flops
 XMON vctrl ibmon vclow vchigh vdd 0 vc_mon
 XSYL 0 vclow 0 0 vdd vdd lowsync sky130_fd_sc_hd__dfxtp_1
@@ -47,8 +54,7 @@ save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf) v
 let vdv = @vdd[dc]
 let vscale = vdv/1.8
 * levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
-* of the last two bands (osc_t1b); window starts and segment ends; start-up allowance in cycles (8
-* for band 0, then the last band's start-up + 4, at least 5); cycles a window (osc_cyc)
+* of the last two bands (osc_t1b); window starts and segment ends; cycles a window (osc_cyc)
 let osc_lev = vector(5)
 let osc_lev[0] = 0.55*vscale
 let osc_lev[2] = 0.85
@@ -71,7 +77,6 @@ let osc_set[4] = 1.7e-9
 let osc_ts = vector(5)
 let osc_tend = vector(5)
 let osc_f085 = vector(16)
-let osc_ncyc = 8
 let osc_cyc = 3
 let osc_cross = 2*osc_cyc + 1
 let osc_seg = osc_cyc + 0.6
@@ -113,7 +118,17 @@ alter v.xvco.viring dc = 0
 *------------------------------------------------------------------------------
 * bands
 *------------------------------------------------------------------------------
+* hold: TAIL_HOLD falls at osc_hold through a 0.2 ns input edge; the first window opens
+* osc_open after it. At 90 ns, as the loop decks open it, the start's kick is down to about
+* 0.14, 0.22 and 0.09 mV (tt, ss_hot, ff_cold: 1.1 mV decaying in 43, 56 and 36 ns through the
+* hold), 0.05-0.1 % of f; 150 ns took the bench to 26-37 minutes a corner. The opening dips
+* IB_RING by about 30 mV; it is back within 0.03 mV 5 ns later (ss_hot), VBNF within 0.01 mV.
+let osc_hold = 90e-9
+let osc_open = 5e-9
+let hr = osc_hold + 0.2e-9
+alter @vthi[pwl] = [ 0 0 $&osc_hold 0 $&hr $&vdv ]
 echo "# vdd $&vdv" > osc_raw.txt
+echo "# hold $&osc_hold" >> osc_raw.txt
 echo "# trip trip_lo trip_hi release_lo release_hi edges" >> osc_raw.txt
 let tlo = osc_trip[0]
 let thi = osc_trip[1]
@@ -134,8 +149,8 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&b1v
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
-  * windows: level 0 after the start-up allowance; later ones 1.5 or 3 ns after VCTRL's step
-  let osc_ts[0] = osc_ncyc*osc_te[0]
+  * windows: level 0 osc_open after the hold opens; later ones 1.7 or 3.2 ns after VCTRL's step
+  let osc_ts[0] = osc_hold + osc_open
   let osc_tend[0] = osc_ts[0] + osc_seg*osc_te[0]
   foreach k 1 2 3 4
     let osc_ts[$k] = osc_tend[$k - 1] + osc_set[$k]
@@ -163,11 +178,7 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vkick = v(xvco.xring.vbnf) - v(ib)
   meas tran tst when vd=0.2 rise=1 > /dev/null
   foreach k 0 1 2 3 4
-    if $k eq 0
-      let tds = tst + 3*osc_te[0]
-    else
-      let tds = osc_ts[$k]
-    end
+    let tds = osc_ts[$k]
     let tse = osc_tend[$k]
     meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
     meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
@@ -188,10 +199,6 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $k eq 2
       let osc_f085[$bnd] = osc_cyc/(tn - t1)
     end
-  end
-  let osc_ncyc = tst/osc_t1b[0] + 4
-  if osc_ncyc lt 5
-    let osc_ncyc = 5
   end
   destroy $curplot
 end
@@ -214,7 +221,8 @@ alter vb1 dc = $&b1v
 alter vb2 dc = $&b2v
 alter vb3 dc = $&b3v
 let tp = 1.02/osc_f085[bs]
-let e0 = (osc_ncyc + osc_seg)*tp
+let tds = osc_hold + osc_open
+let e0 = tds + osc_seg*tp
 alter @vc[pwl] = [ 0 0.85 $&e0 0.85 ]
 let tstep = tp/50
 foreach di 1e-6 -1e-6
@@ -222,7 +230,6 @@ foreach di 1e-6 -1e-6
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 3*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
   meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
@@ -248,7 +255,6 @@ foreach dv 10e-3 -10e-3
   tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tst when vd=0.2 rise=1 > /dev/null
-  let tds = tst + 3*tp
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
   meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null

@@ -2,10 +2,12 @@
 * osc_div.sp  divider counting the extreme bands
 *------------------------------------------------------------------------------
 * The vco as in osc (bias_cgm, 150 fF on each phase) with DIVCLK driving tspc_div4 and div678 at
-* NSEL = 2 (/8), i.e. /32 in all. Two runs from the DC operating point: BAND 0 at VCTRL = 0 (the
-* fastest the ring can go) and BAND 15 at VCTRL = VDD (the slowest). In each, the ring's frequency
-* from 64 zero crossings of O0P-O0N (32 periods) that start at FB's 3rd rise, and FB's frequency from
-* its 3rd to 4th rise; div_ok_fast / div_ok_slow = 1 when 32 f_FB is within 0.5 % of f_ring.
+* NSEL = 2 (/8), i.e. /32 in all. Two runs, each started from .ic (one ring pair 5 mV apart) with
+* TAIL_HOLD high until 20 ns: BAND 0 at VCTRL = 0 (the fastest the ring can go) and BAND 15 at
+* VCTRL = VDD (the slowest). In each, the ring's frequency from 64 zero crossings of O0P-O0N (32
+* periods) that start at FB's 3rd rise, and FB's frequency from its 3rd to 4th rise; div_ok_fast /
+* div_ok_slow = 1 when 32 f_FB is within 0.5 % of f_ring.
+* HOLD is low on both dividers (counting).
 .include $ROOT/spice/vco.spice
 VDD vdd 0 {vdd}
 XBIAS ibcp ibugb ibr ibmon vdd 0 bias_cgm
@@ -19,7 +21,11 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ibr ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XVCO vctrl b0 b1 b2 b3 ibr hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+* TAIL_HOLD from a kit inverter; the count starts at FB's 3rd rise (after 60 ns)
+VTHI holdi 0 PWL(0 0 20n 0 20.2n {vdd})
+XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
+.ic v(xvco.o0p)={vdd-0.4475} v(xvco.o0n)={vdd-0.4525}
 CL0 ph0 0 150f
 CL1 ph1 0 150f
 CL2 ph2 0 150f
@@ -28,10 +34,10 @@ CL4 ph4 0 150f
 CL5 ph5 0 150f
 CL6 ph6 0 150f
 CL7 ph7 0 150f
-XD4 divclk d4 vdd 0 tspc_div4
+XD4 divclk 0 d4 vdd 0 tspc_div4
 VN0 nsel0 0 0
 VN1 nsel1 0 {vdd}
-XD678 d4 nsel0 nsel1 fb vdd 0 div678
+XD678 d4 0 nsel0 nsel1 fb vdd 0 div678
 * the PFD's input
 CFB fb 0 10f
 .control

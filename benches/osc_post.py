@@ -11,7 +11,9 @@ outputs over the ramp (four without a glitch).
 Each band row holds, for one VCTRL level, the times of the 1st, 3rd and (2n+1)th zero crossings of
 O0P-O0N after the window's start (n cycles, from the line "# cycles n" ahead of the rows), the
 window's start and its segment's end, the ring's mean supply current and IB_RING over those n cycles,
-and the start-up time (|O0P-O0N| first at 0.2 V).
+the start-up time (|O0P-O0N| first at 0.2 V) and V(VBNF) - V(IB_RING) over the window. The line
+"# hold t" gives the time at which TAIL_HOLD falls: a ring that has not started by a quarter of it
+fails its window.
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
 The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA and with VDD +-10 mV (VCTRL held
@@ -52,8 +54,8 @@ def overlap(lo, hi):
 
 def read(path):
     """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
-    raw = {'vdd': None, 'trip': None, 'cycles': None, 'band': {}, 'level': {}, 'dib': {}, 'dvdd': {},
-           'startup': [], 'kick': [], 'unclean': []}
+    raw = {'vdd': None, 'trip': None, 'cycles': None, 'hold': None, 'band': {}, 'level': {},
+           'dib': {}, 'dvdd': {}, 'startup': [], 'kick': [], 'kick_open': [], 'unclean': []}
     with open(path) as fh:
         for line in fh:
             f = line.split()
@@ -64,6 +66,8 @@ def read(path):
                     raw['vdd'] = float(f[2])
                 if len(f) >= 3 and f[1] == 'cycles':
                     raw['cycles'] = int(float(f[2]))
+                if len(f) >= 3 and f[1] == 'hold':
+                    raw['hold'] = float(f[2])
                 continue
             if f[0] == 'trip':
                 raw['trip'] = tuple(map(float, f[1:5]))
@@ -83,15 +87,23 @@ def read(path):
             b, k = int(float(f[0])), int(float(f[1]))
             vctrl = float(f[2])
             t1, t2, tn, tds, tse, ir, ib, tst = map(float, f[3:11])
-            raw['kick'].append(float(f[11]) if len(f) > 11 else 0.0)
+            if len(f) < 12:
+                raise ValueError('no V(VBNF) - V(IB_RING) in row %r of %s' % (line.strip(), path))
+            raw['kick'].append(float(f[11]))
+            if k == 0:
+                raw['kick_open'].append(float(f[11]))
             per = (tn - t1) / cycles
-            # the window must end inside its segment, and its first cycle be settled (0.5 %)
-            if tn > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per:
+            # the window must end inside its segment, and its first cycle be settled (0.5 %);
+            # the ring must have started with margin before the hold opened
+            late = raw['hold'] is None or tst > 0.25 * raw['hold']
+            if tn > tse or t1 < tds or abs((t2 - t1) - per) > 0.005 * per or late:
                 raw['unclean'].append((b, vctrl, tn, tse))
             raw['band'].setdefault(b, {})[k] = (1e-6 / per, ir, ib)
             raw['level'].setdefault(k, set()).add(vctrl)
             raw['startup'].append(tst)
 
+    if raw['hold'] is None:
+        raise ValueError('no "# hold" line in %s' % path)
     trip = raw['trip']
     if trip is None:
         raise ValueError('no trip points in %s' % path)
@@ -128,7 +140,8 @@ def main():
     ok = True
     for b, vctrl, tn, tse in raw['unclean']:
         ok = False
-        print('# band %d level %.3f V: window not clean (tn %.3g > end %.3g or first cycle off)'
+        print('# band %d level %.3f V: window not clean (tn %.3g > end %.3g, first cycle off, '
+              'or the ring not started by a quarter of the hold)'
               % (b, vctrl, tn, tse))
     vdd = raw['vdd']
     if vdd is None:
@@ -168,8 +181,11 @@ def main():
     fig('tune_max_pct', max(100 * (f[b][END_LO] - f[b][END_HI]) / f[b][MID] for b in bands), '%.2f')
     fig('step_max_pct', max(100 * (f[b][MID] / f[b + 1][MID] - 1) for b in bands[:-1]), '%.2f')
     fig('startup_max_ns', 1e9 * max(raw['startup']), '%.2f')
-    # the tails' kick on the filtered tail gate (V(VBNF) - V(IB_RING)), largest over the windows
+    # V(VBNF) - V(IB_RING), largest over the windows, and over the first window after the hold
+    # opens (the start's kick left); later windows add the kicks of VCTRL's steps
     fig('vbnf_kick_max_mv', 1e3 * max(raw['kick'], key=abs), '%.3f')
+    fig('vbnf_open_max_mv', 1e3 * max(raw['kick_open'], key=abs), '%.3f')
+    fig('hold_ns', 1e9 * raw['hold'], '%.1f')
 
     # the band nearest 800 MHz at 0.85 V: its Kvco, df/dVDD, df/dIB_RING, and the ring's power at 800 MHz
     bs = min(bands, key=lambda b: abs(f[b][MID] - 800.0))

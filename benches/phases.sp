@@ -17,7 +17,7 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
 XL0 ph0 vddl 0 lane_load
 XL1 ph1 vddl 0 lane_load
 XL2 ph2 vddl 0 lane_load
@@ -26,8 +26,14 @@ XL4 ph4 vddl 0 lane_load
 XL5 ph5 vddl 0 lane_load
 XL6 ph6 vddl 0 lane_load
 XL7 ph7 vddl 0 lane_load
-* DIVCLK into the divider's first stage, as in the PLL
-XD4 divclk clk4 vdd 0 tspc_div4
+* TAIL_HOLD from a kit inverter, high from 0 until 4 ns: the ring, started from .ic on one pair
+* 5 mV apart, runs within 1 ns. Spacing and duty do not see the tail filter's slow kick (about 1 mV
+* left at 4 ns, 2 us to decay), so the hold is not kept until the filter settles.
+VTHI holdi 0 PWL(0 0 4n 0 4.2n {vdd})
+XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
+.ic v(xvco.o0p)={vdd-0.4475} v(xvco.o0n)={vdd-0.4525}
+* DIVCLK into the divider's first stage, as in the PLL (HOLD low: counting)
+XD4 divclk 0 clk4 vdd 0 tspc_div4
 
 * 1 Tohm shunts keep Newton off the poly resistor's spurious far solution (as in osc)
 .option rshunt=1e12
@@ -40,8 +46,8 @@ let vmid = 0.85*vdv/1.8
 let ftarget = 800e6
 
 * Tuning: band 2 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
-* more than 4 % at VC_MID is stepped once at a time. Each try starts from the DC point, where the
-* ring starts alone on its mismatch; 2 ns after O0P - O0N first reaches 0.2 V it runs 4 cycles at
+* more than 4 % at VC_MID is stepped once at a time. Each try starts from the .ic; 2 ns after
+* O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, it runs 4 cycles at
 * VC_MID, then 4 more from 2 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
 * line through the two points. The ring's period settles within a cycle of its start.
 * The step comes at 16 ns, and later where a start-up runs the first window past it (a retry).
@@ -70,6 +76,9 @@ while tuned eq 0
   let vd = v(xvco.o0p) - v(xvco.o0n)
   meas tran tstart when vd=0.2 rise=1 > /dev/null
   let tda = tstart + 2n
+  if tda lt 6n
+    let tda = 6n
+  end
   meas tran ta1 when vd=0 cross=1 td=$&tda > /dev/null
   meas tran ta5 when vd=0 cross=9 td=$&tda > /dev/null
   meas tran tb1 when vd=0 cross=1 td=$&tdb > /dev/null
@@ -120,10 +129,14 @@ let vtune = vmid + (ftarget - fa)*(vlow - vmid)/(fb - fa)
 let tstart_tune_ns = tstart*1e9
 print band vtune tstart_tune_ns
 
-* measuring run: start-up, 3 ns to settle, then at least 17 cycles
+* measuring run: start-up, 3 ns to settle (and 3 ns after the hold opens), then at least 17 cycles
 * The stop is rounded up to a whole ns: a stop a hair past the last step (tstart + 26 ns as printed)
 * left a 3e-24 s step there and "timestep too small" (samples 17 and 18 at ss_hot).
-let tstop = 1n*ceil((tstart + 26n)/1n)
+let tfirst = tstart + 3n
+if tfirst lt 7n
+  let tfirst = 7n
+end
+let tstop = 1n*ceil((tfirst + 23n)/1n)
 alter @vc[pwl] = [ 0 $&vtune 1 $&vtune ]
 save v(xl0.t4) v(xl1.t4) v(xl2.t4) v(xl3.t4) v(xl4.t4) v(xl5.t4) v(xl6.t4) v(xl7.t4) v(xvco.o0p) v(xvco.o0n) v(xvco.o1p) v(xvco.o1n) v(xvco.o2p) v(xvco.o2n) v(xvco.o3p) v(xvco.o3n) i(vdd)
 * trap at 5 ps (250 steps a cycle) agreed with Gear at 2.5 ps within 0.01 ps of spacing error and
@@ -132,6 +145,9 @@ tran 5p $&tstop 0 5p
 let vd = v(xvco.o0p) - v(xvco.o0n)
 meas tran tstart when vd=0.2 rise=1 > /dev/null
 let tmeas = tstart + 3n
+if tmeas lt 7n
+  let tmeas = 7n
+end
 meas tran t1 when vd=0 rise=1 td=$&tmeas > /dev/null
 meas tran t17 when vd=0 rise=17 td=$&tmeas > /dev/null
 meas tran iv avg i(vdd) from=$&t1 to=$&t17 > /dev/null

@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop, W1-W6 in the calibrated loop; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -26,12 +26,14 @@ case stands in ``signoff/pending``.
        race of gate delays.
      - serious
      - ``noc`` delays REF by t_d into REF_D, so every pulse within ±1 ns lies inside φ2.
-     - Own bench ``noc`` (CI at tt): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
-       and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. Bench ``spur``
-       (own figures, held runs at N = 32, the worst N at every corner when all three ran them):
-       -38.8 to -42.1 dBc with the static error held at ±1 ns at tt and ss_hot, -28.6 and
-       -29.5 dBc at ff_cold (CI run of commit 82d8e7b), which stays open
-       (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
+     - Own bench ``noc`` (own row noc_pass in CI at every corner): noc_pass = 1 at tt, ss_hot and ff_cold with the wire loads
+       and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur
+       bench's runs held at ±1 ns (own figures, N = 32, the worst N at every corner when all
+       three ran them; ``make spur-held``, outside CI since the CI run outgrew its time):
+       -38.8 to -42.1 dBc at tt and ss_hot (CI run of commit 82d8e7b); at ff_cold -28.6 and
+       -29.5 dBc then, -34.5 dBc at +1 ns (settled) and -38.1 dBc at -1 ns (not settled within
+       160 REF periods) in ``signoff sim spur --corner ff_cold --at n=32`` of commit 3cb6922;
+       open (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
        gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,
        775-815 kHz without it, so the row bandwidth fails (signoff's fault check in the CI run of
@@ -66,15 +68,15 @@ case stands in ``signoff/pending``.
        divider.
      - serious
      - REF watchdog (logic); the divider counts every band at VCTRL = 0 and VDD.
-     - Own bench ``osc_div`` (CI at tt): band 0 at VCTRL = 0 (1251.5 MHz) and band 15 at VDD
-       (371 MHz) divided by exactly 32. Bench ``logic``: REF stops and returns, FB stops.
+     - Own bench ``osc_div`` (own rows div_ok_fast, div_ok_slow in CI at every corner): band 0
+       at VCTRL = 0 (1251.5 MHz) and band 15 at VDD (371 MHz) divided by exactly 32. Bench ``logic``: REF stops and returns, FB stops.
    * - R7
      - N or registers changed while running; reset mid-sequence.
      - moderate
      - The divider starts itself from every state and takes NSEL at terminal count; shadow
        registers (logic).
-     - Own bench ``div`` (CI at tt): div_pass = 1 at tt, ss_hot, ff_cold. Bench ``logic``: N
-       changed while locked, reset during trim, illegal NSEL.
+     - Own bench ``div`` (own row div_pass in CI at every corner): div_pass = 1 at tt, ss_hot,
+       ff_cold. Bench ``logic``: N changed while locked, reset during trim, illegal NSEL.
    * - R8
      - Bias-line noise missing from the jitter budget.
      - moderate
@@ -135,6 +137,8 @@ case stands in ``signoff/pending``.
      - The lock bench does not use two runs and starts phase-aligned from an ideal source.
      - serious
      - Two-run lock bench, at least 2 ns of error at the close, REF from a kit inverter.
+       Since the dividers are released on REF_D (W5) the close error is their latency, 1.48 to
+       2.09 ns, under 2 ns at tt and ff_cold (``signoff/pending``, lock-close-error).
      - Bench ``lock`` (section 2); ``make lock-long``.
    * - V4
      - The band rows' window is neither the window's ends nor the monitor's.
@@ -148,12 +152,14 @@ case stands in ``signoff/pending``.
    * - V5
      - The steps windows do not fit CI.
      - moderate
-     - Steps from the settling run's voltages, 30 REF edges, one run a step; the ring's tail
-       filter held until the ring runs and the ring put on N·fref first; lane trunks lumped,
-       checked against the trunk at each corner.
-     - Bench ``steps`` in CI at three corners (CI run of commit 4295a0d): phase step 19.3, 12.6,
-       13.2 %; frequency step 19.3, 11.0, 29.2 % at tt, ss_hot, ff_cold (ff_cold pending); lumped
-       lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
+     - Steps from the settling run's voltages as they are, 30 REF edges, one run a step; the
+       ring's tail filter held by TAIL_HOLD until the ring runs; lane trunks lumped, checked
+       against the trunk at each corner.
+     - Bench ``steps`` in CI at three corners (clean-clone CI run here of commit 52b7f83): phase
+       step 7.68, 7.86, 22.08 % (ff_cold pending, settle_phase); frequency step 4.28, 9.05,
+       6.48 % at tt, ss_hot, ff_cold (19.3, 12.6, 13.2 and 19.3, 11.0, 29.2 % in the CI run of
+       commit 4295a0d); lumped lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
+       CI's time: ``signoff/pending``, ci-time.
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
@@ -172,22 +178,99 @@ case stands in ``signoff/pending``.
      - The ring's tail filter is kicked about 1.3 mV when the ring starts and relaxes over 2 µs,
        so a band read on a short run is 0.2-0.45 % fast of the settled ring.
      - moderate
-     - None in the circuit yet (a switch across XRF during BIAS_WAIT would start it settled); the
-       steps bench holds the filter with a bench switch until the ring runs and puts the ring on
-       N·fref before the step.
-     - Bench ``steps`` (commit 6a3f66c): ring.try0_error_ppm -3345, -2134, -4507 at tt, ss_hot,
-       ff_cold; pending item ``tail-filter-kick``.
+     - A hold switch across the filter's resistor in ``ring`` (MH with its dummy MHD), closed
+       while the logic's TAIL_HOLD is high (reset and BIAS_WAIT); band points are read with the
+       hold closed from 60 ns, when the start's kick on IB_RING has decayed to about 0.07 % of f.
+     - Scratch run at tt, band 3 at VC_MID, hold closed: 807.3 MHz read from 6 ns, 805.5 from
+       50 ns, 804.7 from 150 ns and from 370 ns; with the hold opened at 20 ns it still read
+       806.5 at 370 ns. Bench ``osc`` (vkick figures) at three corners; rows W6 below.
+   * - W1
+     - The phase path's spread comes from the converter's mirrors and slow node, not its pair:
+       58.0 ps mean + 3σ against 8 at ss_hot.
+     - serious
+     - Open: the converter redesign (self-biased AC-coupled inverter, paired phases), ring pairs
+       at L ≥ 0.3 and standard-Vt loads, is the oscillator's next work.
+     - Bench ``phases`` (30 samples at ss_hot) in CI; ``signoff/pending`` (spacing, duty_low,
+       duty_high).
+   * - W2
+     - The ring moves +360, +299, +422 MHz/V with VDD against a Kvco of -270, -203, -319 MHz/V,
+       about 50 ps rms for 1 mV of ripple above fc; the jitter estimate has no supply term.
+     - serious
+     - Open: the V-to-I device and the filter's capacitors referred to one rail, with its own
+       row and a supply term in the jitter budget, are the jitter work's.
+     - ``signoff/pending`` (v2-supply-rejection, jitter).
+   * - W3
+     - The pump's charge per ps of UP pulse read 0.66 and of DN 1.14 of the DC current (tt, code
+       41, scratch run), and the frequency step settled over 46 edges against the model's 26 at
+       ff_cold.
+     - serious
+     - The dummy branch's unity-gain buffer rang into the next REF period (peaking 13-25 dB at
+       18-26 MHz), so a period's charge hung on the pulses before it; its Miller capacitor goes
+       from 0.5 to 2 pF (1.5, 0.7, 2.2 dB). Bench ``cp`` measures charge against pulse width
+       through the ``pfd`` (-1 to +1 ns, 100 ps steps) with ``benches/cp_post.py``. The model
+       carries both slopes and its step responses use the slope of the pulse that acts; the
+       loop benches do not feed it measured slopes yet (open).
+     - Bench ``cp`` (``signoff sim`` at each corner, branch commit 159d014): UP/DN 0.010213 /
+       0.010238, 0.010214 / 0.010223, 0.010261 / 0.010018 fC/ps, 0.24, 0.09, 2.40 % apart (own
+       row ``cp_slope_match``, 5 %); the scratch figures 0.0068 / 0.0117 did not reproduce there.
+       ``model/test_pll.py`` (PulseSlopes). ``signoff/pending`` (cp-up-dn-gain). Bench
+       ``steps``, the third attempt at settle_freq (clean-clone CI run here of commit 52b7f83):
+       frequency step 4.28, 9.05, 6.48 % at tt, ss_hot, ff_cold against 19.3, 11.0, 29.2 %
+       before.
+   * - W4
+     - The logic trimmed to 215 counts and the model to 235, so the bandwidth row judged a pump
+       about 9 % stronger than the logic sets.
+     - serious
+     - The target is computed once by the model from the tt measurements (C2 with its
+       parasitics, α, C_trim) and generated into ``rtl/icp_trim_target.svh`` (``make
+       trim-target``); the model's trim reads it back, starts from the registers' reset code,
+       and the model bench prints the target its own corner gives beside it; the lock, spur and
+       steps benches set their code by the same trim on their own measurements.
+     - Bench ``logic``: failures 0, 21 scenarios, the RTL's code equal to the model's on the
+       same counts at tt, ss_hot and ff_cold (codes 45, 66-67, 33-34). Bench ``model``:
+       trim_target_rtl 235 against trim_target_corner 234.7 at ff_cold, bandwidth 784.2 kHz
+       (``signoff sim`` at ff_cold, N = 32, on the merged tree).
+   * - W5
+     - The divider is not released on REF_D, so the first phase error at CLOSE falls anywhere
+       in 0-40 ns.
+     - serious
+     - HOLD on ``tspc_div4`` and ``div678`` stops both at the terminal count with FB low; a
+       ``sky130_fd_sc_hd__dfxtp_1`` in ``pll_core`` retimes the logic's DIV_HOLD on REF_D, so FB
+       first rises 1.7-2.6 ns after the releasing edge (ss_hot, bench ``div_hold``) and clears
+       the UP that edge set. The lock
+       bench's settling runs close through the sequencer's RTL and that release.
+     - Own bench ``div_hold`` (own row div_hold_ok, release_to_fb_ns, tlat_ns) at three
+       corners; bench ``lock``: the settling run through the sequencer and the release, and a
+       second one whose ring runs fast enough that FB gains 1 ns a period on REF_D (figures
+       ``settling.*``, ``early.*``).
+   * - W6
+     - Figures that do not measure what their rows say: the jitter's ring term, a formula code
+       in the lock bench, CP_EN from a PWL, a settled test that passes a slow tail, a 200 µA kick
+       and a 10 Ω bench switch inside the IP, the steps' secant shift.
+     - serious
+     - The settled test also bounds the drift of the 32 edges (first and last eight within
+       10 ps); the lock bench's code comes from the trim and CP_EN, VC_FORCE, TRIM_SHORT and
+       DIV_HOLD from the sequencer in Icarus; the ring starts from ``.ic`` on one pair with its
+       hold (row K1), no kick or bench switch is left in any deck; ``steps`` starts from the
+       settling run's voltages as they are and prints the open ring's error there
+       (``ring.start_error_ppm``). The jitter's ring term stays open (noise.py).
+     - ``tests/measure_test.py`` (a 40 ps tail over 32 edges does not settle, either sign);
+       benches ``lock``, ``spur`` and ``steps`` in CI; ``signoff/pending`` (jitter, model).
 
 2. Lock bench
 =============
 
-The ``lock`` bench answers R10, S1, V3 and V6 with two runs at N = 32. The settling run keeps the
-bias, non-overlap clocks, detector, pump, filter, reference buffer and window monitor in
+The ``lock`` bench answers R10, S1, V3, V6 and W5 with two runs at N = 32. The settling run keeps
+the bias, non-overlap clocks, detector, pump, filter, reference buffer and window monitor in
 transistors, and replaces the ring and dividers by a phase integrator fitted to the band measured
-in the same bench on the loaded ring; lock detection is the RTL in Icarus through d_cosim. The
-transistor run starts every block in transistors, with the lane loads, from the settling run's
+in the same bench on the loaded ring; the sequencer, the FB counter and lock detection are the RTL
+in Icarus through d_cosim, and the loop closes through the dividers' release on REF_D. The run
+stops at the first check (from 3.2 µs, every 0.4 µs) at which its last 32 errors hold the
+drift-bounded test; beside it run a second settling run whose ring runs 2 % fast, so that FB
+leads REF_D by up to about 5 ns in acquisition (W5, 3.2 µs), and the transistor loop's pre-run.
+The transistor run starts every block in transistors, with the lane loads, from the settling run's
 VCTRL and VC1 and 300 ps from its static offset, for 14 REF cycles. The table below gives what
-each run printed in the CI run of commit 4295a0d (bench ``lock``, schematics).
+each run printed in the clean-clone CI run here of commit 52b7f83 (bench ``lock``, schematics).
 
 .. list-table::
    :header-rows: 1
@@ -197,53 +280,53 @@ each run printed in the CI run of commit 4295a0d (bench ``lock``, schematics).
      - ss_hot
      - ff_cold
    * - Band, pump code
-     - 3, 41
-     - 2, 54
-     - 6, 34
-   * - Error at the close (settling run)
-     - 5.46 ns
-     - 3.96 ns
-     - 6.49 ns
-   * - Settled after the close (settling run)
-     - 4.94 µs
-     - 4.74 µs
-     - 6.81 µs
+     - 3, 46
+     - 2, 65
+     - 6, 32
+   * - Error at the close (settling run; early run)
+     - 1.62; 1.62 ns
+     - 2.09; 2.09 ns
+     - 1.48; 1.58 ns
+   * - Settled after the close, run stopped at (settling run)
+     - 5.68, 6.12 µs
+     - 5.09, 5.32 µs
+     - 6.64, 6.92 µs
    * - static_offset_ps (settling run, budget ±50)
-     - -13.0
-     - +0.8
-     - +1.0
-   * - LOCKED from the RTL after the close (settling run)
-     - 12.66 µs
-     - 12.66 µs
-     - 12.65 µs
+     - -16.7
+     - -7.1
+     - -20.0
    * - VCTRL after the close, monitor trips (settling run)
-     - 0.787-0.894 V, none
-     - 0.748-0.845 V, none
-     - 0.818-0.967 V, none
+     - 0.809-0.874 V, none
+     - 0.735-0.831 V, none
+     - 0.868-0.940 V, none
+   * - FB's lead at most, VCTRL, monitor trips (early run)
+     - 4.62 ns, 0.816-0.953 V, none
+     - 4.62 ns, 0.746-0.942 V, none
+     - 4.95 ns, 0.870-0.979 V, none
    * - Error at the first and last edge (transistor run)
-     - 289.2, 124.0 ps
-     - 299.7, 95.8 ps
-     - 314.0, 155.8 ps
+     - 281.2, -19.1 ps
+     - 292.9, -8.1 ps
+     - 273.7, 8.6 ps
    * - DIVCLK edges a FB period (transistor run)
      - 32 in every period
      - 32 in every period
      - 32 in every period
    * - power_mw (transistor run)
-     - 14.74
-     - 13.19
+     - 14.75
+     - 13.21
      - 17.11
-   * - CPU, settling run and transistor run
-     - 14.2, 11.2 min
-     - 13.8, 8.7 min
-     - 14.8, 15.2 min
+   * - CPU, settling run, early run and transistor run
+     - 9.2, 4.9, 14.2 min
+     - 7.3, 4.7, 11.4 min
+     - 10.9, 5.1, 20.5 min
 
-Every corner shows lock (locked = 1). At ff_cold the band's lock point is 2 % above VC_MID; an
-earlier run (commit b8fdf37, before the wire loads) swung VCTRL to 1.241 V and through the
-monitor's upper trip once in acquisition, which the sequencer ignores in LOCK_WAIT (S1). The
-transistor run's error does not fall back to the settling run's
-offset: at tt it stands at +124 ps at the 14th edge, which the filter does not explain (V6 above;
-the ring's tail filter, kicked as the ring starts, is not held in this run). At ff_cold the
-error's distance from the offset fell to 0.495 of its start, at the bench's limit of one half
-(``signoff/pending``, lock-ff-margin).
+Every corner shows lock (locked = 1). The close error is the dividers' latency since the release,
+under the 2 ns that the specification asks at tt and ff_cold (``signoff/pending``,
+lock-close-error). The logic's LOCKED, five 64-cycle windows after the close, is not reached in
+the stopped run; in the 13 µs runs of the CI run of commit 4295a0d it came 12.65-12.66 µs after
+the close at every corner. With the ring's tail filter held until the ring runs, the transistor
+run's error returns to the settling run's offset: its distance from the offset falls to 0.01, 0.00
+and 0.10 of its start at tt, ss_hot and ff_cold, where it fell to 0.495 at ff_cold and stood at
++124 ps at tt before the hold (CI run of commit 4295a0d).
 The whole transistor loop from its precharged start is ``make lock-long``; its outcome is in
 ``doc/failures.md``.

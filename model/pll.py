@@ -2,6 +2,8 @@
 # pll.py  sampled loop, trim and phase noise
 # ------------------------------------------------------------------------------
 import math
+import os
+import re
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -34,9 +36,13 @@ T_PH2_OFF  = 1.44e-9         # REF fall to phi2 off
 # icp_trim
 M_COUNT    = 4096            # REF cycles a count
 K_FORCE    = 8               # forced periods a pass (k/2 down, k up, k/2 down)
-CODE_TEST  = 52              # first pass, and the code kept on a failed trim
+CODE_TEST  = 40              # first pass and the code kept on a failed trim: the registers' reset code
 PASSES     = 2
-DC_TARGET  = 235             # counts; fc = FC at the design point (dc_target_for)
+
+# count target: measured at tt, generated for the RTL (make trim-target)
+ROOT       = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TT_POINT   = os.path.join(ROOT, "tests", "cases", "trim_tt.txt")
+RTL_TARGET = os.path.join(ROOT, "rtl", "icp_trim_target.svh")
 
 # phase noise
 K_B        = 1.380649e-23    # J/K
@@ -65,9 +71,11 @@ class Loop:
     t_ph2_off: float = T_PH2_OFF
     duty: float = 0.5          # REF high time over T
     up_sinks: bool = True      # UP pulls charge from VCTRL
+    up_slope: float = 1.0      # charge per s of UP pulse, over icp
+    dn_slope: float = 1.0      # charge per s of DN pulse, over icp
 
     def __post_init__(self):
-        for name in ("icp", "c1", "c2", "csc", "t"):
+        for name in ("icp", "c1", "c2", "csc", "t", "up_slope", "dn_slope"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
@@ -95,6 +103,15 @@ class Loop:
     def r_eff(self):
         # Reff = T/Csc + alpha T/C2
         return self.t / self.csc + self.alpha * self.t / self.c2
+
+    @property
+    def icp_pulse(self):
+        # near lock the error dithers about zero, so both legs' slopes act
+        return self.icp * (self.up_slope + self.dn_slope) / 2
+
+    def pulse_gain(self, error):
+        # charge per s of a pulse of this sign; FB late (error > 0) gives UP
+        return self.icp * (self.up_slope if error > 0 else self.dn_slope)
 
     @property
     def sign(self):
@@ -177,7 +194,7 @@ def loop_gain(loop, f_hz):
     f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
     z = np.exp(2j * np.pi * f_hz * loop.t)
     h = np.array([c @ np.linalg.solve(zk * np.eye(3) - a, b) + d for zk in z])
-    return loop.sign * loop.icp * loop.kvco * h * loop.t / ((z - 1) * loop.n)
+    return loop.sign * loop.icp_pulse * loop.kvco * h * loop.t / ((z - 1) * loop.n)
 
 
 def loop_gain_ct(loop, f_hz):
@@ -186,7 +203,7 @@ def loop_gain_ct(loop, f_hz):
     c_total = loop.c1 + loop.c2
     z_filter = (1 + s * loop.r_eff * loop.c1) / (
         s * c_total * (1 + s * loop.r_eff * loop.c1 * loop.c2 / c_total))
-    return loop.sign * loop.icp * loop.kvco * z_filter / (loop.n * s)
+    return loop.sign * loop.icp_pulse * loop.kvco * z_filter / (loop.n * s)
 
 
 def _grid(loop):
@@ -239,7 +256,7 @@ def figures_ct(loop):
 
 def closed_loop_poles(loop):
     a, b, c, d = period_matrices(loop)
-    g = loop.sign * loop.icp * loop.t / loop.n        # pulse charge per cycle of ring phase
+    g = loop.sign * loop.icp_pulse * loop.t / loop.n  # pulse charge per cycle of ring phase
     m = np.zeros((4, 4))
     m[:3, :3] = a
     m[:3, 3] = -b * g
@@ -263,7 +280,7 @@ def response(loop, t_ref):
     errors = []
     for shift in t_ref:
         e = -cycles * loop.t / loop.n - shift
-        q = loop.sign * loop.icp * e
+        q = loop.sign * loop.pulse_gain(e) * e
         cycles += loop.kvco * (c @ x + d * q)
         x = a @ x + b * q
         errors.append(e)
@@ -301,22 +318,88 @@ def delta_counts(kvco, dv, n, m=M_COUNT):
     return m * abs(kvco) * dv / (n * F_REF)
 
 
-def dc_target_for(fc=FC, n=32, kvco=KVCO, **filter_values):
-    """Delta_c of a pump that puts the sampled loop's unity gain at fc; filter_values go to Loop."""
-    def bw(icp):
-        return figures_of(Loop(icp=icp, kvco=kvco, n=n, **filter_values))["bw"] or 0.0
-    icp_lo, icp_hi = 0.5e-6, 200e-6
-    for _ in range(60):
-        icp = math.sqrt(icp_lo * icp_hi)
-        if bw(icp) < fc:
-            icp_lo = icp
-        else:
-            icp_hi = icp
-    c_trim = filter_values.get("c1", C1) + filter_values.get("c2", C2) + filter_values.get("csc", CSC)
+def dc_target_for(fc=FC, n=32, kvco=KVCO, c_trim=None, **filter_values):
+    """Delta_c of a pump that puts the sampled loop's unity gain at fc; filter_values go to
+    Loop, c_trim (default C1 + C2 + Csc) is VCTRL's capacitance under TRIM_SHORT. The loop
+    gain is Icp times that of 1 A, so Icp = 1/|L1(fc)|; Delta_c holds neither Kvco nor N."""
+    unit = Loop(icp=1.0, kvco=kvco, n=n, **filter_values)
+    icp = 1.0 / abs(loop_gain(unit, fc)[0])
+    bw = figures_of(replace(unit, icp=icp))["bw"]
+    if bw is None or abs(bw / fc - 1) > 1e-3:
+        raise ValueError(f"the loop's gain does not cross once at {fc!r} Hz (crosses at {bw!r})")
+    if c_trim is None:
+        c_trim = unit.c1 + unit.c2 + unit.csc
     return delta_counts(kvco, trim_step(icp, c_trim), n)
 
 
-def trim_code(code_test, dc, dc_target=DC_TARGET):
+# ------------------------------------------------------------------------------
+# the count target: tt measurements in, the RTL's generated parameter out
+# ------------------------------------------------------------------------------
+# key in the tt file: (Loop or trim argument, scale to SI)
+TT_KEYS = {"c1_pf": ("c1", 1e-12), "c2_pf": ("c2", 1e-12), "csc_pf": ("csc", 1e-12),
+           "c_trim_pf": ("c_trim", 1e-12), "t_d_ns": ("t_d", 1e-9), "t_ph1_ns": ("t_ph1", 1e-9),
+           "t_ph1_off_ns": ("t_ph1_off", 1e-9), "t_ph2_on_ns": ("t_ph2_on", 1e-9),
+           "t_ph2_off_ns": ("t_ph2_off", 1e-9), "duty_pct": ("duty", 1e-2)}
+RTL_MARK   = "// Generated by model/trim_target.py"
+RTL_DEFINE = re.compile(r"^`define\s+ICP_TRIM_DC_TARGET\s+(\S+)\s*$")
+
+
+def tt_point(path=TT_POINT):
+    """The tt measurements the target is computed from: (values in SI by argument name, the
+    run that made them). Each key once, a positive finite number, and a 'run' line."""
+    values, run = {}, None
+    with open(path) as text:
+        for number, line in enumerate(text, 1):
+            line = line.split("#", 1)[0].strip()
+            if not line:
+                continue
+            key, _, rest = line.partition(" ")
+            rest = rest.strip()
+            if key == "run" and run is None and rest:
+                run = rest
+                continue
+            if key not in TT_KEYS or TT_KEYS[key][0] in values:
+                raise ValueError(f"{path}:{number}: unknown or repeated key {key!r}")
+            try:
+                value = float(rest)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {key} is not a number: {rest!r}") from None
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{path}:{number}: {key} = {value!r} is not a positive number")
+            values[TT_KEYS[key][0]] = value * TT_KEYS[key][1]
+    missing = [key for key, (name, _) in TT_KEYS.items() if name not in values]
+    if missing or run is None:
+        raise ValueError(f"{path}: missing {', '.join(missing + ([] if run else ['run']))}")
+    return values, run
+
+
+def dc_target_tt(path=TT_POINT):
+    """Delta_c target from the tt measurements, unrounded."""
+    values, _ = tt_point(path)
+    return dc_target_for(**values)
+
+
+def rtl_dc_target(path=RTL_TARGET):
+    """The count target the RTL's icp_trim uses, read from its generated include. A missing
+    file, a first line that is not the generator's, or other than one integer define fails."""
+    with open(path) as text:
+        lines = text.read().splitlines()
+    if not lines or not lines[0].startswith(RTL_MARK):
+        raise ValueError(f"{path} does not open with the generator's line")
+    found = [m.group(1) for m in map(RTL_DEFINE.match, lines) if m]
+    if len(found) != 1 or not found[0].isdigit():
+        raise ValueError(f"{path} holds no single integer ICP_TRIM_DC_TARGET: {found!r}")
+    target = int(found[0])
+    # 18-bit dividend of the logic: 2 target CODE_MAX + Delta_c (14 bits)
+    if not (0 < target and 2 * target * CODE_MAX + 2 ** 14 < 2 ** 18):
+        raise ValueError(f"{path}: target {target} does not fit the logic's divider")
+    return target
+
+
+# ------------------------------------------------------------------------------
+# trim on counts
+# ------------------------------------------------------------------------------
+def trim_code(code_test, dc, dc_target):
     """code = code_test dc_target / dc, rounded as the logic divides; (code, ok).
     A dc of 0 or less, or a code outside 16..127, fails."""
     if not all(isinstance(v, int) for v in (code_test, dc, dc_target)):
@@ -327,27 +410,47 @@ def trim_code(code_test, dc, dc_target=DC_TARGET):
     return code, CODE_MIN <= code <= CODE_MAX
 
 
-def trim_pass(code_test, f_of_v, i_up, i_dn, n, c_trim=C_TRIM, v_start=VC_MID, k=K_FORCE):
+def trim_on_counts(code_test, counts, dc_target):
+    """The passes of icp_trim on given counts [(c1, c2), ...], the first at code_test; a failed
+    pass keeps the first code_test and ends the trim. (code, ok, records)."""
+    first = code_test
+    records = []
+    for c_1, c_2 in counts:
+        code, ok = trim_code(code_test, c_2 - c_1, dc_target)
+        records.append({"code_test": code_test, "code": code, "ok": ok, "c1": c_1, "c2": c_2,
+                        "dc": c_2 - c_1})
+        if not ok:
+            return first, False, records
+        code_test = code
+    return code_test, True, records
+
+
+def trim_pass(code_test, f_of_v, i_up, i_dn, n, dc_target, c_trim=C_TRIM, v_start=VC_MID,
+              k=K_FORCE):
     """One pass on counts: FORCE_DN k/2, count c1; FORCE_UP k, count c2; FORCE_DN k/2.
     f_of_v(V) is the band's frequency; i_up(code, V), i_dn(code, V) the pump's currents."""
     v_low_f = v_start + (k // 2) * i_dn(code_test, v_start) * T / c_trim
     c_1 = count(f_of_v(v_low_f), n)
     v_high_f = v_low_f - k * i_up(code_test, v_low_f) * T / c_trim
     c_2 = count(f_of_v(v_high_f), n)
-    code, ok = trim_code(code_test, c_2 - c_1)
+    code, ok = trim_code(code_test, c_2 - c_1, dc_target)
     return {"code_test": code_test, "code": code, "ok": ok, "c1": c_1, "c2": c_2,
             "dc": c_2 - c_1, "v1": v_low_f, "v2": v_high_f}
 
 
-def trim(f_of_v, i_up, i_dn, n, c_trim=C_TRIM, v_start=VC_MID, passes=PASSES):
-    """Passes as icp_trim runs them; a failed pass keeps CODE_TEST and ends the trim."""
-    code_test = CODE_TEST
+def trim(f_of_v, i_up, i_dn, n, c_trim=C_TRIM, v_start=VC_MID, passes=PASSES, dc_target=None,
+         code_test=CODE_TEST):
+    """Passes as icp_trim runs them; a failed pass keeps the first code_test and ends the
+    trim. dc_target None takes the RTL's (rtl_dc_target)."""
+    if dc_target is None:
+        dc_target = rtl_dc_target()
+    first = code_test
     records = []
     for _ in range(passes):
-        record = trim_pass(code_test, f_of_v, i_up, i_dn, n, c_trim, v_start)
+        record = trim_pass(code_test, f_of_v, i_up, i_dn, n, dc_target, c_trim, v_start)
         records.append(record)
         if not record["ok"]:
-            return CODE_TEST, False, records
+            return first, False, records
         code_test = record["code"]
     return code_test, True, records
 

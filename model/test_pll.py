@@ -4,13 +4,14 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pll           # noqa: E402
-import model_bench   # noqa: E402
+import trim_target   # noqa: E402
 
 
 def design_loop(**changes):
@@ -105,6 +106,47 @@ class Steps(unittest.TestCase):
 # ------------------------------------------------------------------------------
 # trim
 # ------------------------------------------------------------------------------
+class FirstCode(unittest.TestCase):
+
+    def test_first_code_is_the_registers_reset_code(self):
+        import re
+        text = open(os.path.join(pll.ROOT, "rtl", "pll_regs.sv")).read()
+        codes = set(re.findall(r"(?:shadow_code|code_setting)\s*<=\s*7'd(\d+)", text))
+        self.assertEqual(codes, {str(pll.CODE_TEST)})
+
+
+class PulseSlopes(unittest.TestCase):
+
+    def test_mean_slope_sets_the_gain(self):
+        uneven = pll.figures_of(design_loop(up_slope=0.8, dn_slope=1.2))
+        even = pll.figures_of(design_loop())
+        self.assertAlmostEqual(uneven["bw"], even["bw"], delta=1.0)
+        weak = pll.figures_of(design_loop(up_slope=0.8, dn_slope=0.8))
+        self.assertAlmostEqual(weak["bw"], pll.figures_of(design_loop(icp=0.8 * 11.5e-6))["bw"],
+                               delta=1.0)
+
+    def test_frequency_step_acts_by_up(self):
+        # REF faster: FB late, UP pulses
+        base = pll.frequency_step(design_loop(), edges=8)
+        self.assertTrue(np.all(base[1:] > 0))
+        np.testing.assert_allclose(pll.frequency_step(design_loop(dn_slope=0.5), edges=8), base)
+        slow = pll.frequency_step(design_loop(up_slope=0.75), edges=8)
+        self.assertGreater(slow[7], base[7])
+
+    def test_phase_step_acts_by_dn(self):
+        # REF later: FB early, DN pulses
+        base = pll.phase_step(design_loop(), edges=5)
+        self.assertTrue(np.all(base < 0))
+        np.testing.assert_allclose(pll.phase_step(design_loop(up_slope=0.5), edges=5), base)
+        strong = pll.phase_step(design_loop(dn_slope=1.5), edges=5)
+        self.assertGreater(strong[4], base[4])
+
+    def test_garbled_slope_fails(self):
+        for bad in (0.0, -1.0, float("nan"), "1"):
+            with self.assertRaises(ValueError):
+                design_loop(up_slope=bad)
+
+
 class Trim(unittest.TestCase):
 
     def test_count_quantisation(self):
@@ -114,18 +156,29 @@ class Trim(unittest.TestCase):
             pll.count(float("nan"), 32)
 
     def test_code_rule(self):
-        self.assertEqual(pll.trim_code(52, pll.DC_TARGET), (52, True))
-        self.assertEqual(pll.trim_code(52, 2 * pll.DC_TARGET), (26, True))
-        self.assertEqual(pll.trim_code(52, 200)[0], round(52 * pll.DC_TARGET / 200))
-        self.assertEqual(pll.trim_code(52, 0), (None, False))
-        self.assertEqual(pll.trim_code(52, -5), (None, False))
-        self.assertFalse(pll.trim_code(52, 50)[1])
-        self.assertFalse(pll.trim_code(52, 2000)[1])
+        target = 230
+        self.assertEqual(pll.trim_code(52, target, target), (52, True))
+        self.assertEqual(pll.trim_code(52, 2 * target, target), (26, True))
+        self.assertEqual(pll.trim_code(52, 200, target)[0], round(52 * target / 200))
+        self.assertEqual(pll.trim_code(40, 209, target), (44, True))      # 44.02, down
+        self.assertEqual(pll.trim_code(41, 20, 10), (21, True))           # 20.5, half up
+        self.assertEqual(pll.trim_code(52, 0, target), (None, False))
+        self.assertEqual(pll.trim_code(52, -5, target), (None, False))
+        self.assertFalse(pll.trim_code(52, 50, target)[1])
+        self.assertFalse(pll.trim_code(52, 2000, target)[1])
         with self.assertRaises(ValueError):
-            pll.trim_code(52, 200.0)
+            pll.trim_code(52, 200.0, target)
 
-    def test_target_is_the_design_point(self):
-        self.assertAlmostEqual(pll.dc_target_for(), pll.DC_TARGET, delta=1.0)
+    def test_trim_on_counts_replays_trim(self):
+        ring = linear_ring(-300e6, 800e6)
+        target = pll.rtl_dc_target()
+        code, ok, records = pll.trim(ring, ideal_pump, ideal_pump, 32, code_test=40)
+        counts = [(r["c1"], r["c2"]) for r in records]
+        self.assertEqual(pll.trim_on_counts(40, counts, target)[:2], (code, ok))
+        self.assertEqual(pll.trim_on_counts(40, [(4000, 4000), (4000, 4200)], target)[:2],
+                         (40, False))
+        replayed = pll.trim_on_counts(40, [(4000, 4210), (4000, 4230)], target)
+        self.assertEqual([r["code_test"] for r in replayed[2]], [40, replayed[2][0]["code"]])
 
     def test_trim_centres_bandwidth(self):
         for kvco in (-150e6, -400e6, -240e6):
@@ -147,6 +200,85 @@ class Trim(unittest.TestCase):
         self.assertEqual((code, ok, len(passes)), (pll.CODE_TEST, False, 1))
         rising = linear_ring(+240e6, 800e6)
         self.assertEqual(pll.trim(rising, ideal_pump, ideal_pump, 32)[:2], (pll.CODE_TEST, False))
+
+
+# ------------------------------------------------------------------------------
+# count target: tt measurements, the model's equation, the RTL's generated file
+# ------------------------------------------------------------------------------
+GENERATED = pll.RTL_MARK + " (make trim-target): do not edit.\n"
+
+
+class Target(unittest.TestCase):
+
+    def write(self, text, name="file.txt"):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as out:
+            out.write(text)
+        return path
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_target_puts_unity_gain_at_fc(self):
+        values, _ = pll.tt_point()
+        target = pll.dc_target_for(**values)
+        icp = target * 32 * pll.F_REF * values["c_trim"] / (
+            pll.M_COUNT * abs(pll.KVCO) * pll.K_FORCE * pll.T)
+        loop = design_loop(icp=icp, **{k: v for k, v in values.items() if k != "c_trim"})
+        self.assertAlmostEqual(pll.figures_of(loop)["bw"] / pll.FC, 1.0, delta=1e-3)
+
+    def test_target_holds_neither_kvco_nor_n(self):
+        values, _ = pll.tt_point()
+        base = pll.dc_target_for(**values)
+        for kvco, n in ((-200e6, 24), (-350e6, 28)):
+            self.assertAlmostEqual(pll.dc_target_for(n=n, kvco=kvco, **values), base, places=6)
+
+    def test_rtl_file_is_the_generators(self):
+        text, exact = trim_target.render()
+        with open(pll.RTL_TARGET) as committed:
+            self.assertEqual(committed.read(), text, "run make trim-target")
+        self.assertEqual(pll.rtl_dc_target(), int(math.floor(exact + 0.5)))
+        self.assertAlmostEqual(pll.dc_target_tt(), exact, places=9)
+
+    def test_rtl_target_read(self):
+        good = GENERATED + "`define ICP_TRIM_DC_TARGET 217\n"
+        self.assertEqual(pll.rtl_dc_target(self.write(good)), 217)
+        with self.assertRaises(OSError):
+            pll.rtl_dc_target(os.path.join(self.folder.name, "missing.svh"))
+        for bad in ("", "`define ICP_TRIM_DC_TARGET 217\n",
+                    "// hand written\n`define ICP_TRIM_DC_TARGET 217\n",
+                    GENERATED,
+                    GENERATED + "`define ICP_TRIM_DC_TARGET 21.7\n",
+                    GENERATED + "`define ICP_TRIM_DC_TARGET -217\n",
+                    GENERATED + "`define ICP_TRIM_DC_TARGET\n",
+                    GENERATED + "`define ICP_TRIM_DC_TARGET 0\n",
+                    GENERATED + "`define ICP_TRIM_DC_TARGET 5000\n",
+                    GENERATED + "`define ICP_TRIM_DC_TARGET 217\n`define ICP_TRIM_DC_TARGET 218\n"):
+            with self.assertRaises(ValueError, msg=repr(bad)):
+                pll.rtl_dc_target(self.write(bad))
+
+    def test_tt_point_read(self):
+        with open(pll.TT_POINT) as text:
+            good = text.read()
+        values, run = pll.tt_point(self.write(good))
+        self.assertTrue(run.startswith("bench model, tt"), run)
+        self.assertEqual(set(values), {name for name, _ in pll.TT_KEYS.values()})
+        lines = good.splitlines(keepends=True)
+        c2 = next(i for i, line in enumerate(lines) if line.startswith("c2_pf"))
+        run_line = next(i for i, line in enumerate(lines) if line.startswith("run"))
+        garbled = [lines[:c2] + lines[c2 + 1:],                             # missing
+                   lines + [lines[c2]],                                     # repeated
+                   lines[:c2] + ["c2_pf  one\n"] + lines[c2 + 1:],          # no number
+                   lines[:c2] + ["c2_pf  -1.1\n"] + lines[c2 + 1:],         # negative
+                   lines[:c2] + ["c2_pf  nan\n"] + lines[c2 + 1:],          # not finite
+                   lines + ["c3_pf  1.0\n"],                                # unknown
+                   lines[:run_line] + lines[run_line + 1:]]                 # no run
+        for bad in garbled:
+            with self.assertRaises(ValueError):
+                pll.tt_point(self.write("".join(bad)))
 
 
 # ------------------------------------------------------------------------------
@@ -178,28 +310,6 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(parts["ref"][0] / loop.n ** 2, 1.0, delta=0.01)
         self.assertTrue(parts["ref"][1] < 0.1 * parts["ref"][0])
         np.testing.assert_allclose(total, parts["vco"] + parts["ref"])
-
-
-# ------------------------------------------------------------------------------
-# bench helpers
-# ------------------------------------------------------------------------------
-class BenchHelpers(unittest.TestCase):
-
-    def test_lock_point(self):
-        coeff = [800e6, -300e6, 0.0, 0.0]
-        self.assertAlmostEqual(model_bench.lock_point(coeff, 770e6, 0.3), 0.1, places=9)
-        self.assertIsNone(model_bench.lock_point(coeff, 500e6, 0.3))
-
-    def test_log_reading(self):
-        log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
-        self.assertEqual(model_bench.one(log, "noc_td"), 4.6e-9)
-        np.testing.assert_array_equal(model_bench.parse_tagged(log, "pn_f")[0], [1, 2, 3])
-        with self.assertRaises(SystemExit):
-            model_bench.one(log, "noc_tup")
-        with self.assertRaises(SystemExit):
-            model_bench.one("noc_td nan\n", "noc_td")
-        with self.assertRaises(SystemExit):
-            model_bench.parse_tagged("pn_f 1 x\n", "pn_f")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,12 @@
 
 module rnm_bias (
     input  logic power,
+    input  logic tail_hold,         // switch across the tail filter's resistor
     input  logic ring_counted,      // a count of FB is being used
     output real  ib_ring            // uA
 );
+
+    localparam real STEP_US = 0.02;
 
     realtime power_time;
 
@@ -15,21 +18,29 @@ module rnm_bias (
     // start-up and the tail filter
     // -------------------------------------------------------------------------
     // Updated every 20 ns, so the ring sees the filter's slow tail and the
-    // start-up kick as steps far smaller than one count.
+    // start-up kick as steps far smaller than one count. Held, the filter
+    // follows the bias line within a step; released, it relaxes with its pole.
     initial begin
+        real line, awake_us;
         ib_ring    = 0.0;
         power_time = 0;
         forever begin
-            #20000;
+            #(STEP_US * 1e6);
             if (!power) begin
                 ib_ring    = 0.0;
                 power_time = $realtime;
             end else begin
-                real awake_us;
                 awake_us = ($realtime - power_time) / 1e6 - rnm_pkg::bias_start_us;
-                ib_ring  = (awake_us <= 0.0) ? 0.0 :
-                           rnm_pkg::ib_ring_ua * (1.0 - $exp(-awake_us / rnm_pkg::tail_tau_us));
+                line     = (awake_us <= 0.0) ? 0.0 : rnm_pkg::ib_ring_ua;
+                if (tail_hold) ib_ring = line;
+                else           ib_ring = ib_ring + (line - ib_ring)
+                                         * (1.0 - $exp(-STEP_US / rnm_pkg::tail_tau_us));
+                assert (!$isunknown(tail_hold))
+                    else $error("bias: TAIL_HOLD unknown with the supply on");
             end
+            assert (ib_ring >= 0.0 && ib_ring <= rnm_pkg::ib_ring_ua)
+                else $error("bias: IB_RING %0.3f uA outside 0-%0.2f uA",
+                            ib_ring, rnm_pkg::ib_ring_ua);
         end
     end
 

@@ -51,6 +51,21 @@ module rnm_osc (
         real low, high;
         low  = rnm_pkg::at_supply(rnm_pkg::vc_lo);
         high = rnm_pkg::at_supply(rnm_pkg::vc_hi);
+
+        // the model's own: known controls, VCTRL on the supply and within the
+        // table's reach (the pump's compliance ends), a positive frequency
+        assert (!$isunknown({band, nsel, vc_force, div_hold}))
+            else $error("osc: BAND %b, NSEL %b, VC_FORCE %b or DIV_HOLD %b unknown",
+                        band, nsel, vc_force, div_hold);
+        assert (vctrl >= 0.0 && vctrl <= rnm_pkg::vdd)
+            else $error("osc: VCTRL %0.3f V outside the supply 0-%0.3f V", vctrl, rnm_pkg::vdd);
+        assert (vctrl >= low - rnm_pkg::REACH_V && vctrl <= high + rnm_pkg::REACH_V)
+            else $error("osc: VCTRL %0.3f V beyond the table's reach %0.3f-%0.3f V",
+                        vctrl, low - rnm_pkg::REACH_V, high + rnm_pkg::REACH_V);
+        assert (f_mhz > 0.0)
+            else $error("osc: ring at %0.1f MHz from band %0d", f_mhz, band);
+
+        // the design's, answered by the logic
         if (f_mhz < 10.0)
             rnm_pkg::limit_broken("osc", $sformatf("ring at %0.1f MHz, below any band", f_mhz));
         if (f_mhz > rnm_pkg::div_fmax_mhz)

@@ -11,6 +11,7 @@ package rnm_pkg;
     localparam int  BANDS  = 16;
     localparam int  LEVELS = 5;
     localparam real LEVEL_V [LEVELS] = '{0.55, 0.60, 0.85, 1.10, 1.15};
+    localparam real REACH_V = 0.2;        // pump current falls to none this far past the window
 
     string corner;
     real   vdd, t_d_ns, t_phase_ns, dfdib_mhz_per_ua, tail_tau_us;
@@ -96,7 +97,34 @@ package rnm_pkg;
             $display("# table %s: %0d of 19 keys, %0d of 16 bands", path, keys, rows);
             return 1'b0;
         end
+        check_table(path);
         return 1'b1;
+    endfunction
+
+    // The models hold only for a table of this shape: a corner supply, positive
+    // parts, ordered trip points inside the window, and every band falling with
+    // VCTRL and slower than the one before it.
+    function automatic void check_table(string path);
+        assert (vdd >= 1.6 && vdd <= 2.0)
+            else $error("table %s: supply %0.3f V", path, vdd);
+        assert (c1_pf > 0.0 && c2_pf > 0.0 && csc_pf > 0.0 && icp_unit_ua > 0.0 && ib_ring_ua > 0.0)
+            else $error("table %s: a capacitor or current not positive", path);
+        assert (t_d_ns > 0.0 && t_d_ns < 20.0 && t_phase_ns > 0.0 && t_phase_ns < t_d_ns)
+            else $error("table %s: REF_D %0.2f ns, phase on %0.2f ns", path, t_d_ns, t_phase_ns);
+        assert (tail_tau_us > 0.0 && bias_start_us >= 0.0 && div_fmax_mhz > 0.0)
+            else $error("table %s: tail pole, start-up or divider speed not positive", path);
+        assert (vc_lo < mon_low_on && mon_low_on < mon_low_off && mon_low_off < vc_mid
+                && vc_mid < mon_high_off && mon_high_off < mon_high_on && mon_high_on < vc_hi)
+            else $error("table %s: window and trip points out of order", path);
+        for (int b = 0; b < BANDS; b++) begin
+            for (int k = 0; k < LEVELS - 1; k++)
+                assert (band_mhz[b][k] > band_mhz[b][k + 1] && band_mhz[b][k + 1] > 0.0)
+                    else $error("table %s: band %0d does not fall with VCTRL at %0.2f V",
+                                path, b, LEVEL_V[k + 1]);
+            if (b > 0)
+                assert (band_mhz[b][2] < band_mhz[b - 1][2])
+                    else $error("table %s: band %0d not slower than band %0d", path, b, b - 1);
+        end
     endfunction
 
     // -------------------------------------------------------------------------

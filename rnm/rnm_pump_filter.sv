@@ -46,18 +46,29 @@ module rnm_pump_filter (
     // -------------------------------------------------------------------------
     // pump current
     // -------------------------------------------------------------------------
-    // Full current inside the window, falling to none 0.2 V beyond it, as the
+    // Full current inside the window, falling to none REACH_V beyond it, as the
     // output devices leave saturation; DN sources into VCTRL, UP sinks.
     function automatic real pump_current();
-        real icp_a, sink, source, low, high;
+        real icp_a, sink, source, low, high, reach, full_scale;
         bit  up_on, dn_on;
         up_on  = (up && cp_en_q) || force_up_q;
         dn_on  = (dn && cp_en_q) || force_dn_q;
         icp_a  = real'(icp_q) * rnm_pkg::icp_unit_ua * 1e-6;
         low    = rnm_pkg::at_supply(rnm_pkg::vc_lo);
         high   = rnm_pkg::at_supply(rnm_pkg::vc_hi);
-        sink   = up_on ? icp_a * fraction((v_c2 - (low - 0.2)) / 0.2) : 0.0;
-        source = dn_on ? icp_a * fraction(((high + 0.2) - v_c2) / 0.2) : 0.0;
+        reach  = rnm_pkg::REACH_V;
+        sink   = up_on ? icp_a * fraction((v_c2 - (low - reach)) / reach) : 0.0;
+        source = dn_on ? icp_a * fraction(((high + reach) - v_c2) / reach) : 0.0;
+
+        // the model's own: a known code, each leg between none and the DAC's full scale
+        full_scale = 127.0 * rnm_pkg::icp_unit_ua * 1e-6;
+        assert (!(up_on || dn_on) || !$isunknown(icp_q))
+            else $error("pump: driving with an unknown code %b", icp_q);
+        assert (sink >= 0.0 && sink <= full_scale && source >= 0.0 && source <= full_scale)
+            else $error("pump: UP %0.3f uA, DN %0.3f uA outside 0-%0.2f uA",
+                        sink * 1e6, source * 1e6, full_scale * 1e6);
+
+        // the design's, answered by the logic
         if ((up_on || dn_on) && (v_c2 < low || v_c2 > high))
             rnm_pkg::limit_broken("pump", $sformatf("driving with VCTRL %0.3f V, out of compliance", v_c2));
         return source - sink;
@@ -90,9 +101,13 @@ module rnm_pump_filter (
                 v_sc = v_c2;
             end else
                 v_c2 = v_c2 + charge / rnm_pkg::c2_pf;
-            if (v_c2 < 0.0)         v_c2 = 0.0;
-            if (v_c2 > rnm_pkg::vdd) v_c2 = rnm_pkg::vdd;
         end
+        assert (!(phi1 && phi2))
+            else $error("filter: phi1 and phi2 on together");
+        assert (v_c2 >= 0.0 && v_c2 <= rnm_pkg::vdd && v_c1 >= 0.0 && v_c1 <= rnm_pkg::vdd
+                && v_sc >= 0.0 && v_sc <= rnm_pkg::vdd)
+            else $error("filter: VCTRL %0.3f, VC1 %0.3f, Csc %0.3f V outside the supply 0-%0.3f V",
+                        v_c2, v_c1, v_sc, rnm_pkg::vdd);
         vctrl   = v_c2;
         vc1     = v_c1;
         flowing = !vc_force_q && (((up ^ dn) && cp_en_q) || force_up_q || force_dn_q);

@@ -2,11 +2,13 @@
 // icp_trim.sv  pump current trim from two FB counts
 // -----------------------------------------------------------------------------
 
+`include "icp_trim_target.svh"
+
 module icp_trim #(
     parameter int FORCE_CYCLES = 8,     // k, REF periods of forced current
     parameter int WAIT_CYCLES  = 16,
     parameter int COUNT_CYCLES = 4096,  // M
-    parameter int DC_TARGET    = 215,   // count difference of a trimmed pump, see below
+    parameter int DC_TARGET    = `ICP_TRIM_DC_TARGET,  // counts, see below
     parameter int PASSES       = 2,
     parameter int CODE_MIN     = 16,
     parameter int CODE_MAX     = 127,
@@ -27,9 +29,11 @@ module icp_trim #(
     output logic          done
 );
 
-    // With TRIM_SHORT the forced charge lands on C1 + C2 + Csc (22.0 pF), so for
-    // 800 kHz DC_TARGET = 2 pi fc (C1 + C2) M k / (Reff C1 (C1 + C2 + Csc) fref^2),
-    // 215 with Reff = 58.4 kOhm; the capacitors' and the unit current's spread cancel.
+    // With TRIM_SHORT the forced charge lands on C_trim, so a pump that puts the
+    // loop's unity gain at 800 kHz gives DC_TARGET = M k Icp |Kvco| / (N fref^2 C_trim)
+    // counts, with Icp from the sampled loop of C1, C2, Csc and alpha (model/pll.py,
+    // dc_target_for, on the tt measurements); the capacitors' and the unit current's
+    // spread cancel.
     typedef enum logic [3:0] {
         IDLE, DOWN_HALF, WAIT_LOW, COUNT_LOW, UP_FULL, WAIT_HIGH, COUNT_HIGH,
         DOWN_BACK, DIVIDE, JUDGE, FINISHED

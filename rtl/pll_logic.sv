@@ -24,6 +24,7 @@ module pll_logic (
     output logic       vc_force,
     output logic       trim_short,
     output logic       div_hold,
+    output logic       tail_hold,
     output logic       locked,
     output logic       trim_fail
 );
@@ -158,6 +159,7 @@ module pll_logic (
         .vc_force          (seq_vc_force),
         .trim_short        (seq_trim_short),
         .div_hold          (div_hold),
+        .tail_hold         (tail_hold),
         .apply             (apply),
         .watchdog_ack      (watchdog_ack),
         .band              (band_used),

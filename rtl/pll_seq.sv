@@ -47,6 +47,7 @@ module pll_seq #(
     output logic          vc_force,
     output logic          trim_short,
     output logic          div_hold,
+    output logic          tail_hold,
     output logic          apply,
     output logic          watchdog_ack,
     output logic [3:0]    band,
@@ -233,12 +234,14 @@ module pll_seq #(
             vc_force   <= 1'b1;
             trim_short <= 1'b0;
             div_hold   <= 1'b0;
+            tail_hold  <= 1'b1;
         end else begin
             cp_en      <= (next == LOCK_WAIT) || (next == LOCKED);
             vc_force   <= (next == BIAS_WAIT) || (next == PRECHARGE) || (next == BAND_SEARCH)
                           || (next == FAILED);
             trim_short <= (next == TRIM) || (next == CLOSE) || (next == REF_LOST) || (next == FB_LOST);
             div_hold   <= (next == CLOSE);
+            tail_hold  <= (next == BIAS_WAIT);
         end
 
     assign search_run   = (state == BAND_SEARCH);

@@ -14,10 +14,11 @@ XD MID PH VDD VSS pbuf_drv
 *------------------------------------------------------------------------------
 * oscillator
 *------------------------------------------------------------------------------
-.subckt vco VCTRL B0 B1 B2 B3 IB_RING PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIVCLK VDD VSS
+.subckt vco VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIVCLK VDD VSS
+* TAIL_HOLD high ties the ring's tail filter to IB_RING (reset, BIAS_WAIT)
 * ring's own current, for benches
 VIRING VDD VDDR 0
-XRING VCTRL B0 B1 B2 B3 IB_RING O0P O0N O1P O1N O2P O2N O3P O3N VDDR VSS ring
+XRING VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDDR VSS ring
 * eight phase buffers
 XPB0 O0P O0N PH0 VDD VSS phase_buf
 XPB1 O1P O1N PH1 VDD VSS phase_buf

@@ -2,11 +2,12 @@
 // pll_tb.sv  self-checking bench of the logic on the models
 // -----------------------------------------------------------------------------
 `timescale 1ps/1ps
+`include "icp_trim_target.svh"
 
 module pll_tb;
 
     localparam realtime REF_PERIOD = 40000.0;
-    localparam int      DC_TARGET  = 215;
+    localparam int      DC_TARGET  = `ICP_TRIM_DC_TARGET;
     localparam int      CODE_MIN   = 16;
     localparam int      CODE_MAX   = 127;
     localparam int      CODE_RESET = 40;
@@ -44,7 +45,8 @@ module pll_tb;
     logic [3:0] band;
     logic [6:0] icp;
     logic [1:0] nsel;
-    logic       cp_en, force_up, force_dn, vc_force, trim_short, div_hold, locked, trim_fail;
+    logic       cp_en, force_up, force_dn, vc_force, trim_short, div_hold, tail_hold;
+    logic       locked, trim_fail;
     logic       ref_d, fb, div4, vc_low, vc_high, ring_counted, force_low;
     real        vctrl, vc1, ib_ring, f_mhz;
 
@@ -68,12 +70,14 @@ module pll_tb;
         .vc_force       (vc_force),
         .trim_short     (trim_short),
         .div_hold       (div_hold),
+        .tail_hold      (tail_hold),
         .locked         (locked),
         .trim_fail      (trim_fail)
     );
 
     rnm_bias bias (
         .power        (power),
+        .tail_hold    (tail_hold),
         .ring_counted (ring_counted),
         .ib_ring      (ib_ring)
     );
@@ -165,6 +169,21 @@ module pll_tb;
             forcing_wrong = 1'b1;
     end
 
+    // TAIL_HOLD high in BIAS_WAIT (and in reset, where the state is BIAS_WAIT),
+    // low in every other state
+    int hold_cycles;
+    bit hold_wrong;
+
+    always @(negedge ref_d) begin
+        if (tail_hold !== (state == BIAS_WAIT)) begin
+            if (!hold_wrong)
+                $display("# TAIL_HOLD %b in state %0d at %0.3f us",
+                         tail_hold, state, $realtime / 1e6);
+            hold_wrong = 1'b1;
+        end
+        if (tail_hold === 1'b1) hold_cycles++;
+    end
+
     // -------------------------------------------------------------------------
     // phase error, REF_D to FB
     // -------------------------------------------------------------------------
@@ -218,7 +237,20 @@ module pll_tb;
     endfunction
 
     int trim_expected, trim_checks, trim_pass;
-    bit trim_pending;
+    bit trim_pending, trim_was_done;
+
+    // Every pass and every finished trim is printed for tb/trim_check.py, which
+    // runs model/pll.py's trim on the same counts.
+    always @(negedge ref_d) begin
+        if (int'(dut.trim.phase) == 9)
+            $display("trim_pass %s %s %0d %0d %0d %0d %0d", scenario, rnm_pkg::corner,
+                     dut.trim.pass, dut.trim.test_code, dut.trim.count_low, dut.trim.count_high,
+                     (dut.trim.difference_bad || dut.trim.code_bad) ? -1 : int'(dut.trim.quotient));
+        if (dut.trim.done && !trim_was_done)
+            $display("trim_done %s %s %0d %0d", scenario, rnm_pkg::corner, dut.trim.code,
+                     dut.trim.fail);
+        trim_was_done = dut.trim.done;
+    end
 
     always @(negedge ref_d) begin
         if (trim_pending) begin
@@ -298,6 +330,7 @@ module pll_tb;
 
     task automatic begin_scenario(string name, string corner, bit with_ref = 1'b1);
         string path;
+        $display("# scenario %s on %s", name, corner);
         scenario          = name;
         scenario_failures = 0;
         first_breaks      = rnm_pkg::limit_breaks;
@@ -315,19 +348,21 @@ module pll_tb;
         reg_write_data = 8'h00;
         ref_running    = 1'b0;
         #200000;
-        {searches, trims, closes, ref_losses, fb_losses, lock_entries} = '0;
-        {loop_open_lock, forcing_wrong} = 2'b00;
+        {searches, trims, closes, ref_losses, fb_losses, lock_entries, hold_cycles} = '0;
+        {loop_open_lock, forcing_wrong, hold_wrong} = 3'b000;
         error_count = 0;
         power       = 1'b1;
         ref_running = with_ref;
         #500000;
         rst_n = 1'b1;
-        $display("# scenario %s on %s", name, corner);
     endtask
 
     task automatic end_scenario();
         check(!loop_open_lock, "LOCKED with the loop open");
         check(!forcing_wrong, "forced current without TRIM_SHORT, or with CP_EN");
+        check(!hold_wrong, "TAIL_HOLD not high in BIAS_WAIT alone");
+        check(hold_cycles >= 512, $sformatf("TAIL_HOLD high for %0d REF cycles, not the bias wait's 512",
+                                            hold_cycles));
         if (rnm_pkg::limit_breaks != first_breaks) begin
             failures          += rnm_pkg::limit_breaks - first_breaks;
             scenario_failures += rnm_pkg::limit_breaks - first_breaks;
@@ -610,10 +645,10 @@ module pll_tb;
         #(REF_PERIOD * 2.3);
         rst_n = 1'b0;
         #1;
-        check(!cp_en && !force_up && !force_dn && vc_force && !locked,
+        check(!cp_en && !force_up && !force_dn && vc_force && tail_hold && !locked,
               "outputs not safe at once in reset");
         #1000000;
-        check(!cp_en && !force_up && !force_dn && vc_force, "outputs not safe in reset");
+        check(!cp_en && !force_up && !force_dn && vc_force && tail_hold, "outputs not safe in reset");
         rst_n = 1'b1;
         {searches, trims} = '0;
         trim_checks = 0;
@@ -647,7 +682,10 @@ module pll_tb;
         check(dut.trip && !locked && !cp_en, "no trip or loop acting while REF paused");
         ref_running = 1'b1;
         wait_state(REF_LOST, 1.0, "REF loss seen");
+        check(!tail_hold, "TAIL_HOLD high in REF_LOST");
         wait_state(BIAS_WAIT, 1.0, "restart at BIAS_WAIT");
+        @(negedge ref_d);
+        check(tail_hold, "TAIL_HOLD low after the restart at BIAS_WAIT");
         check(lock_entries == 0 && closes == 0, "loop closed before a new calibration");
         {searches, trims} = '0;
         trim_checks = 0;

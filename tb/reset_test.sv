@@ -11,7 +11,8 @@ module reset_test;
     logic [3:0] band;
     logic [6:0] icp;
     logic [1:0] nsel;
-    logic       cp_en, force_up, force_dn, vc_force, trim_short, div_hold, locked, trim_fail;
+    logic       cp_en, force_up, force_dn, vc_force, trim_short, div_hold, tail_hold;
+    logic       locked, trim_fail;
 
     pll_logic dut (
         .clk_ref        (clk_ref),
@@ -33,6 +34,7 @@ module reset_test;
         .vc_force       (vc_force),
         .trim_short     (trim_short),
         .div_hold       (div_hold),
+        .tail_hold      (tail_hold),
         .locked         (locked),
         .trim_fail      (trim_fail)
     );
@@ -63,13 +65,22 @@ module reset_test;
     int unknowns, checks;
 
     task automatic check_outputs(string when);
-        logic [37:0] outputs;
+        logic [29:0] outputs;
         outputs = {reg_read_data, band, icp, nsel, cp_en, force_up, force_dn, vc_force,
-                   trim_short, div_hold, locked, trim_fail, 6'b0};
+                   trim_short, div_hold, tail_hold, locked, trim_fail};
         checks++;
         if ($isunknown(outputs)) begin
             unknowns++;
             $display("# unknown output %s at %0t: %b", when, $time, outputs);
+        end
+    endtask
+
+    // reset acts without a clock: pump off, filter forced, ring's tail filter held
+    task automatic check_safe(string when);
+        if (cp_en !== 1'b0 || force_up !== 1'b0 || force_dn !== 1'b0 || vc_force !== 1'b1
+            || tail_hold !== 1'b1) begin
+            unknowns++;
+            $display("# outputs not safe %s", when);
         end
     endtask
 
@@ -86,10 +97,7 @@ module reset_test;
         // in reset, safe values at once
         #1;
         check_outputs("in reset");
-        if (cp_en !== 1'b0 || force_up !== 1'b0 || force_dn !== 1'b0 || vc_force !== 1'b1) begin
-            unknowns++;
-            $display("# outputs not safe in reset");
-        end
+        check_safe("in reset");
         #200000;
         check_outputs("in reset");
 
@@ -105,6 +113,7 @@ module reset_test;
         rst_n = 1'b0;
         #1;
         check_outputs("in a second reset");
+        check_safe("in a second reset");
         #100000;
         rst_n = 1'b1;
         #500000;

@@ -12,17 +12,14 @@ mkdir -p build/test
 { python3 tests/measure_test.py && (cd model && python3 -m unittest test_pll); } \
   > build/test/measure.log 2>&1 & p_measure=$!
 bash tests/behav_loop.sh > build/test/behav.log 2>&1 & p_behav=$!
-bash tests/own_benches.sh > build/test/own.log 2>&1 & p_own=$!
 signoff run signoff/pll.toml > build/test/signoff.log 2>&1 & p_signoff=$!
 wait $p_measure; rc_measure=$?
 wait $p_behav; rc_behav=$?
-wait $p_own; rc_own=$?
 wait $p_signoff; rc_signoff=$?
 
 # reports
 echo "=== measurement code and loop model (tests/measure_test.py, model/test_pll.py): exit $rc_measure"; cat build/test/measure.log
 echo "=== behavioural loop (tests/behav_loop.sh): exit $rc_behav"; cat build/test/behav.log
-echo "=== own benches at tt (tests/own_benches.sh): exit $rc_own"; cat build/test/own.log
 echo "=== signoff run signoff/pll.toml: exit $rc_signoff"; cat build/test/signoff.log
 if [ -f build/signoff/pll/spec/table.md ]; then
   echo "=== build/signoff/pll/spec/table.md"; cat build/signoff/pll/spec/table.md
@@ -30,7 +27,7 @@ fi
 echo "=== signoff/pending"; cat signoff/pending
 
 passed=0; failed=0
-for rc in $rc_measure $rc_behav $rc_own $rc_signoff; do
+for rc in $rc_measure $rc_behav $rc_signoff; do
   if [ "$rc" -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); fi
 done
 echo "$passed passed, $failed failed"

@@ -15,11 +15,13 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import bands  # noqa: E402
-import lock_bench  # noqa: E402
+import blocks  # noqa: E402
+import cp_post  # noqa: E402
 import osc_post  # noqa: E402
 import phases_post  # noqa: E402
 import spur_bench  # noqa: E402
 import pll  # noqa: E402
+import settle  # noqa: E402
 import steps_bench  # noqa: E402
 from sim import failures, read_raw, rising_edges  # noqa: E402
 
@@ -46,28 +48,39 @@ def errors_of(name):
 # ------------------------------------------------------------------------------
 # lock criterion
 # ------------------------------------------------------------------------------
-start, mean = lock_bench.settled(errors_of("settling_errors_ps.txt"))
+start, mean = settle.settled(errors_of("settling_errors_ps.txt"))
 check("settles at edge 11", start == 11)
 check("static offset 100 ps", mean is not None and abs(mean - 100e-12) < 0.5e-12)
 
-start, mean = lock_bench.settled(errors_of("wide_errors_ps.txt"))
+start, mean = settle.settled(errors_of("wide_errors_ps.txt"))
 check("30 ps either side does not settle", start is None)
-start, _ = lock_bench.settled(errors_of("wide_errors_ps.txt") * 0.8)
+start, _ = settle.settled(errors_of("wide_errors_ps.txt") * 0.8)
 check("24 ps either side settles", start == 0)
-check("31 edges do not settle", lock_bench.settled(np.zeros(31))[0] is None)
-check("NaN error fails", fails(lock_bench.settled, [0.0] * 40 + [float("nan")]))
-check("garbled list fails", fails(lock_bench.settled, [[0.0, 1.0]] * 40))
+check("31 edges do not settle", settle.settled(np.zeros(31))[0] is None)
+check("NaN error fails", fails(settle.settled, [0.0] * 40 + [float("nan")]))
+check("garbled list fails", fails(settle.settled, [[0.0, 1.0]] * 40))
+
+# a slow tail: 40 ps over 32 edges stays within +-25 ps of its mean but drifts
+tail = 100e-12 + np.linspace(40e-12, 0.0, 32)
+check("a 40 ps tail over 32 edges does not settle", settle.settled(tail)[0] is None)
+check("the same tail rising does not settle", settle.settled(tail[::-1])[0] is None)
+check("an 8 ps drift settles", settle.settled(100e-12 + np.linspace(8e-12, 0.0, 32))[0] == 0)
+check("a tail that flattens settles once flat",
+      settle.settled(np.concatenate([tail, np.full(40, 100e-12)]))[0] is not None)
+check("drift of a rising tail is positive",
+      abs(settle.drift_of(tail[::-1]) - 30.97e-12) < 0.1e-12)
+check("drift of a short list fails", fails(settle.drift_of, np.zeros(15)))
 
 # ------------------------------------------------------------------------------
 # phase error: FB less REF_D
 # ------------------------------------------------------------------------------
 t_refd = np.arange(10) * 40e-9 + 5e-9
 t_fb = t_refd + 100e-12
-_, err = lock_bench.phase_errors(t_refd, t_fb, 0.0)
+_, err = settle.phase_errors(t_refd, t_fb, 0.0)
 check("FB late reads +100 ps", np.allclose(err, 100e-12))
-_, err = lock_bench.phase_errors(t_fb, t_refd, 0.0)
+_, err = settle.phase_errors(t_fb, t_refd, 0.0)
 check("FB early reads -100 ps", np.allclose(err, -100e-12))
-_, err = lock_bench.phase_errors(t_refd, t_fb, 100e-9)
+_, err = settle.phase_errors(t_refd, t_fb, 100e-9)
 check("edges before the close left out", len(err) == 7)
 
 t = np.linspace(0, 10e-9, 10001)
@@ -81,21 +94,21 @@ check("no edge in a falling step", len(rising_edges(t, 1.8 - v, 0.9)) == 0)
 # ------------------------------------------------------------------------------
 t_div = np.arange(32 * 5) * 1.25e-9
 t_fb = t_div[::32]
-check("32 DIVCLK edges a FB period", lock_bench.counts_per_period(t_fb, t_div) == [32] * 4)
+check("32 DIVCLK edges a FB period", settle.counts_per_period(t_fb, t_div) == [32] * 4)
 check("a missing DIVCLK edge counts 31",
-      lock_bench.counts_per_period(t_fb, np.delete(t_div, 40))[1] == 31)
+      settle.counts_per_period(t_fb, np.delete(t_div, 40))[1] == 31)
 
-check("shrink 300 -> 50 ps passes", lock_bench.right_correction(400e-12, 150e-12, 100e-12))
-check("shrink 300 -> 160 ps fails", not lock_bench.right_correction(400e-12, 260e-12, 100e-12))
-check("growth fails", not lock_bench.right_correction(150e-12, 400e-12, 100e-12))
-check("shrink below the offset passes", lock_bench.right_correction(-200e-12, 0.0, -50e-12))
+check("shrink 300 -> 50 ps passes", settle.right_correction(400e-12, 150e-12, 100e-12))
+check("shrink 300 -> 160 ps fails", not settle.right_correction(400e-12, 260e-12, 100e-12))
+check("growth fails", not settle.right_correction(150e-12, 400e-12, 100e-12))
+check("shrink below the offset passes", settle.right_correction(-200e-12, 0.0, -50e-12))
 
 # f falls as VCTRL rises: a late FB needs VCTRL down
-check("late FB, VCTRL down, Kvco < 0", lock_bench.right_sign(-1e-3, 400e-12, 100e-12, -280e6))
-check("late FB, VCTRL up, Kvco < 0", not lock_bench.right_sign(1e-3, 400e-12, 100e-12, -280e6))
-check("early FB, VCTRL up, Kvco < 0", lock_bench.right_sign(1e-3, -200e-12, 100e-12, -280e6))
-check("late FB, VCTRL up, Kvco > 0", lock_bench.right_sign(1e-3, 400e-12, 100e-12, 280e6))
-check("no error, no sign", not lock_bench.right_sign(1e-3, 100e-12, 100e-12, -280e6))
+check("late FB, VCTRL down, Kvco < 0", settle.right_sign(-1e-3, 400e-12, 100e-12, -280e6))
+check("late FB, VCTRL up, Kvco < 0", not settle.right_sign(1e-3, 400e-12, 100e-12, -280e6))
+check("early FB, VCTRL up, Kvco < 0", settle.right_sign(1e-3, -200e-12, 100e-12, -280e6))
+check("late FB, VCTRL up, Kvco > 0", settle.right_sign(1e-3, 400e-12, 100e-12, 280e6))
+check("no error, no sign", not settle.right_sign(1e-3, 100e-12, 100e-12, -280e6))
 
 # ------------------------------------------------------------------------------
 # raw files
@@ -156,6 +169,10 @@ class FakeRing:
         return {tag: self.scale * (1000 - 45 * band + band * band) * 1e6
                 for tag, band, _ in runs}
 
+    def sweep(self, band, runs, f_floor):
+        self.floor = f_floor
+        return self.measure([(tag, band, vc) for tag, vc in runs])
+
 
 for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.0, 1e8)):
     ring = FakeRing(scale)
@@ -164,10 +181,14 @@ for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.
     check(f"band search at {target / 1e6:.0f} MHz, ring x{scale}: band {band} is {best}",
           band == best and len(set(ring.points)) == len(ring.points) and len(ring.points) <= 6)
 ring = FakeRing(1.0)
-vctrl, freq = bands.tuning(ring, 5, f_mid=123e6)
-check("the fit reuses the band's own VC_MID point",
-      len(ring.points) == len(bands.FIT_OFFSETS) - 1
-      and freq[list(bands.FIT_OFFSETS).index(0.0)] == 123e6)
+vctrl, freq = bands.tuning(ring, 5, 800e6)
+check("the fit steps through every point of its band in order",
+      ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) > 0) == [True] * 4)
+check("the fit's windows are sized for FIT_FLOOR of the band's frequency",
+      abs(ring.floor - bands.FIT_FLOOR * 800e6) < 1)
+check("a sweep below zero frequency fails", fails(bands.sweep_plan, [0.6], 16, 0.0))
+_, starts_fast, stop_fast = bands.sweep_plan([0.6, 0.9], 16, 600e6)
+check("a higher floor shortens the windows", stop_fast < bands.sweep_plan([0.6, 0.9], 16)[2])
 points = "f_b03 8.08134E+08\nf_p0 8.9e+08\n"
 check("band points read back by tag",
       bands.read_points(points, ["p0", "b03"], "x") == {"b03": 808.134e6, "p0": 890e6})
@@ -180,6 +201,26 @@ check("a garbled point fails",
 check("a stray line fails", fails(bands.read_points, points + "Note: x\n", tags, "x"))
 check("the first guess for 800 MHz is tt's band 3", bands.guess(800e6) == 3)
 check("a faster corner moves the guess up", bands.guess(800e6, 780e6, 7) > bands.guess(800e6))
+pwl, starts, t_stop = bands.sweep_plan([0.6, 0.9, 1.2], 16)
+window = 17 / 450e6
+check("the first level is read from READ_FROM_S, the others after their step and settling",
+      abs(starts[0] - bands.READ_FROM_S) < 1e-15
+      and all(abs(starts[k] - (starts[k - 1] + window + bands.STEP_RAMP_S
+                               + bands.SETTLE_AFTER_S)) < 1e-15 for k in (1, 2))
+      and abs(t_stop - (starts[-1] + window)) < 1e-15)
+check("each level holds from its read-out start to the next step",
+      [v for _, v in pwl] == [0.6, 0.6, 0.9, 0.9, 1.2]
+      and all(pwl[2 * k - 1][0] >= starts[k - 1] + window for k in (1, 2)))
+check("an empty sweep fails", fails(bands.sweep_plan, [], 16))
+os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
+os.environ.setdefault("SIGNOFF_NETLIST", "cells.spice")
+deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], "out.txt", 16)
+check("the sweep deck sets band 6 and reads each level once",
+      "Vb1 b1 0 1.8" in deck and "Vb0 b0 0 0" in deck and deck.count("echo f_") == 2
+      and deck.rstrip().endswith(".end") and deck.count(".control") == 1)
+check("ff_cold's first guess for 800 MHz is its band 6", bands.guess(800e6, corner="ff_cold") == 6)
+check("ss_hot's first guess lies below tt's",
+      bands.guess(800e6, corner="ss_hot") < bands.guess(800e6))
 
 
 # ------------------------------------------------------------------------------
@@ -290,12 +331,14 @@ check("missing run file fails", fails(phases_post.read_run, os.path.join(folder,
 # band ranges between the monitor's trip points
 # ------------------------------------------------------------------------------
 def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False, late=False,
-            cycles=8):
+            cycles=8, hold=150e-9):
     """An osc_raw.txt of 16 bands at 1.71 V; band b runs at 1000 - 25 b - 300 (VCTRL - 0.5) MHz,
     each window `cycles` long (no cycles line where None)."""
     if levels is None:
         levels = [0.5225, trip[0], 0.85, trip[1], 1.0925]
     rows = ["# vdd 1.71"]
+    if hold is not None:
+        rows.append("# hold %.6g" % hold)
     if not drop_trip:
         rows.append("trip %.6g %.6g %.6g %.6g 4" % trip)
     if cycles is not None:
@@ -319,10 +362,10 @@ def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False,
     return path
 
 
-def osc_figures(path):
-    """osc_post's printed figures, run on one raw file."""
+def post_figures(script, path):
+    """A post script's printed figures, run on one file; None where it exits non-zero."""
     env = dict(os.environ, SIGNOFF_DIR=os.path.dirname(path))
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "osc_post.py")],
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)],
                           capture_output=True, text=True, env=env)
     if done.returncode != 0:
         return None
@@ -330,6 +373,11 @@ def osc_figures(path):
             (line.partition(" = ") for line in done.stdout.splitlines()) if value}
 
 
+def osc_figures(path):
+    return post_figures("osc_post.py", path)
+
+
+check("an osc file without its hold line fails", fails(osc_post.read, osc_raw(hold=None)))
 raw = osc_post.read(osc_raw())
 check("trip points read", raw["trip"] == (0.5701, 1.0523, 0.5902, 1.0321))
 check("levels read from the rows", np.allclose(raw["levels"], [0.5225, 0.5701, 0.85, 1.0523, 1.0925]))
@@ -499,6 +547,76 @@ check("PH before MID fails",
       fails(steps_bench.lane_errors, "lane 1.8e-9 1.6e-9 1.7e-9 1.714e-9 2.3e-9 2.293e-9 "
                                      "-1.6e-12 -1.64e-12"))
 check("no supply charge fails", fails(steps_bench.lane_errors, lane_line.replace("-1.6e-12", "0")))
+
+# ------------------------------------------------------------------------------
+# block read-outs of the model bench
+# ------------------------------------------------------------------------------
+coeff = [800e6, -300e6, 0.0, 0.0]
+check("lock point of a line", abs(blocks.lock_point(coeff, 770e6, 0.3) - 0.1) < 1e-9)
+check("no lock point outside the span", blocks.lock_point(coeff, 500e6, 0.3) is None)
+log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
+check("one tagged value", blocks.one(log, "noc_td") == 4.6e-9)
+check("a tagged row", list(blocks.parse_tagged(log, "pn_f")[0]) == [1, 2, 3])
+check("a missing tag fails", fails(blocks.one, log, "noc_tup"))
+check("a NaN value fails", fails(blocks.one, "noc_td nan\n", "noc_td"))
+check("a garbled row fails", fails(blocks.parse_tagged, "pn_f 1 x\n", "pn_f"))
+# pump charge per ps of UP and DN pulse
+# ------------------------------------------------------------------------------
+def cp_slope(up=0.0100, dn=0.0110, idc=(10.25, 10.25), tail=0.1, drop=None, swap=False, extra="",
+             bad_tail_at=None):
+    """A cp_slope.txt: UP side q = -up e, DN side q = -dn e (fC, e in ps), a 5 fC offset and the
+    errors off the grid by up to 1.5 ps (but the zero), as the detector's inputs read them;
+    2 warm-up rows."""
+    rows = ["# vdd 1.8"] + (["dc %g %g" % idc] if idc else [])
+    for k, target in enumerate([-1200.0, -1100.0] + [100.0 * j for j in range(-10, 11)]):
+        if drop is not None and target == drop:
+            continue
+        e = target + (1.5 * np.sin(k) if target else 0.0)
+        q = 5.0 - (up if e >= 0 else dn) * e
+        if swap:
+            q = 10.0 - q
+        t = 1.2 if bad_tail_at == target else tail
+        rows.append("period %d %.4f %.6f %.4f" % (k, e, q, t))
+    path = os.path.join(tempfile.mkdtemp(), "cp_slope.txt")
+    with open(path, "w") as f:
+        f.write("\n".join(rows) + "\n" + extra)
+    return path
+
+
+def cp_figures(path):
+    return post_figures("cp_post.py", path)
+
+
+figures = cp_figures(cp_slope()) or {}
+check("UP 0.0100 fC/ps read back", abs(figures.get("up_slope_fc_per_ps", 0) - 0.0100) < 1e-6)
+check("DN 0.0110 fC/ps read back", abs(figures.get("dn_slope_fc_per_ps", 0) - 0.0110) < 1e-6)
+check("mismatch 100 x 0.001 / 0.0105 %",
+      abs(figures.get("slope_mismatch_pct", 0) - 100 * 0.001 / 0.0105) < 1e-3)
+check("10.25 uA is 0.01025 fC a ps", abs(figures.get("dc_fc_per_ps", 0) - 0.01025) < 1e-9)
+other = cp_figures(cp_slope(up=0.0110, dn=0.0100)) or {}
+check("mismatch the same with the legs the other way round",
+      abs(other.get("slope_mismatch_pct", 0) - figures.get("slope_mismatch_pct", -1)) < 1e-3
+      and abs(other.get("up_slope_fc_per_ps", 0) - 0.0110) < 1e-6)
+check("a leg at half its charge reads 66.7 %",
+      abs((cp_figures(cp_slope(up=0.0050, dn=0.0100)) or {}).get("slope_mismatch_pct", 0)
+          - 100 * 0.005 / 0.0075) < 1e-3)
+check("charge rising with the error (a swapped sign) fails", cp_figures(cp_slope(swap=True)) is None
+      and fails(cp_post.slopes, [-100.0, 0.0, 100.0] * 4, [1.0, 0.0, -1.0] * 4))
+check("a missing period fails", cp_figures(cp_slope(drop=300.0)) is None)
+check("a period off the grid fails", fails(cp_post.on_grid, [(-1000.0 + 100 * k + 30, 0.0, 0.0)
+                                                             for k in range(21)]))
+check("an unsettled period fails", cp_figures(cp_slope(bad_tail_at=-500.0)) is None)
+check("a tail under 0.5 % of the DC current passes", cp_figures(cp_slope(tail=0.5)) is not None)
+check("no dc line fails",
+      fails(cp_post.read, cp_slope(idc=None)) and cp_figures(cp_slope(idc=None)) is None)
+check("a second dc line fails", fails(cp_post.read, cp_slope(extra="dc 1 2\n")))
+check("a DC current of 0 fails", fails(cp_post.read, cp_slope(idc=(10.25, 0.0))))
+check("a garbled row fails", cp_figures(cp_slope(extra="period 30 12.5 nan-ish 0\n")) is None)
+check("a NaN charge fails", cp_figures(cp_slope(extra="period 30 1500 nan 0\n")) is None)
+check("a detector that never fires (no charge) fails",
+      cp_figures(cp_slope(up=1e-12, dn=1e-12)) is None)
+check("a leg at 5 times the DC current fails", cp_figures(cp_slope(up=0.0513)) is None)
+check("a missing file fails", cp_figures(os.path.join(tempfile.mkdtemp(), "cp_slope.txt")) is None)
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")

@@ -440,10 +440,12 @@ C {devices/lab_pin.sym} 380 1840 0 0 {name=l315 lab=IB_UGB}
 C {devices/lab_pin.sym} 420 1870 0 1 {name=l316 lab=VSS}
 C {devices/lab_pin.sym} 420 1840 0 1 {name=l317 lab=VSS}
 T {output sink 50 uA (5 x MU0)} 510 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1660 0 0 {name=CC model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1660 0 0 {name=CC model=cap_mim_m3_1 W=31.4 L=31.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l318 lab=O1}
 C {devices/lab_pin.sym} 1100 1690 0 1 {name=l319 lab=DUM}
-T {Miller 0.5 pF: gm1/Cc ~ 2pi 45 MHz (hand estimate), output pole ~4x higher} 1210 1640 0 0 0.2 0.2 {}
+T {Miller 2 pF: gm1/Cc ~ 2pi 9 MHz, under the output pole (~2pi 33 MHz),} 1050 1730 0 0 0.2 0.2 {}
+T {which MU6's 0.8 pF gate on O1 holds low; at 0.5 pF the buffer peaked 13-25 dB at 18-26 MHz} 1050 1755 0 0 0.2 0.2 {}
+T {and DUM rang into the next REF period, so a pulse's charge hung on the ones before it} 1050 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1660 0 0 {name=CDUM model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1630 0 1 {name=l320 lab=DUM}
 C {devices/lab_pin.sym} 1600 1690 0 1 {name=l321 lab=VSS}

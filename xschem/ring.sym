@@ -23,6 +23,8 @@ B 5 -82.5 -62.5 -77.5 -57.5 {name=B3 dir=in}
 T {B3} -75 -64 0 0 0.15 0.15 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=IB_RING dir=in}
 T {IB_RING} -75 -34 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=TAIL_HOLD dir=in}
+T {TAIL_HOLD} -75 -4 0 0 0.15 0.15 {}
 B 5 77.5 -182.5 82.5 -177.5 {name=O0P dir=out}
 T {O0P} 75 -184 0 1 0.15 0.15 {}
 B 5 77.5 -152.5 82.5 -147.5 {name=O0N dir=out}

@@ -6,9 +6,10 @@ S {}
 E {}
 T {tspc_div4.sch  TSPC divide by 4} -420 -470 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=CLK}
-C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=OUT}
-C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -400 -90 0 0 {name=p4 lab=VSS}
+C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=HOLD}
+C {devices/opin.sym} -400 -140 0 0 {name=p3 lab=OUT}
+C {devices/iopin.sym} -400 -90 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -60 0 0 {name=p5 lab=VSS}
 T {tspc_div4: CLK -> inverter -> TSPC /2 (A) -> inverter -> TSPC /2 (B) -> inverter -> OUT = CLK/4} -420 -420 0 0 0.3 0.3 {}
 T {Each /2 is a positive-edge TSPC flip-flop (precharged stages 1-3) whose stage-3 output is fed back to its D: one bit, no illegal state, no reset.} -420 -380 0 0 0.25 0.25 {}
 T {Counts right from 20 MHz to 4.0 GHz at ss_hot (4.7 GHz tt, 5.4 GHz ff_cold) with the wire loads, 2.2x over the 1.8 GHz asked; 152 uW at 1.2 GHz, tt, into 15 fF.} -420 -350 0 0 0.25 0.25 {}
@@ -39,10 +40,10 @@ C {devices/lab_pin.sym} 380 -80 0 0 {name=l20 lab=CKA}
 T {1.89: 1.5x n for the 2-high stack} 480 -88 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MA3 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l21 lab=MAX}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 420 90 0 1 {name=l22 lab=MAN1}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l24 lab=QA}
-T {1.26: X only drives one gate} 480 52 0 0 0.2 0.2 {}
+T {1.26: X only drives one gate; foot MHA2 below} 480 52 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -200 0 0 {name=MA4 L=0.15 W=1.89 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -170 0 1 {name=l25 lab=MAY}
 C {devices/lab_pin.sym} 780 -230 0 1 {name=l26 lab=VDD}
@@ -198,4 +199,63 @@ C {devices/capa.sym} 3200 250 0 0 {name=CWLOUT m=1 value=3f}
 C {devices/lab_pin.sym} 3200 220 0 1 {name=l119 lab=OUT}
 C {devices/lab_pin.sym} 3200 280 0 1 {name=l120 lab=VSS}
 T {wire load, to div678} 3175 295 0 0 0.15 0.15 {}
+T {HOLD: while high, X of stage A is forced high, so every CLK fall sets QA = 1 (no toggle) and CKB stays low;} -420 420 0 0 0.25 0.25 {}
+T {QB is then set high with stage B precharged (no contention): held QA = QB = 1, OUT = 0. The ring keeps clocking CLK.} -420 450 0 0 0.25 0.25 {}
+T {After HOLD falls, the first CLK fall toggles QA to 0, QB falls and OUT rises: OUT rises on CLK falls 1, 5, 9, ...} -420 480 0 0 0.25 0.25 {}
+T {HOLD reaches X through three inverters (~0.3-0.6 ns), so div678 (reset by HOLD through one) is out of reset first.} -420 510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MH1P L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l121 lab=HD1}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l124 lab=HOLD}
+T {input, minimum: light load on HOLD} 80 612 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=MH1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 710 0 1 {name=l125 lab=HD1}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 20 740 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} -20 740 0 0 {name=l128 lab=HOLD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 620 0 0 {name=MH2P L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 650 0 1 {name=l129 lab=HD2}
+C {devices/lab_pin.sym} 520 590 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 520 620 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 480 620 0 0 {name=l132 lab=HD1}
+T {L = 1: the delay stage} 580 612 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 740 0 0 {name=MH2N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 710 0 1 {name=l133 lab=HD2}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 520 740 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 480 740 0 0 {name=l136 lab=HD1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 620 0 0 {name=MH3P L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 650 0 1 {name=l137 lab=HOLDB}
+C {devices/lab_pin.sym} 1020 590 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 1020 620 0 1 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l140 lab=HD2}
+T {drives HOLDB (~5 fF of gates), a sharp edge} 1080 612 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 740 0 0 {name=MH3N L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 710 0 1 {name=l141 lab=HOLDB}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 1020 740 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 980 740 0 0 {name=l144 lab=HD2}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 620 0 0 {name=MHA1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l145 lab=MAX}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l146 lab=VDD}
+C {devices/lab_pin.sym} 1620 620 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 1580 620 0 0 {name=l148 lab=HOLDB}
+T {holds stage A's X high; minimum, X is stage A's critical node} 1680 612 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 740 0 0 {name=MHA2 L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 710 0 1 {name=l149 lab=MAN1}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 1620 740 0 1 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 1580 740 0 0 {name=l152 lab=HOLDB}
+T {foot of MA3, off while held; 2x MA3, so X still falls well within a period} 1680 732 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 620 0 0 {name=MHB1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 650 0 1 {name=l153 lab=QB}
+C {devices/lab_pin.sym} 2420 590 0 1 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 2420 620 0 1 {name=l155 lab=VDD}
+C {devices/lab_pin.sym} 2380 620 0 0 {name=l156 lab=HOLDB}
+T {sets QB while CKB is low (stage B precharged, its Q undriven)} 2480 612 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 860 0 0 {name=CWLHOLDB m=1 value=2f}
+C {devices/lab_pin.sym} 2000 830 0 1 {name=l157 lab=HOLDB}
+C {devices/lab_pin.sym} 2000 890 0 1 {name=l158 lab=VSS}
+T {wire load, to stages A and B} 1975 905 0 0 0.15 0.15 {}
 T {CWL*: estimated wire loads of a first floorplan, about 0.1 fF per um of met1 (removed once drawn)} 0 350 0 0 0.2 0.2 {}

@@ -8,12 +8,18 @@ The project has no stored per-band sweep, so each corner's sixteen bands are fit
 figures that the project's runs printed: the lowest and highest band frequency between the
 monitor's trip points, and one band's frequency and gain at VC_MID. The fit takes the relative
 tuning slope of that band for every band, f(b, V) = F0 (1 - s (V - 0.85)) / (1 + a b)^p, and
-solves F0, a and p from the three frequencies.
+solves F0, a and p from the three frequencies. The filter's capacitors and the pump pulse's
+timing are the model bench's at each corner; tt's are those the trim's count target is
+computed from (trim_tt.txt, read through model/pll.py).
 """
 import math
 import os
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "model"))
+import pll  # noqa: E402
+
 LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
 
 # ------------------------------------------------------------------------------
@@ -22,19 +28,21 @@ LEVELS = [0.55, 0.60, 0.85, 1.10, 1.15]
 OSC = "bench osc, signoff sim (review table, row S4)"
 LOCK = "bench lock, CI run of commit 644b0ed (review table, R10 runtime table)"
 RING = "bench osc (review table, row R8)"
-NOC = "bench noc (Blocks, ports and conventions: noc row)"
+TT_POINT, TT_RUN = pll.tt_point()
+MODEL = "bench model, {}, N = 32, schematic, commit d3ed56e"
 CORNERS = {
     "tt":      dict(vdd=1.80, fmax=1082.8, fmin=399.7, lock_band=3, lock_f=808.9, kvco=-280.9,
-                    dfdib=23.0, pole_khz=53.8, t_d=4.8),
+                    dfdib=23.0, pole_khz=53.8, c1=TT_POINT["c1"] * 1e12, c2=TT_POINT["c2"] * 1e12,
+                    csc=TT_POINT["csc"] * 1e12, t_d=TT_POINT["t_d"] * 1e9,
+                    t_phase=TT_POINT["t_ph1"] * 1e9, timing=f"{TT_RUN} (trim_tt.txt)"),
     "ss_hot":  dict(vdd=1.71, fmax=994.1, fmin=356.1, lock_band=2, lock_f=796.4, kvco=-212.5,
-                    dfdib=20.4, pole_khz=47.3, t_d=6.3),
+                    dfdib=20.4, pole_khz=47.3, c1=22.4611, c2=1.23107, csc=1.14441, t_d=6.96423,
+                    t_phase=4.3031, timing=MODEL.format("ss_hot")),
     "ff_cold": dict(vdd=1.89, fmax=1303.4, fmin=507.1, lock_band=7, lock_f=793.4, kvco=-324.9,
-                    dfdib=21.8, pole_khz=62.7, t_d=3.6),
+                    dfdib=21.8, pole_khz=62.7, c1=17.705, c2=1.00862, csc=0.89831, t_d=4.00892,
+                    t_phase=2.4123, timing=MODEL.format("ff_cold")),
 }
 COMMON = [
-    ("c1_pf",        20.0,   "design point (architecture, Design point)"),
-    ("c2_pf",        1.0,    "design point (architecture, Design point)"),
-    ("csc_pf",       1.0,    "design point; C1 + C2 + Csc = 22.0 pF at tt, bench cp"),
     ("icp_unit_ua",  0.25,   "pump DAC unit at IB_CP = 10 uA (Blocks, cp row)"),
     ("ib_ring_ua",   20.0,   "IB_RING nominal (Blocks, bias_cgm row)"),
     ("bias_start_us", 1.0,   "assumed; no start-up time is printed by a bench"),
@@ -78,10 +86,14 @@ def main():
             out.write(f"# rnm_{name}.txt  corner table of the real-number models\n")
             out.write("# written by make_rnm_tables.py; each figure names its source\n")
             out.write(f"corner_vdd {c['vdd']:.3f}  # corner definition\n")
-            out.write(f"t_d_ns {c['t_d']:.2f}  # REF to REF_D, {NOC}\n")
-            out.write(f"t_phase_ns {c['t_d'] - 1.6:.2f}  # REF edge to phase on, REF_D is PH2 + 1.6 ns, {NOC}\n")
+            out.write(f"t_d_ns {c['t_d']:.3f}  # REF rise to UP (noc_tup_ns), {c['timing']}\n")
+            out.write(f"t_phase_ns {c['t_phase']:.3f}  # REF fall to phi1 on (noc_p1on_ns), {c['timing']}\n")
             out.write(f"dfdib_mhz_per_ua {c['dfdib']:.2f}  # {RING}\n")
             out.write(f"tail_tau_us {tau_us:.3f}  # IB_RING filter pole {c['pole_khz']} kHz, {RING}\n")
+            for key, part, what in (("c1_pf", "c1", "series capacitor on VC1"),
+                                    ("c2_pf", "c2", "VCTRL to ground in phi2, all loads"),
+                                    ("csc_pf", "csc", "switched capacitor")):
+                out.write(f"{key} {c[part]:.4f}  # {what} ({key}), {c['timing']}\n")
             for key, value, source in COMMON:
                 out.write(f"{key} {value:.4f}  # {source}\n")
             out.write(f"# bands fitted to fmax {c['fmax']} and fmin {c['fmin']} MHz ({OSC}), band "

@@ -153,45 +153,55 @@ class Sim:
         return text_log
 
 
-    def run_side_by_side(self, decks, timeout_s):
-        """Batch runs at once, each writing NAME.raw; returns the CPU seconds of each.
-        Each child is reaped by wait4, since the children's total cannot split them."""
-        procs = {}
-        for name, text in decks.items():
-            deck = os.path.join(self.workdir, name + ".sp")
-            with open(deck, "w") as f:
-                f.write(text)
-            out = open(os.path.join(self.workdir, name + ".log"), "w")
-            procs[name] = (subprocess.Popen(
-                ["ngspice", "-b", "-r", os.path.join(self.workdir, name + ".raw"), deck],
-                cwd=self.workdir, stdout=out, stderr=subprocess.STDOUT), out)
-        cpu, status = {}, {}
-        start = time.time()
-        while len(cpu) < len(procs):
-            for name, (proc, out) in procs.items():
-                if name in cpu:
-                    continue
-                pid, code, usage = os.wait4(proc.pid, os.WNOHANG)
-                if pid:
-                    cpu[name] = usage.ru_utime + usage.ru_stime
-                    status[name] = os.waitstatus_to_exitcode(code)
-                    proc.returncode = status[name]
-                    out.close()
-            if time.time() - start > timeout_s:
-                for name, (proc, _) in procs.items():
-                    if name not in cpu:
-                        proc.kill()
-                        proc.wait()
-                sys.exit(f"{', '.join(n for n in procs if n not in cpu)} timed out "
-                         f"after {timeout_s} s")
+    def start(self, name, text):
+        """A batch run writing NAME.raw, left running beside the caller's own runs."""
+        deck = os.path.join(self.workdir, name + ".sp")
+        with open(deck, "w") as f:
+            f.write(text)
+        out = open(os.path.join(self.workdir, name + ".log"), "w")
+        proc = subprocess.Popen(
+            ["ngspice", "-b", "-r", os.path.join(self.workdir, name + ".raw"), deck],
+            cwd=self.workdir, stdout=out, stderr=subprocess.STDOUT)
+        return {"name": name, "proc": proc, "out": out, "started": time.time()}
+
+    def finish(self, run, timeout_s):
+        """Waits for a run from start(); its CPU is its own (wait4), so call
+        this after any run timed by the children's total has ended."""
+        name, proc = run["name"], run["proc"]
+        while True:
+            pid, code, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - run["started"] > timeout_s:
+                proc.kill()
+                proc.wait()
+                sys.exit(f"{name} timed out after {timeout_s} s")
             time.sleep(2)
-        Sim.cpu_s += sum(cpu.values())
-        for name in procs:
-            log = os.path.join(self.workdir, name + ".log")
-            bad = failures(open(log).read())
-            if status[name] != 0 or bad:
-                sys.exit(f"ngspice failed in {name} (exit {status[name]}): {bad[:3]}; see {log}")
-        return cpu
+        run["out"].close()
+        status = os.waitstatus_to_exitcode(code)
+        proc.returncode = status
+        Sim.cpu_s += usage.ru_utime + usage.ru_stime
+        log = os.path.join(self.workdir, name + ".log")
+        bad = failures(open(log).read())
+        if status != 0 or bad:
+            sys.exit(f"ngspice failed in {name} (exit {status}): {bad[:3]}; see {log}")
+        return usage.ru_utime + usage.ru_stime
+
+    def run_side_by_side(self, decks, timeout_s):
+        """Batch runs at once, each writing NAME.raw; returns the CPU seconds of each."""
+        runs = [self.start(name, text) for name, text in decks.items()]
+        try:
+            return {run["name"]: self.finish(run, timeout_s) for run in runs}
+        finally:
+            self.stop(runs)
+
+    @staticmethod
+    def stop(runs):
+        """Kills whichever of runs from start() are still going (a failed bench leaves none)."""
+        for run in runs:
+            if run["proc"].poll() is None:
+                run["proc"].kill()
+                run["proc"].wait()
 
 
 # ------------------------------------------------------------------------------

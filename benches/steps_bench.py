@@ -7,9 +7,10 @@ import sys
 import numpy as np
 
 import bands
-import lock_bench
-import model_bench
+import loop_runs
 import pll
+from blocks import calibrate, measure_noc, measure_release, print_calibration
+from settle import phase_errors
 from sim import ROOT, Sim, env, figure, header, note, read_raw, rising_edges, signoff_n
 
 # ------------------------------------------------------------------------------
@@ -19,19 +20,12 @@ PHASE_STEP_S   = 1e-9        # REF edges later from the step on
 FREQ_STEP      = 0.005       # REF faster from the step on
 STEP_EDGES     = 30          # REF edges compared after the step
 OFFSET_EDGES   = 4           # last pre-step edges averaged for the offset
-PRE_EDGES      = 6           # REF edges from the close to the step
+PRE_EDGES      = 4           # REF edges from the close to the step, all in the offset
 FINAL_EDGES    = 2000        # model edges to its final value
-SETTLE_SPAN_S  = 9e-6        # settled by 7 us at every corner (lock bench)
-RAMP           = lock_bench.RAMP
+SETTLE_SPAN_S  = 13e-6       # at most, as lock's; stopped at the first check that holds
+RAMP           = loop_runs.RAMP
 
-# The transistor loop starts settled: the ring's tail filter held until
-# TAIL_HOLD_S (lock_bench.TAIL_HOLD), then VCTRL and VC1 moved together until
-# the open ring runs at N fref within RING_TOL (the fit is read on 44 ns runs
-# whose tail filter has not settled).
-TAIL_HOLD_S    = 50e-9
-RING_FROM_S    = 40e-9       # DIVCLK edges counted from here to T_PRE
-RING_TOL       = 3e-5
-RING_TRIES     = 4
+RING_FROM_S    = 100e-9      # DIVCLK edges counted from here to T_PRE, the hold open
 LANE           = "lane_lumped"
 LANE_TOL_PCT   = 2.0
 LANE_CYCLES    = 4           # 5 to 10 ns at 800 MHz
@@ -161,27 +155,6 @@ def ring_frequency(data, level):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def on_frequency(sim, vdd, n, band, code, start, kvco):
-    """VCTRL and VC1 moved together until the ring runs at N fref; secant
-    steps from the fit's gain. Returns the shift, f and the last pre-run."""
-    target = n * pll.F_REF
-    shift, slope = 0.0, kvco
-    previous = None
-    for k in range(RING_TRIES):
-        data = lock_bench.pre_run(sim, f"ring{k}", vdd, n, band, code, start["vctrl"] + shift,
-                                  start["vc1"] + shift, lane=LANE, tail_hold=TAIL_HOLD_S)
-        f = ring_frequency(data, vdd / 2)
-        error = f / target - 1
-        figure(f"ring.try{k}_error_ppm", error * 1e6)
-        if abs(error) <= RING_TOL:
-            return shift, f, data
-        if previous is not None and f != previous[1]:
-            slope = (f - previous[1]) / (shift - previous[0])
-        previous = (shift, f)
-        shift += (target - f) / slope
-    sys.exit(f"the open ring is {error * 1e6:.0f} ppm off N fref after {RING_TRIES} tries")
-
-
 # ------------------------------------------------------------------------------
 # settling error
 # ------------------------------------------------------------------------------
@@ -242,11 +215,10 @@ def main():
     vmid = bands.vc_mid(vdd)
     level = vdd / 2
 
-    # band and pump code, as the lock bench
-    _, band, coeff, residual, code = lock_bench.band_and_code(sim, vdd, n)
-    figure("band", band)
-    figure("fit_residual_pct", residual * 100)
-    figure("icp_code", code)
+    # band, fit and trim on counts, as the lock bench
+    cal = calibrate(sim, vdd, n, loaded=True)
+    print_calibration(cal, figure)
+    band, code, coeff = cal["band"], cal["code"], cal["coeff"]
 
     # lumped lanes against the trunk
     lane_ok = lane_check(sim, vdd)
@@ -254,11 +226,21 @@ def main():
         note(f"the lumped lane load misses the trunk by more than {LANE_TOL_PCT} %; "
              "the steps still run on it (rows lane_delay, lane_charge)")
 
-    # settling run
-    span = max(abs(d) for d in bands.FIT_OFFSETS)
-    start = lock_bench.settling_run(sim, vdd, n, (coeff, vmid, span), code, SETTLE_SPAN_S)
+    # settling run, the open ring's pre-run beside it
+    deck = {"lane": LANE}
+    tlat = measure_release(sim, vdd)
+    figure("release_latency_ns", tlat * 1e9)
+    pre_run = loop_runs.start_pre_run(sim, "prerun", vdd, n, band, code, cal["v_lock"], **deck)
+    try:
+        start = loop_runs.settling_run_until_settled(sim, vdd, n, (coeff, vmid, cal["span"]),
+                                                     code, tlat, SETTLE_SPAN_S)
+        pre = loop_runs.finish_pre_run(sim, pre_run)
+    finally:
+        sim.stop([pre_run])
     figure("settling.close_error_ns", start["close_error"] * 1e9)
     figure("settling.settled", int(start["offset"] is not None))
+    figure("settling.span_us", (start["span"] - start["t_close"]) * 1e6)
+    figure("settling.drift_ps", start["drift"] * 1e12)
     figure("settling.cpu_min", start["cpu"] / 60)
     if start["offset"] is None:
         sys.exit("the settling run did not settle, so the steps cannot start in lock")
@@ -269,9 +251,8 @@ def main():
     # model from the blocks at this corner
     v_lock = start["vctrl"]
     kvco = bands.kvco_at(coeff, v_lock - vmid)
-    timing = model_bench.measure_noc(sim, vdd)
-    caps = model_bench.measure_caps(sim, vdd, v_lock, band)
-    pump = model_bench.Pump(sim, vdd)
+    timing = measure_noc(sim, vdd)
+    caps, pump = cal["caps"], cal["pump"]
     i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
     loop = pll.Loop(icp=(i_up + i_dn) / 2, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"],
                     csc=caps["csc"], t_d=timing["tup"], t_ph1=timing["p1on"],
@@ -292,13 +273,11 @@ def main():
          f"Icp the mean of UP and DN at code {code} and that VCTRL, caps and non-overlap "
          f"timing measured as the model bench does (pump table, AC read-out, noc transient)")
 
-    # ring on frequency, then REF timing in lock
-    shift, f_ring, pre = on_frequency(sim, vdd, n, band, code, start, kvco)
-    figure("ring.vctrl_shift_mv", shift * 1e3)
+    # the open ring at the fit's lock point, then REF timing in lock
+    f_ring = ring_frequency(pre, level)
     figure("ring.f_mhz", f_ring / 1e6)
-    start = dict(start, vctrl=start["vctrl"] + shift, vc1=start["vc1"] + shift)
-    deck = {"lane": LANE, "tail_hold": TAIL_HOLD_S}
-    aligned = lock_bench.align(sim, vdd, n, band, code, start, start["offset"], pre, **deck)
+    figure("ring.start_error_ppm", (f_ring / (n * pll.F_REF) - 1) * 1e6)
+    aligned = loop_runs.align(sim, vdd, n, band, code, start, start["offset"], pre, **deck)
     t_ref = aligned["t_ref"]
     first = int(round((aligned["first_fb"] - start["offset"] - aligned["t_d"] - t_ref)
                       / pll.T))
@@ -314,7 +293,7 @@ def main():
             sys.exit(f"REF's first edge at {rises[0] * 1e9:.2f} ns leaves no room for its PWL")
         t_stop = rises[-1] + aligned["t_d"] + 10e-9
         steps[kind] = rises[step_index]
-        decks[f"{kind}_step"] = lock_bench.transistor_deck(
+        decks[f"{kind}_step"] = loop_runs.transistor_deck(
             vdd, n, band, code, start["vctrl"], start["vc1"], t_ref, aligned["t_close"],
             t_stop, ref_lines=reference_pwl(vdd, rises, highs), saved=STEP_SAVED, **deck)
     cpu = sim.run_side_by_side(decks, 4 * 3600)
@@ -323,9 +302,8 @@ def main():
     for kind, tag in KINDS.items():
         data = read_raw(os.path.join(sim.workdir, f"{kind}_step.raw"), STEP_SAVED)
         t = data["time"]
-        t_refd, err = lock_bench.phase_errors(rising_edges(t, data["v(xpll.ref_d)"], level),
-                                              rising_edges(t, data["v(fb)"], level),
-                                              aligned["t_close"])
+        t_refd, err = phase_errors(rising_edges(t, data["v(xpll.ref_d)"], level),
+                                   rising_edges(t, data["v(fb)"], level), aligned["t_close"])
         keep = t_refd < t[-1] - 5e-9
         offset, x_transistor, before = step_response(t_refd[keep], err[keep], steps[kind])
         x_model = model_response(loop, kind, STEP_EDGES)
@@ -347,8 +325,8 @@ def main():
         figure(f"{tag}.span_ns", t[-1] * 1e9)
         figure(f"{tag}.cpu_min", cpu[f"{kind}_step"] / 60)
     note("phase_err_pct and freq_err_pct compare the schematic's whole transistor loop "
-         "(lane loads lumped, tail filter started settled, VCTRL and VC1 shifted together "
-         "until the open ring ran at N fref) with the model over the 30 REF edges from the step")
+         "(lane loads lumped, started from the settling run's VCTRL and VC1 as they are) "
+         "with the model over the 30 REF edges from the step")
     figure("cpu_min", Sim.cpu_s / 60)
 
 

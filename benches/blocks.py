@@ -1,16 +1,15 @@
 # ------------------------------------------------------------------------------
-# model_bench.py  loop figures from the blocks measured at the corner
+# blocks.py  block measurements that feed the loop model
 # ------------------------------------------------------------------------------
 import math
 import os
 import sys
-import time
 
 import numpy as np
 
 import bands
 import pll
-from sim import Sim, env, figure, header, note, signoff_n
+from sim import ROOT, header
 
 # ------------------------------------------------------------------------------
 # bench constants
@@ -238,7 +237,6 @@ PHASE_STATES = {
 
 
 def caps_deck(vdd, v_lock, band):
-    vmid = bands.vc_mid(vdd)
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
              "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
@@ -259,7 +257,7 @@ def caps_deck(vdd, v_lock, band):
               "xcp 0 vdd 0 vdd 0 0 0 " + " ".join(["0"] * 7) + " ib_cp ib_ugb vctrl vdd 0 cp",
               "xsc vctrl vc1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vf ts vcm vdd 0 sc_filter",
               "xmon vctrl ib_mon vc_low vc_high vdd 0 vc_mon",
-              "xvco vctrl b0 b1 b2 b3 ib_ring ph0 ph1o ph2o ph3o ph4 ph5 ph6 ph7 divclk vdd 0 vco",
+              "xvco vctrl b0 b1 b2 b3 ib_ring 0 ph0 ph1o ph2o ph3o ph4 ph5 ph6 ph7 divclk vdd 0 vco",
               ".options rshunt=1e12",
               ".control", "set num_threads=1"]
     omega = 2 * math.pi * F_AC
@@ -306,8 +304,11 @@ def ring_deck(vdd, band, v_lock):
              "Iinj 0 ib_ring dc 0 ac 0"]
     lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
-              "xvco vctrl b0 b1 b2 b3 ib_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco",
-              bands.KICK.format(x="xvco"),
+              "* TAIL_HOLD low, as in the loop, so the bias line's noise sees its filter",
+              "Vth tail_hold 0 0",
+              "xvco vctrl b0 b1 b2 b3 ib_ring tail_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk"
+              " vdd 0 vco",
+              bands.ring_start("xvco", vdd),
               ".options rshunt=1e12",
               ".control", "set num_threads=1",
               "op",
@@ -331,7 +332,8 @@ def ring_deck(vdd, band, v_lock):
               "echo ni_o $&oi >> @OUT",
               "alter @iinj[acmag]=0",
               "destroy all"]
-    # at the lock point, 600 MHz or more: 8 periods from 6 ns
+    # at the lock point, 600 MHz or more: 8 periods from 6 ns (the start's kick still
+    # in f_0, about 0.3 %; df/dIB is a difference)
     for tag, inject in (("0", 0.0), ("p", DI_RING), ("m", -DI_RING)):
         lines += [f"alter iinj dc={inject:.3e}",
                   f"tran 10p 22n 0 {bands.STEP_LIMIT}",
@@ -386,140 +388,71 @@ def lock_point(coeff, f_target, span):
     return min(roots, key=abs)
 
 
+
+
 # ------------------------------------------------------------------------------
-# bench
+# band, fit and trim on counts, as the logic calibrates
 # ------------------------------------------------------------------------------
-def main():
-    started = time.time()
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
-    n = signoff_n(N_VALUES)
-    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
-    sim = Sim(env("SIGNOFF_DIR"))
+def calibrate(sim, vdd, n, loaded):
+    """Band nearest N fref at VC_MID, its f(VCTRL) fit, the lock point, and the
+    pump code that the trim on counts sets from the measured pump and C_trim.
+    loaded: the ring with its divider and lane loads, as the loop runs it."""
     vmid = bands.vc_mid(vdd)
     f_target = n * pll.F_REF
-    note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
-
-    # band search and tuning
-    freqs, band, vctrl, freq = bands.band_and_tuning(sim, vdd, f_target)
-    coeff, fit_error = bands.fit(vctrl, freq, vmid)
-    x_lock = lock_point(coeff, f_target, max(bands.FIT_OFFSETS))
+    freqs, band, vctrl, freq = bands.band_and_tuning(
+        sim, vdd, f_target, loaded=loaded, corner=os.environ.get("SIGNOFF_CORNER", "tt"))
+    coeff, residual = bands.fit(vctrl, freq, vmid)
+    span = max(abs(d) for d in bands.FIT_OFFSETS)
+    x_lock = lock_point(coeff, f_target, span)
     if x_lock is None:
         sys.exit(f"band {band} does not reach {f_target / 1e6:.0f} MHz between "
                  f"{vctrl[0]:.2f} and {vctrl[-1]:.2f} V")
     v_lock = vmid + x_lock
-    kvco = bands.kvco_at(coeff, x_lock)
     f_of_v = lambda v: float(np.polynomial.Polynomial(coeff)(v - vmid))
-    figure("band", band)
-    figure("f_band_mid_mhz", freqs[band] / 1e6)
-    figure("fit_error_pct", 100 * fit_error)
-    figure("vctrl_lock_v", v_lock)
-    figure("kvco_mhz_per_v", kvco / 1e6)
-
-    # noc timing
-    timing = measure_noc(sim, vdd)
-    for name, value in timing.items():
-        figure(f"noc_{name}_{'pct' if name == 'duty' else 'ns'}",
-               100 * value if name == "duty" else value * 1e9)
-
-    # filter capacitances
     caps = measure_caps(sim, vdd, v_lock, band)
-    for name, value in caps.items():
-        figure(f"{name}_pf", value * 1e12)
-
-    # pump table and trim
     pump = Pump(sim, vdd)
     code, trimmed, passes = pll.trim(f_of_v, pump.i_up, pump.i_dn, n,
                                      c_trim=caps["c_trim"], v_start=vmid)
-    for k, record in enumerate(passes, 1):
+    return {"freqs": freqs, "band": band, "coeff": coeff, "residual": residual,
+            "vmid": vmid, "span": span, "v_lock": v_lock,
+            "kvco": float(bands.kvco_at(coeff, x_lock)), "caps": caps, "pump": pump,
+            "code": code, "trimmed": trimmed, "passes": passes}
+
+
+def print_calibration(cal, figure):
+    """The band, fit and trim figures every loop bench prints."""
+    figure("band", cal["band"])
+    figure("f_band_mid_mhz", cal["freqs"][cal["band"]] / 1e6)
+    figure("fit_residual_pct", cal["residual"] * 100)
+    figure("vctrl_lock_v", cal["v_lock"])
+    figure("kvco_mhz_per_v", cal["kvco"] / 1e6)
+    for k, record in enumerate(cal["passes"], 1):
         figure(f"trim{k}_c1", record["c1"])
         figure(f"trim{k}_c2", record["c2"])
         figure(f"trim{k}_dc", record["dc"])
         figure(f"trim{k}_code", record["code"] if record["code"] is not None else -1)
-    figure("trim_ok", int(trimmed))
-    figure("icp_code", code)
-    i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
-    icp = (i_up + i_dn) / 2
-    figure("iup_ua", i_up * 1e6)
-    figure("idn_ua", i_dn * 1e6)
-    figure("updn_mismatch_pct", 100 * (i_up - i_dn) / icp)
-
-    # loop after trim
-    loop = pll.Loop(icp=icp, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"], csc=caps["csc"],
-                    t_d=timing["tup"], t_ph1=timing["p1on"], t_ph1_off=timing["p1off"],
-                    t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"])
-    result = pll.figures_of(loop)
-    if result["bw"] is None or result["pm"] is None:
-        sys.exit("the loop gain has no unity-gain crossing below fref/2")
-    figure("alpha", loop.alpha)
-    figure("reff_kohm", loop.r_eff / 1e3)
-    figure("stable", int(pll.stable(loop)))
-    figure("bw_khz", result["bw"] / 1e3)
-    figure("pm_deg", result["pm"])
-    if result["f3db"] is not None:
-        figure("f3db_khz", result["f3db"] / 1e3)
-
-    # steps sampled at REF edges
-    workdir = env("SIGNOFF_DIR")
-    for name, errors in (("phase_step", pll.phase_step(loop)),
-                         ("frequency_step", pll.frequency_step(loop))):
-        np.savetxt(os.path.join(workdir, name + ".txt"), errors,
-                   header=f"{name}: phase error (s) at REF edges 0..{len(errors) - 1}, model")
-    figure("phase_step_edge10_ps", pll.phase_step(loop)[10] * 1e12)
-
-    # ring and pump noise
-    ring = measure_ring(sim, vdd, band, v_lock)
-    figure("ring_f_mhz", ring["f_0"] / 1e6)
-    figure("ring_power_mw", ring["i"] * vdd * 1e3)
-    figure("ring_swing_v", ring["swing"])
-    figure("ring_vov_v", ring["vov"])
-    figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
-    pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
-    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd)
-    write_phase_noise(os.path.join(workdir, "phase_noise.txt"), spectra, n, corner)
-    for name, value in parts.items():
-        figure(f"jitter_{name}_ps", value * 1e12)
-    figure("jitter_ps", jitter * 1e12)
-    note("jitter_ps is a model estimate: ring thermal noise (differential-ring formula on the "
-         "measured power, swing and overdrive), the ring's control and IB_RING lines (.noise at "
-         "the bias point, flicker included), the pump (.noise, both legs, times the reset pulse's "
-         "duty), the SC resistor (4kT T/Csc) and an assumed reference; it leaves out the flicker "
-         "of the ring's own tail and pair devices, the divider and the detector")
-    figure("model_wall_min", (time.time() - started) / 60)
-    figure("model_cpu_min", Sim.cpu_s / 60)
+    figure("trim_ok", int(cal["trimmed"]))
+    figure("icp_code", cal["code"])
 
 
-def jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd):
-    f_hz = pll.noise_grid()
-    log_interp = lambda f_src, psd: np.exp(np.interp(np.log(f_hz), np.log(f_src), np.log(psd)))
-    f_out = loop.n * pll.F_REF
-
-    ring_l = pll.ring_thermal_pn(f_hz, ring["f_0"], ring["i"] * vdd, vdd, ring["swing"],
-                                 ring["vov"], temp_k=temp_k)
-    ring_phase = 2 * 10 ** (ring_l / 10)
-    control = pll.vctrl_to_phase(loop, f_hz, log_interp(ring["noise_f"], ring["noise_vctrl"]))
-    bias = (ring["df_dib"] / f_hz) ** 2 * log_interp(ring["noise_f"], ring["noise_ib"])
-    sc = pll.vctrl_to_phase(loop, f_hz, pll.sc_resistor_psd(loop, f_hz, temp_k))
-    duty = (timing["wup"] + timing["wdn"]) / 2 / loop.t
-    pump = pll.pump_to_ref_phase(loop, log_interp(pump_f, pump_psd), duty)
-    reference = 2 * 10 ** (pll.reference_pn(f_hz) / 10)
-
-    total, parts = pll.output_noise(loop, f_hz,
-                                    vco_side=[("ring", ring_phase), ("control", control),
-                                              ("bias", bias), ("sc", sc)],
-                                    ref_side=[("pump", pump), ("reference", reference)])
-    jitters = {name: pll.rms_jitter(f_hz, psd, f_out) for name, psd in parts.items()}
-    return pll.rms_jitter(f_hz, total, f_out), jitters, (f_hz, total, parts)
-
-
-def write_phase_noise(path, spectra, n, corner):
-    f_hz, total, parts = spectra
-    names = list(parts)
-    columns = np.column_stack([f_hz, total] + [parts[name] for name in names])
-    np.savetxt(path, columns, fmt="%.6e",
-               header=f"model estimate, {corner}, N {n}: output phase noise, rad^2/Hz one-sided\n"
-                      + "f_hz total " + " ".join(names))
-
-
-if __name__ == "__main__":
-    main()
+# ------------------------------------------------------------------------------
+# the dividers' release on REF_D
+# ------------------------------------------------------------------------------
+def measure_release(sim, vdd):
+    """HOLD's fall to FB's first rise (s), the latency osc_fb is given: the
+    div_hold deck's four copies of the dividers and their release flip-flop."""
+    text = open(os.path.join(ROOT, "benches", "div_hold.sp")).read()
+    body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".param vdd")]
+    deck = "\n".join([header(vdd), ".param tdiv=1.25n"] + body) + "\n"
+    log = sim.run("release", deck, 900)
+    values = [line.split("=")[1] for line in log.splitlines() if line.startswith("tlat_ns =")]
+    ok = [line.split("=")[1] for line in log.splitlines() if line.startswith("hold_ok =")]
+    if len(values) != 1 or len(ok) != 1:
+        sys.exit("the release run printed no single tlat_ns and hold_ok")
+    try:
+        tlat, held = float(values[0]) * 1e-9, float(ok[0])
+    except ValueError:
+        sys.exit(f"the release run printed tlat_ns = {values[0]!r}, hold_ok = {ok[0]!r}")
+    if held != 1 or not 0 < tlat < 5e-9:
+        sys.exit(f"the dividers' release fails its own checks (hold_ok {held}, tlat {tlat!r} s)")
+    return tlat

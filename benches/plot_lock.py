@@ -10,8 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lock_bench import SETTLE_SAVED, T_CLOSE  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+sys.path.insert(0, HERE)
+from loop_runs import SETTLE_SAVED, T_CLOSE  # noqa: E402
 from sim import read_raw  # noqa: E402
 
 

@@ -5,7 +5,9 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+sys.path.insert(0, HERE)
 
 
 def lock():
@@ -28,13 +30,18 @@ def spur():
     spur_bench.main()
 
 
+def spur_held():
+    import spur_bench
+    spur_bench.main(held=True)
+
+
 def steps():
     import steps_bench
     steps_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "model": model, "spur": spur,
-           "steps": steps}
+BENCHES = {"lock": lock, "lock_long": lock_long, "model": model,
+           "spur": spur, "spur_held": spur_held, "steps": steps}
 
 
 def main():

@@ -9,9 +9,10 @@ import time
 import numpy as np
 
 import bands
-import lock_bench
+import loop_runs
 import pll
-from model_bench import lock_point
+from blocks import calibrate, measure_release, print_calibration
+from settle import SETTLE_EDGES, phase_errors, settled
 from sim import ROOT, Session, Sim, env, figure, header, note, read_raw, rising_edges, signoff_n
 
 # ------------------------------------------------------------------------------
@@ -26,8 +27,9 @@ STEP_PERIODS     = 8             # then this many more per check
 MAX_PERIODS      = 160           # no settling within this many is a failure
 MEASURE_PERIODS  = 16            # Fourier window, inside the last settled edges
 OFFSET_MISS_S    = 250e-12       # a held run this far from its aim is off aim
-RUNS             = (("", 0.0), ("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
-HELD_N           = 32            # the held runs at this N only
+LOCKED_RUNS      = (("", 0.0),)
+HELD_RUNS        = (("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
+HELD_N           = 32            # the held runs' N outside CI
 SAVED            = ["v(ref)", "v(ref_d)", "v(fb)", "v(vctrl)", "v(vc1)"]
 
 
@@ -92,25 +94,30 @@ def hold_current(code, offset):
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
-def loop_deck(vdd, n, band_fit, code, v_start, psi0, i_hold, t_stop):
+def loop_deck(vdd, n, band_fit, code, v_start, tlat, t_release, i_hold, t_stop):
+    """The dividers' hold released at t_release, so that FB's first edge comes
+    before the close and clears the detector, and its second meets its aim."""
     lines = [header(vdd),
              f".include {ROOT}/spice/pll.spice",
              f".include {ROOT}/behav/osc_fb.spice"]
-    lines += lock_bench.supplies_and_controls(vdd, code, T_CLOSE, vc_force=False)
-    lines += lock_bench.reference(vdd, lock_bench.REF_DELAY_S)
-    lines += lock_bench.core_and_oscillator(n, band_fit, psi0, T_CLOSE)
+    lines += loop_runs.supplies_and_controls(vdd, code, T_CLOSE, vc_force=False)
+    lines += loop_runs.reference(vdd, loop_runs.REF_DELAY_S)
+    lines += loop_runs.core_and_oscillator(n, band_fit, tlat, "hold_aim")
+    lines += ["* the dividers' release, timed for the aim",
+              f"Vha hold_aim 0 pwl(0 {vdd} {t_release:.6e} {vdd} "
+              f"{t_release + loop_runs.RAMP:.6e} 0)"]
     if i_hold:
         # A leakage held steady from the close: the loop settles where the
         # pump's pulse cancels it, so the static error is set by the charge
         # balance of a locked loop and not by a frozen phase.
         lines += ["", "* static phase error held by a leakage into VCTRL",
-                  f"Ihold 0 vctrl pwl(0 0 {T_CLOSE:.6e} 0 {T_CLOSE + lock_bench.RAMP:.6e}"
+                  f"Ihold 0 vctrl pwl(0 0 {T_CLOSE:.6e} 0 {T_CLOSE + loop_runs.RAMP:.6e}"
                   f" {i_hold:.6e})"]
     lines += ["",
               f".ic v(vctrl)={v_start:.6f} v(vc1)={v_start:.6f}",
               f".options {bands.SPICE_OPTIONS}",
               f".save {' '.join(SAVED)}",
-              f".tran 50p {t_stop:.6e} 0 {lock_bench.STEP_SETTLE}",
+              f".tran 50p {t_stop:.6e} 0 {loop_runs.STEP_SETTLE}",
               ".end", ""]
     return "\n".join(lines)
 
@@ -118,9 +125,9 @@ def loop_deck(vdd, n, band_fit, code, v_start, psi0, i_hold, t_stop):
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
-def ref_d_delay(sim, vdd, n, band_fit, code, v_start):
+def ref_d_delay(sim, vdd, n, band_fit, code, v_start, tlat):
     """REF rise to REF_D rise before the close, the loop open."""
-    sim.run("prerun", loop_deck(vdd, n, band_fit, code, v_start, 0.0, 0.0, T_CLOSE),
+    sim.run("prerun", loop_deck(vdd, n, band_fit, code, v_start, tlat, T_CLOSE, 0.0, T_CLOSE),
             1800, raw=True)
     data = read_raw(os.path.join(sim.workdir, "prerun.raw"), SAVED)
     level = vdd / 2
@@ -131,16 +138,21 @@ def ref_d_delay(sim, vdd, n, band_fit, code, v_start):
     return float(refd[-1] - ref[ref < refd[-1]][-1])
 
 
-def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
+def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, tlat, offset):
     """Run from near lock, checking every STEP_PERIODS, until the last
     SETTLE_EDGES phase errors have settled or MAX_PERIODS have passed;
     "settled" says which, and "offset" is then the last edges' mean."""
-    t_refd = lock_bench.REF_DELAY_S + t_d
-    psi0 = -(pll.F_REF * (t_refd + offset + CLOSE_ERROR_S)) % 1.0
+    # the first REF_D edge after the close; FB's second edge aimed at it
+    t_refd = loop_runs.REF_DELAY_S + t_d
+    t_refd += math.ceil((T_CLOSE - t_refd) / T_REF) * T_REF
+    coeff, vmid = band_fit[0], band_fit[1]
+    f_start = float(np.polynomial.Polynomial(coeff)(v_start - vmid))
+    t_release = t_refd + offset + CLOSE_ERROR_S - tlat - n / f_start
     i_hold = hold_current(code, offset)
     t_last = T_CLOSE + (MAX_PERIODS + 1) * T_REF
     session = Session(sim.workdir, name,
-                      loop_deck(vdd, n, band_fit, code, v_start, psi0, i_hold, t_last), SAVED)
+                      loop_deck(vdd, n, band_fit, code, v_start, tlat, t_release, i_hold, t_last),
+                      SAVED)
     level = vdd / 2
     periods = FIRST_PERIODS
     try:
@@ -150,14 +162,14 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
             t = data[:, 0]
             if t[-1] < t_stop:
                 sys.exit(f"the {name} run ended at {t[-1] * 1e6:.3f} us, before its stop")
-            t_refd, err = lock_bench.phase_errors(rising_edges(t, data[:, 2], level),
+            t_refd, err = phase_errors(rising_edges(t, data[:, 2], level),
                                                   rising_edges(t, data[:, 3], level),
                                                   T_CLOSE)
             # an edge is judged only once a half period may follow it
             err = err[t_refd < t[-1] - 20e-9]
             start = None
-            if len(err) >= lock_bench.SETTLE_EDGES:
-                start, mean = lock_bench.settled(err[-lock_bench.SETTLE_EDGES:])
+            if len(err) >= SETTLE_EDGES:
+                start, mean = settled(err[-SETTLE_EDGES:])
                 if start is not None:
                     break
             if periods >= MAX_PERIODS:
@@ -165,8 +177,8 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
             periods = min(periods + STEP_PERIODS, MAX_PERIODS)
     finally:
         session.close()
-    last = err[-lock_bench.SETTLE_EDGES:]
-    if len(last) < lock_bench.SETTLE_EDGES:
+    last = err[-SETTLE_EDGES:]
+    if len(last) < SETTLE_EDGES:
         sys.exit(f"the {name} run shows {len(err)} REF_D edges after the close")
     return {"t": t, "vctrl": data[:, 4], "vc1": data[:, 5], "t_end": float(t_stop),
             "close_error": float(err[0]), "settled": start is not None,
@@ -177,59 +189,48 @@ def locked_run(sim, name, vdd, n, band_fit, code, v_start, t_d, offset):
 # ------------------------------------------------------------------------------
 # bench
 # ------------------------------------------------------------------------------
-def main():
+def main(held=False):
+    """The locked run at signoff's N; held=True runs the +-1 ns held runs (R1)
+    in its place, at HELD_N unless SIGNOFF_N is given (make spur-held)."""
     started = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    n = signoff_n(N_VALUES)
+    if held:
+        n = int(os.environ.get("SIGNOFF_N", str(HELD_N)))
+        if n not in N_VALUES:
+            sys.exit(f"N = {n} is not one of {N_VALUES}")
+    else:
+        n = signoff_n(N_VALUES)
     sim = Sim(env("SIGNOFF_DIR"))
-    vmid = bands.vc_mid(vdd)
-    f_target = n * pll.F_REF
     note(f"schematic figures at {corner}, N {n}: detector, pump, filter, non-overlap clocks, "
          "bias and monitor in transistors, REF from a kit inverter; ring and dividers a phase "
          "integrator fitted to the loaded band measured in this run")
 
-    # band and its gain
-    freqs, band, coeff, residual, code = lock_bench.band_and_code(sim, vdd, n)
-    span = max(abs(d) for d in bands.FIT_OFFSETS)
-    x_lock = lock_point(coeff, f_target, span)
-    if x_lock is None:
-        sys.exit(f"band {band} does not reach {f_target / 1e6:.0f} MHz within "
-                 f"{span:.2f} V of VC_MID")
-    band_fit = (coeff, vmid, span)
-    v_lock = vmid + x_lock
-    kvco = float(bands.kvco_at(coeff, x_lock))
-    figure("band", band)
-    figure("f_band_mid_mhz", freqs[band] / 1e6)
-    figure("fit_residual_pct", residual * 100)
-    figure("vctrl_lock_v", v_lock)
-    figure("kvco_mhz_per_v", kvco / 1e6)
-    figure("icp_code", code)
+    # band, its gain and the trim on counts
+    cal = calibrate(sim, vdd, n, loaded=True)
+    print_calibration(cal, figure)
+    band_fit = (cal["coeff"], cal["vmid"], cal["span"])
+    code, v_lock, kvco = cal["code"], cal["v_lock"], cal["kvco"]
     figure("band_cpu_min", Sim.cpu_s / 60)
-    note("stand-in for the trim: the lock bench's pump_code, Icp proportional to N/|Kvco| "
-         "with Kvco at VC_MID; the spur takes Kvco at the lock point")
 
     # REF_D's delay, so that the close lands near its aim
-    t_d = ref_d_delay(sim, vdd, n, band_fit, code, v_lock)
+    tlat = measure_release(sim, vdd)
+    figure("release_latency_ns", tlat * 1e9)
+    t_d = ref_d_delay(sim, vdd, n, band_fit, code, v_lock, tlat)
     figure("ref_d_delay_ns", t_d * 1e9)
 
-    # locked, then held at +-1 ns by a leakage
-    if n != HELD_N:
-        # R1 weighs the pump's pulse against the switched capacitor's phases,
-        # which N does not move; N = 32 has the largest Kvco
-        note(f"the held +-1 ns runs (R1) run at N {HELD_N} only, which gave the largest held "
-             "spur at every corner when all three N ran them; this N runs locked alone")
-    for prefix, offset in (RUNS if n == HELD_N else RUNS[:1]):
+    # locked, or held at +-1 ns by a leakage
+    for prefix, offset in (HELD_RUNS if held else LOCKED_RUNS):
         cpu0 = Sim.cpu_s
         name = prefix.rstrip("_") or "locked"
-        r = locked_run(sim, name, vdd, n, band_fit, code, v_lock, t_d, offset)
+        r = locked_run(sim, name, vdd, n, band_fit, code, v_lock, t_d, tlat, offset)
         figure(f"{prefix}settled", int(r["settled"]))
         if not r["settled"]:
             # the locked run gives the row; a held run is an own figure
             if not offset:
                 sys.exit(f"the {name} run did not settle within {MAX_PERIODS} REF periods")
             note(f"the {name} run did not settle within {MAX_PERIODS} REF periods (its last "
-                 f"{lock_bench.SETTLE_EDGES} errors spread {r['wander'] * 1e12:.0f} ps); its "
+                 f"{SETTLE_EDGES} errors spread {r['wander'] * 1e12:.0f} ps); its "
                  f"figures are read at the end of that span and are not a settled spur")
         amplitude = fourier_amplitude(r["t"], r["vctrl"], pll.F_REF, r["t_end"],
                                       MEASURE_PERIODS)

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  loop figures from the blocks measured at the corner
+# ------------------------------------------------------------------------------
+import os
+import sys
+import time
+
+import numpy as np
+
+import pll
+from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
+                    print_calibration)
+from sim import Sim, env, figure, note, signoff_n
+
+N_VALUES = (24, 28, 32)
+
+
+# ------------------------------------------------------------------------------
+# bench
+# ------------------------------------------------------------------------------
+def main():
+    started = time.time()
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    n = signoff_n(N_VALUES)
+    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+    sim = Sim(env("SIGNOFF_DIR"))
+    note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
+
+    # band, fit and trim on counts
+    cal = calibrate(sim, vdd, n, loaded=False)
+    print_calibration(cal, figure)
+    band, code, caps, pump = cal["band"], cal["code"], cal["caps"], cal["pump"]
+    v_lock, kvco = cal["v_lock"], cal["kvco"]
+    for name, value in caps.items():
+        figure(f"{name}_pf", value * 1e12)
+
+    # noc timing
+    timing = measure_noc(sim, vdd)
+    for name, value in timing.items():
+        figure(f"noc_{name}_{'pct' if name == 'duty' else 'ns'}",
+               100 * value if name == "duty" else value * 1e9)
+
+    # the logic's count target, and the one this corner's blocks would give
+    figure("trim_target_rtl", pll.rtl_dc_target())
+    figure("trim_target_corner", pll.dc_target_for(
+        n=n, kvco=kvco, c_trim=caps["c_trim"], c1=caps["c1"], c2=caps["c2"], csc=caps["csc"],
+        t_d=timing["tup"], t_ph1=timing["p1on"], t_ph1_off=timing["p1off"],
+        t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"]))
+
+    i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
+    icp = (i_up + i_dn) / 2
+    figure("iup_ua", i_up * 1e6)
+    figure("idn_ua", i_dn * 1e6)
+    figure("updn_mismatch_pct", 100 * (i_up - i_dn) / icp)
+
+    # loop after trim
+    loop = pll.Loop(icp=icp, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"], csc=caps["csc"],
+                    t_d=timing["tup"], t_ph1=timing["p1on"], t_ph1_off=timing["p1off"],
+                    t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"])
+    result = pll.figures_of(loop)
+    if result["bw"] is None or result["pm"] is None:
+        sys.exit("the loop gain has no unity-gain crossing below fref/2")
+    figure("alpha", loop.alpha)
+    figure("reff_kohm", loop.r_eff / 1e3)
+    figure("stable", int(pll.stable(loop)))
+    figure("bw_khz", result["bw"] / 1e3)
+    figure("pm_deg", result["pm"])
+    if result["f3db"] is not None:
+        figure("f3db_khz", result["f3db"] / 1e3)
+
+    # steps sampled at REF edges
+    workdir = env("SIGNOFF_DIR")
+    for name, errors in (("phase_step", pll.phase_step(loop)),
+                         ("frequency_step", pll.frequency_step(loop))):
+        np.savetxt(os.path.join(workdir, name + ".txt"), errors,
+                   header=f"{name}: phase error (s) at REF edges 0..{len(errors) - 1}, model")
+    figure("phase_step_edge10_ps", pll.phase_step(loop)[10] * 1e12)
+
+    # ring and pump noise
+    ring = measure_ring(sim, vdd, band, v_lock)
+    figure("ring_f_mhz", ring["f_0"] / 1e6)
+    figure("ring_power_mw", ring["i"] * vdd * 1e3)
+    figure("ring_swing_v", ring["swing"])
+    figure("ring_vov_v", ring["vov"])
+    figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
+    pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
+    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd)
+    write_phase_noise(os.path.join(workdir, "phase_noise.txt"), spectra, n, corner)
+    for name, value in parts.items():
+        figure(f"jitter_{name}_ps", value * 1e12)
+    figure("jitter_ps", jitter * 1e12)
+    note("jitter_ps is a model estimate: ring thermal noise (differential-ring formula on the "
+         "measured power, swing and overdrive), the ring's control and IB_RING lines (.noise at "
+         "the bias point, flicker included), the pump (.noise, both legs, times the reset pulse's "
+         "duty), the SC resistor (4kT T/Csc) and an assumed reference; it leaves out the flicker "
+         "of the ring's own tail and pair devices, the divider and the detector")
+    figure("model_wall_min", (time.time() - started) / 60)
+    figure("model_cpu_min", Sim.cpu_s / 60)
+
+
+def jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd):
+    f_hz = pll.noise_grid()
+    log_interp = lambda f_src, psd: np.exp(np.interp(np.log(f_hz), np.log(f_src), np.log(psd)))
+    f_out = loop.n * pll.F_REF
+
+    ring_l = pll.ring_thermal_pn(f_hz, ring["f_0"], ring["i"] * vdd, vdd, ring["swing"],
+                                 ring["vov"], temp_k=temp_k)
+    ring_phase = 2 * 10 ** (ring_l / 10)
+    control = pll.vctrl_to_phase(loop, f_hz, log_interp(ring["noise_f"], ring["noise_vctrl"]))
+    bias = (ring["df_dib"] / f_hz) ** 2 * log_interp(ring["noise_f"], ring["noise_ib"])
+    sc = pll.vctrl_to_phase(loop, f_hz, pll.sc_resistor_psd(loop, f_hz, temp_k))
+    duty = (timing["wup"] + timing["wdn"]) / 2 / loop.t
+    pump = pll.pump_to_ref_phase(loop, log_interp(pump_f, pump_psd), duty)
+    reference = 2 * 10 ** (pll.reference_pn(f_hz) / 10)
+
+    total, parts = pll.output_noise(loop, f_hz,
+                                    vco_side=[("ring", ring_phase), ("control", control),
+                                              ("bias", bias), ("sc", sc)],
+                                    ref_side=[("pump", pump), ("reference", reference)])
+    jitters = {name: pll.rms_jitter(f_hz, psd, f_out) for name, psd in parts.items()}
+    return pll.rms_jitter(f_hz, total, f_out), jitters, (f_hz, total, parts)
+
+
+def write_phase_noise(path, spectra, n, corner):
+    f_hz, total, parts = spectra
+    names = list(parts)
+    columns = np.column_stack([f_hz, total] + [parts[name] for name in names])
+    np.savetxt(path, columns, fmt="%.6e",
+               header=f"model estimate, {corner}, N {n}: output phase noise, rad^2/Hz one-sided\n"
+                      + "f_hz total " + " ".join(names))
+
+
+if __name__ == "__main__":
+    main()

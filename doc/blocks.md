@@ -36,21 +36,38 @@ departure is listed at the end with its reason.
 | `sc_filter` | `VCTRL VC1 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VC_FORCE TRIM_SHORT VCM VDD VSS` | C2 1 pF on VCTRL, Csc 1 pF, C1 20 pF on VC1 |
 | `vc_ref` | `VCM VDD VSS` | VC_MID = 0.85 V at 1.8 V |
 | `vc_mon` | `VCTRL IB_MON VC_LOW VC_HIGH VDD VSS` | VC_LOW below 0.60 V, VC_HIGH above 1.10 V, 20 mV hysteresis |
-| `ring` | `VCTRL B0 B1 B2 B3 IB_RING O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` | four differential stages, symmetric loads, replica bias |
+| `ring` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` | four differential stages, symmetric loads, replica bias; TAIL_HOLD high ties the tail filter (VBNF) to IB_RING |
 | `conv` | `INP INN OUT VDD VSS` | differential to CMOS, self-biased; OUT in phase with INP |
 | `pbuf_drv` | `IN PH VDD VSS` | the phase buffer's drivers into one lane trunk; PH in phase with IN |
-| `tspc_div4` | `CLK OUT VDD VSS` | TSPC ÷4 |
-| `div678` | `CLK NSEL0 NSEL1 FB VDD VSS` | ÷6, ÷7, ÷8 for NSEL 0, 1, 2 (3 counts as 2) |
+| `tspc_div4` | `CLK HOLD OUT VDD VSS` | TSPC ÷4; HOLD high holds OUT low, and OUT rises on the first CLK fall after HOLD falls |
+| `div678` | `CLK HOLD NSEL0 NSEL1 FB VDD VSS` | ÷6, ÷7, ÷8 for NSEL 0, 1, 2 (3 counts as 2); HOLD high resets it to its terminal count with FB low, and FB rises on the first CLK rise after HOLD falls |
 
 ## Levels above (hand-written SPICE in `spice/`)
 
 | subcircuit | file | ports |
 |---|---|---|
 | `phase_buf` | `spice/vco.spice` | `INP INN PH VDD VSS`: `conv` then `pbuf_drv` |
-| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING PH0 … PH7 DIVCLK VDD VSS`: ring, eight phase buffers, the DIVCLK converter on O0 and dummy converters on O1, O2, O3, so that each stage drives three converters |
-| `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS` |
+| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 … PH7 DIVCLK VDD VSS`: ring, eight phase buffers, the DIVCLK converter on O0 and dummy converters on O1, O2, O3, so that each stage drives three converters |
+| `pll_core` | `spice/pll.spice` | `REF ICP0 … ICP6 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT FB VC_LOW VC_HIGH VCTRL VC1 REF_D IB_RING DIV_HOLD HOLD VDD VSS`: bias, `noc`, `pfd`, `cp`, `sc_filter`, `vc_ref`, `vc_mon`, and the divider's release: DIV_HOLD (in, from the logic) retimed on REF_D by a `sky130_fd_sc_hd__dfxtp_1` to HOLD (out) |
+| `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT DIV_HOLD TAIL_HOLD PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS`: `pll_core`, `vco`, `tspc_div4` and `div678`, both dividers on `pll_core`'s HOLD |
 
-Inner nets that benches probe: `xpll.ref_d`, `xpll.vc1`, `xpll.up`, `xpll.dn`, `xpll.divclk`.
+Inner nets that benches probe: `xpll.ref_d`, `xpll.vc1`, `xpll.up`, `xpll.dn`, `xpll.divclk`,
+`xpll.hold`; benches start the ring by `.ic` on `xvco.o0p` and `xvco.o0n` (`xpll.xvco.o0p`,
+`xpll.xvco.o0n` in the whole loop) and read the tail filter at `xvco.xring.vbnf`.
+
+TAIL_HOLD is driven by the logic: high through reset and BIAS_WAIT, while the ring starts, and low
+before the band search. Benches drive it through a kit inverter.
+
+A deck that includes `spice/pll.spice` lists `sky130_fd_sc_hd__dfxtp_1` in its bench's `cell`
+list (signoff/pll.toml, sweeps/lock_long.toml); the behavioural loop takes the stand-in in
+`behav/kit_cells.spice`.
+
+## Behavioural ring and dividers
+
+`osc_fb` in `behav/osc_fb.spice`, ports `VCTRL IB_RING HOLD FB VDD VSS`, parameters `f0 … f3 vmid
+vlo vhi n fref tlat`: the ring and both dividers as one phase integrator at f(VCTRL)/N. While HOLD
+is high FB is held low at the dividers' terminal count; FB first rises `tlat` seconds after HOLD
+falls (the dividers' latency, bench `div_hold`, figure `tlat_ns`), then every N ring periods.
 
 ## Bench-only subcircuit
 

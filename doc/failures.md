@@ -56,6 +56,38 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   Fix: REF held high and `option noopiter` during the sweeps (215, 195 and 645 iterations); every
   figure is unchanged in its printed digits, and the runs took 3.7, 3.8 and 5.9 CPU min at tt,
   ss_hot and ff_cold.
+- **The charge of a pump pulse hung on the pulses before it** (W3). What: with code 41 and VCTRL
+  held at the window's middle, the charge a REF period against the phase error through the detector
+  (bench `cp`, part E, commit 64dfd4a) had not settled at the end of its 40 ns window: its last
+  10 ns still carried up to 1.54, 0.54 and 3.98 fC at tt, ss_hot and ff_cold, against 0.51 fC
+  allowed, so the run failed. The unsettled fits read UP 0.00999 and DN 0.00984 fC/ps at tt,
+  0.01023 and 0.01027 at ss_hot, and 0.01026 and 0.00832 (21 % apart) at ff_cold, against 0.01025
+  from the DC current. Cause: the dummy branch's buffer was close to oscillating. Its output pole,
+  held low by the 0.8 pF gate of MU6 on O1, sat under its unity-gain frequency (gm1/Cc about
+  2π·35 MHz with Cc = 0.5 pF), and an AC run of the schematic peaked 17, 13 and 25 dB at 23, 18 and
+  26 MHz. Each step of one leg on or off DUM (10 µA) set DUM ringing by about ±10 mV for more than
+  100 ns. The charge a pulse moves depends on DUM at its edges, because MU3's 0.3 pF gate couples
+  TAIL's swing into VCTRL (1.2-1.3 µA during a pulse) and NXU, which holds the 127 cascode drains of
+  the UP DAC behind triode switches, follows DUM. Fix: Cc of about 2 pF, gm1/Cc near
+  2π·9 MHz under the output pole, with peaking of 1.5, 0.7 and 2.2 dB (0.55 and 1.9 dB at ss, -40 °C
+  and ff, 125 °C, both at 1.71 V, in scratch AC runs). After (bench `cp`, commit 159d014): UP 0.010213
+  and DN 0.010238 fC/ps, 0.24 % apart, at tt; 0.010214 and 0.010223, 0.09 %, at ss_hot; 0.010261
+  and 0.010018, 2.40 %, at ff_cold; 0.01025 fC/ps from the DC current; at most 0.15 fC in a
+  window's last 10 ns. DC match and UGB offset (1.29, 1.66, 1.15 mV) are unchanged; vc1_charge
+  reads -0.0086, -0.0065 and -0.0064 fC (0.0076, -0.00002 and 0.0048 before part E shared the
+  transient, commit d3ed56e). In
+  scratch runs that held each error for ten periods, the charges agreed with the sweep's within
+  0.02-0.06 fC. With part E the bench took 5.0-6.8, 5.1-6.7 and 7.6-7.7 CPU min at tt, ss_hot and
+  ff_cold, measured on a loaded machine.
+- **Held-error scratch runs read the charge up to 4 % high.** Cause: `reset` between the runs also
+  dropped `option reltol=1e-4`, and at reltol 1e-3 the switch edges are not resolved. Fix: the
+  option is set again after every reset. At reltol 1e-5, or with 10 ps steps, the charge of a
+  period moved by under 0.2 %.
+- **At ss, -40 °C and 1.71 V, part E read no charge** (a scratch run of the bench's deck at that
+  crossing, commit 1a90c1d). Cause: the detector never fires there, because its arming node XU
+  reaches only 0.65 V. Not fixed in `cp`; cp_post fails the run where a slope is under a quarter of
+  the DC current's charge per ps. At ff, 125 °C and 1.71 V the same deck read 0.853 % (UGB offset
+  3.75 mV).
 
 ## noc, pfd (bench `noc`)
 
@@ -114,6 +146,53 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   sweeps at ss_hot). Cause: 1 fF on stage A's X and Y roughly doubles those nodes at near-minimum
   sizes. Fix: stage A 3x wider and its clock inverter 2x; 4.0 / 4.7 / 5.4 GHz at ss_hot / tt /
   ff_cold (scratch sweeps, 40 ps edges), 152 uW at 1.2 GHz, tt, into 15 fF.
+- **No circuit took the logic's DIV_HOLD (W5)**, so the first phase error at the close fell
+  anywhere in 0-40 ns. Fix: a HOLD input on both dividers, driven by pll_core's retiming
+  flip-flop (sky130_fd_sc_hd__dfxtp_1 on REF_D). While HOLD is high the /4's stage A takes QA = 1
+  at every CLK fall (its X forced high, its foot cut), stage B's QB is set with CKB low, and
+  div678 is reset to its terminal count with FB low (kit dfrtp cells). The ring keeps clocking
+  CLK; HOLD touches no CLK node. HOLD reaches the /4 through three inverters, so div678 is out
+  of reset at least 0.48 ns before the /4's first output edge. On release the first CLK fall
+  makes the /4's output rise, div678 loads N/4 - 1 from NSEL and FB rises: 1.1-2.6 ns after the
+  releasing REF_D edge, then every N DIVCLK periods.
+- **The first held state tried made the pump run UP for a whole REF period.** That state (FB held
+  high, so that FB's first rise came N DIVCLK periods after the release, 1.28-2.22 ns late at tt,
+  bench `div` with the hold run inside, uncommitted) left the UP that the releasing REF_D edge
+  sets in the PFD standing until that FB edge: in the behavioural loop VCTRL fell from 0.85 to
+  0.59 V in that cycle and the loop had not locked by 5.5 us (benches/loop_behav.sp by hand,
+  err_end 247 ps). Fix: FB held low, so its first rise 1.1-2.6 ns after the release clears that
+  UP; the first comparison after it sees the same 1.1-2.6 ns. One cell differs (FB's flip-flop
+  reset instead of set).
+- **CP_EN a REF cycle before the release lets the pump run while the dividers are held** (by
+  reading, not a run: the behavioural loop's close phase never left an UP pending). The logic
+  raises CP_EN on the REF_D edge where DIV_HOLD falls, and pll_core's retiming releases the
+  dividers one REF_D edge later; an UP that the detector holds when HOLD rises then pumps for up
+  to a whole period. Not fixed here (the logic's): CP_EN must rise on the releasing edge, one
+  edge after DIV_HOLD falls, as benches/loop_behav.sp drives it.
+- **The hold run inside bench `div` took 21.7 min at tt** (against 3.5 min before). Cause: each
+  run evaluated the other runs' idle copies, the hold circuit (noc, six divider chains) doubling
+  the deck. Fix: a bench of its own, `div_hold` (four copies, 25 ps steps, 94 ns): 2.0 min at tt.
+- **A vector name built as `v(xh$k.xd678.holdn)` read as `v(xh)`**: ngspice took `k.xd678.holdn`
+  as the variable's name. Fix: `{$k}`.
+- **release_order_ns read -0.61 ns at tt** (bench `div_hold`, first form). Cause: its worst case
+  took the CLK fall after X's crossing as the counted one, where the counted fall came with it.
+  Fix: the counted fall is the last before the /4's output rise; 0.63 ns at tt.
+- **The behavioural retiming flip-flop gave an unknown HOLD.** Cause: its digital node `q` and
+  its port `Q` are one net in case-blind SPICE. Fix: `dq`.
+
+Hold and release figures, schematic with wire loads, commit 4bd4e64 (`signoff sim
+signoff/pll.toml div_hold --corner X`; DIVCLK 800 MHz; four copies, the release at four points
+of the DIVCLK cycle). FB while held stays below 0.1 mV at every corner.
+
+| corner | release to FB, ns | tlat_ns (HOLD's fall to FB) | REF_D to HOLD, ns | release order, ns | CPU |
+|---|---|---|---|---|---|
+| tt | 1.22-2.16 | 1.46 | 0.23 | 0.63 | 2.0 min |
+| ss_hot | 1.70-2.64 | 1.85 | 0.32 | 0.86 | 2.9 min |
+| ff_cold | 1.12-2.06 | 1.41 | 0.18 | 0.48 | 2.0 min |
+
+Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot and ff_cold
+(6.6, 6.3 and 5.6 min beside one other run); bench `osc_div` at tt: div_ok_fast = div_ok_slow =
+1 (ring 1251.5 and 371.0 MHz).
 
 ## ring, vco (bench `osc`)
 
@@ -139,7 +218,8 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   A scratch band run at tt (band 3, VCTRL held at 0.85 V by a source, loaded ring) with the filter
   held by the same switch until 20 ns read 0.15 % below the run without it, so the rest of the
   0.33 % comes from the loop's own nodes (VCTRL on its filter among them): holding the tail filter
-  in the band runs alone would not put the fits onto the loop.
+  in the band runs alone would not put the fits onto the loop. Since commit e30e554 the ring holds
+  the filter itself (TAIL_HOLD, below); the decks of the command benches still have to follow.
 - **Repeated runs in one deck failed** (an operating point with the filtered gate at ~5e14 V, then
   "timestep too small"). Cause: each operating point starts from the previous run's oscillating state
   and Newton ran off to a spurious solution of the poly resistor's model. Fix: `.option rshunt=1e12`
@@ -153,7 +233,8 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   the next window fell inside the start-up. The bench printed osc_windows_ok = 0 but still gave the
   band rows their figures. Fix: a 0.3 ns, 200 uA pulse into O0P starts every run, the first window
   opens 6 cycles after start-up (3 since the windows were cut, below), and the post script fails the
-  run on any unclean window; the clean bands moved by 0.05 MHz or less (commit 57da029).
+  run on any unclean window; the clean bands moved by 0.05 MHz or less (commit 57da029). The pulse
+  was an ideal part inside the IP; since commit e30e554 runs start from `.ic` (below).
 - **The divider check doubled the cost of every `osc` run.** Fix: it is a bench of its own, `osc_div`.
 - **`osc` takes 6.6-9.9 min a corner** against the ~5 min target (about 0.37 s a ring cycle for ~360
   BSIM4 devices, half of them in the twelve converters). Not fixed: the bench's limit is 20 min.
@@ -166,6 +247,59 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   0.35 points (33.34 against 33.69 % at ss_hot). The trip ramp stays at 10 ns steps, since 20 and
   40 ns steps moved the trips by up to 0.6 mV and counted 6 and 8 monitor edges at ff_cold where
   10 ns steps count 4.
+- **Ideal parts acted inside the IP during runs** (review W6): the 200 uA, 200 ps pulse into O0P,
+  and a 10 Ohm bench switch across RF in the steps bench. Fix (commit e30e554): the ring holds its
+  own filter: MH, 2 units of 2/0.15 across RF, closed while a new input TAIL_HOLD is high (the
+  logic's reset and BIAS_WAIT, 512 REF cycles), and every deck that starts the ring (`osc`,
+  `osc_div`, `phases`) sets O0P and O0N 5 mV apart by `.ic` near their balanced level and drives
+  TAIL_HOLD through a kit inverter. The ring runs 0.3-0.9 ns after t = 0 at every band and corner
+  (startup_max_ns 0.61, 0.72, 0.48 at tt, ss_hot, ff_cold; 0.41-0.88 ns in `phases`).
+- **A switch across RF does not settle the filter at once.** The start's kick lifts VBNF and IB_RING
+  together by about 1.1 mV (its charge lands on the filter's 5.9 pF either way) and drains through
+  MB1's diode, about 6 kOhm: 43, 56 and 36 ns with the hold at tt, ss_hot and ff_cold (scratch runs,
+  band 3, VCTRL = 0.85 V), against 2 us without it. A hold of a few ns, like the steps bench's switch
+  until 50 ns, leaves 0.3-1 mV. Fix: `osc` holds each band run for 150 ns; the first window opens
+  5 ns later. While the hold is closed, V(VBNF) - V(IB_RING) reads only the switch's IR drop (about
+  a quarter of VBNF's offset at tt), so the first estimates of charge injection, read against it,
+  were wrong by up to 0.1 mV; VBNF is read against IB_RING after the opening.
+- **A plain NMOS switch injects too much charge when it opens.** 1/0.15 alone moved VBNF by about
+  -0.08 and -0.10 mV at tt and ff_cold and held at ss_hot in 234 ns; 4/0.15 alone about -0.4 mV at
+  tt. Fix: MHD, a half-size dummy with source and drain on VBNF, driven by TAIL_HOLD's inverse:
+  -0.014, -0.006 and -0.044 mV with the final sizes (scratch runs: hold opened at 300 ns, VBNF
+  against IB_RING's value after the opening).
+- **The switch's diffusions leaked through RF at ss_hot.** With MH's and MHD's bodies on VSS (at twice
+  the final widths), VBNF sat 0.12 mV below IB_RING at ss_hot with the hold open (operating point), 2 uV at tt: junction leakage
+  of the diffusions on VBNF. Fix: both bodies on IB_RING (an isolated p-well when drawn): the
+  diffusions sit at zero bias, the offset is below 1e-5 uV at all three corners, and the lost body
+  effect makes the switch faster at ss_hot.
+- **The first window read IB_RING's recovery.** Opening the hold dips IB_RING by about 30 mV; it is
+  back within 0.3 mV after 3 ns and 0.03 mV after 5 ns (ss_hot), so with the window 2 ns after the
+  opening the first level's vkick read 0.15-0.40 mV at ss_hot (f unaffected: the tails sit on VBNF).
+  Fix: the first window opens 5 ns after the hold (commit a09b0a0).
+- **`osc` takes about four times as long.** The 150 ns hold in each of the 20 runs took the corners
+  to 26, 21 and 37 minutes (tt, ss_hot, ff_cold, commit a09b0a0, beside other runs on a machine
+  loaded 10-14 of 8 cores), and a tt run of the same commit was stopped by a SIGTERM from outside
+  after 31 minutes. The bench's limit is now 60 minutes.
+- **VCTRL's steps still kick the filter.** The first window after the hold reads V(VBNF) - V(IB_RING)
+  of 0.017-0.025, 0.088-0.100 and -0.034..-0.018 mV (tt, ss_hot, ff_cold); the later levels read up to
+  0.54, 0.65 and 0.52 mV, the tails' Cgd kick from the steps of VCTRL between levels (0.55 to
+  1.15 V at tt), which decays with the filter's 2 us. The static tuning curve at the upper levels is
+  therefore read up to 0.20-0.28 % fast. Not fixed: a settled curve needs the filter settled at each
+  level (a hold around each step, or runs per level).
+- **The band figures moved by what the settled filter explains.** Against the runs of commit d3ed56e
+  (the kick pulse, no hold; the same machine), every window read 0.43-0.64 %, 0.29-0.43 % and
+  0.55-0.89 % slower at tt, ss_hot and ff_cold, and V(VBNF) - V(IB_RING) fell by 1.33-1.40,
+  1.23-1.29 and 1.42-1.53 mV. ∂f/∂V(VBNF), measured in scratch runs with VBNF started 1 mV off (band 3:
+  0.32/0.38/0.44 %/mV at 0.55/0.85/1.15 V at tt, 0.24/0.28/0.31 at ss_hot, 0.39/0.46/0.55 at
+  ff_cold), times the fall explains every window within 0.053, 0.046 and 0.071 % (rms 0.020,
+  0.022 and 0.027 %).
+- **New figures** (bench `osc`, commit a09b0a0, against commit d3ed56e): fmin 397.09, 359.37 and
+  491.56 MHz (399.54, 360.88, 495.83); fmax 1077.97, 998.34 and 1279.86 MHz (1082.95, 1001.60,
+  1288.16); overlap 56.62, 33.98 and 75.66 % (56.37, 33.34, 75.34); Kvco at the band nearest 800 MHz
+  -270.3, -202.7 and -320.1 MHz/V (-269.7, -202.5, -319.1); vbnf_kick_max_mv 0.544, 0.653 and 0.517
+  (1.928, 1.924, 2.027). `osc_div` at tt (commit e30e554): div_ok_fast and div_ok_slow 1, ring
+  1249.4 and 369.89 MHz. `phases` at ss_hot, 3 samples (commit e30e554): it runs; spacing error
+  22.6-34.1 ps, duty 47.2-54.0 %, as the 30-sample run before (W1 is open).
 
 ## Integration
 
@@ -205,7 +339,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
 | d2 | tspc_div4 alone | locked, lock_us 2.59, 212 s |
 | d1 | tspc_div4, div678 alone | locked, lock_us 3.03, 791 s |
 | s6 | s5 + tspc_div4, div678 | **aborted** at 87.5 ns, "timestep too small" (named node: the VC_FORCE source); run twice, the same |
-| lock | all blocks, ring included | the bench `lock` (model/run.py); see doc/design_review.rst, R10 |
+| lock | all blocks, ring included | the bench `lock` (benches/run.py); see doc/design_review.rst, R10 |
 
 - **s6 aborts** where s5 and d1 each run. Cause: not found; the mix of behavioural converters (soft
   tanh edges) feeding the transistor divider alongside the transistor filter is a combination that
@@ -315,11 +449,23 @@ lock_us is the first of the 32 REF edges under 50 ps.
 
 ## Logic against the model
 
-- **DC_TARGET 235 (the sampled loop's figure) made two logic scenarios miss** (lock_n28_tt: code 45
-  against 40.8 for 800 kHz; search_trim_ss_hot: 60 against 54.4; `bash tb/run_logic.sh`, scratch
-  edit). Cause: the real-number pump and filter models and the bench's check still describe the
-  first-cut design point (Reff 58.4 kOhm), on which 215 is right. Not fixed: the models' tables and
-  the target must move together; the item stands in signoff/pending (trim-target).
+- **The logic trimmed to another count target than the model** (design review, W4). `icp_trim` and
+  the logic's bench used 215 counts, `model/pll.py` and the model bench 235, so the bandwidth row was
+  judged on a pump about 9 % stronger than the logic sets; 235 typed into the RTL by hand made two
+  logic scenarios miss (lock_n28_tt: code 45 against 40.8 for 800 kHz; search_trim_ss_hot: 60
+  against 54.4; `bash tb/run_logic.sh`, scratch edit). Cause: 215 was typed in from the
+  continuous-time formula on the first-cut design point (C1 + C2 + Csc = 22.0 pF, Reff 58.4 kOhm),
+  the model's came from the model bench's tt measurements (C2 with its parasitics), and the
+  real-number tables and the bench's check still held the first-cut capacitors and timing. Fix
+  (commits 8325726 and 6937a6b): the target is computed once, by `model/pll.py` (`dc_target_for`)
+  from the tt measurements in `tests/cases/trim_tt.txt` (bench `model`, tt, N = 32, commit d3ed56e:
+  C2 1.117 pF, α 0.448, C_trim 22.17 pF, 235.16 counts); `make trim-target` generates
+  `rtl/icp_trim_target.svh`, which `icp_trim` and the bench include and the model reads back; the
+  tables carry the model bench's capacitors and pump timing at each corner; the logic's bench replays
+  every trim on the model's trim with the same counts. `signoff sim signoff/pll.toml logic` at
+  commit 6937a6b: failures 0, scenarios 21, every code equal to the model's (45 at tt, 66-67 at
+  ss_hot, 33-34 at ff_cold). Still apart: the model's first pass tests code 52 (`CODE_TEST`), the
+  logic's 40 (CODE_SET's reset); the check replays the logic's.
 - **The logic counted FB twice** (found reading the change after the CI run of commit a424f58).
   Cause: lock_detect held its own fb_count, released by the REF-domain reset, beside the top's,
   released on FB. Fix (commit 6375b93): lock_detect takes the top's count as an input and the lock
@@ -376,6 +522,56 @@ lock_us is the first of the 32 REF edges under 50 ps.
   run went on normally; the benches' log check failed every singular-matrix line. Fix: such a line is
   not a failure when a later line reports the operating point found (`sim.failures`, with tests).
 
+## Honest starts and the release (benches `lock`, `spur`, `steps`, `model`)
+
+- **Band points read 0.33 % fast of the settled ring even with the tail filter held** (scratch
+  deck of the loaded band 3 at tt, VC_MID, hold closed throughout, commit a5eaa6e): 807.3 MHz
+  read over 16 periods from 6 ns, 805.5 from 50 ns, 804.7 from 150 ns and 370 ns; with the hold
+  opened at 20 ns the ring still read 806.5 MHz at 370 ns. Cause: the ring's start kicks IB_RING
+  itself, which recovers through the bias mirror in about 40 ns, and an open filter then keeps
+  what it held. Fix: every band point runs with TAIL_HOLD high, as in BIAS_WAIT; the loop decks open the
+  hold at 90 ns, and the open ring's rate in `steps` is read from 100 ns. Read from 100 ns, the
+  band search and fit of `spur` at tt took 7.9 CPU minutes (`signoff sim spur --corner tt --at
+  n=32`, commit a5eaa6e) against about 1.5 before, some 150 CPU minutes over the sign-off's 24
+  loop-bench runs, so the points are read from 60 ns: about 0.07 % fast by the decay above,
+  against 0.33 % from 6 ns. The rest of that bias stays open (tail-filter-kick).
+- **The model's trim started from code 52, the logic's from 40** (the registers' reset code), so
+  the model bench's first pass was not the logic's. Fix: `pll.CODE_TEST` is 40, and a test reads
+  the reset code from `rtl/pll_regs.sv`.
+- **The spur bench's close could not be aimed by an initial phase once the dividers hold**: a
+  held FB leaves the detector's UP set, so a close at the first FB edge would pump for a whole
+  period. Fix: the bench releases the behavioural dividers one FB period before its aim, so the
+  first FB edge clears the detector before CP_EN rises and the second meets the aim (tt, N = 32:
+  locked spur -66.7 dBc settled after 1.76 us, +-1 ns held -40.8 and -39.6 dBc, same run).
+- **The steps bench's settling run had not settled at its first checks** (3.2 us after the close
+  and every 0.4 us after; still running at 5.7 us in `signoff sim steps --corner tt`, commit
+  a5eaa6e, stopped by hand for the CI run): the drift bound of the lock criterion holds the run
+  until the zero's tail is under 10 ps over 32 edges; the run then goes on to at most 9 us.
+
+- **A band session's fit batch timed out after 1200 s** (`signoff sim steps --corner ff_cold`,
+  commit 1f1d196, points read from 100 ns, beside a clean-clone CI run on the same 8 cores).
+  Cause: four loaded-ring points of 120 ns each on a machine run at a load of about 10. Fix: the
+  session's time-out for a batch is 3600 s; the points are read from 60 ns.
+
+- **`osc` had not ended 61 minutes into the clean-clone CI run of commit 2fd7a7c** (150 ns hold in
+  each of its 20 runs; signoff runs two jobs a core, so every run there goes at about half the
+  speed of a run alone; the run was stopped by hand to change it). Fix: the hold is 90 ns, as the
+  loop decks open it: the start's kick is then down to about 0.14, 0.22 and 0.09 mV at tt, ss_hot
+  and ff_cold, 0.05-0.1 % of f by the ring's 0.24-0.55 %/mV (figures of the 150 ns notes above);
+  the bench may take 90 minutes. The lock bench's second settling run ends at 7 us, since it needs
+  no LOCKED from the RTL.
+
+- **The phase step's settling error rose to 22.1 % at ff_cold** (13.2 % in the CI run of commit
+  4295a0d; 20.3 % on trtol 14, `signoff sim steps --corner ff_cold` of commit f3fb280), while
+  the frequency step fell from 29.2 to 6.5 % and tt and ss_hot read 7.7-7.9 %. The transistors'
+  error peaks 54-62 ps past the model's 1 ns and ends 21-32 ps above it. Cause not found: the
+  changes since include the pump's Miller capacitor, the honest starts, the release, a settling run
+  stopped at its first held check (offset -20 ps, drift 5.6 ps at ff_cold) and an offset from all
+  four pre-step edges. Not fixed (`signoff/pending`, settle_phase).
+- **The lock bench's close error fell under the specification's 2 ns** (1.62, 2.09, 1.48 ns at tt,
+  ss_hot, ff_cold, CI run here of commit 52b7f83). Cause: the dividers' release on REF_D puts FB's
+  first edge one divider latency after REF_D. Not fixed (`signoff/pending`, lock-close-error).
+
 ## CI
 
 - **The clean-clone CI run took 85.5 minutes against the 75-minute aim** (commit a424f58, 5127 s,
@@ -404,3 +600,69 @@ lock_us is the first of the 32 REF edges under 50 ps.
   minutes. A settling run stopped at a check once settled (ngspice's pipe mode, a check every
   0.4 us) was tried for lock and steps and dropped: the steps run stopped at ff_cold with its
   offset at -35 ps against -11 ps after 9 us.
+
+- **The project's CI did not finish commit 3cb6922 within its 7200 s.** Cause, from `signoff sim`
+  runs of that commit at ff_cold, N = 32, beside each other on the 8 cores here: every loop bench
+  spent 11.3 CPU minutes on its band search and fit (seven points of 98 ns, each from its own
+  start, in fifteen runs of spur, lock and steps); the spur bench's runs held at +-1 ns took 12.6
+  of its 30.1 CPU minutes; the lock bench ran its settling run to 13 us (17.9 CPU minutes) for the
+  logic's LOCKED and its second one to 7 us (9.7); the pre-runs of lock and steps ran after the
+  settling run; and `tests/own_benches.sh` ran noc, div, div_hold and osc_div a second time at tt.
+  Fix: a band's five fit points run in one transient, VCTRL stepped by 0.15 V in 1 ns and each
+  level read from 5 ns after its step (at ff_cold, band 6, the stepped levels read within 0.02 % of
+  points run from their own start; a 0.3 V step read 0.045 % high, so the fit steps through
+  VC_MID), their windows sized for 0.75 of the band's frequency; the first guess of the band
+  search scales with the corner, so that ff_cold and ss_hot no longer spend a point on the way;
+  the spur bench at ff_cold, N = 32, then took 12.3 CPU minutes with its band in 6.1. The held
+  runs are `make spur-held`, outside CI (R1's figures in `signoff/pending`, r1-spur-1ns). The
+  pre-runs go beside the settling runs, from the fit's lock point. The own benches are judged by own
+  rows in signoff at every corner (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow).
+- **The clean-clone CI run of commit d9c12e7 would not have ended within 120 minutes**, and was
+  stopped 63 minutes in. signoff started steps at ff_cold 40 minutes in (its slots held by the
+  three lock runs, steps at tt and ss_hot and the three spur runs at ff_cold, 19-23 minutes each),
+  when lock at ff_cold was still in its 13 us settling run; the machine's CPU ran at 7.4 of its 8
+  cores throughout (433 CPU minutes in the first 60). Cause: the two longest chains, lock and
+  steps, start late (`signoff/pending`, ci-order) and ran long. Fix: the lock bench's settling run stops at the first check
+  that holds after 3.2 us, as the steps bench's does (it had settled after 5.6, 5.2 and 5.6 us at
+  tt, ss_hot and ff_cold in that run), with the early run (3.2 us) and the pre-run beside it; the
+  logic's LOCKED, five 64-cycle windows after the close, is no longer reached in the run and its
+  timing stays with the logic's bench; the steps bench takes its offset from four pre-step edges,
+  all of them, in place of the last four of five.
+- **The clean-clone CI run of commit 52b7f83 took 122.0 minutes here** (7318 s: spec group 106.8
+  minutes, then the fault check 15.1 beside two `signoff sim` runs of the next commit), and 684
+  CPU minutes in all (the CI's process tree), with every row at every corner. It ended SIGNOFF
+  FAIL on two rows not yet read into `signoff/pending`: settle_phase missed at ff_cold (22.1 %)
+  and settle_freq, now met at every corner, was still listed. On 2 cores it would
+  take at least 342 minutes. The run of each bench at each corner took the wall minutes below,
+  beside the others on the 8 cores (started, minutes after the sign-off's start, then taken).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | osc | 0, 20.9 | 0, 16.2 | 0, 26.7 |
+  | model, N = 24/28/32 | 0, 3.5/3.7/3.4 | 0-2.9, 2.9/3.0/2.7 | 3.0-3.5, 3.7/4.3/4.3 |
+  | phases, 30 samples | | 3.7-14.2, 1.3-1.4 each | |
+  | spur, N = 24/28/32 | 14.8-15.1, 9.0/8.8/8.7 | 15.4-16.2, 7.9/7.3/7.4 | 20.9-23.3, 16.5/21.3/18.8 |
+  | lock | 23.6, 42.6 | 23.6, 33.8 | 23.8, 57.6 |
+  | steps | 23.9, 57.1 | 26.7, 48.0 | 37.4, 69.4 |
+  | logic | 42.1, 1.0 | | |
+  | cp | 43.1, 6.3 | 44.1, 6.8 | 49.4, 9.1 |
+  | noc | 50.9, 1.1 | 52.1, 0.9 | 53.0, 1.1 |
+  | div | 54.0, 6.3 | 57.5, 7.4 | 58.5, 7.7 |
+  | div_hold | 60.3, 3.7 | 64.1, 2.7 | 64.9, 3.6 |
+  | osc_div | 66.2, 5.9 | 66.2, 4.7 | 66.8, 8.0 |
+
+  The steps bench keeps the whole above 50 minutes: its ff_cold run starts 37 minutes in, behind the
+  lock and steps runs at the other corners and the spur runs at ff_cold (signoff starts runs in the
+  order of the locked rows, `signoff/pending`, ci-order), and then needs its band and trim, its
+  settling run (6.7 us of the behavioural loop), a pre-run and two whole-loop runs of 1.49 us side
+  by side, which took 35.2 and 32.1 CPU minutes there. The step runs of all three corners took 160
+  CPU minutes, the lock bench's transistor runs 46. Fix, in the commit after it: the band, loop and
+  osc decks run at a truncation-error tolerance of 14 in place of ngspice's 7: a loaded ring point
+  at ff_cold (band 6) took 23 % less CPU with 88 rejected time points in place of 1128, and read
+  0.025 % slower; the osc bench at ff_cold gave the same floor and overlap within 0.1 point and a
+  ceiling 0.13 % lower (`signoff sim osc --corner ff_cold`). The maximum step does not bind: at 50
+  ps in place of 25 the same point took as many time points. On that commit the steps bench at
+  ff_cold (`signoff sim steps --corner ff_cold`) took 82.8 CPU minutes against 96.8, its step runs
+  27.9 and 28.2, with settle_phase at 20.3 % and settle_freq at 7.02 %, and the lock bench there
+  locked with its transistor run in 15.1 CPU minutes against 20.5; that commit's whole CI time is
+  not measured here.

@@ -7,7 +7,7 @@ reference, and holds the registers. It is clocked by REF_D, the reference as the
 sees it, so that the divider is released on the same edge that the detector compares. FB edges are
 counted in their own domain and handed to REF_D as Gray code through two flip-flops. The REF
 watchdog runs on the ÷4 output. Each domain has its own reset synchroniser, and reset forces
-CP_EN = 0, FORCE_UP = FORCE_DN = 0 and VC_FORCE = 1 at once.
+CP_EN = 0, FORCE_UP = FORCE_DN = 0, VC_FORCE = 1 and TAIL_HOLD = 1 at once.
 
 The table below lists the ports.
 
@@ -23,24 +23,25 @@ The table below lists the ports.
 | `nsel[1:0]` | out | divider select, re-timed by FB |
 | `cp_en`, `force_up`, `force_dn`, `vc_force`, `trim_short` | out | pump and filter controls |
 | `div_hold` | out | holds `div678` at its terminal count for one REF cycle before CLOSE ends |
+| `tail_hold` | out | closes the switch across the ring's tail filter, through reset and BIAS_WAIT |
 | `locked`, `trim_fail` | out | status |
 
 ## 2. Sequencer
 
 `pll_seq` steps through the states below. Every control output is registered.
 
-| Code | State | CP_EN | VC_FORCE | TRIM_SHORT | Leaves when |
-|---|---|---|---|---|---|
-| 0 | BIAS_WAIT | 0 | 1 | 0 | 512 cycles (20.5 µs) have passed, for the ring's tail filter |
-| 1 | PRECHARGE | 0 | 1 | 0 | 16 cycles; then BAND_SEARCH, or TRIM after a band step or override |
-| 2 | BAND_SEARCH | 0 | 1 | 0 | five counts of 256 cycles have chosen the band nearest N·fref |
-| 3 | TRIM | 0 | 0 | 1 | two passes have set the code; a failure returns to PRECHARGE |
-| 4 | CLOSE | 0 | 0 | 1 | one cycle with the divider held |
-| 5 | LOCK_WAIT | 1 | 0 | 0 | lock detection reports lock, or 2048 cycles pass |
-| 6 | LOCKED | 1 | 0 | 0 | loss of lock, a monitor trip held 64 cycles, or FB lost |
-| 7 | REF_LOST | 0 | 0 | 1 | REF is back and the watchdog has cleared |
-| 8 | FB_LOST | 0 | 0 | 1 | FB has run again for 16 cycles; then CLOSE |
-| 9 | FAILED | 0 | 1 | 0 | a register restart or a reset |
+| Code | State | CP_EN | VC_FORCE | TRIM_SHORT | TAIL_HOLD | Leaves when |
+|---|---|---|---|---|---|---|
+| 0 | BIAS_WAIT | 0 | 1 | 0 | 1 | 512 cycles (20.5 µs) have passed, for the ring's tail filter |
+| 1 | PRECHARGE | 0 | 1 | 0 | 0 | 16 cycles; then BAND_SEARCH, or TRIM after a band step or override |
+| 2 | BAND_SEARCH | 0 | 1 | 0 | 0 | five counts of 256 cycles have chosen the band nearest N·fref |
+| 3 | TRIM | 0 | 0 | 1 | 0 | two passes have set the code; a failure returns to PRECHARGE |
+| 4 | CLOSE | 0 | 0 | 1 | 0 | one cycle with the divider held |
+| 5 | LOCK_WAIT | 1 | 0 | 0 | 0 | lock detection reports lock, or 2048 cycles pass |
+| 6 | LOCKED | 1 | 0 | 0 | 0 | loss of lock, a monitor trip held 64 cycles, or FB lost |
+| 7 | REF_LOST | 0 | 0 | 1 | 0 | REF is back and the watchdog has cleared |
+| 8 | FB_LOST | 0 | 0 | 1 | 0 | FB has run again for 16 cycles; then CLOSE |
+| 9 | FAILED | 0 | 1 | 0 | 0 | a register restart or a reset |
 
 The rules that the design review asked for are kept as follows.
 
@@ -57,18 +58,35 @@ The rules that the design review asked for are kept as follows.
   REF_D by less than one ÷4 period, and the detector's first pulse is that short.
 - FB unchanged for two cycles in LOCK_WAIT or LOCKED enters FB_LOST, a hold-over like REF_LOST.
 - Three failed trims in a row stop the sequencer in FAILED with the loop open and the default code.
+- TAIL_HOLD closes a switch across the resistor of the ring's tail filter, so that the filter's
+  capacitor follows the bias line while the bias starts. It is high through reset (at once, like
+  VC_FORCE) and BIAS_WAIT, falls as PRECHARGE begins, before the ring is first counted, and rises
+  again whenever the sequencer restarts at BIAS_WAIT (a full restart, or REF lost outside a
+  closed loop).
 
 ## 3. Trim
 
-With TRIM_SHORT = 1 the forced charge ramps C1 + C2 + Csc (22.0 pF at tt). One pass forces DN for
-4 cycles, waits 16, counts FB over M = 4096 cycles (c1), forces UP for 8 cycles, waits 16, counts
-again (c2) and forces DN for 4 cycles back to the start. The new code is
+With TRIM_SHORT = 1 the forced charge ramps C_trim, VCTRL's whole capacitance (22.17 pF at tt, bench
+`model`, commit d3ed56e). One pass forces DN for 4 cycles, waits 16, counts FB over M = 4096 cycles
+(c1), forces UP for 8 cycles, waits 16, counts again (c2) and forces DN for 4 cycles back to the
+start. The new code is
 
-    code = round(code_test · 215 / (c2 − c1))
+    code = round(code_test · Δc_target / (c2 − c1))
 
-where 215 is the count difference of a pump trimmed to 800 kHz. A difference of zero or less, or a
-code outside 16 to 127, sets TRIM_FAIL and keeps the default code. The second pass uses the first
-pass's code as code_test.
+rounded half up. A difference of zero or less, or a code outside 16 to 127, sets TRIM_FAIL and keeps
+the default code. The second pass uses the first pass's code as code_test; the first pass uses the
+CODE_SET register (reset 40).
+
+Δc_target is the count difference of a pump that puts the loop's unity gain at 800 kHz. It is
+computed in one place, the model: `model/pll.py` (`dc_target_for`) solves the sampled loop of
+C1, C2 with its parasitics, Csc and α, and converts its pump current to counts through C_trim. Its
+inputs are the tt measurements in `tests/cases/trim_tt.txt`, which names the run that printed them.
+`make trim-target` runs `model/trim_target.py`, which writes `rtl/icp_trim_target.svh` (the define
+`ICP_TRIM_DC_TARGET`, with the unrounded value and its inputs in comments); the file is committed
+with its generator and is never edited by hand. `icp_trim` and the bench include it, so the tools
+take `rtl/` as an include directory. The model reads the RTL's value back (`pll.rtl_dc_target`),
+so that the model bench trims with exactly the logic's target, and a unit test fails while the
+committed file differs from what the generator writes.
 
 ## 4. Registers
 
@@ -92,20 +110,61 @@ restarts at BIAS_WAIT), except during BIAS_WAIT. The table below gives the map.
 ## 5. Bench
 
 `tb/run_logic.sh` lints the logic (Verilator `-Wall`, every warning a failure), runs the Verilator
-bench `tb/pll_tb.sv` on the real-number models of `rnm/`, and runs the Icarus reset test
-`tb/reset_test.sv`, which fails on any unknown output. It prints `failures` and `scenarios`.
+bench `tb/pll_tb.sv` on the real-number models of `rnm/`, compares every trim of the bench with the
+model's (`tb/trim_check.py`), and runs the Icarus reset test `tb/reset_test.sv`, which fails on any
+unknown output and on unsafe outputs in reset. It prints `failures`, the sum of the bench's failed
+checks, the models' failed assertions, the trims that differ from the model's, the reset test's
+and the lint's failures, and `scenarios`.
 
 The models read one table a corner, `tests/cases/rnm_CORNER.txt`, written by
 `tests/cases/make_rnm_tables.py`. The project stores no per-band sweep, so each corner's sixteen
 bands are fitted to four printed figures (the band floor and ceiling of bench `osc`, and the band,
-frequency and gain that bench `lock` measured at VC_MID); every other entry names its source. The
-models report a broken limit (VCTRL outside the window, the ring past the dividers' tested speed,
-the pump driving out of compliance, the ring counted before its tail current settled) as a failure,
-except between a fault that the bench injects and the logic's answer, which the bench bounds on its
-own.
+frequency and gain that bench `lock` measured at VC_MID). The filter's capacitors and the pump
+pulse's timing are those bench `model` measured at each corner (tt's from `trim_tt.txt`); every
+other entry names its source. The bias model holds the ring's tail filter on the bias line while
+TAIL_HOLD is high and lets it relax with its pole after.
+
+The models report a broken limit of the design (VCTRL outside the window, the ring past the
+dividers' tested speed, the pump driving out of compliance, the ring counted before its tail
+current settled) as a failure, except between a fault that the bench injects and the logic's
+answer, which the bench bounds on its own. Their own limits are immediate assertions, never
+excused, whose `$error` the run script counts line by line (the bench runs with Verilator's error
+limit raised, so a failed assertion neither stops the run nor goes uncounted). The table below
+lists them.
+
+| Model | Asserted |
+|---|---|
+| `rnm_pkg` (each table read) | supply 1.6-2.0 V; capacitors, unit current, tail pole positive; REF_D and phase delays inside 0-20 ns; trip points ordered inside the window; every band falling with VCTRL and slower than the band before |
+| `rnm_bias` | IB_RING between none and its nominal; TAIL_HOLD known with the supply on |
+| `rnm_osc` | BAND, NSEL, VC_FORCE, DIV_HOLD known; VCTRL inside the supply and within 0.2 V of the window, where the table is read; a positive frequency |
+| `rnm_pump_filter` | a known code while the pump drives; each leg between none and the DAC's full scale (127 units); φ1 and φ2 never on together; VCTRL, VC1 and Csc inside the supply |
+| `rnm_monitor` | VCTRL inside the supply; VC_LOW and VC_HIGH never together |
+
+Every trim the bench runs prints its passes (code_test, c1, c2, the RTL's quotient) and its result.
+`tb/trim_check.py` runs `model/pll.py`'s trim (`trim_on_counts`) on the same counts from the same
+first code_test with the target the RTL includes; a pass or result that differs, a corner table
+(tt, ss_hot, ff_cold) with no finished trim, or a log or target file it cannot read counts as a
+failure; so does a target file other than what `make trim-target` writes.
+
+The table below gives the trims of the lock scenarios on each table, from the logic's bench at
+commit 6937a6b (`bash tb/run_logic.sh` and `signoff sim signoff/pll.toml logic`: failures 0,
+scenarios 21): the code the RTL settled on, the code of `model/pll.py`'s trim on the same counts,
+and the code that the bench's check takes for 800 kHz from the table's gain.
+
+| Table | N | Band | c1, c2 of the second pass | RTL code | Model code | Code for 800 kHz |
+|---|---|---|---|---|---|---|
+| tt | 24 | 8 | 4017, 4250 | 45 | 45 | 43.8 |
+| tt | 28 | 5 | 4066, 4302 | 45 | 45 | 43.2 |
+| tt | 32 | 3 | 4025, 4259 | 45 | 45 | 43.7 |
+| ss_hot | 24 | 6 | 4083, 4314 | 66 | 66 | 64.0 |
+| ss_hot | 32 | 2 | 4005, 4243 | 67 | 67 | 65.1 |
+| ff_cold | 24 | 13 | 3974, 4209 | 34 | 34 | 32.5 |
+| ff_cold | 32 | 6 | 4078, 4313 | 33 | 33 | 31.7 |
 
 The bench runs the scenarios below. A trimmed code is compared with the trim equation for the same
-counts, and with the code that gives 800 kHz for the model's gain (within 10%).
+counts, with `model/pll.py`'s trim on them, and with the code that gives 800 kHz for the model's
+gain (within 10%). In every scenario TAIL_HOLD must equal "state is BIAS_WAIT" at each REF_D edge
+and be high for at least the bias wait's 512 cycles.
 
 | Scenario | Table | What is checked |
 |---|---|---|
@@ -118,7 +177,7 @@ counts, and with the code that gives 800 kHz for the model's gain (within 10%).
 | trim_dc_zero, trim_dc_negative, trim_dc_overflow | tt | TRIM_FAIL, default code, FAILED after three trims, loop never closed |
 | n_changed_while_locked | tt | LOCKED cleared, new search and trim, lock at 600 MHz |
 | illegal_nsel_and_writes | tt | NSEL 3 refused and flagged, lock kept; code override and read-back |
-| reset_during_trim | tt | safe outputs at once in reset, whole calibration after it |
+| reset_during_trim | tt | safe outputs (TAIL_HOLD high among them) at once in reset, whole calibration after it |
 | ref_absent_at_reset | tt | watchdog trip, no action without REF, whole calibration once REF starts |
-| ref_pauses_in_band_search | tt | restart at BIAS_WAIT, whole calibration, real lock |
+| ref_pauses_in_band_search | tt | TAIL_HOLD low in REF_LOST, restart at BIAS_WAIT with TAIL_HOLD high, whole calibration, real lock |
 | lock_600_ss_hot, lock_800_ss_hot, lock_600_ff_cold, lock_800_ff_cold | ss_hot, ff_cold | as the tt locks, LOCKED held 4096 cycles |
