@@ -52,8 +52,9 @@ def band_bits(band):
     return [(band >> i) & 1 for i in range(4)]
 
 
-def band_deck(vdd, loaded=False, band=0, vct="0.85"):
-    """loaded: the divider on DIVCLK and lane loads on the phases, as in the loop."""
+def band_deck(vdd, loaded=False, band=0, vct="0.85", lane="lane_load"):
+    """loaded: the divider on DIVCLK and lane loads on the phases, as in the loop;
+    lane: the trunk with its lane inputs, or the steps bench's lumped load."""
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
              f"Vct vctrl 0 {vct}"]
@@ -74,22 +75,22 @@ def band_deck(vdd, loaded=False, band=0, vct="0.85"):
     if loaded:
         lines += ["",
                   "* loop's loads: divider at N = 32, lane trunks",
-                  f".include {ROOT}/benches/lane_load.spice",
+                  f".include {ROOT}/benches/{lane}.spice",
                   "Vddl vddl 0 {vdd}",
                   "Vn0 nsel0 0 0",
                   "Vn1 nsel1 0 {vdd}",
                   "xd4 divclk 0 clk4 vdd 0 tspc_div4",
                   "xd678 clk4 0 nsel0 nsel1 fb vdd 0 div678"]
-        lines += [f"xl{k} ph{k} vddl 0 lane_load" for k in range(8)]
+        lines += [f"xl{k} ph{k} vddl 0 {lane}" for k in range(8)]
     lines += [f".options {SPICE_OPTIONS} rshunt=1e12", ".end", ""]
     return "\n".join(lines)
 
 
-def point_commands(vdd, tag, band, vc, out, periods):
+def point_commands(vdd, tag, band, vc, out, periods, f_floor=450e6):
     lines = [f"alter vb{i} dc={vdd if bit else 0}" for i, bit in enumerate(band_bits(band))]
-    # periods from READ_FROM_S, down to 450 MHz
+    # periods from READ_FROM_S, down to f_floor
     level = f"{vdd / 2:.4f}"
-    t_stop = READ_FROM_S + (periods + 1) / 450e6
+    t_stop = READ_FROM_S + (periods + 1) / f_floor
     lines += [f"alter vct dc={vc:.5f}",
               f"tran 10p {t_stop:.4e} 0 {STEP_LIMIT}",
               f"meas tran ta when v(ph0)={level} rise=1 td={READ_FROM_S:.4e}",
@@ -127,11 +128,11 @@ def sweep_plan(levels, periods, f_floor=450e6):
     return pwl, starts, t
 
 
-def sweep_deck(vdd, loaded, band, runs, out, periods, f_floor=450e6):
+def sweep_deck(vdd, loaded, band, runs, out, periods, f_floor=450e6, lane="lane_load"):
     """One transient through the fit levels of one band; f_TAG lines to out."""
     pwl, starts, t_stop = sweep_plan([vc for _, vc in runs], periods, f_floor)
     vct = "pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pwl) + ")"
-    deck = band_deck(vdd, loaded, band, vct)
+    deck = band_deck(vdd, loaded, band, vct, lane)
     level = f"{vdd / 2:.4f}"
     lines = [".control",
              "set num_threads=1",
@@ -171,25 +172,26 @@ class Ring:
     """The oscillator's deck loaded once in an ngspice session, each search
     point (band, VCTRL) a transient of its own; a band's fit points are one
     transient of a deck of their own (sweep). Single periods scatter by about
-    1 ps in the solver: the loaded ring, whose
-    fit the loop runs on, is read over 16 of them, the bare ring over 8."""
+    1 ps in the solver, so 8 of them read f within about 0.01 %: the open
+    loop at the fit's lock point ran 0.08 % from N fref at ff_cold when the fit
+    was on the trunk and the loop on the lumped lanes (doc/failures.md)."""
 
-    def __init__(self, sim, vdd, loaded=False):
-        self.sim, self.vdd, self.loaded = sim, vdd, loaded
-        self.periods = 16 if loaded else 8
+    def __init__(self, sim, vdd, loaded=False, lane="lane_load"):
+        self.sim, self.vdd, self.loaded, self.lane = sim, vdd, loaded, lane
+        self.periods = 8
         name = "ring_loaded" if loaded else "ring_bare"
         self.name = name
         self.out = os.path.join(sim.workdir, name + ".txt")
-        self.session = Session(sim.workdir, name, band_deck(vdd, loaded), [])
+        self.session = Session(sim.workdir, name, band_deck(vdd, loaded, lane=lane), [])
         self.session.send("set noaskquit")
 
-    def measure(self, runs):
-        """f at each (tag, band, VCTRL) of runs, by tag."""
+    def measure(self, runs, f_floor=450e6):
+        """f at each (tag, band, VCTRL) of runs, by tag; no run below f_floor."""
         if os.path.exists(self.out):
             os.remove(self.out)
         lines = []
         for tag, band, vc in runs:
-            lines += point_commands(self.vdd, tag, band, vc, self.out, self.periods)
+            lines += point_commands(self.vdd, tag, band, vc, self.out, self.periods, f_floor)
         self.session.commands(lines, 3600)
         text = open(self.out).read() if os.path.exists(self.out) else ""
         return read_points(text, [tag for tag, _, _ in runs], self.session.log)
@@ -202,7 +204,7 @@ class Ring:
         if os.path.exists(out):
             os.remove(out)
         self.sim.run(name, sweep_deck(self.vdd, self.loaded, band, runs, out, self.periods,
-                                      f_floor), 3600)
+                                      f_floor, self.lane), 3600)
         text = open(out).read() if os.path.exists(out) else ""
         return read_points(text, [tag for tag, _ in runs], os.path.join(self.sim.workdir,
                                                                         name + ".log"))
@@ -230,7 +232,8 @@ def search(ring, f_target, corner="tt"):
 
     def at(band):
         if band not in freqs:
-            freqs[band] = ring.measure([(f"b{band:02d}", band, vmid)])[f"b{band:02d}"]
+            freqs[band] = ring.measure([(f"b{band:02d}", band, vmid)],
+                                       FIT_FLOOR * f_target)[f"b{band:02d}"]
         return freqs[band]
 
     first = guess(f_target, corner=corner)
@@ -267,9 +270,9 @@ def tuning(ring, band, f_mid):
     return vctrl, freq
 
 
-def band_and_tuning(sim, vdd, f_target, loaded=False, corner="tt"):
+def band_and_tuning(sim, vdd, f_target, loaded=False, corner="tt", lane="lane_load"):
     """Band nearest f_target, then its fit points."""
-    ring = Ring(sim, vdd, loaded)
+    ring = Ring(sim, vdd, loaded, lane)
     try:
         freqs, band = search(ring, f_target, corner)
     finally:

@@ -393,14 +393,15 @@ def lock_point(coeff, f_target, span):
 # ------------------------------------------------------------------------------
 # band, fit and trim on counts, as the logic calibrates
 # ------------------------------------------------------------------------------
-def calibrate(sim, vdd, n, loaded):
+def calibrate(sim, vdd, n, loaded, lane="lane_load"):
     """Band nearest N fref at VC_MID, its f(VCTRL) fit, the lock point, and the
     pump code that the trim on counts sets from the measured pump and C_trim.
-    loaded: the ring with its divider and lane loads, as the loop runs it."""
+    loaded: the ring with its divider and lane loads (lane), as the loop runs it."""
     vmid = bands.vc_mid(vdd)
     f_target = n * pll.F_REF
     freqs, band, vctrl, freq = bands.band_and_tuning(
-        sim, vdd, f_target, loaded=loaded, corner=os.environ.get("SIGNOFF_CORNER", "tt"))
+        sim, vdd, f_target, loaded=loaded, corner=os.environ.get("SIGNOFF_CORNER", "tt"),
+        lane=lane)
     coeff, residual = bands.fit(vctrl, freq, vmid)
     span = max(abs(d) for d in bands.FIT_OFFSETS)
     x_lock = lock_point(coeff, f_target, span)
@@ -442,8 +443,7 @@ def measure_release(sim, vdd):
     """HOLD's fall to FB's first rise (s), the latency osc_fb is given: the
     div_hold deck's four copies of the dividers and their release flip-flop."""
     text = open(os.path.join(ROOT, "benches", "div_hold.sp")).read()
-    body = [line for line in text.splitlines()[1:] if not line.lower().startswith(".param vdd")]
-    deck = "\n".join([header(vdd), ".param tdiv=1.25n"] + body) + "\n"
+    deck = "\n".join([header(vdd)] + text.splitlines()[1:]) + "\n"
     log = sim.run("release", deck, 900)
     values = [line.split("=")[1] for line in log.splitlines() if line.startswith("tlat_ns =")]
     ok = [line.split("=")[1] for line in log.splitlines() if line.startswith("hold_ok =")]

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * cp.sp  pump, filter and trim bench
 *------------------------------------------------------------------------------
-* Three circuits share the deck.
+* Four circuits share the deck.
 *  A (DC): cp alone, VCTRL held by VCT and swept 0.55-1.15 V; FORCE_UP alone gives Iup (sunk from VCTRL),
 *    FORCE_DN alone gives Idn (sourced into it), at codes 52 and 127. UGB offset = V(DUM) - V(VCTRL)
 *    while the buffer sinks or sources the idle leg's current.
@@ -12,12 +12,7 @@
 *    charge pulled over the settled voltage step gives the capacitance the trim ramps (C1 + C2 + Csc).
 *  C (tran): cp + sc_filter, TRIM_SHORT = 1, CP_EN = 0, FORCE_DN for 8 REF periods at code 52; VCTRL's
 *    step against 8 Idn T / Ctot, with Idn from A and Ctot from B (R2 of the design review).
-*  D (tran): cp idle (CP_EN = 0) + sc_filter clocked by noc from REF at 25 MHz, VCTRL and VC1 both
-*    held at 0.85 V by sources; the charge each source takes over one settled REF period is the net
-*    charge that side receives (qnet_vctrl_fc from the filter, qnet_pump_fc from the idle pump,
-*    qnet_vc1_fc). No switch conducts from VCTRL, CT and VC1 to a rail, so the two filter figures
-*    are one exchange through Csc and qnet_sum_fc is zero; in the loop VC1 floats and settles
-*    qnet_vc1_fc / Csc away from VCTRL instead, leaving the pump nothing to take back.
+*  D: the net charge a REF period with the pump idle is bench sc_charge's.
 *  E (tran): the detector and a pump at code 41 (10.25 uA), VCTRL held at the window's
 *    middle (0.85 V at 1.8 V, following VDD). REF_D and FB come through kit inverters, FB's
 *    period 100 ps longer, so each REF period carries its own error, from -1.3 ns (warm-up) through
@@ -91,33 +86,6 @@ XDFD2 fd2s 0 0 vdd vdd fd2 sky130_fd_sc_hd__clkinv_4
 XCP2 up upb dn dnb en 0 fd2 b0 b1 b2 b3 b4 b5 b6 ibcp2 ibugb2 vctc vdd 0 cp
 XFC vctc vc1c ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vcf ts1 vcm vdd 0 sc_filter
 
-* ---------------- D: net charge a REF period, pump idle ----------------
-* REF through 200 Ohm with 200 ps edges; rises at 2 ns + k T
-VREFQ refs 0 PULSE(0 {vdd} 2n 200p 200p 19.8n {tref})
-RREFQ refs refq 200
-XNOCQ refq refdq q1 q1b q2 q2b q1e q1eb q2e q2eb vdd 0 noc
-* REF_D's load, the detector
-XPFDQ refdq 0 upq upbq dnq dnbq vdd 0 pfd
-IBCP3 vdd ibcp3 10u
-IBUGB3 vdd ibugb3 10u
-XCPQ up upb dn dnb en 0 0 b0 b1 b2 b3 b4 b5 b6 ibcp3 ibugb3 vcpq vdd 0 cp
-* ammeter: the idle pump's share of VCTRL's charge
-VAMPQ vcpq vctq 0
-VHOLDC vctq 0 {vcm}
-VHOLD1 vc1q 0 {vcm}
-XFQ vctq vc1q q1 q1b q2 q2b q1e q1eb q2e q2eb ts0 ts0 vcm vdd 0 sc_filter
-* charge integrators, 1 mV per fC: each copies a source's current into 1 pF, so the sum follows
-* the solver's own integration; meas integ over the saved points did not (its sides missed zero)
-FQC 0 qc VHOLDC 1
-CQC qc 0 1p
-RQC qc 0 1G
-FQ1 0 q1n VHOLD1 1
-CQ1 q1n 0 1p
-RQ1 q1n 0 1G
-FQP 0 qp VAMPQ 1
-CQP qp 0 1p
-RQP qp 0 1G
-
 * ---------------- E: charge a REF period against the phase error ----------------
 .param slope_code=41
 * REF_D and FB: sources inverted, 200 Ohm, kit inverters. Both start high, so the detector's
@@ -154,15 +122,14 @@ set num_threads=1
 let vdv = @vdd[dc]
 let vlock = 0.85*vdv/1.8
 * ---- A: DC sweeps, code 52 then 127 ----
-* Each sweep point starts a fresh operating point (HSPICE compatibility mode), which part D's logic
-* makes costly. REF held high and no plain Newton try first cut the iterations a point from about
-* 1040 to 215 at ss_hot and from 440 to 195 at tt, though from 550 up to 645 at ff_cold. Part A sees
-* neither, and reset undoes both before the next run.
+* Each sweep point starts a fresh operating point (HSPICE compatibility mode), which part E's
+* detector makes costly; no plain Newton try first cut the iterations a point (with part D's logic
+* then in the deck and REF held high: from about 1040 to 215 at ss_hot and from 440 to 195 at tt,
+* though from 550 up to 645 at ff_cold). Part A does not see it, and reset undoes it.
 alterparam code=52
 alterparam fu=1
 alterparam fd=0
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT 0.55 1.15 0.02
 let iu = -i(vct)*1e6
@@ -170,7 +137,6 @@ let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
 alterparam fd=1
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT 0.55 1.15 0.02
 let id = i(vct)*1e6
@@ -181,7 +147,6 @@ alterparam code=127
 alterparam fu=1
 alterparam fd=0
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT 0.55 1.15 0.02
 let iu = -i(vct)*1e6
@@ -189,7 +154,6 @@ let ou = (v(xcp.dum)-v(vct))*1e3
 alterparam fu=0
 alterparam fd=1
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT 0.55 1.15 0.02
 let id = i(vct)*1e6
@@ -234,7 +198,6 @@ alterparam code=41
 alterparam fu=1
 alterparam fd=0
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT $&vlock $&vlock 0.01
 let iup_ua_c41 = -i(vct)*1e6
@@ -244,7 +207,6 @@ set iup_c41 = "$&iup_ua_c41"
 alterparam fu=0
 alterparam fd=1
 reset
-alter vrefq dc = $&vdv
 option noopiter
 dc VCT $&vlock $&vlock 0.01
 let idn_ua_c41 = i(vct)*1e6
@@ -252,7 +214,7 @@ echo "idn_ua_c41 = $&idn_ua_c41"
 echo "# vdd $&vdv" > cp_slope.txt
 echo "dc $iup_c41 $&idn_ua_c41" >> cp_slope.txt
 
-* ---- B and C: one transient at code 52, no force on the DC pump ----
+* ---- B, C and E: one transient at code 52, no force on the DC pump ----
 alterparam code=52
 alterparam fu=0
 alterparam fd=0
@@ -294,21 +256,6 @@ echo "ctot_pf = $&ctot_pf"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_expect_mv = $&trim_expect_mv"
 echo "trim_step_err_pct = $&trim_step_err_pct"
-* D: the 21st REF period, mid phi1 to mid phi1 (REF fall + 10 ns)
-meas tran qc0 find v(qc) at=832n > /dev/null
-meas tran qc1 find v(qc) at=872n > /dev/null
-meas tran q10 find v(q1n) at=832n > /dev/null
-meas tran q11 find v(q1n) at=872n > /dev/null
-meas tran qp0 find v(qp) at=832n > /dev/null
-meas tran qp1 find v(qp) at=872n > /dev/null
-let qnet_pump_fc = (qp1-qp0)*1e3
-let qnet_vctrl_fc = (qc1-qc0)*1e3 - qnet_pump_fc
-let qnet_vc1_fc = (q11-q10)*1e3
-let qnet_sum_fc = qnet_vctrl_fc + qnet_vc1_fc
-echo "qnet_vctrl_fc = $&qnet_vctrl_fc"
-echo "qnet_vc1_fc = $&qnet_vc1_fc"
-echo "qnet_pump_fc = $&qnet_pump_fc"
-echo "qnet_sum_fc = $&qnet_sum_fc"
 * E: REF periods 3 to 23 (-1.0 to +1.0 ns), each from 15 ns before its REF_D edge to 25 ns after;
 * the last 10 ns of the window show whether its charge has settled
 let half = vdv/2

@@ -3,13 +3,14 @@
 *------------------------------------------------------------------------------
 * Prints div4_fmax_ok, div4_ok_3g6, n24/n28/n32_from_*, fb_duty_*_pct, nsel_change_ok, div_pass.
 * Every copy's HOLD is low; the hold and its release are bench div_hold's.
-.param vdd=1.8
 * tck: div678 CLK period, 450 MHz = 1.8 GHz / 4, the top of its input range
 .param tck=2.2222n
 * two runs: (a) with only the tspc_div4 clocks on (tda = 0.5 ns, tdb never), then (b) and (c) with only
 * div678's clock on, so that each run's time step fits its clock
 .param tda=0.5n tdb=1
 .options method=trap
+* KLU: about a fifth less CPU on these some 800 devices; the checks are counts
+.options klu
 
 VDD vdd 0 {vdd}
 

@@ -21,8 +21,10 @@
 *   hold_ok                     every copy: FB low while held, first rise within one DIVCLK period
 *                               + 2.5 ns of the release, second rise N DIVCLK periods later, and
 *                               release_order_ns above the kit's 0.2 ns of recovery
-.param vdd=1.8 tdiv=1.25n
+.param tdiv=1.25n
 .options method=trap
+* KLU: 119 s of CPU against 169 and the same tlat_ns (the release deck at ff_cold, run by hand)
+.options klu
 
 VDD vdd 0 {vdd}
 

@@ -15,7 +15,7 @@ from loop_runs import (EARLY_FB_S, EARLY_SPAN_S, KICK_OFFSET_S, POWER_SPAN_S, RE
                        transistor_deck)
 from settle import (OFFSET_BUDGET_S, SETTLE_EDGES, counts_per_period, phase_errors,
                     right_correction, right_sign, settled)
-from sim import Sim, env, figure, note, read_raw, rising_edges
+from sim import Sim, beside, env, figure, note, read_raw, rising_edges
 
 
 def early_speed(n, coeff):
@@ -101,8 +101,11 @@ def lock():
     n = int(os.environ.get("SIGNOFF_N", "32"))
     sim = Sim(env("SIGNOFF_DIR"))
 
-    # band, fit and trim on counts, on the loaded ring
-    cal = calibrate(sim, vdd, n, loaded=True)
+    # band, fit and trim on counts, on the loaded ring; the dividers' release beside
+    with beside() as side:
+        release_run = side.submit(measure_release, sim, vdd)
+        cal = calibrate(sim, vdd, n, loaded=True)
+        tlat = release_run.result()
     print_calibration(cal, figure)
     for b in sorted(cal["freqs"]):
         figure(f"f_b{b:02d}_mid_mhz", cal["freqs"][b] / 1e6)
@@ -112,7 +115,6 @@ def lock():
     # second one beside it whose ring runs fast enough at VC_MID that FB gains
     # EARLY_FB_S on REF_D every period from the release on (2.6 %, inside the half
     # band step that the band search leaves), and the transistor loop's pre-run
-    tlat = measure_release(sim, vdd)
     figure("release_latency_ns", tlat * 1e9)
     band_fit = (cal["coeff"], cal["vmid"], cal["span"])
     speed = early_speed(n, cal["coeff"])

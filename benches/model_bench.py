@@ -10,9 +10,13 @@ import numpy as np
 import pll
 from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
                     print_calibration)
-from sim import Sim, env, figure, note, signoff_n
+from sim import Sim, beside, env, figure, note, signoff_n
 
 N_VALUES = (24, 28, 32)
+# The ring's load in the band fit. The bare ring's unloaded drivers edge in a
+# few ps and held its fit at 2.5 minutes against 1.9 for the loaded ring read
+# over twice the periods (ff_cold, band 6; doc/failures.md, "CI").
+LANE     = "lane_lumped"
 
 
 # ------------------------------------------------------------------------------
@@ -27,8 +31,12 @@ def main():
     sim = Sim(env("SIGNOFF_DIR"))
     note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
 
-    # band, fit and trim on counts
-    cal = calibrate(sim, vdd, n, loaded=False)
+    # band, fit and trim on counts, the ring loaded as the steps bench runs it
+    # (divider, lumped lanes); the clocks' timing beside
+    with beside() as side:
+        noc_run = side.submit(measure_noc, sim, vdd)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
+        timing = noc_run.result()
     print_calibration(cal, figure)
     band, code, caps, pump = cal["band"], cal["code"], cal["caps"], cal["pump"]
     v_lock, kvco = cal["v_lock"], cal["kvco"]
@@ -36,7 +44,6 @@ def main():
         figure(f"{name}_pf", value * 1e12)
 
     # noc timing
-    timing = measure_noc(sim, vdd)
     for name, value in timing.items():
         figure(f"noc_{name}_{'pct' if name == 'duty' else 'ns'}",
                100 * value if name == "duty" else value * 1e9)

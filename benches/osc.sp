@@ -21,8 +21,8 @@ IDIB vdd ib 0
 * resistor's model (V(VBNF) ~ 1e14 V); the shunts remove it and move no node by more than uV
 .option rshunt=1e12
 * truncation-error tolerance twice ngspice's 7, as the loop benches' band decks: about a fifth less
-* CPU, the ring 0.025 % slower (loaded ring, ff_cold, band 6)
-.option trtol=14
+* CPU, the ring 0.025 % slower (loaded ring, ff_cold, band 6); KLU, as they do
+.option trtol=14 klu
 VC vctrl 0 PWL(0 0.85 1 0.85)
 VB0 b0 0 0
 VB1 b1 0 0

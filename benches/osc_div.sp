@@ -16,6 +16,8 @@ XLUGB ibugb ibugb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1
 * see osc.sp: 1 Tohm shunts keep the operating point off the poly resistor's spurious solution
 .option rshunt=1e12
+* KLU and twice ngspice's truncation-error tolerance, as osc.sp: the check is a count
+.option trtol=14 klu
 VC vctrl 0 0
 VB0 b0 0 0
 VB1 b1 0 0

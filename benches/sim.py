@@ -2,10 +2,11 @@
 # sim.py  ngspice runs and figures for the command benches
 # ------------------------------------------------------------------------------
 import os
-import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -88,9 +89,29 @@ def rising_edges(t, v, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def reap(proc, name, timeout_s, started):
+    """Waits for proc, killed after timeout_s from started; returns its exit
+    status and its own CPU seconds (wait4), so that runs side by side in
+    threads count once each."""
+    if proc.returncode is not None:
+        return proc.returncode, 0.0
+    while True:
+        pid, code, usage = os.wait4(proc.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.time() - started > timeout_s:
+            proc.kill()
+            proc.wait()
+            sys.exit(f"{name} timed out after {timeout_s} s")
+        time.sleep(0.2)
+    proc.returncode = os.waitstatus_to_exitcode(code)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+def beside():
+    """A worker for runs that need nothing from the bench's main chain: they
+    go one after another beside it, one more ngspice at a time."""
+    return ThreadPoolExecutor(1)
 
 
 def read_raw(path, names):
@@ -126,9 +147,15 @@ def read_raw(path, names):
 # ------------------------------------------------------------------------------
 class Sim:
     cpu_s = 0.0
+    _lock = threading.Lock()
 
     def __init__(self, workdir):
         self.workdir = workdir
+
+    @classmethod
+    def count(cls, seconds):
+        with cls._lock:
+            cls.cpu_s += seconds
 
     def run(self, name, text, timeout_s, raw=False):
         deck = os.path.join(self.workdir, name + ".sp")
@@ -138,18 +165,15 @@ class Sim:
             command[2:2] = ["-r", os.path.join(self.workdir, name + ".raw")]
         with open(deck, "w") as f:
             f.write(text)
-        before = cpu_of_children()
-        try:
-            with open(log, "w") as out:
-                proc = subprocess.run(command, cwd=self.workdir, stdout=out,
-                                      stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            sys.exit(f"{name} timed out after {timeout_s} s")
-        Sim.cpu_s += cpu_of_children() - before
+        with open(log, "w") as out:
+            proc = subprocess.Popen(command, cwd=self.workdir, stdout=out,
+                                    stderr=subprocess.STDOUT)
+            status, cpu = reap(proc, name, timeout_s, time.time())
+        Sim.count(cpu)
         text_log = open(log).read()
         bad = failures(text_log)
-        if proc.returncode != 0 or bad:
-            sys.exit(f"ngspice failed in {name} (exit {proc.returncode}): {bad[:3]}; see {log}")
+        if status != 0 or bad:
+            sys.exit(f"ngspice failed in {name} (exit {status}): {bad[:3]}; see {log}")
         return text_log
 
 
@@ -165,27 +189,16 @@ class Sim:
         return {"name": name, "proc": proc, "out": out, "started": time.time()}
 
     def finish(self, run, timeout_s):
-        """Waits for a run from start(); its CPU is its own (wait4), so call
-        this after any run timed by the children's total has ended."""
+        """Waits for a run from start(); returns its own CPU seconds."""
         name, proc = run["name"], run["proc"]
-        while True:
-            pid, code, usage = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() - run["started"] > timeout_s:
-                proc.kill()
-                proc.wait()
-                sys.exit(f"{name} timed out after {timeout_s} s")
-            time.sleep(2)
+        status, cpu = reap(proc, name, timeout_s, run["started"])
         run["out"].close()
-        status = os.waitstatus_to_exitcode(code)
-        proc.returncode = status
-        Sim.cpu_s += usage.ru_utime + usage.ru_stime
+        Sim.count(cpu)
         log = os.path.join(self.workdir, name + ".log")
         bad = failures(open(log).read())
         if status != 0 or bad:
             sys.exit(f"ngspice failed in {name} (exit {status}): {bad[:3]}; see {log}")
-        return usage.ru_utime + usage.ru_stime
+        return cpu
 
     def run_side_by_side(self, decks, timeout_s):
         """Batch runs at once, each writing NAME.raw; returns the CPU seconds of each."""
@@ -217,7 +230,6 @@ class Session:
         with open(self.deck, "w") as f:
             f.write(deck_text)
         self.out = open(self.log, "w")
-        self.before = cpu_of_children()
         self.proc = subprocess.Popen(["ngspice", "-p", self.deck], cwd=workdir,
                                      stdin=subprocess.PIPE, stdout=self.out,
                                      stderr=subprocess.STDOUT, text=True)
@@ -265,9 +277,9 @@ class Session:
 
     def close(self):
         self.send("quit")
+        self.proc.stdin.close()
         try:
-            self.proc.communicate(timeout=120)
-        except subprocess.TimeoutExpired:
-            self.proc.kill()
-        self.out.close()
-        Sim.cpu_s += cpu_of_children() - self.before
+            _, cpu = reap(self.proc, self.name, 120, time.time())
+        finally:
+            self.out.close()
+        Sim.count(cpu)

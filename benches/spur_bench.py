@@ -13,7 +13,8 @@ import loop_runs
 import pll
 from blocks import calibrate, measure_release, print_calibration
 from settle import SETTLE_EDGES, phase_errors, settled
-from sim import ROOT, Session, Sim, env, figure, header, note, read_raw, rising_edges, signoff_n
+from sim import (ROOT, Session, Sim, beside, env, figure, header, note, read_raw, rising_edges,
+                 signoff_n)
 
 # ------------------------------------------------------------------------------
 # spans and runs
@@ -31,6 +32,10 @@ LOCKED_RUNS      = (("", 0.0),)
 HELD_RUNS        = (("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
 HELD_N           = 32            # the held runs' N outside CI
 SAVED            = ["v(ref)", "v(ref_d)", "v(fb)", "v(vctrl)", "v(vc1)"]
+# The ring's lanes in the band fit: the steps bench's lumped load (own rows
+# lane_delay, lane_charge). Against the trunks it reads the band 0.09 % fast and
+# Kvco 0.3 % high, 0.03 dB of spur (ff_cold, N = 32; doc/failures.md, "CI").
+LANE             = "lane_lumped"
 
 
 # ------------------------------------------------------------------------------
@@ -206,15 +211,17 @@ def main(held=False):
          "bias and monitor in transistors, REF from a kit inverter; ring and dividers a phase "
          "integrator fitted to the loaded band measured in this run")
 
-    # band, its gain and the trim on counts
-    cal = calibrate(sim, vdd, n, loaded=True)
+    # band, its gain and the trim on counts; the dividers' release beside
+    with beside() as side:
+        release_run = side.submit(measure_release, sim, vdd)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
+        tlat = release_run.result()
     print_calibration(cal, figure)
     band_fit = (cal["coeff"], cal["vmid"], cal["span"])
     code, v_lock, kvco = cal["code"], cal["v_lock"], cal["kvco"]
     figure("band_cpu_min", Sim.cpu_s / 60)
 
     # REF_D's delay, so that the close lands near its aim
-    tlat = measure_release(sim, vdd)
     figure("release_latency_ns", tlat * 1e9)
     t_d = ref_d_delay(sim, vdd, n, band_fit, code, v_lock, tlat)
     figure("ref_d_delay_ns", t_d * 1e9)

@@ -11,7 +11,8 @@ import loop_runs
 import pll
 from blocks import calibrate, measure_noc, measure_release, print_calibration
 from settle import phase_errors
-from sim import ROOT, Sim, env, figure, header, note, read_raw, rising_edges, signoff_n
+from sim import (ROOT, Sim, beside, env, figure, header, note, read_raw, rising_edges,
+                 signoff_n)
 
 # ------------------------------------------------------------------------------
 # steps and windows
@@ -215,20 +216,22 @@ def main():
     vmid = bands.vc_mid(vdd)
     level = vdd / 2
 
-    # band, fit and trim on counts, as the lock bench
-    cal = calibrate(sim, vdd, n, loaded=True)
+    # band, fit and trim on counts on the lumped lanes the steps run on; beside
+    # them the lanes against the trunk, the dividers' release and the clocks
+    with beside() as side:
+        lane_run = side.submit(lane_check, sim, vdd)
+        release_run = side.submit(measure_release, sim, vdd)
+        noc_run = side.submit(measure_noc, sim, vdd)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
+        lane_ok, tlat, timing = lane_run.result(), release_run.result(), noc_run.result()
     print_calibration(cal, figure)
     band, code, coeff = cal["band"], cal["code"], cal["coeff"]
-
-    # lumped lanes against the trunk
-    lane_ok = lane_check(sim, vdd)
     if not lane_ok:
         note(f"the lumped lane load misses the trunk by more than {LANE_TOL_PCT} %; "
              "the steps still run on it (rows lane_delay, lane_charge)")
 
     # settling run, the open ring's pre-run beside it
     deck = {"lane": LANE}
-    tlat = measure_release(sim, vdd)
     figure("release_latency_ns", tlat * 1e9)
     pre_run = loop_runs.start_pre_run(sim, "prerun", vdd, n, band, code, cal["v_lock"], **deck)
     try:
@@ -251,7 +254,6 @@ def main():
     # model from the blocks at this corner
     v_lock = start["vctrl"]
     kvco = bands.kvco_at(coeff, v_lock - vmid)
-    timing = measure_noc(sim, vdd)
     caps, pump = cal["caps"], cal["pump"]
     i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
     loop = pll.Loop(icp=(i_up + i_dn) / 2, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"],

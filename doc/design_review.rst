@@ -166,7 +166,7 @@ case stands in ``signoff/pending``.
      - serious
      - None in the filter: no switch of VCTRL, VC1 or the top plate reaches a rail, so the two
        sides only trade charge through Csc. The whole loop's offset has another source (open).
-     - Bench ``cp`` (part D): under 0.06 fC a period on either side at every corner, so no
+     - Bench ``sc_charge`` (part D of ``cp`` before the cuts in ``doc/failures.md``, "CI"): under 0.06 fC a period on either side at every corner, so no
        dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
        ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives

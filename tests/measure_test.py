@@ -164,8 +164,9 @@ class FakeRing:
     def __init__(self, scale):
         self.vdd, self.scale, self.points = 1.8, scale, []
 
-    def measure(self, runs):
+    def measure(self, runs, f_floor=450e6):
         self.points.extend(band for _, band, _ in runs)
+        self.floors = getattr(self, "floors", []) + [f_floor]
         return {tag: self.scale * (1000 - 45 * band + band * band) * 1e6
                 for tag, band, _ in runs}
 
@@ -180,6 +181,8 @@ for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.
     best = min(range(16), key=lambda b: abs(scale * (1000 - 45 * b + b * b) * 1e6 - target))
     check(f"band search at {target / 1e6:.0f} MHz, ring x{scale}: band {band} is {best}",
           band == best and len(set(ring.points)) == len(ring.points) and len(ring.points) <= 6)
+    check(f"band search at {target / 1e6:.0f} MHz: every point's window holds "
+          f"{bands.FIT_FLOOR} of the target", ring.floors == [bands.FIT_FLOOR * target] * len(ring.points))
 ring = FakeRing(1.0)
 vctrl, freq = bands.tuning(ring, 5, 800e6)
 check("the fit steps through every point of its band in order",

@@ -666,3 +666,40 @@ lock_us is the first of the 32 REF edges under 50 ps.
   27.9 and 28.2, with settle_phase at 20.3 % and settle_freq at 7.02 %, and the lock bench there
   locked with its transistor run in 15.1 CPU minutes against 20.5; that commit's whole CI time is
   not measured here.
+
+- **The project's CI did not finish commit d3ed56e within its 7200 s** (its log ends in
+  `make: *** [Makefile:63: test] Terminated`, inside the sign-off). Cause, from `signoff sim` runs
+  of commit 8219279 and of its changes at ff_cold, N = 32, side by side on the 8 cores here: the
+  loop benches' band fits ran on the lane trunks (256 kit inverters), the model bench's on a bare
+  ring whose unloaded drivers edge in a few ps, every fit read 16 periods in windows sized for
+  450 MHz, and the dividers' release, the clocks' timing and the lane check ran one after another
+  before the settling runs; the cp bench solved part D's clocked logic at every point of its DC
+  sweeps, and the phi2 fault reran the whole cp bench. Fixes, each measured:
+  - The steps, spur and model benches fit the band on the lumped lane load that the steps bench's
+    loop runs on (own rows lane_delay, lane_charge), the lock bench on the trunks as its transistor
+    run. Spur at ff_cold, N = 32: the band and trim took 3.9 CPU minutes against 6.3; the band
+    read 811.66 MHz at VC_MID against 810.95 on the trunks (0.088 % faster), Kvco -336.2 against
+    -335.2 MHz/V, the spur -54.7 against -55.8 dBc (runs of commit 8219279 with the lane choice
+    alone). The bare ring had read 810.96 MHz. In the steps bench the open loop at the fit's lock
+    point now runs 88 ppm from N fref at ff_cold, where the fit on the trunks left it at 787 ppm.
+  - Every band point reads 8 periods (about 0.01 % at 1 ps of solver scatter a period), and the
+    search's windows are sized for 0.75 of the target, as the fit's for 0.75 of the band, in
+    place of 450 MHz. The model bench at ff_cold, N = 32: band search 1.8 and fit 1.4 minutes
+    against 2.3 and 2.5 on the bare ring, 4.3 CPU minutes in all, bandwidth 783.7 against 787.1
+    kHz, jitter 25.7 against 25.5 ps.
+  - The runs that need nothing from the band (the dividers' release, the clocks' timing, the lane
+    check) run in a thread beside it, one more ngspice at a time; each run's CPU is read from its
+    own process (wait4), so side-by-side runs count once. The steps bench at ff_cold reached its
+    settling run 3.6 minutes after its start, against about 11 before.
+  - Part D of the cp bench (net charge into the filter, pump idle) is a bench of its own,
+    `sc_charge`: cp at ff_cold took 164 s of CPU against 421 with the same figures within 0.04 mV
+    and 0.3 %, sc_charge 50 s (qnet_vc1_fc 0.022 fC alone against -0.006 in the shared transient,
+    both inside the row's 0.2); the phi2 fault reruns sc_charge only and reads -2.13 fC at ff_cold.
+  - The osc, osc_div, div and div_hold decks run with KLU (osc and osc_div also at a truncation
+    tolerance of 14, as the loop decks): osc_div at ff_cold took 274 s against 388 with both
+    counts met (ring 1548.1 and 452.37 MHz against 1548.4 and 452.41); the release deck 119 s
+    against 169 with the same tlat_ns.
+  - div.sp and div_hold.sp set `.param vdd=1.8` after the corner's supply; run by hand that line
+    wins (the release deck at ff_cold read tlat 1.289 ns with it, 1.408 without), yet under signoff
+    the div_hold bench at ff_cold printed 1.4084, the corner's figure. The line is gone, so the
+    decks hold no supply of their own.
