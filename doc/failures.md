@@ -567,7 +567,11 @@ lock_us is the first of the 32 REF edges under 50 ps.
   error peaks 54-62 ps past the model's 1 ns and ends 21-32 ps above it. Cause not found: the
   changes since include the pump's Miller capacitor, the honest starts, the release, a settling run
   stopped at its first held check (offset -20 ps, drift 5.6 ps at ff_cold) and an offset from all
-  four pre-step edges. Not fixed (`signoff/pending`, settle_phase).
+  four pre-step edges. Fixed, in the end, by the fit on the lanes the step runs hold: fitted on
+  the trunks, the open loop at the fit's lock point ran 787 ppm fast of N fref at ff_cold, and on
+  the lumped lanes 88 ppm; settle_phase then read 14.65 % (transistor peak -970.7 against -1000
+  ps, end 156.4 against 91.9 ps) and settle_freq 13.10 % (`signoff sim steps --corner ff_cold` of
+  the changes in "CI" below; 74.0 CPU minutes, the step runs 26.7 and 26.3).
 - **The lock bench's close error fell under the specification's 2 ns** (1.62, 2.09, 1.48 ns at tt,
   ss_hot, ff_cold, CI run here of commit 52b7f83). Cause: the dividers' release on REF_D puts FB's
   first edge one divider latency after REF_D. Not fixed (`signoff/pending`, lock-close-error).
