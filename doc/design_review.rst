@@ -155,11 +155,12 @@ case stands in ``signoff/pending``.
      - Steps from the settling run's voltages as they are, 30 REF edges, one run a step; the
        ring's tail filter held by TAIL_HOLD until the ring runs; lane trunks lumped, checked
        against the trunk at each corner.
-     - Bench ``steps`` in CI at three corners (clean-clone CI run here of commit 52b7f83): phase
-       step 7.68, 7.86, 22.08 % (ff_cold pending, settle_phase); frequency step 4.28, 9.05,
-       6.48 % at tt, ss_hot, ff_cold (19.3, 12.6, 13.2 and 19.3, 11.0, 29.2 % in the CI run of
-       commit 4295a0d); lumped lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``).
-       CI's time: ``signoff/pending``, ci-time.
+     - Bench ``steps`` in CI at three corners (clean-clone CI run here of commit 7bdb080): phase
+       step 2.22, 16.28, 14.65 %; frequency step 7.40, 13.77, 13.10 % at tt, ss_hot, ff_cold
+       (7.68, 7.86, 22.08 and 4.28, 9.05, 6.48 % in the CI run of commit 52b7f83, the band then
+       fitted on the lane trunks; 19.3, 12.6, 13.2 and 19.3, 11.0, 29.2 % in that of commit
+       4295a0d); lumped lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``). CI's
+       time: 90.6 minutes, ``signoff/pending``, ci-time.
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.
@@ -216,7 +217,7 @@ case stands in ``signoff/pending``.
        ``model/test_pll.py`` (PulseSlopes). ``signoff/pending`` (cp-up-dn-gain). Bench
        ``steps``, the third attempt at settle_freq (clean-clone CI run here of commit 52b7f83):
        frequency step 4.28, 9.05, 6.48 % at tt, ss_hot, ff_cold against 19.3, 11.0, 29.2 %
-       before.
+       before; 7.40, 13.77, 13.10 % in the clean-clone CI run here of commit 7bdb080.
    * - W4
      - The logic trimmed to 215 counts and the model to 235, so the bandwidth row judged a pump
        about 9 % stronger than the logic sets.
@@ -270,7 +271,7 @@ drift-bounded test; beside it run a second settling run whose ring runs 2 % fast
 leads REF_D by up to about 5 ns in acquisition (W5, 3.2 µs), and the transistor loop's pre-run.
 The transistor run starts every block in transistors, with the lane loads, from the settling run's
 VCTRL and VC1 and 300 ps from its static offset, for 14 REF cycles. The table below gives what
-each run printed in the clean-clone CI run here of commit 52b7f83 (bench ``lock``, schematics).
+each run printed in the clean-clone CI run here of commit 7bdb080 (bench ``lock``, schematics).
 
 .. list-table::
    :header-rows: 1
@@ -280,33 +281,33 @@ each run printed in the clean-clone CI run here of commit 52b7f83 (bench ``lock`
      - ss_hot
      - ff_cold
    * - Band, pump code
-     - 3, 46
+     - 3, 45
      - 2, 65
      - 6, 32
    * - Error at the close (settling run; early run)
      - 1.62; 1.62 ns
      - 2.09; 2.09 ns
-     - 1.48; 1.58 ns
+     - 1.48; 1.48 ns
    * - Settled after the close, run stopped at (settling run)
-     - 5.68, 6.12 µs
-     - 5.09, 5.32 µs
-     - 6.64, 6.92 µs
+     - 5.72, 6.12 µs
+     - 5.21, 5.72 µs
+     - 6.16, 6.52 µs
    * - static_offset_ps (settling run, budget ±50)
-     - -16.7
-     - -7.1
-     - -20.0
+     - -17.9
+     - -3.9
+     - -22.6
    * - VCTRL after the close, monitor trips (settling run)
-     - 0.809-0.874 V, none
-     - 0.735-0.831 V, none
-     - 0.868-0.940 V, none
+     - 0.810-0.875 V, none
+     - 0.736-0.833 V, none
+     - 0.868-0.939 V, none
    * - FB's lead at most, VCTRL, monitor trips (early run)
-     - 4.62 ns, 0.816-0.953 V, none
-     - 4.62 ns, 0.746-0.942 V, none
-     - 4.95 ns, 0.870-0.979 V, none
+     - 4.67 ns, 0.816-0.952 V, none
+     - 4.63 ns, 0.746-0.943 V, none
+     - 4.94 ns, 0.871-0.978 V, none
    * - Error at the first and last edge (transistor run)
-     - 281.2, -19.1 ps
-     - 292.9, -8.1 ps
-     - 273.7, 8.6 ps
+     - 278.1, 25.1 ps
+     - 429.8, 32.5 ps
+     - 275.2, 69.7 ps
    * - DIVCLK edges a FB period (transistor run)
      - 32 in every period
      - 32 in every period
@@ -314,19 +315,21 @@ each run printed in the clean-clone CI run here of commit 52b7f83 (bench ``lock`
    * - power_mw (transistor run)
      - 14.75
      - 13.21
-     - 17.11
+     - 17.12
    * - CPU, settling run, early run and transistor run
-     - 9.2, 4.9, 14.2 min
-     - 7.3, 4.7, 11.4 min
-     - 10.9, 5.1, 20.5 min
+     - 9.3, 6.1, 12.2 min
+     - 8.5, 5.5, 10.8 min
+     - 9.3, 4.9, 14.9 min
 
 Every corner shows lock (locked = 1). The close error is the dividers' latency since the release,
 under the 2 ns that the specification asks at tt and ff_cold (``signoff/pending``,
 lock-close-error). The logic's LOCKED, five 64-cycle windows after the close, is not reached in
 the stopped run; in the 13 µs runs of the CI run of commit 4295a0d it came 12.65-12.66 µs after
 the close at every corner. With the ring's tail filter held until the ring runs, the transistor
-run's error returns to the settling run's offset: its distance from the offset falls to 0.01, 0.00
-and 0.10 of its start at tt, ss_hot and ff_cold, where it fell to 0.495 at ff_cold and stood at
-+124 ps at tt before the hold (CI run of commit 4295a0d).
+run's error returns towards the settling run's offset: its distance from the offset falls to
+0.15, 0.08 and 0.31 of its start at tt, ss_hot and ff_cold (0.01, 0.00 and 0.10 in the CI run of
+commit 52b7f83, before the band fits moved to eight periods and, for the steps, spur and model
+benches, to the lumped lanes), where it fell to 0.495 at ff_cold and stood at +124 ps at tt before
+the hold (CI run of commit 4295a0d).
 The whole transistor loop from its precharged start is ``make lock-long``; its outcome is in
 ``doc/failures.md``.

@@ -33,30 +33,29 @@ them; every figure is from the schematics (no layout exists), and those of the `
 model estimates from block measurements. A row not met, or not built, stands in `signoff/pending`
 with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landing.
 
-The table gives the figures of the clean-clone CI run here of commit 52b7f83, the last one made;
-the commit after it runs the band, loop and oscillator decks at twice ngspice's truncation-error
-tolerance (the ring 0.025 % slower, `doc/failures.md`), and its own CI run is not read here.
+The table gives the figures of the clean-clone CI run here of commit 7bdb080, the last one made
+(90.6 minutes, 550 CPU minutes; `doc/failures.md`, "CI").
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 600 MHz | 397.3 | 359.6 | 491.8 | schematic, bench `osc`, between the monitor's trip points (CI run here of commit 52b7f83) |
-| Highest frequency of the bands | at least 800 MHz | 1078.4 | 999.0 | 1281.0 | schematic, bench `osc` (same run) |
-| Least overlap of adjacent bands | at least 10 % | 56.7 | 34.0 | 75.7 | schematic, bench `osc` (same run) |
-| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 819/799/790 | 790/803/801 | 821/804/779 | model, bench `model` (same run) |
-| Phase margin after trim | at least 55° | 63.3-63.5 | 63.5-63.6 | 63.1-63.4 | model, bench `model` (same run) |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.5-21.2 | 16.5-17.0 | 25.0-25.6 | model estimate, bench `model` (same run); **unmet** |
-| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (same run); static offset -16.7, -7.1, -20.0 ps |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.75 | 13.21 | 17.11 | schematic, bench `lock`, transistor run (same run; the row holds at tt) |
+| Lowest frequency of the bands | at most 600 MHz | 397.1 | 359.4 | 491.7 | schematic, bench `osc`, between the monitor's trip points (CI run here of commit 7bdb080) |
+| Highest frequency of the bands | at least 800 MHz | 1077.6 | 998.7 | 1279.3 | schematic, bench `osc` (same run) |
+| Least overlap of adjacent bands | at least 10 % | 56.8 | 34.1 | 75.7 | schematic, bench `osc` (same run) |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 812/789/792 | 790/804/796 | 814/790/784 | model, bench `model` (same run) |
+| Phase margin after trim | at least 55° | 63.3-63.5 | 63.5-63.6 | 63.1-63.3 | model, bench `model` (same run) |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.7-21.3 | 16.5-17.0 | 25.2-25.7 | model estimate, bench `model` (same run); **unmet** |
+| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (same run); static offset -17.9, -3.9, -22.6 ps |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.75 | 13.21 | 17.12 | schematic, bench `lock`, transistor run (same run; the row holds at tt) |
 | Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (same run) |
 | Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
-| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | -0.0086 | -0.0065 | -0.0064 | schematic, bench `cp` (same run) |
-| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.24 | 0.09 | 2.40 | schematic, bench `cp` (same run) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -66.9/-64.4/-64.0 | -72.2/-80.1/-72.7 | -55.2/-50.8/-48.7 | schematic, bench `spur`, read once the last 32 edges hold the drift-bounded test (same run) |
+| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0097 | -0.0017 | 0.0216 | schematic, bench `sc_charge` (same run) |
+| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.22 | 0.003 | 2.41 | schematic, bench `cp` (same run) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -73.5/-72.7/-71.3 | -72.3/-69.1/-69.7 | -57.2/-56.3/-56.0 | schematic, bench `spur`, read once the last 32 edges hold the drift-bounded test (same run) |
 | Phase spacing error, mean + 3σ | at most 8 ps | | 48.2 | | schematic, bench `phases`, 30 samples (same run; mean 26.8, σ 7.1); **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 44.0 | | schematic, bench `phases` (same run); **unmet** |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 56.4 | | schematic, bench `phases` (same run); **unmet** |
-| Model against transistors, phase step | at most 20 % | 7.68 | 7.86 | 22.08 | schematic and model, bench `steps` (same run); **unmet** at ff_cold |
-| Model against transistors, frequency step | at most 20 % | 4.28 | 9.05 | 6.48 | schematic and model, bench `steps` (same run) |
+| Model against transistors, phase step | at most 20 % | 2.22 | 16.28 | 14.65 | schematic and model, bench `steps` (same run) |
+| Model against transistors, frequency step | at most 20 % | 7.40 | 13.77 | 13.10 | schematic and model, bench `steps` (same run) |
 | Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same run) |
 | Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same run) |
 | Timing margins of the own benches (own rows noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | schematic, benches `noc`, `div`, `div_hold`, `osc_div` (same run) |
@@ -66,8 +65,8 @@ The lock bench works in two runs, as the specification allows. The settling run 
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
 band measured on the loaded ring in the same bench; the sequencer, the FB counter and lock
 detection run as RTL through Icarus and close the loop through the dividers' release on REF_D. In
-the CI run here of commit 52b7f83 it closed 1.48-2.09 ns off FB (under the specification's 2 ns at
-tt and ff_cold, `signoff/pending`, lock-close-error) and settled within 5.1-6.6 us, where the run
+the CI run here of commit 7bdb080 it closed 1.48-2.09 ns off FB (under the specification's 2 ns at
+tt and ff_cold, `signoff/pending`, lock-close-error) and settled within 5.7-6.5 us, where the run
 stops; a second settling run beside it, its ring 2 % fast, shows FB up to 5 ns ahead of REF_D in
 acquisition with no monitor trip. The transistor run starts every block and the lane loads from
 the settling run's voltages, 300 ps off the static offset, and shows 32 DIVCLK edges in every FB
@@ -85,9 +84,11 @@ three ran them (`signoff/pending`, r1-spur-1ns). The phases bench runs the ring,
 and phase buffers with the lane loads, tuned to 800 MHz in the run; the converters and drivers
 bring the lanes' inputs to 48.2 ps mean + 3σ (V1). The steps bench starts the whole transistor
 loop in lock from its own settling run's VCTRL and VC1 as they are, with the lane trunks lumped
-(within 0.82 % of the trunk's driver delay and supply charge at every corner); the open ring at
-the fit's lock point ran 306, -22 and 787 ppm from N·fref at tt, ss_hot and ff_cold. A corner
-took 73.7, 60.9 and 96.8 CPU minutes at tt, ss_hot and ff_cold in that run, two thirds of it in the two whole-loop step runs.
+(within 0.82 % of the trunk's driver delay and supply charge at every corner), its band fitted
+on the same lumped lanes; the open ring at the fit's lock point ran -349, -426 and +88 ppm from
+N·fref at tt, ss_hot and ff_cold. A corner took 59.2, 48.2 and 73.5 CPU minutes at tt, ss_hot and
+ff_cold in that run, two thirds of it in the two whole-loop step runs. The spur and model
+benches fit their bands on the same lumped lanes, the lock bench on the lane trunks.
 
 The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
 VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
@@ -109,6 +110,8 @@ The make targets are listed below.
 | `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-70 minutes) |
 | `make spur-held` | the spur bench's runs held at ±1 ns of static phase error (R1), N = 32, `CORNER=tt` by default (outside CI) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
+| `make crossings` | the bias, osc, noc, div, cp, sc_charge and pbuf benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
+| `make mismatch-path` | PH0's delay and duty by device for 1σ of each threshold on its path, `CORNER=tt` by default (`sweeps/mismatch.toml`, outside CI) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make test` | what CI runs: the measurement tests, the behavioural loop and `signoff run` |
 

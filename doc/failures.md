@@ -571,7 +571,9 @@ lock_us is the first of the 32 REF edges under 50 ps.
   the trunks, the open loop at the fit's lock point ran 787 ppm fast of N fref at ff_cold, and on
   the lumped lanes 88 ppm; settle_phase then read 14.65 % (transistor peak -970.7 against -1000
   ps, end 156.4 against 91.9 ps) and settle_freq 13.10 % (`signoff sim steps --corner ff_cold` of
-  the changes in "CI" below; 74.0 CPU minutes, the step runs 26.7 and 26.3).
+  the changes in "CI" below; 74.0 CPU minutes, the step runs 26.7 and 26.3). In the clean-clone
+  CI run of commit 7bdb080 the same figures came at ff_cold, with 2.22 and 16.28 % at tt and
+  ss_hot (7.68 and 7.86 before): ss_hot's rose, its start error now -426 ppm against -22.
 - **The lock bench's close error fell under the specification's 2 ns** (1.62, 2.09, 1.48 ns at tt,
   ss_hot, ff_cold, CI run here of commit 52b7f83). Cause: the dividers' release on REF_D puts FB's
   first edge one divider latency after REF_D. Not fixed (`signoff/pending`, lock-close-error).
@@ -707,3 +709,44 @@ lock_us is the first of the 32 REF edges under 50 ps.
     wins (the release deck at ff_cold read tlat 1.289 ns with it, 1.408 without), yet under signoff
     the div_hold bench at ff_cold printed 1.4084, the corner's figure. The line is gone, so the
     decks hold no supply of their own.
+- **The clean-clone CI run here of commit 7bdb080 took 90.6 minutes** (`.ci/run` with an empty
+  HOME; 76.6 minutes in the spec group, 13.9 in the fault check), green, SIGNOFF OPEN with every
+  failure listed, and 550 CPU minutes in all (the CI's process tree, user 546.5 and system 3.8),
+  against 122.0 minutes and 684 CPU minutes for commit 52b7f83. On 2 cores the whole would take
+  at least 275 minutes, over CI's 120. The run of each bench at each corner took the wall minutes
+  below, beside the others on the 8 cores (started, minutes after the sign-off's start, then
+  taken; from the run folders' file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | osc | 0.1, 13.9 | 0.1, 10.9 | 0.1, 20.1 |
+  | model, N = 24/28/32 | 0.1, 3.6/3.7/3.5 | 0.1-2.9, 3.0/2.9/2.3 | 3.1-3.7, 3.7/4.4/3.8 |
+  | phases, 30 samples | | 3.7-13.1, 1.1-2.1 each | |
+  | spur, N = 24/28/32 | 13.3-13.9, 6.1/6.4/5.9 | 14.0-14.8, 5.2/5.3/5.4 | 15.3-19.3, 9.7/15.0/12.6 |
+  | lock | 19.4, 38.4 | 19.9, 35.0 | 20.1, 45.0 |
+  | steps | 20.3, 44.1 | 20.3, 38.6 | 24.9, 51.7 |
+  | logic | 31.9, 1.0 | | |
+  | sc_charge | 33.0, 1.6 | 34.2, 1.3 | 34.5, 1.3 |
+  | cp | 35.5, 2.8 | 35.9, 2.5 | 38.3, 2.3 |
+  | noc | 38.4, 0.7 | 39.0, 0.6 | 39.7, 0.7 |
+  | div | 40.3, 3.7 | 40.6, 3.9 | 44.1, 4.7 |
+  | div_hold | 44.4, 1.8 | 46.3, 1.6 | 47.9, 2.2 |
+  | osc_div | 48.8, 3.3 | 50.1, 3.1 | 52.2, 5.3 |
+
+  The steps bench at ff_cold keeps the sign-off's benches above 50 minutes: it starts 24.9
+  minutes in, behind the 52 runs before it in the order of the locked rows (`signoff/pending`,
+  ci-order), and takes 51.7, of which its two whole-loop step runs of 1.49 us side by side take
+  about 35 (25.4 and 26.2 CPU minutes) and cannot be shortened under the definition (30 edges
+  after the step, 4 before it for the offset, the close and the ring's hold before those). The
+  steps bench took 59.2, 48.2 and 73.5 CPU minutes at tt, ss_hot and ff_cold (its step runs 38.9,
+  31.2 and 51.6 of them), the lock bench's transistor runs 12.2, 10.8 and 14.9, the spur bench
+  5.5-11.0 a run (65.3 in all), the model bench 2.3-4.5 a run (29.7). After the spec group only
+  the fault check is left, 13.9 minutes: REF_D's bypass reruns the model bench nine times (three
+  corners, three N) on its share of the 8 cores, 2 for each of the three faults.
+  In the same run the fit on the lumped lanes left the open loop at the lock point -349, -426 and
+  +88 ppm from N fref at tt, ss_hot and ff_cold (306, -22 and 787 on the trunks in the CI run of
+  commit 52b7f83): the trunk-to-lump shift is not the same at every corner, and the fit's own
+  error is a few hundred ppm. settle_phase read 2.22, 16.28 and 14.65 % and settle_freq 7.40,
+  13.77 and 13.10 %, all within 20; the lock bench's transistor run at ff_cold corrected from
+  297.7 to 92.3 ps off its offset (ratio 0.31 against the 0.5 allowed; 0.495 before the release
+  and the honest starts).
