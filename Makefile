@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long spur-held steps logic logic-check trim-target test behav signoff clean
+.PHONY: all netlist lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -41,6 +41,15 @@ lock-long: netlist
 # model against transistors after REF steps, at one corner
 steps: netlist
 	signoff sim signoff/pll.toml steps --corner $(CORNER)
+
+# each block's bench at the ranges' crossings (outside CI)
+CROSSINGS := ss_cold_lowv,ff_hot_lowv,ss_hot_rclow,ff_cold_rchigh
+crossings: netlist
+	signoff sim sweeps/crossings.toml bias osc noc div cp sc_charge pbuf --corner $(CROSSINGS)
+
+# one phase path's delay and duty by device, 1 sigma of threshold each (outside CI)
+mismatch-path: netlist
+	signoff sim sweeps/mismatch.toml mismatch_path --corner $(CORNER)
 
 logic:
 	bash tb/run_logic.sh

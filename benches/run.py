@@ -20,6 +20,11 @@ def lock_long():
     lock_bench.lock_long()
 
 
+def mismatch_path():
+    import mismatch_path
+    mismatch_path.main()
+
+
 def model():
     import model_bench
     model_bench.main()
@@ -40,7 +45,7 @@ def steps():
     steps_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "model": model,
+BENCHES = {"lock": lock, "lock_long": lock_long, "mismatch_path": mismatch_path, "model": model,
            "spur": spur, "spur_held": spur_held, "steps": steps}
 
 

@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop, W1-W6 in the calibrated loop; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -191,8 +191,32 @@ case stands in ``signoff/pending``.
      - serious
      - Open: the converter redesign (self-biased AC-coupled inverter, paired phases), ring pairs
        at L ≥ 0.3 and standard-Vt loads, is the oscillator's next work.
-     - Bench ``phases`` (30 samples at ss_hot) in CI; ``signoff/pending`` (spacing, duty_low,
-       duty_high).
+     - Bench ``phases`` (30 samples at ss_hot) in CI: 48.2 ps mean + 3σ (clean-clone CI run
+       here of commit 7bdb080); ``signoff/pending`` (spacing, duty_low, duty_high). The
+       contribution table by device (``make mismatch-path CORNER=ss_hot``, ``doc/failures.md``,
+       "Phase path spread by device"): 11.5 ps root sum of squares against the 10.8 ps σ of bench
+       ``pbuf``, the converter 11.4 ps of it (mirrors and sensing inverter), its pair 0.6 ps, the
+       ring stage 1.2, the driver 0.7; attempt 1 (sizing) only, attempts 2 and 3 not made.
+   * - X1
+     - At ss, -40 °C, 1.71 V the bias runs at a twentieth of its current (IB_RING 0.75 µA), so
+       the ring does not oscillate, noc shows no edges and the pump never pulses.
+     - serious
+     - Open: the bias is to be mended before the drawing (``signoff/pending``,
+       crossing-bias-ss-cold, pfd-ss-cold).
+     - ``make crossings`` on commit c0c4444 (``doc/failures.md``, "The ranges' crossings").
+   * - X2
+     - At ff, 125 °C, 1.71 V the lowest band frequency is 759.7 MHz, so N = 24 and 28 find no
+       band.
+     - serious
+     - Open: the bands are to be widened at the low end (``signoff/pending``,
+       crossing-band-ff-hot).
+     - ``make crossings`` on commit c0c4444.
+   * - X3
+     - At ff_cold with the passives high the bias is at 0.4 of nominal and the filter's
+       capacitance 24.6 pF against 19.4; the blocks' checks hold there, the loop is not run.
+     - moderate
+     - Open (``signoff/pending``, crossing-rc-ff-cold).
+     - ``make crossings`` on commit c0c4444.
    * - W2
      - The ring moves +360, +299, +422 MHz/V with VDD against a Kvco of -270, -203, -319 MHz/V,
        about 50 ps rms for 1 mV of ripple above fc; the jitter estimate has no supply term.

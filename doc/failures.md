@@ -750,3 +750,77 @@ lock_us is the first of the 32 REF edges under 50 ps.
   13.77 and 13.10 %, all within 20; the lock bench's transistor run at ff_cold corrected from
   297.7 to 92.3 ps off its offset (ratio 0.31 against the 0.5 allowed; 0.495 before the release
   and the honest starts).
+
+## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
+
+- **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
+  CORNER=ss_hot`, benches/mismatch_path.py on the schematic of commit c0c4444; 29 runs of the
+  phases deck, 12.5 minutes on 6 cores). Each device of ring stage 0 (pair, loads, tail; the band
+  switches, off in the tuned band, left out), PH0's converter and its driver has its threshold
+  moved by the kit's 1σ of delvto (sw_mm_vth0 / sqrt(W L m), with the nfet_01v8's size terms)
+  through a source in its gate lead, and the table below gives the change of PH0's delay against
+  the eight phases' grid and of its duty at the farthest lane input, largest first. The kit models
+  no current-factor mismatch: deltox and mulu0 are commented out in its FET models.
+
+| block | device | model | W/L x m | sigma Vt, mV | delay, ps | duty, % |
+|---|---|---|---|---|---|---|
+| conv | XM7 | pfet_01v8_lvt | 4.5/0.35 x 1 | 8.68 | +6.03 | -0.842 |
+| conv | XM5 | pfet_01v8_lvt | 3/0.35 x 1 | 10.63 | -5.43 | +0.791 |
+| conv | XM10 | nfet_01v8 | 3/0.3 x 1 | 4.74 | -3.66 | +0.836 |
+| conv | XM9 | nfet_01v8 | 3/0.3 x 1 | 4.74 | +3.59 | -0.781 |
+| conv | XM6 | pfet_01v8_lvt | 3/0.35 x 1 | 10.63 | +3.35 | -0.805 |
+| conv | XM13 | nfet_01v8 | 1/0.15 x 1 | 20.41 | +3.21 | -0.318 |
+| conv | XM8 | pfet_01v8_lvt | 4.5/0.35 x 1 | 8.68 | -3.20 | +0.818 |
+| conv | XM1 | nfet_01v8 | 2/2 x 1 | 1.89 | -2.06 | +0.012 |
+| conv | XM2 | nfet_01v8 | 2/2 x 10 | 0.60 | +0.70 | -0.006 |
+| conv | XM4 | nfet_01v8 | 6/0.75 x 1 | 1.73 | -0.66 | +0.119 |
+| pbuf_drv | XM1 | nfet_01v8 | 3.3/0.15 x 1 | 7.82 | +0.62 | -0.058 |
+| ring | XM06 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | +0.59 | -0.091 |
+| conv | XM3 | nfet_01v8 | 6/0.75 x 1 | 1.73 | +0.57 | -0.114 |
+| ring | XM04 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | -0.57 | +0.106 |
+| ring | XM01 | nfet_01v8 | 12/0.15 x 1 | 3.60 | +0.56 | -0.090 |
+| conv | XM16 | pfet_01v8 | 4/0.15 x 1 | 7.56 | +0.56 | -0.057 |
+| ring | XM02 | nfet_01v8 | 12/0.15 x 1 | 3.60 | -0.53 | +0.089 |
+| conv | XM11 | nfet_01v8 | 2/2 x 1 | 1.89 | +0.39 | -0.053 |
+| ring | XM05 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | +0.28 | -0.036 |
+| pbuf_drv | XM4 | pfet_01v8 | 20/0.15 x 1 | 3.38 | +0.27 | -0.029 |
+| conv | XM14 | pfet_01v8 | 3.2/0.15 x 1 | 8.45 | -0.23 | +0.112 |
+| conv | XM12 | nfet_01v8 | 2/2 x 1 | 1.89 | -0.19 | +0.057 |
+| ring | XM03 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | -0.18 | +0.046 |
+| ring | XM08 | nfet_01v8 | 1/0.5 x 16 | 1.79 | +0.07 | -0.004 |
+| ring | XM07 | nfet_01v8 | 2/1 x 24 | 0.57 | +0.06 | -0.004 |
+| conv | XM15 | nfet_01v8 | 2/0.15 x 1 | 11.21 | -0.06 | +0.077 |
+| pbuf_drv | XM2 | pfet_01v8 | 5.7/0.15 x 1 | 6.33 | -0.04 | +0.057 |
+| pbuf_drv | XM3 | nfet_01v8 | 10/0.15 x 1 | 3.99 | -0.02 | +0.032 |
+| root sum of squares | | | | | 11.48 | 2.041 |
+
+  The root sum of squares, 11.5 ps, matches the 10.8 ps σ of path delay from the 30 samples of
+  bench pbuf at ss_hot (commit 682f1af), so the table holds the spread: the converter 11.4 ps
+  (its lvt PMOS mirrors XM5-XM8 3.2-6.0 ps each, the NMOS mirror XM9/XM10 3.6 ps each, the
+  sensing inverter XM13 3.2 ps, the input pair XM3/XM4 0.6 ps each), the ring stage 1.2 ps and the
+  driver 0.7 ps; duty likewise, 2.0 of its 2.04 % from the converter. This is W1's reading, now by
+  simulation: sizing the converter cannot reach 1.25 ps; its mirrors and slow node must go.
+- **The ranges' crossings** (`make crossings`, sweeps/crossings.toml on commit c0c4444: bias, osc,
+  noc, div, cp, sc_charge and pbuf at ss, -40 °C, 1.71 V (ss_cold_lowv); ff, 125 °C, 1.71 V
+  (ff_hot_lowv); ss_hot with the passives low (ss_hot_rclow); ff_cold with the passives high
+  (ff_cold_rchigh)). The figures:
+
+  | Figure | ss_cold_lowv | ff_hot_lowv | ss_hot_rclow | ff_cold_rchigh |
+  |---|---|---|---|---|
+  | IB_RING, IB_CP (bias), µA | 0.75, 0.38 | 32.5, 16.2 | 34.4, 17.2 | 13.1, 6.55 |
+  | Band floor, ceiling between the trips, MHz | no oscillation read | 759.7, 1552.0 | 590.6, 1238.1 | 286.5, 1011.8 |
+  | Least overlap, % | | 57.3 | 32.2 | 64.3 |
+  | noc_pass | no edges | 1 | 1 | 1 |
+  | cp: UP/DN slope mismatch; Ctot | no pump pulse | read; 19.46 pF | read; 19.44 pF | read; 24.62 pF |
+  | vc1_charge, fC | 0.028 | 0.023 | -0.004 | 0.043 |
+  | div_pass | 1 | 1 | 1 | 1 |
+  | pbuf delay, duty | 583 ps, 51.7 % | 497 ps, 50.3 % | 595 ps, 49.8 % | 423 ps, 50.5 % |
+
+  Three breaks. At ss_cold_lowv the constant-gm bias settles at a twentieth of its current
+  (startup_ok = 1, but IB_RING 0.75 µA against about 30), so the ring does not oscillate in the
+  osc bench, noc shows no edges and the detector never fires (the earlier pfd-ss-cold finding is
+  probably this, not the detector); whether the bias sits at a second operating point or a device
+  leaves saturation at the low supply and cold is not found. At ff_hot_lowv the lowest band frequency is 759.7 MHz, over the specification's 600, so
+  N = 24 and 28 cannot lock there. At ff_cold_rchigh the bias is at 0.4 of its nominal (the high
+  resistor sets the current) and the filter's capacitance is 24.6 pF against 19.4. None is
+  mended yet (`signoff/pending`, crossing-*): the bias comes first, since the others move with it.
