@@ -201,8 +201,9 @@ case stands in ``signoff/pending``.
      - At ss, -40 °C, 1.71 V the bias runs at a twentieth of its current (IB_RING 0.75 µA), so
        the ring does not oscillate, noc shows no edges and the pump never pulses.
      - serious
-     - Open: the bias is to be mended before the drawing (``signoff/pending``,
-       crossing-bias-ss-cold, pfd-ss-cold).
+     - Open: the start-up does not release there (MS2, gated by NB at 0.58 V, cannot sink MS1's
+       current, so MS3 and MS4 hold PB and PC at NB); to be mended before the drawing
+       (``signoff/pending``, crossing-bias-ss-cold, pfd-ss-cold).
      - ``make crossings`` on commit c0c4444 (``doc/failures.md``, "The ranges' crossings").
    * - X2
      - At ff, 125 °C, 1.71 V the lowest band frequency is 759.7 MHz, so N = 24 and 28 find no

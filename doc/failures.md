@@ -819,8 +819,12 @@ lock_us is the first of the 32 REF edges under 50 ps.
   Three breaks. At ss_cold_lowv the constant-gm bias settles at a twentieth of its current
   (startup_ok = 1, but IB_RING 0.75 µA against about 30), so the ring does not oscillate in the
   osc bench, noc shows no edges and the detector never fires (the earlier pfd-ss-cold finding is
-  probably this, not the detector); whether the bias sits at a second operating point or a device
-  leaves saturation at the low supply and cold is not found. At ff_hot_lowv the lowest band frequency is 759.7 MHz, over the specification's 600, so
+  probably this, not the detector). An operating point of the bias deck at that crossing (run by
+  hand from the crossings run's deck, `op`) shows why: the start-up node ST stays at 1.637 V,
+  since MS2, whose gate is NB at 0.579 V, cannot sink the long MS1's current below the slow cold
+  threshold; MS3 and MS4 stay on and hold PB and PC at NB (0.577 and 0.579 V), so the core never
+  leaves the start-up's grip. The start-up's release is to be mended (MS2 stronger or MS1 weaker,
+  checked at every crossing). At ff_hot_lowv the lowest band frequency is 759.7 MHz, over the specification's 600, so
   N = 24 and 28 cannot lock there. At ff_cold_rchigh the bias is at 0.4 of its nominal (the high
   resistor sets the current) and the filter's capacitance is 24.6 pF against 19.4. None is
   mended yet (`signoff/pending`, crossing-*): the bias comes first, since the others move with it.
