@@ -30,6 +30,17 @@ def ring_start(x, vdd):
 SPICE_OPTIONS = "method=trap klu trtol=14"
 STEP_LIMIT = "25p"
 
+# The lane load the steps, spur and model benches fit on: the steps bench's
+# lumped trunk (own rows lane_delay, lane_charge). Against the trunks it read
+# the band 0.09 % fast and Kvco 0.3 % high at ff_cold, band 6 (doc/failures.md,
+# "CI"); the lock bench fits on the trunks its transistor run holds.
+LUMPED_LANE = "lane_lumped"
+
+# Periods a band point reads: single periods scatter by about 1 ps in the
+# solver, so 8 read f within about 0.01 %, against a fit whose own error at
+# the loop's start is a few hundred ppm (doc/failures.md, "CI").
+PERIODS = 8
+
 # f(VCTRL) fit points about VC_MID, volts; no fit point runs below FIT_FLOOR of
 # the band's frequency at VC_MID
 FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
@@ -74,7 +85,7 @@ def band_deck(vdd, loaded=False, band=0, vct="0.85", lane="lane_load"):
              ring_start("xvco", vdd)]
     if loaded:
         lines += ["",
-                  "* loop's loads: divider at N = 32, lane trunks",
+                  "* loop's loads: divider at N = 32, lane loads",
                   f".include {ROOT}/benches/{lane}.spice",
                   "Vddl vddl 0 {vdd}",
                   "Vn0 nsel0 0 0",
@@ -171,14 +182,11 @@ def read_points(text, tags, source):
 class Ring:
     """The oscillator's deck loaded once in an ngspice session, each search
     point (band, VCTRL) a transient of its own; a band's fit points are one
-    transient of a deck of their own (sweep). Single periods scatter by about
-    1 ps in the solver, so 8 of them read f within about 0.01 %: the open
-    loop at the fit's lock point ran 0.08 % from N fref at ff_cold when the fit
-    was on the trunk and the loop on the lumped lanes (doc/failures.md)."""
+    transient of a deck of their own (sweep), each read over PERIODS."""
 
     def __init__(self, sim, vdd, loaded=False, lane="lane_load"):
         self.sim, self.vdd, self.loaded, self.lane = sim, vdd, loaded, lane
-        self.periods = 8
+        self.periods = PERIODS
         name = "ring_loaded" if loaded else "ring_bare"
         self.name = name
         self.out = os.path.join(sim.workdir, name + ".txt")

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from phases_post import crossings
+from phases_post import LANES, MIN_CYCLES, crossings
 from sim import ROOT, Sim, env, figure, note, read_raw
 
 # ------------------------------------------------------------------------------
@@ -23,8 +23,6 @@ RING_NODES  = {"O0P", "O0N", "T0"}
 BAND_BITS   = {"B0", "B1", "B2", "B3"}
 MODELS      = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
                "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
-LANES       = [f"v(xl{k}.t4)" for k in range(8)]
-MIN_CYCLES  = 16
 WORKERS     = 6             # runs side by side
 
 

@@ -7,16 +7,13 @@ import time
 
 import numpy as np
 
+import bands
 import pll
 from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
                     print_calibration)
 from sim import Sim, beside, env, figure, note, signoff_n
 
 N_VALUES = (24, 28, 32)
-# The ring's load in the band fit. The bare ring's unloaded drivers edge in a
-# few ps and held its fit at 2.5 minutes against 1.9 for the loaded ring read
-# over twice the periods (ff_cold, band 6; doc/failures.md, "CI").
-LANE     = "lane_lumped"
 
 
 # ------------------------------------------------------------------------------
@@ -32,10 +29,11 @@ def main():
     note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
 
     # band, fit and trim on counts, the ring loaded as the steps bench runs it
-    # (divider, lumped lanes); the clocks' timing beside
+    # (divider, lumped lanes: the bare ring's unloaded drivers edge in a few ps
+    # and cost more time steps); the clocks' timing beside
     with beside() as side:
         noc_run = side.submit(measure_noc, sim, vdd)
-        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=bands.LUMPED_LANE)
         timing = noc_run.result()
     print_calibration(cal, figure)
     band, code, caps, pump = cal["band"], cal["code"], cal["caps"], cal["pump"]

@@ -32,10 +32,6 @@ LOCKED_RUNS      = (("", 0.0),)
 HELD_RUNS        = (("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
 HELD_N           = 32            # the held runs' N outside CI
 SAVED            = ["v(ref)", "v(ref_d)", "v(fb)", "v(vctrl)", "v(vc1)"]
-# The ring's lanes in the band fit: the steps bench's lumped load (own rows
-# lane_delay, lane_charge). Against the trunks it reads the band 0.09 % fast and
-# Kvco 0.3 % high, 0.03 dB of spur (ff_cold, N = 32; doc/failures.md, "CI").
-LANE             = "lane_lumped"
 
 
 # ------------------------------------------------------------------------------
@@ -214,7 +210,7 @@ def main(held=False):
     # band, its gain and the trim on counts; the dividers' release beside
     with beside() as side:
         release_run = side.submit(measure_release, sim, vdd)
-        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=bands.LUMPED_LANE)
         tlat = release_run.result()
     print_calibration(cal, figure)
     band_fit = (cal["coeff"], cal["vmid"], cal["span"])

@@ -27,7 +27,7 @@ SETTLE_SPAN_S  = 13e-6       # at most, as lock's; stopped at the first check th
 RAMP           = loop_runs.RAMP
 
 RING_FROM_S    = 100e-9      # DIVCLK edges counted from here to T_PRE, the hold open
-LANE           = "lane_lumped"
+LANE           = bands.LUMPED_LANE
 LANE_TOL_PCT   = 2.0
 LANE_CYCLES    = 4           # 5 to 10 ns at 800 MHz
 
