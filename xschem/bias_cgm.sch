@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 1180 -450 0 0 {name=l33 lab=NB}
 C {devices/lab_pin.sym} 1220 -420 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 1220 -450 0 1 {name=l35 lab=VSS}
 T {5 uA from MN1 (half its width)} 1270 -475 0 0 0.2 0.2 {}
-T {start-up: MS1 always on (~0.1 uA); at zero current NB is low, ST high, MS3 pulls PB down and NB up;} -200 -150 0 0 0.2 0.2 {}
-T {once running, MS2 holds ST near 0 and MS3, MS4 are off (Vgs = ST - NB < 0)} -200 -125 0 0 0.2 0.2 {}
+T {start-up: MS1 always on (~0.1 uA); at zero current NB is low, ST high, MS3 and MS4 pull PB and PC to VSS;} -200 -150 0 0 0.2 0.2 {}
+T {once running, MS2 holds ST near 0, MS3 and MS4 are off} -200 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l37 lab=VSS}
@@ -77,15 +77,15 @@ T {sense: far stronger than MS1} 70 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l44 lab=PB}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l45 lab=ST}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l46 lab=NB}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l47 lab=VSS}
-T {kick: PB to NB while ST is high} 670 75 0 0 0.2 0.2 {}
+T {kick: PB to VSS while ST is high} 670 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MS4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l48 lab=PC}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l49 lab=ST}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l50 lab=NB}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l51 lab=VSS}
-T {kick PC too: with MNB off, PC floats high and the cascodes block} 1270 75 0 0 0.2 0.2 {}
+T {kick PC to VSS too} 1270 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=MOMON L=4 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -830 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l53 lab=PB}
