@@ -80,17 +80,17 @@ C {devices/lab_pin.sym} 1280 60 0 0 {name=l53 sig_type=std_logic lab=xu}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l54 sig_type=std_logic lab=xbu}
 C {devices/lab_pin.sym} 1320 90 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=M13 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=M13 L=3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=l57 sig_type=std_logic lab=xbu}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l59 sig_type=std_logic lab=xu}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M14 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=M14 L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 60 0 0 {name=l61 sig_type=std_logic lab=xbu}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l62 sig_type=std_logic lab=xu}
 C {devices/lab_pin.sym} 1620 90 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {keeper on xu: holds it static with a stopped clock} 1360 150 0 0 0.2 0.2 {}
+T {keeper on xu: holds it static with a stopped clock; L = 3 um, at L = 1 it held xu at 0.65 V against M1, M2 (ss, -40 C, 1.71 V)} 1360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -60 0 0 {name=M15 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -60 0 0 {name=l65 sig_type=std_logic lab=upi}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l66 sig_type=std_logic lab=sui}
@@ -196,17 +196,17 @@ C {devices/lab_pin.sym} 1280 960 0 0 {name=l141 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1320 930 0 1 {name=l142 sig_type=std_logic lab=xbd}
 C {devices/lab_pin.sym} 1320 990 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 960 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 840 0 0 {name=M35 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 840 0 0 {name=M35 L=3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 840 0 0 {name=l145 sig_type=std_logic lab=xbd}
 C {devices/lab_pin.sym} 1620 810 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l147 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1620 840 0 1 {name=l148 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=M36 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=M36 L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 960 0 0 {name=l149 sig_type=std_logic lab=xbd}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l150 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1620 990 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 960 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {keeper on xd: holds it static with a stopped clock} 1360 1050 0 0 0.2 0.2 {}
+T {keeper on xd: as on xu} 1360 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 840 0 0 {name=M37 L=0.15 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 840 0 0 {name=l153 sig_type=std_logic lab=dni}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l154 sig_type=std_logic lab=sdi}
