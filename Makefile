@@ -45,7 +45,7 @@ steps: netlist
 # each block's bench at the ranges' crossings (outside CI)
 CROSSINGS := ss_cold_lowv,ff_hot_lowv,ss_hot_rclow,ff_cold_rchigh
 crossings: netlist
-	signoff sim sweeps/crossings.toml bias osc noc div cp sc_charge pbuf --corner $(CROSSINGS)
+	signoff sim sweeps/crossings.toml bias osc noc div cp sc_charge pbuf model --corner $(CROSSINGS)
 
 # one phase path's delay and duty by device, 1 sigma of threshold each (outside CI)
 mismatch-path: netlist

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -600 -360 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -600 -320 0 0 {name=p8 lab=VSS}
 T {pfd: tristate phase-frequency detector. Each half arms X while its clock and RST are low; the clock edge then} -600 -800 0 0 0.2 0.2 {}
 T {pulls Y low (UP/DN high). With both high, a starved NAND discharges n and RST clears both halves 150-185 ps later.} -600 -775 0 0 0.2 0.2 {}
-T {The starving current rises at ss_hot (PMOS-diode bias over xhigh-poly), so the reset pulse stays 366-464 ps over the corners.} -600 -750 0 0 0.2 0.2 {}
+T {The starving current follows (VDD - Vtn)/R1, so the reset pulse stays 336-477 ps over the corners (547 ps at ss, -40 C, 1.71 V).} -600 -750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l9 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l10 sig_type=std_logic lab=VDD}
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 300 1920 0 1 {name=l205 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 300 1980 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {reset delay: NAND(upi, dni) whose pull-down is starved by a 8/0.5 um NMOS at vb;} -250 1610 0 0 0.2 0.2 {}
 T {n carries a 1x1 um MIM (~3 fF), its devices and wire: 150-185 ps from upi to RST rising (the wire loads take the rest)} -250 1635 0 0 0.2 0.2 {}
-T {starver: vb sits near the zero-TC gate bias; vb rises at ss_hot, so its current is larger there} 60 2280 0 0 0.2 0.2 {}
+T {starver: mirrors M52 x8} 60 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1840 0 0 {name=M50 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1840 0 0 {name=l207 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 620 1870 0 1 {name=l208 sig_type=std_logic lab=RST}
@@ -290,20 +290,20 @@ C {devices/lab_pin.sym} 620 1930 0 1 {name=l212 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 620 1990 0 1 {name=l213 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 1960 0 1 {name=l214 sig_type=std_logic lab=VSS}
 T {RST to the four reset gates} 660 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1900 0 0 {name=M52 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1900 0 0 {name=M52 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1900 0 0 {name=l215 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1020 1870 0 1 {name=l216 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 1930 0 1 {name=l217 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1020 1900 0 1 {name=l218 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 2100 0 0 {name=R1 L=200 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1020 2070 0 1 {name=l219 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 1020 2130 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1870 0 1 {name=l216 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1020 1930 0 1 {name=l217 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1900 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1020 2100 0 0 {name=R1 L=8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1020 2070 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 2130 0 1 {name=l220 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1000 2100 0 0 {name=l221 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2000 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1970 0 1 {name=l222 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 2030 0 1 {name=l223 sig_type=std_logic lab=VSS}
-T {bias: PMOS diode 4/0.5 over 200 um xhigh-poly (~1.5 MOhm, ~0.6 uA): vb ~0.87 V at tt,} 1060 1780 0 0 0.2 0.2 {}
-T {0.95 V at ss_hot (Vsg falls when hot), 0.83 V at ff_cold; 15x15 um MIM (~460 fF) holds vb against n kicks} 1060 1805 0 0 0.2 0.2 {}
+T {bias: 8 um xhigh-poly (~60 kOhm, ~18 uA) into the NMOS diode M52 1/0.5; a PMOS diode over R1 left VDD - Vtn - |Vtp|,} 1060 1780 0 0 0.2 0.2 {}
+T {near zero at ss, -40 C, 1.71 V (3.9 ns reset); 15x15 um MIM (~460 fF) holds vb against n kicks} 1060 1805 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 480 0 0 {name=CWLREFD m=1 value=2f}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l301 sig_type=std_logic lab=REF_D}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l302 sig_type=std_logic lab=VSS}
