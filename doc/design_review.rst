@@ -199,12 +199,22 @@ case stands in ``signoff/pending``.
        ring stage 1.2, the driver 0.7; attempt 1 (sizing) only, attempts 2 and 3 not made.
    * - X1
      - At ss, -40 °C, 1.71 V the bias runs at a twentieth of its current (IB_RING 0.75 µA), so
-       the ring does not oscillate, noc shows no edges and the pump never pulses.
+       the ring does not oscillate and the pump never pulses; the detector's arming node stops at
+       0.65 V and its reset lasts 3.9 ns.
      - serious
-     - Open: the start-up does not release there (MS2, gated by NB at 0.58 V, cannot sink MS1's
-       current, so MS3 and MS4 hold PB and PC at NB); to be mended before the drawing
-       (``signoff/pending``, crossing-bias-ss-cold, pfd-ss-cold).
-     - ``make crossings`` on commit c0c4444 (``doc/failures.md``, "The ranges' crossings").
+     - The start-up kicked PB and PC to NB, which sat at 0.58 V, and there the mirrors and their
+       cascodes found no headroom (a stable state at a twentieth of the current): MS3 and MS4 now
+       pull PB and PC to VSS. The detector's xu and xd keepers (W0.42/L1) outran the arming PMOS
+       stack at that crossing and go to L = 3. Its reset starver was biased from a PMOS diode
+       over a resistor, which leaves VDD - Vtn - |Vtp| of headroom: a resistor into an NMOS
+       diode now sets it. The reset there is 547 ps against the noc budget's 500 (listed,
+       pfd-reset-ss-cold).
+     - Bench ``bias`` at the three corners and the four crossings (``signoff sim
+       sweeps/crossings.toml bias``, commit 7ec968b): start-up to IB_RING 13.4 µA at ss, -40 °C,
+       1.71 V, 20.04/20.63/20.47 µA at tt/ss_hot/ff_cold as before; bench ``noc`` on commit
+       5fc5e1e: reset 385/477/336 ps at tt/ss_hot/ff_cold, 547 ps at ss, -40 °C, 1.71 V, pass
+       at the other crossings; bench ``cp`` there (commit 5fc5e1e): slopes 0.010129/0.010317
+       fC/ps, 1.84 % apart.
    * - X2
      - At ff, 125 °C, 1.71 V the lowest band frequency is 759.7 MHz, so N = 24 and 28 find no
        band.
@@ -213,11 +223,15 @@ case stands in ``signoff/pending``.
        crossing-band-ff-hot).
      - ``make crossings`` on commit c0c4444.
    * - X3
-     - At ff_cold with the passives high the bias is at 0.4 of nominal and the filter's
-       capacitance 24.6 pF against 19.4; the blocks' checks hold there, the loop is not run.
+     - At ff_cold with the passives high the bias is at 0.65 of nominal (IB_RING 13.1 µA) and
+       the filter's capacitance 24.8 pF against 19.4.
      - moderate
-     - Open (``signoff/pending``, crossing-rc-ff-cold).
-     - ``make crossings`` on commit c0c4444.
+     - None needed for the loop: the trim sets the pump code to 55 there (41 at tt) and the
+       model's bandwidth and phase margin stay within their rows; the jitter estimate is 28.3 ps
+       (unmet everywhere, ``signoff/pending`` jitter).
+     - ``signoff sim sweeps/crossings.toml model --corner ff_cold_rchigh`` on commit b9c6bf4 with
+       the model bench of commit 5fc5e1e's sweeps/crossings.toml:
+       784.6-819.4 kHz, 63.5-63.8°, trim_ok 1.
    * - W2
      - The ring moves +360, +299, +422 MHz/V with VDD against a Kvco of -270, -203, -319 MHz/V,
        about 50 ps rms for 1 mV of ripple above fc; the jitter estimate has no supply term.

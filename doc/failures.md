@@ -828,3 +828,32 @@ lock_us is the first of the 32 REF edges under 50 ps.
   N = 24 and 28 cannot lock there. At ff_cold_rchigh the bias is at 0.4 of its nominal (the high
   resistor sets the current) and the filter's capacitance is 24.6 pF against 19.4. None is
   mended yet (`signoff/pending`, crossing-*): the bias comes first, since the others move with it.
+- **The bias at ss, -40 °C, 1.71 V held itself at a twentieth of its current.** Cause: the
+  start-up kicked PB and PC to NB, and NB sat at 0.58 V, where the PMOS mirrors (|Vt| about 1 V
+  there) and their cascodes, gated at the same 0.58 V, had no headroom; the core and the kick
+  made a stable state at IB_RING 0.77 µA (a scratch transient of bench bias's ramp, 230 µs). With
+  PC kicked to VSS alone, the operating point found the right state but the ramp still stuck
+  with PB at NB. Fix: MS3 and MS4 pull PB and PC to VSS while ST is high. Bench bias at the three
+  corners and four crossings (`signoff sim sweeps/crossings.toml bias`, commit 7ec968b):
+  startup_ok 1 everywhere, IB_RING 13.41 µA at the crossing, and 20.041, 20.628 and 20.474 µA at
+  tt, ss_hot and ff_cold, as before the change.
+- **The detector did not arm at ss, -40 °C, 1.71 V.** Once the bias started, bench noc there
+  still measured no UP or DN pulse after the first: xu rose to 0.65 V and stayed. Cause: its
+  keeper's NMOS (W0.42/L1, gate at VDD) sank 44.6 µA, as much as the arming stack of two PMOS
+  (W1/L0.15) could give at that crossing (scratch run of the noc deck). Fix: the xu and xd keepers
+  at L = 3. Lengthening the yu and yd keepers too moved the reset at ss_hot to 505 ps (budget
+  500), since their gates load upi and dni, so they stay at L = 1.
+- **The detector's reset lasted 3.9 ns at the same crossing.** Cause: the starver's gate vb came
+  from a PMOS diode over a 1.5 MΩ resistor, so its overdrive was VDD - |Vtp| - Vtn, near zero
+  at ss, -40 °C, 1.71 V (vb 0.645 V). Fix: an 8 µm xhigh-poly resistor (about 60 kΩ) into an NMOS
+  diode (W1/L0.5) sets vb, and M49 mirrors it by 8, so the current follows (VDD - Vtn)/R. Bench
+  noc (`signoff sim sweeps/crossings.toml noc`, commit 5fc5e1e): reset 385, 477 and 336 ps at
+  tt, ss_hot and ff_cold; 547 ps at ss, -40 °C, 1.71 V; 355, 455 and 362 ps at the other three
+  crossings. With a 10 µm resistor the crossing gave 562 ps and ss_hot 496 ps; the gates' own
+  delay holds most of the 547 ps, so the crossing stays over the noc budget's 500 ps (listed,
+  pfd-reset-ss-cold). Bench cp there: UP and DN slopes 0.010129 and 0.010317 fC/ps, 1.84 % apart.
+- **The loop at ff_cold with the passives high** (`signoff sim sweeps/crossings.toml model
+  --corner ff_cold_rchigh`, commit b9c6bf4, the model bench now part of the crossings): the
+  trim sets pump code 55, the filter measures 24.8 pF, bandwidth 784.6-819.4 kHz and phase
+  margin 63.5-63.8° at N = 24, 28, 32, so the low bias (IB_RING 13.1 µA) is trimmed out; the
+  jitter estimate reads 27.9-28.3 ps.
