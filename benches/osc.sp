@@ -62,11 +62,11 @@ let osc_lev[4] = 1.15*vscale
 let osc_trip = vector(4)
 let osc_edges = 0
 let osc_te = vector(5)
-let osc_te[0] = 1.11e-9
-let osc_te[1] = 1.12e-9
-let osc_te[2] = 1.21e-9
-let osc_te[3] = 1.29e-9
-let osc_te[4] = 1.31e-9
+let osc_te[0] = 1.36e-9
+let osc_te[1] = 1.37e-9
+let osc_te[2] = 1.48e-9
+let osc_te[3] = 1.58e-9
+let osc_te[4] = 1.60e-9
 let osc_t1b = vector(5)
 * settling after each step (ramp included): steps near 0.05 V 1.7 ns, near 0.25 V 3.2 ns
 let osc_set = vector(5)
