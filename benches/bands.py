@@ -47,11 +47,13 @@ FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
 FIT_FLOOR   = 0.75
 
 # First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,
-# read off tt's loaded bands; ss_hot and ff_cold scale the base by the osc
-# bench's highest frequency against tt's (0.927 and 1.188), so that the guess
-# is the band itself and not a point spent on the way to it.
-PERIOD_BASE_S = {"tt": 0.981e-9, "ss_hot": 1.058e-9, "ff_cold": 0.826e-9}
-PERIOD_STEP   = 0.0872
+# fitted to the osc bench's bands at tt; ss_hot and ff_cold scale the base by
+# the osc bench's highest frequency against tt's (0.909 and 1.159), so that the
+# guess is the band itself and not a point spent on the way to it. Near
+# 800 MHz the guess falls within half a code of the osc bench's band at all
+# three corners.
+PERIOD_BASE_S = {"tt": 1.159e-9, "ss_hot": 1.276e-9, "ff_cold": 1.000e-9}
+PERIOD_STEP   = 0.0986
 
 
 def vc_mid(vdd):

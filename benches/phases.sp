@@ -45,13 +45,13 @@ let vdv = @vdd[dc]
 let vmid = 0.85*vdv/1.8
 let ftarget = 800e6
 
-* Tuning: band 2 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
+* Tuning: band 0 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
 * more than 4 % at VC_MID is stepped once at a time. Each try starts from the .ic; 2 ns after
 * O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, it runs 4 cycles at
 * VC_MID, then 4 more from 2 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
 * line through the two points. The ring's period settles within a cycle of its start.
 * The step comes at 16 ns, and later where a start-up runs the first window past it (a retry).
-let band = 2
+let band = 0
 let tries = 0
 let tuned = 0
 let tdown = 16n
