@@ -16,8 +16,9 @@ from sim import ROOT, Sim, env, figure, note, read_raw
 # the path and its devices
 # ------------------------------------------------------------------------------
 # Path 0: ring stage 0 (its pair, loads and tail: every device with a drain or
-# source on O0P, O0N or T0 and its gate off the band bits), the converter and
-# the driver of PH0. The band switches are left out: off in the bands the bench
+# source on O0P, O0N or T0 and its gate off the band bits), the converter of
+# PH0 and PH4 (both sides, which its cross-coupled inverters tie) and the
+# driver of PH0. The band switches are left out: off in the bands the bench
 # tunes to, their threshold moves no node that switches.
 RING_NODES  = {"O0P", "O0N", "T0"}
 BAND_BITS   = {"B0", "B1", "B2", "B3"}
@@ -114,13 +115,14 @@ def vco_text(ring_name, conv_name, drv_name):
         words = line.split()
         if words[:1] == ["XRING"]:
             words[-1] = ring_name
-        if words[:1] == ["XPB0"]:
-            words[-1] = "phase_buf_0"
+        if words[:1] == ["XPP0"]:
+            words[-1] = "phase_pair_0"
         out.append(" ".join(words))
-    out += [".subckt phase_buf_0 INP INN PH VDD VSS",
-            f"XC INP INN MID VDD VSS {conv_name}",
+    out += [".subckt phase_pair_0 INP INN PH PHC VDD VSS",
+            f"XC INP INN MID MIDC VDD VSS {conv_name}",
             f"XD MID PH VDD VSS {drv_name}",
-            ".ends phase_buf_0"]
+            "XDC MIDC PHC VDD VSS pbuf_drv",
+            ".ends phase_pair_0"]
     return "\n".join(out)
 
 

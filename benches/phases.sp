@@ -32,6 +32,10 @@ XL7 ph7 vddl 0 lane_load
 VTHI holdi 0 PWL(0 0 4n 0 4.2n {vdd})
 XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 .ic v(xvco.o0p)={vdd-0.4475} v(xvco.o0n)={vdd-0.4525}
+* The other stages start balanced at the same level. Left free, the operating point puts stage 3
+* 0.2 V apart, which the converters' coupling capacitors hold for tens of ns after the ring runs.
+.ic v(xvco.o1p)={vdd-0.45} v(xvco.o1n)={vdd-0.45} v(xvco.o2p)={vdd-0.45} v(xvco.o2n)={vdd-0.45}
+.ic v(xvco.o3p)={vdd-0.45} v(xvco.o3n)={vdd-0.45}
 * DIVCLK into the divider's first stage, as in the PLL (HOLD low: counting)
 XD4 divclk 0 clk4 vdd 0 tspc_div4
 

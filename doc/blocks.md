@@ -37,7 +37,7 @@ departure is listed at the end with its reason.
 | `vc_ref` | `VCM VDD VSS` | VC_MID = 0.85 V at 1.8 V |
 | `vc_mon` | `VCTRL IB_MON VC_LOW VC_HIGH VDD VSS` | VC_LOW below 0.60 V, VC_HIGH above 1.10 V, 20 mV hysteresis |
 | `ring` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` | four differential stages, symmetric loads, replica bias; TAIL_HOLD high ties the tail filter (VBNF) to IB_RING |
-| `conv` | `INP INN OUT VDD VSS` | differential to CMOS, self-biased; OUT in phase with INP |
+| `conv` | `INP INN OUTP OUTN VDD VSS` | differential to CMOS, each input AC-coupled into an inverter held at its own trip point, the two sides tied by weak cross-coupled inverters; OUTP in phase with INP, OUTN with INN |
 | `pbuf_drv` | `IN PH VDD VSS` | the phase buffer's drivers into one lane trunk; PH in phase with IN |
 | `tspc_div4` | `CLK HOLD OUT VDD VSS` | TSPC ÷4; HOLD high holds OUT low, and OUT rises on the first CLK fall after HOLD falls |
 | `div678` | `CLK HOLD NSEL0 NSEL1 FB VDD VSS` | ÷6, ÷7, ÷8 for NSEL 0, 1, 2 (3 counts as 2); HOLD high resets it to its terminal count with FB low, and FB rises on the first CLK rise after HOLD falls |
@@ -46,8 +46,8 @@ departure is listed at the end with its reason.
 
 | subcircuit | file | ports |
 |---|---|---|
-| `phase_buf` | `spice/vco.spice` | `INP INN PH VDD VSS`: `conv` then `pbuf_drv` |
-| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 … PH7 DIVCLK VDD VSS`: ring, eight phase buffers, the DIVCLK converter on O0 and dummy converters on O1, O2, O3, so that each stage drives three converters |
+| `phase_pair` | `spice/vco.spice` | `INP INN PH PHC VDD VSS`: `conv`, then a `pbuf_drv` on each output (PHk and PH(k+4)) |
+| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 … PH7 DIVCLK VDD VSS`: ring, four phase pairs, the DIVCLK converter on O0 (its OUTN unused) and dummy converters on O1, O2, O3, so that each stage drives two converters |
 | `pll_core` | `spice/pll.spice` | `REF ICP0 … ICP6 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT FB VC_LOW VC_HIGH VCTRL VC1 REF_D IB_RING DIV_HOLD HOLD VDD VSS`: bias, `noc`, `pfd`, `cp`, `sc_filter`, `vc_ref`, `vc_mon`, and the divider's release: DIV_HOLD (in, from the logic) retimed on REF_D by a `sky130_fd_sc_hd__dfxtp_1` to HOLD (out) |
 | `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT DIV_HOLD TAIL_HOLD PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS`: `pll_core`, `vco`, `tspc_div4` and `div678`, both dividers on `pll_core`'s HOLD |
 
@@ -77,11 +77,12 @@ inverter driving 20 fF, on the lane supply VDDL of its own.
 
 ## Departures from the architecture's block table
 
-- `conv` is self-biased (no bias pin), so `bias_cgm` has no `IB_CONV` output.
+- `conv` is self-biased (no bias pin), so `bias_cgm` has no `IB_CONV` output. It gives both outputs
+  of a phase pair, so each ring stage drives two converters where the architecture counts three.
 - `cp` takes two bias inputs, `IB_CP` (the DAC's reference) and `IB_UGB` (the dummy branch's
   unity-gain buffer), where the architecture names one `IB`.
 - `vc_mon` takes `IB_MON` for its comparators.
-- `phase_buf` is a SPICE level above its two leaves, `conv` and `pbuf_drv`, so that only leaves are
+- `phase_pair` is a SPICE level above its two leaves, `conv` and `pbuf_drv`, so that only leaves are
   listed as cells.
 - REF_D is taken from PH2 rather than straight from REF, so that the pump pulse's start follows
   the non-overlap clocks' own delay (R1 margins at every corner); t_d is then 3.9-6.8 ns, not
