@@ -300,6 +300,94 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   (1.928, 1.924, 2.027). `osc_div` at tt (commit e30e554): div_ok_fast and div_ok_slow 1, ring
   1249.4 and 369.89 MHz. `phases` at ss_hot, 3 samples (commit e30e554): it runs; spacing error
   22.6-34.1 ps, duty 47.2-54.0 %, as the 30-sample run before (W1 is open).
+- **Attempt 3 on W1's ring part: pairs at L = 0.3, loads still low-Vt.** The pairs went from
+  12/0.15 to 20/0.3 (nf = 4) and the loads from 20/0.35 to 23/0.4, lvt. Each tail grew from 24 + 16
+  to 28 + 24 units (fixed + VCTRL part; the replica follows at a quarter), and the band bank's unit
+  from 2.45 to 2.85 um square (about 13.5 to 18 fF). The architecture asks for standard-Vt loads at
+  L >= 0.5. Scratch runs (the osc deck's ring, converters and bias at a held VCTRL, TAIL_HOLD high,
+  band 0 at the low trip; the adopted row's frequencies are the osc bench's) show why they were
+  not taken:
+
+  | loads | pair | tail units | band 0, tt, MHz | band 0, ss_hot, MHz | swing at tt, V |
+  |---|---|---|---|---|---|
+  | lvt 20/0.35 (before) | 12/0.15 | 24 + 16 | 1079 | 998 | 0.66 |
+  | pfet_01v8 40/0.5 | 16/0.3 | 24 + 16 | 398 | 396 | 1.26 |
+  | pfet_01v8 60/0.5 | 24/0.3 | 24 + 16 | 324 | 334 | 1.21 |
+  | lvt 40/0.5 | 16/0.3 | 24 + 16 | 657 | 616 | 0.72 |
+  | lvt 28/0.5 | 20/0.3 | 30 + 24 | | 762 | |
+  | lvt 23/0.4 (adopted) | 20/0.3 | 28 + 24 | 923 | 839 | 0.75 |
+
+  The standard-Vt PMOS has a threshold near 1 V at these lengths, and a symmetric load swings by
+  its threshold plus overdrive, so the swing doubles and VBP falls to about 0.5 V. The band bank
+  cannot give that back: with its capacitors shrunk to 0.3 um the old ring ran only 7.6 % faster
+  (1161 against 1079 MHz). The lvt loads at L = 0.5 miss the 800 MHz ceiling at ss_hot by 5 % with 6 mW spent.
+  The pair's gain sets a floor on its width: 12/0.3 against 30/0.35 loads swung only 34 mV at ff,
+  125 C, 1.71 V, band 15, and 6/0.3 barely oscillated at ss_hot. The loads' W/L is held near the
+  old 57 and the pair's near 67, so every stage keeps the old ring's gain.
+- **The band floor at ff, 125 C, 1.71 V.** The resistor corner moves IB_RING from 13 to 34 uA
+  (constant-gm bias), so the bank must cover a wider ratio than the three sign-off corners need.
+  The larger unit puts band 15 at 561.5 MHz there (759.7 before). The step stays under 9 % of f at
+  the sign-off corners (8.94 % at ss_hot, the largest), and the least overlap is 39.5 %.
+- **Figures** (bench `osc`, netlist of commit abafddc; commit 941c84f changes only the schematic's
+  text): `signoff sim signoff/pll.toml osc --corner tt,ss_hot,ff_cold -j 3` and
+  `signoff sim sweeps/crossings.toml osc --corner ff_hot_lowv,ss_hot_rclow,ff_cold_rchigh -j 3`.
+  The old figures (commits a09b0a0 and c0c4444) are in parentheses.
+
+  | corner | fmin, MHz | fmax, MHz | overlap, % | band at 800 MHz, Kvco MHz/V | ring power at 800 MHz, mW |
+  |---|---|---|---|---|---|
+  | tt | 312.1 (397.1) | 923.1 (1078.0) | 59.2 (56.6) | 1, -293.4 (-270.3) | 5.81 |
+  | ss_hot | 287.1 (359.4) | 838.7 (998.3) | 39.5 (34.0) | 0, -216.5 (-202.7) | 5.40 |
+  | ff_cold | 371.0 (491.6) | 1070.3 (1279.9) | 71.1 (75.7) | 3, -358.5 (-320.1) | 6.56 |
+  | ff_hot_lowv | 561.5 (759.7) | 1204.8 (1552.0) | 41.5 (57.3) | 7, -156.4 | 7.88 |
+  | ss_hot_rclow | 458.0 (590.6) | 1000.0 (1238.1) | 35.0 (32.2) | 3, -157.0 | 7.41 |
+  | ff_cold_rchigh | 218.9 (286.5) | 862.3 (1011.8) | 65.7 (64.3) | 0, -396.0 | 4.76 |
+
+  df/dVDD reads +391.5, +355.4 and +463.6 MHz/V at tt, ss_hot and ff_cold (W2 is still open). The
+  largest band step at ff_cold_rchigh is 11.1 % of f, over the plan's 9 %, with 65.7 % overlap.
+  The ceiling at ss_hot keeps 4.8 % over 800 MHz, so 800 MHz there sits in band 0 with 5 % to
+  the low trip. The osc deck's first period guesses grew by a fifth for the slower band 0, and the
+  phases bench starts its band search at band 0, nearest 800 MHz at ss_hot.
+- **The ring's share of one phase path's spread** (`make mismatch-path CORNER=ss_hot` on the
+  netlist of commit 941c84f, benches/mismatch_path.py with three workers). The ring rows of the
+  contribution table follow, the old ones (commit c0c4444) in parentheses.
+
+  | device | model | W/L x m | sigma Vt, mV | delay, ps | duty, % |
+  |---|---|---|---|---|---|
+  | XM06 | pfet_01v8_lvt | 23/0.4 x 1 | 3.59 (4.12) | +0.44 (+0.59) | -0.065 (-0.091) |
+  | XM04 | pfet_01v8_lvt | 23/0.4 x 1 | 3.59 (4.12) | -0.37 (-0.57) | +0.077 (+0.106) |
+  | XM01 | nfet_01v8 | 20/0.3 x 1 | 1.63 (3.60) | +0.21 (+0.56) | -0.034 (-0.090) |
+  | XM05 | pfet_01v8_lvt | 23/0.4 x 1 | 3.59 (4.12) | +0.20 (+0.28) | -0.025 (-0.036) |
+  | XM02 | nfet_01v8 | 20/0.3 x 1 | 1.63 (3.60) | -0.20 (-0.53) | +0.033 (+0.089) |
+  | XM03 | pfet_01v8_lvt | 23/0.4 x 1 | 3.59 (4.12) | -0.11 (-0.18) | +0.032 (+0.046) |
+  | XM08 | nfet_01v8 | 1/0.5 x 24 | 1.46 (1.79) | +0.05 (+0.07) | -0.004 (-0.004) |
+  | XM07 | nfet_01v8 | 2/1 x 28 | 0.53 (0.57) | +0.03 (+0.06) | -0.003 (-0.004) |
+  | root sum of squares | | | | 0.69 (1.18) | 0.12 (0.20) |
+
+  The stage now holds 0.69 ps of the path's sigma, at the architecture's 0.7. The loads, still
+  low-Vt, hold 0.62 ps of it and the pair 0.29. The whole path reads 10.98 ps (11.48 before), nearly
+  all of it in this branch's old converter, which the converter's redesign replaces.
+- **Swing at 800 MHz.** Scratch runs as above, with VCTRL set for 800 MHz in the band the loop
+  takes, give the ring node levels below for the converter. Both sides of a stage read the same
+  levels within 1 mV.
+
+  | corner | band, VCTRL | f, MHz | bottom, V | top, V | swing a side, V | VBP, V |
+  |---|---|---|---|---|---|---|
+  | tt | 1, 0.779 V | 801.0 | 1.001 | 1.759 | 0.758 | 0.959 |
+  | ss_hot | 0, 0.741 V | 800.8 | 0.929 | 1.662 | 0.733 | 0.875 |
+- **The loop on the new bands** (bench `model`, `signoff sim signoff/pll.toml model --corner tt`
+  on commit 941c84f, then `--corner ss_hot,ff_cold`, with the band guess refitted in
+  benches/bands.py). The trim sets Icp from the measured Kvco, so the loop's figures hold. Each
+  cell gives the band, the bandwidth in kHz, the phase margin in degrees and the jitter estimate in
+  ps.
+
+  | corner | N = 24 | N = 28 | N = 32 |
+  |---|---|---|---|
+  | tt | 5, 816.7, 63.3, 20.9 | 2, 783.3, 63.5, 20.8 | 1, 810.3, 63.3, 20.4 |
+  | ss_hot | 3, 781.8, 63.7, 16.2 | 1, 772.2, 63.8, 15.8 | 0, 808.2, 63.5, 16.4 |
+  | ff_cold | 7, 797.0, 63.2, 25.6 | 5, 804.5, 63.2, 24.9 | 3, 820.8, 63.1, 24.1 |
+
+  Bandwidth and phase margin stay met. The jitter estimate stays over its 15 ps limit as before
+  (the pending row jitter; 16.5 to 25.6 ps in the CI run of commit 52b7f83).
 
 ## Integration
 
