@@ -347,6 +347,15 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   The ceiling at ss_hot keeps 4.8 % over 800 MHz, so 800 MHz there sits in band 0 with 5 % to
   the low trip. The osc deck's first period guesses grew by a fifth for the slower band 0, and the
   phases bench starts its band search at band 0, nearest 800 MHz at ss_hot.
+- **The ceiling at ss, -40 C, 1.71 V (ss_cold_lowv) misses.** With the bias start-up of the main
+  branch (its xschem/bias_cgm.sch copied into this clone for the run and not committed), `signoff
+  sim sweeps/crossings.toml osc --corner ss_cold_lowv -j 1` on the ring of commit 941c84f starts
+  every band, with IB_RING at 13.4 uA against 20.6 at ss_hot. Band 0 reads 605.6 MHz at the low
+  trip, so no band reaches 800 MHz, and the upper levels of band 0 ran past their windows, so the
+  run gives no figures. A scratch run of the old ring there (as above, band 0 at the low trip)
+  reads 664.6 MHz, also short, so the break lies in the bias current and the cold slow lvt
+  threshold as much as in this change. Not mended: the ring needs a third more frequency at this
+  crossing, from more ring current (the bias) or a larger VCTRL share.
 - **The ring's share of one phase path's spread** (`make mismatch-path CORNER=ss_hot` on the
   netlist of commit 941c84f, benches/mismatch_path.py with three workers). The ring rows of the
   contribution table follow, the old ones (commit c0c4444) in parentheses.
