@@ -446,6 +446,75 @@ lock_us is the first of the 32 REF edges under 50 ps.
   all of the mismatch, 1/sqrt(area) would need about 75 times its area. Not adopted; V1's other
   steps (complementary outputs from one converter, a fast decision node, a phase-averaging network)
   remain.
+- **Attempt 2: each ring node AC-coupled into an inverter held at its own trip point (W1).** One
+  converter now serves a ring stage's pair and gives PHk and PH(k+4) (ports `INP INN OUTP OUTN`).
+  Each input passes a 10 x 10 um MIM capacitor (about 200 fF, bottom plate on the ring node) into
+  an inverter of nfet 8/0.15 and pfet 16/0.15, whose output feeds its input back through 20 um of
+  xhigh_po 0.35 (147 kOhm at tt, 169 kOhm at ss_hot). The two inverters' outputs are tied by
+  cross-coupled inverters of nfet 0.5/0.15 and pfet 1/0.15, and each drives an output inverter
+  of nfet 3/0.15 and pfet 6/0.15 into an unchanged `pbuf_drv`. The converter's own threshold
+  offset sets its bias point as well as its decision level, so it drops out of the edge timing;
+  what spreads is the drive strength of the inverters. The `vco` level has four phase pairs, the
+  DIVCLK converter on O0 and a dummy converter on each of O1 to O3, so each ring node drives two
+  converter inputs of about 30 fF (three of 22.6 fF before). Bench `pbuf` feeds two drivers and two
+  lane trunks from one converter and prints delay and duty of both paths and the power of one.
+  With no ring swing the input inverters rest at their trip point, and a converter with its two
+  drivers drew 0.78 mA at tt in a scratch run (the drivers' outputs at a rail).
+  Scratch screening at ss_hot (30 samples, scratch netlists) picked the sizes: input inverters at
+  2/4 gave 3.4 ps sigma of delay, at 4/8 1.7 ps and at 8/16 1.15 ps; output inverters at 2/4, 3/6
+  and 4/8 gave 1.15, 1.05 and 1.05 ps; cross-coupled inverters twice as strong raised the sigma
+  from 1.7 to 2.0 ps, and a first driver inverter twice as wide did not lower it.
+- **A 0.9 MOhm self-bias resistor left the converters unsettled in bench `phases`.** The first
+  `phases` run of attempt 2 (ss_hot, the schematic of commit f69b5ce but with 150 um resistors,
+  the bench's old start, stopped after six samples) gave spacing errors of 62 to 669 ps and duties of
+  32.0 to 67.7 %. Cause: two effects, both seen in a scratch copy of sample 1's deck. The bench's
+  operating point, with `.ic` on stage 0 alone, puts the later stages off balance (O3P and O3N
+  0.2 V apart), and the coupling capacitors hold that offset after the ring runs. While the
+  inverter switches, its bias loop has a gain of only about 2 (duty against input level), so the
+  0.9 MOhm resistor settles with a time constant of about 75 ns (estimated), far past the bench's
+  7 to 27 ns window. Fix: the bench starts every stage balanced (`.ic` on O1 to O3 at the level of
+  O0), and the resistor is 20 um (about 12 ns, estimated). In the scratch deck with the balanced start and 16 um
+  resistors, the sample's spacing error was 4.4 ps from the first cycles on, while the ring's
+  common-mode step still moved PH0's duty from 52.2 to 50.4 % over 35 ns; with the old start it
+  was 76 ps at 3 ns and 6.6 ps at 38 ns.
+- **Attempt 2 meets R9 on one output and the duty rows, not the spacing row.** The figures below
+  come from `signoff sim signoff/pll.toml BENCH --corner X` on the schematic of commit f69b5ce
+  (pbuf and phases at ss_hot with `--samples 30`; mean and sample sigma of the runs' figures).
+  PH is the path in phase with INP and PHC its complement.
+
+| figure | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| pbuf delay, PH / PHC, ps | 272.1 / 267.4 | 225.2 / 219.5 | 169.3 / 163.5 |
+| pbuf sigma of delay, PH / PHC, ps | 1.04 / 1.40 | | |
+| pbuf duty, PH / PHC, % | 50.23-50.65 / 50.98-51.43 | 50.54 / 51.37 | 50.70 / 51.48 |
+| pbuf power a path, mW | 0.766-0.772 | 0.844 | 1.054 |
+| pbuf cin a pin, fF | 29.7-29.9 | 29.5 | 28.9 |
+| phases spacing error, mean / sigma / mean + 3 sigma, ps | 4.50 / 1.71 / 9.62 | | |
+| the ring's own crossings, the same, ps | 4.59 / 1.77 / 9.91 | | |
+| phases lowest duty, mean / mean - 3 sigma, % | 51.10 / 50.50 | | |
+| phases highest duty, mean / mean + 3 sigma, % | 51.68 / 52.30 | | |
+
+  Against attempt 1 (10.8 ps sigma of delay; spacing 48.2 ps and duty 44.0 / 56.4 % at mean and
+  3 sigma in the CI run of commit 52b7f83) the converter no longer sets the spacing: the lanes'
+  error now tracks the ring's own crossings, whose 9.9 ps mean + 3 sigma alone misses the 8 ps
+  row. The PHC path's 1.40 ps sigma is over R9's 1.25 ps although the converter is symmetric. Its
+  mean delay is 4.7 ps shorter and its duty 0.7 % higher, most likely because the sines start at
+  their mean and the coupling has not settled by the bench's 10 ns (not checked by a longer run).
+  The ring's swing moves little. With the sources at 0.5 and 0.9 V a side (`--at sw=0.5,0.9`,
+  ss_hot, 30 samples) the delay is 289 and 261 ps, the sigma 1.17 / 1.55 and 0.98 / 1.29 ps,
+  the duty within 0.2 % of the 0.7 V figures.
+- **The converter's lighter load moved the ring's bands 12-14 % up** (bench `osc` at tt, commit
+  f69b5ce against commit 9f20e14). Band 3 at VC_MID runs at 903.9 MHz against 805.8, the floor
+  and ceiling are 429.0 and 1225.0 MHz against 397.1 and 1077.6, the overlap 49.7 % against
+  56.8 %, and 800 MHz falls in band 5 (Kvco -243.9 MHz/V) in place of band 3 (-269.5). The rows
+  band_floor, band_ceiling and band_overlap still hold, and `osc_div` at tt counts right at both
+  ends (div_ok_fast and div_ok_slow 1, ring at 1398.2 and 401.3 MHz). Cause: each ring node
+  drives two converter inputs of 29.9 fF where it drove three of 22.6 fF. A scratch copy of the
+  phases deck (ss_hot, band 3, VCTRL 0.682 V) ran at 852.8 MHz and at 761.6 MHz with 20 fF more
+  on every ring node, so about 10 fF more a converter input (about 40 fF) restores the old bands.
+  The screening variant with MIM 12 x 12 um and input inverters 10/0.15 and 20/0.15 gave
+  40.5 fF and 1.07 / 1.43 ps sigma of delay (against 1.05 / 1.38 ps for the adopted sizes in the
+  same screening). Not done in this attempt.
 
 ## Logic against the model
 
@@ -800,6 +869,47 @@ lock_us is the first of the 32 REF edges under 50 ps.
   sensing inverter XM13 3.2 ps, the input pair XM3/XM4 0.6 ps each), the ring stage 1.2 ps and the
   driver 0.7 ps; duty likewise, 2.0 of its 2.04 % from the converter. This is W1's reading, now by
   simulation: sizing the converter cannot reach 1.25 ps; its mirrors and slow node must go.
+- **Which devices hold the phase path's spread with attempt 2's converter** (`make mismatch-path
+  CORNER=ss_hot` on the schematic of commit f69b5ce, run with WORKERS at 2, 25 runs in about 32
+  minutes). Path 0 is ring stage 0, the converter of PH0 and PH4 (all of its devices, both sides)
+  and PH0's driver; the method is the one above. The table lists the devices, largest first.
+
+| block | device | model | W/L x m | sigma Vt, mV | delay, ps | duty, % |
+|---|---|---|---|---|---|---|
+| conv | XM1 | nfet_01v8 | 8/0.15 x 1 | 4.52 | +0.90 | -0.073 |
+| ring | XM06 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | +0.69 | -0.169 |
+| pbuf_drv | XM1 | nfet_01v8 | 3.3/0.15 x 1 | 7.82 | +0.57 | -0.053 |
+| conv | XM10 | pfet_01v8 | 6/0.15 x 1 | 6.17 | +0.48 | -0.049 |
+| ring | XM05 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | +0.46 | -0.129 |
+| ring | XM02 | nfet_01v8 | 12/0.15 x 1 | 3.60 | -0.31 | +0.057 |
+| pbuf_drv | XM4 | pfet_01v8 | 20/0.15 x 1 | 3.38 | +0.26 | -0.029 |
+| conv | XM7 | nfet_01v8 | 0.5/0.15 x 1 | 44.16 | -0.13 | +0.007 |
+| ring | XM04 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | -0.13 | -0.016 |
+| conv | XM4 | pfet_01v8 | 16/0.15 x 1 | 3.78 | +0.10 | -0.006 |
+| ring | XM03 | pfet_01v8_lvt | 20/0.35 x 1 | 4.12 | -0.09 | -0.008 |
+| ring | XM01 | nfet_01v8 | 12/0.15 x 1 | 3.60 | +0.08 | -0.110 |
+| conv | XM6 | pfet_01v8 | 1/0.15 x 1 | 15.12 | -0.07 | +0.011 |
+| conv | XM12 | pfet_01v8 | 6/0.15 x 1 | 6.17 | -0.07 | -0.000 |
+| conv | XM9 | nfet_01v8 | 3/0.15 x 1 | 8.35 | -0.06 | +0.065 |
+| ring | XM07 | nfet_01v8 | 2/1 x 24 | 0.57 | -0.06 | +0.020 |
+| conv | XM2 | pfet_01v8 | 16/0.15 x 1 | 3.78 | +0.05 | +0.051 |
+| conv | XM3 | nfet_01v8 | 8/0.15 x 1 | 4.52 | -0.05 | +0.012 |
+| ring | XM08 | nfet_01v8 | 1/0.5 x 16 | 1.79 | -0.05 | +0.017 |
+| pbuf_drv | XM2 | pfet_01v8 | 5.7/0.15 x 1 | 6.33 | -0.03 | +0.054 |
+| conv | XM5 | nfet_01v8 | 0.5/0.15 x 1 | 44.16 | -0.02 | -0.026 |
+| conv | XM8 | pfet_01v8 | 1/0.15 x 1 | 15.12 | -0.02 | +0.000 |
+| pbuf_drv | XM3 | nfet_01v8 | 10/0.15 x 1 | 3.99 | -0.02 | +0.031 |
+| conv | XM11 | nfet_01v8 | 3/0.15 x 1 | 8.35 | +0.00 | +0.000 |
+| root sum of squares | | | | | 1.52 | 0.291 |
+
+  The root sum of squares falls from 11.5 to 1.52 ps: the converter 1.04 ps (its nfet XM1 in the
+  PH0 side's input inverter 0.90 ps, the output inverter's pfet XM10 0.48 ps, every other device
+  0.13 ps or less), the ring stage 0.91 ps and the driver 0.63 ps (its first nfet XM1 0.57 ps).
+  Converter and driver together give 1.22 ps against R9's 1.25 ps, in line with bench pbuf's 1.04
+  and 1.40 ps over 30 samples. The input inverter's drive, not its threshold, now leads, and the
+  input nfet counts for more than the pfet (0.90 against 0.05 ps), so a wider nfet there is the
+  next step if the converter's share must fall further. Duty spreads by 0.29 %, 0.25 % of it from
+  the ring.
 - **The ranges' crossings** (`make crossings`, sweeps/crossings.toml on commit c0c4444: bias, osc,
   noc, div, cp, sc_charge and pbuf at ss, -40 °C, 1.71 V (ss_cold_lowv); ff, 125 °C, 1.71 V
   (ff_hot_lowv); ss_hot with the passives low (ss_hot_rclow); ff_cold with the passives high
