@@ -47,13 +47,13 @@ FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
 FIT_FLOOR   = 0.75
 
 # First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,
-# fitted to the osc bench's bands at tt; ss_hot and ff_cold scale the base by
-# the osc bench's highest frequency against tt's (0.909 and 1.159), so that the
-# guess is the band itself and not a point spent on the way to it. Near
-# 800 MHz the guess falls within half a code of the osc bench's band at all
-# three corners.
-PERIOD_BASE_S = {"tt": 1.159e-9, "ss_hot": 1.276e-9, "ff_cold": 1.000e-9}
-PERIOD_STEP   = 0.0986
+# fitted to bands 0 to 7 of the osc bench at tt; ss_hot and ff_cold scale the
+# base by the osc bench's highest frequency against tt's (0.905 and 1.159), so
+# that the guess is the band itself and not a point spent on the way to it.
+# Near 600, 700 and 800 MHz the guess falls within 0.7 of a code of the osc
+# bench's nearest band at all three corners.
+PERIOD_BASE_S = {"tt": 1.081e-9, "ss_hot": 1.195e-9, "ff_cold": 0.933e-9}
+PERIOD_STEP   = 0.1167
 
 
 def vc_mid(vdd):
