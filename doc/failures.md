@@ -1064,3 +1064,30 @@ lock_us is the first of the 32 REF edges under 50 ps.
   trim sets pump code 55, the filter measures 24.8 pF, bandwidth 784.6-819.4 kHz and phase
   margin 63.5-63.8° at N = 24, 28, 32, so the low bias (IB_RING 13.1 µA) is trimmed out; the
   jitter estimate reads 27.9-28.3 ps.
+- **Attempts 2 and 3 together: the converter's lighter load and the band bank.** With the new
+  converters on the new ring (the branches merged, band unit 2.85 µm), the phases bench at ss_hot
+  gave spacing 8.97 ps mean + 3σ and duty 49.33 / 50.75 % (`signoff sim signoff/pll.toml phases
+  --corner ss_hot`, 30 samples), and the lock bench at tt locked (power 14.90 mW). The bands moved
+  up again with the lighter converter load: the ceiling at ss_hot rose to 900.9 MHz, and at ff,
+  125 °C, 1.71 V the osc bench lost its monitor reading (VC_LOW and VC_HIGH both rose to 1.74 V at
+  59.4 µs of the VCTRL ramp and stayed high with VCTRL at 0.9 V, the bias steady; scratch rerun of
+  the bench's first transient), so that crossing gave no band figures (vc-mon-glitch). Fix for the
+  floor: the band unit grows to 3.1 µm square (about 21 fF). The osc bench then gives the figures
+  below (`signoff sim sweeps/crossings.toml osc --corner tt,ss_hot,ff_hot_lowv` and `signoff sim
+  signoff/pll.toml osc --corner ff_cold` on commit 2a6c5b1), with the monitor read at every one.
+
+  | corner | fmin, MHz | fmax, MHz | overlap, % | largest step, % | band at 800 MHz, Kvco MHz/V | ring power, mW | df/dVDD, MHz/V |
+  |---|---|---|---|---|---|---|---|
+  | tt | 295.0 | 994.7 | 46.8 | 10.4 | 1, -291.3 | 5.24 | +337.9 |
+  | ss_hot | 270.9 | 900.1 | 22.5 | 10.6 | 1, -202.5 | 5.59 | +263.6 |
+  | ff_cold | 352.8 | 1152.5 | 61.9 | 9.4 | 3, -346.7 | 6.26 | +428.4 |
+  | ff_hot_lowv | 542.3 | 1299.8 | 28.9 | 7.3 | 7, -147.5 | 7.71 | +277.0 |
+
+  The phases bench on the same commit: spacing 8.90 ps mean + 3σ (unmet, 8 allowed), lowest duty
+  49.28 % and highest 50.69 % at mean ∓ 3σ (met), the ring tuned to 800.6-803.4 MHz in band 0 or
+  1 (`signoff sim signoff/pll.toml phases --corner ss_hot`, 30 samples). The spacing row stays
+  unmet after attempt 1 (sizing, 48.2 ps), attempt 2 (converter, 9.62 ps on the old ring) and
+  attempt 3 (ring pairs at L = 0.3 and longer low-Vt loads, 8.90 ps with attempt 2): each path
+  now spreads by about 1.3 ps (converter 1.04, ring 0.69, driver 0.63 in the two tables above),
+  and the next steps are a wider input nfet and driver, then resistive averaging of neighbouring
+  phases. The first band guess of the loop benches (benches/bands.py) is refitted to these bands.
