@@ -1065,7 +1065,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   margin 63.5-63.8° at N = 24, 28, 32, so the low bias (IB_RING 13.1 µA) is trimmed out; the
   jitter estimate reads 27.9-28.3 ps.
 - **Attempts 2 and 3 together: the converter's lighter load and the band bank.** With the new
-  converters on the new ring (the branches merged, band unit 2.85 µm), the phases bench at ss_hot
+  converters on the new ring (merge commit a43f4d1, band unit 2.85 µm), the phases bench at ss_hot
   gave spacing 8.97 ps mean + 3σ and duty 49.33 / 50.75 % (`signoff sim signoff/pll.toml phases
   --corner ss_hot`, 30 samples), and the lock bench at tt locked (power 14.90 mW). The bands moved
   up again with the lighter converter load: the ceiling at ss_hot rose to 900.9 MHz, and at ff,
@@ -1074,7 +1074,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   the bench's first transient), so that crossing gave no band figures (vc-mon-glitch). Fix for the
   floor: the band unit grows to 3.1 µm square (about 21 fF). The osc bench then gives the figures
   below (`signoff sim sweeps/crossings.toml osc --corner tt,ss_hot,ff_hot_lowv` and `signoff sim
-  signoff/pll.toml osc --corner ff_cold` on commit 2a6c5b1), with the monitor read at every one.
+  signoff/pll.toml osc --corner ff_cold` on commit d6b038f), with the monitor read at every one.
 
   | corner | fmin, MHz | fmax, MHz | overlap, % | largest step, % | band at 800 MHz, Kvco MHz/V | ring power, mW | df/dVDD, MHz/V |
   |---|---|---|---|---|---|---|---|
