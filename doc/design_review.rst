@@ -189,14 +189,18 @@ case stands in ``signoff/pending``.
      - The phase path's spread comes from the converter's mirrors and slow node, not its pair:
        58.0 ps mean + 3σ against 8 at ss_hot.
      - serious
-     - Open: the converter redesign (self-biased AC-coupled inverter, paired phases), ring pairs
-       at L ≥ 0.3 and standard-Vt loads, is the oscillator's next work.
-     - Bench ``phases`` (30 samples at ss_hot) in CI: 48.2 ps mean + 3σ (clean-clone CI run
-       here of commit 7bdb080); ``signoff/pending`` (spacing, duty_low, duty_high). The
-       contribution table by device (``make mismatch-path CORNER=ss_hot``, ``doc/failures.md``,
-       "Phase path spread by device"): 11.5 ps root sum of squares against the 10.8 ps σ of bench
-       ``pbuf``, the converter 11.4 ps of it (mirrors and sensing inverter), its pair 0.6 ps, the
-       ring stage 1.2, the driver 0.7; attempt 1 (sizing) only, attempts 2 and 3 not made.
+     - Attempt 2: each ring node AC-coupled into an inverter held at its own trip point, PHk and
+       PH(k+4) from one converter whose sides are tied by weak cross-coupled inverters; the
+       duty rows are met. Attempt 3: ring pairs at 20/0.3 and low-Vt loads at 23/0.4, the band
+       unit at 3.1 µm; standard-Vt loads at L ≥ 0.5 swung twice as far and lost the 800 MHz
+       ceiling at ss_hot, so they were not taken. The spacing row stays unmet at 8.90 ps
+       (``signoff/pending``, spacing, with the three attempts named).
+     - Bench ``phases`` (30 samples at ss_hot, ``signoff sim`` on commit d6b038f): spacing
+       8.90 ps mean + 3σ, duty 49.28 / 50.69 % (48.2 ps and 44.0 / 56.4 % with attempt 1 in the
+       CI run here of commit 7bdb080). The contribution tables by device (``make mismatch-path
+       CORNER=ss_hot``, ``doc/failures.md``, "Phase path spread by device" and the ring's
+       section): 11.5 ps root sum of squares with attempt 1, 1.52 ps with attempt 2 (converter
+       1.04, ring 0.91, driver 0.63), the attempt-3 ring stage 0.69 ps (1.18 before).
    * - X1
      - At ss, -40 °C, 1.71 V the bias runs at a twentieth of its current (IB_RING 0.75 µA), so
        the ring does not oscillate and the pump never pulses; the detector's arming node stops at
@@ -217,11 +221,15 @@ case stands in ``signoff/pending``.
        fC/ps, 1.84 % apart.
    * - X2
      - At ff, 125 °C, 1.71 V the lowest band frequency is 759.7 MHz, so N = 24 and 28 find no
-       band.
+       band; at ss, -40 °C, 1.71 V no band reaches 800 MHz.
      - serious
-     - Open: the bands are to be widened at the low end (``signoff/pending``,
-       crossing-band-ff-hot).
-     - ``make crossings`` on commit c0c4444.
+     - The band unit goes from 2.45 to 3.1 µm square (with attempt 3's ring and attempt 2's
+       lighter converters): the floor there is 542.3 MHz. The slow cold crossing stays open: band
+       0 reads 605.6 MHz at the low trip with IB_RING at 13.4 µA (``signoff/pending``,
+       crossing-band-ss-cold).
+     - Bench ``osc`` (``signoff sim sweeps/crossings.toml osc`` on commit d6b038f): floor 542.3,
+       ceiling 1299.8 MHz, overlap 28.9 % at the fast hot crossing; on commit 941c84f with the
+       bias fix at the slow cold crossing: 605.6 MHz, no bench figures.
    * - X3
      - At ff_cold with the passives high the bias is at 0.65 of nominal (IB_RING 13.1 µA) and
        the filter's capacitance 24.8 pF against 19.4.
