@@ -159,7 +159,7 @@ check("an aborted run fails after a found operating point",
 # band search: nearest band at VC_MID
 # ------------------------------------------------------------------------------
 class FakeRing:
-    """A ring whose band b runs at scale*(1000 - 45 b + b^2) MHz; counts its points."""
+    """A ring whose band b runs at scale*1000/(1.06 + 0.13 b) MHz; counts its points."""
 
     def __init__(self, scale):
         self.vdd, self.scale, self.points = 1.8, scale, []
@@ -167,7 +167,7 @@ class FakeRing:
     def measure(self, runs, f_floor=450e6):
         self.points.extend(band for _, band, _ in runs)
         self.floors = getattr(self, "floors", []) + [f_floor]
-        return {tag: self.scale * (1000 - 45 * band + band * band) * 1e6
+        return {tag: self.scale * 1000 / (1.06 + 0.13 * band) * 1e6
                 for tag, band, _ in runs}
 
     def sweep(self, band, runs, f_floor):
@@ -178,7 +178,7 @@ class FakeRing:
 for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.0, 1e8)):
     ring = FakeRing(scale)
     freqs, band = bands.search(ring, target)
-    best = min(range(16), key=lambda b: abs(scale * (1000 - 45 * b + b * b) * 1e6 - target))
+    best = min(range(16), key=lambda b: abs(scale * 1000 / (1.06 + 0.13 * b) * 1e6 - target))
     check(f"band search at {target / 1e6:.0f} MHz, ring x{scale}: band {band} is {best}",
           band == best and len(set(ring.points)) == len(ring.points) and len(ring.points) <= 6)
     check(f"band search at {target / 1e6:.0f} MHz: every point's window holds "
@@ -202,7 +202,7 @@ check("a NaN point fails", fails(bands.read_points, points.replace("8.9e+08", "n
 check("a garbled point fails",
       fails(bands.read_points, points.replace("8.9e+08", "8.9e+0x"), tags, "x"))
 check("a stray line fails", fails(bands.read_points, points + "Note: x\n", tags, "x"))
-check("the first guess for 800 MHz is tt's band 3", bands.guess(800e6) == 3)
+check("the first guess for 800 MHz is tt's band 1", bands.guess(800e6) == 1)
 check("a faster corner moves the guess up", bands.guess(800e6, 780e6, 7) > bands.guess(800e6))
 pwl, starts, t_stop = bands.sweep_plan([0.6, 0.9, 1.2], 16)
 window = 17 / 450e6
@@ -221,7 +221,7 @@ deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], "out.txt", 16)
 check("the sweep deck sets band 6 and reads each level once",
       "Vb1 b1 0 1.8" in deck and "Vb0 b0 0 0" in deck and deck.count("echo f_") == 2
       and deck.rstrip().endswith(".end") and deck.count(".control") == 1)
-check("ff_cold's first guess for 800 MHz is its band 6", bands.guess(800e6, corner="ff_cold") == 6)
+check("ff_cold's first guess for 800 MHz is its band 3", bands.guess(800e6, corner="ff_cold") == 3)
 check("ss_hot's first guess lies below tt's",
       bands.guess(800e6, corner="ss_hot") < bands.guess(800e6))
 
