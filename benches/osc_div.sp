@@ -47,7 +47,7 @@ set num_threads=1
 save v(xvco.o0p) v(xvco.o0n) v(fb)
 let vdv = @vdd[dc]
 let vh = vdv/2
-* run 1: BAND 0, VCTRL = 0 (period ~0.7-0.8 ns); run 2: BAND 15, VCTRL = VDD (~3.1-4.2 ns), its window sized to 4.5 ns
+* run 1: BAND 0, VCTRL = 0 (period ~0.7-0.8 ns); run 2: BAND 15, VCTRL = VDD (~3.1-4.0 ns), its window sized to 4.5 ns
 foreach run 1 2
   if $run eq 1
     alter vc dc = 0
