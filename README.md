@@ -22,8 +22,8 @@ measured at each corner. The layout and the logic's digital flow are not built y
       |                                                                                         v
       |   bias_cgm -> IB_CP, IB_UGB, IB_RING, IB_MON          vco: ring (4 differential stages,
       |                                                        symmetric loads, replica bias,
-      +--> logic: sequencer, band search, Icp trim, lock detect   BAND[3:0] MIM bank) -> 8 phase
-                                                               buffers -> PH0..PH7 -> lane trunks
+      +--> logic: sequencer, band search, Icp trim, lock detect   BAND[3:0] MIM bank) -> 4 phase
+                                                               pairs -> PH0..PH7 -> lane trunks
 ```
 
 ## 2. Results
@@ -110,7 +110,7 @@ The make targets are listed below.
 | `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-70 minutes) |
 | `make spur-held` | the spur bench's runs held at ±1 ns of static phase error (R1), N = 32, `CORNER=tt` by default (outside CI) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
-| `make crossings` | the bias, osc, noc, div, cp, sc_charge and pbuf benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
+| `make crossings` | the bias, osc, noc, div, cp, sc_charge, pbuf and model benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
 | `make mismatch-path` | PH0's delay and duty by device for 1σ of each threshold on its path, `CORNER=tt` by default (`sweeps/mismatch.toml`, outside CI) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make test` | what CI runs: the measurement tests, the behavioural loop and `signoff run` |
