@@ -21,6 +21,8 @@ R_NOISE    = 10e3            # ohm, pump current noise into a known load
 R_SOURCE   = 50              # ohm, REF source
 EDGE       = 100e-12         # s, REF edges
 DI_RING    = 1e-6            # A, IB_RING step for df/dIB
+DI_VBP     = 10e-6           # A, into the replica's VBP for df/dIVBP
+DV_SUPPLY  = 10e-3           # V, VDD step for df/dVDD with VCTRL held on VSS
 V_GRID     = np.round(np.arange(0.40, 1.3001, 0.05), 3)
 NOISE_DEC  = 20              # .noise points a decade
 
@@ -238,7 +240,7 @@ PHASE_STATES = {
 
 def caps_deck(vdd, v_lock, band):
     lines = [header(vdd),
-             "Vdd vdd 0 {vdd}",
+             "Vdd vdd 0 dc {vdd} ac 0",
              "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
              "xvref vcm vdd 0 vc_ref",
              f"Vhc hc 0 {v_lock:.4f}",
@@ -272,7 +274,19 @@ def caps_deck(vdd, v_lock, band):
                   f"echo cap_{state}_{node}_{short} $&cap >> @OUT",
                   f"alter @iac_{node}[acmag]=0",
                   "destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
+
+    # the share of each node that rides on VDD, phi2 (Csc on VC1)
+    for name, level in PHASE_STATES["p2"].items():
+        lines.append(f"alter v{name} dc={vdd if level else 0}")
+    lines += ["alter vts dc=0",
+              "alter @vdd[acmag]=1",
+              f"ac lin 1 {F_AC} {F_AC}",
+              "let share_c = real(v(vctrl))",
+              "let share_1 = real(v(vc1))",
+              "echo share_c $&share_c >> @OUT",
+              "echo share_1 $&share_1 >> @OUT",
+              "destroy all",
+              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -289,6 +303,11 @@ def measure_caps(sim, vdd, v_lock, band):
     for name, value in caps.items():
         if not 0.1e-12 < value < 100e-12:
             sys.exit(f"capacitance {name} = {value!r} F is out of range")
+    shares = {"share_vctrl": read("share_c"), "share_vc1": read("share_1")}
+    for name, value in shares.items():
+        if not -0.05 < value < 1.05:
+            sys.exit(f"{name} = {value!r} is not a share of VDD")
+    caps.update(shares)
     return caps
 
 
@@ -301,7 +320,8 @@ def ring_deck(vdd, band, v_lock):
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
              f"Vct vctrl 0 dc {v_lock:.5f} ac 1",
-             "Iinj 0 ib_ring dc 0 ac 0"]
+             "Iinj 0 ib_ring dc 0 ac 0",
+             "Iinp 0 xvco.xring.vbp dc 0 ac 0"]
     lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
               "* TAIL_HOLD low, as in the loop, so the bias line's noise sees its filter",
@@ -331,12 +351,29 @@ def ring_deck(vdd, band, v_lock):
               "echo ni_s $&si >> @OUT",
               "echo ni_o $&oi >> @OUT",
               "alter @iinj[acmag]=0",
+              "alter @iinp[acmag]=1",
+              f"noise v(xvco.xring.vbp) iinp dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              "setplot noise5",
+              "let sp = inoise_spectrum^2",
+              "let op = onoise_spectrum^2",
+              "echo np_s $&sp >> @OUT",
+              "echo np_o $&op >> @OUT",
+              "alter @iinp[acmag]=0",
               "destroy all"]
     # at the lock point, 600 MHz or more: 8 periods from 6 ns (the start's kick still
-    # in f_0, about 0.3 %; df/dIB is a difference)
-    for tag, inject in (("0", 0.0), ("p", DI_RING), ("m", -DI_RING)):
+    # in f_0, about 0.3 %; the sensitivities are differences); VDD steps with VCTRL
+    # held on VSS and the band bits on VDD
+    runs = [("0", 0.0, 0.0, 0.0), ("p", DI_RING, 0.0, 0.0), ("m", -DI_RING, 0.0, 0.0),
+            ("bp", 0.0, DI_VBP, 0.0), ("bm", 0.0, -DI_VBP, 0.0),
+            ("vp", 0.0, 0.0, DV_SUPPLY), ("vm", 0.0, 0.0, -DV_SUPPLY)]
+    for tag, inject, inject_vbp, step in runs:
+        supply = vdd + step
         lines += [f"alter iinj dc={inject:.3e}",
-                  f"tran 10p 22n 0 {bands.STEP_LIMIT}",
+                  f"alter iinp dc={inject_vbp:.3e}",
+                  f"alter vdd dc={supply:.5f}"]
+        lines += [f"alter vb{i} dc={supply if b else 0:.5f}"
+                  for i, b in enumerate(bits(band, 4))]
+        lines += [f"tran 10p 22n 0 {bands.STEP_LIMIT}",
                   f"meas tran ta when v(ph0)={level} rise=1 td=6n",
                   f"meas tran tb when v(ph0)={level} rise=9 td=6n",
                   f"let f_{tag} = 8/(tb-ta)",
@@ -362,15 +399,20 @@ def referred_at_low_end(input_psd, output_psd):
 
 def measure_ring(sim, vdd, band, v_lock):
     values = run_deck(sim, "ring", ring_deck(vdd, band, v_lock), 900)
-    got = {name: one(values, f"ring_{name}") for name in ("vov", "f_0", "f_p", "f_m", "i", "swing")}
+    got = {name: one(values, f"ring_{name}")
+           for name in ("vov", "f_0", "f_p", "f_m", "f_bp", "f_bm", "f_vp", "f_vm", "i", "swing")}
     f_hz = parse_tagged(values, "nv_f")
-    spectra = [parse_tagged(values, tag) for tag in ("nv_s", "nv_o", "ni_s", "ni_o")]
+    spectra = [parse_tagged(values, tag)
+               for tag in ("nv_s", "nv_o", "ni_s", "ni_o", "np_s", "np_o")]
     if len(f_hz) != 1 or any(len(rows) != 1 or len(rows[0]) != len(f_hz[0]) for rows in spectra):
         sys.exit("ring bias-line noise spectra are missing")
     got["noise_f"] = f_hz[0]
     got["noise_vctrl"] = referred_at_low_end(spectra[0][0], spectra[1][0])
     got["noise_ib"] = referred_at_low_end(spectra[2][0], spectra[3][0])
+    got["noise_vbp"] = referred_at_low_end(spectra[4][0], spectra[5][0])
     got["df_dib"] = (got["f_p"] - got["f_m"]) / (2 * DI_RING)
+    got["df_divbp"] = (got["f_bp"] - got["f_bm"]) / (2 * DI_VBP)
+    got["df_dvdd_held"] = (got["f_vp"] - got["f_vm"]) / (2 * DV_SUPPLY)
     if not (got["i"] > 0 and got["swing"] > 0.05 and got["vov"] > 0):
         sys.exit(f"ring at the lock point looks dead: {got['i']!r} A, swing {got['swing']!r} V")
     return got

@@ -8,12 +8,16 @@ import time
 import numpy as np
 
 import bands
+import noise
 import pll
 from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
                     print_calibration)
+from edge_noise import measure_edge_noise
+from ring_noise import measure_ring_noise
 from sim import Sim, beside, env, figure, note, signoff_n
 
-N_VALUES = (24, 28, 32)
+N_VALUES     = (24, 28, 32)
+SUPPLY_NOISE = 0.3e-6        # V/rtHz white at the ring's supply, the architecture's assumption
 
 
 # ------------------------------------------------------------------------------
@@ -39,7 +43,10 @@ def main():
     band, code, caps, pump = cal["band"], cal["code"], cal["caps"], cal["pump"]
     v_lock, kvco = cal["v_lock"], cal["kvco"]
     for name, value in caps.items():
-        figure(f"{name}_pf", value * 1e12)
+        if name.startswith("share"):
+            figure(name, value)
+        else:
+            figure(f"{name}_pf", value * 1e12)
 
     # noc timing
     for name, value in timing.items():
@@ -82,49 +89,86 @@ def main():
                    header=f"{name}: phase error (s) at REF edges 0..{len(errors) - 1}, model")
     figure("phase_step_edge10_ps", pll.phase_step(loop)[10] * 1e12)
 
-    # ring and pump noise
+    # ring, its lines and the pump at the lock point
     ring = measure_ring(sim, vdd, band, v_lock)
     figure("ring_f_mhz", ring["f_0"] / 1e6)
     figure("ring_power_mw", ring["i"] * vdd * 1e3)
     figure("ring_swing_v", ring["swing"])
     figure("ring_vov_v", ring["vov"])
     figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
+    figure("df_divbp_mhz_per_ua", ring["df_divbp"] / 1e12)
+    figure("df_dvdd_held_mhz_per_v", ring["df_dvdd_held"] / 1e6)
     pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
-    jitter, parts, spectra = jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd)
+
+    # the ring's own devices through its impulse sensitivity
+    f_hz = pll.noise_grid()
+    devices = measure_ring_noise(sim, vdd, band, v_lock, n * pll.F_REF, f_hz)
+    for site, value in devices["linearity"].items():
+        figure(f"isf_{site}_linearity_pct", 100 * value)
+    for site, (phase, h) in devices["isf"].items():
+        figure(f"isf_{site}_rms", float(np.sqrt(np.mean(h ** 2))))
+        figure(f"isf_{site}_dc", float(np.mean(h)))
+    edges = measure_edge_noise(sim, vdd)
+    figure("edge_ref_ps", edges["ref_s"] * 1e12)
+    figure("edge_fb_ps", edges["fb_s"] * 1e12)
+
+    jitter, parts, spectra, cross = jitter_of(loop, ring, devices["devices"], caps, edges,
+                                              vdd, temp_k, timing, pump_f, pump_psd, f_hz)
     write_phase_noise(os.path.join(workdir, "phase_noise.txt"), spectra, n, corner)
+    for name, value in cross.items():
+        figure(f"ring_pn_1mhz_{name}_dbc", value)
     for name, value in parts.items():
         figure(f"jitter_{name}_ps", value * 1e12)
     figure("jitter_ps", jitter * 1e12)
-    note("jitter_ps is a model estimate: ring thermal noise (differential-ring formula on the "
-         "measured power, swing and overdrive), the ring's control and IB_RING lines (.noise at "
-         "the bias point, flicker included), the pump (.noise, both legs, times the reset pulse's "
-         "duty), the SC resistor (4kT T/Csc) and an assumed reference; it leaves out the flicker "
-         "of the ring's own tail and pair devices, the divider and the detector")
+    note("jitter_ps and its parts are estimates, from sensitivities and device noise simulated "
+         "at this corner: the ring's devices (thermal and flicker, at 16 points of the cycle) "
+         "through its impulse sensitivity from charge kicks; the VCTRL, IB_RING and VBP lines "
+         "(.noise at the bias point); the pump (.noise, both legs, times the reset pulse's duty); "
+         "the SC resistor (4kT T/Csc); the REF and FB edges through noc, the dividers and the "
+         "detector (kT/C or .noise of each node over its slew); VDD at an assumed "
+         "0.3 uV/rtHz white through df/dVDD and the filter's capacitors; an assumed reference")
     figure("model_wall_min", (time.time() - started) / 60)
     figure("model_cpu_min", Sim.cpu_s / 60)
 
 
-def jitter_of(loop, ring, vdd, temp_k, timing, pump_f, pump_psd):
-    f_hz = pll.noise_grid()
+def jitter_of(loop, ring, devices, caps, edges, vdd, temp_k, timing, pump_f, pump_psd, f_hz):
     log_interp = lambda f_src, psd: np.exp(np.interp(np.log(f_hz), np.log(f_src), np.log(psd)))
     f_out = loop.n * pll.F_REF
 
-    ring_l = pll.ring_thermal_pn(f_hz, ring["f_0"], ring["i"] * vdd, vdd, ring["swing"],
-                                 ring["vov"], temp_k=temp_k)
-    ring_phase = 2 * 10 ** (ring_l / 10)
+    # VCO side, open loop
+    vco_side = [(f"ring_{name}", psd) for name, psd in devices.items()]
     control = pll.vctrl_to_phase(loop, f_hz, log_interp(ring["noise_f"], ring["noise_vctrl"]))
-    bias = (ring["df_dib"] / f_hz) ** 2 * log_interp(ring["noise_f"], ring["noise_ib"])
+    bias = noise.frequency_to_phase(f_hz, ring["df_dib"],
+                                    log_interp(ring["noise_f"], ring["noise_ib"]))
+    vbp = noise.frequency_to_phase(f_hz, ring["df_divbp"],
+                                   log_interp(ring["noise_f"], ring["noise_vbp"]))
     sc = pll.vctrl_to_phase(loop, f_hz, pll.sc_resistor_psd(loop, f_hz, temp_k))
+    tracking = noise.filter_tracking(f_hz, loop.c2, loop.c1, loop.t / loop.csc,
+                                     caps["share_vctrl"], caps["share_vc1"])
+    supply = noise.frequency_to_phase(
+        f_hz, noise.supply_sensitivity(f_hz, ring["df_dvdd_held"], loop.kvco, tracking),
+        noise.white_supply_psd(SUPPLY_NOISE))
+    vco_side += [("control", control), ("bias", bias), ("vbp", vbp), ("sc", sc),
+                 ("supply", supply)]
+
+    # REF side
     duty = (timing["wup"] + timing["wdn"]) / 2 / loop.t
     pump = pll.pump_to_ref_phase(loop, log_interp(pump_f, pump_psd), duty)
     reference = 2 * 10 ** (pll.reference_pn(f_hz) / 10)
+    edge = noise.edge_psd(np.hypot(edges["ref_s"], edges["fb_s"]), pll.F_REF) * np.ones_like(f_hz)
+    ref_side = [("pump", pump), ("reference", reference), ("divider_pfd", edge)]
 
-    total, parts = pll.output_noise(loop, f_hz,
-                                    vco_side=[("ring", ring_phase), ("control", control),
-                                              ("bias", bias), ("sc", sc)],
-                                    ref_side=[("pump", pump), ("reference", reference)])
+    total, parts = pll.output_noise(loop, f_hz, vco_side=vco_side, ref_side=ref_side)
     jitters = {name: pll.rms_jitter(f_hz, psd, f_out) for name, psd in parts.items()}
-    return pll.rms_jitter(f_hz, total, f_out), jitters, (f_hz, total, parts)
+    jitters["ring"] = pll.rms_jitter(f_hz, sum(parts[f"ring_{name}"] for name in devices), f_out)
+
+    # free-running ring at 1 MHz: impulse sensitivity against the closed form
+    closed = pll.ring_thermal_pn(f_hz, ring["f_0"], ring["i"] * vdd, vdd, ring["swing"],
+                                 ring["vov"], temp_k=temp_k)
+    free = sum(devices.values())
+    at = lambda values: float(np.interp(np.log(1e6), np.log(f_hz), values))
+    cross = {"isf": at(noise.ssb_dbc(free)), "closed": at(closed)}
+    return pll.rms_jitter(f_hz, total, f_out), jitters, (f_hz, total, parts), cross
 
 
 def write_phase_noise(path, spectra, n, corner):

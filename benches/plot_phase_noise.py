@@ -16,9 +16,9 @@ import pll  # noqa: E402
 
 RUN = "build/signoff/pll.sim.model/spec/model/tt_n_32.0"
 PNG = "doc/plots/phase_noise_tt.png"
-LABELS = {"total": "total", "ring": "ring, thermal", "control": "VCTRL to tail current",
-          "bias": "IB_RING line", "sc": "SC resistor", "pump": "pump",
-          "reference": "reference, assumed"}
+LABELS = {"total": "total", "ring": "ring devices (ISF)", "control": "VCTRL to tail current",
+          "bias": "IB_RING line", "vbp": "VBP line", "sc": "SC resistor", "supply": "supply, assumed",
+          "pump": "pump", "reference": "reference, assumed", "divider_pfd": "divider and detector"}
 
 
 def read(path):
@@ -37,6 +37,13 @@ def main():
     png = sys.argv[2] if len(sys.argv) > 2 else PNG
     title, names, data = read(os.path.join(run, "phase_noise.txt"))
     f_hz = data[:, 0]
+
+    # the ring's devices as one line
+    ring = [k for k, name in enumerate(names) if name.startswith("ring_")]
+    if ring:
+        keep = [k for k in range(len(names)) if k not in ring]
+        data = np.column_stack([data[:, keep], data[:, ring].sum(axis=1)])
+        names = [names[k] for k in keep] + ["ring"]
     n = int(title.split("N ")[1].split(":")[0])
     f_out = n * pll.F_REF
 
@@ -51,7 +58,8 @@ def main():
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     where = title.split(":")[0].replace("model estimate, ", "")
-    ax.set_title(f"Model estimate, not a measurement: {where}, {f_out / 1e6:.0f} MHz",
+    ax.set_title(f"Model estimate on sensitivities simulated on the schematic: {where}, "
+                 f"{f_out / 1e6:.0f} MHz",
                  fontsize=9)
     ax.grid(True, which="both", color="0.9")
     ax.legend(fontsize=8, title="rms jitter, 10 kHz-12.5 MHz", title_fontsize=8)

@@ -626,6 +626,50 @@ check("a detector that never fires (no charge) fails",
 check("a leg at 5 times the DC current fails", cp_figures(cp_slope(up=0.0513)) is None)
 check("a missing file fails", cp_figures(os.path.join(tempfile.mkdtemp(), "cp_slope.txt")) is None)
 
+# ------------------------------------------------------------------------------
+# ring's device noise read-out
+# ------------------------------------------------------------------------------
+import ring_noise  # noqa: E402
+
+
+def device_noise_text(drop=None, garble=None, f_top=25e6):
+    f_dev = np.logspace(np.log10(5e3), np.log10(f_top), 12)
+    lines = ["dn_f " + " ".join(f"{f:.6e}" for f in f_dev)]
+    for name in ring_noise.DEVICES:
+        for k in range(ring_noise.BIAS_POINTS):
+            tag = f"{name}_{k}"
+            if tag == drop:
+                continue
+            spectrum = 1e-24 + 1e-16 / f_dev
+            row = " ".join(f"{v:.6e}" for v in spectrum)
+            if tag == garble:
+                row = row.replace("e-", "e-x", 1)
+            lines += [f"dn_{tag} {row}", f"dw_{tag} 1.0e-24"]
+    return "\n".join(lines) + "\n"
+
+
+class NoFileSim:
+    workdir = tempfile.mkdtemp()
+
+    def run(self, name, text, timeout_s):
+        pass
+
+
+f_band = pll.noise_grid()
+spectra = ring_noise.device_spectra(device_noise_text(), f_band)
+white, flicker = spectra["pair"]
+check("device noise: white part and 1/f excess read back",
+      np.allclose(white, 1e-24) and np.allclose(flicker[0], 1e-16 / f_band, rtol=1e-3))
+check("device noise: a missing bias point fails",
+      fails(ring_noise.device_spectra, device_noise_text(drop="tail_ctrl_7"), f_band))
+check("device noise: a garbled line fails",
+      fails(ring_noise.device_spectra, device_noise_text(garble="pair_3"), f_band))
+check("device noise: a run short of the band fails",
+      fails(ring_noise.device_spectra, device_noise_text(f_top=5e6), f_band))
+check("device noise: an empty output fails", fails(ring_noise.device_spectra, "", f_band))
+check("device noise: a deck that writes no file fails",
+      fails(blocks.run_deck, NoFileSim(), "device_noise", "* deck\n", 10))
+
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)
