@@ -1091,3 +1091,43 @@ lock_us is the first of the 32 REF edges under 50 ps.
   now spreads by about 1.3 ps (converter 1.04, ring 0.69, driver 0.63 in the two tables above),
   and the next steps are a wider input nfet and driver, then resistive averaging of neighbouring
   phases. The first band guess of the loop benches (benches/bands.py) is refitted to these bands.
+
+## Jitter by the impulse sensitivity (bench `model`)
+
+The model bench now takes the ring's noise from its impulse sensitivity (model/noise.py,
+benches/ring_noise.py). The loaded ring at the lock point takes 20 charge kicks a site, spread over
+the cycle and four periods apart, in one transient for each kick size (0, 1 and 2 fC, side by
+side); a kick's phase shift is read from O0P's crossings two periods after it. The sites are the
+ring node (O0P to ground) and the tail node (T0 to ground); the pair's site, out of O0P into T0,
+is the node's function less the tail's. Each device of stage 0 (pair, both loads, both tails) is
+then held at 16 points of one cycle for a .noise run of its drain current, and its thermal part
+(at 1 GHz) and flicker excess are weighted by the function's mean square and its DC part. The
+lines (VCTRL to tail current, IB_RING, VBP), the pump, the switched resistor, the REF and FB
+edges (benches/edge_noise.py), the supply at the architecture's 0.3 µV/√Hz and an assumed
+reference are added at the output through the loop's transfers, 10 kHz to 12.5 MHz. Every figure
+is an estimate from simulated sensitivities and device noise.
+
+- **Attempt 1: the supply rail (C1 and C2 on VDD) with every source in.** On the schematic of
+  commit 71640e8 the estimate at N = 32 reads 21.99, 19.05 and 25.69 ps at tt, ss_hot and ff_cold
+  against 15 (`signoff sim signoff/pll.toml model --corner C --at n=32`, the noise model of the
+  next commit on that schematic). The ring's devices give 5.4-5.8 ps of it; the closed-form
+  thermal estimate and the function agree to within 2.2-3.7 dB on the free-running ring at 1 MHz
+  (-98.3 against -100.9 dBc/Hz at tt), and the 1 and 2 fC kicks give functions within 1.5-5.4 %
+  rms of each other. The two bias lines hold the rest. Jitter by source at ff_cold, the worst
+  corner, in ps:
+
+  | total | ring devices | VCTRL line | IB_RING line | VBP line | supply | SC resistor | pump | edges | reference |
+  |---|---|---|---|---|---|---|---|---|---|
+  | 25.69 | 5.80 | 16.76 | 15.21 | 7.51 | 6.85 | 2.37 | 2.18 | 0.51 | 0.38 |
+
+  Cause: the IB_RING line reaches the tails through a filter whose corner (about 47 kHz) sits an
+  octave under the loop's bandwidth, so bias_cgm's and MB1's flicker pass near 800 kHz, where the
+  loop suppresses least; the VCTRL line's small diode MDV (six units of 1/0.5) carries its flicker
+  into the control tails at four times its current.
+- **Attempt 2: the IB_RING filter's corner down fourfold.** MCF from 5 to 20 units of 10/10
+  (about 17 pF), RF kept. A scratch .noise of the ring deck at tt put VBNF's noise at 1 MHz at
+  1.36 nV/√Hz against 4.26 (RF at 1.5 MOhm as well: 0.59); the larger resistor was left out, since
+  it lengthens the filter's settling further. At ff_cold the estimate reads 21.35 ps (IB_RING line
+  6.21 ps; `signoff sim` model at ff_cold, N = 32, the same noise model on this schematic), and
+  21.40 ps with the pair's site taken from the node and tail kicks, which cut the bench's CPU from
+  11.5 to 8.4 minutes. The VCTRL line (16.8 ps) now holds most of it.
