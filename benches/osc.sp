@@ -238,12 +238,14 @@ foreach di 1e-6 -1e-6
   destroy $curplot
 end
 
-* df/dVDD: the same band at VCTRL = 0.85 V, VDD + 10 mV and - 10 mV; VCTRL stays on VSS, where
-* the filter holds it, and the band bits follow VDD
+* df/dVDD: the same band, VDD + 10 mV and - 10 mV; VCTRL moves with VDD (0.85 V + dv), as the
+* filter holds it with C1 and C2 on VDD (sc_filter, W2), and the band bits follow VDD
 alter idib dc = 0
 foreach dv 10e-3 -10e-3
   let vds = vdv + $dv
   alter vdd dc = $&vds
+  let vcs = 0.85 + $dv
+  alter @vc[pwl] = [ 0 $&vcs $&e0 $&vcs ]
   let b0v = vds*(bs - 2*floor(bs/2))
   let b1v = vds*(floor(bs/2) - 2*floor(bs/4))
   let b2v = vds*(floor(bs/4) - 2*floor(bs/8))
@@ -258,7 +260,7 @@ foreach dv 10e-3 -10e-3
   meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
   meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
   meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
-  echo "dvdd $&bs $dv 0.85 $&t1 $&t2 $&tn $&tds $&e0 $&vds" >> osc_raw.txt
+  echo "dvdd $&bs $dv $&vcs $&t1 $&t2 $&tn $&tds $&e0 $&vds" >> osc_raw.txt
   destroy $curplot
 end
 .endc

@@ -16,8 +16,9 @@ the start-up time (|O0P-O0N| first at 0.2 V) and V(VBNF) - V(IB_RING) over the w
 fails its window.
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
-The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA and with VDD +-10 mV (VCTRL held
-against VSS): df/dIB_RING and df/dVDD.
+The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA (df/dIB_RING), and with VDD +-10 mV
+and VCTRL at 0.85 V + the same step (df/dVDD): the filter holds VCTRL against VDD, its capacitors' rail (W2).
+supply_ratio is |df/dVDD| over |Kvco| of that band at 0.85 V (kvco_800_mhz_per_v).
 
 Per band: f at the five levels and Kvco at 0.85 V (slope at 0.85 V of the least-squares parabola
 through the five points, with its sign: f falls as VCTRL rises).
@@ -194,7 +195,10 @@ def main():
     fig('kvco_800_mhz_per_v', 2 * c[0] * 0.85 + c[1], '%.1f')
     dvdd, dib = raw['dvdd'], raw['dib']
     if 10e-3 in dvdd and -10e-3 in dvdd:
-        fig('dfdvdd_mhz_per_v', (dvdd[10e-3] - dvdd[-10e-3]) / 20e-3, '%.1f')
+        dfdvdd = (dvdd[10e-3] - dvdd[-10e-3]) / 20e-3
+        fig('dfdvdd_mhz_per_v', dfdvdd, '%.1f')
+        # own row supply_sensitivity: VCTRL held as the filter holds it, against |Kvco| of the band
+        fig('supply_ratio', abs(dfdvdd) / abs(2 * c[0] * 0.85 + c[1]), '%.4f')
     else:
         print('# df/dVDD runs missing in %s' % path)
         ok = False

@@ -357,8 +357,8 @@ def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False,
                         % (b, k, vctrl, t1, t1 + per, t1 + n * per, t1 - 1e-9, end))
     rows += ["dib 6 1e-6 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 0 2e-5 5e-9",
              "dib 6 -1e-6 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 0 2e-5 5e-9",
-             "dvdd 6 0.01 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
-             "dvdd 6 -0.01 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70"]
+             "dvdd 6 0.01 0.86 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
+             "dvdd 6 -0.01 0.84 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70"]
     path = os.path.join(tempfile.mkdtemp(), "osc_raw.txt")
     with open(path, "w") as f:
         f.write("\n".join(rows) + "\n")
@@ -405,6 +405,11 @@ three = osc_figures(osc_raw(cycles=3)) or {}
 check("3-cycle windows read the same floor",
       abs(three.get("fmin_mhz", 0) - (625.0 - 300.0 * 0.5523)) < 0.01)
 check("a raw file without its cycles line fails", fails(osc_post.read, osc_raw(cycles=None)))
+# df/dVDD: 8 cycles in 9.6 ns against 9.8 ns over 20 mV, against the bands' Kvco of -300 MHz/V
+dfdvdd = (8e3 / 9.6 - 8e3 / 9.8) / 20e-3
+check("supply ratio is |df/dVDD| over |Kvco| at 800 MHz",
+      abs(figures.get("dfdvdd_mhz_per_v", 0) - dfdvdd) < 0.1
+      and abs(figures.get("supply_ratio", 0) - dfdvdd / 300.0) < 1e-3)
 
 # ------------------------------------------------------------------------------
 # reference spur: VCTRL's component at fref, and the sideband

@@ -20,21 +20,21 @@ C {devices/ipin.sym} -1400 -570 0 0 {name=p12 lab=TRIM_SHORT}
 C {devices/iopin.sym} -1400 -540 0 0 {name=p13 lab=VCM}
 C {devices/iopin.sym} -1400 -510 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -1400 -480 0 0 {name=p15 lab=VSS}
-T {sc_filter: C2 on VCTRL; Csc moves C(VCTRL-VC1) each REF period, Req = T/Csc = 40 kOhm at 25 MHz; C1 on VC1.} -1400 -1050 0 0 0.3 0.3 {}
+T {sc_filter: C2 on VCTRL; Csc moves C(VCTRL-VC1) each REF period, Req = T/Csc = 40 kOhm at 25 MHz; C1 on VC1. C1 and C2 sit on VDD, the rail the ring's V-to-I (MV through RV) refers VCTRL to, so the held VCTRL moves with VDD (W2).} -1400 -1050 0 0 0.3 0.3 {}
 T {Csc top plate (CT) to VCTRL in phi1, to VC1 in phi2; its bottom plate (CB, c1) to VSS on the early phases,} -1400 -1020 0 0 0.3 0.3 {}
 T {which open >= 0.5 ns first, so the top switch opens on a floating plate.} -1400 -990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -700 0 0 {name=C2 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 -730 0 1 {name=l16 lab=VCTRL}
-C {devices/lab_pin.sym} -900 -670 0 1 {name=l17 lab=VSS}
-T {C2 0.90 pF drawn; wiring, switches and the pump bring VCTRL to ~1.0 pF} -790 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -900 -670 0 1 {name=l17 lab=VDD}
+T {C2 0.90 pF drawn, bottom plate on VDD; wiring, switches and the pump bring VCTRL to ~1.0 pF} -790 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -700 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -730 0 1 {name=l18 lab=VC1}
-C {devices/lab_pin.sym} -200 -670 0 1 {name=l19 lab=VSS}
-T {C1 20.0 pF: 11 plates of 30 x 30} -90 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -200 -670 0 1 {name=l19 lab=VDD}
+T {C1 20.0 pF: 11 plates of 30 x 30, bottom plate on VDD} -90 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -700 0 0 {name=CSC model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -730 0 1 {name=l20 lab=CT}
 C {devices/lab_pin.sym} 500 -670 0 1 {name=l21 lab=CB}
-T {Csc 1.0 pF; bottom plate (c1, the larger parasitic) on the switched CB node} 610 -720 0 0 0.2 0.2 {}
+T {Csc 1.0 pF; bottom plate (c1, the larger parasitic) on the switched CB node. CB stays switched to VSS: Csc moves C(V(CT) in phi1 - V(CT) in phi2) against one rail in both phases, so the rail drops out of Req; on VDD it would need PMOS switches and new dummies (row vc1_charge); Csc's 1 pF stays VSS-referred, under 5 % of the filter's 22 pF} 610 -720 0 0 0.2 0.2 {}
 T {Top-plate transmission gates: lvt NMOS for the low half of the window, PMOS for the high half;} -960 -450 0 0 0.25 0.25 {}
 T {Ron <= 1.6 kOhm over 0.3-1.4 V at ss_hot, so with CB switch ~2 kOhm x 1 pF: 7.5 tau in a 15 ns phase} -960 -425 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -350 0 0 {name=MN1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
