@@ -397,6 +397,25 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
 
   Bandwidth and phase margin stay met. The jitter estimate stays over its 15 ps limit as before
   (the pending row jitter; 16.5 to 25.6 ps in the CI run of commit 52b7f83).
+- **Supply sensitivity, attempt 1: the filter's capacitors on VDD** (W2, commit 7c3ddfd). C1 and
+  C2 moved onto VDD, the rail of the V-to-I device, and the `osc` bench steps VCTRL with VDD in its
+  df/dVDD runs. The row supply_sensitivity (|df/dVDD| over |Kvco| of the band nearest 800 MHz, at
+  most 0.1) is missed at every corner. The hand estimate before the change (0.078, 0.32, 0.106) was
+  optimistic at tt and ff_cold. Figures from the schematic, `signoff sim signoff/pll.toml osc
+  --corner C -j 1`, run folders /work/h-sup-run/a1_tt, a1_ss_hot and a1_ff_cold:
+
+  | corner | band, Kvco MHz/V | df/dVDD, MHz/V | supply_ratio | fmin, MHz | fmax, MHz | overlap, % | ring power, mW |
+  |---|---|---|---|---|---|---|---|
+  | tt | 1, -291.3 | +41.2 | 0.1415 | 295.04 | 994.69 | 46.76 | 5.242 |
+  | ss_hot | 1, -202.5 | +52.9 | 0.2612 | 270.93 | 900.09 | 22.51 | 5.588 |
+  | ff_cold | 3, -346.7 | +70.1 | 0.2022 | 352.82 | 1152.52 | 61.85 | 6.263 |
+
+  Cause, from scratch operating points and short transients of the `osc` deck at ss_hot (band 1,
+  VCTRL and VDD stepped together by 10 mV): the ring's current moves about 35 %/V (24 %/V averaged
+  over the oscillation) while the V-to-I current holds. The tail node sits at about 0.35-0.37 V in
+  the balanced state and follows VDD at 0.7 V/V, and M07 (2/1) needs a Vdsat of 0.31 V, so the
+  fixed tail sits at the triode edge (gds 0.27 mS against 0.036 mS for M08). IB_RING adds about
+  5 %/V, worth about 16 MHz/V through df/dIB_RING (15.8 MHz/µA).
 
 ## Integration
 
