@@ -416,6 +416,28 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   the balanced state and follows VDD at 0.7 V/V, and M07 (2/1) needs a Vdsat of 0.31 V, so the
   fixed tail sits at the triode edge (gds 0.27 mS against 0.036 mS for M08). IB_RING adds about
   5 %/V, worth about 16 MHz/V through df/dIB_RING (15.8 MHz/µA).
+- **Supply sensitivity, attempt 2: the fixed tail out of triode.** M07-M37, MR4 and MB1 went from
+  2/1 to 8/1 (same units, four times the W/L), so M07's Vdsat falls to about 0.17 V at ss_hot and
+  its gds to 0.08 mS (scratch operating point). Longer units at the old W/L were tried first in the
+  same scratch runs: M07 at 4/2 and M08, MDV and MR5 at 3/1.5 moved the ring current 30 %/V against
+  35, since a longer device keeps its Vdsat, and M08 at 2/1 cut its gds by only 14 % for four times
+  the load on VBNV, so M08, MDV and MR5 stay at 1/0.5. The gate load on VBNF grows to about 22 pF
+  (the RF pole near 18 kHz, estimate) and the start's kick reads somewhat higher. Figures from the
+  schematic, run folders /work/h-sup-run/a2_tt, a2_ss_hot and a2_ff_cold (netlist of this change,
+  on commit 7c3ddfd):
+
+  | corner | band, Kvco MHz/V | df/dVDD, MHz/V | supply_ratio | fmin, MHz | fmax, MHz | overlap, % | ring power, mW |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2, -258.4 | +38.5 | 0.1489 | 318.78 | 998.34 | 51.81 | 5.899 |
+  | ss_hot | 1, -194.2 | +39.7 | 0.2046 | 290.64 | 902.80 | 28.17 | 5.603 |
+  | ff_cold | 4, -314.9 | +69.8 | 0.2216 | 382.85 | 1172.33 | 65.42 | 6.503 |
+
+  The bands stay met and move up by 2-8 %, since the wider mirror copies IB_RING more fully (the
+  largest step falls to 8.7, 9.1 and 7.9 %). ss_hot gains a quarter; tt and ff_cold barely move,
+  and their ratios read higher because the band nearest 800 MHz changed (Kvco is lower in the
+  slower band). vbnf_open_max_mv reads 0.28, 0.46 and 0.16 mV (0.15, 0.37 and 0.07 before). Not
+  enough: a scratch transient at ss_hot with IB_RING from an ideal source gave 22.0 MHz/V against
+  42.3 with the bias, so the bias's share is now half.
 
 ## Integration
 
