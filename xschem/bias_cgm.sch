@@ -38,11 +38,18 @@ C {devices/lab_pin.sym} 20 -420 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l20 lab=VSS}
 T {diode, (W/L)1 = 2 x 4/4; L=4 for ro and matching} 70 -475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -450 0 0 {name=MN2 L=4 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -480 0 1 {name=l21 lab=PB}
+C {devices/lab_pin.sym} 620 -480 0 1 {name=l21 lab=N2}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 620 -420 0 1 {name=l23 lab=NR}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 lab=VSS}
 T {K = 4: 8 x 4/4} 670 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=MN2C L=1 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -590 0 1 {name=l84 lab=PB}
+C {devices/lab_pin.sym} 880 -560 0 0 {name=l85 lab=NC}
+C {devices/lab_pin.sym} 920 -530 0 1 {name=l86 lab=N2}
+C {devices/lab_pin.sym} 920 -560 0 1 {name=l87 lab=VSS}
+T {cascode on MN2: PB follows VDD, and without it MN2's drain did too,
+so the core current (and every output) moved ~5 %/V at ss_hot} 970 -585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -300 0 0 {name=RS L=36.8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -330 0 1 {name=l25 lab=NR}
 C {devices/lab_pin.sym} 600 -270 0 1 {name=l26 lab=VSS}
@@ -140,3 +147,22 @@ C {devices/opin.sym} -600 -720 0 0 {name=p3 lab=IB_RING}
 C {devices/opin.sym} -600 -680 0 0 {name=p4 lab=IB_MON}
 C {devices/iopin.sym} -600 -640 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -600 -600 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -800 0 0 {name=MOC L=4 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -830 0 1 {name=l88 lab=VDD}
+C {devices/lab_pin.sym} 4180 -800 0 0 {name=l89 lab=PB}
+C {devices/lab_pin.sym} 4220 -770 0 1 {name=l90 lab=QC}
+C {devices/lab_pin.sym} 4220 -800 0 1 {name=l91 lab=VDD}
+T {5 uA: 1 unit, for NC} 4270 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -650 0 0 {name=MOCC L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -680 0 1 {name=l92 lab=QC}
+C {devices/lab_pin.sym} 4180 -650 0 0 {name=l93 lab=PC}
+C {devices/lab_pin.sym} 4220 -620 0 1 {name=l94 lab=NC}
+C {devices/lab_pin.sym} 4220 -650 0 1 {name=l95 lab=VDD}
+T {cascode} 4270 -675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -450 0 0 {name=MNCB L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -480 0 1 {name=l96 lab=NC}
+C {devices/lab_pin.sym} 4180 -450 0 0 {name=l97 lab=NC}
+C {devices/lab_pin.sym} 4220 -420 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 4220 -450 0 1 {name=l99 lab=VSS}
+T {MNCB: diode 1/4, NC ~0.95 V: MN2's drain ~0.2-0.37 V over the corners
+(0.12 V over NR at ff_cold, enough in weak inversion); PB keeps ~0.25 V over it at ss_hot} 4270 -475 0 0 0.2 0.2 {}
