@@ -164,5 +164,5 @@ C {devices/lab_pin.sym} 4220 -480 0 1 {name=l96 lab=NC}
 C {devices/lab_pin.sym} 4180 -450 0 0 {name=l97 lab=NC}
 C {devices/lab_pin.sym} 4220 -420 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 4220 -450 0 1 {name=l99 lab=VSS}
-T {MNCB: diode 1/4, NC ~0.95 V: MN2's drain ~0.2-0.37 V over the corners
-(0.12 V over NR at ff_cold, enough in weak inversion); PB keeps ~0.25 V over it at ss_hot} 4270 -475 0 0 0.2 0.2 {}
+T {MNCB: diode 1/4, NC 0.95-1.05 V: MN2's drain at 0.26-0.40 V
+over the corners; PB keeps ~0.2 V over it at ss_hot} 4270 -475 0 0 0.2 0.2 {}

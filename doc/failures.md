@@ -442,8 +442,9 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   and so did the drain of MN2, the degenerated side of the constant-gm core, whose loop multiplies
   that device's output conductance: the core current, and every output of bias_cgm, moved about
   5 %/V at ss_hot. MN2C (8 x 4/1) now holds MN2's drain, its gate at NC (about 0.95 V) from a
-  1/4 diode fed by one more PMOS unit (MOC, MOCC). MN2's drain sits at 0.34, 0.27 and 0.23 V at
-  ss_hot, tt and ff_cold, and IB_RING moves about 0.3 %/V (scratch operating points). The core
+  1/4 diode fed by one more PMOS unit (MOC, MOCC). NC sits at 1.05, 0.99 and 0.95 V and MN2's
+  drain at 0.40, 0.32 and 0.26 V at ss_hot, tt and ff_cold, and IB_RING moves about 0.3 %/V
+  (scratch operating points). The core
   current falls about 2 % with MN2's lower drain voltage (IB_RING 19.64 µA at tt against 20.04).
   Figures from the schematic, run folders /work/h-sup-run/a3_tt, a3_ss_hot and a3_ff_cold (netlist
   of this change on attempt 2):
