@@ -441,11 +441,11 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
 - **Supply sensitivity, attempt 3: a cascode on the bias core** (with attempt 2). PB follows VDD,
   and so did the drain of MN2, the degenerated side of the constant-gm core, whose loop multiplies
   that device's output conductance: the core current, and every output of bias_cgm, moved about
-  5 %/V at ss_hot. MN2C (8 x 4/1) now holds MN2's drain, its gate at NC (about 0.95 V) from a
-  1/4 diode fed by one more PMOS unit (MOC, MOCC). NC sits at 1.05, 0.99 and 0.95 V and MN2's
-  drain at 0.40, 0.32 and 0.26 V at ss_hot, tt and ff_cold, and IB_RING moves about 0.3 %/V
-  (scratch operating points). The core
-  current falls about 2 % with MN2's lower drain voltage (IB_RING 19.64 µA at tt against 20.04).
+  5 %/V at ss_hot. MN2C (8 x 4/1) now holds MN2's drain, its gate at NC from a 1/4 diode
+  fed by one more PMOS unit (MOC, MOCC). NC sits at 1.05, 0.99 and 0.95 V and MN2's drain at 0.40,
+  0.32 and 0.26 V at ss_hot, tt and ff_cold, and IB_RING moves about 0.3 %/V (scratch operating
+  points). The core current falls about 2 % with MN2's lower drain voltage (IB_RING 19.64 µA at tt
+  against 20.04).
   Figures from the schematic, run folders /work/h-sup-run/a3_tt, a3_ss_hot and a3_ff_cold (netlist
   of this change on attempt 2):
 
@@ -456,9 +456,9 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   | ff_cold | 4, -318.7 | +51.2 | 0.1606 | 376.13 | 1159.64 | 66.47 | 6.511 |
 
   The row is met at tt and ss_hot and still missed at ff_cold, where attempt 2 had moved nothing
-  either: there the tail keeps out of triode (node 0.44 V, Vdsat 0.19 V), and the rest of
-  df/dVDD, about 33 MHz/V after the bias's share, has not been traced (candidates: the tails'
-  output conductance at L = 1 and 0.5, and the ring's and converters' capacitance against VDD).
+  either: there the 2/1 tail was already out of triode (node 0.44 V, Vdsat 0.19 V in attempt 1's
+  operating point), and the remaining 51 MHz/V has not been traced (candidates: the tails' output
+  conductance at L = 1 and 0.5, and the ring's and converters' capacitance against VDD).
   The bands stay met at all three corners. The `bias` bench at tt on this netlist (run folder
   /work/h-sup-run/a3_bias_tt) starts (startup_ok 1, 78.4 µs) and gives IB_CP 9.818 µA, IB_RING
   19.637 µA and the monitor's trips at 0.6003/0.6220 and 1.1016/1.0789 V. The `bias`, `cp` and
