@@ -458,7 +458,10 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   The row is met at tt and ss_hot and still missed at ff_cold, where attempt 2 had moved nothing
   either: there the 2/1 tail was already out of triode (node 0.44 V, Vdsat 0.19 V in attempt 1's
   operating point), and the remaining 51 MHz/V has not been traced (candidates: the tails' output
-  conductance at L = 1 and 0.5, and the ring's and converters' capacitance against VDD).
+  conductance at L = 1 and 0.5, and the ring's and converters' capacitance against VDD). Scratch
+  transients at ff_cold (band 4, this netlist) read 54.9 MHz/V with the ring current moving
+  11 %/V; M08, MDV and MR5 at 2/1 gave 54.4 MHz/V and M07, MR4 and MB1 at 16/2 gave 79 MHz/V, so
+  neither tail device's length is the lever there.
   The bands stay met at all three corners. The `bias` bench at tt on this netlist (run folder
   /work/h-sup-run/a3_bias_tt) starts (startup_ok 1, 78.4 µs) and gives IB_CP 9.818 µA, IB_RING
   19.637 µA and the monitor's trips at 0.6003/0.6220 and 1.1016/1.0789 V. The `bias`, `cp` and
