@@ -397,6 +397,75 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
 
   Bandwidth and phase margin stay met. The jitter estimate stays over its 15 ps limit as before
   (the pending row jitter; 16.5 to 25.6 ps in the CI run of commit 52b7f83).
+- **Supply sensitivity, attempt 1: the filter's capacitors on VDD** (W2, commit 7c3ddfd). C1 and
+  C2 moved onto VDD, the rail of the V-to-I device, and the `osc` bench steps VCTRL with VDD in its
+  df/dVDD runs. The row supply_sensitivity (|df/dVDD| over |Kvco| of the band nearest 800 MHz, at
+  most 0.1) is missed at every corner. The hand estimate before the change (0.078, 0.32, 0.106) was
+  optimistic at tt and ff_cold. Figures from the schematic, `signoff sim signoff/pll.toml osc
+  --corner C -j 1`, run folders /work/h-sup-run/a1_tt, a1_ss_hot and a1_ff_cold:
+
+  | corner | band, Kvco MHz/V | df/dVDD, MHz/V | supply_ratio | fmin, MHz | fmax, MHz | overlap, % | ring power, mW |
+  |---|---|---|---|---|---|---|---|
+  | tt | 1, -291.3 | +41.2 | 0.1415 | 295.04 | 994.69 | 46.76 | 5.242 |
+  | ss_hot | 1, -202.5 | +52.9 | 0.2612 | 270.93 | 900.09 | 22.51 | 5.588 |
+  | ff_cold | 3, -346.7 | +70.1 | 0.2022 | 352.82 | 1152.52 | 61.85 | 6.263 |
+
+  Cause, from scratch operating points and short transients of the `osc` deck at ss_hot (band 1,
+  VCTRL and VDD stepped together by 10 mV): the ring's current moves about 35 %/V (24 %/V averaged
+  over the oscillation) while the V-to-I current holds. The tail node sits at about 0.35-0.37 V in
+  the balanced state and follows VDD at 0.7 V/V, and M07 (2/1) needs a Vdsat of 0.31 V, so the
+  fixed tail sits at the triode edge (gds 0.27 mS against 0.036 mS for M08). IB_RING adds about
+  5 %/V, worth about 16 MHz/V through df/dIB_RING (15.8 MHz/µA).
+- **Supply sensitivity, attempt 2: the fixed tail out of triode.** M07-M37, MR4 and MB1 went from
+  2/1 to 8/1 (same units, four times the W/L), so M07's Vdsat falls to about 0.17 V at ss_hot and
+  its gds to 0.08 mS (scratch operating point). Longer units at the old W/L were tried first in the
+  same scratch runs: M07 at 4/2 and M08, MDV and MR5 at 3/1.5 moved the ring current 30 %/V against
+  35, since a longer device keeps its Vdsat, and M08 at 2/1 cut its gds by only 14 % for four times
+  the load on VBNV, so M08, MDV and MR5 stay at 1/0.5. The gate load on VBNF grows to about 22 pF
+  (the RF pole near 18 kHz, estimate) and the start's kick reads somewhat higher. Figures from the
+  schematic, run folders /work/h-sup-run/a2_tt, a2_ss_hot and a2_ff_cold (netlist of this change,
+  on commit 7c3ddfd):
+
+  | corner | band, Kvco MHz/V | df/dVDD, MHz/V | supply_ratio | fmin, MHz | fmax, MHz | overlap, % | ring power, mW |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2, -258.4 | +38.5 | 0.1489 | 318.78 | 998.34 | 51.81 | 5.899 |
+  | ss_hot | 1, -194.2 | +39.7 | 0.2046 | 290.64 | 902.80 | 28.17 | 5.603 |
+  | ff_cold | 4, -314.9 | +69.8 | 0.2216 | 382.85 | 1172.33 | 65.42 | 6.503 |
+
+  The bands stay met and move up by 2-8 %, since the wider mirror copies IB_RING more fully (the
+  largest step falls to 8.7, 9.1 and 7.9 %). ss_hot gains a quarter; tt and ff_cold barely move,
+  and their ratios read higher because the band nearest 800 MHz changed (Kvco is lower in the
+  slower band). vbnf_open_max_mv reads 0.28, 0.46 and 0.16 mV (0.15, 0.37 and 0.07 before). Not
+  enough: a scratch transient at ss_hot with IB_RING from an ideal source gave 22.0 MHz/V against
+  42.3 with the bias, so the bias's share is now half.
+- **Supply sensitivity, attempt 3: a cascode on the bias core** (with attempt 2). PB follows VDD,
+  and so did the drain of MN2, the degenerated side of the constant-gm core, whose loop multiplies
+  that device's output conductance: the core current, and every output of bias_cgm, moved about
+  5 %/V at ss_hot. MN2C (8 x 4/1) now holds MN2's drain, its gate at NC from a 1/4 diode
+  fed by one more PMOS unit (MOC, MOCC). NC sits at 1.05, 0.99 and 0.95 V and MN2's drain at 0.40,
+  0.32 and 0.26 V at ss_hot, tt and ff_cold, and IB_RING moves about 0.3 %/V (scratch operating
+  points). The core current falls about 2 % with MN2's lower drain voltage (IB_RING 19.64 µA at tt
+  against 20.04).
+  Figures from the schematic, run folders /work/h-sup-run/a3_tt, a3_ss_hot and a3_ff_cold (netlist
+  of this change on attempt 2):
+
+  | corner | band, Kvco MHz/V | df/dVDD, MHz/V | supply_ratio | fmin, MHz | fmax, MHz | overlap, % | ring power, mW |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2, -260.4 | +19.9 | 0.0763 | 315.03 | 990.43 | 52.46 | 5.903 |
+  | ss_hot | 1, -195.6 | +17.7 | 0.0903 | 288.41 | 898.47 | 28.96 | 5.606 |
+  | ff_cold | 4, -318.7 | +51.2 | 0.1606 | 376.13 | 1159.64 | 66.47 | 6.511 |
+
+  The row is met at tt and ss_hot and still missed at ff_cold, where attempt 2 had moved nothing
+  either: there the 2/1 tail was already out of triode (node 0.44 V, Vdsat 0.19 V in attempt 1's
+  operating point), and the remaining 51 MHz/V has not been traced (candidates: the tails' output
+  conductance at L = 1 and 0.5, and the ring's and converters' capacitance against VDD). Scratch
+  transients at ff_cold (band 4, this netlist) read 54.9 MHz/V with the ring current moving
+  11 %/V; M08, MDV and MR5 at 2/1 gave 54.4 MHz/V and M07, MR4 and MB1 at 16/2 gave 79 MHz/V, so
+  neither tail device's length is the lever there.
+  The bands stay met at all three corners. The `bias` bench at tt on this netlist (run folder
+  /work/h-sup-run/a3_bias_tt) starts (startup_ok 1, 78.4 µs) and gives IB_CP 9.818 µA, IB_RING
+  19.637 µA and the monitor's trips at 0.6003/0.6220 and 1.1016/1.0789 V. The `bias`, `cp` and
+  loop benches at ss_hot and ff_cold were not run on it.
 
 ## Integration
 
