@@ -244,9 +244,14 @@ case stands in ``signoff/pending``.
      - The ring moves +360, +299, +422 MHz/V with VDD against a Kvco of -270, -203, -319 MHz/V,
        about 50 ps rms for 1 mV of ripple above fc; the jitter estimate has no supply term.
      - serious
-     - Open: the V-to-I device and the filter's capacitors referred to one rail, with its own
-       row and a supply term in the jitter budget, are the jitter work's.
-     - ``signoff/pending`` (v2-supply-rejection, jitter).
+     - Attempt 1: C1 and C2 on VDD, the V-to-I's rail; attempt 2: the fixed tail units at 8/1,
+       out of triode at ss_hot; attempt 3: a cascode on the bias core, so that IB_RING moves
+       0.3 %/V instead of 5. Own row supply_sensitivity at 0.1; the jitter estimate carries a
+       supply line (0.3 µV/√Hz through df/dVDD and the filter's capacitors). Met at tt, unmet at
+       ss_hot and ff_cold (0.0743, 0.1170, 0.1542); the remainder at ff_cold is not traced.
+     - Bench ``osc`` (``signoff sim`` at three corners on the merge commit 00b519d); ``model``
+       jitter line ``supply``; ``doc/failures.md`` (ring, vco); ``signoff/pending``
+       (supply_sensitivity).
    * - W3
      - The pump's charge per ps of UP pulse read 0.66 and of DN 1.14 of the DC current (tt, code
        41, scratch run), and the frequency step settled over 46 edges against the model's 26 at
@@ -301,9 +306,15 @@ case stands in ``signoff/pending``.
        DIV_HOLD from the sequencer in Icarus; the ring starts from ``.ic`` on one pair with its
        hold (row K1), no kick or bench switch is left in any deck; ``steps`` starts from the
        settling run's voltages as they are and prints the open ring's error there
-       (``ring.start_error_ppm``). The jitter's ring term stays open (noise.py).
-     - ``tests/measure_test.py`` (a 40 ps tail over 32 edges does not settle, either sign);
-       benches ``lock``, ``spur`` and ``steps`` in CI; ``signoff/pending`` (jitter, model).
+       (``ring.start_error_ppm``). The jitter's ring term comes from the ring's impulse
+       sensitivity (charge kicks, .noise of each device at 16 points of the cycle) with the
+       tail and pair flicker, the edges of the divider and detector and the supply in; the row
+       stays unmet after three attempts (18.94, 15.83, 21.67 ps at N = 32).
+     - ``tests/measure_test.py`` (a 40 ps tail over 32 edges does not settle, either sign;
+       device-noise read-out), ``model/test_noise.py`` (known answers, factor-2 kick and sign
+       caught), ``tests/edge_noise_test.py``; bench ``model`` (``signoff sim`` at N = 32 on the
+       merge commit 00b519d, and CI); benches ``lock``, ``spur`` and ``steps`` in CI;
+       ``signoff/pending`` (jitter, model).
 
 2. Lock bench
 =============

@@ -10,7 +10,8 @@ bottom-plate switching, so the zero follows the reference and a ratio of MIM cap
 analog block is a transistor circuit (xschem leaves, SPICE levels above); the calibration logic is
 SystemVerilog, closed around real-number models of the blocks in its own bench; a sampled-loop
 model in Python gives bandwidth, phase margin, step responses and a jitter estimate from the blocks
-measured at each corner. The layout and the logic's digital flow are not built yet.
+measured at each corner, the ring's share from its impulse sensitivity function (charge kicks in
+the loaded ring, device noise at 16 points of its cycle). The layout and the logic's digital flow are not built yet.
 
 ```
  REF -+-> noc (phi1/phi2, early phases, REF_D = REF + t_d)
@@ -90,9 +91,10 @@ N·fref at tt, ss_hot and ff_cold. A corner took 59.2, 48.2 and 73.5 CPU minutes
 ff_cold in that run, two thirds of it in the two whole-loop step runs. The spur and model
 benches fit their bands on the same lumped lanes, the lock bench on the lane trunks.
 
-The jitter estimate misses mainly through the ring's two bias paths, the IB_RING line and the
-VCTRL to tail-current converter; the phase noise by source at tt is `doc/plots/phase_noise_tt.png`
-(model). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic). The behavioural loop
+The jitter estimate misses mainly through the VCTRL to tail-current line and the replica's VBP
+line; the ring's own devices, taken through its impulse sensitivity, give about 5 ps. The phase
+noise by source at tt, N = 32, is `doc/plots/phase_noise_tt.png` (model, `signoff sim` on the
+merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic). The behavioural loop
 (`tests/behav_loop.sh`) locks in 3.8 us: `doc/plots/lock_behav.png` (behavioural).
 
 ## 3. Use

@@ -1200,3 +1200,41 @@ is an estimate from simulated sensitivities and device noise.
   6.21 ps; `signoff sim` model at ff_cold, N = 32, the same noise model on this schematic), and
   21.40 ps with the pair's site taken from the node and tail kicks, which cut the bench's CPU from
   11.5 to 8.4 minutes. The VCTRL line (16.8 ps) now holds most of it.
+- **Attempt 3: the control line's diode.** A scratch .noise of the ring deck at tt (schematic of
+  attempt 2) put the VCTRL line's input noise at 1 MHz at 111 nV/√Hz with MDV, M08 and MR5 in
+  units of 1/0.5, 70 with units of 2/1 and 50 with 4/2; MV at four times its area changed nothing,
+  so MDV's flicker, which reaches the tails at four times its current, holds the line. Four forms
+  were run as uncommitted changes, the first three on the schematic of attempt 2 and the last on
+  the merge commit 00b519d (`signoff sim` model at ff_cold, N = 32, and osc at ss_hot):
+
+  | form | jitter at ff_cold, ps | VCTRL line, ps | Kvco at ff_cold, MHz/V | osc at ss_hot |
+  |---|---|---|---|---|
+  | MDV, M08 and MR5 at 4/2 | 13.49 | 5.83 | -329.7 | windows not clean |
+  | MDV alone at 4/2 | 13.23 | 4.20 | -246.7 | overlap -42.4 %, supply ratio 0.49 |
+  | MDV alone at 2/1 | not run | not run | not run | overlap -4.9 %, supply ratio 0.56 |
+  | MDV 1:1 with a stage (24 units of 1/0.5), MV at 120/1, RV at a quarter | 14.04 | 5.62 | -126.7 | ceiling 793.9 MHz, overlap -93.9 % |
+
+  The first form meets the row at ff_cold, but VBNV now carries about 7 pF of gate and settles in
+  about 13 ns, where the osc bench opens each window 1.7 or 3.2 ns after VCTRL's step and checks
+  the first cycle against the window's mean to 0.5 %: every band at ss_hot read off. MDV longer
+  than the units it feeds sets a mirror ratio that moves with VCTRL and the corner, and the bands
+  lose their overlap. The 1:1 diode, meant to keep VBNV fast with its area, moved the V-to-I's
+  transfer (Kvco at ff_cold -126.7 against -342.2 MHz/V), cause not traced. None was taken. The
+  next step is the first form with the osc bench's windows opened about 30 ns after each step,
+  about half as much again of that bench's time.
+- **The design as it stands: attempt 2 with the supply work's attempts 2 and 3** (merge commit
+  00b519d, `signoff sim signoff/pll.toml model --corner C --at n=32` and `osc --corner C`). The
+  bands stay met and supply_sensitivity reads 0.0743, 0.1170 and 0.1542 at tt, ss_hot and ff_cold
+  (0.0903 at ss_hot before MCF grew; the larger filter also leaves VBNF's opening step at 0.45,
+  0.58 and 0.34 mV against 0.28, 0.46 and 0.16). The `bias` bench starts at ss_hot and ff_cold
+  (IB_RING 20.36 and 19.87 µA). Jitter by source at N = 32, in ps:
+
+  | corner | total | ring devices | VCTRL line | IB_RING line | VBP line | supply | SC resistor | pump | edges | reference |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 18.94 | 4.72 | 14.08 | 4.04 | 9.96 | 3.76 | 2.04 | 2.04 | 0.45 | 0.38 |
+  | ss_hot | 15.83 | 4.77 | 10.64 | 3.17 | 8.76 | 4.57 | 1.67 | 1.90 | 0.67 | 0.38 |
+  | ff_cold | 21.67 | 5.14 | 16.76 | 4.75 | 9.41 | 6.42 | 2.26 | 2.13 | 0.31 | 0.39 |
+
+  The row stays unmet after three attempts; the VCTRL line (attempt 3's diode, not taken) and the
+  VBP line, which grew with the wider fixed tail's replica (7.5 to 9.4 ps at ff_cold), hold it.
+  The phase noise by source at tt, N = 32, is doc/plots/phase_noise_tt.png (model, this run).
