@@ -100,7 +100,8 @@ merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic
 ## 3. Use
 
 Tools the project needs on the machine: ngspice, xschem, Icarus Verilog, Verilator, the SKY130
-kit under `$PDK_ROOT`, Python 3 with numpy, and **`signoff`**, this machine's sign-off command.
+kit under `$PDK_ROOT`, Python 3 with numpy (matplotlib for the plot scripts), and **`signoff`**,
+this machine's sign-off command.
 `signoff run` prints a verdict as its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means every failure is on the pending list, `signoff/pending`.
 
