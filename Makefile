@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
+.PHONY: all netlist layout lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -22,6 +22,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; exit 1; }
+
+#-------------------------------------------------------------------------------
+# drawn oscillator
+#-------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl \
+	  < /dev/null > vco.log 2>&1
+	@test -s $@ || { echo "layout: vco.gds was not written"; exit 1; }
 
 #-------------------------------------------------------------------------------
 # runs

@@ -83,7 +83,7 @@ def band_deck(vdd, loaded=False, band=0, vct="0.85", lane="lane_load"):
              "* the logic's BIAS_WAIT hold",
              "Vth tail_hold 0 {vdd}",
              "xvco vctrl b0 b1 b2 b3 ib_ring tail_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk"
-             " vdd 0 vco",
+             " vdd vdd 0 vco",
              ring_start("xvco", vdd)]
     if loaded:
         lines += ["",

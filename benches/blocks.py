@@ -259,7 +259,7 @@ def caps_deck(vdd, v_lock, band):
               "xcp 0 vdd 0 vdd 0 0 0 " + " ".join(["0"] * 7) + " ib_cp ib_ugb vctrl vdd 0 cp",
               "xsc vctrl vc1 ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vf ts vcm vdd 0 sc_filter",
               "xmon vctrl ib_mon vc_low vc_high vdd 0 vc_mon",
-              "xvco vctrl b0 b1 b2 b3 ib_ring 0 ph0 ph1o ph2o ph3o ph4 ph5 ph6 ph7 divclk vdd 0 vco",
+              "xvco vctrl b0 b1 b2 b3 ib_ring 0 ph0 ph1o ph2o ph3o ph4 ph5 ph6 ph7 divclk vdd vdd 0 vco",
               ".options rshunt=1e12",
               ".control", "set num_threads=1"]
     omega = 2 * math.pi * F_AC
@@ -326,8 +326,9 @@ def ring_deck(vdd, band, v_lock):
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
               "* TAIL_HOLD low, as in the loop, so the bias line's noise sees its filter",
               "Vth tail_hold 0 0",
+              "Viring vdd vddr 0",
               "xvco vctrl b0 b1 b2 b3 ib_ring tail_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk"
-              " vdd 0 vco",
+              " vddr vdd 0 vco",
               bands.ring_start("xvco", vdd),
               ".options rshunt=1e12",
               ".control", "set num_threads=1",
@@ -379,7 +380,7 @@ def ring_deck(vdd, band, v_lock):
                   f"let f_{tag} = 8/(tb-ta)",
                   f"echo ring_f_{tag} $&f_{tag} >> @OUT"]
         if tag == "0":
-            lines += ["meas tran iring avg i(v.xvco.viring) from=$&ta to=$&tb",
+            lines += ["meas tran iring avg i(viring) from=$&ta to=$&tb",
                       "meas tran omax max v(xvco.o0p) from=$&ta to=$&tb",
                       "meas tran omin min v(xvco.o0p) from=$&ta to=$&tb",
                       "let swing = omax - omin",

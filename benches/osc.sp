@@ -28,7 +28,9 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+* ammeter on the ring's own rail
+VIRING vdd vddr 0
+XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vddr vdd 0 vco
 * lane stand-ins
 CL0 ph0 0 150f
 CL1 ph1 0 150f
@@ -50,7 +52,7 @@ XSYH 0 vchigh 0 0 vdd vdd highsync sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(xvco.o0p) v(xvco.o0n) i(v.xvco.viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(vctrl) v(vclow) v(vchigh)
+save v(xvco.o0p) v(xvco.o0n) i(viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(vctrl) v(vclow) v(vchigh)
 let vdv = @vdd[dc]
 let vscale = vdv/1.8
 * levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
@@ -85,7 +87,7 @@ let osc_seg = osc_cyc + 0.6
 * monitor's trip points
 *------------------------------------------------------------------------------
 * A missing trip fails its measure and voids the run.
-alter v.xvco.viring dc = $&vdv
+alter viring dc = $&vdv
 let half = vdv/2
 let vmid = 0.85*vscale
 let vtop = 1.25*vscale
@@ -113,7 +115,7 @@ let osc_trip[3] = release_hi
 let osc_lev[1] = trip_lo
 let osc_lev[3] = trip_hi
 destroy $curplot
-alter v.xvco.viring dc = 0
+alter viring dc = 0
 
 *------------------------------------------------------------------------------
 * bands
@@ -183,7 +185,7 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
     meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
     meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
-    meas tran ir avg i(v.xvco.viring) from=$&t1 to=$&tn > /dev/null
+    meas tran ir avg i(viring) from=$&t1 to=$&tn > /dev/null
     meas tran ibr avg i(vibm) from=$&t1 to=$&tn > /dev/null
     meas tran vbf avg vkick from=$&t1 to=$&tn > /dev/null
     let vcl = osc_lev[$k]

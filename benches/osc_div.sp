@@ -23,7 +23,7 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ibr hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XVCO vctrl b0 b1 b2 b3 ibr hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd vdd 0 vco
 * TAIL_HOLD from a kit inverter; the count starts at FB's 3rd rise (after 60 ns)
 VTHI holdi 0 PWL(0 0 20n 0 20.2n {vdd})
 XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1

@@ -17,7 +17,7 @@ VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd 0 vco
+XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vdd vdd 0 vco
 XL0 ph0 vddl 0 lane_load
 XL1 ph1 vddl 0 lane_load
 XL2 ph2 vddl 0 lane_load

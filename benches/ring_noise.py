@@ -76,7 +76,7 @@ def ring_lines(vdd, band, v_lock):
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
               "Vth tail_hold 0 0",
               "xvco vctrl b0 b1 b2 b3 ib_ring tail_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk"
-              " vdd 0 vco",
+              " vdd vdd 0 vco",
               "* lane stand-ins"]
     lines += [f"CL{i} ph{i} 0 150f" for i in range(8)]
     lines += [bands.ring_start("xvco", vdd), ".options rshunt=1e12"]

@@ -37,7 +37,7 @@ xcore REF ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 ICP6 CP_EN FORCE_UP FORCE_DN VC_FORCE TR
 + VC_LOW VC_HIGH VCTRL vc1 ref_d ib_ring DIV_HOLD hold VDD VSS pll_core
 
 * ring, eight phase buffers, DIVCLK
-xvco VCTRL B0 B1 B2 B3 ib_ring TAIL_HOLD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 divclk VDD VSS vco
+xvco VCTRL B0 B1 B2 B3 ib_ring TAIL_HOLD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 divclk VDD VDD VSS vco
 
 * feedback divider, both held by the retimed hold
 xd4 divclk hold clk4 VDD VSS tspc_div4

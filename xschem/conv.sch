@@ -105,13 +105,5 @@ C {devices/lab_pin.sym} 3420 -470 0 1 {name=l55 lab=OUTN}
 C {devices/lab_pin.sym} 3380 -500 0 0 {name=l56 lab=BN}
 C {devices/lab_pin.sym} 3420 -530 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 3420 -500 0 1 {name=l58 lab=VDD}
-C {devices/capa.sym} 4000 -100 0 0 {name=CWL1 m=1 value=5f}
-C {devices/lab_pin.sym} 4000 -130 0 1 {name=l59 lab=OUTP}
-C {devices/lab_pin.sym} 4000 -70 0 1 {name=l60 lab=VSS}
-T {CWL1,CWL2: wire load on each output,
-5 fF (removed once drawn)} 3970 -50 0 0 0.15 0.15 {}
-C {devices/capa.sym} 4400 -100 0 0 {name=CWL2 m=1 value=5f}
-C {devices/lab_pin.sym} 4400 -130 0 1 {name=l61 lab=OUTN}
-C {devices/lab_pin.sym} 4400 -70 0 1 {name=l62 lab=VSS}
 T {With no ring swing the input inverters rest at their trip point and the
 pair draws about 0.8 mA at tt (the outputs near mid-rail, the drivers' outputs at a rail).} -400 300 0 0 0.2 0.2 {}
