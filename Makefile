@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
+.PHONY: all netlist layout extract lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -35,6 +35,14 @@ build/layout/vco.gds: layout/vco.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl \
 	  < /dev/null > vco.log 2>&1
 	@test -s $@ || { echo "layout: vco.gds was not written"; exit 1; }
+
+# Magic's extraction through signoff, then its parallel fingers merged (three
+# times fewer transistors to simulate, the same circuit)
+extract: build/extracted/vco_merged.spice
+
+build/extracted/vco_merged.spice: build/layout/vco.gds $(NETLISTS) spice/vco.spice layout/merge_fingers.py
+	signoff extract signoff/vco.toml vco -D merged=
+	python3 layout/merge_fingers.py build/extracted/vco.spice $@
 
 #-------------------------------------------------------------------------------
 # runs
@@ -79,10 +87,11 @@ logic-check:
 behav:
 	bash tests/behav_loop.sh
 
-signoff: netlist
+signoff: netlist extract
+	signoff run signoff/vco.toml
 	signoff run signoff/pll.toml
 
-test: netlist
+test: netlist extract
 	bash tests/all.sh
 
 clean:

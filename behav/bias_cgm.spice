@@ -8,6 +8,6 @@
 .subckt bias_cgm IB_CP IB_UGB IB_RING IB_MON VDD VSS
 ICP   VDD IB_CP   10u   $ pump DAC reference: 0.25 uA per code at 10 uA
 IUGB  VDD IB_UGB  10u   $ pump's unity-gain buffer
-IRING VDD IB_RING 20u   $ ring replica bias
+IRING VDD IB_RING 25u   $ ring replica bias
 IMON  VDD IB_MON  5u    $ window comparators
 .ends bias_cgm

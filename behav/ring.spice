@@ -12,7 +12,7 @@
 * the filter are not modelled, so the input only sees a gate's load.
 .subckt ring VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS
 + fnom=800e6 fstep=1.09 kv=0.30 vmid=0.85 amp=0.35 vdrop=0.45
-RIB   IB_RING VSS 30k           $ replica bias diode: 0.6 V at 20 uA
+RIB   IB_RING VSS 24k           $ replica bias diode: 0.6 V at 25 uA
 CTH   TAIL_HOLD VSS 10f         $ hold switch gates
 BBAND band 0 V = 0.5*(1+tanh(40*(V(B0,VSS)/V(VDD,VSS)-0.5)))
 +              + 1*(1+tanh(40*(V(B1,VSS)/V(VDD,VSS)-0.5)))

@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
 import bands
 import pll
-from sim import ROOT, header
+from sim import ROOT, env, header, inner, vco_drawn
 
 # ------------------------------------------------------------------------------
 # bench constants
@@ -314,14 +315,28 @@ def measure_caps(sim, vdd, v_lock, band):
 # ------------------------------------------------------------------------------
 # ring at the lock point: frequency, power, swing, overdrive, bias-line noise
 # ------------------------------------------------------------------------------
+def pair_probe():
+    """Stage 0's M01 (once drawn, one of its fingers): drain O0N, gate O3N, source T0."""
+    if not vco_drawn():
+        return "@m.xvco.xring.xm01.msky130_fd_pr__nfet_01v8"
+    with open(env("SIGNOFF_NETLIST")) as netlist:
+        cell = re.search(r"^\.subckt\s+vco\b.*?^\.ends", netlist.read(), re.M | re.S | re.I)
+    for line in cell.group(0).replace("\n+", " ").splitlines():
+        fields = line.lower().split()
+        if len(fields) > 5 and fields[0][0] == "x" and fields[5] == "sky130_fd_pr__nfet_01v8" \
+                and fields[2] == "o3n" and {fields[1], fields[3]} == {"o0n", "xring_t0"}:
+            return f"@m.xvco.{fields[0]}.msky130_fd_pr__nfet_01v8"
+    sys.exit("stage 0's pair device M01 is missing from the drawn vco")
+
+
 def ring_deck(vdd, band, v_lock):
     level = f"{vdd / 2:.4f}"
-    pair = "@m.xvco.xring.xm01.msky130_fd_pr__nfet_01v8"
+    pair = pair_probe()
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
              f"Vct vctrl 0 dc {v_lock:.5f} ac 1",
              "Iinj 0 ib_ring dc 0 ac 0",
-             "Iinp 0 xvco.xring.vbp dc 0 ac 0"]
+             f"Iinp 0 {inner('xvco.xring.vbp')} dc 0 ac 0"]
     lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
               "* TAIL_HOLD low, as in the loop, so the bias line's noise sees its filter",
@@ -333,9 +348,9 @@ def ring_deck(vdd, band, v_lock):
               ".options rshunt=1e12",
               ".control", "set num_threads=1",
               "op",
-              f"let vov = 2*{pair}[id]/{pair}[gm]",
+              f"let vov = 2*abs({pair}[id])/{pair}[gm]",
               "echo ring_vov $&vov >> @OUT",
-              f"noise v(xvco.xring.vbnv) vct dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              f"noise v({inner('xvco.xring.vbnv')}) vct dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
               "setplot noise1",
               "let fr = frequency",
               "let sv = inoise_spectrum^2",
@@ -345,7 +360,7 @@ def ring_deck(vdd, band, v_lock):
               "echo nv_o $&ov >> @OUT",
               "alter @vct[acmag]=0",
               "alter @iinj[acmag]=1",
-              f"noise v(xvco.xring.vbnf) iinj dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              f"noise v({inner('xvco.xring.vbnf')}) iinj dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
               "setplot noise3",
               "let si = inoise_spectrum^2",
               "let oi = onoise_spectrum^2",
@@ -353,7 +368,7 @@ def ring_deck(vdd, band, v_lock):
               "echo ni_o $&oi >> @OUT",
               "alter @iinj[acmag]=0",
               "alter @iinp[acmag]=1",
-              f"noise v(xvco.xring.vbp) iinp dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              f"noise v({inner('xvco.xring.vbp')}) iinp dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
               "setplot noise5",
               "let sp = inoise_spectrum^2",
               "let op = onoise_spectrum^2",

@@ -11,7 +11,7 @@ import bands
 import noise
 import pll
 from blocks import BIAS_LOADS, bits, parse_tagged, run_deck
-from sim import env, header, read_raw
+from sim import env, header, inner, read_raw, ring_leaf
 
 # ------------------------------------------------------------------------------
 # kicks
@@ -20,10 +20,8 @@ from sim import env, header, read_raw
 # and the complementary side are the same sites shifted in time by the ring's
 # symmetry, so their devices count as copies. The pair's site (out of O0P into T0)
 # is the node's less the tail's: the phase is linear in small charges.
-SITES = {
-    "node": ("xvco.o0p", "0"),
-    "tail": ("xvco.xring.t0", "0"),
-}
+def sites():
+    return {"node": ("xvco.o0p", "0"), "tail": (inner("xvco.xring.t0"), "0")}
 KICK_Q       = 1e-15         # C, the small kick
 KICK_SIZES   = (1, 2)        # kicks of 1 and 2 fC: the function's linearity
 KICK_WIDTH   = 20e-12        # s, triangle
@@ -33,8 +31,12 @@ SETTLE       = 2.0           # periods from a kick to its read-out window
 KICK_START   = 10e-9         # s, the ring settled from its .ic
 STEP_MAX     = "10p"
 
-PROBES = ["v(xvco.o0p)", "v(xvco.o0n)", "v(xvco.o3p)", "v(xvco.o3n)", "v(xvco.xring.t0)",
-          "v(xvco.xring.vbp)", "v(xvco.xring.vbnf)", "v(xvco.xring.vbnv)"]
+PROBED = ("xvco.o0p", "xvco.o0n", "xvco.o3p", "xvco.o3n", "xvco.xring.t0",
+          "xvco.xring.vbp", "xvco.xring.vbnf", "xvco.xring.vbnv")
+
+
+def probes():
+    return [f"v({inner(node)})" for node in PROBED]
 
 # ------------------------------------------------------------------------------
 # devices of stage 0's P side: ring instance, site, (drain, gate, source, body), copies
@@ -52,7 +54,7 @@ F_WHITE      = 1e9           # Hz, channel noise read where flicker is gone
 
 def kick_times(period):
     """(time, site) of every kick: the sites take turns, each walking the cycle."""
-    names = list(SITES)
+    names = list(sites())
     kicks = []
     for k in range(KICK_PHASES * len(names)):
         site = names[k % len(names)]
@@ -92,12 +94,12 @@ def isf_decks(vdd, band, v_lock, period):
     decks = {}
     for size in (0,) + KICK_SIZES:
         lines = ring_lines(vdd, band, v_lock) + [f".param kq={size}"]
-        for site, (source, sink) in SITES.items():
+        for site, (source, sink) in sites().items():
             times = [t for t, s in kicks if s == site]
             peak = KICK_Q / (KICK_WIDTH / 2)
             lines += [f"Vk_{site} k_{site} 0 PWL({pulse_train(times)})",
                       f"Gk_{site} {source} {sink} k_{site} 0 {{kq*{peak:.4e}}}"]
-        lines += [".save " + " ".join(PROBES[:2] if size else PROBES),
+        lines += [".save " + " ".join(probes()[:2] if size else probes()),
                   f".tran 2p {t_stop:.5e} 0 {STEP_MAX}", ".end", ""]
         decks[f"isf_{size}"] = "\n".join(lines)
     return decks, kicks
@@ -120,7 +122,7 @@ def bias_point_deck(vdd, points):
     """Every device of DEVICES at every bias point, terminals on sources, its drain
     current read as a voltage on 1 ohm; one noise run a device and point.
     points: {probe name: voltages at the bias points}."""
-    instances = ring_instances(env("SIGNOFF_NETLIST"))
+    instances = ring_instances(ring_leaf())
     lines = [header(vdd)]
     runs = []
     for name, (instance, _, nodes, _) in DEVICES.items():
@@ -204,7 +206,7 @@ def measure_ring_noise(sim, vdd, band, v_lock, f_target, f_hz):
     sim.run_side_by_side(decks, 1800)
     runs = {}
     for size in (0,) + KICK_SIZES:
-        names = PROBES[:2] if size else PROBES
+        names = probes()[:2] if size else probes()
         runs[size] = read_raw(os.path.join(sim.workdir, f"isf_{size}.raw"), names)
     cross = {size: noise.rising_crossings(run["time"], run["v(xvco.o0p)"] - run["v(xvco.o0n)"])
              for size, run in runs.items()}
@@ -224,7 +226,8 @@ def measure_ring_noise(sim, vdd, band, v_lock, f_target, f_hz):
     start, end = first[-2], first[-1]
     bias_phase = np.arange(BIAS_POINTS) / BIAS_POINTS
     times = start + bias_phase * (end - start)
-    points = {probe[2:-1].split(".")[-1]: np.interp(times, t, ref[probe]) for probe in PROBES}
+    points = {node.split(".")[-1]: np.interp(times, t, ref[probe])
+              for node, probe in zip(PROBED, probes())}
 
     values = run_deck(sim, "device_noise", bias_point_deck(vdd, points), 900)
     devices = {}

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # sim.py  ngspice runs and figures for the command benches
 # ------------------------------------------------------------------------------
+import functools
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -44,11 +46,37 @@ def note(text):
     print("# " + text.replace("=", ":"), flush=True)
 
 
+# ------------------------------------------------------------------------------
+# the vco as drawn or as schematic
+# ------------------------------------------------------------------------------
+@functools.lru_cache(maxsize=None)
+def vco_drawn():
+    """True when the netlist holds the extracted vco, flat and with no ring inside."""
+    with open(env("SIGNOFF_NETLIST")) as netlist:
+        return re.search(r"^\.subckt\s+vco\b", netlist.read(), re.M | re.I) is not None
+
+
+def inner(path):
+    """A net inside the vco as the netlist names it: xvco.xring.t0 on the schematic is
+    xvco.xring_t0 in the extracted cell."""
+    if not vco_drawn():
+        return path
+    top, _, rest = path.partition(".")
+    return f"{top}.{rest.replace('.', '_')}"
+
+
+def ring_leaf():
+    """The file that holds the ring's devices as a subcircuit."""
+    return os.path.join(ROOT, "build", "xschem", "ring.spice") if vco_drawn() \
+        else env("SIGNOFF_NETLIST")
+
+
 def header(vdd):
+    vco = "" if vco_drawn() else f".include {ROOT}/spice/vco.spice\n"
     return (f"* command bench deck\n"
             f".include {env('SIGNOFF_HEADER')}\n"
             f".include {env('SIGNOFF_NETLIST')}\n"
-            f".include {ROOT}/spice/vco.spice\n"
+            f"{vco}"
             f".param vdd={vdd}\n")
 
 

@@ -1,7 +1,6 @@
 #-------------------------------------------------------------------------------
 # vco.tcl  oscillator cell drawn by hand in Magic
 #-------------------------------------------------------------------------------
-
 # Run from build/layout: writes the cells as .mag files and vco.gds there.
 # Units are um on the 5 nm grid; every coordinate below is hand-placed.
 
@@ -121,6 +120,37 @@ proc res {kind x y L} {
 #-------------------------------------------------------------------------------
 # phase-buffer driver
 #-------------------------------------------------------------------------------
+# inverter on one vertical gate: pfet (wp) at yp, nfet (wn) at yn, left edge x0;
+# gate pad to the left at the middle, drains joined on m1 to the right
+proc inv_tap {x0 yp wp yn wn} {
+    set g [expr {$x0+0.29}]
+    p pdiff $x0 $yp [expr {$x0+0.73}] [expr {$yp+$wp}]
+    p pfet  $g  $yp [expr {$g+0.15}]  [expr {$yp+$wp}]
+    p ndiff $x0 $yn [expr {$x0+0.73}] [expr {$yn+$wn}]
+    p nfet  $g  $yn [expr {$g+0.15}]  [expr {$yn+$wn}]
+    p poly  $g  [expr {$yp-0.13}] [expr {$g+0.15}] [expr {$yn+$wn+0.13}]
+    foreach {y0 w dc} [list $yp $wp pdc $yn $wn ndc] {
+        foreach c [list [expr {$x0+0.145}] [expr {$x0+0.585}]] {
+            p li   [expr {$c-0.085}] [expr {$y0-0.02}] [expr {$c+0.085}] [expr {$y0+$w+0.02}]
+            p $dc  [expr {$c-0.085}] [expr {$y0+0.06}] [expr {$c+0.085}] [expr {$y0+$w-0.06}]
+            p m1   [expr {$c-0.115}] $y0 [expr {$c+0.115}] [expr {$y0+$w}]
+            p mcon [expr {$c-0.085}] [expr {$y0+0.06}] [expr {$c+0.085}] [expr {$y0+$w-0.06}]
+        }
+    }
+    # drains
+    set d [expr {$x0+0.585}]
+    p m1 [expr {$d-0.115}] $yp [expr {$d+0.115}] [expr {$yn+$wn}]
+    # gate pad
+    set ym [expr {($yp+$wp+$yn)/2}]
+    set xa [expr {$x0-0.58}]
+    p poly $xa [expr {$ym-0.185}] $g [expr {$ym+0.185}]
+    p li   $xa [expr {$ym-0.1}] [expr {$xa+0.37}] [expr {$ym+0.1}]
+    p pc   [expr {$xa+0.08}] [expr {$ym-0.1}] [expr {$xa+0.29}] [expr {$ym+0.1}]
+    p m1   [expr {$xa+0.02}] [expr {$ym-0.145}] [expr {$xa+0.35}] [expr {$ym+0.145}]
+    p mcon [expr {$xa+0.1}] [expr {$ym-0.085}] [expr {$xa+0.27}] [expr {$ym+0.085}]
+    return $ym
+}
+
 proc draw_drv {} {
     # rails and wells
     p nwell -0.2 -0.2 11.7 7.2
@@ -156,8 +186,19 @@ proc draw_drv {} {
     p m2 4.925 5.47 6.125 5.73
     v1 5.525 8.5
     p m2 5.385 5.47 5.665 14.1
+    # divider tap: 1/0.15 over 0.5/0.15 on one vertical gate, input on m3
+    set ym [inv_tap 9.0 3.2 1.0 9.0 0.5]
+    p m1 9.03 0.5 9.26 3.2
+    p m1 9.03 9.5 9.26 13.6
+    v2 1.0 2.5
+    p m3 0.83 2.33 8.77 2.67
+    v2 8.6 2.5
+    p m2 8.46 2.5 8.74 $ym
+    v1 8.6 $ym
+
     pin IN  m2 0.86 0 1.14 0.3
     pin PH  m2 5.385 13.8 5.665 14.1
+    pin TAP m1 9.47 5.0 9.7 5.3
     pin VDD m1 0 0 11.5 0.5
     pin VSS m1 0 13.6 11.5 14.1
 }
@@ -166,153 +207,185 @@ proc draw_drv {} {
 # converter
 #-------------------------------------------------------------------------------
 #-------------------------------------------------------------------------------
-# one half: output inverter, main inverter, latch leg, resistor
+# resistor with heads that tuck under the rails
 #-------------------------------------------------------------------------------
-# X is the left edge of the half (0 for the P side, 11.5 for the N side).
-# Verticals run on m2 and the crossing tracks on m1.
-proc conv_half {X} {
-    set l 0.15
-    set a [expr {$X + 0.855}]
-    set b [expr {$X + 2.6}]
-    set c [expr {$X + 5.6}]
-    set r [expr {$X + 7.3}]
+# As res, but y is the lower end of the foot. The heads may run under the
+# rails: their m1 stops 0.44 um short of the outer end to clear the rail m1.
+proc conv_res {x y L} {
+    set b [expr {$y + 2.16}]
+    set t [expr {$b + $L}]
+    p xpc   $x $y [expr {$x+0.35}] $b
+    p xpres $x $b [expr {$x+0.35}] $t
+    p xpc   $x $t [expr {$x+0.35}] [expr {$t+2.16}]
+    foreach {y1 y2 m1 m2} [list \
+            [expr {$y+0.08}] [expr {$b-0.08}] [expr {$y+0.44}] [expr {$b-0.08}] \
+            [expr {$t+0.08}] [expr {$t+2.08}] [expr {$t+0.08}] [expr {$t+1.72}]] {
+        p li   $x               $y1              [expr {$x+0.35}] $y2
+        p m1   [expr {$x+0.02}] $m1              [expr {$x+0.33}] $m2
+        p mcon [expr {$x+0.09}] [expr {$m1+0.1}] [expr {$x+0.26}] [expr {$m2-0.1}]
+    }
+}
 
-    # M10 6/0.15 nf2, M9 3/0.15: output inverter
-    mos pfet $a 22.1 3 $l 2 {{b 0 1}}
-    mos nfet $a 1.0  3 $l 1 {{t 0 0}}
-    set s [sx $a $l 1]
-    p m1 [expr {$s-0.115}] 25.1 [expr {$s+0.115}] 25.6
-    p m1 [expr {$s-0.115}] 0.5  [expr {$s+0.115}] 1.0
+#-------------------------------------------------------------------------------
+# one half: MIM and resistor, the three inverters above the MIM
+#-------------------------------------------------------------------------------
+# X is the left edge of the half: 4.5 for side N, 23.5 for side P.
+# Vertical wiring is m2, horizontal tracks are m1.
+proc conv_half {X H side} {
+    set l  0.15
+    set a  [expr {$X + 0.855}]
+    set c  [expr {$X + 2.6}]
+    set b  [expr {$X + 4.2}]
+    set i  [expr {$X + 7.5}]
+    set r  [expr {$X + 17.525}]
+    set yn 12.5
+    set yp [expr {$H - 1.0}]
+    set yd [expr {$yp - 0.3}]
+
+    # MIM over bare substrate, plate widened down to the input
+    mim  [expr {$X+3.2}]   0.9   10
+    p m3 [expr {$X+3.0}]   0.2   [expr {$X+13.4}]  0.7
+
+    # input stub onto the bottom plate
+    p m4 [expr {$X+11.3}]  0     [expr {$X+11.7}]  0.65
+    v3   [expr {$X+11.5}]  0.45
+
+    # Top plate to the resistor foot. The m4 tab is 3.2 um tall so that the
+    # KLayout deck counts it as part of the wide plate (m4.5ab).
+    p m4 [expr {$X+12.5}]  1.095 [expr {$X+17.9}]  4.295
+    v1   [expr {$X+17.7}]  1.2
+    p m2 [expr {$X+17.56}] 1.2   [expr {$X+17.84}] 1.8
+    v2   [expr {$X+17.7}]  1.8
+    p m3 [expr {$X+17.54}] 1.8   [expr {$X+17.86}] 2.5
+    v3   [expr {$X+17.7}]  2.5
+
+    # top plate up to the AP spine, via3 1.4 um off the capm
+    set y1 [expr {$yn + 4.365}]
+    set y2 [expr {$yp - 4.365}]
+    p m4 [expr {$i-1.6}]   10.5  [expr {$i+1.6}]   12.7
+    v3   $i                12.5
+    p m3 [expr {$i-0.16}]  12.5  [expr {$i+0.16}]  12.9
+    v2   $i                12.9
+    p m2 [expr {$i-0.14}]  12.9  [expr {$i+0.14}]  $y2
+
+    # VSS strap and tap under the n row
+    p m1  [expr {$X+0.2}]  0.5   [expr {$X+0.7}]   11.6
+    p m1  [expr {$X+0.2}]  11.6  [expr {$X+6.2}]   12.1
+    tap p [expr {$X+0.4}]  11.7  [expr {$X+6.0}]   12.0
+
+    # M9 3/0.15, M5 0.5/0.15, M1 8/0.15 nf2
+    mos nfet $a                $yn 3   $l 1 {{t 0 0}}
+    mos nfet $c                $yn 0.5 $l 1 {{t 0 0}}
+    mos nfet [expr {$b+0.44}]  $yn 4   $l 2 {{t 0 1}}
+    foreach s [list [sx $a $l 1] [sx $c $l 0] [sx $b $l 1] [sx $b $l 3]] {
+        p m1 [expr {$s-0.115}] 12.1 [expr {$s+0.115}] $yn
+    }
+
+    # M10 6/0.15 nf2, M6 1/0.15, M2 16/0.15 nf4
+    mos pfet $a [expr {$yp-3}] 3 $l 2 {{b 0 1}}
+    mos pfet $c [expr {$yp-1}] 1 $l 1 {{b 0 0}}
+    mos pfet $b [expr {$yp-4}] 4 $l 4 {{b 0 3}}
+    foreach s [list [sx $a $l 1] [sx $c $l 0] [sx $b $l 0] [sx $b $l 2] [sx $b $l 4]] {
+        p m1 [expr {$s-0.115}] $yp [expr {$s+0.115}] [expr {$H-0.5}]
+    }
 
     # output drains, m2 to the top edge
     set o0 [sx $a $l 0]
     set o2 [sx $a $l 2]
-    v1 $o0 2.5
-    v1 $o0 24.6
-    v1 $o2 24.6
-    p m2 [expr {$o0-0.14}] 2.5 [expr {$o0+0.14}] 26.1
-    p m2 $o0 24.47 $o2 24.73
+    v1 $o0 15.2
+    v1 $o0 $yd
+    v1 $o2 $yd
+    p m2 [expr {$o0-0.14}] 15.2               [expr {$o0+0.14}] $H
+    p m2 [expr {$o0-0.16}] [expr {$yd-0.13}]  [expr {$o2+0.16}] [expr {$yd+0.13}]
 
     # output gates
-    set g [expr {$a + 0.745}]
-    p m1 [expr {$a+0.17}] 4.22 [expr {$g+0.16}] 4.51
-    v1 $g 4.365
-    v1 $g 21.735
-    p m2 [expr {$g-0.14}] 4.365 [expr {$g+0.14}] 21.735
+    set g   [expr {$a + 0.745}]
+    set y9  [expr {$yn + 3.365}]
+    set y10 [expr {$yp - 3.365}]
+    p m1 [expr {$a+0.17}] [expr {$y9-0.145}] [expr {$g+0.16}] [expr {$y9+0.145}]
+    v1 $g $y9
+    v1 $g $y10
+    p m2 [expr {$g-0.14}] $y9 [expr {$g+0.14}] $y10
 
-    # M2 16/0.15 nf4, M1 8/0.15 nf2: main inverter
-    mos pfet $b 21.1 4 $l 4 {{b 0 3}}
-    mos nfet [expr {$b+0.44}] 1.0 4 $l 2 {{t 0 1}}
-    foreach j {0 2 4} {
-        set s [sx $b $l $j]
-        p m1 [expr {$s-0.115}] 25.1 [expr {$s+0.115}] 25.6
-    }
-    set s [sx $b $l 2]
-    p m1 [expr {$s-0.115}] 0.5 [expr {$s+0.115}] 1.0
-
-    # drains: a bar in each row, one m2 spine
-    foreach j {1 3} {
-        v1 [sx $b $l $j] 1.25
-        v1 [sx $b $l $j] 24.6
-    }
-    p m2 [expr {$s-0.14}] 1.25 [expr {$s+0.14}] 24.6
-    p m2 [expr {[sx $b $l 1]-0.16}] 1.12 [expr {$r+0.335}] 1.38
-    p m2 [expr {[sx $b $l 1]-0.16}] 24.47 [expr {[sx $c $l 1]+0.16}] 24.73
-
-    # gates, and the upper bar on to the resistor head
-    set i [expr {$X + 5.0}]
-    p m1 [expr {$b+1.33}] 5.22 [expr {$i+0.16}] 5.51
-    p m1 [expr {$b+1.77}] 20.59 [expr {$r+0.33}] 20.88
-    p m1 [expr {$r+0.02}] 20.59 [expr {$r+0.33}] 23.03
-    v1 $i 5.365
-    v1 $i 20.735
-    p m2 [expr {$i-0.14}] 5.365 [expr {$i+0.14}] 20.735
-
-    # M6 1/0.15, M5 0.5/0.15: latch leg
-    mos pfet $c 24.1 1   $l 1 {{b 0 0}}
-    mos nfet $c 1.0  0.5 $l 1 {{t 0 0}}
-    set s [sx $c $l 0]
-    p m1 [expr {$s-0.115}] 25.1 [expr {$s+0.115}] 25.6
-    p m1 [expr {$s-0.115}] 0.5  [expr {$s+0.115}] 1.0
-    v1 [sx $c $l 1] 1.25
-    v1 [sx $c $l 1] 24.6
+    # latch gates and drains
     set g [expr {$c + 0.365}]
-    v1 $g 1.865
-    v1 $g 23.735
-    p m2 [expr {$g-0.14}] 1.865 [expr {$g+0.14}] 23.735
+    set d [sx $c $l 1]
+    v1 $g [expr {$yn + 0.865}]
+    v1 $g [expr {$yp - 1.365}]
+    p m2 [expr {$g-0.14}] [expr {$yn+0.865}] [expr {$g+0.14}] [expr {$yp-1.365}]
+    v1 $d [expr {$yn + 0.25}]
+    v1 $d $yd
 
-    # resistor, gate node on the upper head
-    res xpres $r 3.11 19.84
-    v1 [expr {$r+0.175}] 1.25
+    # main gates onto the AP spine
+    p m1 [expr {$b+1.3}]  [expr {$y1-0.145}] [expr {$i+0.16}] [expr {$y1+0.145}]
+    p m1 [expr {$b+1.75}] [expr {$y2-0.145}] [expr {$i+0.16}] [expr {$y2+0.145}]
+    v1 $i $y1
+    v1 $i $y2
+
+    # main drains: bars at the row ends, one m2 spine
+    set s [sx $b $l 2]
+    v1 $s           [expr {$yn + 0.25}]
+    v1 [sx $b $l 1] $yd
+    v1 [sx $b $l 3] $yd
+    p m2 [expr {$d-0.16}] [expr {$yn+0.12}] [expr {$s+0.16}]   [expr {$yn+0.38}]
+    p m2 [expr {$s-0.14}] [expr {$yn+0.25}] [expr {$s+0.14}]   $yd
+    p m2 [expr {$d-0.16}] [expr {$yd-0.13}] [expr {$r+0.335}]  [expr {$yd+0.13}]
+
+    # resistor: gate node at the foot, drain node at the head
+    conv_res $r 0.2 19.84
+    v1 [expr {$r+0.175}] $yd
+
+    # internal node names
+    lbl A$side m2 $i 15.0
+    lbl B$side m2 $s 15.0
 }
 
 #-------------------------------------------------------------------------------
-# conv: AC-coupled differential to CMOS converter, 23.0 x 26.1
+# conv: AC-coupled differential to CMOS converter, 46.0 x 24.8
 #-------------------------------------------------------------------------------
 proc draw_conv {} {
-    # Notch the nwell around each resistor: netgen compares the resistor
-    # body, which must extract as VSS rather than as the well.
-    p nwell -0.2 25.4 23.2 26.3
-    p nwell -0.2 20.2 6.6  26.3
-    p nwell 11.3 20.2 18.1 26.3
+    set H  24.8
+    set rn 22.025
+    set rp 41.025
 
-    # Keep the taps 0.3 um tall so that their implants stay inside the
-    # cell rows, off the channel below.
-    tap p 0.7 0.13  22.3 0.43
-    tap n 0.7 25.67 22.3 25.97
-    p m1  0   0     23.0 0.5
-    p m1  0   25.6  23.0 26.1
+    # Notch the nwell at each resistor so that its body extracts on VSS.
+    p nwell -0.2                18.3 [expr {$rn-0.475}] [expr {$H+0.2}]
+    p nwell [expr {$rn+0.825}]  18.3 [expr {$rp-0.475}] [expr {$H+0.2}]
+    p nwell [expr {$rp+0.825}]  18.3 46.2               [expr {$H+0.2}]
 
-    # P and N halves
-    conv_half 0
-    conv_half 11.5
+    # Taps stay 0.3 um tall to hold their implants inside the rail band.
+    # They break at the resistor heads; the n-tap gap is the wider one, as
+    # the resistor's URPM grows to 1.27 um and must clear the tap nsdm.
+    set y1 [expr {$H-0.43}]
+    set y2 [expr {$H-0.13}]
+    tap p 0.7                   0.13 [expr {$rn-0.5}]   0.43
+    tap p [expr {$rn+0.85}]     0.13 [expr {$rp-0.5}]   0.43
+    tap p [expr {$rp+0.85}]     0.13 45.3               0.43
+    tap n 0.7                   $y1  [expr {$rn-0.825}] $y2
+    tap n [expr {$rn+1.175}]    $y1  [expr {$rp-0.825}] $y2
+    tap n [expr {$rp+1.175}]    $y1  45.3               $y2
+    p m1  0                     0    46.0               0.5
+    p m1  0                     [expr {$H-0.5}] 46.0    $H
+
+    # N and P halves
+    conv_half 4.5  $H N
+    conv_half 23.5 $H P
 
     # BP to the N-side latch gates
-    p m1 1.44 8.87 17.625 9.13
-    foreach x {1.6 3.625 17.465} { v1 $x 9.0 }
+    p m1 7.305 17.32 28.885 17.58
+    foreach x {7.465 25.1 28.725} { v1 $x 17.45 }
 
     # BN to the P-side latch gates
-    p m1 5.805 9.87 15.285 10.13
-    foreach x {5.965 13.1 15.125} { v1 $x 10.0 }
-
-    # The MIMs sit on a diagonal: capm.11 keeps unrelated m3 1.34 um from
-    # a capm, so two 10 um caps do not fit side by side in 23 um.
-    mim  0.9   2.2   10
-    mim  12.1  13.8  10
-    p m3 0.7   1.2   11.1  2.0
-    p m3 18.0  12.85 22.3  13.6
-
-    # The input stubs reach the plates through m2: the KLayout deck flags
-    # any narrow m3 that touches a plate wider than 3 um (m3.3ab).
-    p m3 4.0   0     4.6   0.8
-    p m2 2.56  0.46  4.44  0.74
-    p m2 2.56  0.46  2.84  1.55
-    v2   4.3   0.6
-    v2   2.7   1.55
-    p m3 18.4  0     19.0  0.8
-    p m2 18.56 0.46  19.74 0.74
-    p m2 19.46 0.46  19.74 13.15
-    v2   18.7  0.6
-    v2   19.6  13.15
-
-    # Top plates down to the gate spines; the m4 necks stay 3.2 um wide
-    # for the same reason (m4.5ab).
-    p m4 3.4   11.4  6.6   14.7
-    p m3 4.83  13.6  5.17  14.45
-    v2   5.0   13.8
-    v3   5.0   14.25
-    p m4 14.9  11.55 18.1  14.2
-    p m3 16.33 11.3  16.67 12.15
-    v2   16.5  11.5
-    v3   16.5  11.95
+    p m1 5.94  18.52 26.625 18.78
+    foreach x {6.1 9.725 26.465} { v1 $x 18.65 }
 
     # ports
-    pin INP  m3 4.0   0    4.6   0.3
-    pin INN  m3 18.4  0    19.0  0.3
-    pin OUTP m2 0.86  25.8 1.14  26.1
-    pin OUTN m2 12.36 25.8 12.64 26.1
-    pin VDD  m1 0     25.6 23.0  26.1
-    pin VSS  m1 0     0    23.0  0.5
+    pin INN  m4 15.8  0               16.2  0.3
+    pin INP  m4 34.8  0               35.2  0.3
+    pin OUTN m2 5.36  [expr {$H-0.3}] 5.64  $H
+    pin OUTP m2 24.36 [expr {$H-0.3}] 24.64 $H
+    pin VDD  m1 0     [expr {$H-0.5}] 46.0  $H
+    pin VSS  m1 0     0               46.0  0.5
 }
 
 #-------------------------------------------------------------------------------
@@ -392,7 +465,7 @@ proc draw_stage {} {
     strip_vias $xl 0.4 {1 3 13 15} 20.4
     hbus m2 15.84 [expr {[sx $xl 0.4 15]+0.16}] 20.4
     strip_vias $xl 0.4 {5 7 9 11} 21.8
-    hbus m2 [expr {[sx $xl 0.4 5]-0.16}] 30.16 21.8
+    hbus m2 [expr {[sx $xl 0.4 5]-0.16}] 35.16 21.8
     strip_vias $xl 0.4 [seq 0 16 2] 25.05
     hbus m2 [expr {[sx $xl 0.4 0]-0.16}] [expr {[sx $xl 0.4 16]+0.16}] 25.05
     foreach j {0 4 8 12 16} {
@@ -420,10 +493,10 @@ proc draw_stage {} {
     v3 16.0 20.4
     p m3 15.75 20.15 16.25 20.65
     p m4 15.8 20.4 16.2 52.6
-    v2 30.0 21.8
-    v3 30.0 21.8
-    p m3 29.75 21.55 30.25 22.05
-    p m4 29.8 21.8 30.2 52.6
+    v2 35.0 21.8
+    v3 35.0 21.8
+    p m3 34.75 21.55 35.25 22.05
+    p m4 34.8 21.8 35.2 52.6
 }
 
 #-------------------------------------------------------------------------------
@@ -784,32 +857,48 @@ proc draw_bias {} {
     pin TAIL_HOLD m2   119.8   0       120.2   0.3
 }
 
-#-------------------------------------------------------------------------------
-# ring bus, outputs and top cell
-#-------------------------------------------------------------------------------
-# ring bus: track i carries node i of O0P O0N O1P O1N O2P O2N O3P O3N
-proc track_y {ys i} { return [expr {$ys + 53.8 + $i}] }
+# Ring bus: one m3 track for each node, carrying it to the next stage's input.
+# P and N tracks alternate by stage, so that neighbours sit 45 degrees apart
+# rather than in antiphase, and every track is cut to the same length.
+set bus_nodes {O0P O1P O2P O3P O0N O1N O2N O3N}
+set bus_len   154.0
+set conv_h    24.8
+
+proc track_y {ys i} { return [expr {$ys + 54.0 + 1.6*$i}] }
+
+# trunk x of node OkP/OkN, input x of stage k's A and B gates
+proc trunk_x {node} {
+    set k [string index $node 1]
+    return [expr {46.0*$k + ([string index $node 2] eq "P" ? 35.0 : 16.0)}]
+}
+proc input_of {node} {
+    # stage k+1 takes OkP on A and OkN on B; stage 0 takes O3N on A and O3P on B
+    set k [string index $node 1]
+    set side [string index $node 2]
+    if {$k == 3} {
+        return [expr {$side eq "N" ? 1.8 : 44.2}]
+    }
+    return [expr {46.0*($k+1) + ($side eq "P" ? 1.8 : 44.2)}]
+}
 
 proc draw_ring_bus {ys} {
-    for {set i 0} {$i < 8} {incr i} {
-        set y [track_y $ys $i]
-        p m3 1.0 [expr {$y-0.15}] 183.0 [expr {$y+0.15}]
-    }
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {46.0*$k}]
-        # trunks: ON and OP of stage k
-        foreach {dx i} [list 16.0 [expr {2*$k+1}] 30.0 [expr {2*$k}]] {
-            set y [track_y $ys $i]
-            p m4 [expr {$x+$dx-0.2}] [expr {$ys+52.6}] [expr {$x+$dx+0.2}] $y
-            v3 [expr {$x+$dx}] $y
+    global bus_nodes bus_len
+    set i 0
+    foreach node $bus_nodes {
+        set y  [track_y $ys $i]
+        set xt [trunk_x $node]
+        set xi [input_of $node]
+        set x1 [expr {min($xt,$xi) - 0.5}]
+        set x2 [expr {$x1 + $bus_len}]
+        if {$x2 < max($xt,$xi) + 0.5} {
+            set x2 [expr {max($xt,$xi) + 0.5}]
+            set x1 [expr {$x2 - $bus_len}]
         }
-        # inputs: A and B gates of stage k
-        if {$k == 0} { set ia 7; set ib 6 } else { set ia [expr {2*$k-2}]; set ib [expr {2*$k-1}] }
-        foreach {dx i} [list 1.8 $ia 44.2 $ib] {
-            set y [track_y $ys $i]
-            p m2 [expr {$x+$dx-0.14}] [expr {$ys+52.6}] [expr {$x+$dx+0.14}] $y
-            v2 [expr {$x+$dx}] $y
-        }
+        p m3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+        v3 $xt $y
+        p m2 [expr {$xi-0.14}] [expr {$ys+52.6}] [expr {$xi+0.14}] $y
+        v2 $xi $y
+        incr i
     }
 }
 
@@ -821,45 +910,46 @@ proc place {cell x y} {
 #-------------------------------------------------------------------------------
 # converters and drivers over the ring bus
 #-------------------------------------------------------------------------------
-proc draw_outputs {ys} {
-    set yc [expr {$ys + 62.5}]
-    set yd [expr {$yc + 26.1}]
+proc draw_outputs {ys yc yd} {
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {46.0*$k}]
         place conv $x $yc
-        place conv [expr {$x+23.0}] $yc
-        place pbuf_drv $x $yd
-        place pbuf_drv [expr {$x+11.5}] $yd
-        # inputs: P to OkP, N to OkN, both converters
-        foreach {dx i} [list 4.3 [expr {2*$k}] 18.7 [expr {2*$k+1}] 27.3 [expr {2*$k}] 41.7 [expr {2*$k+1}]] {
-            set xs [expr {$x+$dx}]
-            set y [track_y $ys $i]
-            p m3 [expr {$xs-0.3}] [expr {$yc-0.6}] [expr {$xs+0.3}] $yc
-            v3 $xs [expr {$yc-0.4}]
-            p m4 [expr {$xs-0.2}] $y [expr {$xs+0.2}] [expr {$yc-0.4}]
-            v3 $xs $y
+        place pbuf_drv [expr {$x+4.5}] $yd
+        place pbuf_drv [expr {$x+23.5}] $yd
+        # node trunks straight up into the converter's inputs
+        foreach dx {16.0 35.0} {
+            p m4 [expr {$x+$dx-0.2}] [expr {$ys+52.6}] [expr {$x+$dx+0.2}] $yc
         }
     }
     # driver VSS line across the gaps
     p m1 0 [expr {$yd+13.6}] 184.0 [expr {$yd+14.1}]
-    # divider clock: OUTP of the second converter on stage 0
-    p m2 23.86 [expr {$yc+26.0}] 24.14 [expr {$yd+14.1}]
+
+    # divider clock: PH0's converter output, tap, one inverter
+    p nwell 37.0 [expr {$yd-0.2}] 40.0 [expr {$yd+7.2}]
+    set ym [inv_tap 38.0 [expr {$yd+3.2}] 2.0 [expr {$yd+9.0}] 1.0]
+    p m1 38.03 $yd 38.26 [expr {$yd+3.2}]
+    p m1 38.03 [expr {$yd+10.0}] 38.26 [expr {$yd+13.6}]
+    p m1 33.2 [expr {$ym-0.145}] 37.5 [expr {$ym+0.145}]
+    p m1 38.47 [expr {$yd+10.0}] 38.7 [expr {$yd+11.63}]
+    v1 38.585 [expr {$yd+11.5}]
+    p m2 38.445 [expr {$yd+11.5}] 38.725 [expr {$yd+14.1}]
 }
 
 #-------------------------------------------------------------------------------
 # vco: bias, stages, outputs, supply straps and pins
 #-------------------------------------------------------------------------------
 proc draw_vco {} {
-    set hb 27.0
-    set ys [expr {$hb - 0.5}]
-    set yc [expr {$ys + 62.5}]
-    set yd [expr {$yc + 26.1}]
+    global conv_h
+    set hb  27.0
+    set ys  [expr {$hb - 0.5}]
+    set yc  [expr {$ys + 66.8}]
+    set yd  [expr {$yc + $conv_h}]
     set top [expr {$yd + 14.1}]
 
     place ring_bias 0 0
     for {set k 0} {$k < 4} {incr k} { place ring_stage [expr {46.0*$k}] $ys }
     draw_ring_bus $ys
-    draw_outputs $ys
+    draw_outputs $ys $yc $yd
 
     # bias lines up into stage 0's tracks
     foreach {x dy} {2.0 1.135 2.8 11.765 3.6 19.435} {
@@ -869,41 +959,35 @@ proc draw_vco {} {
         v1 $x $y
     }
 
-    # VSS straps on m2, VDDR straps on m3, both sides
-    foreach {xs xr} {-3.6 -2.2 184.6 186.0} {
-        p m2 [expr {$xs+($xs>0 ? 1.4 : 0)}] 0 [expr {$xs+($xs>0 ? 2.4 : 1.0)}] $top
-    }
-    set vss_x {-3.1 186.5}
-    set vddr_x {-1.7 185.1}
+    # straps: VSS on m2 and VDDR on m3, both sides
+    foreach x {-3.1 186.5} { p m2 [expr {$x-0.5}] 0 [expr {$x+0.5}] $top }
+    foreach x {-1.7 185.1} { p m3 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$ys+26.9}] }
     foreach y [list [expr {$ys+0.25}] [expr {$ys+33.55}] [expr {$yc+0.25}] [expr {$yd+13.85}]] {
         p m1 -3.6 [expr {$y-0.25}] 187.0 [expr {$y+0.25}]
-        foreach x $vss_x { v1 $x $y }
-    }
-    foreach x $vddr_x {
-        p m3 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$ys+26.9}]
+        foreach x {-3.1 186.5} { v1 $x $y }
     }
     foreach y [list 0.25 [expr {$ys+26.65}]] {
         p m1 -2.2 [expr {$y-0.25}] 185.6 [expr {$y+0.25}]
-        foreach x $vddr_x { v1 $x $y; v2 $x $y }
+        foreach x {-1.7 185.1} { v1 $x $y; v2 $x $y }
     }
 
     # pins
-    pin VSS       m2 -3.6 0 -2.6 1.0
-    pin VDDR      m3 -2.2 0 -1.2 1.0
-    pin VDD       m1 -1.0 [expr {$yc+25.6}] 0 [expr {$yc+26.6}]
-    pin VCTRL     m2 59.8 0 60.2 0.4
-    pin IB_RING   m2 89.8 0 90.2 0.4
+    pin VSS       m2 -3.6  0 -2.6  1.0
+    pin VDDR      m3 -2.2  0 -1.2  1.0
+    pin VDD       m1 -1.0  [expr {$yd-0.5}] 0 $yd
+    pin VCTRL     m2 59.8  0 60.2  0.4
+    pin IB_RING   m2 89.8  0 90.2  0.4
     pin TAIL_HOLD m2 119.8 0 120.2 0.4
     foreach b {0 1 2 3} y {29.05 29.65 30.25 30.85} {
         pin B$b m1 0 [expr {$ys+$y-0.15}] 0.4 [expr {$ys+$y+0.15}]
     }
     for {set k 0} {$k < 4} {incr k} {
-        set x [expr {46.0*$k + 5.385}]
+        set x [expr {46.0*$k + 23.5 + 5.385}]
         pin PH$k m2 $x [expr {$top-0.3}] [expr {$x+0.28}] $top
-        set x [expr {46.0*$k + 11.5 + 5.385}]
+        set x [expr {46.0*$k + 4.5 + 5.385}]
         pin PH[expr {$k+4}] m2 $x [expr {$top-0.3}] [expr {$x+0.28}] $top
     }
-    pin DIVCLK m2 23.86 [expr {$top-0.3}] 24.14 $top
+    pin DIVCLK m2 38.445 [expr {$top-0.3}] 38.725 $top
 }
 
 #-------------------------------------------------------------------------------

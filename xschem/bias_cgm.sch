@@ -129,13 +129,14 @@ C {devices/lab_pin.sym} 2980 -650 0 0 {name=l73 lab=PC}
 C {devices/lab_pin.sym} 3020 -620 0 1 {name=l74 lab=IB_UGB}
 C {devices/lab_pin.sym} 3020 -650 0 1 {name=l75 lab=VDD}
 T {cascode} 3070 -675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -800 0 0 {name=MORING L=4 W=16 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -800 0 0 {name=MORING L=4 W=16 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -830 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 3580 -800 0 0 {name=l77 lab=PB}
 C {devices/lab_pin.sym} 3620 -770 0 1 {name=l78 lab=QRING}
 C {devices/lab_pin.sym} 3620 -800 0 1 {name=l79 lab=VDD}
-T {20 uA: 4 units, 256 um2 of gate against flicker (R8)} 3670 -825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -650 0 0 {name=MORINGC L=1 W=16 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {25 uA: 5 units, 320 um2 of gate against flicker (R8); 5, not 4, to
+keep the drawn ring over its band ceiling} 3670 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -650 0 0 {name=MORINGC L=1 W=16 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 -680 0 1 {name=l80 lab=QRING}
 C {devices/lab_pin.sym} 3580 -650 0 0 {name=l81 lab=PC}
 C {devices/lab_pin.sym} 3620 -620 0 1 {name=l82 lab=IB_RING}
