@@ -888,12 +888,9 @@ proc draw_ring_bus {ys} {
         set y  [track_y $ys $i]
         set xt [trunk_x $node]
         set xi [input_of $node]
-        set x1 [expr {min($xt,$xi) - 0.5}]
+        # the window holds both ends and stays inside 1..183
+        set x1 [expr {max(max($xt,$xi) + 0.5 - $bus_len, min(min($xt,$xi) - 0.5, 183.0 - $bus_len))}]
         set x2 [expr {$x1 + $bus_len}]
-        if {$x2 < max($xt,$xi) + 0.5} {
-            set x2 [expr {max($xt,$xi) + 0.5}]
-            set x1 [expr {$x2 - $bus_len}]
-        }
         p m3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
         v3 $xt $y
         p m2 [expr {$xi-0.14}] [expr {$ys+52.6}] [expr {$xi+0.14}] $y
