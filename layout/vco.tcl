@@ -204,10 +204,7 @@ proc draw_drv {} {
 }
 
 #-------------------------------------------------------------------------------
-# converter
-#-------------------------------------------------------------------------------
-#-------------------------------------------------------------------------------
-# resistor with heads that tuck under the rails
+# converter: resistor with heads that tuck under the rails
 #-------------------------------------------------------------------------------
 # As res, but y is the lower end of the foot. The heads may run under the
 # rails: their m1 stops 0.44 um short of the outer end to clear the rail m1.
@@ -857,7 +854,10 @@ proc draw_bias {} {
     pin TAIL_HOLD m2   119.8   0       120.2   0.3
 }
 
-# Ring bus: one m3 track for each node, carrying it to the next stage's input.
+#-------------------------------------------------------------------------------
+# ring bus
+#-------------------------------------------------------------------------------
+# One m3 track for each node, carrying it to the next stage's input.
 # P and N tracks alternate by stage, so that neighbours sit 45 degrees apart
 # rather than in antiphase, and every track is cut to the same length.
 set bus_nodes {O0P O1P O2P O3P O0N O1N O2N O3N}
