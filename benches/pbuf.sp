@@ -11,6 +11,9 @@
 * duty_comp_pct at T4; power_mw, half of VDD's power over 16 cycles (one path); cin_ff, the
 * converter's input capacitance from the in-phase part of INP's current (its fundamental over
 * 16 cycles).
+* The converter and drivers are their schematics here; drawn, they are judged inside vco (phases).
+.include $ROOT/build/xschem/conv.spice
+.include $ROOT/build/xschem/pbuf_drv.spice
 .include $ROOT/benches/lane_load.spice
 .param f=800e6 sw=0.7
 VDD vdd 0 {vdd}

@@ -111,7 +111,8 @@ def lane_figures(t, waves, vdd, start):
     err, worst = spacing_error(rises)
     duties = [duty(r, f) for r, f in zip(rises, falls)]
     return {"period": period(rises), "spacing_err": err, "worst_pair": worst,
-            "duty_min": min(duties), "duty_max": max(duties)}
+            "duty_min": min(duties), "duty_max": max(duties),
+            "pair_errors": spacings(rises) - period(rises) / 8, "duties": duties}
 
 
 def main():
@@ -130,6 +131,10 @@ def main():
     figure("spacing_worst_pair", lanes["worst_pair"])
     figure("duty_min_pct", lanes["duty_min"])
     figure("duty_max_pct", lanes["duty_max"])
+    # phase by phase, for the datasheet: pair k is PHk to PH(k+1), signed
+    for k in range(8):
+        figure(f"spacing_{k}_ps", lanes["pair_errors"][k] * 1e12)
+        figure(f"duty_{k}_pct", lanes["duties"][k])
 
     # the ring's own differential crossings, PH(k+4) from OkN - OkP
     diff = [w[f"v(xvco.o{k}p)"] - w[f"v(xvco.o{k}n)"] for k in range(4)]

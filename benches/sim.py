@@ -59,10 +59,11 @@ def vco_drawn():
 def inner(path):
     """A net inside the vco as the netlist names it: xvco.xring.t0 on the schematic is
     xvco.xring_t0 in the extracted cell."""
-    if not vco_drawn():
+    parts = path.split(".")
+    if not vco_drawn() or "xvco" not in parts:
         return path
-    top, _, rest = path.partition(".")
-    return f"{top}.{rest.replace('.', '_')}"
+    cut = parts.index("xvco") + 1
+    return ".".join(parts[:cut]) + "." + "_".join(parts[cut:])
 
 
 def ring_leaf():

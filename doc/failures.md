@@ -813,6 +813,40 @@ lock_us is the first of the 32 REF edges under 50 ps.
   ss_hot, ff_cold, CI run here of commit 52b7f83). Cause: the dividers' release on REF_D puts FB's
   first edge one divider latency after REF_D. Not fixed (`signoff/pending`, lock-close-error).
 
+## Drawn oscillator (configuration `vco`, bench `vco`)
+
+- **The first drawn cut ran at 0.65 of its schematic.** Bench `vco` (band 0 at the low trip) on
+  Magic's netlist of commit add0d7e gave 643.1 MHz at tt and 593.8 MHz at ss_hot against 800
+  (`signoff sim signoff/vco.toml vco`, run folders /work/scratch/sim/vco_tt and vco_ss). Cause,
+  from scratch decks here (band 0, VCTRL at the trip, an ideal 20 µA into IB_RING, folder
+  /work/scratch/qk): the schematic without wire loads ran at 1053.8 MHz at tt, and 50 and 100 fF
+  more on every node gave 838.8 and 689.7 MHz, so a node holds about 195 fF of its own and the
+  drawing added about 118 fF of equivalent load. The extraction put 108-115 fF on each ring node:
+  about 55 fF on the ring bus (eight m3 tracks 182 µm long at 1 µm pitch, each node beside its own
+  complement, 14.5 fF between them, which the antiphase doubles), two converters a node (the
+  schematic's divider and dummy converters cost 26 fF of equivalent load each: 1219 MHz without
+  them), and 3.0 fF from each converter's input MIM plate to the inverter's output BP lying under
+  it, which the inverter's gain multiplies.
+  Fix: the divider and dummy converters are gone; DIVCLK is taken from PH0's converter output
+  through a small tap inverter, and every converter output carries the same tap. The ring bus
+  holds only the eight stage inputs, its tracks alternate P and N by stage (neighbours 45° apart),
+  at 1.6 µm pitch and 154 µm each; the converter is redrawn 46 µm wide with its MIMs beside the
+  devices (INP to BP now 0.03 fF) and sits on the node trunks. Ring nodes now hold 76-79 fF, and
+  the scratch decks gave 894.4 MHz at tt and 801.9 MHz at ss_hot, no margin.
+- **The ring's current raised by a quarter for the band ceiling.** bias_cgm gives IB_RING 25 µA
+  (5 units, was 4), so the fixed tails carry 0.7 mA and the replica follows at a quarter. Scratch
+  decks: 978.5 MHz at tt (ring 4.23 mA, 7.6 mW) and 873.1 MHz at ss_hot; bench `vco` at ss_hot
+  876.3 MHz (run folder /work/scratch/sim/vco_ss3). The pump, filter and monitor currents are
+  unchanged; the loop's figures are those of the CI run on this netlist.
+- **Magic's netlist simulated three times slower than the schematic.** It holds every finger as
+  a transistor (821, of which 680 in parallel groups). `layout/merge_fingers.py` writes them as
+  206 devices with m and mult set to the count, which keeps the kit's mismatch scaling, and with
+  each group's junction areas summed on the right net: 978.447 against 978.454 MHz at tt, 18 s
+  against 55 s (scratch decks). Both configurations simulate the merged netlist (make extract).
+- **The ring bus ran out of the block.** The first window rule cut each track to its length from
+  its left end, so five tracks reached up to 100 µm past the right edge (seen in the layout plot).
+  Each window now holds both ends and stays within the block; area 25235 µm².
+
 ## CI
 
 - **The clean-clone CI run took 85.5 minutes against the 75-minute aim** (commit a424f58, 5127 s,
