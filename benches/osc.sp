@@ -20,6 +20,9 @@ IDIB vdd ib 0
 * oscillating state, from where Newton can run off to a spurious far solution of the 2.4 Mohm poly
 * resistor's model (V(VBNF) ~ 1e14 V); the shunts remove it and move no node by more than uV
 .option rshunt=1e12
+* and VBNF's guess: a supply step's operating point from the last run's state once ran off to
+* V(VBNF) = 10.2 V (extracted vco, ss_hot, VDD + 10 mV), the ring stuck at 10.7 mA
+.nodeset v(xvco.xring.vbnf)=0.7
 * truncation-error tolerance twice ngspice's 7, as the loop benches' band decks: about a fifth less
 * CPU, the ring 0.025 % slower (loaded ring, ff_cold, band 6); KLU, as they do
 .option trtol=14 klu

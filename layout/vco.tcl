@@ -811,7 +811,7 @@ proc draw_bias {} {
     p m2       59.8    0       60.2    6.495
 
     # RV: VDD at the bottom head, VS at the top
-    res ppres  72.0    3.0     4.04
+    res ppres  72.0    3.0     3.44
     p m1       72.02   0.5     72.33   0.92
     v1         72.175  8.12
     p m2       72.015  1.87    72.335  8.25

@@ -838,6 +838,19 @@ lock_us is the first of the 32 REF edges under 50 ps.
   decks: 978.5 MHz at tt (ring 4.23 mA, 7.6 mW) and 873.1 MHz at ss_hot; bench `vco` at ss_hot
   876.3 MHz (run folder /work/scratch/sim/vco_ss3). The pump, filter and monitor currents are
   unchanged; the loop's figures are those of the CI run on this netlist.
+- **The drawn ring's bands overlapped by 5.4 % at ss_hot.** Bench `osc` on the extracted vco with
+  IB_RING at 25 µA (`signoff sim osc --corner ss_hot`, run folder /work/scratch/sim/osc_ss2) gave
+  band ranges of 9.2-10.7 % of f between the trips and steps up to 9.2 % (band 3 to 4, where bit 2
+  replaces bits 0 and 1), so bands 3 and 4 overlapped by 3.4 MHz against 62.8. Cause: the larger
+  fixed tail left the VCTRL path a smaller share of the ring's current, so each band tunes less.
+  Fix: RV at 3.6 µm (was 4.2, about 3.9 kΩ) raises the VCTRL path's current and Kvco: 13.0 %
+  overlap, band_ceiling 893.1 MHz and band_floor 305.1 MHz at ss_hot (run folder
+  /work/scratch/sim/osc_ss3). The same run read supply_ratio 0.3275 (65.2 MHz/V before the
+  change, 0.4058), pending.
+- **The osc bench's supply step ran to a false operating point.** At ss_hot, VDD + 10 mV, the
+  operating point from the last run's state put V(VBNF) at 10.2 V and the ring at 10.7 mA, stuck,
+  which voided the whole run (run folder /work/scratch/sim/osc_ss). Fix: a .nodeset of 0.7 V on
+  VBNF in the osc and vco decks.
 - **Magic's netlist simulated three times slower than the schematic.** It holds every finger as
   a transistor (821, of which 680 in parallel groups). `layout/merge_fingers.py` writes them as
   206 devices with m and mult set to the count, which keeps the kit's mismatch scaling, and with
