@@ -11,7 +11,10 @@ analog block is a transistor circuit (xschem leaves, SPICE levels above); the ca
 SystemVerilog, closed around real-number models of the blocks in its own bench; a sampled-loop
 model in Python gives bandwidth, phase margin, step responses and a jitter estimate from the blocks
 measured at each corner, the ring's share from its impulse sensitivity function (charge kicks in
-the loaded ring, device noise at 16 points of its cycle). The layout and the logic's digital flow are not built yet.
+the loaded ring, device noise at 16 points of its cycle). The ring with its bias, the four
+converters and the eight phase-buffer drivers are drawn as one Magic cell, `vco`
+(`layout/vco.tcl`), and every bench that holds the oscillator simulates its extracted netlist
+(capacitance only); the logic's digital flow is not built yet.
 
 ```
  REF -+-> noc (phi1/phi2, early phases, REF_D = REF + t_d)
@@ -95,13 +98,16 @@ The jitter estimate misses mainly through the VCTRL to tail-current line and the
 line; the ring's own devices, taken through its impulse sensitivity, give about 5 ps. The phase
 noise by source at tt, N = 32, is `doc/plots/phase_noise_tt.png` (model, `signoff sim` on the
 merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic). The behavioural loop
-(`tests/behav_loop.sh`) locks in 3.8 us: `doc/plots/lock_behav.png` (behavioural).
+(`tests/behav_loop.sh`) locks in 3.8 us: `doc/plots/lock_behav.png` (behavioural). The drawn
+`vco` is `doc/plots/vco_layout.png` (layout, rendered by `layout/plot_layout.py` from
+`build/layout/vco.gds`).
 
 ## 3. Use
 
-Tools the project needs on the machine: ngspice, xschem, Icarus Verilog, Verilator, the SKY130
-kit under `$PDK_ROOT`, Python 3 with numpy (matplotlib for the plot scripts), and **`signoff`**,
-this machine's sign-off command.
+Tools the project needs on the machine: ngspice, xschem, Magic, Netgen, KLayout (its Python module,
+`$PYTHON_EXE`, for the layout plot), Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with numpy (matplotlib for the plot scripts), and **`signoff`**, this machine's sign-off
+command.
 `signoff run` prints a verdict as its last line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means every failure is on the pending list, `signoff/pending`.
 
@@ -115,8 +121,10 @@ The make targets are listed below.
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make crossings` | the bias, osc, noc, div, cp, sc_charge, pbuf and model benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
 | `make mismatch-path` | PH0's delay and duty by device for 1σ of each threshold on its path, `CORNER=tt` by default (`sweeps/mismatch.toml`, outside CI) |
+| `make layout` | the drawn `vco` (`layout/vco.tcl` in Magic): `build/layout/vco.gds` and its cells |
+| `make extract` | Magic's extraction of `vco` through `signoff extract`, its parallel fingers merged (`layout/merge_fingers.py`) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
-| `make test` | what CI runs: the measurement tests, the behavioural loop and `signoff run` |
+| `make test` | what CI runs: the measurement tests, the behavioural loop, and `signoff run` of `signoff/pll.toml` and `signoff/vco.toml` |
 
 `make test` is the test command that `.ci/run` calls.
 
@@ -124,7 +132,8 @@ The make targets are listed below.
 
 `xschem/` leaf schematics and symbols · `spice/` the levels above (`vco.spice`, `pll.spice`) ·
 `behav/` behavioural blocks with the same ports · `benches/` ngspice decks · `rtl/` the logic ·
-`rnm/` real-number models · `tb/` the logic's bench · `model/` the loop model (`pll.py`) · `benches/` also holds the command
+`rnm/` real-number models · `tb/` the logic's bench · `model/` the loop model (`pll.py`) · `layout/` the
+drawn `vco` (Magic Tcl), its finger merge and plot · `benches/` also holds the command
 benches (`run.py`) and their shared modules · `sweeps/` runs outside CI · `signoff/` the sign-off configuration, the locked
 limits and the pending list · `tests/` own tests and their cases · `doc/` block ports
 (`blocks.md`), the logic (`logic.md`), the review table (`design_review.rst`), failure notes
