@@ -96,6 +96,11 @@ VTH_N = "@m.xnoc.xm72.msky130_fd_pr__nfet_01v8[vth]"
 VTH_P = "@m.xnoc.xm71.msky130_fd_pr__pfet_01v8[vth]"
 
 
+class PathBroken(SystemExit):
+    """A stage inside a path has no crossing where the edge should pass it: the
+    edge reaches the path's end another way, and the path's noise is not known."""
+
+
 def tag(node):
     return node.replace(".", "_").replace("#", "")
 
@@ -184,9 +189,9 @@ def edge_deck(vdd):
 # ------------------------------------------------------------------------------
 # arithmetic
 # ------------------------------------------------------------------------------
-def crossing(t, v, level, edge, after, before, name, pick="last"):
+def crossing(t, v, level, edge, after, before, name, pick="last", missing=SystemExit):
     """Time and slew (V/s) of a crossing of level in the edge's direction
-    between after and before, the first or the last there."""
+    between after and before, the first or the last there; none raises missing."""
     above = v > level
     if edge == "rise":
         idx = np.nonzero(~above[:-1] & above[1:])[0]
@@ -196,7 +201,7 @@ def crossing(t, v, level, edge, after, before, name, pick="last"):
     at = t0 + (level - v[idx]) * (t1 - t0) / (v[idx + 1] - v[idx])
     inside = np.nonzero((at > after) & (at < before))[0]
     if inside.size == 0:
-        raise SystemExit(f"{name} has no {edge} crossing of {level:.3f} V between "
+        raise missing(f"{name} has no {edge} crossing of {level:.3f} V between "
                          f"{after * 1e9:.3f} and {before * 1e9:.3f} ns")
     k = inside[-1] if pick == "last" else inside[0]
     slew = abs(v[idx[k] + 1] - v[idx[k]]) / (t1[k] - t0[k])
@@ -231,7 +236,8 @@ def path_sigma(t, waves, stages, end_after, vdd, temp_k, caps, noise, vov):
         # A stage after a slow node can cross mid-rail a little before its
         # input does, so the search runs on past the later crossing.
         at, slew = crossing(t, waves[node], level, edge, before - SEARCH_BACK,
-                            before + SEARCH_AHD, node)
+                            before + SEARCH_AHD, node,
+                            missing=SystemExit if node == last else PathBroken)
         variance = node_noise(kind, caps.get(node, 0.0), vdd, temp_k,
                               vov[edge], noise.get(node))
         rows.append((path, node, math.sqrt(variance) / slew, at, slew))

@@ -12,7 +12,7 @@ import noise
 import pll
 from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
                     print_calibration)
-from edge_noise import measure_edge_noise
+from edge_noise import PathBroken, measure_edge_noise
 from ring_noise import measure_ring_noise
 from sim import Sim, beside, env, figure, note, signoff_n
 
@@ -108,7 +108,18 @@ def main():
     for site, (phase, h) in devices["isf"].items():
         figure(f"isf_{site}_rms", float(np.sqrt(np.mean(h ** 2))))
         figure(f"isf_{site}_dc", float(np.mean(h)))
-    edges = measure_edge_noise(sim, vdd)
+    # edge noise along the REF and FB paths as drawn; an edge that reaches the
+    # detector another way leaves the jitter without a figure (the row fails),
+    # and the loop's figures above stand
+    try:
+        edges = measure_edge_noise(sim, vdd)
+    except PathBroken as broken:
+        note(f"jitter_ps not estimated: {broken.code}; the edge reaches its path's end "
+             "another way, so the edge noise has no figure, and jitter_ps and its parts "
+             "are not printed")
+        figure("model_wall_min", (time.time() - started) / 60)
+        figure("model_cpu_min", Sim.cpu_s / 60)
+        return
     figure("edge_ref_ps", edges["ref_s"] * 1e12)
     figure("edge_fb_ps", edges["fb_s"] * 1e12)
 

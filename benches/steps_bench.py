@@ -12,7 +12,7 @@ import pll
 from blocks import calibrate, measure_noc, measure_release, print_calibration
 from settle import phase_errors
 from sim import (ROOT, Sim, beside, env, figure, header, note, read_raw, rising_edges,
-                 signoff_n)
+                 signoff_n, vco_drawn)
 
 # ------------------------------------------------------------------------------
 # steps and windows
@@ -79,8 +79,11 @@ def lane_deck(vdd):
     500 ohm; each driver on its own supply."""
     level = vdd / 2
     lo = 1.0 * vdd / 1.8
+    leaves = [f".include {ROOT}/build/xschem/{leaf}.spice" for leaf in ("conv", "pbuf_drv")] \
+        if vco_drawn() else []
     return "\n".join([
         header(vdd),
+        *leaves,
         f".include {ROOT}/benches/lane_load.spice",
         f".include {ROOT}/benches/{LANE}.spice",
         "Vdd  vdd  0 {vdd}",
@@ -103,12 +106,13 @@ def lane_deck(vdd):
         ".control",
         "set num_threads=1",
         "tran 5p 12n 0 5p",
+        "* the driver is two inverters: each PH edge follows MID's edge alike",
         f"meas tran mr when v(mida)={level} rise=4",
         f"meas tran mf when v(mida)={level} fall=4",
-        f"meas tran af when v(pha)={level} fall=4",
-        f"meas tran bf when v(phb)={level} fall=4",
-        f"meas tran ar when v(pha)={level} rise=5",
-        f"meas tran br when v(phb)={level} rise=5",
+        f"meas tran ar when v(pha)={level} rise=1 td=$&mr",
+        f"meas tran af when v(pha)={level} fall=1 td=$&mf",
+        f"meas tran br when v(phb)={level} rise=1 td=$&mr",
+        f"meas tran bf when v(phb)={level} fall=1 td=$&mf",
         "meas tran qa integ i(vdda) from=5n to=10n",
         "meas tran qb integ i(vddb) from=5n to=10n",
         "echo lane $&mr $&mf $&af $&bf $&ar $&br $&qa $&qb",
@@ -123,11 +127,11 @@ def lane_errors(log_text):
     if len(rows) != 1 or len(rows[0]) != 8:
         raise ValueError(f"{len(rows)} comparison lines of 8 values, not 1")
     mr, mf, af, bf, ar, br, qa, qb = (float(x) for x in rows[0])
-    if min(af - mr, ar - mf, bf - mr, br - mf) <= 0 or qa >= 0 or qb >= 0:
+    if min(ar - mr, af - mf, br - mr, bf - mf) <= 0 or qa >= 0 or qb >= 0:
         raise ValueError("a driver edge comes before its input, or a supply gives no charge")
-    delay = max(abs(bf - af) / (af - mr), abs(br - ar) / (ar - mf)) * 100
+    delay = max(abs(br - ar) / (ar - mr), abs(bf - af) / (af - mf)) * 100
     charge = abs(qb - qa) / abs(qa) * 100
-    return delay, charge, (af - mr + ar - mf) / 2, -qa / LANE_CYCLES
+    return delay, charge, (ar - mr + af - mf) / 2, -qa / LANE_CYCLES
 
 
 def lane_check(sim, vdd):

@@ -88,6 +88,23 @@ def exits(function, *args):
 check("a node with no crossing exits",
       exits(sigma, t, {"c1": rc_wave, "yu": flat}, path,
             {"c1": c_farad, "yu": c_gate}, {"c1": KT / c_farad}))
+# an inner stage the edge does not pass: the path's end is reached another way
+late = np.clip(VDD - ramp_slew * (t - 9 * tau), 0, VDD)
+try:
+    sigma(t, {"c1": rc_wave, "yu": ramp, "x": late},
+          [("noc", "x", "fall", "gate"), ("noc", "c1", "rise", "rc"), ("pfd", "yu", "fall", "gate")],
+          {"c1": c_farad, "yu": c_gate, "x": c_gate}, {"c1": KT / c_farad})
+    broken = False
+except edge_noise.PathBroken as stop:
+    broken = bool(stop.code) and "x has no fall crossing" in str(stop.code)
+check("an inner stage off the edge's path raises PathBroken", broken)
+try:
+    sigma(t, {"c1": rc_wave, "yu": flat}, path, {"c1": c_farad, "yu": c_gate},
+          {"c1": KT / c_farad})
+    end_kind = None
+except SystemExit as stop:
+    end_kind = type(stop)
+check("the path's end without a crossing is no PathBroken", end_kind is SystemExit)
 check("a missing waveform exits",
       exits(sigma, t, {"c1": rc_wave}, path, {"c1": c_farad, "yu": c_gate}, {"c1": KT / c_farad}))
 check("an RC node without its .noise figure exits",

@@ -554,24 +554,25 @@ for kind in ("phase", "frequency"):
 # ------------------------------------------------------------------------------
 # lumped lane load against the trunk
 # ------------------------------------------------------------------------------
-# MID edges at 1.0 and 1.6 ns; trunk's PH 0.7 ns later; lumped 2.0 % late on
-# the falling edge, 1.0 % early on the rising; charge 2.5 % more.
-lane_line = "lane 1.0e-9 1.6e-9 1.7e-9 1.714e-9 2.3e-9 2.293e-9 -1.6e-12 -1.64e-12"
+# MID rises at 1.0 ns and falls at 1.6 ns; the trunk's PH follows each 0.7 ns
+# later; lumped 2.0 % late on the falling edge, 1.0 % early on the rising;
+# charge 2.5 % more. Order: mr mf af bf ar br qa qb.
+lane_line = "lane 1.0e-9 1.6e-9 2.3e-9 2.314e-9 1.7e-9 1.693e-9 -1.6e-12 -1.64e-12"
 delay, charge, t_trunk, q_trunk = steps_bench.lane_errors("x\n" + lane_line + "\ny")
 check("lane delay error 2.0 % (worse edge)", abs(delay - 2.0) < 1e-6)
 check("lane charge error 2.5 %", abs(charge - 2.5) < 1e-6)
 check("trunk delay 0.7 ns, charge 0.4 pC a cycle",
       abs(t_trunk - 0.7e-9) < 1e-15 and abs(q_trunk - 0.4e-12) < 1e-18)
-swapped = "lane 1.0e-9 1.6e-9 1.7e-9 1.693e-9 2.3e-9 2.314e-9 -1.6e-12 -1.64e-12"
+swapped = "lane 1.0e-9 1.6e-9 2.3e-9 2.293e-9 1.7e-9 1.714e-9 -1.6e-12 -1.64e-12"
 check("lane delay error 2.0 % with the edges' errors the other way round",
       abs(steps_bench.lane_errors(swapped)[0] - 2.0) < 1e-6)
 check("no lane line fails", fails(steps_bench.lane_errors, "x\ny"))
 check("two lane lines fail", fails(steps_bench.lane_errors, lane_line + "\n" + lane_line))
 check("a garbled lane value fails",
-      fails(steps_bench.lane_errors, lane_line.replace("1.714e-9", "nan-ish")))
+      fails(steps_bench.lane_errors, lane_line.replace("2.314e-9", "nan-ish")))
 check("a short lane line fails", fails(steps_bench.lane_errors, lane_line.rsplit(" ", 1)[0]))
 check("PH before MID fails",
-      fails(steps_bench.lane_errors, "lane 1.8e-9 1.6e-9 1.7e-9 1.714e-9 2.3e-9 2.293e-9 "
+      fails(steps_bench.lane_errors, "lane 1.8e-9 1.6e-9 2.3e-9 2.314e-9 1.7e-9 1.693e-9 "
                                      "-1.6e-12 -1.64e-12"))
 check("no supply charge fails", fails(steps_bench.lane_errors, lane_line.replace("-1.6e-12", "0")))
 
