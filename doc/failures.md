@@ -742,6 +742,20 @@ lock_us is the first of the 32 REF edges under 50 ps.
   took 49.8-75.9 CPU minutes and 43-54 minutes beside the other two corners, so the bench runs in CI.
   A second run at ff_cold on commit 6a3f66c as committed (its pre-run shared) gave the same figures
   in 85.9 CPU minutes and 54 minutes: the machine's speed varies by about a fifth between runs.
+- **The lane check measured each driver edge from the wrong input edge.** The steps bench timed
+  PH's fall from MID's rise and PH's rise from MID's fall, by edge count; the driver is two
+  inverters, so each PH edge follows MID's like edge, and the old figures divided each error by
+  half a period plus the delay: the 0.67-0.82 % above were about a seventh of the true errors.
+  With the converter of attempt 2 the counts no longer lined up, and the clean-clone CI run of
+  commit 0bdadf6 stopped the steps bench at every corner ("a driver edge comes before its
+  input"). Fix: each PH edge is timed from the first like MID edge before it (meas td), and the
+  lane deck includes the converter and driver leaves, which the drawn vco no longer carries as
+  cells. The lumped pi then missed by 3.3-3.9 % (rise) and 4.3-5.7 % (fall) at the three corners;
+  with most of its capacitance behind a larger resistor (95 fF, 250 Ohm, 60 fF, was 129 fF,
+  45 Ohm, 26 fF) it reads -1.01, -0.69, -1.37 % (rise), +1.35, +1.28, +1.29 % (fall) and charge
+  -0.43, -0.57, -0.52 % at tt, ss_hot and ff_cold (scratch decks of the bench's lane deck, run
+  folder /work/scratch/lane, commit of this change). The lane inputs switch late, so the driver
+  sees less of them at its own crossing than their charge tells.
 - **At ff_cold, N = 24, the spur bench's -1 ns held run did not settle within 160 REF periods**
   (signoff sim spur at ff_cold, commit 2248276), so the bench exited and the row had no figure there,
   although the locked run had settled at -47.5 dBc. Cause: the ff_cold wander above. Fix: a held
