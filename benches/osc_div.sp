@@ -47,7 +47,8 @@ set num_threads=1
 save v(xvco.o0p) v(xvco.o0n) v(fb)
 let vdv = @vdd[dc]
 let vh = vdv/2
-* run 1: BAND 0, VCTRL = 0 (period ~0.7-0.8 ns); run 2: BAND 15, VCTRL = VDD (~3.1-4.0 ns), its window sized to 4.5 ns
+* run 1: BAND 0, VCTRL = 0 (period ~0.7-0.9 ns); run 2: BAND 15, VCTRL = VDD (3.2 ns at tt, slower
+* at ss_hot on the drawn ring, where 4.5 ns ran FB's 4th rise past the window), sized to 6.5 ns
 foreach run 1 2
   if $run eq 1
     alter vc dc = 0
@@ -62,7 +63,7 @@ foreach run 1 2
     alter vb1 dc = $&vdv
     alter vb2 dc = $&vdv
     alter vb3 dc = $&vdv
-    let tp = 4.5e-9
+    let tp = 6.5e-9
   end
   * start-up (~15 periods) and four FB periods
   let tstop = (15 + 4*32 + 4)*tp

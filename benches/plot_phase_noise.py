@@ -58,7 +58,7 @@ def main():
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     where = title.split(":")[0].replace("model estimate, ", "")
-    ax.set_title(f"Model estimate on sensitivities simulated on the schematic: {where}, "
+    ax.set_title(f"Model estimate on sensitivities simulated at transistor level: {where}, "
                  f"{f_out / 1e6:.0f} MHz",
                  fontsize=9)
     ax.grid(True, which="both", color="0.9")

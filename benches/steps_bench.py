@@ -318,7 +318,7 @@ def main():
         np.savetxt(os.path.join(sim.workdir, f"{kind}_step.txt"),
                    np.column_stack([np.arange(STEP_EDGES), x_transistor, x_model]),
                    fmt="%.6e", header=f"{kind} step at {corner}: REF edge, phase error less "
-                   f"the offset (s), schematic then model")
+                   f"the offset (s), transistors then model")
         figure(f"{tag}.first_error_ps", before[0] * 1e12)
         figure(f"{tag}.offset_ps", offset * 1e12)
         figure(f"{tag}.offset_spread_ps", np.ptp(before[-OFFSET_EDGES:]) * 1e12)
@@ -330,9 +330,10 @@ def main():
         figure(f"{tag}_err_pct", error)
         figure(f"{tag}.span_ns", t[-1] * 1e9)
         figure(f"{tag}.cpu_min", cpu[f"{kind}_step"] / 60)
-    note("phase_err_pct and freq_err_pct compare the schematic's whole transistor loop "
-         "(lane loads lumped, started from the settling run's VCTRL and VC1 as they are) "
-         "with the model over the 30 REF edges from the step")
+    source = "schematic, the vco extracted" if vco_drawn() else "schematic"
+    note(f"phase_err_pct and freq_err_pct compare the whole transistor loop ({source}; lane "
+         "loads lumped, started from the settling run's VCTRL and VC1 as they are) with the "
+         "model over the 30 REF edges from the step")
     figure("cpu_min", Sim.cpu_s / 60)
 
 

@@ -230,23 +230,27 @@ module pll_seq #(
     // -------------------------------------------------------------------------
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
-            cp_en      <= 1'b0;
-            vc_force   <= 1'b1;
-            trim_short <= 1'b0;
-            div_hold   <= 1'b0;
-            tail_hold  <= 1'b1;
+            cp_en        <= 1'b0;
+            vc_force     <= 1'b1;
+            trim_short   <= 1'b0;
+            div_hold     <= 1'b0;
+            tail_hold    <= 1'b1;
+            watchdog_ack <= 1'b0;
         end else begin
-            cp_en      <= (next == LOCK_WAIT) || (next == LOCKED);
-            vc_force   <= (next == BIAS_WAIT) || (next == PRECHARGE) || (next == BAND_SEARCH)
-                          || (next == FAILED);
-            trim_short <= (next == TRIM) || (next == CLOSE) || (next == REF_LOST) || (next == FB_LOST);
-            div_hold   <= (next == CLOSE);
-            tail_hold  <= (next == BIAS_WAIT);
+            cp_en        <= (next == LOCK_WAIT) || (next == LOCKED);
+            vc_force     <= (next == BIAS_WAIT) || (next == PRECHARGE) || (next == BAND_SEARCH)
+                            || (next == FAILED);
+            trim_short   <= (next == TRIM) || (next == CLOSE) || (next == REF_LOST)
+                            || (next == FB_LOST);
+            div_hold     <= (next == CLOSE);
+            tail_hold    <= (next == BIAS_WAIT);
+            // registered, so that no state change through REF_LOST's code glitches it
+            // into the /4 domain
+            watchdog_ack <= (next == REF_LOST);
         end
 
     assign search_run   = (state == BAND_SEARCH);
     assign trim_run     = (state == TRIM);
     assign apply        = (next == PRECHARGE || next == BIAS_WAIT) && (next != state || restarting);
-    assign watchdog_ack = (state == REF_LOST);
 
 endmodule

@@ -20,10 +20,10 @@ departure is listed at the end with its reason.
 - Ring phases: stage k (k = 0…3) has outputs `OkP OkN`; `O(k+1)P` lags `OkP` by one stage delay,
   T/8, and `O0P` is driven from `O3N`. The eight phases in 45° steps are
   `PH0..PH7 = O0P O1P O2P O3P O0N O1N O2N O3N`.
-- Wire loads: before a block is drawn its schematic carries wire-load capacitors, named `CWL*` and
-  commented as wire loads: 10 fF on each ring node, 5 fF on each converter output, and 1-5 fF on
-  the nets that set timing in `noc`, `pfd`, `tspc_div4` and `div678`, at about 0.1 fF per µm of
-  met1 over the net's estimated length.
+- Wire loads: a block not drawn carries wire-load capacitors in its schematic, named `CWL*` and
+  commented as wire loads: 1-5 fF on the nets that set timing in `noc`, `pfd`, `tspc_div4` and
+  `div678`, at about 0.1 fF per µm of met1 over the net's estimated length. The drawn `vco` (ring,
+  converters, drivers) has none: its benches simulate Magic's extracted netlist.
 
 ## Leaves (xschem schematics, netlisted to `build/xschem/NAME.spice`)
 
@@ -36,7 +36,7 @@ departure is listed at the end with its reason.
 | `sc_filter` | `VCTRL VC1 PH1 PH1B PH2 PH2B PH1E PH1EB PH2E PH2EB VC_FORCE TRIM_SHORT VCM VDD VSS` | C2 1 pF on VCTRL, Csc 1 pF, C1 20 pF on VC1 |
 | `vc_ref` | `VCM VDD VSS` | VC_MID = 0.85 V at 1.8 V |
 | `vc_mon` | `VCTRL IB_MON VC_LOW VC_HIGH VDD VSS` | VC_LOW below 0.60 V, VC_HIGH above 1.10 V, 20 mV hysteresis |
-| `ring` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` | four differential stages, symmetric loads, replica bias; TAIL_HOLD high ties the tail filter (VBNF) to IB_RING |
+| `ring` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD O0P O0N O1P O1N O2P O2N O3P O3N VDD VSS` (VDD is the ring's rail, VDDR inside `vco`) | four differential stages, symmetric loads, replica bias; TAIL_HOLD high ties the tail filter (VBNF) to IB_RING |
 | `conv` | `INP INN OUTP OUTN VDD VSS` | differential to CMOS, each input AC-coupled into an inverter held at its own trip point, the two sides tied by weak cross-coupled inverters; OUTP in phase with INP, OUTN with INN |
 | `pbuf_drv` | `IN PH VDD VSS` | the phase buffer's drivers into one lane trunk; PH in phase with IN |
 | `tspc_div4` | `CLK HOLD OUT VDD VSS` | TSPC ÷4; HOLD high holds OUT low, and OUT rises on the first CLK fall after HOLD falls |
@@ -46,14 +46,16 @@ departure is listed at the end with its reason.
 
 | subcircuit | file | ports |
 |---|---|---|
-| `phase_pair` | `spice/vco.spice` | `INP INN PH PHC VDD VSS`: `conv`, then a `pbuf_drv` on each output (PHk and PH(k+4)) |
-| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 … PH7 DIVCLK VDD VSS`: ring, four phase pairs, the DIVCLK converter on O0 (its OUTN unused) and dummy converters on O1, O2, O3, so that each stage drives two converters |
+| `phase_pair` | `spice/vco.spice` | `INP INN PH PHC TAP VDD VSS`: `conv`, then a `pbuf_drv` on each output (PHk and PH(k+4)), and a small tap inverter on each output so that all eight carry the same load |
+| `vco` | `spice/vco.spice` | `VCTRL B0 B1 B2 B3 IB_RING TAIL_HOLD PH0 … PH7 DIVCLK VDDR VDD VSS`: ring on its own rail VDDR, four phase pairs, DIVCLK from PH0's tap through one more inverter; drawn in `layout/vco.tcl` |
 | `pll_core` | `spice/pll.spice` | `REF ICP0 … ICP6 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT FB VC_LOW VC_HIGH VCTRL VC1 REF_D IB_RING DIV_HOLD HOLD VDD VSS`: bias, `noc`, `pfd`, `cp`, `sc_filter`, `vc_ref`, `vc_mon`, and the divider's release: DIV_HOLD (in, from the logic) retimed on REF_D by a `sky130_fd_sc_hd__dfxtp_1` to HOLD (out) |
-| `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT DIV_HOLD TAIL_HOLD PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS`: `pll_core`, `vco`, `tspc_div4` and `div678`, both dividers on `pll_core`'s HOLD |
+| `pll` | `spice/pll.spice` | `REF B0 … B3 ICP0 … ICP6 NSEL0 NSEL1 CP_EN FORCE_UP FORCE_DN VC_FORCE TRIM_SHORT DIV_HOLD TAIL_HOLD PH0 … PH7 FB VC_LOW VC_HIGH VCTRL VDD VSS`: `pll_core`, `vco` (VDDR tied to VDD), `tspc_div4` and `div678`, both dividers on `pll_core`'s HOLD |
 
 Inner nets that benches probe: `xpll.ref_d`, `xpll.vc1`, `xpll.up`, `xpll.dn`, `xpll.divclk`,
 `xpll.hold`; benches start the ring by `.ic` on `xvco.o0p` and `xvco.o0n` (`xpll.xvco.o0p`,
-`xpll.xvco.o0n` in the whole loop) and read the tail filter at `xvco.xring.vbnf`.
+`xpll.xvco.o0n` in the whole loop) and read the tail filter at `xvco.xring.vbnf`. In the
+extracted `vco` a net inside the ring is flat (`xvco.xring_vbnf`); `benches/sim.py` (`inner`)
+writes the name the netlist holds.
 
 TAIL_HOLD is driven by the logic: high through reset and BIAS_WAIT, while the ring starts, and low
 before the band search. Benches drive it through a kit inverter.
@@ -78,7 +80,8 @@ inverter driving 20 fF, on the lane supply VDDL of its own.
 ## Departures from the architecture's block table
 
 - `conv` is self-biased (no bias pin), so `bias_cgm` has no `IB_CONV` output. It gives both outputs
-  of a phase pair, so each ring stage drives two converters where the architecture counts three.
+  of a phase pair, so each ring stage drives one converter where the architecture counts three,
+  and DIVCLK comes from PH0's converter through a tap (no ninth converter, no dummies).
 - `cp` takes two bias inputs, `IB_CP` (the DAC's reference) and `IB_UGB` (the dummy branch's
   unity-gain buffer), where the architecture names one `IB`.
 - `vc_mon` takes `IB_MON` for its comparators.
