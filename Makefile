@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout extract lock lock-long spur-held steps crossings mismatch-path logic logic-check trim-target test behav signoff clean
+.PHONY: all netlist layout extract lock lock-long spur-held steps crossings mismatch-path logic logic-check flow trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -74,6 +74,10 @@ mismatch-path: netlist
 
 logic:
 	bash tb/run_logic.sh
+
+# the logic through ORFS, then its timing, DRC and LVS (flow/run.sh, about 12 minutes)
+flow:
+	signoff sim signoff/pll.toml flow
 
 # the trim's count target, from the tt measurements through the model (committed)
 trim-target:

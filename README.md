@@ -14,7 +14,8 @@ measured at each corner, the ring's share from its impulse sensitivity function 
 the loaded ring, device noise at 16 points of its cycle). The ring with its bias, the four
 converters and the eight phase-buffer drivers are drawn as one Magic cell, `vco`
 (`layout/vco.tcl`), and every bench that holds the oscillator simulates its extracted netlist
-(capacitance only); the logic's digital flow is not built yet.
+(capacitance only); the logic goes through OpenROAD-flow-scripts on sky130hd (`flow/`), judged by
+its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 
 ```
  REF -+-> noc (phi1/phi2, early phases, REF_D = REF + t_d)
@@ -63,7 +64,10 @@ The table gives the figures of the clean-clone CI run here of commit 7bdb080, th
 | Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same run) |
 | Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same run) |
 | Timing margins of the own benches (own rows noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | schematic, benches `noc`, `div`, `div_hold`, `osc_div` (same run) |
-| Flow rows of the logic | | | | | not built (`signoff/pending`) |
+| Setup slack of the logic, slow corner (ss, 100 C, 1.60 V) | at least 0 ns | 0.2204 | | | layout, bench `flow`: OpenSTA on the flow's final layout and SPEF, 5 % derate (`signoff sim` on branch h-flow) |
+| Hold slack of the logic, fast corner (ff, -40 C, 1.95 V) | at least 0 ns | 0.0875 | | | layout, bench `flow` (same run) |
+| DRC errors of the logic's layout | 0 | 0 | | | layout, bench `flow`: the detailed router's count and Magic's (same run) |
+| LVS mismatches of the logic's layout | 0 | 0 | | | layout, bench `flow`: Magic's extraction against the final netlist in Netgen (same run) |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
@@ -104,7 +108,8 @@ merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic
 
 ## 3. Use
 
-Tools the project needs on the machine: ngspice, xschem, Magic, Netgen, KLayout (its Python module,
+Tools the project needs on the machine: ngspice, xschem, Magic, Netgen, OpenROAD-flow-scripts under
+`$FLOW_HOME` with its Yosys (read_slang built in) and OpenROAD, KLayout (its Python module,
 `$PYTHON_EXE`, for the layout plot), Icarus Verilog, Verilator, the SKY130 kit under `$PDK_ROOT`,
 Python 3 with numpy (matplotlib for the plot scripts), and **`signoff`**, this machine's sign-off
 command.
@@ -124,6 +129,7 @@ The make targets are listed below.
 | `make layout` | the drawn `vco` (`layout/vco.tcl` in Magic): `build/layout/vco.gds` and its cells |
 | `make extract` | Magic's extraction of `vco` through `signoff extract`, its parallel fingers merged (`layout/merge_fingers.py`) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
+| `make flow` | the logic through OpenROAD-flow-scripts on sky130hd, then its timing, DRC and LVS (`flow/run.sh`, about 12 minutes on one core) |
 | `make test` | what CI runs: the measurement tests, the behavioural loop, and `signoff run` of `signoff/pll.toml` and `signoff/vco.toml` |
 
 `make test` is the test command that `.ci/run` calls.
@@ -132,7 +138,8 @@ The make targets are listed below.
 
 `xschem/` leaf schematics and symbols · `spice/` the levels above (`vco.spice`, `pll.spice`) ·
 `behav/` behavioural blocks with the same ports · `benches/` ngspice decks · `rtl/` the logic ·
-`rnm/` real-number models · `tb/` the logic's bench · `model/` the loop model (`pll.py`) · `layout/` the
+`rnm/` real-number models · `tb/` the logic's bench · `flow/` the logic's ORFS configuration, constraints
+and bench script · `model/` the loop model (`pll.py`) · `layout/` the
 drawn `vco` (Magic Tcl), its finger merge and plot · `benches/` also holds the command
 benches (`run.py`) and their shared modules · `sweeps/` runs outside CI · `signoff/` the sign-off configuration, the locked
 limits and the pending list · `tests/` own tests and their cases · `doc/` block ports
