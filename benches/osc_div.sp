@@ -47,8 +47,9 @@ set num_threads=1
 save v(xvco.o0p) v(xvco.o0n) v(fb)
 let vdv = @vdd[dc]
 let vh = vdv/2
-* run 1: BAND 0, VCTRL = 0 (period ~0.7-0.9 ns); run 2: BAND 15, VCTRL = VDD (3.2 ns at tt, slower
-* at ss_hot on the drawn ring, where 4.5 ns ran FB's 4th rise past the window), sized to 6.5 ns
+* run 1: BAND 0, VCTRL = 0 (0.9 ns at tt), its window sized to 1.3 ns; run 2: BAND 15, VCTRL = VDD
+* (3.2 ns at tt), sized to 6.5 ns. On the drawn ring at ss_hot, 0.8 and 4.5 ns ran FB's 4th rise
+* past the window's end.
 foreach run 1 2
   if $run eq 1
     alter vc dc = 0
@@ -56,7 +57,7 @@ foreach run 1 2
     alter vb1 dc = 0
     alter vb2 dc = 0
     alter vb3 dc = 0
-    let tp = 0.8e-9
+    let tp = 1.3e-9
   else
     alter vc dc = $&vdv
     alter vb0 dc = $&vdv

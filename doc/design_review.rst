@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings, L1-L3 in the drawn oscillator; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -315,6 +315,42 @@ case stands in ``signoff/pending``.
        caught), ``tests/edge_noise_test.py``; bench ``model`` (``signoff sim`` at N = 32 on the
        merge commit 00b519d, and CI); benches ``lock``, ``spur`` and ``steps`` in CI;
        ``signoff/pending`` (jitter, model).
+   * - L1
+     - The drawn ring runs slow: the first cut of ``vco`` gave 643.1 and 593.8 MHz at tt and
+       ss_hot against the 800 MHz band ceiling, its ring nodes holding 108-115 fF of wiring and
+       converter input.
+     - serious
+     - The divider and dummy converters go (DIVCLK from PH0's converter through a tap
+       inverter, the same tap on every converter output); the ring bus alternates P and N by
+       stage at 1.6 µm pitch; the converter is redrawn with its MIMs beside the devices;
+       IB_RING rises from 20 to 25 µA and RV falls from 4.2 to 3.6 µm for the bands' overlap
+       (``doc/failures.md``, "Drawn oscillator"). Supply sensitivity rose with RV and stays
+       unmet (``signoff/pending``).
+     - Configuration ``vco``: DRC (KLayout and Magic) clean, LVS match, band_ceiling_drawn
+       987.5, 892.8 and 1150.1 MHz at tt, ss_hot, ff_cold, and the layout fault ``ring_bus_paired`` (each node beside its
+       complement at 0.7 µm) caught by that row. In the clean-clone CI run here of commit
+       1f28a06, on the extracted vco: band_ceiling 986.8, 893.1, 1149.0 MHz, band_floor 334.3,
+       305.1, 398.1 MHz, overlap 41.7, 13.0, 57.5 % at tt, ss_hot, ff_cold.
+   * - L2
+     - Magic's netlist holds every finger as a transistor (821, 680 of them in parallel
+       groups), so each bench on the drawn block runs about three times as long as on the
+       schematic, beyond CI's time.
+     - moderate
+     - ``layout/merge_fingers.py`` writes each parallel group as one device with its count
+       (m and mult, which keep the kit's mismatch scaling) and its junction areas summed on the
+       right net: 206 devices.
+     - Scratch decks at tt: 978.447 against 978.454 MHz, 18 s against 55 s; both
+       configurations simulate the merged netlist (``make extract``); LVS is judged on Magic's
+       own extraction.
+   * - L3
+     - The spacing and duty rows must be judged on the drawn phase path, not on its schematic.
+     - serious
+     - Every bench that holds the oscillator simulates the extracted ``vco`` (capacitance
+       only). The spacing row stays unmet at 8.99 ps, as on the schematic (8.90), with its
+       three attempts named in ``signoff/pending``; duty is met.
+     - Bench ``phases`` in the clean-clone CI run here of commit 1f28a06 (30 samples at
+       ss_hot): spacing 8.99 ps mean + 3σ, duty 49.10 / 50.62 %; by phase in the datasheet,
+       section "Clock outputs".
 
 2. Lock bench
 =============

@@ -870,6 +870,13 @@ lock_us is the first of the 32 REF edges under 50 ps.
   206 devices with m and mult set to the count, which keeps the kit's mismatch scaling, and with
   each group's junction areas summed on the right net: 978.447 against 978.454 MHz at tt, 18 s
   against 55 s (scratch decks). Both configurations simulate the merged netlist (make extract).
+- **The divider check on the drawn ring ran out of its windows at ss_hot.** Bench `osc_div` sized
+  its two runs for periods of 0.8 and 4.5 ns; on the extracted vco at ss_hot band 0 at VCTRL = 0
+  runs at 964.8 MHz (1.04 ns), so FB's 4th rise came after the run's end, and the rows
+  div_ok_fast and div_ok_slow had no figure (clean-clone CI run here of commit 1f28a06). Fix:
+  windows for 1.3 and 6.5 ns periods. `signoff sim signoff/pll.toml osc_div` at the three corners
+  then gave div_ok_fast = div_ok_slow = 1, the ring at 1125.6/310.2, 964.8/283.8 and
+  1355.6/365.1 MHz (fast/slow) at tt, ss_hot and ff_cold (run folder /work/scratch/oscdiv_ss).
 - **The ring bus ran out of the block.** The first window rule cut each track to its length from
   its left end, so five tracks reached up to 100 µm past the right edge (seen in the layout plot).
   Each window now holds both ends and stays within the block; area 25235 µm².
