@@ -15,7 +15,7 @@ rc=$?
 end=$(date +%s)
 
 if [ $rc -ne 0 ]; then
-  echo "behav_loop: ngspice exited with $rc"; tail -20 out.log err.log; exit 1
+  echo "behav_loop: ngspice exited with $rc"; tail -n 20 out.log err.log; exit 1
 fi
 # any error or abort line from ngspice (the deck's own measurements are made not to fail)
 if grep -qiE '^ *error|error:|aborted|timestep too small|singular matrix' out.log err.log; then
