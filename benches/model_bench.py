@@ -89,6 +89,22 @@ def main():
                    header=f"{name}: phase error (s) at REF edges 0..{len(errors) - 1}, model")
     figure("phase_step_edge10_ps", pll.phase_step(loop)[10] * 1e12)
 
+    # edge noise along the REF and FB paths as drawn, ahead of the ring's noise:
+    # an edge that reaches the detector another way leaves the jitter without a
+    # figure (the row fails), the loop's figures above stand, and the rest is
+    # not run
+    try:
+        edges = measure_edge_noise(sim, vdd)
+    except PathBroken as broken:
+        note(f"jitter_ps not estimated: {broken.code}; the edge reaches its path's end "
+             "another way, so the edge noise has no figure, and jitter_ps and its parts "
+             "are not printed")
+        figure("model_wall_min", (time.time() - started) / 60)
+        figure("model_cpu_min", Sim.cpu_s / 60)
+        return
+    figure("edge_ref_ps", edges["ref_s"] * 1e12)
+    figure("edge_fb_ps", edges["fb_s"] * 1e12)
+
     # ring, its lines and the pump at the lock point
     ring = measure_ring(sim, vdd, band, v_lock)
     figure("ring_f_mhz", ring["f_0"] / 1e6)
@@ -108,20 +124,6 @@ def main():
     for site, (phase, h) in devices["isf"].items():
         figure(f"isf_{site}_rms", float(np.sqrt(np.mean(h ** 2))))
         figure(f"isf_{site}_dc", float(np.mean(h)))
-    # edge noise along the REF and FB paths as drawn; an edge that reaches the
-    # detector another way leaves the jitter without a figure (the row fails),
-    # and the loop's figures above stand
-    try:
-        edges = measure_edge_noise(sim, vdd)
-    except PathBroken as broken:
-        note(f"jitter_ps not estimated: {broken.code}; the edge reaches its path's end "
-             "another way, so the edge noise has no figure, and jitter_ps and its parts "
-             "are not printed")
-        figure("model_wall_min", (time.time() - started) / 60)
-        figure("model_cpu_min", Sim.cpu_s / 60)
-        return
-    figure("edge_ref_ps", edges["ref_s"] * 1e12)
-    figure("edge_fb_ps", edges["fb_s"] * 1e12)
 
     jitter, parts, spectra, cross = jitter_of(loop, ring, devices["devices"], caps, edges,
                                               vdd, temp_k, timing, pump_f, pump_psd, f_hz)

@@ -92,17 +92,113 @@ are printed by `benches/phase_table.py` from the runs' folders.
 
 | Phase | Spacing error, mean (ps) | 3σ (ps) | tt (ps) | Duty, mean (%) | 3σ (%) | tt (%) |
 |---|---|---|---|---|---|---|
-| PH0 | -1.75 | 9.21 | TT | 49.78 | 0.68 | TT |
-| PH1 | -0.72 | 8.04 | TT | 49.88 | 0.85 | TT |
-| PH2 | +0.70 | 6.90 | TT | 49.87 | 0.82 | TT |
-| PH3 | -0.49 | 6.40 | TT | 49.78 | 0.60 | TT |
-| PH4 | +1.80 | 7.75 | TT | 49.88 | 0.51 | TT |
-| PH5 | -0.29 | 5.67 | TT | 49.82 | 0.79 | TT |
-| PH6 | -1.28 | 7.57 | TT | 49.77 | 0.53 | TT |
-| PH7 | +2.06 | 7.43 | TT | 49.85 | 0.56 | TT |
+| PH0 | -1.75 | 9.21 | -2.10 | 49.78 | 0.68 | 49.89 |
+| PH1 | -0.72 | 8.04 | +0.28 | 49.88 | 0.85 | 49.98 |
+| PH2 | +0.70 | 6.90 | +0.37 | 49.87 | 0.82 | 49.91 |
+| PH3 | -0.49 | 6.40 | +0.46 | 49.78 | 0.60 | 49.80 |
+| PH4 | +1.80 | 7.75 | +1.31 | 49.88 | 0.51 | 49.83 |
+| PH5 | -0.29 | 5.67 | -0.87 | 49.82 | 0.79 | 49.76 |
+| PH6 | -1.28 | 7.57 | -0.72 | 49.77 | 0.53 | 49.82 |
+| PH7 | +2.06 | 7.43 | +1.23 | 49.85 | 0.56 | 49.85 |
 
 The specification's row takes the worst of the eight pairs in each sample: 4.62 ps mean and
 1.43 ps σ, 8.99 ps mean + 3σ against 8 ps, so the spacing row is not met (section 8). The duty
 rows are met: 49.10 % mean − 3σ of the lowest phase and 50.62 % mean + 3σ of the highest, against
 47 and 53 %. The ring's own nodes spread less (2.61 ps mean worst pair); the converters and
 drivers add the rest.
+
+## 6. Performance
+
+The table gives every row of the specification and the project's own rows at the three corners
+(tt: 1.80 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, passives high; ff_cold: ff, 1.89 V, -40 °C,
+passives low), from `signoff run signoff/pll.toml` in the clean-clone CI run here of commit
+3a198b3. Figures that involve the oscillator are simulated on the extracted `vco` with every
+other block a schematic with wire loads; signoff's table labels such a row "on the schematic"
+because the deck still holds schematics. Figures of the `model` bench are model estimates from
+blocks simulated at the corner.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Lowest band frequency | at most 600 MHz | 334.3 | 305.1 | 398.1 | bench `osc`, between the monitor's trip points |
+| Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | bench `osc` |
+| Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | bench `osc` |
+| Loop bandwidth after trim, N = 24/28/32 | 600-1000 kHz | 819.9/756.1/815.4 | 791.8/770.6/794.7 | 789.8/798.5/819.8 | model, bench `model` |
+| Phase margin after trim, N = 24/28/32 | at least 55° | 63.1/63.6/63.2 | 63.5/63.7/63.5 | 63.2/63.1/62.9 | model, bench `model` |
+| Integrated jitter, 10 kHz-12.5 MHz, N = 24/28/32 | at most 15 ps | 16.8/16.1/16.8 | 13.2/13.6/15.3 | 19.4/19.8/19.8 | model estimate, bench `model`; **not met** |
+| Phase spacing error, worst pair, mean + 3σ | at most 8 ps | | 8.99 | | bench `phases`, 30 samples; **not met** |
+| Lowest duty cycle, mean − 3σ | at least 47 % | | 49.10 | | bench `phases`, 30 samples |
+| Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | bench `phases`, 30 samples |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -74.1/-70.0/-71.8 | -72.5/-82.0/-65.1 | -58.3/-57.0/-59.7 | bench `spur` |
+| Lock, N = 32 | 1 | 1 | 1 | 1 | bench `lock`, settling and transistor runs |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | | | bench `lock`, transistor run |
+| Model against transistors, phase step | at most 20 % | 10.16 | 11.44 | 17.84 | bench `steps` |
+| Model against transistors, frequency step | at most 20 % | 13.67 | 13.66 | 19.99 | bench `steps` |
+| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.209 | 0.328 | 0.187 | bench `osc`; **not met** |
+| Net charge into VC1 a period (own row) | ±0.2 fC | 0.0078 | -0.0017 | 0.0215 | bench `sc_charge` |
+| UP against DN charge per ps (own row) | at most 5 % | 0.63 | 0.67 | 1.60 | bench `cp` |
+| Lumped lane load, driver delay (own row) | at most 2 % | 1.32 | 1.26 | 1.39 | bench `steps` |
+| Lumped lane load, supply charge (own row) | at most 2 % | 0.42 | 0.56 | 0.53 | bench `steps` |
+| Logic bench failures, scenarios | 0, at least 12 | 0, 21 | | | bench `logic` |
+| Logic setup slack, ss 100 °C 1.60 V | at least 0 ns | 0.332 | | | layout, bench `flow`, 5 % derate |
+| Logic hold slack, ff -40 °C 1.95 V | at least 0 ns | 0.085 | | | layout, bench `flow`, 5 % derate |
+| Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` (router and Magic DRC, Magic and Netgen LVS) |
+
+The drawn block alone (`signoff run signoff/vco.toml`, same CI run) has no DRC error in KLayout's
+deck or Magic's rules, matches its schematic in Netgen, and reaches 987.5, 892.8 and 1150.1 MHz
+in band 0 at the monitor's low trip at tt, ss_hot and ff_cold (row band_ceiling_drawn, at least
+800 MHz). Its area is 25235 µm².
+
+## 7. Power
+
+The whole PLL draws 14.90 mW at tt, locked at 800 MHz with all eight lane trunks loaded (bench
+`lock`, transistor run). The ring with its bias line takes 6.97 mW at its lock point (bench
+`model`, tt, N = 32), and the ring, converters and drivers with the lane trunks 14.5 mW in the
+tt run of bench `phases` (supply of the vco and the lane trunks, the lane inputs on their own
+supply). The other blocks' shares are not measured apart.
+
+## 8. Jitter budget
+
+The integrated jitter is a model estimate from sensitivities and device noise simulated at each
+corner: the ring's devices through its impulse sensitivity function (charge kicks in the loaded
+ring, thermal and flicker noise at 16 points of its cycle), the VCTRL, IB_RING and VBP lines from
+.noise at the bias point, the pump, the switched capacitor's kT/C, the REF and FB edges, the
+supply (0.3 µV/√Hz white, an assumption of the architecture) and the reference. The table gives
+each source's share at N = 32, in ps rms, from bench `model` in the same CI run; the shares add
+in power.
+
+| Source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| VCTRL line (V-to-I and tail) | 11.89 | 8.88 | 14.83 |
+| VBP line (replica bias) | 8.51 | 7.75 | 8.69 |
+| Supply | 5.24 | 7.88 | 6.69 |
+| Ring devices | 4.35 | 4.32 | 4.63 |
+| IB_RING line | 3.99 | 3.13 | 4.73 |
+| Switched capacitor | 1.84 | 1.48 | 2.08 |
+| Pump | 1.93 | 1.77 | 2.03 |
+| Edges (dividers, detector, clocks) | 0.45 | 0.67 | 0.31 |
+| Reference | 0.39 | 0.38 | 0.39 |
+| Total | 16.84 | 15.34 | 19.82 |
+
+The VCTRL line dominates: the V-to-I device's and the tail's flicker noise move the frequency
+directly. `doc/plots/phase_noise_tt.png` draws the phase noise by source at tt, N = 32 (model,
+on the schematic vco of the merge commit 00b519d).
+
+## 9. Layout
+
+The drawn `vco` (`layout/vco.tcl`) holds the ring, its bias and band bank, the four converters
+and the eight drivers in 25235 µm². The four stages are drawn alike in columns; the ring bus runs
+the eight stage outputs in the order O0P O1P O2P O3P O0N O1N O2N O3N at 1.6 µm pitch, so that
+no node lies beside its own complement; each driver's output leaves by a wire of the same
+length. `doc/plots/vco_layout.png` is the layout (rendered by `layout/plot_layout.py` from the
+GDS that `make layout` writes). The logic is placed and routed by `flow/run.sh` on sky130hd and
+is not yet placed beside the analog blocks.
+
+## 10. Not met
+
+Three rows of the specification are not met; each stands in `signoff/pending` with its best
+figure and three recorded attempts (`doc/failures.md`).
+
+- Jitter: 19.82 ps at ff_cold against 15 ps. The VCTRL line's flicker noise holds it.
+- Phase spacing: 8.99 ps against 8 ps. A path spreads by about 1.3 ps σ (converter, ring and
+  driver in about equal shares), and the worst of eight pairs is judged.
+- Supply sensitivity: 0.328 at ss_hot against 0.1. The ring's rail is VDD.
