@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 """Tuning curves of the ring, f against VCTRL for every band, from an osc run's raw numbers.
 
-    python3 benches/plot_tuning.py [RUN_DIR [PNG]]
+    python3 benches/plot_tuning.py [RUN_DIR [PNG [LABEL]]]
 
 RUN_DIR defaults to the tt run of `signoff sim signoff/pll.toml osc --corner tt`, PNG to
-doc/plots/tuning_tt.png.
+doc/plots/tuning_tt.png; LABEL (the corner and the netlist) goes into the title.
 """
 import os
 import sys
@@ -40,6 +40,7 @@ def read(path):
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else 'build/signoff/pll.sim.osc/spec/osc/tt'
     png = sys.argv[2] if len(sys.argv) > 2 else 'doc/plots/tuning_tt.png'
+    label = sys.argv[3] if len(sys.argv) > 3 else 'tt'
     f = read(os.path.join(run, 'osc_raw.txt'))
     fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
     ax.axhspan(600, 800, color='0.9', zorder=0, label='600-800 MHz')
@@ -55,7 +56,8 @@ def main():
     ax.set_xlabel('VCTRL (V)')
     ax.set_ylabel('f (MHz)')
     ax.set_xlim(0.53, 1.2)
-    ax.set_title('Ring tuning by band at tt (BAND 0 fastest); dotted: monitor trips', fontsize=9)
+    ax.set_title(f'Ring tuning by band (BAND 0 fastest), {label}\ndotted: monitor trips',
+                 fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(loc='upper right', fontsize=7)
     fig.tight_layout()

@@ -329,7 +329,7 @@ case stands in ``signoff/pending``.
      - Configuration ``vco``: DRC (KLayout and Magic) clean, LVS match, band_ceiling_drawn
        987.5, 892.8 and 1150.1 MHz at tt, ss_hot, ff_cold, and the layout fault ``ring_bus_paired`` (each node beside its
        complement at 0.7 µm) caught by that row. In the clean-clone CI run here of commit
-       1f28a06, on the extracted vco: band_ceiling 986.8, 893.1, 1149.0 MHz, band_floor 334.3,
+       d36fb6c, on the extracted vco: band_ceiling 986.8, 893.1, 1149.0 MHz, band_floor 334.3,
        305.1, 398.1 MHz, overlap 41.7, 13.0, 57.5 % at tt, ss_hot, ff_cold.
    * - L2
      - Magic's netlist holds every finger as a transistor (821, 680 of them in parallel
@@ -348,7 +348,7 @@ case stands in ``signoff/pending``.
      - Every bench that holds the oscillator simulates the extracted ``vco`` (capacitance
        only). The spacing row stays unmet at 8.99 ps, as on the schematic (8.90), with its
        three attempts named in ``signoff/pending``; duty is met.
-     - Bench ``phases`` in the clean-clone CI run here of commit 1f28a06 (30 samples at
+     - Bench ``phases`` in the clean-clone CI run here of commit d36fb6c (30 samples at
        ss_hot): spacing 8.99 ps mean + 3σ, duty 49.10 / 50.62 %; by phase in the datasheet,
        section "Clock outputs".
 

@@ -33,77 +33,61 @@ its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/pll.toml BENCH --corner X` runs named beside
-them; every figure is from the schematics (no layout exists), and those of the `model` bench are
-model estimates from block measurements. A row not met, or not built, stands in `signoff/pending`
-with its reason. CI runs the whole `signoff run signoff/pll.toml` on every landing.
-
-The table gives the figures of the clean-clone CI run here of commit 7bdb080, the last one made
-(90.6 minutes, 550 CPU minutes; `doc/failures.md`, "CI").
+The table gives the figures of the clean-clone CI run here of commit d36fb6c (`signoff run
+signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"). Every bench that holds the
+oscillator simulates the extracted `vco` (capacitance only) with the other blocks as schematics
+with wire loads; the `model` bench's figures are model estimates from blocks simulated at the
+corner. A row not met stands in `signoff/pending` with its reason. `doc/datasheet.md` gives
+the same figures with the clock outputs phase by phase, power and the jitter budget by source.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 600 MHz | 397.1 | 359.4 | 491.7 | schematic, bench `osc`, between the monitor's trip points (CI run here of commit 7bdb080) |
-| Highest frequency of the bands | at least 800 MHz | 1077.6 | 998.7 | 1279.3 | schematic, bench `osc` (same run) |
-| Least overlap of adjacent bands | at least 10 % | 56.8 | 34.1 | 75.7 | schematic, bench `osc` (same run) |
-| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 812/789/792 | 790/804/796 | 814/790/784 | model, bench `model` (same run) |
-| Phase margin after trim | at least 55° | 63.3-63.5 | 63.5-63.6 | 63.1-63.3 | model, bench `model` (same run) |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 20.7-21.3 | 16.5-17.0 | 25.2-25.7 | model estimate, bench `model` (same run); **unmet** |
-| Lock (locked) | 1 | 1 | 1 | 1 | schematic, bench `lock`, both runs (same run); static offset -17.9, -3.9, -22.6 ps |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.75 | 13.21 | 17.12 | schematic, bench `lock`, transistor run (same run; the row holds at tt) |
-| Failed checks of the logic's bench | 0 | 0 | | | bench `logic` (same run) |
-| Scenarios of the logic's bench | at least 12 | 21 | | | bench `logic` (same run) |
-| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0097 | -0.0017 | 0.0216 | schematic, bench `sc_charge` (same run) |
-| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.22 | 0.003 | 2.41 | schematic, bench `cp` (same run) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -73.5/-72.7/-71.3 | -72.3/-69.1/-69.7 | -57.2/-56.3/-56.0 | schematic, bench `spur`, read once the last 32 edges hold the drift-bounded test (same run) |
-| Phase spacing error, mean + 3σ | at most 8 ps | | 48.2 | | schematic, bench `phases`, 30 samples (same run; mean 26.8, σ 7.1); **unmet** |
-| Lowest duty cycle, mean - 3σ | at least 47 % | | 44.0 | | schematic, bench `phases` (same run); **unmet** |
-| Highest duty cycle, mean + 3σ | at most 53 % | | 56.4 | | schematic, bench `phases` (same run); **unmet** |
-| Model against transistors, phase step | at most 20 % | 2.22 | 16.28 | 14.65 | schematic and model, bench `steps` (same run) |
-| Model against transistors, frequency step | at most 20 % | 7.40 | 13.77 | 13.10 | schematic and model, bench `steps` (same run) |
-| Lumped lane load against the trunk, driver delay (own row) | at most 2 % | 0.77 | 0.82 | 0.67 | schematic, bench `steps` (same run) |
-| Lumped lane load against the trunk, supply charge (own row) | at most 2 % | 0.20 | 0.40 | 0.28 | schematic, bench `steps` (same run) |
-| Timing margins of the own benches (own rows noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | schematic, benches `noc`, `div`, `div_hold`, `osc_div` (same run) |
-| Setup slack of the logic, slow corner (ss, 100 C, 1.60 V) | at least 0 ns | 0.2204 | | | layout, bench `flow`: OpenSTA on the flow's final layout and SPEF, 5 % derate (`signoff sim` on branch h-flow) |
-| Hold slack of the logic, fast corner (ff, -40 C, 1.95 V) | at least 0 ns | 0.0875 | | | layout, bench `flow` (same run) |
-| DRC errors of the logic's layout | 0 | 0 | | | layout, bench `flow`: the detailed router's count and Magic's (same run) |
-| LVS mismatches of the logic's layout | 0 | 0 | | | layout, bench `flow`: Magic's extraction against the final netlist in Netgen (same run) |
+| Lowest band frequency | at most 600 MHz | 334.3 | 305.1 | 398.1 | extracted vco, bench `osc`, between the monitor's trip points |
+| Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | extracted vco, bench `osc` |
+| Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` |
+| Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | extracted vco, bench `osc` |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 819.9/756.1/815.4 | 791.8/770.6/794.7 | 789.8/798.5/819.8 | model, bench `model` |
+| Phase margin after trim | at least 55° | 63.1-63.6 | 63.5-63.7 | 62.9-63.2 | model, bench `model` |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 16.1-16.8 | 13.2-15.3 | 19.4-19.8 | model estimate, bench `model`; **unmet** |
+| Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 9.5, 19.0, -2.6 ps |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | 13.61 | 17.49 | extracted vco, bench `lock`, transistor run (the row holds at tt) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -74.1/-70.0/-71.8 | -72.5/-82.0/-65.1 | -58.3/-57.0/-59.7 | bench `spur` (a phase integrator fitted to the extracted ring) |
+| Phase spacing error, mean + 3σ | at most 8 ps | | 8.99 | | extracted vco, bench `phases`, 30 samples; **unmet** |
+| Lowest duty cycle, mean - 3σ | at least 47 % | | 49.10 | | extracted vco, bench `phases` |
+| Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | extracted vco, bench `phases` |
+| Model against transistors, phase step | at most 20 % | 10.16 | 11.44 | 17.84 | extracted vco and model, bench `steps` |
+| Model against transistors, frequency step | at most 20 % | 13.67 | 13.66 | 19.99 | extracted vco and model, bench `steps` |
+| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.209 | 0.328 | 0.187 | extracted vco, bench `osc`; **unmet** |
+| Failed checks, scenarios of the logic's bench | 0, at least 12 | 0, 21 | | | bench `logic` |
+| Logic setup and hold slack (ss 100 °C 1.60 V; ff -40 °C 1.95 V) | at least 0 ns | 0.332, 0.085 | | | layout, bench `flow`, 5 % derate |
+| Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` |
+| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0078 | -0.0017 | 0.0215 | schematic, bench `sc_charge` |
+| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.63 | 0.67 | 1.60 | schematic, bench `cp` |
+| Lumped lane load against the trunk, delay and charge (own rows) | at most 2 % | 1.32, 0.42 | 1.26, 0.56 | 1.39, 0.53 | schematic converter and driver (their leaves), bench `steps` |
+| Timing margins of the own benches (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | benches `noc`, `div`, `div_hold`, `osc_div` |
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
-band measured on the loaded ring in the same bench; the sequencer, the FB counter and lock
-detection run as RTL through Icarus and close the loop through the dividers' release on REF_D. In
-the CI run here of commit 7bdb080 it closed 1.48-2.09 ns off FB (under the specification's 2 ns at
-tt and ff_cold, `signoff/pending`, lock-close-error) and settled within 5.7-6.5 us, where the run
-stops; a second settling run beside it, its ring 2 % fast, shows FB up to 5 ns ahead of REF_D in
-acquisition with no monitor trip. The transistor run starts every block and the lane loads from
-the settling run's voltages, 300 ps off the static offset, and shows 32 DIVCLK edges in every FB
-period and an error that returns to the offset within its 14 cycles. The figures of both runs at
-each corner are in `doc/design_review.rst`, section 2; the lock transient at tt is
-`doc/plots/lock_tt.png` (from `benches/plot_lock.py`, schematic, an earlier run). The whole
-transistor loop from its precharged start (`make lock-long`) locked at tt in 5.17 us after 1.58
-hours of CPU (`doc/failures.md`, before the release and the tail hold).
-
-The spur bench holds detector, pump, filter and non-overlap clocks in transistors around the
-same fitted phase integrator, and reads VCTRL's component at the reference once the last 32
-edges hold the drift-bounded test, at each N. The runs that hold the static error at ±1 ns (R1)
-are `make spur-held`, outside CI, at N = 32, the worst of the three N at every corner when all
-three ran them (`signoff/pending`, r1-spur-1ns). The phases bench runs the ring, its converters
-and phase buffers with the lane loads, tuned to 800 MHz in the run; the converters and drivers
-bring the lanes' inputs to 48.2 ps mean + 3σ (V1). The steps bench starts the whole transistor
-loop in lock from its own settling run's VCTRL and VC1 as they are, with the lane trunks lumped
-(within 0.82 % of the trunk's driver delay and supply charge at every corner), its band fitted
-on the same lumped lanes; the open ring at the fit's lock point ran -349, -426 and +88 ppm from
-N·fref at tt, ss_hot and ff_cold. A corner took 59.2, 48.2 and 73.5 CPU minutes at tt, ss_hot and
-ff_cold in that run, two thirds of it in the two whole-loop step runs. The spur and model
-benches fit their bands on the same lumped lanes, the lock bench on the lane trunks.
+band measured on the loaded extracted ring in the same bench; the sequencer, the FB counter and
+lock detection run as RTL through Icarus and close the loop through the dividers' release on
+REF_D. The transistor run starts every block and the lane loads from the settling run's
+voltages, 300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an
+error that returns towards the offset within its 14 cycles. The spur bench holds detector, pump,
+filter and non-overlap clocks in transistors around the same fitted integrator; its runs held at
+±1 ns (R1) are `make spur-held`, outside CI (`signoff/pending`, r1-spur-1ns). The steps bench
+starts the whole transistor loop in lock from its own settling run's VCTRL and VC1, with the
+lane trunks lumped (`benches/lane_lumped.spice`, checked against the trunk at every corner). The
+frequency step at ff_cold meets its row with 0.01 % to spare.
 
 The jitter estimate misses mainly through the VCTRL to tail-current line and the replica's VBP
-line; the ring's own devices, taken through its impulse sensitivity, give about 5 ps. The phase
-noise by source at tt, N = 32, is `doc/plots/phase_noise_tt.png` (model, `signoff sim` on the
-merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (schematic). The behavioural loop
-(`tests/behav_loop.sh`) locks in 3.8 us: `doc/plots/lock_behav.png` (behavioural). The drawn
-`vco` is `doc/plots/vco_layout.png` (layout, rendered by `layout/plot_layout.py` from
+line; the ring's own devices, taken through its impulse sensitivity, give about 4.5 ps. The
+phase noise by source at tt, N = 32, is `doc/plots/phase_noise_tt.png` (model, on the schematic
+vco of the merge commit 00b519d). Tuning curves at tt: `doc/plots/tuning_tt.png` (extracted vco,
+bench `osc` in the CI run above). The model's against the transistors' step responses at tt:
+`doc/plots/steps_tt.png` (extracted vco and model, bench `steps`, same run). The behavioural loop (`tests/behav_loop.sh`) locks in 2.31 us:
+`doc/plots/lock_behav.png` (behavioural, an earlier run). The lock transient at tt is
+`doc/plots/lock_tt.png` (schematic, an earlier run). The drawn `vco` is
+`doc/plots/vco_layout.png` (layout, rendered by `layout/plot_layout.py` from
 `build/layout/vco.gds`).
 
 ## 3. Use

@@ -86,9 +86,9 @@ Phase spacing and duty cycle are measured at the farthest lane input of each pha
 the extracted `vco` with the real lane trunks, tuned to 800 MHz in the run (bench `phases`). The
 table gives, for each phase, the error of its spacing to the next phase (PHk to PH(k+1), against
 T/8) and its duty cycle, as mean and 3σ of 30 mismatch samples at ss_hot, and the nominal run at
-tt. The samples come from the clean-clone CI run here of commit 1f28a06, the tt run from
-`signoff sim signoff/pll.toml phases --corner tt --samples 0` on the same netlist; both tables
-are printed by `benches/phase_table.py` from the runs' folders.
+tt. The samples come from the clean-clone CI run here of commit d36fb6c, the tt run from
+`signoff sim signoff/pll.toml phases --corner tt --samples 0` on commit 3a198b3 (the same
+netlists); both columns are printed by `benches/phase_table.py` from the runs' folders.
 
 | Phase | Spacing error, mean (ps) | 3σ (ps) | tt (ps) | Duty, mean (%) | 3σ (%) | tt (%) |
 |---|---|---|---|---|---|---|
@@ -96,13 +96,13 @@ are printed by `benches/phase_table.py` from the runs' folders.
 | PH1 | -0.72 | 8.04 | +0.28 | 49.88 | 0.85 | 49.98 |
 | PH2 | +0.70 | 6.90 | +0.37 | 49.87 | 0.82 | 49.91 |
 | PH3 | -0.49 | 6.40 | +0.46 | 49.78 | 0.60 | 49.80 |
-| PH4 | +1.80 | 7.75 | +1.31 | 49.88 | 0.51 | 49.83 |
+| PH4 | +1.80 | 7.75 | +1.31 | 49.88 | 0.51 | 49.82 |
 | PH5 | -0.29 | 5.67 | -0.87 | 49.82 | 0.79 | 49.76 |
 | PH6 | -1.28 | 7.57 | -0.72 | 49.77 | 0.53 | 49.82 |
 | PH7 | +2.06 | 7.43 | +1.23 | 49.85 | 0.56 | 49.85 |
 
 The specification's row takes the worst of the eight pairs in each sample: 4.62 ps mean and
-1.43 ps σ, 8.99 ps mean + 3σ against 8 ps, so the spacing row is not met (section 8). The duty
+1.46 ps σ, 8.99 ps mean + 3σ against 8 ps, so the spacing row is not met (section 10). The duty
 rows are met: 49.10 % mean − 3σ of the lowest phase and 50.62 % mean + 3σ of the highest, against
 47 and 53 %. The ring's own nodes spread less (2.61 ps mean worst pair); the converters and
 drivers add the rest.
@@ -112,7 +112,7 @@ drivers add the rest.
 The table gives every row of the specification and the project's own rows at the three corners
 (tt: 1.80 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, passives high; ff_cold: ff, 1.89 V, -40 °C,
 passives low), from `signoff run signoff/pll.toml` in the clean-clone CI run here of commit
-3a198b3. Figures that involve the oscillator are simulated on the extracted `vco` with every
+d36fb6c. Figures that involve the oscillator are simulated on the extracted `vco` with every
 other block a schematic with wire loads; signoff's table labels such a row "on the schematic"
 because the deck still holds schematics. Figures of the `model` bench are model estimates from
 blocks simulated at the corner.
@@ -142,6 +142,9 @@ blocks simulated at the corner.
 | Logic setup slack, ss 100 °C 1.60 V | at least 0 ns | 0.332 | | | layout, bench `flow`, 5 % derate |
 | Logic hold slack, ff -40 °C 1.95 V | at least 0 ns | 0.085 | | | layout, bench `flow`, 5 % derate |
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` (router and Magic DRC, Magic and Netgen LVS) |
+
+The tuning curves at tt are `doc/plots/tuning_tt.png` and the step responses at tt
+`doc/plots/steps_tt.png` (extracted vco, and the model, from the same CI run).
 
 The drawn block alone (`signoff run signoff/vco.toml`, same CI run) has no DRC error in KLayout's
 deck or Magic's rules, matches its schematic in Netgen, and reaches 987.5, 892.8 and 1150.1 MHz

@@ -1053,6 +1053,28 @@ lock_us is the first of the 32 REF edges under 50 ps.
   13.77 and 13.10 %, all within 20; the lock bench's transistor run at ff_cold corrected from
   297.7 to 92.3 ps off its offset (ratio 0.31 against the 0.5 allowed; 0.495 before the release
   and the honest starts).
+- **The first CI run on the drawn oscillator took 127.0 minutes and failed.** The clean-clone CI
+  run here of commit 1f28a06 (the extracted vco in every bench that holds the oscillator) took
+  127.0 minutes and 737 CPU minutes, over CI's 120: the spec group 101 minutes (the steps bench
+  at ff_cold started 44 minutes in and took 58), then the fault check 25.7 minutes, nearly all of
+  it REF_D's bypass rerunning the model bench nine times on its share of the cores. The model
+  bench had grown from 2.3-4.5 to 7.0-12.7 minutes a run with the ring's impulse sensitivity and
+  device noise. Scratch runs (a tt phases run, the flow bench, osc_div at three corners) shared
+  the machine in its last half hour. It failed on three counts: osc_div gave no figure at ss_hot
+  (its windows, above), the behavioural loop stopped on the kit transistors of the new divider
+  tap (the loop runs without the kit; `behav/kit_cells.spice` now holds level-1 stand-ins with
+  the kit's names, and the loop locks in 2.31 us), and its report of that failure called `tail`
+  with an option form that two files refuse. Fix for the time: the model bench measures the
+  edge noise before the ring's noise, so that under REF_D's bypass it stops after the loop's
+  figures (about 40 % of a run, from the fault's run folders' file times).
+- **The CI run on the drawn oscillator and the flow, within 120 minutes.** The clean-clone CI
+  run here of commit d36fb6c took 99.6 minutes and 668 CPU minutes: the pll spec group 86.0
+  minutes (the steps bench at ff_cold started 33 minutes in and ended the group), its fault
+  check 13.5 minutes (25.7 before the model bench's reorder), the vco configuration beside them.
+  Every check passed but the three rows pending after three attempts (jitter, spacing,
+  supply_sensitivity); SIGNOFF OPEN for pll, SIGNOFF PASS for vco; the flow bench 900 s wall.
+  It is still over the plan's 75 minutes (`signoff/pending`, ci-time). The commit after it
+  changes only documents, plots, the plot scripts and the pending list's reasons.
 
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
