@@ -48,24 +48,24 @@ build/extracted/vco_merged.spice: build/layout/vco.gds $(NETLISTS) spice/vco.spi
 # runs
 #-------------------------------------------------------------------------------
 # signoff's lock bench at tt: the settling run, then the transistor run
-lock: netlist
+lock: netlist extract
 	signoff sim signoff/pll.toml lock --corner tt
 
 # the spur held at +-1 ns of phase error, N = 32, at one corner
-spur-held: netlist
+spur-held: netlist extract
 	signoff sim sweeps/spur_held.toml spur_held --corner $(CORNER)
 
 # the whole transistor loop from its precharged start at tt (hours)
-lock-long: netlist
+lock-long: netlist extract
 	signoff sim sweeps/lock_long.toml lock_long --corner tt
 
 # model against transistors after REF steps, at one corner
-steps: netlist
+steps: netlist extract
 	signoff sim signoff/pll.toml steps --corner $(CORNER)
 
 # each block's bench at the ranges' crossings (outside CI)
 CROSSINGS := ss_cold_lowv,ff_hot_lowv,ss_hot_rclow,ff_cold_rchigh
-crossings: netlist
+crossings: netlist extract
 	signoff sim sweeps/crossings.toml bias osc noc div cp sc_charge pbuf model --corner $(CROSSINGS)
 
 # one phase path's delay and duty by device, 1 sigma of threshold each (outside CI)
