@@ -1250,6 +1250,15 @@ lock_us is the first of the 32 REF edges under 50 ps.
   now spreads by about 1.3 ps (converter 1.04, ring 0.69, driver 0.63 in the two tables above),
   and the next steps are a wider input nfet and driver, then resistive averaging of neighbouring
   phases. The first band guess of the loop benches (benches/bands.py) is refitted to these bands.
+- **The drawn ring at the crossings: the bands' overlap breaks.** `signoff sim
+  sweeps/crossings.toml osc` on the extracted vco (the sweep now simulates the drawn block as
+  the sign-off does; run folder /work/scratch/cross_osc, outside CI) gave, at ff, 125 °C,
+  1.71 V: floor 586.9 MHz, ceiling 1297.6 MHz, overlap 9.92 % against 10, IB_RING 40.3 µA; at
+  ss, 125 °C, 1.71 V with the passives low: floor 500.8 MHz, ceiling 1101.7 MHz, overlap -3.79 %
+  (a gap between two bands), IB_RING 42.9 µA. The bias current follows the bias resistor, so low
+  passives nearly double the ring's current; each band then tunes a smaller share of its
+  frequency. Not mended (`signoff/pending`, crossing-drawn-overlap). The two cold crossings had
+  not finished when this was recorded.
 
 ## Jitter by the impulse sensitivity (bench `model`)
 
