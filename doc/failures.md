@@ -1074,7 +1074,25 @@ lock_us is the first of the 32 REF edges under 50 ps.
   Every check passed but the three rows pending after three attempts (jitter, spacing,
   supply_sensitivity); SIGNOFF OPEN for pll, SIGNOFF PASS for vco; the flow bench 900 s wall.
   It is still over the plan's 75 minutes (`signoff/pending`, ci-time). The commit after it
-  changes only documents, plots, the plot scripts and the pending list's reasons.
+  changes only documents, plots, the plot scripts and the pending list's reasons. Each bench's
+  runs started and took the wall minutes below (minutes after the clone, from the run folders'
+  file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | osc | 0, 15 | 0, 13 | 0, 19 |
+  | model, N = 24/28/32 | 0, 10/8/8 | 0-8, 10/8/5 | 8-10, 9/8/8 |
+  | phases, 30 samples | | 10-22, 1-3 each | |
+  | spur, N = 24/28/32 | 22-23, 6/6/6 | 23-24, 7/7/6 | 24-29, 10/8/12 |
+  | lock | 29, 42 | 29, 40 | 30, 47 |
+  | steps | 30, 49 | 31, 46 | 33, 52 |
+  | logic, flow | 34, 1; 36, 16 | | |
+  | sc_charge | 41, 2 | 44, 1 | 46, 1 |
+  | cp | 47, 2 | 50, 2 | 52, 3 |
+  | noc | 52, 0 | 53, 1 | 54, 0 |
+  | div | 55, 5 | 55, 5 | 61, 5 |
+  | div_hold | 61, 2 | 63, 2 | 66, 2 |
+  | osc_div | 67, 6 | 69, 5 | 70, 8 |
 
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
