@@ -35,6 +35,7 @@ def read(path):
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else RUN
     png = sys.argv[2] if len(sys.argv) > 2 else PNG
+    label = sys.argv[3] if len(sys.argv) > 3 else ""
     title, names, data = read(os.path.join(run, "phase_noise.txt"))
     f_hz = data[:, 0]
 
@@ -59,7 +60,7 @@ def main():
     ax.set_ylabel("L(f) (dBc/Hz)")
     where = title.split(":")[0].replace("model estimate, ", "")
     ax.set_title(f"Model estimate on sensitivities simulated at transistor level: {where}, "
-                 f"{f_out / 1e6:.0f} MHz",
+                 f"{f_out / 1e6:.0f} MHz" + (f"\n{label}" if label else ""),
                  fontsize=9)
     ax.grid(True, which="both", color="0.9")
     ax.legend(fontsize=8, title="rms jitter, 10 kHz-12.5 MHz", title_fontsize=8)

@@ -184,7 +184,12 @@ case stands in ``signoff/pending``.
        hold closed from 60 ns, when the start's kick on IB_RING has decayed to about 0.07 % of f.
      - Scratch run at tt, band 3 at VC_MID, hold closed: 807.3 MHz read from 6 ns, 805.5 from
        50 ns, 804.7 from 150 ns and from 370 ns; with the hold opened at 20 ns it still read
-       806.5 at 370 ns. Bench ``osc`` (vkick figures) at three corners; rows W6 below.
+       806.5 at 370 ns. Bench ``osc`` (vkick figures) at three corners; rows W6 below. The
+       osc bench's VCTRL steps between levels still kick VBNF by up to 0.54, 0.65 and 0.52 mV
+       at tt, ss_hot and ff_cold, so its upper levels read 0.20-0.28 % fast (branch h-start,
+       commit a09b0a0, not merged). A band's low end is read at its upper level, so the error
+       raises the floor and narrows each overlap: band_floor and band_overlap read on the safe
+       side, by about 0.3 % and one point (13.01 % at ss_hot in the CI run of commit d36fb6c).
    * - W1
      - The phase path's spread comes from the converter's mirrors and slow node, not its pair:
        58.0 ps mean + 3σ against 8 at ss_hot.
@@ -261,12 +266,13 @@ case stands in ``signoff/pending``.
        18-26 MHz), so a period's charge hung on the pulses before it; its Miller capacitor goes
        from 0.5 to 2 pF (1.5, 0.7, 2.2 dB). Bench ``cp`` measures charge against pulse width
        through the ``pfd`` (-1 to +1 ns, 100 ps steps) with ``benches/cp_post.py``. The model
-       carries both slopes and its step responses use the slope of the pulse that acts; the
-       loop benches do not feed it measured slopes yet (open).
+       carries both slopes; the loop benches give it the DC current at the lock VCTRL, which
+       the measured slopes match within 0.4 % at tt and ss_hot and 2.3 % (DN) at ff_cold,
+       inside the ±5 % that the fc budget allows the pump.
      - Bench ``cp`` (``signoff sim`` at each corner, branch commit 159d014): UP/DN 0.010213 /
        0.010238, 0.010214 / 0.010223, 0.010261 / 0.010018 fC/ps, 0.24, 0.09, 2.40 % apart (own
        row ``cp_slope_match``, 5 %); the scratch figures 0.0068 / 0.0117 did not reproduce there.
-       ``model/test_pll.py`` (PulseSlopes). ``signoff/pending`` (cp-up-dn-gain). Bench
+       ``model/test_pll.py`` (PulseSlopes). Bench
        ``steps``, the third attempt at settle_freq (clean-clone CI run here of commit 52b7f83):
        frequency step 4.28, 9.05, 6.48 % at tt, ss_hot, ff_cold against 19.3, 11.0, 29.2 %
        before; 7.40, 13.77, 13.10 % in the clean-clone CI run here of commit 7bdb080.

@@ -144,7 +144,10 @@ blocks simulated at the corner.
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` (router and Magic DRC, Magic and Netgen LVS) |
 
 The tuning curves at tt are `doc/plots/tuning_tt.png` and the step responses at tt
-`doc/plots/steps_tt.png` (extracted vco, and the model, from the same CI run).
+`doc/plots/steps_tt.png` (extracted vco, and the model, from the same CI run). The lock
+transient at tt is `doc/plots/lock_tt.png` (bench `lock`, same run): the settling run with the
+behavioural ring and dividers from VC_MID, then the transistor run on the extracted vco from
+300 ps off the settled offset.
 
 The drawn block alone (`signoff run signoff/vco.toml`, same CI run) has no DRC error in KLayout's
 deck or Magic's rules, matches its schematic in Netgen, and reaches 987.5, 892.8 and 1150.1 MHz
@@ -184,7 +187,7 @@ in power.
 
 The VCTRL line dominates: the V-to-I device's and the tail's flicker noise move the frequency
 directly. `doc/plots/phase_noise_tt.png` draws the phase noise by source at tt, N = 32 (model,
-on the schematic vco of the merge commit 00b519d).
+on the extracted vco, bench `model` in the CI run of commit d36fb6c).
 
 ## 9. Layout
 
