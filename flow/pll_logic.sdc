@@ -54,10 +54,11 @@ set_output_delay -clock fb -min 0.0 [get_ports {nsel[*]}]
 # ------------------------------------------------------------------------------
 # crossings
 # ------------------------------------------------------------------------------
-# Each crossing below ends on a synchroniser's first stage, or on logic that
-# accepts a one-cycle-late sample. Its path is bounded without clock latency,
-# so that bits of a bus arrive within a fraction of the receiving period, and
-# hold is not checked between asynchronous clocks.
+# Each crossing below ends on a synchroniser's first stage, on a reset
+# synchroniser, or on a port that the analog blocks take without a clock. Its
+# path is bounded without clock latency, so that bits of a bus arrive within a
+# fraction of the receiving period, and hold is not checked between
+# asynchronous clocks.
 set crossing_ns 3.0
 
 # FB count in Gray code to REF: one bit changes an FB edge, and a bus skew of
@@ -76,21 +77,19 @@ set div4_first [get_pins {watchdog.ref_meta*/D watchdog.ack_meta*/D watchdog.nse
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to $div4_first $crossing_ns
 set_false_path -hold                -from [get_clocks clk_ref] -to $div4_first
 
-# Trip into REF: its synchroniser (trip_pipe) in the sequencer, and on purpose
-# without one to CP_EN and TRIM_SHORT, so that a trip acts without REF. It also
-# reaches the lock detector through loop_closed, and STATUS's read-back,
-# unsynchronised; trip holds for three REF edges at least, so a late sample
-# there is cleared or read again an edge later, and a quarter of the REF
-# period bounds those paths. At the ports the bound adds the 30 % outside, as
-# it counts to the far end.
-set trip_ns     [expr {0.25 * $ref_period}]
+# Trip into REF: its synchroniser (trip_pipe) in the sequencer, which STATUS
+# also reads, and the lock detector's clear through lock_reset, which asserts
+# at once and is released on REF. It reaches CP_EN and TRIM_SHORT without a
+# synchroniser on purpose, so that a trip acts without REF. At those ports the
+# bound adds the 30 % outside, as it counts to the far end.
 set trip_launch [get_cells {watchdog.trip*}]
-set trip_first  [get_pins {sequencer.trip_pipe[0]*/D}]
-set_max_delay -ignore_clock_latency -from $trip_launch -to [get_clocks clk_ref] $trip_ns
+set trip_first  [get_pins {sequencer.trip_pipe[0]*/D lock_reset.*/RESET_B}]
+set trip_ports  [get_ports {cp_en trim_short}]
 set_max_delay -ignore_clock_latency -from $trip_launch -to $trip_first $crossing_ns
-set_max_delay -ignore_clock_latency -from $trip_launch -to $ref_outputs \
-    [expr {0.3 * $ref_period + $trip_ns}]
-set_false_path -hold                -from $trip_launch -to [get_clocks clk_ref]
+set_max_delay -ignore_clock_latency -from $trip_launch -to $trip_ports \
+    [expr {0.3 * $ref_period + $crossing_ns}]
+set_false_path -hold                -from $trip_launch -to $trip_first
+set_false_path -hold                -from $trip_launch -to $trip_ports
 
 # VC_LOW and VC_HIGH from the monitor's comparators, and rst_n, asynchronous:
 # the comparators have synchronisers in the sequencer, and rst_n asserts at

@@ -65,6 +65,7 @@ module close_cosim (
         .tail_hold         (tail_hold),
         .apply             (),
         .watchdog_ack      (),
+        .trip_seen         (),
         .band              (),
         .code              (),
         .calibration_fail  (),
@@ -75,6 +76,7 @@ module close_cosim (
     lock_detect #(.CW(CW)) detect (
         .clk_ref     (ref_clock),
         .rst_n       (rst_n),
+        .clear_n     (rst_n),
         .fb_seen     (fb_seen),
         .loop_closed (cp_en && !vc_force && !trim_short),
         .locked      (lock_seen)

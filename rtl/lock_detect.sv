@@ -12,6 +12,7 @@ module lock_detect #(
 ) (
     input  logic          clk_ref,
     input  logic          rst_n,
+    input  logic          clear_n,    // reset or REF lost, released on REF
     input  logic [CW-1:0] fb_seen,    // FB edges, REF domain
     input  logic          loop_closed, // CP_EN and not VC_FORCE, TRIM_SHORT
     output logic          locked
@@ -46,8 +47,8 @@ module lock_detect #(
     // -------------------------------------------------------------------------
     logic [2:0] good_run, bad_run;
 
-    always_ff @(posedge clk_ref or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge clear_n)
+        if (!clear_n) begin
             good_run <= '0;
             bad_run  <= '0;
             locked   <= 1'b0;

@@ -61,7 +61,7 @@ module pll_logic (
     logic [3:0] band_setting, state, band_used;
     logic [6:0] code_setting, code_used;
     logic       restart_full, restart_precharge, apply;
-    logic       calibration_fail, vc_low_seen, vc_high_seen, trip;
+    logic       calibration_fail, vc_low_seen, vc_high_seen, trip, trip_seen;
     logic [CW-1:0] count_low, count_high;
 
     pll_regs #(.CW(CW)) registers (
@@ -75,7 +75,7 @@ module pll_logic (
         .state             (state),
         .locked            (locked),
         .calibration_fail  (calibration_fail),
-        .ref_lost          (trip),
+        .ref_lost          (trip_seen),
         .vc_low            (vc_low_seen),
         .vc_high           (vc_high_seen),
         .band              (band_used),
@@ -162,6 +162,7 @@ module pll_logic (
         .tail_hold         (tail_hold),
         .apply             (apply),
         .watchdog_ack      (watchdog_ack),
+        .trip_seen         (trip_seen),
         .band              (band_used),
         .code              (code_used),
         .calibration_fail  (calibration_fail),
@@ -189,13 +190,20 @@ module pll_logic (
     // -------------------------------------------------------------------------
     // lock
     // -------------------------------------------------------------------------
-    logic loop_closed;
+    logic loop_closed, lock_rst_n, lock_clear_n;
 
-    assign loop_closed = cp_en && !vc_force && !trim_short;
+    assign loop_closed = seq_cp_en && !seq_vc_force && !seq_trim_short;
+
+    // A trip clears the lock decision at once, and LOCKED with it, because REF
+    // may have stopped. The clear is released on REF through a reset synchroniser.
+    assign lock_rst_n = ref_rst_n && !trip;
+
+    reset_sync lock_reset (.clk(clk_ref), .rst_n(lock_rst_n), .rst_sync_n(lock_clear_n));
 
     lock_detect #(.CW(CW)) detect (
         .clk_ref     (clk_ref),
         .rst_n       (ref_rst_n),
+        .clear_n     (lock_clear_n),
         .fb_seen     (fb_seen),
         .loop_closed (loop_closed),
         .locked      (lock_seen)

@@ -50,6 +50,7 @@ module pll_seq #(
     output logic          tail_hold,
     output logic          apply,
     output logic          watchdog_ack,
+    output logic          trip_seen,
     output logic [3:0]    band,
     output logic [6:0]    code,
     output logic          calibration_fail,
@@ -74,7 +75,6 @@ module pll_seq #(
     // synchronisers
     // -------------------------------------------------------------------------
     logic [1:0] trip_pipe, low_pipe, high_pipe;
-    logic       trip_seen;
 
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
