@@ -111,8 +111,11 @@ case stands in ``signoff/pending``.
      - serious
      - Watchdog clocked from the ÷4 output, trip about 60 ns after the last REF edge, then
        TRIM_SHORT.
-     - ``osc_div``: the slowest band runs at VCTRL = VDD and is counted. Bench ``logic``: the
-       watchdog trips 65.5 ns (REF stopped high) and 66.3 ns (low) after the last REF edge.
+     - ``osc_div``: the slowest band runs at VCTRL = VDD and is counted. Bench ``logic``
+       (commit 6742b79): the watchdog trips 66.0 ns (REF stopped high) and 66.8 ns (low) after
+       the last REF edge, with LOCKED cleared at once. Bench ``flow`` (same commit): the trip
+       reaches REF_D only through trip_pipe and the lock detector's reset synchroniser, and the
+       CP_EN and TRIM_SHORT ports directly.
    * - S4
      - Band rows pass where the monitor forces endless restarts.
      - moderate

@@ -707,6 +707,21 @@ lock_us is the first of the 32 REF edges under 50 ps.
   bench's co-simulation top holds the counter. `bash tb/run_logic.sh`: lint clean, 0 failures in
   21 scenarios; `signoff sim signoff/pll.toml lock --corner tt`: locked = 1, LOCKED from the RTL
   12.66 us after the close, as before.
+- **The watchdog's trip reached REF_D registers without a synchroniser** (the flow's constraints on
+  the merge of branch h-flow, `flow/pll_logic.sdc`). The trip, clocked by ÷4, cleared the lock
+  detector's registers through loop_closed and drove STATUS bit 6, and bit 5 through LOCKED, with
+  only a quarter of the REF period as their bound. Cause: loop_closed was formed from the CP_EN
+  and TRIM_SHORT ports, which take the trip at once so that it acts without REF, and STATUS read
+  the trip itself. Fix (commit 6742b79): loop_closed comes from the sequencer's registered
+  controls, the trip clears the lock decision through a reset synchroniser (lock_reset) that
+  asserts at once, so LOCKED still falls without REF, and releases on REF_D, and STATUS bit 6 reads
+  the sequencer's trip_pipe. The constraints bound the trip only into trip_pipe, lock_reset and the
+  two ports. `bash tb/run_logic.sh`: lint clean, failures 0, scenarios 21, every printed line as
+  before the change (hold-over 66.0 and 66.8 ns after the last REF edge). `signoff sim
+  signoff/pll.toml flow`: setup 0.2603 ns, hold 0.0874 ns, DRC 0, LVS 0. OpenSTA on its
+  6_final.odb with 6_final.spef finds the trip's paths ending only on those five endpoints, where
+  the same query on the synthesised netlist before the change also found the lock detector's seven
+  registers, LOCKED and reg_read_data[5] and [6].
 
 ## Reference spur and steps (benches `spur`, `steps`)
 

@@ -6,7 +6,8 @@
 reference, and holds the registers. It is clocked by REF_D, the reference as the phase detector
 sees it, so that the divider is released on the same edge that the detector compares. FB edges are
 counted in their own domain and handed to REF_D as Gray code through two flip-flops. The REF
-watchdog runs on the ÷4 output. Each domain has its own reset synchroniser, and reset forces
+watchdog runs on the ÷4 output, and its trip reaches REF_D through two flip-flops except where it
+must act without REF (section 2). Each domain has its own reset synchroniser, and reset forces
 CP_EN = 0, FORCE_UP = FORCE_DN = 0, VC_FORCE = 1 and TAIL_HOLD = 1 at once.
 
 The table below lists the ports.
@@ -52,8 +53,11 @@ The rules that the design review asked for are kept as follows.
 - LOCKED is set only in state LOCKED with CP_EN = 1, VC_FORCE = 0 and TRIM_SHORT = 0.
 - The watchdog trips about 60 ns after the last REF_D edge (6, 7 or 9 cycles of ÷4 for N = 24, 28,
   32, after two synchroniser stages). A trip clears CP_EN and sets TRIM_SHORT at once, so C1 holds
-  VCTRL, and LOCKED falls with it. When REF returns the sequencer resumes at CLOSE if REF stopped
-  in CLOSE, LOCK_WAIT or LOCKED, and restarts at BIAS_WAIT otherwise.
+  VCTRL. It also clears the lock detector at once through a reset synchroniser, so LOCKED falls
+  without a REF_D edge, and the clear is released on the second REF_D edge after the trip ends.
+  The sequencer and STATUS bit 6 see the trip through two REF_D flip-flops. When REF returns the
+  sequencer resumes at CLOSE if REF stopped in CLOSE, LOCK_WAIT or LOCKED, and restarts at
+  BIAS_WAIT otherwise.
 - At CLOSE the divider waits at its terminal count, so its first FB edge follows the release on
   REF_D by less than one ÷4 period, and the detector's first pulse is that short.
 - FB unchanged for two cycles in LOCK_WAIT or LOCKED enters FB_LOST, a hold-over like REF_LOST.
