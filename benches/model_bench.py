@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 import bands
+import logic_trim
 import noise
 import pll
 from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
@@ -27,20 +28,24 @@ def main():
     started = time.time()
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
+    process = env("SIGNOFF_PROCESS")
     n = signoff_n(N_VALUES)
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
     sim = Sim(env("SIGNOFF_DIR"))
     note(f"model figures (loop equations of model/pll.py on blocks measured at {corner}), N {n}")
 
-    # band, fit and trim on counts, the ring loaded as the steps bench runs it
-    # (divider, lumped lanes: the bare ring's unloaded drivers edge in a few ps
-    # and cost more time steps); the clocks' timing beside
+    # band, fit and model/pll.py's trim on counts, the ring loaded as the steps
+    # bench runs it (divider, lumped lanes: the bare ring's unloaded drivers edge
+    # in a few ps and cost more time steps); the clocks' timing and the logic's
+    # build beside
     with beside() as side:
         noc_run = side.submit(measure_noc, sim, vdd)
+        build_run = side.submit(logic_trim.build, sim.workdir)
         cal = calibrate(sim, vdd, n, loaded=True, lane=bands.LUMPED_LANE)
         timing = noc_run.result()
+        binary, build_cpu = build_run.result()
     print_calibration(cal, figure)
-    band, code, caps, pump = cal["band"], cal["code"], cal["caps"], cal["pump"]
+    band, caps, pump = cal["band"], cal["caps"], cal["pump"]
     v_lock, kvco = cal["v_lock"], cal["kvco"]
     for name, value in caps.items():
         if name.startswith("share"):
@@ -52,6 +57,9 @@ def main():
     for name, value in timing.items():
         figure(f"noc_{name}_{'pct' if name == 'duty' else 'ns'}",
                100 * value if name == "duty" else value * 1e9)
+
+    # the logic's band search and trim on the RNMs, from a table of these blocks
+    code = logic_code(binary, build_cpu, sim, cal, timing, vdd, n, corner, process)
 
     # the logic's count target, and the one this corner's blocks would give
     figure("trim_target_rtl", pll.rtl_dc_target())
@@ -142,6 +150,52 @@ def main():
          "0.3 uV/rtHz white through df/dVDD and the filter's capacitors; an assumed reference")
     figure("model_wall_min", (time.time() - started) / 60)
     figure("model_cpu_min", Sim.cpu_s / 60)
+
+
+def logic_code(binary, build_cpu, sim, cal, timing, vdd, n, corner, process):
+    """The pump code the logic sets on the RNMs; a failed trim, another band than the
+    one measured, or a model's limit broken ends the bench."""
+    try:
+        logic = logic_trim.calibrate_on_models(binary, sim.workdir, cal, timing, vdd, n,
+                                               corner, process)
+    except ValueError as error:
+        note(f"the logic's calibration on the RNMs gave no result: {error}")
+        sys.exit("the logic's calibration did not run; see logic_trim.log")
+    code = logic["code"]
+    figure("logic_band", logic["band"])
+    figure("logic_icp_code", code)
+    figure("logic_trim_ok", int(logic["outcome"] == "trimmed"))
+    figure("logic_trims", logic["trims"])
+    for record in logic["passes"]:
+        if record["attempt"] == logic["trims"]:
+            k = record["pass"] + 1
+            figure(f"logic_trim{k}_c1", record["c1"])
+            figure(f"logic_trim{k}_c2", record["c2"])
+            figure(f"logic_trim{k}_dc", record["dc"])
+            figure(f"logic_trim{k}_code", record["code"] if record["code"] is not None else -1)
+    figure("logic_limit_breaks", logic["limit_breaks"])
+    figure("rnm_icp_unit_ua", logic["unit"] * 1e6)
+    figure("logic_cpu_s", build_cpu + logic["run_cpu_s"])
+
+    # no fall-back to model/pll.py's code
+    if logic["outcome"] != "trimmed":
+        note(f"the logic's trim {logic['outcome']} on this corner's blocks after "
+             f"{logic['trims']} trims, code {code} kept; the loop figures need its code, so "
+             "none are printed (see logic_trim.log and rnm_run.txt)")
+        sys.exit("the logic did not trim the pump")
+    if logic["band"] != cal["band"]:
+        note(f"the logic settled on band {logic['band']} where the bench measured band "
+             f"{cal['band']} nearest N fref; the loop figures are not printed (see "
+             "logic_trim.log and rnm_run.txt)")
+        sys.exit("the logic's band differs from the measured band")
+    if logic["limit_breaks"]:
+        note(f"the logic drove the models past their limits {logic['limit_breaks']} times "
+             "(see logic_trim.log); the loop figures are not printed")
+        sys.exit("the logic's run broke the models' limits")
+    note(f"loop figures at the logic's code {code} (band search and trim of rtl/ on the RNMs, "
+         f"table rnm_run.txt of this run's blocks, unmeasured bands from stored corner "
+         f"{logic['stored']}); icp_code is model/pll.py's trim on the same blocks")
+    return code
 
 
 def jitter_of(loop, ring, devices, caps, edges, vdd, temp_k, timing, pump_f, pump_psd, f_hz):

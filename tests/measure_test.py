@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import bands  # noqa: E402
 import blocks  # noqa: E402
 import cp_post  # noqa: E402
+import logic_trim  # noqa: E402
 import osc_post  # noqa: E402
 import phases_post  # noqa: E402
 import spur_bench  # noqa: E402
@@ -689,6 +690,57 @@ check("device noise: a run short of the band fails",
 check("device noise: an empty output fails", fails(ring_noise.device_spectra, "", f_band))
 check("device noise: a deck that writes no file fails",
       fails(blocks.run_deck, NoFileSim(), "device_noise", "* deck\n", 10))
+
+# ------------------------------------------------------------------------------
+# the logic's calibration on the RNMs
+# ------------------------------------------------------------------------------
+logic_log = """# table read
+logic_pass 1 0 3 40 4038 4246 45
+logic_pass 1 1 3 45 4024 4258 45
+logic_result trimmed 2 3 45 1 0
+- logic_trim.sv:170: Verilog $finish
+"""
+logic = logic_trim.read_result(logic_log, 32)
+check("logic run: band, code and passes read back",
+      (logic["outcome"], logic["band"], logic["code"], logic["trims"]) == ("trimmed", 3, 45, 1)
+      and [record["dc"] for record in logic["passes"]] == [208, 234])
+check("logic run: NSEL of another N fails", fails(logic_trim.read_result, logic_log, 24))
+check("logic run: a garbled result fails",
+      fails(logic_trim.read_result, logic_log.replace("trimmed 2 3 45", "trimmed 2 3 x5"), 32))
+check("logic run: an unknown outcome fails",
+      fails(logic_trim.read_result, logic_log.replace("trimmed", "locked"), 32))
+check("logic run: no result fails",
+      fails(logic_trim.read_result, logic_log.replace("logic_result", "logic_rest"), 32))
+check("logic run: two results fail",
+      fails(logic_trim.read_result, logic_log + "logic_result trimmed 2 3 45 1 0\n", 32))
+check("logic run: a short pass line fails",
+      fails(logic_trim.read_result, logic_log.replace("4024 4258 45", "4024 4258"), 32))
+check("logic run: a failed assertion fails",
+      fails(logic_trim.read_result, "%Error: rnm_osc.sv:60: Assertion failed\n" + logic_log, 32))
+
+# tt's bands 2 to 4 at VC_MID and band 3's line give back rnm_tt.txt's sixteen rows
+tt_rows = [[float(x) for x in line.split()[2:]]
+           for line in open(os.path.join(CASES, "rnm_tt.txt")) if line.startswith("band ")]
+rows, shape = logic_trim.band_rows({b: tt_rows[b][2] * 1e6 for b in (2, 3, 4)},
+                                   [tt_rows[3][2] * 1e6, -280.9e6, 0.0, 0.0], 0.85, "tt")
+check("corner table: unmeasured bands from the stored shape",
+      np.max(np.abs(np.array(rows) - np.array(tt_rows))) < 0.015 and abs(shape["a"] - 0.05435) < 1e-4)
+check("corner table: bands out of order fail",
+      fails(logic_trim.band_rows, {2: 760e6, 4: 860e6}, [800e6, -280e6, 0.0, 0.0], 0.85, "tt"))
+check("corner table: a corner of no known process fails",
+      fails(logic_trim.stored_corner, "xx_hot", "xx"))
+check("corner table: a crossing takes its process's stored corner",
+      logic_trim.stored_corner("ss_cold_lowv", "ss") == "ss_hot")
+
+
+class LinearPump:
+    def i_up(self, code, v):
+        return 0.25e-6 * code * (1 + 0.01 * (v - 0.9))
+
+
+check("pump unit through the passes' first count points",
+      abs(logic_trim.pump_unit(LinearPump(), [{"code_test": 40, "v1": 0.9},
+                                              {"code_test": 45, "v1": 0.9}]) - 0.25e-6) < 1e-15)
 
 failed = [name for name, ok in results if not ok]
 print(f"{len(results) - len(failed)} passed, {len(failed)} failed")

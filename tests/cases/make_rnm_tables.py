@@ -10,7 +10,8 @@ monitor's trip points, and one band's frequency and gain at VC_MID. The fit take
 tuning slope of that band for every band, f(b, V) = F0 (1 - s (V - 0.85)) / (1 + a b)^p, and
 solves F0, a and p from the three frequencies. The filter's capacitors and the pump pulse's
 timing are the model bench's at each corner; tt's are those the trim's count target is
-computed from (trim_tt.txt, read through model/pll.py).
+computed from (trim_tt.txt, read through model/pll.py). The model bench writes a table of its
+own run with fit_bands and write_table (benches/logic_trim.py).
 """
 import math
 import os
@@ -74,6 +75,41 @@ def fit(c):
     return f0, slope, a, p
 
 
+def fit_bands(freqs, a, p):
+    """F0 and a of F0 / (1 + a b)^p through the fastest and slowest band of freqs (band:
+    MHz, all at one VCTRL), p held; a single band keeps the a given."""
+    fast, slow = min(freqs), max(freqs)
+    if slow > fast:
+        ratio = math.log(freqs[fast] / freqs[slow])
+        span = lambda x: p * math.log((1 + x * slow) / (1 + x * fast))
+        lo, hi = 1e-6, 10.0
+        if not span(lo) < ratio < span(hi):
+            raise ValueError(f"bands {fast} and {slow} at {freqs[fast]:.2f} and "
+                             f"{freqs[slow]:.2f} MHz fit no a with p {p:.4f}")
+        for _ in range(200):
+            a = 0.5 * (lo + hi)
+            if span(a) < ratio:
+                lo = a
+            else:
+                hi = a
+    return freqs[fast] * (1 + a * fast) ** p, a
+
+
+def write_table(path, heading, entries, notes, rows):
+    """A table as rnm_pkg reads it: entries (key, value, decimals, source), then notes and
+    the bands' rows of MHz at LEVELS, one a band."""
+    with open(path, "w") as out:
+        for line in heading:
+            out.write(f"# {line}\n")
+        for key, value, decimals, source in entries:
+            out.write(f"{key} {value:.{decimals}f}  # {source}\n")
+        for line in notes:
+            out.write(f"# {line}\n")
+        out.write("# band, MHz at VCTRL " + " ".join(f"{v:.2f}" for v in LEVELS) + " V\n")
+        for b, row in enumerate(rows):
+            out.write(f"band {b:2d} " + " ".join(f"{x:8.2f}" for x in row) + "\n")
+
+
 def main():
     for name, c in CORNERS.items():
         f0, slope, a, p = fit(c)
@@ -82,26 +118,23 @@ def main():
             rows.append([f0 * (1 - slope * (v - 0.85)) / (1 + a * b) ** p for v in LEVELS])
         tau_us = 1e3 / (2 * math.pi * c["pole_khz"])
         path = os.path.join(HERE, f"rnm_{name}.txt")
-        with open(path, "w") as out:
-            out.write(f"# rnm_{name}.txt  corner table of the real-number models\n")
-            out.write("# written by make_rnm_tables.py; each figure names its source\n")
-            out.write(f"corner_vdd {c['vdd']:.3f}  # corner definition\n")
-            out.write(f"t_d_ns {c['t_d']:.3f}  # REF rise to UP (noc_tup_ns), {c['timing']}\n")
-            out.write(f"t_phase_ns {c['t_phase']:.3f}  # REF fall to phi1 on (noc_p1on_ns), {c['timing']}\n")
-            out.write(f"dfdib_mhz_per_ua {c['dfdib']:.2f}  # {RING}\n")
-            out.write(f"tail_tau_us {tau_us:.3f}  # IB_RING filter pole {c['pole_khz']} kHz, {RING}\n")
-            for key, part, what in (("c1_pf", "c1", "series capacitor on VC1"),
-                                    ("c2_pf", "c2", "VCTRL to ground in phi2, all loads"),
-                                    ("csc_pf", "csc", "switched capacitor")):
-                out.write(f"{key} {c[part]:.4f}  # {what} ({key}), {c['timing']}\n")
-            for key, value, source in COMMON:
-                out.write(f"{key} {value:.4f}  # {source}\n")
-            out.write(f"# bands fitted to fmax {c['fmax']} and fmin {c['fmin']} MHz ({OSC}), band "
-                      f"{c['lock_band']} at {c['lock_f']} MHz and {c['kvco']} MHz/V ({LOCK})\n")
-            out.write(f"# fit: F0 {f0:.2f} MHz, slope {slope:.4f} /V, a {a:.5f}, p {p:.4f}\n")
-            out.write("# band, MHz at VCTRL " + " ".join(f"{v:.2f}" for v in LEVELS) + " V\n")
-            for b, row in enumerate(rows):
-                out.write(f"band {b:2d} " + " ".join(f"{x:8.2f}" for x in row) + "\n")
+        entries = [("corner_vdd", c["vdd"], 3, "corner definition"),
+                   ("t_d_ns", c["t_d"], 3, f"REF rise to UP (noc_tup_ns), {c['timing']}"),
+                   ("t_phase_ns", c["t_phase"], 3,
+                    f"REF fall to phi1 on (noc_p1on_ns), {c['timing']}"),
+                   ("dfdib_mhz_per_ua", c["dfdib"], 2, RING),
+                   ("tail_tau_us", tau_us, 3, f"IB_RING filter pole {c['pole_khz']} kHz, {RING}")]
+        for key, part, what in (("c1_pf", "c1", "series capacitor on VC1"),
+                                ("c2_pf", "c2", "VCTRL to ground in phi2, all loads"),
+                                ("csc_pf", "csc", "switched capacitor")):
+            entries.append((key, c[part], 4, f"{what} ({key}), {c['timing']}"))
+        entries += [(key, value, 4, source) for key, value, source in COMMON]
+        notes = [f"bands fitted to fmax {c['fmax']} and fmin {c['fmin']} MHz ({OSC}), band "
+                 f"{c['lock_band']} at {c['lock_f']} MHz and {c['kvco']} MHz/V ({LOCK})",
+                 f"fit: F0 {f0:.2f} MHz, slope {slope:.4f} /V, a {a:.5f}, p {p:.4f}"]
+        write_table(path, [f"rnm_{name}.txt  corner table of the real-number models",
+                           "written by make_rnm_tables.py; each figure names its source"],
+                    entries, notes, rows)
         steps = max(rows[b][2] / rows[b + 1][2] - 1 for b in range(15))
         print(f"{name}: a {a:.5f} p {p:.4f} largest band step {100 * steps:.2f} %")
 

@@ -181,3 +181,47 @@ and be high for at least the bias wait's 512 cycles.
 | ref_absent_at_reset | tt | watchdog trip, no action without REF, whole calibration once REF starts |
 | ref_pauses_in_band_search | tt | TAIL_HOLD low in REF_LOST, restart at BIAS_WAIT with TAIL_HOLD high, whole calibration, real lock |
 | lock_600_ss_hot, lock_800_ss_hot, lock_600_ff_cold, lock_800_ff_cold | ss_hot, ff_cold | as the tt locks, LOCKED held 4096 cycles |
+
+## 6. Calibration in the model bench
+
+The model bench (bench `model` of `signoff/pll.toml`) runs the logic once a run on models fed with
+the blocks it has just measured, and its loop figures take the code the logic sets. After the
+band search, the band's f(VCTRL) fit, the pump, the filter's capacitors and the non-overlap timing
+at the corner, `benches/logic_trim.py` writes `rnm_run.txt` in the run's folder through the writer
+of `tests/cases/make_rnm_tables.py`. The testbench `benches/logic_trim.sv` loads it, releases reset,
+writes NSEL for the run's N during BIAS_WAIT and lets the band search and the trim run until the
+sequencer reaches CLOSE or FAILED. Verilator builds it beside the band search (about 10 s of CPU)
+and the run takes 0.2 s.
+
+The table is filled as follows:
+
+- Bands measured by the bench keep their frequency at VC_MID. Every band takes the measured band's
+  cubic f(VCTRL) relative to VC_MID, extended past the fit's ±0.30 V where a level lies outside it.
+- The other bands follow the band shape F0/(1 + a·b)^p of `make_rnm_tables.py`, with p from the
+  stored corner of the same process and F0 and a through the fastest and slowest bands measured.
+- The pump unit is the UP leg per code at the first count point of each pass of `model/pll.py`'s
+  trim (least squares through zero), because the count difference comes from the UP step.
+- df/dIB and the tail filter's pole are the stored corner's. They do not bear on the result,
+  because IB_RING is at its nominal whenever the ring is counted.
+
+`model/pll.py`'s trim on the same blocks stays beside the logic's as a cross-check (`icp_code`).
+A trim that fails, a band other than the one the bench measured, a broken limit of a model or a
+run that cannot be read ends the bench with a note and a non-zero exit, and no loop figure is
+printed. The figures it adds are listed below.
+
+| Figure | Meaning |
+|---|---|
+| `logic_band` | band the search settled on |
+| `logic_icp_code` | pump code after the trim, used for every loop figure |
+| `logic_trim_ok` | 1 when the sequencer reached CLOSE |
+| `logic_trims` | trims run (three before FAILED) |
+| `logic_trimK_c1`, `_c2`, `_dc`, `_code` | counts and quotient of pass K of the last trim |
+| `logic_limit_breaks` | limits of the design broken during the run |
+| `rnm_icp_unit_ua` | pump unit written to the table |
+| `logic_cpu_s` | CPU of the build and the run |
+
+Note that the models interpolate f(VCTRL) linearly between the table's levels (0.55, 0.60, 0.85,
+1.10 and 1.15 V). At tt, N = 32 (`signoff sim signoff/pll.toml model --corner tt --at n=32`,
+extracted vco) the trim swings VCTRL between 0.78 and 0.92 V, where the table's gain reads 2.1 %
+below the cubic's, so the logic trimmed to code 52 against `model/pll.py`'s 51 on band 2. The loop
+gave 829.9 kHz and 63.05° at code 52; the same run's pump at code 51 gives 815.4 kHz and 63.18°.
