@@ -153,14 +153,19 @@ def main():
 
 
 def logic_code(binary, build_cpu, sim, cal, timing, vdd, n, corner, process):
-    """The pump code the logic sets on the RNMs; a failed trim, another band than the
-    one measured, or a model's limit broken ends the bench."""
+    """The pump code the logic sets on the RNMs, and whether it holds: a trim that
+    failed, another band than the one measured, a model's limit broken or a table
+    the models refuse clears logic_ok (own row), and the loop figures then come
+    from model/pll.py's code, said in a note."""
+    fallback = cal["code"]
     try:
         logic = logic_trim.calibrate_on_models(binary, sim.workdir, cal, timing, vdd, n,
                                                corner, process)
     except ValueError as error:
-        note(f"the logic's calibration on the RNMs gave no result: {error}")
-        sys.exit("the logic's calibration did not run; see logic_trim.log")
+        note(f"the logic's calibration on the RNMs gave no result: {error}; the loop "
+             f"figures below are at model/pll.py's code {fallback}, not the logic's")
+        figure("logic_ok", 0)
+        return fallback
     code = logic["code"]
     figure("logic_band", logic["band"])
     figure("logic_icp_code", code)
@@ -177,21 +182,20 @@ def logic_code(binary, build_cpu, sim, cal, timing, vdd, n, corner, process):
     figure("rnm_icp_unit_ua", logic["unit"] * 1e6)
     figure("logic_cpu_s", build_cpu + logic["run_cpu_s"])
 
-    # no fall-back to model/pll.py's code
+    faults = []
     if logic["outcome"] != "trimmed":
-        note(f"the logic's trim {logic['outcome']} on this corner's blocks after "
-             f"{logic['trims']} trims, code {code} kept; the loop figures need its code, so "
-             "none are printed (see logic_trim.log and rnm_run.txt)")
-        sys.exit("the logic did not trim the pump")
+        faults.append(f"the logic's trim {logic['outcome']} after {logic['trims']} trims")
     if logic["band"] != cal["band"]:
-        note(f"the logic settled on band {logic['band']} where the bench measured band "
-             f"{cal['band']} nearest N fref; the loop figures are not printed (see "
-             "logic_trim.log and rnm_run.txt)")
-        sys.exit("the logic's band differs from the measured band")
+        faults.append(f"the logic settled on band {logic['band']} where the bench measured "
+                      f"band {cal['band']} nearest N fref")
     if logic["limit_breaks"]:
-        note(f"the logic drove the models past their limits {logic['limit_breaks']} times "
-             "(see logic_trim.log); the loop figures are not printed")
-        sys.exit("the logic's run broke the models' limits")
+        faults.append(f"the logic drove the models past their limits "
+                      f"{logic['limit_breaks']} times")
+    figure("logic_ok", int(not faults))
+    if faults:
+        note("; ".join(faults) + f" (see logic_trim.log and rnm_run.txt); the loop figures "
+             f"below are at model/pll.py's code {fallback}, not the logic's")
+        return fallback
     note(f"loop figures at the logic's code {code} (band search and trim of rtl/ on the RNMs, "
          f"table rnm_run.txt of this run's blocks, unmeasured bands from stored corner "
          f"{logic['stored']}); icp_code is model/pll.py's trim on the same blocks")
