@@ -32,6 +32,7 @@ LOCKED_RUNS      = (("", 0.0),)
 HELD_RUNS        = (("plus_1ns_", 1e-9), ("minus_1ns_", -1e-9))
 HELD_N           = 32            # the held runs' N outside CI
 SAVED            = ["v(ref)", "v(ref_d)", "v(fb)", "v(vctrl)", "v(vc1)"]
+SPICE_OPTIONS    = "method=trap klu trtol=7"
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +117,9 @@ def loop_deck(vdd, n, band_fit, code, v_start, tlat, t_release, i_hold, t_stop):
                   f" {i_hold:.6e})"]
     lines += ["",
               f".ic v(vctrl)={v_start:.6f} v(vc1)={v_start:.6f}",
-              f".options {bands.SPICE_OPTIONS}",
+              "* ngspice's own truncation tolerance: at the band decks' 14 and 100 ps steps the",
+              "* switched capacitor lost a fraction of a fC a period, and the loop settled 80 ps off",
+              f".options {SPICE_OPTIONS}",
               f".save {' '.join(SAVED)}",
               f".tran 50p {t_stop:.6e} 0 {loop_runs.STEP_SETTLE}",
               ".end", ""]
