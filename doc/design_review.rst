@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings, L1-L3 in the drawn oscillator; K1 was found by the steps bench. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings, L1-L3 in the drawn oscillator; K1 was found by the steps bench and K2 by the osc bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -30,10 +30,10 @@ case stands in ``signoff/pending``.
        and REF from a kit inverter, pulse start 1.31-2.20 ns after φ2 is fully on. The spur
        bench's runs held at ±1 ns (own figures, N = 32, the worst N at every corner when all
        three ran them; ``make spur-held``, outside CI since the CI run outgrew its time):
-       -38.8 to -42.1 dBc at tt and ss_hot (CI run of commit 82d8e7b); at ff_cold -28.6 and
-       -29.5 dBc then, -34.5 dBc at +1 ns (settled) and -38.1 dBc at -1 ns (not settled within
-       160 REF periods) in ``signoff sim spur --corner ff_cold --at n=32`` of commit 3cb6922;
-       open (``signoff/pending``, r1-spur-1ns). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
+       -35.9 / -35.6, -35.5 / -35.1 and -33.8 / -36.2 dBc at +1 / -1 ns at tt, ss_hot and
+       ff_cold, each settled (``signoff sim sweeps/spur_held.toml`` on commit 6a19c85, the
+       spur decks at trtol 7; at trtol 14 the ff_cold runs had not settled within 160 REF
+       periods). Planted fault ``ref_delay_bypassed`` (REF_D from the REF
        buffer): the pulse starts 0.29-0.47 ns after REF, inside φ1 (α = 0), and the model bench
        gives 502-508, 504-512, 489-511 kHz at tt, ss_hot, ff_cold against 794-804, 788-801,
        775-815 kHz without it, so the row bandwidth fails (signoff's fault check in the CI run of
@@ -49,7 +49,10 @@ case stands in ``signoff/pending``.
      - serious
      - M = 4096 and passes that return to their start (logic); quantisation in the model.
      - Bench ``logic``: the trimmed code against the trim equation for the same counts
-       (failures = 0, scenarios = 21). The model's equation is open (``model``).
+       (failures = 0, scenarios = 21). Bench ``model`` runs the logic's band search and trim
+       on the RNMs from a table of the blocks it measured and takes the logic's code (own row
+       ``model_logic``): at all nine corners and N the logic trims on the measured band, and its
+       code is one or two above model/pll.py's (``signoff sim model`` on commit 6a19c85).
    * - R4
      - The trim divides by bad counts.
      - serious
@@ -169,15 +172,19 @@ case stands in ``signoff/pending``.
        of +128 ps.
      - serious
      - None in the filter: no switch of VCTRL, VC1 or the top plate reaches a rail, so the two
-       sides only trade charge through Csc. The whole loop's offset has another source (open).
+       sides only trade charge through Csc. The spur bench's larger offsets were numerical:
+       its loop decks ran at a truncation tolerance of 14 with 100 ps steps, and now run at 7.
      - Bench ``sc_charge`` (part D of ``cp`` before the cuts in ``doc/failures.md``, "CI"): under 0.06 fC a period on either side at every corner, so no
        dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
        ff_cold. Planted fault ``phi2_dummy_removed`` (the φ2 bottom-plate dummy left out) gives
        -2.55, -2.85, -2.08 fC at the same corners (both from the CI run of commit a424f58). ``lock`` prints static_offset_ps (section 2);
-       the transistor run's drift to about +72 ps comes from the ring's tail filter, kicked
-       when the ring starts (bench ``steps``, ``doc/failures.md``); the lock bench does not
-       hold that filter yet.
+       the lock bench's settling runs settle at -2.6, 19.0 and 9.5 ps at tt, ss_hot and ff_cold
+       (CI run of commit d36fb6c), its transistor runs end near the same offsets with the tail
+       filter held until the ring runs (K1). The spur bench's locked run at tt, N = 32 settled
+       at +74.5 ps at trtol 14, +4.3 ps at 7 and -7.4 ps at 1 (scratch runs of that CI run's
+       deck); at trtol 7 the bench gives -15.3 ps at ff_cold, N = 32 (``signoff sim spur`` on
+       commit 6a19c85).
    * - K1
      - The ring's tail filter is kicked about 1.3 mV when the ring starts and relaxes over 2 µs,
        so a band read on a short run is 0.2-0.45 % fast of the settled ring.
@@ -193,6 +200,17 @@ case stands in ``signoff/pending``.
        commit a09b0a0, not merged). A band's low end is read at its upper level, so the error
        raises the floor and narrows each overlap: band_floor and band_overlap read on the safe
        side, by about 0.3 % and one point (13.01 % at ss_hot in the CI run of commit d36fb6c).
+   * - K2
+     - ``vc_mon``'s VC_LOW rose, fell and rose again within 10 ns at its 0.6285 V trip at
+       ff_cold (osc bench deck in a scratch run, differing only by the start-up pulse); the
+       bench's own run tripped cleanly at 0.6302 V.
+     - moderate
+     - None in the comparator: a trip counts only once held, through two REF flip-flops and a
+       run counter, 64 REF cycles in LOCKED, so a chatter of a few ns cannot step the band.
+       The comparator's margin at ff_cold was not traced.
+     - Bench ``logic``, scenario monitor_trips_in_acquisition: VC_LOW for 12 cycles in
+       LOCK_WAIT and 50 in LOCKED is not answered, 70 in LOCKED steps the band (failures 0,
+       21 scenarios). Bench ``osc`` reads the trips at every corner (CI run of commit d36fb6c).
    * - W1
      - The phase path's spread comes from the converter's mirrors and slow node, not its pair:
        58.0 ps mean + 3σ against 8 at ss_hot.

@@ -842,6 +842,21 @@ lock_us is the first of the 32 REF edges under 50 ps.
   ss_hot, ff_cold, CI run here of commit 52b7f83). Cause: the dividers' release on REF_D puts FB's
   first edge one divider latency after REF_D. Not fixed (`signoff/pending`, lock-close-error).
 
+- **The spur bench's locked runs settled up to 80 ps off the lock bench's offsets** (-5.5 to
+  +76.5 ps over its nine runs in the CI run here of commit d36fb6c, against -2.6, 19.0 and 9.5 ps
+  in the lock bench's settling runs), and its runs held at +-1 ns did not settle at ff_cold.
+  Cause: numerical. The spur decks carry no XSPICE bridge, so ngspice ran them at the band
+  decks' truncation tolerance of 14 with 100 ps steps, where the switched capacitor's charge is
+  not kept to a fraction of a fC a period; the settling runs carry the logic's bridges, for which
+  ngspice sets trtol to 1. The same locked deck (tt, N = 32, from that CI run) settled at +74.5 ps
+  at trtol 14, +4.3 ps at 7 and -7.4 ps at 1 (scratch runs, 67713, 69169 and 94534 time points);
+  its fref tone read -68.0, -67.8 and -61.1 dBc over the last 32 periods. Fix: the spur decks run
+  at ngspice's own 7. `signoff sim spur --corner ff_cold --at n=32` (commit 6a19c85) then
+  settled at -15.3 ps after 3.36 us with -51.5 dBc in 7.7 CPU minutes, and `make spur-held`
+  (sweeps/spur_held.toml at three corners, same commit) settled every held run: -35.9 / -35.6,
+  -35.5 / -35.1 and -33.8 / -36.2 dBc at +1 / -1 ns at tt, ss_hot and ff_cold, so R1 is met.
+  The spur figure moves by about 7 dB between trtol 7 and 1 at tt, well inside the row.
+
 ## Drawn oscillator (configuration `vco`, bench `vco`)
 
 - **The first drawn cut ran at 0.65 of its schematic.** Bench `vco` (band 0 at the low trip) on
@@ -1109,6 +1124,15 @@ lock_us is the first of the 32 REF edges under 50 ps.
   | div_hold | 61, 2 | 63, 2 | 66, 2 |
   | osc_div | 67, 6 | 69, 5 | 70, 8 |
 
+- **The settling runs run at trtol 1, and a looser tolerance moved their end state.** ngspice
+  sets trtol to 1 in any deck with an XSPICE device, and the lock and steps benches' settling
+  runs carry the logic's bridges. The lock bench's ff_cold settling deck of the CI run of commit
+  d36fb6c, run to 6.52 us in batch (scratch): with `set xtrtol=14` it took 6.9 CPU minutes
+  against 11.8, ended at the same VCTRL within 0.3 mV and a static offset of +0.3 against
+  -2.6 ps, but left VC1 1.6 mV lower from the first microsecond on, which the steps runs would
+  take as their start; with `set xtrtol=7` its transient operating point had not ended after
+  9 CPU minutes. Neither was taken (`signoff/pending`, ci-time).
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
@@ -1292,6 +1316,17 @@ lock_us is the first of the 32 REF edges under 50 ps.
   passives nearly double the ring's current; each band then tunes a smaller share of its
   frequency. Not mended (`signoff/pending`, crossing-drawn-overlap). The two cold crossings had
   not finished when this was recorded.
+- **The drawn ring at the cold crossings and the model there.** `signoff sim
+  sweeps/crossings.toml osc --corner ss_cold_lowv,ff_cold_rchigh` (commit ffc4e96, whose
+  crossings sweep named the schematic leaves in the model bench's cells and now names the drawn
+  vco): at ff, -40 °C, 1.89 V with the passives high the bench ran all sixteen bands and the
+  IB_RING points, then its VDD - 10 mV point gave no edges and its measures failed, so no
+  figure was printed; the slow cold crossing gives no band at 800 MHz as before
+  (crossing-band-ss-cold). The model bench at N = 32 (same commit): 809.2, 811.4 and 799.5 kHz,
+  62.9, 62.8 and 63.6 deg, jitter 11.1, 24.0 and 25.5 ps at ff, 125 °C, 1.71 V; ss, 125 °C,
+  1.71 V with the passives low; and ff, -40 °C, 1.89 V with the passives high; at ss, -40 °C,
+  1.71 V its band search stopped on a measure out of its window (no band there reaches the
+  target). Not mended; listed under crossing-drawn-overlap and crossing-band-ss-cold.
 
 ## Jitter by the impulse sensitivity (bench `model`)
 
