@@ -1131,7 +1131,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   against 11.8, ended at the same VCTRL within 0.3 mV and a static offset of +0.3 against
   -2.6 ps, but left VC1 1.6 mV lower from the first microsecond on, which the steps runs would
   take as their start; with `set xtrtol=7` its transient operating point had not ended after
-  9 CPU minutes. Neither was taken (`signoff/pending`, ci-time).
+  8.8 CPU minutes. Neither was taken (`signoff/pending`, ci-time).
 
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
