@@ -74,7 +74,8 @@ REF_D. The transistor run starts every block and the lane loads from the settlin
 voltages, 300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an
 error that returns towards the offset within its 14 cycles. The spur bench holds detector, pump,
 filter and non-overlap clocks in transistors around the same fitted integrator; its runs held at
-±1 ns (R1) are `make spur-held`, outside CI (`signoff/pending`, r1-spur-1ns). The steps bench
+±1 ns (R1) are `make spur-held`, outside CI: -33.8 to -36.2 dBc at the three corners, each
+settled (commit 6a19c85). The steps bench
 starts the whole transistor loop in lock from its own settling run's VCTRL and VC1, with the
 lane trunks lumped (`benches/lane_lumped.spice`, checked against the trunk at every corner). The
 frequency step at ff_cold meets its row with 0.01 % to spare.

@@ -197,7 +197,7 @@ the eight stage outputs in the order O0P O1P O2P O3P O0N O1N O2N O3N at 1.6 µm 
 no node lies beside its own complement; each driver's output leaves by a wire of the same
 length. `doc/plots/vco_layout.png` is the layout (rendered by `layout/plot_layout.py` from the
 GDS that `make layout` writes). The logic is placed and routed by `flow/run.sh` on sky130hd and
-is not yet placed beside the analog blocks.
+is not placed beside the analog blocks; no top-level layout is part of this release.
 
 ## 10. Not met
 
@@ -208,3 +208,12 @@ figure and three recorded attempts (`doc/failures.md`).
 - Phase spacing: 8.99 ps against 8 ps. A path spreads by about 1.3 ps σ (converter, ring and
   driver in about equal shares), and the worst of eight pairs is judged.
 - Supply sensitivity: 0.328 at ss_hot against 0.1. The ring's rail is VDD.
+
+The project's own open items stand in the same list. The converter and driver spread 1.40 ps σ
+on one output against the 1.25 ps budget (R9), after three attempts. The lock bench's settling
+run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition asks at tt and
+ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
+latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
+against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes about 100
+minutes against a plan of 75.
