@@ -1321,8 +1321,8 @@ lock_us is the first of the 32 REF edges under 50 ps.
   crossings sweep named the schematic leaves in the model bench's cells and now names the drawn
   vco): at ff, -40 °C, 1.89 V with the passives high the bench ran all sixteen bands and the
   IB_RING points, then its VDD - 10 mV point gave no edges and its measures failed, so no
-  figure was printed; the slow cold crossing gives no band at 800 MHz as before
-  (crossing-band-ss-cold). The model bench at N = 32 (same commit): 809.2, 811.4 and 799.5 kHz,
+  figure was printed; the slow cold crossing's run was stopped after 58 CPU minutes without
+  an end (no band reaches 800 MHz there, crossing-band-ss-cold). The model bench at N = 32 (same commit): 809.2, 811.4 and 799.5 kHz,
   62.9, 62.8 and 63.6 deg, jitter 11.1, 24.0 and 25.5 ps at ff, 125 °C, 1.71 V; ss, 125 °C,
   1.71 V with the passives low; and ff, -40 °C, 1.89 V with the passives high; at ss, -40 °C,
   1.71 V its band search stopped on a measure out of its window (no band there reaches the
