@@ -8,7 +8,8 @@ banded differential ring oscillator to a 25 MHz reference and delivers eight pha
 capacitor clocked at the reference (Req = 1/(fref·Csc)), driven by non-overlapping clocks with
 bottom-plate switching, so the zero follows the reference and a ratio of MIM capacitors. Every
 analog block is a transistor circuit (xschem leaves, SPICE levels above); the calibration logic is
-SystemVerilog, closed around real-number models of the blocks in its own bench; a sampled-loop
+SystemVerilog, closed around real-number models of the blocks in its own bench and, in the model
+bench, run on those models with each corner's measured blocks to set the pump code; a sampled-loop
 model in Python gives bandwidth, phase margin, step responses and a jitter estimate from the blocks
 measured at each corner, the ring's share from its impulse sensitivity function (charge kicks in
 the loaded ring, device noise at 16 points of its cycle). The ring with its bias, the four
