@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout extract lock lock-long spur-held steps crossings mismatch-path logic logic-check flow trim-target test behav signoff clean
+.PHONY: all netlist layout extract lock lock-long power spur-held steps crossings mismatch-path logic logic-check flow trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -54,6 +54,10 @@ lock: netlist extract
 # the spur held at +-1 ns of phase error, N = 32, at one corner
 spur-held: netlist extract
 	signoff sim sweeps/spur_held.toml spur_held --corner $(CORNER)
+
+# each block's supply power in the locked loop, N = 32, at one corner (outside CI)
+power: netlist extract
+	signoff sim sweeps/power.toml power_blocks --corner $(CORNER)
 
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist extract

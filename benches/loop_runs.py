@@ -126,9 +126,10 @@ def settling_deck(vdd, n, band_fit, code, tlat, speed=1.0, span=SETTLE_SPAN_S):
 
 
 def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
-                    ref_lines=None, saved=TRAN_SAVED, lane="lane_load"):
+                    ref_lines=None, saved=TRAN_SAVED, lane="lane_load", edit=None):
     """Whole PLL with its lane loads; VCTRL = None precharges to VCM. ref_lines
-    replace the periodic REF that starts at t_ref."""
+    replace the periodic REF that starts at t_ref; edit, if given, rewrites the
+    deck's lines (a bench's own copy of the top level)."""
     nsel = {24: 0, 28: 1, 32: 2}[n]
     bits = bands.band_bits(band)
     lines = [header(vdd),
@@ -156,6 +157,8 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
               f".save {' '.join(saved)}",
               f".tran 25p {t_stop:.6e} 0 {bands.STEP_LIMIT}",
               ".end", ""]
+    if edit is not None:
+        lines = edit(lines)
     return "\n".join(lines)
 
 

@@ -30,6 +30,11 @@ def model():
     model_bench.main()
 
 
+def power_blocks():
+    import power_blocks
+    power_blocks.main()
+
+
 def spur():
     import spur_bench
     spur_bench.main()
@@ -46,7 +51,7 @@ def steps():
 
 
 BENCHES = {"lock": lock, "lock_long": lock_long, "mismatch_path": mismatch_path, "model": model,
-           "spur": spur, "spur_held": spur_held, "steps": steps}
+           "power_blocks": power_blocks, "spur": spur, "spur_held": spur_held, "steps": steps}
 
 
 def main():
