@@ -15,6 +15,7 @@ from sim import ROOT, Sim, beside, env, figure, note, read_raw, rising_edges, vc
 
 SUM_TOLERANCE = 0.01          # blocks' sum against the main supply
 LOCK_ERROR_S  = 100e-12       # every error of the run this near the static offset
+SLAVE_NODE    = "a_891_413#"  # sky130_fd_sc_hd__dfxtp_1, input of Q's driver's inverter
 START_KEYS    = ("vctrl", "vc1", "band", "code")
 
 # figure names where the cell's own will not do, by cell and supply pin
@@ -141,7 +142,12 @@ def block_meters(workdir):
         k = top[0]
         lines[k] = lines[k][:-len("pll")] + " ".join(node for node, _ in supplies) + " pll_power"
         lines[k + 1:k + 1] = ["* each block's supply through its own ammeter"] + \
-            [f"{m} vdd {node} 0" for m, (node, _) in zip(meters, supplies)]
+            [f"{m} vdd {node} 0" for m, (node, _) in zip(meters, supplies)] + \
+            ["* The hold flip-flop's operating point lands either way. With the ammeters it",
+             "* gave HOLD high, so the dividers waited for REF_D and FB followed REF. HOLD",
+             "* starts low, as in the lock bench's deck, set at the kit cell's slave latch",
+             "* too, because the output alone returns high.",
+             f".ic v(xpll.hold)=0 v(xpll.xcore.xhold.{SLAVE_NODE})=0"]
         return lines
 
     return edit, meters, [label for _, label in supplies]
@@ -215,9 +221,8 @@ def main():
     figure("start.icp_code", start["code"])
     figure("start.offset_ps", start["offset"] * 1e12)
 
-    # REF placed so that FB's first judged edge meets the static offset. The
-    # pre-runs hold the ammeters too: the dividers' state at the operating
-    # point moved by one DIVCLK period when they were left out.
+    # REF placed so that FB's first judged edge meets the static offset, the
+    # pre-runs on the same deck
     band, code = start["band"], start["code"]
     timing = align(sim, vdd, n, band, code, start, start["offset"], pre, edit=edit)
     t_stop = timing["first_fb"] + TRANSISTOR_EDGES * 40e-9 + 10e-9
