@@ -157,7 +157,31 @@ The whole PLL draws 14.90 mW at tt, locked at 800 MHz with all eight lane trunks
 `lock`, transistor run). The ring with its bias line takes 6.97 mW at its lock point (bench
 `model`, tt, N = 32), and the ring, converters and drivers with the lane trunks 14.5 mW in the
 tt run of bench `phases` (supply of the vco and the lane trunks, the lane inputs on their own
-supply). The other blocks' shares are not measured apart.
+supply).
+
+The power by block was measured in the lock bench's conditions by `make power` (bench
+`power_blocks`, `sweeps/power.toml`) on commit fd58495 of branch h-power at tt, N = 32. The
+bench repeats the lock bench's calibration (band 2, pump code 51) and settling run, starts the
+transistor loop from that run's VCTRL and VC1 (0.7875 and 0.7876 V) and feeds each block's
+supply pin from VDD through a 0 V source of its own. The oscillator is the extracted `vco` and
+every other block a schematic. The loop held lock through the run (FB within 46 ps of the settled
+offset, DIVCLK at 799.95 MHz over the last 0.5 µs, the window averaged), and the blocks add to
+14.89 mW, the main supply's reading. The table compares them with the architecture's budget at tt
+and 800 MHz. The filter, its reference and the hold flip-flop are counted in the detector's line.
+
+| Budget line | Blocks (mW) | Measured (mW) | Budget (mW) |
+|---|---|---|---|
+| Ring | ring with its bias (`vco` pin VDDR) 6.93 | 6.93 | 6 |
+| Converters and phase buffers with trunks and lane inputs | converters, drivers, divider taps and the DIVCLK inverter (`vco` pin VDD) 7.36 | 7.36 | 14 |
+| Divider path | tspc_div4 0.098, div678 0.035 | 0.133 | 2 |
+| Detector, pump, clocks and monitor | cp 0.167, vc_ref 0.055, pfd 0.045, noc 0.042, vc_mon 0.020, hold flip-flop 0.0004, sc_filter 0.00004 | 0.329 | 1 |
+| Bias | bias_cgm 0.142 | 0.142 | 0.5 |
+| Whole PLL | | 14.89 | 23.5 |
+
+The ring exceeds its line by 15 %, and every other line is well inside its own. The bias
+figure includes the four currents that bias_cgm sources (IB_RING, IB_CP, IB_UGB, IB_MON), so the
+ring, pump and monitor figures exclude them. The reference and tail-hold drivers and the lane
+inverters sit on bench supplies of their own, as in the lock bench, and are not counted.
 
 ## 8. Jitter budget
 
