@@ -107,7 +107,7 @@ The make targets are listed below.
 | `make lock` | the lock bench at tt, N = 32 (about 30 minutes on one core) |
 | `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-70 minutes) |
 | `make spur-held` | the spur bench's runs held at ±1 ns of static phase error (R1), N = 32, `CORNER=tt` by default (outside CI) |
-| `make power` | the supply power of each block in the locked loop, N = 32, `CORNER=tt` by default (`sweeps/power.toml`, about 25 minutes, outside CI) |
+| `make power` | the supply power of each block in the locked loop, N = 32, `CORNER=tt` by default (`sweeps/power.toml`, about 30 minutes, outside CI) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make crossings` | the bias, osc, noc, div, cp, sc_charge, pbuf and model benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
 | `make mismatch-path` | PH0's delay and duty by device for 1σ of each threshold on its path, `CORNER=tt` by default (`sweeps/mismatch.toml`, outside CI) |
