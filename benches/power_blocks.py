@@ -15,7 +15,7 @@ from sim import ROOT, Sim, beside, env, figure, note, read_raw, rising_edges, vc
 
 SUM_TOLERANCE = 0.01          # blocks' sum against the main supply
 LOCK_ERROR_S  = 100e-12       # every error of the run this near the static offset
-SLAVE_NODE    = "a_891_413#"  # sky130_fd_sc_hd__dfxtp_1, input of Q's driver's inverter
+SLAVE_NODE    = "a_891_413#"  # sky130_fd_sc_hd__dfxtp_1 slave latch, low with Q
 START_KEYS    = ("vctrl", "vc1", "band", "code")
 
 # figure names where the cell's own will not do, by cell and supply pin
