@@ -857,6 +857,15 @@ lock_us is the first of the 32 REF edges under 50 ps.
   -35.5 / -35.1 and -33.8 / -36.2 dBc at +1 / -1 ns at tt, ss_hot and ff_cold, so R1 is met.
   The spur figure moves by about 7 dB between trtol 7 and 1 at tt, well inside the row.
 
+- **The hold flip-flop's state at time zero is not set by the loop decks.** In the power bench's
+  copy of the lock bench's transistor deck (each block's supply through its own 0 V source, `make
+  power`, commit c78f155) the operating point left the dfxtp_1 that retimes DIV_HOLD with HOLD
+  high, so the dividers waited for REF_D and the transistor loop started 1.25 ns off its aim,
+  which the pre-runs' alignment cannot take out. The lock, steps and spur decks start with HOLD
+  low by the operating point alone. Fix in the power bench only (commit fd58495): HOLD starts low
+  through an .ic on the cell's internal node, as the lock deck's own start has it. The loop decks
+  force nothing; a change to them that flips the operating point would show as an off-aim start.
+
 ## Drawn oscillator (configuration `vco`, bench `vco`)
 
 - **The first drawn cut ran at 0.65 of its schematic.** Bench `vco` (band 0 at the low trip) on
