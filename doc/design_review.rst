@@ -84,7 +84,8 @@ case stands in ``signoff/pending``.
      - Bias-line noise missing from the jitter budget.
      - moderate
      - IB_RING low-passed at the ring (pole 47-63 kHz); a line of its own in the noise budget.
-     - Bench ``osc``: df/dIB_RING 20.4-23.0 MHz/µA. Noise budget open (``model``).
+     - Bench ``osc``: df/dIB_RING 20.4-23.0 MHz/µA. Bench ``model`` prints the IB_RING line's
+       share of the jitter: 4.0 ps at tt, N = 32 (jitter_bias_ps, CI run of commit d36fb6c).
    * - R9
      - Spacing budget stacked per path but judged per pair, worst of eight.
      - serious

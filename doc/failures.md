@@ -214,7 +214,7 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   ppm slower at tt, ss_hot, ff_cold, bench `steps`). Bands, Kvco and the fits of every bench are read
   on the kicked ring, so they stand that much fast of the settled loop. Not fixed in the circuit
   (a switch across XRF while the logic waits, or a smaller R with a larger C); the steps bench holds
-  the filter until the ring runs (below), and the item stands in `signoff/pending` (tail-filter-kick).
+  the filter until the ring runs (below), and the item stood in `signoff/pending` (tail-filter-kick) until the review table's K1 bounded it.
   A scratch band run at tt (band 3, VCTRL held at 0.85 V by a source, loaded ring) with the filter
   held by the same switch until 20 ns read 0.15 % below the run without it, so the rest of the
   0.33 % comes from the loop's own nodes (VCTRL on its filter among them): holding the tail filter
@@ -729,8 +729,8 @@ lock_us is the first of the 32 REF edges under 50 ps.
   ff_cold run of the bench). Cause: at ff_cold the phase error wanders in 30-60 ps steps and VC1
   stands 3.2-3.7 mV above VCTRL; the wander is sensitive to small numerical differences, so a
   plain ngspice run of the same deck parted from the bench's after edge 64. Fix: up to 160 periods
-  to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander's cause is open
-  (`signoff/pending`, r1-spur-1ns).
+  to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander's cause was the spur decks'
+  truncation tolerance of 14 ("The spur bench's locked runs settled up to 80 ps off", below).
 - **The steps bench missed both rows at tt** (51.3 % for the phase step, 34.5 % for the frequency
   step, commit 938dadb). Cause: the whole transistor loop started from the settling run's VCTRL and
   VC1 was not settled at the step: a run with no step drifted from -15 to +267 ps over 40 edges.
@@ -778,7 +778,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   its span, and the locked run alone gives the row: spur_dbc -47.5 dBc, the unsettled -1 ns run
   -32.5 dBc at a mean error of -1272 ps, its last 32 errors spread 67 ps (`signoff sim spur
   --corner ff_cold --at n=24`, the bench of commit 6a3f66c before the band search moved into
-  lock_bench). The wander stays open (r1-spur-1ns).
+  lock_bench). The wander stayed open (r1-spur-1ns) until the spur decks ran at trtol 7 (below).
 - **The steps bench at ff_cold stopped at its third ring run** (`signoff sim steps --corner ff_cold`
   on the band read-out of commit 3ecf4d5 before its log check was mended): the operating point of the
   whole loop from its .ic failed gmin stepping, met a singular matrix at vc_ref's divider node while
@@ -798,7 +798,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   band search and fit of `spur` at tt took 7.9 CPU minutes (`signoff sim spur --corner tt --at
   n=32`, commit a5eaa6e) against about 1.5 before, some 150 CPU minutes over the sign-off's 24
   loop-bench runs, so the points are read from 60 ns: about 0.07 % fast by the decay above,
-  against 0.33 % from 6 ns. The rest of that bias stays open (tail-filter-kick).
+  against 0.33 % from 6 ns. The rest of that bias stayed open (tail-filter-kick, since bounded in the review table's K1).
 - **The model's trim started from code 52, the logic's from 40** (the registers' reset code), so
   the model bench's first pass was not the logic's. Fix: `pll.CODE_TEST` is 40, and a test reads
   the reset code from `rtl/pll_regs.sv`.
@@ -962,7 +962,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   VC_MID), their windows sized for 0.75 of the band's frequency; the first guess of the band
   search scales with the corner, so that ff_cold and ss_hot no longer spend a point on the way;
   the spur bench at ff_cold, N = 32, then took 12.3 CPU minutes with its band in 6.1. The held
-  runs are `make spur-held`, outside CI (R1's figures in `signoff/pending`, r1-spur-1ns). The
+  runs are `make spur-held`, outside CI (R1's figures stood in `signoff/pending`, r1-spur-1ns, until they were met). The
   pre-runs go beside the settling runs, from the fit's lock point. The own benches are judged by own
   rows in signoff at every corner (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow).
 - **The clean-clone CI run of commit d9c12e7 would not have ended within 120 minutes**, and was
@@ -1296,7 +1296,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   up again with the lighter converter load: the ceiling at ss_hot rose to 900.9 MHz, and at ff,
   125 °C, 1.71 V the osc bench lost its monitor reading (VC_LOW and VC_HIGH both rose to 1.74 V at
   59.4 µs of the VCTRL ramp and stayed high with VCTRL at 0.9 V, the bias steady; scratch rerun of
-  the bench's first transient), so that crossing gave no band figures (vc-mon-glitch). Fix for the
+  the bench's first transient), so that crossing gave no band figures (vc-mon-glitch, since answered by the logic's filter, review K2). Fix for the
   floor: the band unit grows to 3.1 µm square (about 21 fF). The osc bench then gives the figures
   below (`signoff sim sweeps/crossings.toml osc --corner tt,ss_hot,ff_hot_lowv` and `signoff sim
   signoff/pll.toml osc --corner ff_cold` on commit d6b038f), with the monitor read at every one.
