@@ -173,8 +173,9 @@ case stands in ``signoff/pending``.
        of +128 ps.
      - serious
      - None in the filter: no switch of VCTRL, VC1 or the top plate reaches a rail, so the two
-       sides only trade charge through Csc. The spur bench's larger offsets were numerical:
-       its loop decks ran at a truncation tolerance of 14 with 100 ps steps, and now run at 7.
+       sides only trade charge through Csc. The spur bench's larger offsets are numerical at
+       least in part: at trtol 14 with 100 ps steps its tt, N = 32 deck settled at +74.5 ps, at
+       trtol 1 at -7.4 ps; at 7 the bench's offsets still scatter (open).
      - Bench ``sc_charge`` (part D of ``cp`` before the cuts in ``doc/failures.md``, "CI"): under 0.06 fC a period on either side at every corner, so no
        dummies were added (they moved the figure by 0.016 fC). Own row ``vc1_charge`` holds the
        VC1 side to ±0.2 fC, the static-offset budget: 0.0076, -0.00002, 0.0048 fC at tt, ss_hot,
@@ -185,7 +186,8 @@ case stands in ``signoff/pending``.
        filter held until the ring runs (K1). The spur bench's locked run at tt, N = 32 settled
        at +74.5 ps at trtol 14, +4.3 ps at 7 and -7.4 ps at 1 (scratch runs of that CI run's
        deck); at trtol 7 the bench gives -15.3 ps at ff_cold, N = 32 (``signoff sim spur`` on
-       commit 6a19c85).
+       commit 6a19c85) and -122.7 to +86.8 ps over its nine runs in the CI run of commit
+       9c4eb71 (``signoff/pending``, v6-static-offset).
    * - K1
      - The ring's tail filter is kicked about 1.3 mV when the ring starts and relaxes over 2 µs,
        so a band read on a short run is 0.2-0.45 % fast of the settled ring.

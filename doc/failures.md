@@ -729,8 +729,8 @@ lock_us is the first of the 32 REF edges under 50 ps.
   ff_cold run of the bench). Cause: at ff_cold the phase error wanders in 30-60 ps steps and VC1
   stands 3.2-3.7 mV above VCTRL; the wander is sensitive to small numerical differences, so a
   plain ngspice run of the same deck parted from the bench's after edge 64. Fix: up to 160 periods
-  to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander's cause was the spur decks'
-  truncation tolerance of 14 ("The spur bench's locked runs settled up to 80 ps off", below).
+  to settle (commit bb01885), after which N = 24 settled in 5.28 us. The wander follows a numerical charge
+  that moves with the time points ("The spur bench's locked runs settled up to 80 ps off", below).
 - **The steps bench missed both rows at tt** (51.3 % for the phase step, 34.5 % for the frequency
   step, commit 938dadb). Cause: the whole transistor loop started from the settling run's VCTRL and
   VC1 was not settled at the step: a run with no step drifted from -15 to +267 ps over 40 edges.
@@ -778,7 +778,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   its span, and the locked run alone gives the row: spur_dbc -47.5 dBc, the unsettled -1 ns run
   -32.5 dBc at a mean error of -1272 ps, its last 32 errors spread 67 ps (`signoff sim spur
   --corner ff_cold --at n=24`, the bench of commit 6a3f66c before the band search moved into
-  lock_bench). The wander stayed open (r1-spur-1ns) until the spur decks ran at trtol 7 (below).
+  lock_bench). The held runs settled once the spur decks ran at trtol 7 (below); the locked runs' wander stays open (v6-static-offset).
 - **The steps bench at ff_cold stopped at its third ring run** (`signoff sim steps --corner ff_cold`
   on the band read-out of commit 3ecf4d5 before its log check was mended): the operating point of the
   whole loop from its .ic failed gmin stepping, met a singular matrix at vc_ref's divider node while
@@ -855,7 +855,15 @@ lock_us is the first of the 32 REF edges under 50 ps.
   settled at -15.3 ps after 3.36 us with -51.5 dBc in 7.7 CPU minutes, and `make spur-held`
   (sweeps/spur_held.toml at three corners, same commit) settled every held run: -35.9 / -35.6,
   -35.5 / -35.1 and -33.8 / -36.2 dBc at +1 / -1 ns at tt, ss_hot and ff_cold, so R1 is met.
-  The spur figure moves by about 7 dB between trtol 7 and 1 at tt, well inside the row.
+  The spur figure moves by about 7 dB between trtol 7 and 1 at tt, well inside the row. Not
+  fixed by that, in the end: in the clean-clone CI run here of commit 9c4eb71 the nine locked
+  runs at trtol 7 settled (by the lock criterion, 1.76-4 us after the close) at -122.7 to
+  +86.8 ps, +86.8 at tt, N = 32 where the batch run of the earlier deck at trtol 7 read 0.1 ps at
+  the same time after the close and 4.3 ps at its end. The bench runs in ngspice's pipe mode and
+  stops every 8 periods to check, which moves the time points; the loop's offset follows a
+  numerical charge of a fraction of a fC a period, so it moves with them. At trtol 1 (as the
+  settling runs, which read -2.6 to 19.0 ps) the one deck tried settled at -7.4 ps; the bench
+  was not rerun at trtol 1 (`signoff/pending`, v6-static-offset).
 
 - **The hold flip-flop's state at time zero is not set by the loop decks.** In the power bench's
   copy of the lock bench's transistor deck (each block's supply through its own 0 V source, `make
