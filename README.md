@@ -34,7 +34,7 @@ its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 
 ## 2. Results
 
-The table gives the figures of the clean-clone CI run here of commit d36fb6c (`signoff run
+The table gives the figures of the clean-clone CI run here of commit 9c4eb71 (`signoff run
 signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"). Every bench that holds the
 oscillator simulates the extracted `vco` (capacitance only) with the other blocks as schematics
 with wire loads; the `model` bench's figures are model estimates from blocks simulated at the
@@ -47,12 +47,12 @@ the same figures with the clock outputs phase by phase, power and the jitter bud
 | Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | extracted vco, bench `osc` |
 | Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` |
 | Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | extracted vco, bench `osc` |
-| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 819.9/756.1/815.4 | 791.8/770.6/794.7 | 789.8/798.5/819.8 | model, bench `model` |
-| Phase margin after trim | at least 55° | 63.1-63.6 | 63.5-63.7 | 62.9-63.2 | model, bench `model` |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 16.1-16.8 | 13.2-15.3 | 19.4-19.8 | model estimate, bench `model`; **unmet** |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 835.1/770.8/829.9 | 802.2/780.7/814.2 | 789.8/819.2/839.8 | model, bench `model` |
+| Phase margin after trim | at least 55° | 63.0-63.5 | 63.3-63.6 | 62.8-63.2 | model, bench `model` |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 15.9-16.6 | 13.1-15.1 | 19.4-19.5 | model estimate, bench `model`; **unmet** |
 | Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 9.5, 19.0, -2.6 ps |
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | 13.61 | 17.49 | extracted vco, bench `lock`, transistor run (the row holds at tt) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -74.1/-70.0/-71.8 | -72.5/-82.0/-65.1 | -58.3/-57.0/-59.7 | bench `spur` (a phase integrator fitted to the extracted ring) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.8/-66.4/-69.1 | -72.6/-67.1/-75.8 | -51.1/-57.1/-51.5 | bench `spur` (a phase integrator fitted to the extracted ring) |
 | Phase spacing error, mean + 3σ | at most 8 ps | | 8.99 | | extracted vco, bench `phases`, 30 samples; **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 49.10 | | extracted vco, bench `phases` |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | extracted vco, bench `phases` |
@@ -60,7 +60,7 @@ the same figures with the clock outputs phase by phase, power and the jitter bud
 | Model against transistors, frequency step | at most 20 % | 13.67 | 13.66 | 19.99 | extracted vco and model, bench `steps` |
 | Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.209 | 0.328 | 0.187 | extracted vco, bench `osc`; **unmet** |
 | Failed checks, scenarios of the logic's bench | 0, at least 12 | 0, 21 | | | bench `logic` |
-| Logic setup and hold slack (ss 100 °C 1.60 V; ff -40 °C 1.95 V) | at least 0 ns | 0.332, 0.085 | | | layout, bench `flow`, 5 % derate |
+| Logic setup and hold slack (ss 100 °C 1.60 V; ff -40 °C 1.95 V) | at least 0 ns | 0.260, 0.087 | | | layout, bench `flow`, 5 % derate |
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` |
 | Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0078 | -0.0017 | 0.0215 | schematic, bench `sc_charge` |
 | UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.63 | 0.67 | 1.60 | schematic, bench `cp` |

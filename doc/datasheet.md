@@ -93,7 +93,7 @@ netlists); both columns are printed by `benches/phase_table.py` from the runs' f
 | Phase | Spacing error, mean (ps) | 3σ (ps) | tt (ps) | Duty, mean (%) | 3σ (%) | tt (%) |
 |---|---|---|---|---|---|---|
 | PH0 | -1.75 | 9.21 | -2.10 | 49.78 | 0.68 | 49.89 |
-| PH1 | -0.72 | 8.04 | +0.28 | 49.88 | 0.85 | 49.98 |
+| PH1 | -0.72 | 8.04 | +0.28 | 49.88 | 0.85 | 49.10 |
 | PH2 | +0.70 | 6.90 | +0.37 | 49.87 | 0.82 | 49.91 |
 | PH3 | -0.49 | 6.40 | +0.46 | 49.78 | 0.60 | 49.80 |
 | PH4 | +1.80 | 7.75 | +1.31 | 49.88 | 0.51 | 49.82 |
@@ -112,7 +112,7 @@ drivers add the rest.
 The table gives every row of the specification and the project's own rows at the three corners
 (tt: 1.80 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, passives high; ff_cold: ff, 1.89 V, -40 °C,
 passives low), from `signoff run signoff/pll.toml` in the clean-clone CI run here of commit
-d36fb6c. Figures that involve the oscillator are simulated on the extracted `vco` with every
+9c4eb71. Figures that involve the oscillator are simulated on the extracted `vco` with every
 other block a schematic with wire loads; signoff's table labels such a row "on the schematic"
 because the deck still holds schematics. Figures of the `model` bench are model estimates from
 blocks simulated at the corner.
@@ -122,13 +122,13 @@ blocks simulated at the corner.
 | Lowest band frequency | at most 600 MHz | 334.3 | 305.1 | 398.1 | bench `osc`, between the monitor's trip points |
 | Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | bench `osc` |
 | Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | bench `osc` |
-| Loop bandwidth after trim, N = 24/28/32 | 600-1000 kHz | 819.9/756.1/815.4 | 791.8/770.6/794.7 | 789.8/798.5/819.8 | model, bench `model` |
-| Phase margin after trim, N = 24/28/32 | at least 55° | 63.1/63.6/63.2 | 63.5/63.7/63.5 | 63.2/63.1/62.9 | model, bench `model` |
-| Integrated jitter, 10 kHz-12.5 MHz, N = 24/28/32 | at most 15 ps | 16.8/16.1/16.8 | 13.2/13.6/15.3 | 19.4/19.8/19.8 | model estimate, bench `model`; **not met** |
+| Loop bandwidth after trim, N = 24/28/32 | 600-1000 kHz | 835.1/770.8/829.9 | 802.2/780.7/814.2 | 789.8/819.2/839.8 | model, bench `model` |
+| Phase margin after trim, N = 24/28/32 | at least 55° | 63.0/63.5/63.1 | 63.4/63.6/63.3 | 63.2/62.9/62.8 | model, bench `model` |
+| Integrated jitter, 10 kHz-12.5 MHz, N = 24/28/32 | at most 15 ps | 16.6/15.9/16.6 | 13.1/13.5/15.1 | 19.4/19.4/19.5 | model estimate, bench `model`; **not met** |
 | Phase spacing error, worst pair, mean + 3σ | at most 8 ps | | 8.99 | | bench `phases`, 30 samples; **not met** |
 | Lowest duty cycle, mean − 3σ | at least 47 % | | 49.10 | | bench `phases`, 30 samples |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | bench `phases`, 30 samples |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -74.1/-70.0/-71.8 | -72.5/-82.0/-65.1 | -58.3/-57.0/-59.7 | bench `spur` |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.8/-66.4/-69.1 | -72.6/-67.1/-75.8 | -51.1/-57.1/-51.5 | bench `spur` |
 | Lock, N = 32 | 1 | 1 | 1 | 1 | bench `lock`, settling and transistor runs |
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | | | bench `lock`, transistor run |
 | Model against transistors, phase step | at most 20 % | 10.16 | 11.44 | 17.84 | bench `steps` |
@@ -139,8 +139,8 @@ blocks simulated at the corner.
 | Lumped lane load, driver delay (own row) | at most 2 % | 1.32 | 1.26 | 1.39 | bench `steps` |
 | Lumped lane load, supply charge (own row) | at most 2 % | 0.42 | 0.56 | 0.53 | bench `steps` |
 | Logic bench failures, scenarios | 0, at least 12 | 0, 21 | | | bench `logic` |
-| Logic setup slack, ss 100 °C 1.60 V | at least 0 ns | 0.332 | | | layout, bench `flow`, 5 % derate |
-| Logic hold slack, ff -40 °C 1.95 V | at least 0 ns | 0.085 | | | layout, bench `flow`, 5 % derate |
+| Logic setup slack, ss 100 °C 1.60 V | at least 0 ns | 0.260 | | | layout, bench `flow`, 5 % derate |
+| Logic hold slack, ff -40 °C 1.95 V | at least 0 ns | 0.087 | | | layout, bench `flow`, 5 % derate |
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` (router and Magic DRC, Magic and Netgen LVS) |
 
 The tuning curves at tt are `doc/plots/tuning_tt.png` and the step responses at tt
@@ -198,20 +198,20 @@ in power.
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| VCTRL line (V-to-I and tail) | 11.89 | 8.88 | 14.83 |
-| VBP line (replica bias) | 8.51 | 7.75 | 8.69 |
-| Supply | 5.24 | 7.88 | 6.69 |
-| Ring devices | 4.35 | 4.32 | 4.63 |
-| IB_RING line | 3.99 | 3.13 | 4.73 |
-| Switched capacitor | 1.84 | 1.48 | 2.08 |
-| Pump | 1.93 | 1.77 | 2.03 |
-| Edges (dividers, detector, clocks) | 0.45 | 0.67 | 0.31 |
+| VCTRL line (V-to-I and tail) | 11.73 | 8.72 | 14.56 |
+| VBP line (replica bias) | 8.40 | 7.61 | 8.53 |
+| Supply | 5.20 | 7.80 | 6.63 |
+| Ring devices | 4.31 | 4.27 | 4.57 |
+| IB_RING line | 3.91 | 3.05 | 4.61 |
+| Switched capacitor | 1.83 | 1.46 | 2.06 |
+| Pump | 1.92 | 1.76 | 2.02 |
+| Edges (dividers, detector, clocks) | 0.46 | 0.67 | 0.31 |
 | Reference | 0.39 | 0.38 | 0.39 |
-| Total | 16.84 | 15.34 | 19.82 |
+| Total | 16.63 | 15.11 | 19.47 |
 
 The VCTRL line dominates: the V-to-I device's and the tail's flicker noise move the frequency
 directly. `doc/plots/phase_noise_tt.png` draws the phase noise by source at tt, N = 32 (model,
-on the extracted vco, bench `model` in the CI run of commit d36fb6c).
+on the extracted vco, bench `model` in the same CI run).
 
 ## 9. Layout
 
@@ -228,7 +228,7 @@ is not placed beside the analog blocks; no top-level layout is part of this rele
 Three rows of the specification are not met; each stands in `signoff/pending` with its best
 figure and three recorded attempts (`doc/failures.md`).
 
-- Jitter: 19.82 ps at ff_cold against 15 ps. The VCTRL line's flicker noise holds it.
+- Jitter: 19.47 ps at ff_cold against 15 ps. The VCTRL line's flicker noise holds it.
 - Phase spacing: 8.99 ps against 8 ps. A path spreads by about 1.3 ps σ (converter, ring and
   driver in about equal shares), and the worst of eight pairs is judged.
 - Supply sensitivity: 0.328 at ss_hot against 0.1. The ring's rail is VDD.

@@ -1150,6 +1150,26 @@ lock_us is the first of the 32 REF edges under 50 ps.
   take as their start; with `set xtrtol=7` its transient operating point had not ended after
   8.8 CPU minutes. Neither was taken (`signoff/pending`, ci-time).
 
+- **The clean-clone CI run of commit 9c4eb71 took 117.7 minutes**, green (4 passed, 0 failed):
+  SIGNOFF OPEN pll with only jitter, spacing and supply_sensitivity failing, each pending after
+  three attempts; SIGNOFF PASS vco; the four faults caught (three in pll, 900 s, and the layout
+  fault in vco). The spec group took 102.6 minutes and 765 CPU minutes went into the whole. The
+  run shared the 8 cores with a `signoff run signoff/pll.toml --release` of commit 7def21e at nice
+  19 (below), which slowed every run although it had the lower priority: steps at ff_cold started
+  38 minutes in and took 65 (52 in the run of commit d36fb6c), lock at ff_cold 57 (47), the model
+  bench 6-12 minutes a run (5-10). The figures are those of d36fb6c where the design did not
+  change (bands, phases, lock, steps, power); the model's bandwidth moved with the logic's pump
+  code (tt, N = 32: 829.9 against 815.4 kHz) and the spur with the spur decks' tolerance. The
+  75-minute plan is not met (`signoff/pending`, ci-time).
+- **`signoff run signoff/pll.toml --release` gave no release verdict on the design.** Run once,
+  in a clone of commit 7def21e at nice 19 beside scratch runs and then the CI run above, it ended
+  SIGNOFF FAIL after 215 minutes: runs of model (ff_cold), lock, steps and osc_div passed their
+  wall-clock time-outs (30, 110 and 15 minutes, tripled by the patience) for want of CPU, so
+  their rows had no value, and the REF_D fault could not be judged without a bandwidth. A row
+  may stand unmet at a release only with its three attempts' records as out_of_reach in its
+  [[spec]] entry, which sits in the locked limits; the three unmet rows have their records in
+  `signoff/pending` only. It was not rerun alone.
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
