@@ -862,8 +862,11 @@ lock_us is the first of the 32 REF edges under 50 ps.
   the same time after the close and 4.3 ps at its end. The bench runs in ngspice's pipe mode and
   stops every 8 periods to check, which moves the time points; the loop's offset follows a
   numerical charge of a fraction of a fC a period, so it moves with them. At trtol 1 (as the
-  settling runs, which read -2.6 to 19.0 ps) the one deck tried settled at -7.4 ps; the bench
-  was not rerun at trtol 1 (`signoff/pending`, v6-static-offset).
+  settling runs, which read -2.6 to 19.0 ps) the one deck tried settled at -7.4 ps. The bench itself at trtol 1 (`signoff sim spur` on a
+  copy of commit dda843f with that option alone) settled at -29.2 ps at tt, N = 28 and at -13.8
+  and -15.4 ps at tt and ff_cold, N = 32 (-68.1, +86.8 and -15.3 ps in the CI run at trtol 7),
+  with -57.9, -62.8 and -52.2 dBc, its locked runs taking about 5 CPU minutes against 2. Not
+  taken yet: the change needs a CI run (`signoff/pending`, v6-static-offset).
 
 - **The hold flip-flop's state at time zero is not set by the loop decks.** In the power bench's
   copy of the lock bench's transistor deck (each block's supply through its own 0 V source, `make
