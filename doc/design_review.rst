@@ -52,7 +52,7 @@ case stands in ``signoff/pending``.
        (failures = 0, scenarios = 21). Bench ``model`` runs the logic's band search and trim
        on the RNMs from a table of the blocks it measured and takes the logic's code (own row
        ``model_logic``): at all nine corners and N the logic trims on the measured band, and its
-       code is one or two above model/pll.py's (``signoff sim model`` on commit 6a19c85).
+       code is one or two above model/pll.py's (``signoff sim model`` on commit e0a0079).
    * - R4
      - The trim divides by bad counts.
      - serious

@@ -724,7 +724,7 @@ lock_us is the first of the 32 REF edges under 50 ps.
   registers, LOCKED and reg_read_data[5] and [6].
 
 - **The logic's code on the RNMs came one or two above model/pll.py's** (52 against 51 at tt,
-  76 against 74 at ss_hot, N = 32; `signoff sim model` at nine corners and N on commit 6a19c85).
+  76 against 74 at ss_hot, N = 32; `signoff sim model` at nine corners and N on commit e0a0079).
   Cause: the models interpolate f(VCTRL) linearly between the table's fixed levels (0.55, 0.60,
   0.85, 1.10, 1.15 V), which over the trim's swing of 0.78-0.92 V reads the gain about 2 % under
   the fitted curve, so the counts' difference comes out smaller. Not mended: the model bench takes
