@@ -26,14 +26,16 @@ IDIB vdd ib 0
 * truncation-error tolerance twice ngspice's 7, as the loop benches' band decks: about a fifth less
 * CPU, the ring 0.025 % slower (loaded ring, ff_cold, band 6); KLU, as they do
 .option trtol=14 klu
-VC vctrl 0 PWL(0 0.85 1 0.85)
+* AC 1 for the control line's settling; the operating point takes the PWL's first value
+VC vctrl 0 AC 1 PWL(0 0.85 1 0.85)
 VB0 b0 0 0
 VB1 b1 0 0
 VB2 b2 0 0
 VB3 b3 0 0
-* ammeter on the ring's own rail
+* ammeters on the ring's own rail and the converters' rail, each stepped alone for df/dVDD
 VIRING vdd vddr 0
-XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vddr vdd 0 vco
+VICONV vdd vddc 0
+XVCO vctrl b0 b1 b2 b3 ib hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk vddr vddc 0 vco
 * lane stand-ins
 CL0 ph0 0 150f
 CL1 ph1 0 150f
@@ -55,7 +57,7 @@ XSYH 0 vchigh 0 0 vdd vdd highsync sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(xvco.o0p) v(xvco.o0n) i(viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(vctrl) v(vclow) v(vchigh)
+save v(xvco.o0p) v(xvco.o0n) i(viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(xvco.xring.vbnv) v(vctrl) v(vclow) v(vchigh)
 let vdv = @vdd[dc]
 let vscale = vdv/1.8
 * levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
@@ -73,12 +75,14 @@ let osc_te[2] = 1.48e-9
 let osc_te[3] = 1.58e-9
 let osc_te[4] = 1.60e-9
 let osc_t1b = vector(5)
-* settling after each step (ramp included): steps near 0.05 V 1.7 ns, near 0.25 V 3.2 ns
+* least settling after each step (ramp included), the ring's own: steps near 0.05 V 1.7 ns,
+* near 0.25 V 3.2 ns; the control line's settling, measured below, is added to it
 let osc_set = vector(5)
 let osc_set[1] = 1.7e-9
 let osc_set[2] = 3.2e-9
 let osc_set[3] = 3.2e-9
 let osc_set[4] = 1.7e-9
+let osc_tau = vector(5)
 let osc_ts = vector(5)
 let osc_tend = vector(5)
 let osc_f085 = vector(16)
@@ -121,6 +125,33 @@ destroy $curplot
 alter viring dc = 0
 
 *------------------------------------------------------------------------------
+* control line's settling
+*------------------------------------------------------------------------------
+* VBNV's pole at each level, from an AC run at the ring's balanced point (TAIL_HOLD high as in
+* reset). A window opens once VBNV is left where five time constants leave a 0.25 V step: five
+* for the 0.25 V steps, 5 + ln(dV/0.25 V) (at least three) for the smaller ones. A missing pole
+* leaves tau negative, which the post script refuses.
+foreach k 0 1 2 3 4
+  let lk = osc_lev[$k]
+  alter @vc[pwl] = [ 0 $&lk 1e-6 $&lk ]
+  ac dec 20 1e5 1e10
+  let gv = abs(v(xvco.xring.vbnv))
+  let g3 = gv[0]/sqrt(2)
+  let fp = -1
+  meas ac fp when gv=$&g3 fall=1 > /dev/null
+  let osc_tau[$k] = 1/(2*pi*fp)
+  destroy $curplot
+end
+foreach k 1 2 3 4
+  let dlev = abs(osc_lev[$k] - osc_lev[$k - 1])
+  let ntau = 5 + ln(dlev/0.25)
+  if ntau lt 3
+    let ntau = 3
+  end
+  let osc_set[$k] = osc_set[$k] + ntau*osc_tau[$k]
+end
+
+*------------------------------------------------------------------------------
 * bands
 *------------------------------------------------------------------------------
 * hold: TAIL_HOLD falls at osc_hold through a 0.2 ns input edge; the first window opens
@@ -141,6 +172,13 @@ let rlo = osc_trip[2]
 let rhi = osc_trip[3]
 let edg = osc_edges
 echo "trip $&tlo $&thi $&rlo $&rhi $&edg" >> osc_raw.txt
+echo "# tau level vctrl tau settle" >> osc_raw.txt
+foreach k 0 1 2 3 4
+  let lk = osc_lev[$k]
+  let tk = osc_tau[$k]
+  let sk = osc_set[$k]
+  echo "tau $k $&lk $&tk $&sk" >> osc_raw.txt
+end
 echo "# cycles $&osc_cyc" >> osc_raw.txt
 echo "# band level vctrl t1 t2 tn tdstart tsegend iring ibring tstart vbnf-vib" >> osc_raw.txt
 
@@ -154,7 +192,7 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&b1v
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
-  * windows: level 0 osc_open after the hold opens; later ones 1.7 or 3.2 ns after VCTRL's step
+  * windows: level 0 osc_open after the hold opens; later ones osc_set after VCTRL's step
   let osc_ts[0] = osc_hold + osc_open
   let osc_tend[0] = osc_ts[0] + osc_seg*osc_te[0]
   foreach k 1 2 3 4
@@ -243,30 +281,52 @@ foreach di 1e-6 -1e-6
   destroy $curplot
 end
 
-* df/dVDD: the same band, VDD + 10 mV and - 10 mV; VCTRL moves with VDD (0.85 V + dv), as the
-* filter holds it with C1 and C2 on VDD (sc_filter, W2), and the band bits follow VDD
+* df/dVDD: the same band, + 10 mV and - 10 mV on every rail (dvdd), on the ring's rail alone
+* (dvddr: ring, replica, V-to-I, band switches) and on the converters' rail alone (dvddc). VCTRL
+* moves with the ring's rail (0.85 V + dv), as the filter holds it with C1 and C2 on that rail
+* (sc_filter, W2), and the band bits follow it.
 alter idib dc = 0
-foreach dv 10e-3 -10e-3
-  let vds = vdv + $dv
-  alter vdd dc = $&vds
-  let vcs = 0.85 + $dv
-  alter @vc[pwl] = [ 0 $&vcs $&e0 $&vcs ]
-  let b0v = vds*(bs - 2*floor(bs/2))
-  let b1v = vds*(floor(bs/2) - 2*floor(bs/4))
-  let b2v = vds*(floor(bs/4) - 2*floor(bs/8))
-  let b3v = vds*(floor(bs/8) - 2*floor(bs/16))
-  alter vb0 dc = $&b0v
-  alter vb1 dc = $&b1v
-  alter vb2 dc = $&b2v
-  alter vb3 dc = $&b3v
-  tran $&tstep $&e0 0 $&tstep
-  let vd = v(xvco.o0p) - v(xvco.o0n)
-  meas tran tst when vd=0.2 rise=1 > /dev/null
-  meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
-  meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
-  meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
-  echo "dvdd $&bs $dv $&vcs $&t1 $&t2 $&tn $&tds $&e0 $&vds" >> osc_raw.txt
-  destroy $curplot
+foreach rail 0 1 2
+  foreach dv 10e-3 -10e-3
+    let vds = vdv + $dv
+    let mdv = 0 - $dv
+    let vcs = 0.85 + $dv
+    let vbits = vds
+    alter vdd dc = $&vdv
+    alter viring dc = 0
+    alter viconv dc = 0
+    if $rail eq 0
+      set rname = dvdd
+      alter vdd dc = $&vds
+    end
+    if $rail eq 1
+      set rname = dvddr
+      alter viring dc = $&mdv
+    end
+    if $rail eq 2
+      set rname = dvddc
+      let vcs = 0.85
+      let vbits = vdv
+      alter viconv dc = $&mdv
+    end
+    alter @vc[pwl] = [ 0 $&vcs $&e0 $&vcs ]
+    let b0v = vbits*(bs - 2*floor(bs/2))
+    let b1v = vbits*(floor(bs/2) - 2*floor(bs/4))
+    let b2v = vbits*(floor(bs/4) - 2*floor(bs/8))
+    let b3v = vbits*(floor(bs/8) - 2*floor(bs/16))
+    alter vb0 dc = $&b0v
+    alter vb1 dc = $&b1v
+    alter vb2 dc = $&b2v
+    alter vb3 dc = $&b3v
+    tran $&tstep $&e0 0 $&tstep
+    let vd = v(xvco.o0p) - v(xvco.o0n)
+    meas tran tst when vd=0.2 rise=1 > /dev/null
+    meas tran t1 when vd=0 cross=1 td=$&tds > /dev/null
+    meas tran t2 when vd=0 cross=3 td=$&tds > /dev/null
+    meas tran tn when vd=0 cross=$&osc_cross td=$&tds > /dev/null
+    echo "$rname $&bs $dv $&vcs $&t1 $&t2 $&tn $&tds $&e0 $&vds" >> osc_raw.txt
+    destroy $curplot
+  end
 end
 .endc
 .end

@@ -16,9 +16,14 @@ the start-up time (|O0P-O0N| first at 0.2 V) and V(VBNF) - V(IB_RING) over the w
 fails its window.
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
-The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA (df/dIB_RING), and with VDD +-10 mV
-and VCTRL at 0.85 V + the same step (df/dVDD): the filter holds VCTRL against VDD, its capacitors' rail (W2).
-supply_ratio is |df/dVDD| over |Kvco| of that band at 0.85 V (kvco_800_mhz_per_v).
+Each tau row holds a level's VCTRL, the control line's time constant there (VBNV's pole in an AC run)
+and the settling that the window after the step into that level waits.
+
+The band nearest 800 MHz is run again at 0.85 V with IB_RING +-1 uA (df/dIB_RING), and with +-10 mV on
+every rail (dvdd), on the ring's rail alone (dvddr) and on the converters' rail alone (dvddc); VCTRL
+moves with the ring's rail, as the filter holds it with its capacitors on that rail (W2).
+supply_ratio is |df/dVDD| over |Kvco| of that band at 0.85 V (kvco_800_mhz_per_v), and
+supply_ratio_ring and supply_ratio_conv the same for each rail alone.
 
 Per band: f at the five levels and Kvco at 0.85 V (slope at 0.85 V of the least-squares parabola
 through the five points, with its sign: f falls as VCTRL rises).
@@ -56,7 +61,8 @@ def overlap(lo, hi):
 def read(path):
     """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
     raw = {'vdd': None, 'trip': None, 'cycles': None, 'hold': None, 'band': {}, 'level': {},
-           'dib': {}, 'dvdd': {}, 'startup': [], 'kick': [], 'kick_open': [], 'unclean': []}
+           'dib': {}, 'dvdd': {}, 'dvddr': {}, 'dvddc': {}, 'tau': {},
+           'startup': [], 'kick': [], 'kick_open': [], 'unclean': []}
     with open(path) as fh:
         for line in fh:
             f = line.split()
@@ -74,6 +80,12 @@ def read(path):
                 raw['trip'] = tuple(map(float, f[1:5]))
                 raw['edges'] = int(float(f[5]))
                 continue
+            if f[0] == 'tau':
+                tau, settle = float(f[3]), float(f[4])
+                if not (tau > 0 and settle > 0):
+                    raise ValueError('no control-line pole at level %s in %s' % (f[1], path))
+                raw['tau'][int(float(f[1]))] = (tau, settle)
+                continue
             cycles = raw['cycles']
             if cycles is None or cycles < 1:
                 raise ValueError('no "# cycles" line ahead of the rows in %s' % path)
@@ -81,9 +93,9 @@ def read(path):
                 t1, t2, tn = map(float, f[4:7])
                 raw['dib'][float(f[2])] = (int(float(f[1])), cycles / (tn - t1) / 1e6)
                 continue
-            if f[0] == 'dvdd':
+            if f[0] in ('dvdd', 'dvddr', 'dvddc'):
                 t1, t2, tn = map(float, f[4:7])
-                raw['dvdd'][float(f[2])] = cycles / (tn - t1) / 1e6
+                raw[f[0]][float(f[2])] = cycles / (tn - t1) / 1e6
                 continue
             b, k = int(float(f[0])), int(float(f[1]))
             vctrl = float(f[2])
@@ -105,6 +117,9 @@ def read(path):
 
     if raw['hold'] is None:
         raise ValueError('no "# hold" line in %s' % path)
+    if sorted(raw['tau']) != list(range(5)):
+        raise ValueError('control-line settling missing at levels %s in %s'
+                         % (sorted(set(range(5)) - set(raw['tau'])), path))
     trip = raw['trip']
     if trip is None:
         raise ValueError('no trip points in %s' % path)
@@ -187,21 +202,28 @@ def main():
     fig('vbnf_kick_max_mv', 1e3 * max(raw['kick'], key=abs), '%.3f')
     fig('vbnf_open_max_mv', 1e3 * max(raw['kick_open'], key=abs), '%.3f')
     fig('hold_ns', 1e9 * raw['hold'], '%.1f')
+    # the control line's slowest time constant and the longest wait after a step
+    fig('vbnv_tau_max_ns', 1e9 * max(t for t, _ in raw['tau'].values()), '%.2f')
+    fig('vbnv_pole_min_mhz', 1e-6 / (2 * np.pi * max(t for t, _ in raw['tau'].values())), '%.2f')
+    fig('settle_max_ns', 1e9 * max(st for _, st in raw['tau'].values()), '%.2f')
 
     # the band nearest 800 MHz at 0.85 V: its Kvco, df/dVDD, df/dIB_RING, and the ring's power at 800 MHz
     bs = min(bands, key=lambda b: abs(f[b][MID] - 800.0))
     fig('band_800', bs, '%d')
     c = np.polyfit(levels, f[bs], 2)
     fig('kvco_800_mhz_per_v', 2 * c[0] * 0.85 + c[1], '%.1f')
-    dvdd, dib = raw['dvdd'], raw['dib']
-    if 10e-3 in dvdd and -10e-3 in dvdd:
-        dfdvdd = (dvdd[10e-3] - dvdd[-10e-3]) / 20e-3
-        fig('dfdvdd_mhz_per_v', dfdvdd, '%.1f')
-        # own row supply_sensitivity: VCTRL held as the filter holds it, against |Kvco| of the band
-        fig('supply_ratio', abs(dfdvdd) / abs(2 * c[0] * 0.85 + c[1]), '%.4f')
-    else:
-        print('# df/dVDD runs missing in %s' % path)
-        ok = False
+    kvco = abs(2 * c[0] * 0.85 + c[1])
+    # every rail, the ring's alone, the converters' alone; VCTRL held as the filter holds it
+    for key, suffix in (('dvdd', ''), ('dvddr', '_ring'), ('dvddc', '_conv')):
+        runs = raw[key]
+        if 10e-3 in runs and -10e-3 in runs:
+            dfdvdd = (runs[10e-3] - runs[-10e-3]) / 20e-3
+            fig('dfdvdd%s_mhz_per_v' % suffix, dfdvdd, '%.1f')
+            fig('supply_ratio%s' % suffix, abs(dfdvdd) / kvco, '%.4f')
+        else:
+            print('# %s runs missing in %s' % (key, path))
+            ok = False
+    dib = raw['dib']
     if 1e-6 in dib and -1e-6 in dib:
         fig('dfdib_mhz_per_ua', (dib[1e-6][1] - dib[-1e-6][1]) / 2.0, '%.3f')
     else:

@@ -354,9 +354,10 @@ check("missing run file fails", fails(phases_post.read_run, os.path.join(folder,
 # band ranges between the monitor's trip points
 # ------------------------------------------------------------------------------
 def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False, late=False,
-            cycles=8, hold=150e-9):
+            cycles=8, hold=150e-9, taus=(4e-9, 5e-9, 6e-9, 8e-9, 9e-9), rails=None):
     """An osc_raw.txt of 16 bands at 1.71 V; band b runs at 1000 - 25 b - 300 (VCTRL - 0.5) MHz,
-    each window `cycles` long (no cycles line where None)."""
+    each window `cycles` long (no cycles line where None); control-line time constants `taus` (a
+    None drops that level's row); `rails` replaces the dvdd, dvddr and dvddc rows."""
     if levels is None:
         levels = [0.5225, trip[0], 0.85, trip[1], 1.0925]
     rows = ["# vdd 1.71"]
@@ -364,6 +365,9 @@ def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False,
         rows.append("# hold %.6g" % hold)
     if not drop_trip:
         rows.append("trip %.6g %.6g %.6g %.6g 4" % trip)
+    for k, tau in enumerate(taus):
+        if tau is not None:
+            rows.append("tau %d %.6g %.6g %.6g" % (k, levels[k], tau, 5 * abs(tau)))
     if cycles is not None:
         rows.append("# cycles %d" % cycles)
     n = cycles or 8
@@ -376,9 +380,17 @@ def osc_raw(trip=(0.5701, 1.0523, 0.5902, 1.0321), levels=None, drop_trip=False,
             rows.append("%d %d %.6g %.9e %.9e %.9e %.9e %.9e 2e-3 2e-5 5e-9 1e-3"
                         % (b, k, vctrl, t1, t1 + per, t1 + n * per, t1 - 1e-9, end))
     rows += ["dib 6 1e-6 0.85 1e-9 2.2e-9 1.06e-8 0 2e-8 0 2e-5 5e-9",
-             "dib 6 -1e-6 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 0 2e-5 5e-9",
-             "dvdd 6 0.01 0.86 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
-             "dvdd 6 -0.01 0.84 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70"]
+             "dib 6 -1e-6 0.85 1e-9 2.2e-9 1.08e-8 0 2e-8 0 2e-5 5e-9"]
+    if rails is None:
+        # every rail 8 cycles in 9.6 against 9.8 ns over 20 mV; the ring's rail alone the same
+        # the other way round; the converters' rail 9.7 against 9.75 ns
+        rails = ["dvdd 6 0.01 0.86 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
+                 "dvdd 6 -0.01 0.84 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70",
+                 "dvddr 6 0.01 0.86 1e-9 2.2e-9 1.08e-8 0 2e-8 1.72",
+                 "dvddr 6 -0.01 0.84 1e-9 2.2e-9 1.06e-8 0 2e-8 1.70",
+                 "dvddc 6 0.01 0.85 1e-9 2.2e-9 1.07e-8 0 2e-8 1.72",
+                 "dvddc 6 -0.01 0.85 1e-9 2.2e-9 1.075e-8 0 2e-8 1.70"]
+    rows += rails
     path = os.path.join(tempfile.mkdtemp(), "osc_raw.txt")
     with open(path, "w") as f:
         f.write("\n".join(rows) + "\n")
@@ -430,6 +442,37 @@ dfdvdd = (8e3 / 9.6 - 8e3 / 9.8) / 20e-3
 check("supply ratio is |df/dVDD| over |Kvco| at 800 MHz",
       abs(figures.get("dfdvdd_mhz_per_v", 0) - dfdvdd) < 0.1
       and abs(figures.get("supply_ratio", 0) - dfdvdd / 300.0) < 1e-3)
+check("the ring's rail alone keeps its sign and size",
+      abs(figures.get("dfdvdd_ring_mhz_per_v", 0) + dfdvdd) < 0.1
+      and abs(figures.get("supply_ratio_ring", 0) - dfdvdd / 300.0) < 1e-3)
+dfdvddc = (8e3 / 9.7 - 8e3 / 9.75) / 20e-3
+check("the converters' rail alone",
+      abs(figures.get("dfdvdd_conv_mhz_per_v", 0) - dfdvddc) < 0.1
+      and abs(figures.get("supply_ratio_conv", 0) - dfdvddc / 300.0) < 1e-3)
+# rails swapped: each figure follows its own rows, not their order in the file
+swapped = osc_figures(osc_raw(rails=[
+    "dvddc 6 0.01 0.85 1e-9 2.2e-9 1.07e-8 0 2e-8 1.72",
+    "dvddr 6 -0.01 0.84 1e-9 2.2e-9 1.06e-8 0 2e-8 1.70",
+    "dvdd 6 -0.01 0.84 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70",
+    "dvddc 6 -0.01 0.85 1e-9 2.2e-9 1.075e-8 0 2e-8 1.70",
+    "dvddr 6 0.01 0.86 1e-9 2.2e-9 1.08e-8 0 2e-8 1.72",
+    "dvdd 6 0.01 0.86 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72"])) or {}
+check("rails read by name in any order",
+      abs(swapped.get("supply_ratio_conv", 0) - dfdvddc / 300.0) < 1e-3
+      and abs(swapped.get("dfdvdd_ring_mhz_per_v", 0) + dfdvdd) < 0.1)
+check("a missing rail fails the run", osc_figures(osc_raw(rails=[
+    "dvdd 6 0.01 0.86 1e-9 2.2e-9 1.06e-8 0 2e-8 1.72",
+    "dvdd 6 -0.01 0.84 1e-9 2.2e-9 1.08e-8 0 2e-8 1.70",
+    "dvddr 6 0.01 0.86 1e-9 2.2e-9 1.08e-8 0 2e-8 1.72",
+    "dvddr 6 -0.01 0.84 1e-9 2.2e-9 1.06e-8 0 2e-8 1.70"])) is None)
+# control line: the slowest level's time constant, in either order of the levels
+check("slowest control-line time constant", abs(figures.get("vbnv_tau_max_ns", 0) - 9.0) < 1e-6
+      and abs(figures.get("vbnv_pole_min_mhz", 0) - 1e3 / (2 * np.pi * 9.0)) < 0.01)
+rev = osc_figures(osc_raw(taus=(9e-9, 8e-9, 6e-9, 5e-9, 4e-9))) or {}
+check("slowest time constant at the first level", abs(rev.get("vbnv_tau_max_ns", 0) - 9.0) < 1e-6)
+check("a missing pole fails", fails(osc_post.read, osc_raw(taus=(4e-9, 5e-9, -1.6e-10, 8e-9, 9e-9))))
+check("a missing level's settling fails",
+      fails(osc_post.read, osc_raw(taus=(4e-9, 5e-9, None, 8e-9, 9e-9))))
 
 # ------------------------------------------------------------------------------
 # reference spur: VCTRL's component at fref, and the sideband
