@@ -1,13 +1,14 @@
 # ------------------------------------------------------------------------------
 # bands.py  band search and f(VCTRL) of the transistor oscillator
 # ------------------------------------------------------------------------------
+import math
 import os
 import sys
 
 import numpy as np
 
 import pll
-from sim import ROOT, Session, header
+from sim import ROOT, Session, header, inner
 
 # A balanced ring sits on its DC point until round-off grows: one pair starts
 # 5 mV apart. TAIL_HOLD stays high through a band point, as in BIAS_WAIT, so the
@@ -41,9 +42,10 @@ LUMPED_LANE = "lane_lumped"
 # the loop's start is a few hundred ppm (doc/failures.md, "CI").
 PERIODS = 8
 
-# f(VCTRL) fit points about VC_MID, volts; no fit point runs below FIT_FLOOR of
-# the band's frequency at VC_MID
-FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
+# f(VCTRL) fit points about VC_MID, volts, run from the top down (the control
+# line's slowest level first, read after the start's own wait); no fit point
+# runs below FIT_FLOOR of the band's frequency at VC_MID
+FIT_OFFSETS = (0.30, 0.15, 0.0, -0.15, -0.30)
 FIT_FLOOR   = 0.75
 
 # First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,
@@ -70,7 +72,7 @@ def band_deck(vdd, loaded=False, band=0, vct="0.85", lane="lane_load"):
     lane: the trunk with its lane inputs, or the steps bench's lumped load."""
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
-             f"Vct vctrl 0 {vct}"]
+             f"Vct vctrl 0 {vct} ac 1"]
     lines += [f"Vb{i} b{i} 0 {vdd if bit else 0}" for i, bit in enumerate(band_bits(band))]
     lines += [
              "xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm",
@@ -115,35 +117,54 @@ def point_commands(vdd, tag, band, vc, out, periods, f_floor=450e6):
 
 
 # A fit's levels run in one transient: VCTRL steps in STEP_RAMP_S and each level
-# is read from SETTLE_AFTER_S after its step. At ff_cold (band 6, loaded) the
-# stepped levels read within 0.02 % of points run from the start each, whose
-# first 60 ns the levels after the first no longer pay.
+# is read once the ring and its control line have settled. The ring alone needs
+# SETTLE_AFTER_S (at ff_cold, band 6, loaded, the stepped levels read within
+# 0.02 % of points run from the start each). The control line (the V-to-I into
+# the tails' mirror at VBNV, in 4/2 units for their flicker) settles with a time
+# constant of 7 to 25 ns over the window and the corners; each level's constant
+# comes from an AC run of the same deck, and the level waits as long as five
+# constants leave a 0.25 V step (4.5 for the fit's 0.15 V steps, at least 3).
 STEP_RAMP_S    = 1e-9
 SETTLE_AFTER_S = 5e-9
+SETTLE_REF_V   = 0.25
 
 
-def sweep_plan(levels, periods, f_floor=450e6):
+def settle_time(step_v, tau):
+    """Wait after a step of step_v volts into a level whose control line has
+    the time constant tau."""
+    if not tau > 0:
+        raise ValueError("the control line's time constant must be positive")
+    if step_v == 0:
+        return SETTLE_AFTER_S
+    taus = max(3.0, 5.0 + math.log(abs(step_v) / SETTLE_REF_V))
+    return max(SETTLE_AFTER_S, taus * tau)
+
+
+def sweep_plan(levels, taus, periods, f_floor=450e6):
     """VCTRL's PWL points, each level's read-out start and the stop time: the
     first level read from READ_FROM_S, each later one from its step's end plus
-    SETTLE_AFTER_S, every window long enough for periods + 1 cycles at f_floor."""
+    its settling, every window long enough for periods + 1 cycles at f_floor."""
     if len(levels) < 1:
         raise ValueError("a sweep needs a level")
+    if len(taus) != len(levels):
+        raise ValueError("a sweep needs the control line's time constant at every level")
     if not f_floor > 0:
         raise ValueError("the sweep's lowest frequency must be positive")
     window = (periods + 1) / f_floor
     pwl = [(0.0, levels[0])]
     starts = [READ_FROM_S]
     t = READ_FROM_S + window
-    for v in levels[1:]:
+    for k in range(1, len(levels)):
+        v = levels[k]
         pwl += [(t, pwl[-1][1]), (t + STEP_RAMP_S, v)]
-        starts.append(t + STEP_RAMP_S + SETTLE_AFTER_S)
+        starts.append(t + STEP_RAMP_S + settle_time(v - levels[k - 1], taus[k]))
         t = starts[-1] + window
     return pwl, starts, t
 
 
-def sweep_deck(vdd, loaded, band, runs, out, periods, f_floor=450e6, lane="lane_load"):
+def sweep_deck(vdd, loaded, band, runs, taus, out, periods, f_floor=450e6, lane="lane_load"):
     """One transient through the fit levels of one band; f_TAG lines to out."""
-    pwl, starts, t_stop = sweep_plan([vc for _, vc in runs], periods, f_floor)
+    pwl, starts, t_stop = sweep_plan([vc for _, vc in runs], taus, periods, f_floor)
     vct = "pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pwl) + ")"
     deck = band_deck(vdd, loaded, band, vct, lane)
     level = f"{vdd / 2:.4f}"
@@ -181,6 +202,44 @@ def read_points(text, tags, source):
     return got
 
 
+def tau_commands(vdd, band, levels, node, out):
+    """AC runs at each level of one band: the -3 dB point of node against VCTRL
+    as a time constant, 'tau_K value' lines to out. A failed measure leaves the
+    time constant negative."""
+    lines = [f"alter vb{i} dc={vdd if bit else 0}" for i, bit in enumerate(band_bits(band))]
+    for k, vc in enumerate(levels):
+        lines += [f"alter vct dc={vc:.5f}",
+                  "ac dec 20 1e5 1e10",
+                  f"let gv = abs(v({node}))",
+                  "let g3 = gv[0]/sqrt(2)",
+                  "let fp = -1",
+                  "meas ac fp when gv=$&g3 fall=1",
+                  "let tau = 1/(2*pi*fp)",
+                  f"echo tau_{k} $&tau >> {out}",
+                  "destroy all"]
+    return lines
+
+
+def read_taus(text, count, source):
+    """Lines 'tau_K value', one finite positive value for each K below count."""
+    got = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) != 2 or not parts[0].startswith("tau_"):
+            sys.exit(f"unreadable line {line!r}; see {source}")
+        try:
+            k, value = int(parts[0][4:]), float(parts[1])
+        except ValueError:
+            sys.exit(f"unreadable line {line!r}; see {source}")
+        if k in got or not 0 <= k < count or not (math.isfinite(value) and value > 0):
+            sys.exit(f"no control-line time constant in {line!r}; see {source}")
+        got[k] = value
+    if len(got) != count:
+        sys.exit(f"control-line time constants missing at levels "
+                 f"{sorted(set(range(count)) - set(got))}; see {source}")
+    return [got[k] for k in range(count)]
+
+
 class Ring:
     """The oscillator's deck loaded once in an ngspice session, each search
     point (band, VCTRL) a transient of its own; a band's fit points are one
@@ -192,6 +251,7 @@ class Ring:
         name = "ring_loaded" if loaded else "ring_bare"
         self.name = name
         self.out = os.path.join(sim.workdir, name + ".txt")
+        self.taus = {}
         self.session = Session(sim.workdir, name, band_deck(vdd, loaded, lane=lane), [])
         self.session.send("set noaskquit")
 
@@ -213,11 +273,26 @@ class Ring:
         out = os.path.join(self.sim.workdir, name + ".txt")
         if os.path.exists(out):
             os.remove(out)
-        self.sim.run(name, sweep_deck(self.vdd, self.loaded, band, runs, out, self.periods,
-                                      f_floor, self.lane), 3600)
+        taus = self.taus.get((band, tuple(vc for _, vc in runs)))
+        if taus is None:
+            sys.exit(f"no control-line time constants measured for band {band}'s fit levels")
+        self.sim.run(name, sweep_deck(self.vdd, self.loaded, band, runs, taus, out,
+                                      self.periods, f_floor, self.lane), 3600)
         text = open(out).read() if os.path.exists(out) else ""
         return read_points(text, [tag for tag, _ in runs], os.path.join(self.sim.workdir,
                                                                         name + ".log"))
+
+    def time_constants(self, band, levels):
+        """The control line's time constant (VBNV against VCTRL) at each level."""
+        out = os.path.join(self.sim.workdir, self.name + "_tau.txt")
+        if os.path.exists(out):
+            os.remove(out)
+        self.session.commands(tau_commands(self.vdd, band, levels, inner("xvco.xring.vbnv"),
+                                           out), 3600)
+        text = open(out).read() if os.path.exists(out) else ""
+        taus = read_taus(text, len(levels), self.session.log)
+        self.taus[(band, tuple(levels))] = taus
+        return taus
 
     def close(self):
         self.session.close()
@@ -266,16 +341,20 @@ def search(ring, f_target, corner="tt"):
     return freqs, min(near, key=lambda b: abs(freqs[b] - f_target))
 
 
+def fit_levels(vdd):
+    return [vc_mid(vdd) + dv for dv in FIT_OFFSETS]
+
+
 def tuning(ring, band, f_mid):
     """f at the fit points of one band, VCTRL stepped through them in order in
     one transient, so that no step is larger than the points' spacing (a
     0.3 V step, VC_MID left out, read 0.045 % high at ff_cold); returns
     (VCTRL, f) arrays. Windows are sized for FIT_FLOOR of f_mid, the band's
     frequency at VC_MID: its lowest point runs at 0.88-0.91 of it."""
-    vmid = vc_mid(ring.vdd)
-    runs = [(f"p{i}", vmid + dv) for i, dv in enumerate(FIT_OFFSETS)]
+    levels = fit_levels(ring.vdd)
+    runs = [(f"p{i}", vc) for i, vc in enumerate(levels)]
     got = ring.sweep(band, runs, FIT_FLOOR * f_mid)
-    vctrl = np.array([vmid + dv for dv in FIT_OFFSETS])
+    vctrl = np.array(levels)
     freq = np.array([got[f"p{i}"] for i in range(len(FIT_OFFSETS))])
     return vctrl, freq
 
@@ -285,6 +364,7 @@ def band_and_tuning(sim, vdd, f_target, loaded=False, corner="tt", lane="lane_lo
     ring = Ring(sim, vdd, loaded, lane)
     try:
         freqs, band = search(ring, f_target, corner)
+        ring.time_constants(band, fit_levels(vdd))
     finally:
         ring.close()
     vctrl, freq = tuning(ring, band, freqs[band])

@@ -57,7 +57,7 @@ XSYH 0 vchigh 0 0 vdd vdd highsync sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(xvco.o0p) v(xvco.o0n) i(viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(xvco.xring.vbnv) v(vctrl) v(vclow) v(vchigh)
+save v(xvco.o0p) v(xvco.o0n) i(viring) i(vibm) v(ib) v(xvco.xring.vbnf) v(vctrl) v(vclow) v(vchigh)
 let vdv = @vdd[dc]
 let vscale = vdv/1.8
 * levels: window ends, trips, 0.85 V; predicted periods (s) of this band (osc_te), measured periods
@@ -127,15 +127,18 @@ alter viring dc = 0
 *------------------------------------------------------------------------------
 * control line's settling
 *------------------------------------------------------------------------------
-* VBNV's pole at each level, from an AC run at the ring's balanced point (TAIL_HOLD high as in
-* reset). A window opens once VBNV is left where five time constants leave a 0.25 V step: five
-* for the 0.25 V steps, 5 + ln(dV/0.25 V) (at least three) for the smaller ones. A missing pole
+* The control line's pole at each level: the -3 dB point of the ring rail's current against
+* VCTRL in an AC run at the ring's balanced point (TAIL_HOLD high as in reset). The tails carry
+* 17 times the V-to-I's own current through VBNV, so that point sits on VBNV's pole within 1 %,
+* and the rail's current names no net inside the cell, whose names the extraction changes.
+* A window opens once the line is left where five time constants leave a 0.25 V step: five for
+* the 0.25 V steps, 5 + ln(dV/0.25 V) (at least three) for the smaller ones. A missing pole
 * leaves tau negative, which the post script refuses.
 foreach k 0 1 2 3 4
   let lk = osc_lev[$k]
   alter @vc[pwl] = [ 0 $&lk 1e-6 $&lk ]
   ac dec 20 1e5 1e10
-  let gv = abs(v(xvco.xring.vbnv))
+  let gv = abs(i(viring))
   let g3 = gv[0]/sqrt(2)
   let fp = -1
   meas ac fp when gv=$&g3 fall=1 > /dev/null

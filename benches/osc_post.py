@@ -82,7 +82,7 @@ def read(path):
                 continue
             if f[0] == 'tau':
                 tau, settle = float(f[3]), float(f[4])
-                if not (tau > 0 and settle > 0):
+                if not (tau > 0 and settle >= 0):
                     raise ValueError('no control-line pole at level %s in %s' % (f[1], path))
                 raw['tau'][int(float(f[1]))] = (tau, settle)
                 continue

@@ -187,13 +187,36 @@ for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.
           f"{bands.FIT_FLOOR} of the target", ring.floors == [bands.FIT_FLOOR * target] * len(ring.points))
 ring = FakeRing(1.0)
 vctrl, freq = bands.tuning(ring, 5, 800e6)
-check("the fit steps through every point of its band in order",
-      ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) > 0) == [True] * 4)
+check("the fit steps through every point of its band in order, from the top down",
+      ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) < 0) == [True] * 4)
 check("the fit's windows are sized for FIT_FLOOR of the band's frequency",
       abs(ring.floor - bands.FIT_FLOOR * 800e6) < 1)
-check("a sweep below zero frequency fails", fails(bands.sweep_plan, [0.6], 16, 0.0))
-_, starts_fast, stop_fast = bands.sweep_plan([0.6, 0.9], 16, 600e6)
-check("a higher floor shortens the windows", stop_fast < bands.sweep_plan([0.6, 0.9], 16)[2])
+check("a sweep below zero frequency fails", fails(bands.sweep_plan, [0.6], [1e-8], 16, 0.0))
+_, starts_fast, stop_fast = bands.sweep_plan([0.6, 0.9], [1e-8, 1e-8], 16, 600e6)
+check("a higher floor shortens the windows",
+      stop_fast < bands.sweep_plan([0.6, 0.9], [1e-8, 1e-8], 16)[2])
+check("a sweep without a time constant at every level fails",
+      fails(bands.sweep_plan, [0.6, 0.9], [1e-8], 16))
+# settling: five time constants for a 0.25 V step, 5 + ln(dV/0.25) for others, at least
+# three, never under the ring's own SETTLE_AFTER_S, either direction of the step
+check("a 0.25 V step waits five time constants", abs(bands.settle_time(0.25, 20e-9) - 100e-9) < 1e-15)
+check("a falling step waits as long", abs(bands.settle_time(-0.25, 20e-9) - 100e-9) < 1e-15)
+check("a 0.15 V step waits 5 + ln(0.6) time constants",
+      abs(bands.settle_time(0.15, 20e-9) - (5 + np.log(0.6)) * 20e-9) < 1e-15)
+check("a small step waits at least three time constants",
+      abs(bands.settle_time(0.005, 20e-9) - 60e-9) < 1e-15)
+check("a fast line waits the ring's own settling",
+      abs(bands.settle_time(0.15, 0.1e-9) - bands.SETTLE_AFTER_S) < 1e-18)
+check("a time constant of zero or below fails", fails(bands.settle_time, 0.15, 0.0)
+      and fails(bands.settle_time, 0.15, -1e-9))
+taus = "tau_1 1.2e-08\ntau_0 2.5e-08\n"
+check("time constants read back by level", bands.read_taus(taus, 2, "x") == [2.5e-08, 1.2e-08])
+check("a missing time constant fails", fails(bands.read_taus, taus, 3, "x"))
+check("a negative time constant (a failed measure) fails",
+      fails(bands.read_taus, taus.replace("1.2e-08", "-1.6e-10"), 2, "x"))
+check("a repeated time constant fails", fails(bands.read_taus, taus + "tau_1 1.2e-08\n", 2, "x"))
+check("a garbled time constant fails", fails(bands.read_taus, taus.replace("e-08", "e-0x"), 2, "x"))
+check("a stray line among time constants fails", fails(bands.read_taus, taus + "Note: x\n", 2, "x"))
 points = "f_b03 8.08134E+08\nf_p0 8.9e+08\n"
 check("band points read back by tag",
       bands.read_points(points, ["p0", "b03"], "x") == {"b03": 808.134e6, "p0": 890e6})
@@ -206,23 +229,24 @@ check("a garbled point fails",
 check("a stray line fails", fails(bands.read_points, points + "Note: x\n", tags, "x"))
 check("the first guess for 800 MHz is tt's band 1", bands.guess(800e6) == 1)
 check("a faster corner moves the guess up", bands.guess(800e6, 780e6, 7) > bands.guess(800e6))
-pwl, starts, t_stop = bands.sweep_plan([0.6, 0.9, 1.2], 16)
+pwl, starts, t_stop = bands.sweep_plan([0.6, 0.9, 1.2], [5e-9, 10e-9, 20e-9], 16)
 window = 17 / 450e6
 check("the first level is read from READ_FROM_S, the others after their step and settling",
       abs(starts[0] - bands.READ_FROM_S) < 1e-15
       and all(abs(starts[k] - (starts[k - 1] + window + bands.STEP_RAMP_S
-                               + bands.SETTLE_AFTER_S)) < 1e-15 for k in (1, 2))
+                               + (5 + np.log(0.3 / 0.25)) * tau)) < 1e-15
+              for k, tau in ((1, 10e-9), (2, 20e-9)))
       and abs(t_stop - (starts[-1] + window)) < 1e-15)
 check("each level holds from its read-out start to the next step",
       [v for _, v in pwl] == [0.6, 0.6, 0.9, 0.9, 1.2]
       and all(pwl[2 * k - 1][0] >= starts[k - 1] + window for k in (1, 2)))
-check("an empty sweep fails", fails(bands.sweep_plan, [], 16))
+check("an empty sweep fails", fails(bands.sweep_plan, [], [], 16))
 os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
 schematic_cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
 schematic_cells.write(".subckt ring VCTRL VDD VSS\n.ends\n")
 schematic_cells.close()
 os.environ["SIGNOFF_NETLIST"] = schematic_cells.name
-deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], "out.txt", 16)
+deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], [1e-8, 1e-8], "out.txt", 16)
 check("the sweep deck sets band 6 and reads each level once",
       "Vb1 b1 0 1.8" in deck and "Vb0 b0 0 0" in deck and deck.count("echo f_") == 2
       and deck.rstrip().endswith(".end") and deck.count(".control") == 1)
