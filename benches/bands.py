@@ -360,15 +360,16 @@ def tuning(ring, band, f_mid):
 
 
 def band_and_tuning(sim, vdd, f_target, loaded=False, corner="tt", lane="lane_load"):
-    """Band nearest f_target, then its fit points."""
+    """Band nearest f_target, then its fit points and the control line's time
+    constant at each of them."""
     ring = Ring(sim, vdd, loaded, lane)
     try:
         freqs, band = search(ring, f_target, corner)
-        ring.time_constants(band, fit_levels(vdd))
+        taus = ring.time_constants(band, fit_levels(vdd))
     finally:
         ring.close()
     vctrl, freq = tuning(ring, band, freqs[band])
-    return freqs, band, vctrl, freq
+    return freqs, band, vctrl, freq, np.array(taus)
 
 
 def fit(vctrl, freq, vmid):

@@ -457,7 +457,7 @@ def calibrate(sim, vdd, n, loaded, lane="lane_load"):
     loaded: the ring with its divider and lane loads (lane), as the loop runs it."""
     vmid = bands.vc_mid(vdd)
     f_target = n * pll.F_REF
-    freqs, band, vctrl, freq = bands.band_and_tuning(
+    freqs, band, vctrl, freq, taus = bands.band_and_tuning(
         sim, vdd, f_target, loaded=loaded, corner=os.environ.get("SIGNOFF_CORNER", "tt"),
         lane=lane)
     coeff, residual = bands.fit(vctrl, freq, vmid)
@@ -467,6 +467,9 @@ def calibrate(sim, vdd, n, loaded, lane="lane_load"):
         sys.exit(f"band {band} does not reach {f_target / 1e6:.0f} MHz between "
                  f"{vctrl[0]:.2f} and {vctrl[-1]:.2f} V")
     v_lock = vmid + x_lock
+    # the control line's time constant at the lock point, between the fit levels' own
+    order = np.argsort(vctrl)
+    tau_lock = float(np.interp(v_lock, vctrl[order], taus[order]))
     f_of_v = lambda v: float(np.polynomial.Polynomial(coeff)(v - vmid))
     caps = measure_caps(sim, vdd, v_lock, band)
     pump = Pump(sim, vdd)
@@ -474,7 +477,8 @@ def calibrate(sim, vdd, n, loaded, lane="lane_load"):
                                      c_trim=caps["c_trim"], v_start=vmid)
     return {"freqs": freqs, "band": band, "coeff": coeff, "residual": residual,
             "vmid": vmid, "span": span, "v_lock": v_lock,
-            "kvco": float(bands.kvco_at(coeff, x_lock)), "caps": caps, "pump": pump,
+            "kvco": float(bands.kvco_at(coeff, x_lock)), "tau_lock": tau_lock,
+            "caps": caps, "pump": pump,
             "code": code, "trimmed": trimmed, "passes": passes}
 
 
@@ -485,6 +489,7 @@ def print_calibration(cal, figure):
     figure("fit_residual_pct", cal["residual"] * 100)
     figure("vctrl_lock_v", cal["v_lock"])
     figure("kvco_mhz_per_v", cal["kvco"] / 1e6)
+    figure("control_tau_ns", cal["tau_lock"] * 1e9)
     for k, record in enumerate(cal["passes"], 1):
         figure(f"trim{k}_c1", record["c1"])
         figure(f"trim{k}_c2", record["c2"])

@@ -1,10 +1,12 @@
 *------------------------------------------------------------------------------
 * osc.sp  oscillator bands over the VCTRL window
 *------------------------------------------------------------------------------
-* Each run starts the ring from .ic (O0P and O0N 5 mV apart), as the logic's BIAS_WAIT holds
-* TAIL_HOLD high until osc_hold: the start's kick on VBNF decays through the hold in about 40-60 ns
-* instead of the filter's 2 us, and the windows open 5 ns after the hold does. VCTRL's steps
-* between levels still kick VBNF (the tails' Cgd); vkick reads V(VBNF) - V(IB_RING) each window.
+* Each run starts the ring from .ic (O0P and O0N 5 mV apart) with TAIL_HOLD high, as the logic's
+* BIAS_WAIT holds it, through the whole run: RF carries no DC current, so VBNF sits at IB_RING's
+* level as with the hold open, and the kicks of the start and of VCTRL's steps (the tails' Cgd)
+* decay through the hold in tens of ns instead of the filter's microseconds. Released after the
+* first window, the hold left those kicks on VBNF (0.9 to 1.8 mV at ss_hot, about 0.45 % of f a
+* mV, in either direction with the levels' order). vkick reads V(VBNF) - V(IB_RING) each window.
 * The monitor's trips read about 0.5 mV outside the static ones at the 10 mV/us ramp.
 .include $ROOT/spice/vco.spice
 
@@ -45,7 +47,7 @@ CL4 ph4 0 150f
 CL5 ph5 0 150f
 CL6 ph6 0 150f
 CL7 ph7 0 150f
-* TAIL_HOLD from a kit inverter, high from 0 until osc_hold (set below)
+* TAIL_HOLD from a kit inverter, high through the band runs (set below)
 VTHI holdi 0 PWL(0 0 150n 0 150.2n {vdd})
 XTH holdi 0 0 vdd vdd hold sky130_fd_sc_hd__inv_1
 * start: one ring pair 5 mV apart near its balanced level
@@ -75,13 +77,16 @@ let osc_te[2] = 1.48e-9
 let osc_te[3] = 1.58e-9
 let osc_te[4] = 1.60e-9
 let osc_t1b = vector(5)
-* least settling after each step (ramp included), the ring's own: steps near 0.05 V 1.7 ns,
-* near 0.25 V 3.2 ns; the control line's settling, measured below, is added to it
+* The levels run from the window's high end down, so that the control line's slowest level
+* (the least V-to-I current) is the first, read after the hold. Least settling after the step
+* into each later level (ramp included), the ring's own: steps near 0.05 V 1.7 ns, near 0.25 V
+* 3.2 ns; the control line's settling, measured below, is added to it.
 let osc_set = vector(5)
-let osc_set[1] = 1.7e-9
+let osc_set[4] = 0
+let osc_set[0] = 1.7e-9
+let osc_set[1] = 3.2e-9
 let osc_set[2] = 3.2e-9
-let osc_set[3] = 3.2e-9
-let osc_set[4] = 1.7e-9
+let osc_set[3] = 1.7e-9
 let osc_tau = vector(5)
 let osc_ts = vector(5)
 let osc_tend = vector(5)
@@ -145,8 +150,8 @@ foreach k 0 1 2 3 4
   let osc_tau[$k] = 1/(2*pi*fp)
   destroy $curplot
 end
-foreach k 1 2 3 4
-  let dlev = abs(osc_lev[$k] - osc_lev[$k - 1])
+foreach k 0 1 2 3
+  let dlev = abs(osc_lev[$k] - osc_lev[$k + 1])
   let ntau = 5 + ln(dlev/0.25)
   if ntau lt 3
     let ntau = 3
@@ -157,15 +162,11 @@ end
 *------------------------------------------------------------------------------
 * bands
 *------------------------------------------------------------------------------
-* hold: TAIL_HOLD falls at osc_hold through a 0.2 ns input edge; the first window opens
-* osc_open after it. At 90 ns, as the loop decks open it, the start's kick is down to about
-* 0.14, 0.22 and 0.09 mV (tt, ss_hot, ff_cold: 1.1 mV decaying in 43, 56 and 36 ns through the
-* hold), 0.05-0.1 % of f; 150 ns took the bench to 26-37 minutes a corner. The opening dips
-* IB_RING by about 30 mV; it is back within 0.03 mV 5 ns later (ss_hot), VBNF within 0.01 mV.
+* hold: the first window opens osc_open after osc_hold, by when the start's kick has decayed
+* through the hold (1.1 mV in 43, 56 and 36 ns at tt, ss_hot and ff_cold); TAIL_HOLD stays high.
 let osc_hold = 90e-9
 let osc_open = 5e-9
-let hr = osc_hold + 0.2e-9
-alter @vthi[pwl] = [ 0 0 $&osc_hold 0 $&hr $&vdv ]
+alter @vthi[pwl] = [ 0 0 1 0 ]
 echo "# vdd $&vdv" > osc_raw.txt
 echo "# hold $&osc_hold" >> osc_raw.txt
 echo "# trip trip_lo trip_hi release_lo release_hi edges" >> osc_raw.txt
@@ -195,31 +196,31 @@ foreach bnd 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb1 dc = $&b1v
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
-  * windows: level 0 osc_open after the hold opens; later ones osc_set after VCTRL's step
-  let osc_ts[0] = osc_hold + osc_open
-  let osc_tend[0] = osc_ts[0] + osc_seg*osc_te[0]
-  foreach k 1 2 3 4
-    let osc_ts[$k] = osc_tend[$k - 1] + osc_set[$k]
+  * windows: level 4 osc_open after the hold opens; each lower one osc_set after VCTRL's step
+  let osc_ts[4] = osc_hold + osc_open
+  let osc_tend[4] = osc_ts[4] + osc_seg*osc_te[4]
+  foreach k 3 2 1 0
+    let osc_ts[$k] = osc_tend[$k + 1] + osc_set[$k]
     let osc_tend[$k] = osc_ts[$k] + osc_seg*osc_te[$k]
   end
-  let e0 = osc_tend[0]
-  let r1 = e0 + 0.2e-9
-  let e1 = osc_tend[1]
-  let r2 = e1 + 0.2e-9
-  let e2 = osc_tend[2]
-  let r3 = e2 + 0.2e-9
-  let e3 = osc_tend[3]
-  let r4 = e3 + 0.2e-9
   let e4 = osc_tend[4]
+  let r3 = e4 + 0.2e-9
+  let e3 = osc_tend[3]
+  let r2 = e3 + 0.2e-9
+  let e2 = osc_tend[2]
+  let r1 = e2 + 0.2e-9
+  let e1 = osc_tend[1]
+  let r0 = e1 + 0.2e-9
+  let e0 = osc_tend[0]
   let l0 = osc_lev[0]
   let l1 = osc_lev[1]
   let l2 = osc_lev[2]
   let l3 = osc_lev[3]
   let l4 = osc_lev[4]
-  alter @vc[pwl] = [ 0 $&l0 $&e0 $&l0 $&r1 $&l1 $&e1 $&l1 $&r2 $&l2 $&e2 $&l2 $&r3 $&l3 $&e3 $&l3 $&r4 $&l4 $&e4 $&l4 ]
+  alter @vc[pwl] = [ 0 $&l4 $&e4 $&l4 $&r3 $&l3 $&e3 $&l3 $&r2 $&l2 $&e2 $&l2 $&r1 $&l1 $&e1 $&l1 $&r0 $&l0 $&e0 $&l0 ]
   * about 50 steps a cycle at the fastest level
   let tstep = osc_te[0]/50
-  tran $&tstep $&e4 0 $&tstep
+  tran $&tstep $&e0 0 $&tstep
   let vd = v(xvco.o0p) - v(xvco.o0n)
   let vkick = v(xvco.xring.vbnf) - v(ib)
   meas tran tst when vd=0.2 rise=1 > /dev/null

@@ -12,8 +12,8 @@ Each band row holds, for one VCTRL level, the times of the 1st, 3rd and (2n+1)th
 O0P-O0N after the window's start (n cycles, from the line "# cycles n" ahead of the rows), the
 window's start and its segment's end, the ring's mean supply current and IB_RING over those n cycles,
 the start-up time (|O0P-O0N| first at 0.2 V) and V(VBNF) - V(IB_RING) over the window. The line
-"# hold t" gives the time at which TAIL_HOLD falls: a ring that has not started by a quarter of it
-fails its window.
+"# hold t" gives the time after which the first window opens (TAIL_HOLD high throughout): a ring
+that has not started by a quarter of it fails its window.
 The five levels are the window's low end, the low trip, 0.85 V, the high trip and the window's high end.
 
 Each tau row holds a level's VCTRL, the control line's time constant there (VBNV's pole in an AC run)
@@ -62,7 +62,7 @@ def read(path):
     """The raw file as a dict; raises ValueError where the trip points are missing or not used."""
     raw = {'vdd': None, 'trip': None, 'cycles': None, 'hold': None, 'band': {}, 'level': {},
            'dib': {}, 'dvdd': {}, 'dvddr': {}, 'dvddc': {}, 'tau': {},
-           'startup': [], 'kick': [], 'kick_open': [], 'unclean': []}
+           'startup': [], 'kick': [], 'first': {}, 'unclean': []}
     with open(path) as fh:
         for line in fh:
             f = line.split()
@@ -103,8 +103,9 @@ def read(path):
             if len(f) < 12:
                 raise ValueError('no V(VBNF) - V(IB_RING) in row %r of %s' % (line.strip(), path))
             raw['kick'].append(float(f[11]))
-            if k == 0:
-                raw['kick_open'].append(float(f[11]))
+            first = raw['first'].get(b)
+            if first is None or tds < first[0]:
+                raw['first'][b] = (tds, float(f[11]))
             per = (tn - t1) / cycles
             # the window must end inside its segment, and its first cycle be settled (0.5 %);
             # the ring must have started with margin before the hold opened
@@ -115,6 +116,8 @@ def read(path):
             raw['level'].setdefault(k, set()).add(vctrl)
             raw['startup'].append(tst)
 
+    # the kick over each band's first window after the hold opens
+    raw['kick_open'] = [kick for _, kick in raw['first'].values()]
     if raw['hold'] is None:
         raise ValueError('no "# hold" line in %s' % path)
     if sorted(raw['tau']) != list(range(5)):

@@ -50,15 +50,17 @@ let vmid = 0.85*vdv/1.8
 let ftarget = 800e6
 
 * Tuning: band 0 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
-* more than 4 % at VC_MID is stepped once at a time. Each try starts from the .ic; 2 ns after
-* O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, it runs 4 cycles at
-* VC_MID, then 4 more from 2 ns after a step to VC_MID - 50 mV, and VCTRL for 800 MHz comes from the
-* line through the two points. The ring's period settles within a cycle of its start.
-* The step comes at 16 ns, and later where a start-up runs the first window past it (a retry).
+* more than 4 % at VC_MID is stepped once at a time. Each try runs twice from the .ic, at VC_MID
+* and at VC_MID - 50 mV, each level held from the start: the control line (VBNV) settles with a
+* time constant of 10-25 ns, which a step inside one run would have to wait out. From 2 ns after
+* O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, each run reads 4 cycles,
+* and VCTRL for 800 MHz comes from the line through the two points. The ring's period settles
+* within a cycle of its start. A window that runs past the run's end (a late start-up) retries
+* with a longer run.
 let band = 0
 let tries = 0
 let tuned = 0
-let tdown = 16n
+let trun = 16n
 while tuned eq 0
   let b0v = vdv*(band - 2*floor(band/2))
   let b1v = vdv*(floor(band/2) - 2*floor(band/4))
@@ -69,43 +71,47 @@ while tuned eq 0
   alter vb2 dc = $&b2v
   alter vb3 dc = $&b3v
   let vlow = vmid - 0.05
-  let tdown_end = tdown + 0.2n
-  let tdb = tdown + 2.2n
-  let ttune = 1n*ceil((tdown + 9n)/1n)
-  alter @vc[pwl] = [ 0 $&vmid $&tdown $&vmid $&tdown_end $&vlow 1 $&vlow ]
-  save v(xvco.o0p) v(xvco.o0n)
-  * trap at 10 ps (125 steps a cycle) read both frequencies as Gear at 5 ps did, within 1 kHz
-  * (sample 1, ss_hot)
-  tran 10p $&ttune 0 10p
-  let vd = v(xvco.o0p) - v(xvco.o0n)
-  meas tran tstart when vd=0.2 rise=1 > /dev/null
-  let tda = tstart + 2n
-  if tda lt 6n
-    let tda = 6n
+  let late = 0
+  foreach lv 0 1
+    let vlev = vmid - 0.05*$lv
+    alter @vc[pwl] = [ 0 $&vlev 1 $&vlev ]
+    save v(xvco.o0p) v(xvco.o0n)
+    * trap at 10 ps (125 steps a cycle) read both frequencies as Gear at 5 ps did, within 1 kHz
+    * (sample 1, ss_hot)
+    tran 10p $&trun 0 10p
+    let vd = v(xvco.o0p) - v(xvco.o0n)
+    let tstart = 1
+    meas tran tstart when vd=0.2 rise=1 > /dev/null
+    let tda = tstart + 2n
+    if tda lt 6n
+      let tda = 6n
+    end
+    * a failed measure keeps the value set ahead of it, which reads as a late window
+    let t1 = 0
+    let t5 = 1
+    meas tran t1 when vd=0 cross=1 td=$&tda > /dev/null
+    meas tran t5 when vd=0 cross=9 td=$&tda > /dev/null
+    let fl = 4/(t5 - t1)
+    * measures live in the tran plot, which destroy empties: keep them as variables
+    set keep_f$lv = $&fl
+    set keep_t5 = $&t5
+    set keep_tstart = $&tstart
+    destroy all
+    let t5 = $keep_t5
+    if t5 gt trun
+      let late = 1
+    end
   end
-  meas tran ta1 when vd=0 cross=1 td=$&tda > /dev/null
-  meas tran ta5 when vd=0 cross=9 td=$&tda > /dev/null
-  meas tran tb1 when vd=0 cross=1 td=$&tdb > /dev/null
-  meas tran tb5 when vd=0 cross=9 td=$&tdb > /dev/null
-  let fa = 4/(ta5 - ta1)
-  let fb = 4/(tb5 - tb1)
-  * measures live in the tran plot, which destroy empties: keep them as variables
-  set keep_fa = $&fa
-  set keep_fb = $&fb
-  set keep_ta5 = $&ta5
-  set keep_tstart = $&tstart
-  destroy all
-  let fa = $keep_fa
-  let fb = $keep_fb
-  let ta5 = $keep_ta5
+  let fa = $keep_f0
+  let fb = $keep_f1
   let tstart = $keep_tstart
   let tries = tries + 1
-  if ta5 gt tdown
+  if late eq 1
     if tries ge 4
-      echo "tuning window at VC_MID ran past the step (band $&band, start $&tstart)"
+      echo "tuning window ran past the run's end (band $&band, start $&tstart)"
       quit 1
     end
-    let tdown = 1n*ceil((ta5 + 1n)/1n)
+    let trun = trun + 8n
   else
     if fa gt 1.04*ftarget
       if band lt 15

@@ -461,6 +461,28 @@ three = osc_figures(osc_raw(cycles=3)) or {}
 check("3-cycle windows read the same floor",
       abs(three.get("fmin_mhz", 0) - (625.0 - 300.0 * 0.5523)) < 0.01)
 check("a raw file without its cycles line fails", fails(osc_post.read, osc_raw(cycles=None)))
+
+
+def kicked(path, level, kick):
+    """The raw file with one level's V(VBNF) - V(IB_RING) set in every band."""
+    rows = []
+    for line in open(path).read().splitlines():
+        f = line.split()
+        if len(f) == 12 and f[0].isdigit() and f[1] == str(level):
+            f[11] = kick
+        rows.append(" ".join(f))
+    with open(path, "w") as out:
+        out.write("\n".join(rows) + "\n")
+    return path
+
+
+# the kick after the hold opens is the earliest window's in each band, whichever level runs first
+opened = osc_figures(kicked(osc_raw(), 0, "3e-3")) or {}
+check("kick after the hold read from the earliest window",
+      abs(opened.get("vbnf_open_max_mv", 0) - 3.0) < 1e-6)
+opened = osc_figures(kicked(osc_raw(), 4, "3e-3")) or {}
+check("a later window's kick is not the opening's", abs(opened.get("vbnf_open_max_mv", 0) - 1.0) < 1e-6
+      and abs(opened.get("vbnf_kick_max_mv", 0) - 3.0) < 1e-6)
 # df/dVDD: 8 cycles in 9.6 ns against 9.8 ns over 20 mV, against the bands' Kvco of -300 MHz/V
 dfdvdd = (8e3 / 9.6 - 8e3 / 9.8) / 20e-3
 check("supply ratio is |df/dVDD| over |Kvco| at 800 MHz",
