@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import bands
+import noise
 import pll
 from sim import ROOT, env, header, inner, vco_drawn
 
@@ -26,6 +27,9 @@ DI_VBP     = 10e-6           # A, into the replica's VBP for df/dIVBP
 DV_SUPPLY  = 10e-3           # V, VDD step for df/dVDD with VCTRL held on VSS
 V_GRID     = np.round(np.arange(0.40, 1.3001, 0.05), 3)
 NOISE_DEC  = 20              # .noise points a decade
+F_POLE_END = 1e9             # Hz, top of the control path's AC run
+C_HOLD     = 1.0             # F, a bias line held for AC (micro-ohms from 5 kHz)
+C_OPEN     = 1e-18           # F, the same capacitor out of the way
 
 BIAS_LOADS = ["* other bias consumers",
               "xlcp  ib_cp  ib_cp  0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
@@ -329,14 +333,15 @@ def pair_probe():
     sys.exit("stage 0's pair device M01 is missing from the drawn vco")
 
 
-def ring_deck(vdd, band, v_lock):
-    level = f"{vdd / 2:.4f}"
-    pair = pair_probe()
+def ring_circuit(vdd, band, v_lock):
     lines = [header(vdd),
              "Vdd vdd 0 {vdd}",
              f"Vct vctrl 0 dc {v_lock:.5f} ac 1",
              "Iinj 0 ib_ring dc 0 ac 0",
-             f"Iinp 0 {inner('xvco.xring.vbp')} dc 0 ac 0"]
+             f"Iinp 0 {inner('xvco.xring.vbp')} dc 0 ac 0",
+             "* holds VBNV and VBNF for the VBP line's own noise, open otherwise",
+             f"Chv {inner('xvco.xring.vbnv')} 0 {C_OPEN}",
+             f"Chf {inner('xvco.xring.vbnf')} 0 {C_OPEN}"]
     lines += [f"Vb{i} b{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(band, 4))]
     lines += ["xbias ib_cp ib_ugb ib_ring ib_mon vdd 0 bias_cgm", *BIAS_LOADS,
               "* TAIL_HOLD low, as in the loop, so the bias line's noise sees its filter",
@@ -345,8 +350,44 @@ def ring_deck(vdd, band, v_lock):
               "xvco vctrl b0 b1 b2 b3 ib_ring tail_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk"
               " vddr vdd 0 vco",
               bands.ring_start("xvco", vdd),
-              ".options rshunt=1e12",
-              ".control", "set num_threads=1",
+              ".options rshunt=1e12"]
+    return lines
+
+
+def pole_deck(vdd, band, v_lock):
+    """AC run of VCTRL to VBNV at the lock point's bias."""
+    node = inner("xvco.xring.vbnv")
+    lines = ring_circuit(vdd, band, v_lock)
+    lines += [".control", "set num_threads=1",
+              f"ac dec {NOISE_DEC} {pll.F_LOW} {F_POLE_END}",
+              f"let hr = real(v({node}))",
+              f"let hi = imag(v({node}))",
+              "let fr = real(frequency)",
+              "echo hv_f $&fr >> @OUT",
+              "echo hv_r $&hr >> @OUT",
+              "echo hv_i $&hi >> @OUT",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_pole(sim, vdd, band, v_lock):
+    """The control path's pole, Hz, and the single pole's misfit, degrees."""
+    values = run_deck(sim, "pole", pole_deck(vdd, band, v_lock), 300)
+    f_hz = parse_tagged(values, "hv_f")
+    real, imag = parse_tagged(values, "hv_r"), parse_tagged(values, "hv_i")
+    if len(f_hz) != 1 or len(real) != 1 or len(imag) != 1:
+        sys.exit("the control path's AC run is missing")
+    try:
+        return pll.control_pole(f_hz[0], real[0] + 1j * imag[0])
+    except ValueError as error:
+        sys.exit(str(error))
+
+
+def ring_deck(vdd, band, v_lock):
+    level = f"{vdd / 2:.4f}"
+    pair = pair_probe()
+    lines = ring_circuit(vdd, band, v_lock)
+    lines += [".control", "set num_threads=1",
               "op",
               f"let vov = 2*abs({pair}[id])/{pair}[gm]",
               "echo ring_vov $&vov >> @OUT",
@@ -374,6 +415,16 @@ def ring_deck(vdd, band, v_lock):
               "let op = onoise_spectrum^2",
               "echo np_s $&sp >> @OUT",
               "echo np_o $&op >> @OUT",
+              f"alter chv {C_HOLD}",
+              f"alter chf {C_HOLD}",
+              f"noise v({inner('xvco.xring.vbp')}) iinp dec {NOISE_DEC} {pll.F_LOW / 2} {pll.F_HIGH * 2}",
+              "setplot noise7",
+              "let sh = inoise_spectrum^2",
+              "let oh = onoise_spectrum^2",
+              "echo nh_s $&sh >> @OUT",
+              "echo nh_o $&oh >> @OUT",
+              f"alter chv {C_OPEN}",
+              f"alter chf {C_OPEN}",
               "alter @iinp[acmag]=0",
               "destroy all"]
     # at the lock point, 600 MHz or more: 8 periods from 6 ns (the start's kick still
@@ -419,13 +470,17 @@ def measure_ring(sim, vdd, band, v_lock):
            for name in ("vov", "f_0", "f_p", "f_m", "f_bp", "f_bm", "f_vp", "f_vm", "i", "swing")}
     f_hz = parse_tagged(values, "nv_f")
     spectra = [parse_tagged(values, tag)
-               for tag in ("nv_s", "nv_o", "ni_s", "ni_o", "np_s", "np_o")]
+               for tag in ("nv_s", "nv_o", "ni_s", "ni_o", "np_s", "np_o", "nh_s", "nh_o")]
     if len(f_hz) != 1 or any(len(rows) != 1 or len(rows[0]) != len(f_hz[0]) for rows in spectra):
         sys.exit("ring bias-line noise spectra are missing")
     got["noise_f"] = f_hz[0]
     got["noise_vctrl"] = referred_at_low_end(spectra[0][0], spectra[1][0])
     got["noise_ib"] = referred_at_low_end(spectra[2][0], spectra[3][0])
-    got["noise_vbp"] = referred_at_low_end(spectra[4][0], spectra[5][0])
+    # the VBP line from the replica's own devices: VBNV's and VBNF's noise reaches
+    # VBP through MR5 and MR4 and is already in the VCTRL and IB_RING lines
+    got["noise_vbp"], got["noise_vbp_carried"] = noise.line_own_psd(
+        referred_at_low_end(spectra[4][0], spectra[5][0]),
+        referred_at_low_end(spectra[6][0], spectra[7][0]))
     got["df_dib"] = (got["f_p"] - got["f_m"]) / (2 * DI_RING)
     got["df_divbp"] = (got["f_bp"] - got["f_bm"]) / (2 * DI_VBP)
     got["df_dvdd_held"] = (got["f_vp"] - got["f_vm"]) / (2 * DV_SUPPLY)

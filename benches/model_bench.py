@@ -4,6 +4,7 @@
 import os
 import sys
 import time
+from dataclasses import replace
 
 import numpy as np
 
@@ -11,7 +12,7 @@ import bands
 import logic_trim
 import noise
 import pll
-from blocks import (calibrate, measure_noc, measure_pump_noise, measure_ring,
+from blocks import (calibrate, measure_noc, measure_pole, measure_pump_noise, measure_ring,
                     print_calibration)
 from edge_noise import PathBroken, measure_edge_noise
 from ring_noise import measure_ring_noise
@@ -74,10 +75,16 @@ def main():
     figure("idn_ua", i_dn * 1e6)
     figure("updn_mismatch_pct", 100 * (i_up - i_dn) / icp)
 
+    # control path's pole at the lock point, into the loop
+    pole, misfit = measure_pole(sim, vdd, band, v_lock)
+    figure("vbnv_pole_mhz", pole / 1e6)
+    figure("vbnv_pole_misfit_deg", misfit)        # one pole against the AC run to 20 fc
+
     # loop after trim
     loop = pll.Loop(icp=icp, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"], csc=caps["csc"],
                     t_d=timing["tup"], t_ph1=timing["p1on"], t_ph1_off=timing["p1off"],
-                    t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"])
+                    t_ph2_on=timing["p2on"], t_ph2_off=timing["p2off"], duty=timing["duty"],
+                    ring_poles=(pole,))
     result = pll.figures_of(loop)
     if result["bw"] is None or result["pm"] is None:
         sys.exit("the loop gain has no unity-gain crossing below fref/2")
@@ -86,6 +93,7 @@ def main():
     figure("stable", int(pll.stable(loop)))
     figure("bw_khz", result["bw"] / 1e3)
     figure("pm_deg", result["pm"])
+    figure("pm_without_pole_deg", pll.figures_of(replace(loop, ring_poles=()))["pm"])
     if result["f3db"] is not None:
         figure("f3db_khz", result["f3db"] / 1e3)
 
@@ -122,6 +130,9 @@ def main():
     figure("df_dib_mhz_per_ua", ring["df_dib"] / 1e12)
     figure("df_divbp_mhz_per_ua", ring["df_divbp"] / 1e12)
     figure("df_dvdd_held_mhz_per_v", ring["df_dvdd_held"] / 1e6)
+    at_1mhz = lambda psd: float(np.interp(np.log(1e6), np.log(ring["noise_f"]), psd))
+    full = at_1mhz(ring["noise_vbp"] + ring["noise_vbp_carried"])
+    figure("vbp_carried_pct", 100 * at_1mhz(ring["noise_vbp_carried"]) / full)   # power at 1 MHz, not counted
     pump_f, pump_psd = measure_pump_noise(sim, vdd, code, v_lock)
 
     # the ring's own devices through its impulse sensitivity
@@ -208,7 +219,9 @@ def jitter_of(loop, ring, devices, caps, edges, vdd, temp_k, timing, pump_f, pum
 
     # VCO side, open loop
     vco_side = [(f"ring_{name}", psd) for name, psd in devices.items()]
-    control = pll.vctrl_to_phase(loop, f_hz, log_interp(ring["noise_f"], ring["noise_vctrl"]))
+    # the VCTRL line is read at VBNV, past the pole already
+    control = noise.frequency_to_phase(f_hz, loop.kvco,
+                                       log_interp(ring["noise_f"], ring["noise_vctrl"]))
     bias = noise.frequency_to_phase(f_hz, ring["df_dib"],
                                     log_interp(ring["noise_f"], ring["noise_ib"]))
     vbp = noise.frequency_to_phase(f_hz, ring["df_divbp"],
@@ -217,7 +230,8 @@ def jitter_of(loop, ring, devices, caps, edges, vdd, temp_k, timing, pump_f, pum
     tracking = noise.filter_tracking(f_hz, loop.c2, loop.c1, loop.t / loop.csc,
                                      caps["share_vctrl"], caps["share_vc1"])
     supply = noise.frequency_to_phase(
-        f_hz, noise.supply_sensitivity(f_hz, ring["df_dvdd_held"], loop.kvco, tracking),
+        f_hz, noise.supply_sensitivity(f_hz, ring["df_dvdd_held"], loop.kvco,
+                                       tracking * pll.ring_transfer(loop, f_hz)),
         noise.white_supply_psd(SUPPLY_NOISE))
     vco_side += [("control", control), ("bias", bias), ("vbp", vbp), ("sc", sc),
                  ("supply", supply)]

@@ -139,6 +139,24 @@ def filter_tracking(f_hz, c2, c1, r_eq, share_vctrl, share_vc1):
     return (y2 * share_vctrl * (y1 + g) + g * y1 * share_vc1) / ((y2 + g) * (y1 + g) - g * g)
 
 
+def line_own_psd(full, held, tolerance=0.05):
+    """A bias line's noise from its own devices, and the part carried in from the lines
+    that feed it. full, held: PSDs of the line on one grid, with its feeding lines free
+    and held. The carried part is already counted in the feeding lines' own shares, so
+    only held is the line's; held above full by more than tolerance means the two runs
+    do not belong together."""
+    full, held = (np.asarray(x, dtype=float) if x is not None else None for x in (full, held))
+    if full is None or held is None or full.ndim != 1 or full.shape != held.shape \
+            or len(full) < 2:
+        raise ValueError("a line's split needs two spectra on one grid")
+    if not (np.all(np.isfinite(full)) and np.all(np.isfinite(held))
+            and np.all(full > 0) and np.all(held > 0)):
+        raise ValueError("a line's spectra must be positive and finite")
+    if np.any(held > full * (1 + tolerance)):
+        raise ValueError("the held line is noisier than the free one")
+    return held, np.clip(full - held, 0, None)
+
+
 def supply_sensitivity(f_hz, df_dvdd_held, kvco, tracking):
     """Hz/V of frequency for VDD at f: the ring with VCTRL held on VSS, plus Kvco
     times what the filter lets VCTRL follow."""

@@ -73,6 +73,7 @@ class Loop:
     up_sinks: bool = True      # UP pulls charge from VCTRL
     up_slope: float = 1.0      # charge per s of UP pulse, over icp
     dn_slope: float = 1.0      # charge per s of DN pulse, over icp
+    ring_poles: tuple = ()     # Hz, control path from VCTRL to the tails (VBNV)
 
     def __post_init__(self):
         for name in ("icp", "c1", "c2", "csc", "t", "up_slope", "dn_slope"):
@@ -90,6 +91,9 @@ class Loop:
                 raise ValueError(f"{name} must lie in [0, T/2), not {value!r}")
         if not 0.2 < self.duty < 0.8:
             raise ValueError(f"duty {self.duty!r} is out of range")
+        for pole in self.ring_poles:
+            if not (isinstance(pole, (int, float)) and math.isfinite(pole) and pole > 0):
+                raise ValueError(f"ring pole {pole!r} must be a positive frequency")
 
     @property
     def alpha(self):
@@ -139,9 +143,9 @@ def _inside(t, window, period):
     return (t - start) % period < (end - start)
 
 
-def _share(caps, i, j):
+def _share(caps, i, j, size):
     # switch closes: nodes i and j meet at their charge-weighted mean
-    m = np.eye(4)
+    m = np.eye(size)
     total = caps[i] + caps[j]
     for row in (i, j):
         m[row, :] = 0.0
@@ -150,10 +154,46 @@ def _share(caps, i, j):
     return m
 
 
+def _expm(a):
+    # scaling and squaring on a Taylor series; the matrices here are a few rows
+    norm = np.max(np.sum(np.abs(a), axis=1))
+    squarings = max(0, int(math.ceil(math.log2(norm / 0.25)))) if norm > 0.25 else 0
+    a = a / 2 ** squarings
+    term, result = np.eye(len(a)), np.eye(len(a))
+    for k in range(1, 16):
+        term = term @ a / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _hold(loop, duration):
+    """Transition and VCTRL-seen-by-the-ring integral over a stretch with every switch
+    still: (Phi, Gamma) on the state with the pulse column. The ring's poles follow
+    VCTRL in cascade, w1' = (VCTRL - w1) 2 pi p1, w2' = (w1 - w2) 2 pi p2, ..."""
+    poles = loop.ring_poles
+    size = 4 + len(poles)
+    generator = np.zeros((size + 1, size + 1))
+    source = 0
+    for k, pole in enumerate(poles):
+        row = 3 + k
+        rate = 2 * math.pi * pole
+        generator[row, source] += rate
+        generator[row, row] -= rate
+        source = row
+    generator[size, source] = 1.0
+    step = _expm(generator * duration)
+    return step[:size, :size], step[size, :size]
+
+
 def period_matrices(loop):
-    """State x = (V(VCTRL), V(Csc), V(VC1)) just before the pump pulse; q the pulse's charge.
-    x[k+1] = A x[k] + B q[k]; integral of VCTRL from pulse k to pulse k+1 = C x[k] + D q[k]."""
+    """State x = (V(VCTRL), V(Csc), V(VC1), ring poles' outputs) just before the pump pulse;
+    q the pulse's charge. x[k+1] = A x[k] + B q[k]; integral of the tails' control (VCTRL
+    past the ring's poles) from pulse k to pulse k+1 = C x[k] + D q[k]."""
     caps = (loop.c2, loop.csc, loop.c1)
+    size = 4 + len(loop.ring_poles)
+    charge = size - 1
     period = loop.t
     windows = _windows(loop)
     node = {"phi1": 0, "phi2": 2}
@@ -166,23 +206,57 @@ def period_matrices(loop):
     events.sort(key=lambda e: (e[0], not e[2]))
 
     # pulse, shared at once where a switch already holds Csc
-    m = np.eye(4)
-    m[0, 3] = 1.0 / caps[0]
+    m = np.eye(size)
+    m[0, charge] = 1.0 / caps[0]
     for phase, window in windows.items():
         if phase == "phi1" and _inside(loop.t_d, window, period):
-            m = _share(caps, 0, 1) @ m
+            m = _share(caps, 0, 1, size) @ m
 
-    # VCTRL piecewise constant, integrated between events
-    integral = np.zeros(4)
+    # VCTRL piecewise constant, the poles and the integral carried between events
+    integral = np.zeros(size)
     tau = 0.0
     for when, phase, closing in events:
-        integral += (when - tau) * m[0]
+        step, gather = _hold(loop, when - tau)
+        integral += gather @ m
+        m = step @ m
         tau = when
         if closing:
-            m = _share(caps, node[phase], 1) @ m
-    integral += (period - tau) * m[0]
+            m = _share(caps, node[phase], 1, size) @ m
+    step, gather = _hold(loop, period - tau)
+    integral += gather @ m
+    m = step @ m
 
-    return m[:3, :3], m[:3, 3], integral[:3], integral[3]
+    return m[:charge, :charge], m[:charge, charge], integral[:charge], integral[charge]
+
+
+def ring_transfer(loop, f_hz):
+    # tails' control over VCTRL: the ring's poles
+    f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    result = np.ones(len(f_hz), dtype=complex)
+    for pole in loop.ring_poles:
+        result = result / (1 + 1j * f_hz / pole)
+    return result
+
+
+def control_pole(f_hz, response, fc=FC, reach=20):
+    """The control path's pole from an AC run of VCTRL to VBNV: the frequency where the
+    response's phase, taken from its low end, has fallen 45 degrees; and the largest
+    phase error, degrees, of that single pole against the run up to reach * fc."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(f_hz) < 4 or len(response) != len(f_hz) or not np.all(np.isfinite(response)) \
+            or not np.all(np.diff(f_hz) > 0) or response[0] == 0:
+        raise ValueError("the control path's AC run is missing or garbled")
+    lag = -np.degrees(np.unwrap(np.angle(response / response[0])))
+    past = np.nonzero(lag >= 45)[0]
+    if len(past) == 0 or past[0] == 0:
+        raise ValueError("the control path's phase does not fall through 45 degrees")
+    i = past[0]
+    x = (45 - lag[i - 1]) / (lag[i] - lag[i - 1])
+    pole = float(np.exp(np.log(f_hz[i - 1]) + x * np.log(f_hz[i] / f_hz[i - 1])))
+    keep = f_hz <= reach * fc
+    misfit = float(np.max(np.abs(lag[keep] - np.degrees(np.arctan(f_hz[keep] / pole)))))
+    return pole, misfit
 
 
 # ------------------------------------------------------------------------------
@@ -193,7 +267,7 @@ def loop_gain(loop, f_hz):
     a, b, c, d = period_matrices(loop)
     f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
     z = np.exp(2j * np.pi * f_hz * loop.t)
-    h = np.array([c @ np.linalg.solve(zk * np.eye(3) - a, b) + d for zk in z])
+    h = np.array([c @ np.linalg.solve(zk * np.eye(len(b)) - a, b) + d for zk in z])
     return loop.sign * loop.icp_pulse * loop.kvco * h * loop.t / ((z - 1) * loop.n)
 
 
@@ -203,7 +277,8 @@ def loop_gain_ct(loop, f_hz):
     c_total = loop.c1 + loop.c2
     z_filter = (1 + s * loop.r_eff * loop.c1) / (
         s * c_total * (1 + s * loop.r_eff * loop.c1 * loop.c2 / c_total))
-    return loop.sign * loop.icp_pulse * loop.kvco * z_filter / (loop.n * s)
+    return (loop.sign * loop.icp_pulse * loop.kvco * ring_transfer(loop, s.imag / (2 * np.pi))
+            * z_filter / (loop.n * s))
 
 
 def _grid(loop):
@@ -257,11 +332,12 @@ def figures_ct(loop):
 def closed_loop_poles(loop):
     a, b, c, d = period_matrices(loop)
     g = loop.sign * loop.icp_pulse * loop.t / loop.n  # pulse charge per cycle of ring phase
-    m = np.zeros((4, 4))
-    m[:3, :3] = a
-    m[:3, 3] = -b * g
-    m[3, :3] = loop.kvco * c
-    m[3, 3] = 1 - loop.kvco * d * g
+    size = len(b)
+    m = np.zeros((size + 1, size + 1))
+    m[:size, :size] = a
+    m[:size, size] = -b * g
+    m[size, :size] = loop.kvco * c
+    m[size, size] = 1 - loop.kvco * d * g
     return np.linalg.eigvals(m)
 
 
@@ -275,7 +351,7 @@ def stable(loop):
 def response(loop, t_ref):
     """Phase error t_FB - t_REF_D (s) at each REF edge for REF edge displacements t_ref (s)."""
     a, b, c, d = period_matrices(loop)
-    x = np.zeros(3)
+    x = np.zeros(len(b))
     cycles = 0.0                                        # ring phase, cycles
     errors = []
     for shift in t_ref:
@@ -500,8 +576,8 @@ def sc_resistor_psd(loop, f_hz, temp_k=300.0):
 
 
 def vctrl_to_phase(loop, f_hz, psd_v):
-    # phi = Kvco V / (j f): rad^2/Hz at the output
-    return (loop.kvco / np.asarray(f_hz)) ** 2 * psd_v
+    # phi = Kvco P(f) V / (j f), P the ring's poles: rad^2/Hz at the output
+    return (loop.kvco / np.asarray(f_hz)) ** 2 * np.abs(ring_transfer(loop, f_hz)) ** 2 * psd_v
 
 
 def pump_to_ref_phase(loop, psd_i, duty):

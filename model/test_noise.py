@@ -7,6 +7,7 @@ import unittest
 import numpy as np
 
 import noise
+import pll
 
 PERIOD  = 1.25e-9            # s, 800 MHz
 CHARGE  = 1e-15              # C
@@ -143,6 +144,56 @@ class Lines(unittest.TestCase):
         sigma, f_ref = 1e-12, 25e6
         psd = noise.edge_psd(sigma, f_ref)
         self.assertAlmostEqual(psd * f_ref / 2, (2 * math.pi * f_ref * sigma) ** 2, delta=1e-20)
+
+
+# ------------------------------------------------------------------------------
+# a line's own devices against what its feeding lines carry in
+# ------------------------------------------------------------------------------
+OWN     = 2e-24              # A^2/Hz, the line's own devices, white
+CARRIED = 6e-24              # A^2/Hz, a feeding line's noise at DC
+CORNER  = 3e6                # Hz, the feeding line's own low-pass
+SENSE   = 3e12               # Hz/A, the ring's frequency against the line
+F_OUT   = 800e6
+
+
+class LineSplit(unittest.TestCase):
+    def setUp(self):
+        self.f_hz = np.logspace(math.log10(pll.F_LOW), math.log10(pll.F_HIGH), 4000)
+        self.carried = CARRIED / (1 + (self.f_hz / CORNER) ** 2)
+        self.own = np.full_like(self.f_hz, OWN)
+        self.full = self.own + self.carried
+        # white frequency noise: jitter^2 (2 pi f_out)^2 = K^2 S (1/f_low - 1/f_high)
+        self.expected = math.sqrt(SENSE ** 2 * OWN * (1 / pll.F_LOW - 1 / pll.F_HIGH)) \
+            / (2 * math.pi * F_OUT)
+
+    def jitter(self, line):
+        return pll.rms_jitter(self.f_hz, noise.frequency_to_phase(self.f_hz, SENSE, line), F_OUT)
+
+    def test_split_recovers_both_sources(self):
+        own, carried = noise.line_own_psd(self.full, self.own)
+        self.assertTrue(np.allclose(own, self.own, rtol=1e-12))
+        self.assertTrue(np.allclose(carried, self.carried, rtol=1e-9))
+
+    def test_jitter_of_own_line(self):
+        own, _ = noise.line_own_psd(self.full, self.own)
+        self.assertAlmostEqual(self.jitter(own) / self.expected, 1.0, delta=0.005)
+
+    def test_double_count_caught(self):
+        # the free line taken whole, as before the split, counts the feeding line again
+        self.assertGreater(self.jitter(self.full) / self.expected, 1.5)
+
+    def test_factor_two_caught(self):
+        own, _ = noise.line_own_psd(self.full, self.own)
+        self.assertGreater(self.jitter(2 * own) / self.expected, 1.4)
+
+    def test_missing_or_garbled_input_fails(self):
+        bad = self.own.copy()
+        bad[7] = float("nan")
+        for full, held in ((None, self.own), (self.full, None), (self.full, self.own[:-1]),
+                           (self.full, bad), (self.full, -self.own), (self.full, 0 * self.own),
+                           (self.own, self.full), (self.full[:1], self.own[:1])):
+            with self.assertRaises(ValueError):
+                noise.line_own_psd(full, held)
 
 
 if __name__ == "__main__":

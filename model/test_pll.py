@@ -79,6 +79,56 @@ class LoopGain(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# the ring's control pole
+# ------------------------------------------------------------------------------
+class RingPole(unittest.TestCase):
+
+    def test_period_with_a_settling_pole(self):
+        # every node at 1 V, the pole's output at 0: it rises as 1 - exp(-t/tau)
+        pole = 17.8e6
+        tau = 1 / (2 * math.pi * pole)
+        a, b, c, d = pll.period_matrices(design_loop(ring_poles=(pole,)))
+        x = np.array([1.0, 1.0, 1.0, 0.0])
+        rise = 1 - math.exp(-pll.T / tau)
+        self.assertAlmostEqual((a @ x)[3], rise, places=9)
+        self.assertAlmostEqual((c @ x) / (pll.T - tau * rise), 1.0, places=9)
+        self.assertTrue(np.allclose((a @ x)[:3], 1.0, atol=1e-12))
+
+    def test_far_pole_changes_nothing(self):
+        plain, far = design_loop(), design_loop(ring_poles=(1e13,))
+        self.assertAlmostEqual(pll.figures_of(far)["pm"], pll.figures_of(plain)["pm"], places=4)
+        self.assertAlmostEqual(pll.figures_of(far)["bw"] / pll.figures_of(plain)["bw"], 1.0,
+                               places=6)
+        self.assertTrue(np.allclose(pll.phase_step(far), pll.phase_step(plain), atol=1e-15))
+
+    def test_pole_costs_margin(self):
+        plain, slow = design_loop(), design_loop(ring_poles=(17.8e6,))
+        loss = pll.figures_of(plain)["pm"] - pll.figures_of(slow)["pm"]
+        self.assertGreater(loss, 1.0)
+        self.assertLess(loss, math.degrees(math.atan(pll.FC / 17.8e6)) + 0.5)
+        self.assertTrue(pll.stable(slow))
+
+    def test_control_pole_read(self):
+        f_hz = np.logspace(4, 9, 101)
+        pole, misfit = pll.control_pole(f_hz, -3.0 / (1 + 1j * f_hz / 17.8e6))
+        self.assertAlmostEqual(pole / 17.8e6, 1.0, delta=0.005)
+        self.assertLess(misfit, 0.05)
+        two = 1 / ((1 + 1j * f_hz / 17.8e6) * (1 + 1j * f_hz / 30e6))
+        self.assertGreater(pll.control_pole(f_hz, two)[1], 1.0)
+
+    def test_control_pole_garbled(self):
+        f_hz = np.logspace(4, 9, 101)
+        good = 1 / (1 + 1j * f_hz / 17.8e6)
+        for f, h in ((f_hz[:3], good[:3]), (f_hz, good[:-1]), (f_hz[::-1], good),
+                     (f_hz, np.where(f_hz > 1e6, np.nan, good)),
+                     (f_hz, 1 / (1 + 1j * f_hz / 1e10))):
+            with self.assertRaises(ValueError):
+                pll.control_pole(f, h)
+        with self.assertRaises(ValueError):
+            design_loop(ring_poles=(-1e6,))
+
+
+# ------------------------------------------------------------------------------
 # steps at REF edges
 # ------------------------------------------------------------------------------
 class Steps(unittest.TestCase):
