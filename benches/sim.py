@@ -50,10 +50,17 @@ def note(text):
 # the vco as drawn or as schematic
 # ------------------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
-def vco_drawn():
-    """True when the netlist holds the extracted vco, flat and with no ring inside."""
+def netlist_cells():
+    """Names of the subcircuits the netlist defines, lower case."""
     with open(env("SIGNOFF_NETLIST")) as netlist:
-        return re.search(r"^\.subckt\s+vco\b", netlist.read(), re.M | re.I) is not None
+        return frozenset(name.lower() for name in
+                         re.findall(r"^\.subckt\s+(\S+)", netlist.read(), re.M | re.I))
+
+
+def vco_drawn():
+    """True when the netlist holds the extracted vco, flat and with no ring inside.
+    A vco entry simulated as its schematic (--schematic) brings its ring along."""
+    return "vco" in netlist_cells() and "ring" not in netlist_cells()
 
 
 def inner(path):
@@ -73,7 +80,7 @@ def ring_leaf():
 
 
 def header(vdd):
-    vco = "" if vco_drawn() else f".include {ROOT}/spice/vco.spice\n"
+    vco = "" if "vco" in netlist_cells() else f".include {ROOT}/spice/vco.spice\n"
     return (f"* command bench deck\n"
             f".include {env('SIGNOFF_HEADER')}\n"
             f".include {env('SIGNOFF_NETLIST')}\n"

@@ -233,14 +233,23 @@ drawn_cells.write(".subckt vco VCTRL VDD VSS\nX1 o0n o3n xring_t0 VSS sky130_fd_
                   ".ends\n")
 drawn_cells.close()
 os.environ["SIGNOFF_NETLIST"] = drawn_cells.name
-sim.vco_drawn.cache_clear()
+sim.netlist_cells.cache_clear()
 check("the drawn vco leaves spice/vco.spice out and names the ring's nets flat",
       "spice/vco.spice" not in sim.header(1.8) and sim.inner("xvco.xring.t0") == "xvco.xring_t0"
       and sim.inner("xpll.xvco.xring.vbp") == "xpll.xvco.xring_vbp")
 check("stage 0's pair device is found in the drawn vco",
       blocks.pair_probe() == "@m.xvco.x1.msky130_fd_pr__nfet_01v8")
+sim_cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+sim_cells.write(".subckt ring VCTRL VDD VSS\n.ends\n.subckt vco VCTRL VDD VSS\n"
+                "xring VCTRL VDD VSS ring\n.ends\n")
+sim_cells.close()
+os.environ["SIGNOFF_NETLIST"] = sim_cells.name
+sim.netlist_cells.cache_clear()
+check("the vco simulated as its schematic keeps the ring's nets and its own vco",
+      not sim.vco_drawn() and "spice/vco.spice" not in sim.header(1.8)
+      and sim.inner("xvco.xring.vbnv") == "xvco.xring.vbnv")
 os.environ["SIGNOFF_NETLIST"] = schematic_cells.name
-sim.vco_drawn.cache_clear()
+sim.netlist_cells.cache_clear()
 check("ff_cold's first guess for 800 MHz is its band 3", bands.guess(800e6, corner="ff_cold") == 3)
 check("ss_hot's first guess lies below tt's",
       bands.guess(800e6, corner="ss_hot") < bands.guess(800e6))
