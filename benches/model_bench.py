@@ -229,9 +229,10 @@ def jitter_of(loop, ring, devices, caps, edges, vdd, temp_k, timing, pump_f, pum
     sc = pll.vctrl_to_phase(loop, f_hz, pll.sc_resistor_psd(loop, f_hz, temp_k))
     tracking = noise.filter_tracking(f_hz, loop.c2, loop.c1, loop.t / loop.csc,
                                      caps["share_vctrl"], caps["share_vc1"])
+    # no pole here: the V-to-I senses VDD against VCTRL, so both terms reach the tails
+    # through VBNV and their cancellation holds past the pole
     supply = noise.frequency_to_phase(
-        f_hz, noise.supply_sensitivity(f_hz, ring["df_dvdd_held"], loop.kvco,
-                                       tracking * pll.ring_transfer(loop, f_hz)),
+        f_hz, noise.supply_sensitivity(f_hz, ring["df_dvdd_held"], loop.kvco, tracking),
         noise.white_supply_psd(SUPPLY_NOISE))
     vco_side += [("control", control), ("bias", bias), ("vbp", vbp), ("sc", sc),
                  ("supply", supply)]
