@@ -506,6 +506,12 @@ def lock_point(coeff, f_target, span):
 # ------------------------------------------------------------------------------
 # band, fit and trim on counts, as the logic calibrates
 # ------------------------------------------------------------------------------
+def tau_at(vctrl, taus, v):
+    """The control line's time constant at v, between the fit levels' own."""
+    order = np.argsort(vctrl)
+    return float(np.interp(v, np.asarray(vctrl)[order], np.asarray(taus)[order]))
+
+
 def calibrate(sim, vdd, n, loaded, lane="lane_load"):
     """Band nearest N fref at VC_MID, its f(VCTRL) fit, the lock point, and the
     pump code that the trim on counts sets from the measured pump and C_trim.
@@ -522,9 +528,7 @@ def calibrate(sim, vdd, n, loaded, lane="lane_load"):
         sys.exit(f"band {band} does not reach {f_target / 1e6:.0f} MHz between "
                  f"{vctrl[0]:.2f} and {vctrl[-1]:.2f} V")
     v_lock = vmid + x_lock
-    # the control line's time constant at the lock point, between the fit levels' own
-    order = np.argsort(vctrl)
-    tau_lock = float(np.interp(v_lock, vctrl[order], taus[order]))
+    tau_lock = tau_at(vctrl, taus, v_lock)
     f_of_v = lambda v: float(np.polynomial.Polynomial(coeff)(v - vmid))
     caps = measure_caps(sim, vdd, v_lock, band)
     pump = Pump(sim, vdd)
@@ -533,6 +537,7 @@ def calibrate(sim, vdd, n, loaded, lane="lane_load"):
     return {"freqs": freqs, "band": band, "coeff": coeff, "residual": residual,
             "vmid": vmid, "span": span, "v_lock": v_lock,
             "kvco": float(bands.kvco_at(coeff, x_lock)), "tau_lock": tau_lock,
+            "tau_vctrl": vctrl, "taus": taus,
             "caps": caps, "pump": pump,
             "code": code, "trimmed": trimmed, "passes": passes}
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # steps_bench.py  model against transistors after REF steps
 # ------------------------------------------------------------------------------
+import math
 import os
 import sys
 
@@ -9,7 +10,7 @@ import numpy as np
 import bands
 import loop_runs
 import pll
-from blocks import calibrate, measure_noc, measure_release, print_calibration
+from blocks import calibrate, measure_noc, measure_release, print_calibration, tau_at
 from settle import phase_errors
 from sim import (ROOT, Sim, beside, env, figure, header, note, read_raw, rising_edges,
                  signoff_n, vco_drawn)
@@ -260,10 +261,14 @@ def main():
     kvco = bands.kvco_at(coeff, v_lock - vmid)
     caps, pump = cal["caps"], cal["pump"]
     i_up, i_dn = pump.i_up(code, v_lock), pump.i_dn(code, v_lock)
+    # the control line's pole at the settled VCTRL, from the fit levels' AC runs
+    tau = tau_at(cal["tau_vctrl"], cal["taus"], v_lock)
+    figure("model.control_pole_mhz", 1e-6 / (2 * math.pi * tau))
     loop = pll.Loop(icp=(i_up + i_dn) / 2, kvco=kvco, n=n, c1=caps["c1"], c2=caps["c2"],
                     csc=caps["csc"], t_d=timing["tup"], t_ph1=timing["p1on"],
                     t_ph1_off=timing["p1off"], t_ph2_on=timing["p2on"],
-                    t_ph2_off=timing["p2off"], duty=timing["duty"])
+                    t_ph2_off=timing["p2off"], duty=timing["duty"],
+                    ring_poles=(1 / (2 * math.pi * tau),))
     if not pll.stable(loop):
         sys.exit("the model's loop is not stable")
     result = pll.figures_of(loop)

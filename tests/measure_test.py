@@ -680,6 +680,10 @@ check("no supply charge fails", fails(steps_bench.lane_errors, lane_line.replace
 # ------------------------------------------------------------------------------
 coeff = [800e6, -300e6, 0.0, 0.0]
 check("lock point of a line", abs(blocks.lock_point(coeff, 770e6, 0.3) - 0.1) < 1e-9)
+# the control line's time constant between fit levels, given from the top down or up
+check("time constant between two fit levels",
+      abs(blocks.tau_at([1.15, 1.0, 0.85], [20e-9, 12e-9, 9e-9], 0.925) - 10.5e-9) < 1e-15
+      and abs(blocks.tau_at([0.85, 1.0, 1.15], [9e-9, 12e-9, 20e-9], 0.925) - 10.5e-9) < 1e-15)
 check("no lock point outside the span", blocks.lock_point(coeff, 500e6, 0.3) is None)
 log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
 check("one tagged value", blocks.one(log, "noc_td") == 4.6e-9)
