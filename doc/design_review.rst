@@ -6,7 +6,7 @@
 ===============
 
 The design reviews found the cases below: R1-R10 in the architecture, S1-S4 in the plan, V1-V6 in
-the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings, L1-L3 in the drawn oscillator; K1 was found by the steps bench and K2 by the osc bench. Each row gives the failing case, its severity, the fix or the reason
+the first transistor loop, W1-W6 in the calibrated loop, X1-X3 at the ranges' crossings, L1-L3 in the drawn oscillator, Z1-Z3 in its review; K1 was found by the steps bench and K2 by the osc bench. Each row gives the failing case, its severity, the fix or the reason
 there is none, and the test or run that covers it with what that run printed. Severity is
 *serious* where the failing case stops lock, calibration or a row of the specification, and
 *moderate* where it costs margin or time. A part that is not built yet is named as open, and its
@@ -381,6 +381,44 @@ case stands in ``signoff/pending``.
      - Bench ``phases`` in the clean-clone CI run here of commit d36fb6c (30 samples at
        ss_hot): spacing 8.99 ps mean + 3σ, duty 49.10 / 50.62 %; by phase in the datasheet,
        section "Clock outputs".
+   * - Z1
+     - The control line's mirror units at 1/0.5 carry MDV's flicker into the tails at four times
+       its current: the VCTRL line held 14.83 ps of 19.47 at ff_cold, N = 32 (extracted vco).
+       Attempt 3's 4/2 units met the row at ff_cold but put VBNV's pole near 18 MHz, and the osc
+       bench read its windows 1.7-3.2 ns after each step.
+     - serious
+     - MDV, MR5 and M08-M38 in 4/2 units, drawn. The osc bench waits five of the line's time
+       constants, measured by an AC run at each level, with TAIL_HOLD high through the band runs;
+       the band fits wait 4.5 constants measured at each fit level; the phases bench tunes from
+       two held runs; the model and steps benches carry the pole. The pole reads 9.5-15.2 MHz at
+       tt and ss_hot (schematic), under the ring row's 15 MHz there, and costs 2-4 degrees of
+       phase margin.
+     - Bench ``model`` (``--schematic``, 4/2 units): VCTRL line 3.3-5.2 ps, jitter 12.44, 15.44
+       and 15.09 ps at tt, ss_hot and ff_cold, N = 32, phase margin 59.2-61.0 degrees; bench
+       ``osc`` on the extracted vco: control-line time constant at most 20.3, 22.6 and 16.5 ns,
+       floor, ceiling and overlap met at every corner (``doc/failures.md``, "The control line in
+       4/2 units").
+   * - Z2
+     - The VBP line's .noise at VBP also carries VBNV's and VBNF's noise through MR5 and MR4,
+       already counted in the VCTRL and IB_RING lines: a third of the line's power counted
+       twice.
+     - moderate
+     - The VBP line from a second .noise run with VBNV and VBNF held; a known-answer test splits
+       a line of two sources of known density and catches a double count and a factor of 2.
+     - Bench ``model`` on the 1/0.5 extraction (scratch): the carried share 24-36 %, the line 8.40
+       to 6.80 ps at tt, N = 32; ``model/test_noise.py``.
+   * - Z3
+     - The open-loop replica lets the tails' current follow VDD through T0: the ring's rail alone
+       gives about 0.38 of \|Kvco\| at tt, and the converters' rail cancels part of it, so the
+       whole reads 0.209.
+     - serious
+     - Open. The osc bench now prints each rail alone (own rows supply_ratio_ring and
+       supply_ratio_conv, pending). A replica amplifier that trims every tail brought the ring's
+       rail to 0.006-0.024 on the schematic but is not drawn, leaves a slow tail on VCTRL steps
+       and its own noise above the VCTRL line's; the converters' rail needs its own fix.
+     - Bench ``osc`` on the extracted vco with the 4/2 units: ring rail 0.352, 0.761 and 0.243,
+       converters' rail 0.146, 0.236 and 0.072, whole 0.214, 0.507 and 0.174 at tt, ss_hot and
+       ff_cold; the amplifier's scratch decks in ``doc/failures.md``.
 
 2. Lock bench
 =============
