@@ -42,10 +42,14 @@ LUMPED_LANE = "lane_lumped"
 # the loop's start is a few hundred ppm (doc/failures.md, "CI").
 PERIODS = 8
 
-# f(VCTRL) fit points about VC_MID, volts, run from the top down (the control
-# line's slowest level first, read after the start's own wait); no fit point
-# runs below FIT_FLOOR of the band's frequency at VC_MID
-FIT_OFFSETS = (0.30, 0.15, 0.0, -0.15, -0.30)
+# f(VCTRL) fit points about VC_MID, volts, run from the bottom up; no fit point
+# runs below FIT_FLOOR of the band's frequency at VC_MID. The loop decks open
+# TAIL_HOLD at 90 ns, before the start's kick on IB_RING has gone (VBNF still
+# about 0.6 mV high at tt, settling over microseconds through RF), and the fit,
+# read from 60 ns with the hold high, matched them within a few hundred ppm;
+# read later, from the top down after the 4/2 units' waits, it left the loop's
+# ring 0.45-0.50 % fast at the fit's lock point (doc/failures.md).
+FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
 FIT_FLOOR   = 0.75
 
 # First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,

@@ -187,8 +187,8 @@ for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.
           f"{bands.FIT_FLOOR} of the target", ring.floors == [bands.FIT_FLOOR * target] * len(ring.points))
 ring = FakeRing(1.0)
 vctrl, freq = bands.tuning(ring, 5, 800e6)
-check("the fit steps through every point of its band in order, from the top down",
-      ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) < 0) == [True] * 4)
+check("the fit steps through every point of its band in order, from the bottom up",
+      ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) > 0) == [True] * 4)
 check("the fit's windows are sized for FIT_FLOOR of the band's frequency",
       abs(ring.floor - bands.FIT_FLOOR * 800e6) < 1)
 check("a sweep below zero frequency fails", fails(bands.sweep_plan, [0.6], [1e-8], 16, 0.0))
