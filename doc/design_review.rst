@@ -387,17 +387,18 @@ case stands in ``signoff/pending``.
        Attempt 3's 4/2 units met the row at ff_cold but put VBNV's pole near 18 MHz, and the osc
        bench read its windows 1.7-3.2 ns after each step.
      - serious
-     - MDV, MR5 and M08-M38 in 4/2 units, drawn. The osc bench waits five of the line's time
-       constants, measured by an AC run at each level, with TAIL_HOLD high through the band runs;
-       the band fits wait 4.5 constants measured at each fit level; the phases bench tunes from
-       two held runs; the model and steps benches carry the pole. The pole reads 9.5-15.2 MHz at
-       tt and ss_hot (schematic), under the ring row's 15 MHz there, and costs 2-4 degrees of
-       phase margin.
+     - Open. The benches now wait for the line: osc opens each window five of the line's time
+       constants after a step (AC run at each level, TAIL_HOLD high through the band runs), the
+       band fits wait 4.5 constants measured at each level, phases tunes from two held runs, and
+       the model and steps benches carry the pole. The 4/2 units, drawn, were taken back: the
+       loop decks open the tail hold at 90 ns with VBNF still settling, and the fits read after
+       the new waits left the transistor rings 0.45-0.50 % fast, so lock and steps failed. The
+       loop decks' start must settle IB_RING and VBNF first.
      - Bench ``model`` (``--schematic``, 4/2 units): VCTRL line 3.3-5.2 ps, jitter 12.44, 15.44
-       and 15.09 ps at tt, ss_hot and ff_cold, N = 32, phase margin 59.2-61.0 degrees; bench
-       ``osc`` on the extracted vco: control-line time constant at most 20.3, 22.6 and 16.5 ns,
-       floor, ceiling and overlap met at every corner (``doc/failures.md``, "The control line in
-       4/2 units").
+       and 15.09 ps at tt, ss_hot and ff_cold, N = 32, pole 9.5-20.3 MHz, phase margin
+       59.2-61.0 degrees; the stopped CI run of commit 722050d (4/2 units): ring.start_error_ppm
+       5017, 4447 and 4835, lock 0 at tt and ss_hot, settle_phase 125.5 and 115.7 %
+       (``doc/failures.md``, "The control line in 4/2 units").
    * - Z2
      - The VBP line's .noise at VBP also carries VBNV's and VBNF's noise through MR5 and MR4,
        already counted in the VCTRL and IB_RING lines: a third of the line's power counted
@@ -414,11 +415,10 @@ case stands in ``signoff/pending``.
      - serious
      - Open. The osc bench now prints each rail alone (own rows supply_ratio_ring and
        supply_ratio_conv, pending). A replica amplifier that trims every tail brought the ring's
-       rail to 0.006-0.024 on the schematic but is not drawn, leaves a slow tail on VCTRL steps
-       and its own noise above the VCTRL line's; the converters' rail needs its own fix.
-     - Bench ``osc`` on the extracted vco with the 4/2 units: ring rail 0.352, 0.761 and 0.243,
-       converters' rail 0.146, 0.236 and 0.072, whole 0.214, 0.507 and 0.174 at tt, ss_hot and
-       ff_cold; the amplifier's scratch decks in ``doc/failures.md``.
+       rail to 0.006-0.024 on the 4/2 schematic but is not drawn, leaves a slow tail on VCTRL
+       steps and carries more noise than the VCTRL line; the converters' rail needs its own fix.
+     - Bench ``osc`` (each rail alone) in the clean-clone CI run named in the README; the
+       amplifier's scratch decks in ``doc/failures.md``.
 
 2. Lock bench
 =============

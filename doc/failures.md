@@ -1456,76 +1456,84 @@ is an estimate from simulated sensitivities and device noise.
 
 ## The control line in 4/2 units (benches `osc`, `phases`, `model`, `steps` and the band fits)
 
-MDV, MR5 and the stages' M08-M38 moved from units of 1/0.5 to units of 4/2 (review Z1), with the
-drawn `vco` redrawn to match: each stage's M8 is two rows of twelve 4/2 fingers about one VBNV gate
-bar, MDV and MR5 are one block of two rows of six, and the cell grew from 190.6 x 132.4 um to
-190.6 x 139.9 um (`signoff run signoff/vco.toml` on the layout commit 19a4012: SIGNOFF PASS, DRC 0,
-LVS match, band_ceiling_drawn 978.71, 883.66 and 1140.86 MHz at tt, ss_hot and ff_cold against
-987.5, 892.8 and 1150.1 before; the layout fault caught at 758.29 MHz at ss_hot, its patch moved
-to the new track base). The larger gates slow the control line, and three benches had read it
-before it settled.
+MDV, MR5 and the stages' M08-M38 were moved from units of 1/0.5 to units of 4/2 (review Z1), with
+the drawn `vco` redrawn to match (each stage's M8 two rows of twelve 4/2 fingers about one VBNV
+gate bar, MDV and MR5 one block of two rows of six, the cell 190.6 x 139.9 um against 190.6 x
+132.4; `signoff run signoff/vco.toml` on the layout commit 19a4012: SIGNOFF PASS, DRC 0, LVS match,
+band_ceiling_drawn 978.71, 883.66 and 1140.86 MHz at tt, ss_hot and ff_cold, the layout fault
+caught at 758.29 MHz). The benches were made to wait for the slower line. The change was then
+taken back, schematic and layout both (commit fd99552), because the loop benches' transistor
+rings no longer matched their fits; the benches' waits stay, and with the 1/0.5 units they come
+to the ring's own settling.
 
-- **The osc bench opened each window 1.7 or 3.2 ns after VCTRL's step.** The control line's time
-  constant, from AC runs of the schematic ring (a scratch deck of the osc bench's ring, bias and
-  loads), runs 7.4-18.5 ns at tt, 10.1-24.7 ns at ss_hot and 5.5-12.4 ns at ff_cold from 0.55 to
-  1.15 V, where it was about 0.6 ns at 1/0.5. Fix: the bench reads the line's pole at each level
-  from an AC run (the -3 dB point of the ring rail's current against VCTRL, which the tails carry
-  17 times the V-to-I's own current into, so it sits on VBNV's pole) and opens each window once
+- **The osc bench opened each window 1.7 or 3.2 ns after VCTRL's step.** With the 4/2 units the
+  control line's time constant, from AC runs of the schematic ring (a scratch deck of the osc
+  bench's ring, bias and loads), ran 7.4-18.5 ns at tt, 10.1-24.7 ns at ss_hot and 5.5-12.4 ns at
+  ff_cold from 0.55 to 1.15 V (about 0.6 ns at 1/0.5). Fix: the bench reads the line's pole at
+  each level from an AC run (the -3 dB point of the ring rail's current against VCTRL; the tails
+  carry 17 times the V-to-I's own current, so it sits on VBNV's pole) and opens each window once
   five time constants would leave a 0.25 V step (5 + ln(dV/0.25 V), at least three, for smaller
-  steps); the levels run from the window's high end down, so that the slowest level is read
-  first, after the hold. At ss_hot on the extracted vco the waits are 39-71 ns and the bench took
-  18.0 wall minutes beside the other corners' osc runs and model runs (13 in the CI run of commit
-  d36fb6c).
+  steps), with the levels from the window's high end down. On the 4/2 extraction the waits were
+  39-71 ns at ss_hot and the bench took 18.0 wall minutes there beside the other corners' osc and
+  model runs (13 in the CI run of commit d36fb6c).
 - **With the hold released after the first window, the VCTRL steps' kicks stayed on VBNF.** At
-  ss_hot (extracted vco, bands 0-9) the same bands read 0.38-0.60 % lower with the levels run
+  ss_hot (4/2 extraction, bands 0-9) the same bands read 0.38-0.60 % lower with the levels run
   from the top down than from the bottom up, and V(VBNF) - V(IB_RING) read 0.86-1.79 mV against
-  -0.17-0.80 mV: about 0.45 % of f a millivolt, in the direction of the steps. Fix: TAIL_HOLD
-  stays high through the band runs, as the band fits of the loop benches already hold it. RF
-  carries no DC current, so VBNF sits at IB_RING's level as with the hold open. The kick then
-  read at most 0.112, 0.059 and 0.030 mV at ss_hot, tt and ff_cold.
-- **The band fits read each level 5 ns after a 0.15 V step.** With the line's time constant at
-  8-25 ns, a level would have been read while VBNV still held about a third of its step, which
-  pulls each point towards the one before it and flattens the fitted Kvco (computed from the
-  measured constants, not run). Fix: `bands.py` measures each fit level's time constant by an AC
-  run of VBNV in the band search's ngspice session and waits 5 + ln(0.15/0.25) = 4.5 of them
-  after each step; the levels run from the top down. The spur bench at tt, N = 32 (`signoff sim
-  spur --corner tt --at n=32`, extracted vco): 19.2, 12.5, 9.9, 8.5 and 7.7 ns from 1.15 to
-  0.55 V, the band and fit in 4.50 CPU minutes, Kvco -267.75 MHz/V, spur -65.0 dBc. The steps
-  bench's model now carries the line's pole at the settled VCTRL from those runs.
-- **The phases bench tuned from a 50 mV step read 2.2 ns after it.** The second frequency would
-  have read almost the first, and the slope through the two points would have thrown VCTRL far
-  off. Fix: two runs, each held at its level from the start. Two samples at ss_hot (`signoff sim
-  phases --corner ss_hot --samples 2`) tuned to 799.06-799.68 MHz, 1.6 CPU minutes a sample.
-- **The model bench's pole and VBP line (review Z1, Z2).** The model bench measures VBNV's pole
-  at the lock point by an AC run and carries it in the sampled loop; the VBP line is taken with
-  VBNV and VBNF held, which removed 24-36 % of that line's power, counted twice before. On the
-  old extraction (1/0.5 units; scratch clones) jitter moved from 16.60/15.90/16.63 to
+  -0.17-0.80 mV. Fix: TAIL_HOLD stays high through the osc bench's band runs; RF carries no DC
+  current, so VBNF sits at IB_RING's level as with the hold open. The kick then read at most
+  0.112, 0.059 and 0.030 mV at ss_hot, tt and ff_cold.
+- **The phases bench tuned from a 50 mV step read 2.2 ns after it.** With the slower line the
+  second frequency would have read almost the first. Fix: two runs, each held at its level from
+  the start. Two samples at ss_hot on the 4/2 extraction (`signoff sim phases --corner ss_hot
+  --samples 2`) tuned to 799.06-799.68 MHz, 1.6 CPU minutes a sample.
+- **The band fits read each level 5 ns after a 0.15 V step.** Fix: `bands.py` measures each fit
+  level's time constant by an AC run of VBNV in the band search's ngspice session and waits 4.5
+  of them (at least the ring's own 5 ns) after each step. On the 4/2 extraction at tt (spur
+  bench, N = 32): 19.2 to 7.7 ns from 1.15 to 0.55 V, the band and fit in 4.50 CPU minutes,
+  spur -65.0 dBc. The model and steps benches carry the line's pole in the loop.
+- **The loops' transistor rings ran 0.45-0.50 % fast at the fits' lock points, and lock and
+  steps failed.** The CI run of commit 722050d (4/2 units, fits from the top down after the
+  waits; stopped after the steps and lock benches) printed ring.start_error_ppm 5017, 4447 and
+  4835 at tt, ss_hot and ff_cold (-349, -426 and +88 in the CI run of commit 7bdb080), lock 0 at tt
+  and ss_hot (the transistor run's error from +299 to -879 ps at tt), and settle_phase 125.5 and
+  115.7 %, settle_freq 57.7 and 52.7 % at tt and ss_hot. Cause, most likely: the ring starts from the DC
+  point, and IB_RING and VBNF settle over hundreds of ns after it (at tt, hold high, the loaded
+  ring at VCTRL = 0.85 V: VBNF 0.7313 V at 2 ns, 0.7306 at 60, 0.7299 at 240 and still falling,
+  with the 1/0.5 units the same within 0.1 mV; f 782.3 MHz from 60 ns against 779.6 from 200 ns).
+  The loop decks open TAIL_HOLD at 90 ns, so their rings keep VBNF about 0.6 mV high through RF's
+  microseconds, while the new fit read most levels later, nearer the settled VBNF: the fit's
+  lock point left the transistor ring fast. The old fit, read from 60 ns at the 5 ns waits,
+  matched the loop decks by reading early as they run. Not mended: the 4/2 units were taken back
+  with the fits' old order; the next attempt must start the loop decks' ring with IB_RING and
+  VBNF settled before the hold opens (or fit the band in the loop decks' own start), and then
+  retake the 4/2 units.
+- **The model bench's pole and VBP line (review Z1, Z2), kept.** The model bench measures VBNV's
+  pole at the lock point by an AC run and carries it in the sampled loop; the VBP line is taken
+  with VBNV and VBNF held, which removed 24-36 % of that line's power, counted twice before. On
+  the 1/0.5 extraction (scratch clones of commit 2584239) jitter moved from 16.60/15.90/16.63 to
   16.01/15.31/15.91 ps at tt (N = 24/28/32), from 13.06/13.50/15.11 to 12.56/13.02/14.52 at
-  ss_hot and from 19.41-19.47 to 19.00/18.85/18.36 at ff_cold. On the schematic with the 4/2
-  units (`--schematic`) it reads 11.09/11.99/12.44, 11.52/12.52/15.44 and 12.42/13.64/15.09 ps:
-  the VCTRL line fell to 3.3-5.2 ps, and the supply share (4.9-12.6 ps, at the architecture's
-  assumed 0.3 uV/rtHz) now holds the row at ss_hot and ff_cold, with the ring's own devices (8.2
-  ps at ff_cold, N = 32). The pole reads 14.0-15.2 MHz at tt, 9.5-13.5 MHz at ss_hot and
-  19.3-20.3 MHz at ff_cold, under the ring row's 15 MHz at tt and ss_hot; the phase margin stays
-  59.2-61.0 degrees. The `--schematic` runs had read the ring's inner nets under the extraction's
-  flat names before (`sim.vco_drawn`), so no earlier `--schematic` figure of the model bench on
-  the drawn configuration stands.
-- **The supply rows got worse with the 4/2 units, and the replica amplifier is not drawn yet.**
-  The osc bench on the extracted vco (commit f0b930d, `signoff sim osc --corner C`) reads the
-  whole supply ratio at 0.214, 0.507 and 0.174 at tt, ss_hot and ff_cold (0.209, 0.328 and 0.187
-  before), the ring's rail alone 0.352, 0.761 and 0.243 and the converters' rail alone 0.146,
-  0.236 and 0.072; |Kvco| of the band nearest 800 MHz fell at ss_hot to 188.7
-  MHz/V (band 0). A replica amplifier was designed on the schematic (scratch decks, not taken):
-  a one-eighth replica of one stage side (MA1-MA6) against the existing reference branch, a PMOS
+  ss_hot and from 19.41-19.47 to 19.00/18.85/18.36 at ff_cold; the pole read 87-171 MHz. On the
+  schematic with the 4/2 units (`--schematic`) it read 11.09/11.99/12.44, 11.52/12.52/15.44 and
+  12.42/13.64/15.09 ps: the VCTRL line fell to 3.3-5.2 ps, the supply share (4.9-12.6 ps at the
+  architecture's assumed 0.3 uV/rtHz) held the row at ss_hot and ff_cold, and the pole read
+  14.0-15.2, 9.5-13.5 and 19.3-20.3 MHz at tt, ss_hot and ff_cold, under the ring row's 15 MHz at
+  tt and ss_hot, with 59.2-61.0 degrees of phase margin. The `--schematic` runs had read the
+  ring's inner nets under the extraction's flat names before (`sim.vco_drawn`), so no earlier
+  `--schematic` figure of the model bench on the drawn configuration stands.
+- **Each rail alone (review Z3).** The osc bench prints df/dVDD on the ring's rail alone (ring,
+  replica, V-to-I, band switches; VCTRL moves with it) and on the converters' rail alone beside
+  the whole (own rows supply_ratio_ring and supply_ratio_conv). On the 4/2 extraction (commit
+  f0b930d, `signoff sim osc --corner C`) the whole read 0.214, 0.507 and 0.174 at tt, ss_hot and
+  ff_cold, the ring's rail 0.352, 0.761 and 0.243 and the converters' rail 0.146, 0.236 and
+  0.072. A replica amplifier was designed on the 4/2 schematic (scratch decks, not taken): a
+  one-eighth replica of one stage side (MA1-MA6) against the existing reference branch, a PMOS
   OTA (pair 16/4 lvt, mirror 4/16, about 10 uA, 8 pF on its output) that drives a third tail in
   every stage (M09-M39, eight 4/1 units, about 0.1 mA, M07 down to 24 units), MR1 as an
   nfet_03v3_nvt cascode on VBNF, the pairs low-Vt, every tail unit two fingers on one drain, MV
   at 60/2 and about 70 kOhm on the replica's output. The ring's rail alone then read 0.006, 0.014
-  and 0.024 at tt, ss_hot and ff_cold (|Kvco| 309, 232 and 361 MHz/V; ring 6.94 mW at tt), the
-  amplifier's loop 40.8, 38.6 and 41.0 dB with 86-88 degrees of margin, but the converters'
-  rail alone still read 0.135, 0.190 and 0.046, a VCTRL step settled with a slow tail of about
-  8 % of the step over 250 ns, the amplifier's line carried 222 nA of noise against the VCTRL
-  line's 59 nA on a stage's tail (10 kHz-10 MHz, tt), and the native device has no process
-  corners in the kit. It stays the next attempt for supply_sensitivity, supply_ratio_ring and the
-  jitter's supply share, with the converters' rail (supply_ratio_conv) beside it
-  (`signoff/pending`).
+  and 0.024 (|Kvco| 309, 232 and 361 MHz/V; ring 6.94 mW at tt), the amplifier's loop 40.8, 38.6
+  and 41.0 dB with 86-88 degrees of margin; but the converters' rail alone still read 0.135,
+  0.190 and 0.046, a VCTRL step settled with a slow tail of about 8 % of the step over 250 ns,
+  the amplifier's line carried 222 nA of noise against the VCTRL line's 59 nA on a stage's tail
+  (10 kHz-10 MHz, tt), and the native device has no process corners in the kit. It is the next
+  attempt for supply_sensitivity and supply_ratio_ring, with the converters' rail beside it.
