@@ -34,31 +34,34 @@ its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 
 ## 2. Results
 
-The table gives the figures of the clean-clone CI run here of commit 9c4eb71 (`signoff run
+The table gives the figures of the clean-clone CI run here of commit e7870b3 (`signoff run
 signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"). Every bench that holds the
 oscillator simulates the extracted `vco` (capacitance only) with the other blocks as schematics
 with wire loads; the `model` bench's figures are model estimates from blocks simulated at the
 corner. A row not met stands in `signoff/pending` with its reason. `doc/datasheet.md` gives
-the same figures with the clock outputs phase by phase, power and the jitter budget by source.
+the clock outputs phase by phase, power by block and the jitter budget by source (some of its
+tables from earlier runs, as it says).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 600 MHz | 334.3 | 305.1 | 398.1 | extracted vco, bench `osc`, between the monitor's trip points |
-| Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | extracted vco, bench `osc` |
-| Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` |
-| Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | extracted vco, bench `osc` |
-| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 835.1/770.8/829.9 | 802.2/780.7/814.2 | 789.8/819.2/839.8 | model, bench `model` |
-| Phase margin after trim | at least 55° | 63.0-63.5 | 63.3-63.6 | 62.8-63.2 | model, bench `model` |
-| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 15.9-16.6 | 13.1-15.1 | 19.4-19.5 | model estimate, bench `model`; **unmet** |
-| Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 9.5, 19.0, -2.6 ps |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | 13.61 | 17.49 | extracted vco, bench `lock`, transistor run (the row holds at tt) |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -72.8/-66.4/-69.1 | -72.6/-67.1/-75.8 | -51.1/-57.1/-51.5 | bench `spur` (a phase integrator fitted to the extracted ring) |
-| Phase spacing error, mean + 3σ | at most 8 ps | | 8.99 | | extracted vco, bench `phases`, 30 samples; **unmet** |
-| Lowest duty cycle, mean - 3σ | at least 47 % | | 49.10 | | extracted vco, bench `phases` |
+| Lowest band frequency | at most 600 MHz | 331.1 | 302.5 | 393.7 | extracted vco, bench `osc`, between the monitor's trip points |
+| Highest band frequency | at least 800 MHz | 982.0 | 888.4 | 1142.4 | extracted vco, bench `osc` |
+| Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` (CI run of commit 9c4eb71, the same layout) |
+| Least overlap of adjacent bands | at least 10 % | 43.6 | 15.5 | 59.0 | extracted vco, bench `osc` |
+| Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 833.8/771.7/828.6 | 802.2/783.1/812.9 | 789.4/818.5/839.3 | model, bench `model` |
+| Phase margin after trim | at least 55° | 62.8-63.2 | 63.0-63.2 | 62.6-63.0 | model, bench `model`, with the control line's pole |
+| Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 15.4-16.1 | 12.6, 13.0, (1551.7) | 18.4-19.6 | model estimate, bench `model`; **unmet**; ss_hot at N = 32 is a spurious operating point of the bias line's noise deck, not a figure (below) |
+| Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 9.6, 19.8, -2.6 ps |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | 13.95 | 17.49 | extracted vco, bench `lock`, transistor run (the row holds at tt) |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.9/-67.4/-67.9 | -72.6/-67.0/-75.9 | -50.8/-51.9/-51.5 | bench `spur` (a phase integrator fitted to the extracted ring) |
+| Phase spacing error, mean + 3σ | at most 8 ps | | 9.00 | | extracted vco, bench `phases`, 30 samples; **unmet** |
+| Lowest duty cycle, mean - 3σ | at least 47 % | | 49.11 | | extracted vco, bench `phases` |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | extracted vco, bench `phases` |
-| Model against transistors, phase step | at most 20 % | 10.16 | 11.44 | 17.84 | extracted vco and model, bench `steps` |
-| Model against transistors, frequency step | at most 20 % | 13.67 | 13.66 | 19.99 | extracted vco and model, bench `steps` |
-| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.209 | 0.328 | 0.187 | extracted vco, bench `osc`; **unmet** |
+| Model against transistors, phase step | at most 20 % | 11.08 | 10.81 | 17.75 | extracted vco and model, bench `steps` |
+| Model against transistors, frequency step | at most 20 % | 14.18 | 13.25 | 19.93 | extracted vco and model, bench `steps` |
+| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.200 | 0.321 | 0.173 | extracted vco, bench `osc`; **unmet** |
+| The ring's rail alone (own row, Z3) | at most 0.1 | 0.347 | 0.652 | 0.263 | extracted vco, bench `osc`; **unmet** |
+| The converters' rail alone (own row, Z3) | at most 0.1 | 0.175 | 0.236 | 0.090 | extracted vco, bench `osc`; **unmet** at tt and ss_hot |
 | Failed checks, scenarios of the logic's bench | 0, at least 12 | 0, 21 | | | bench `logic` |
 | Logic setup and hold slack (ss 100 °C 1.60 V; ff -40 °C 1.95 V) | at least 0 ns | 0.260, 0.087 | | | layout, bench `flow`, 5 % derate |
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` |
@@ -66,6 +69,16 @@ the same figures with the clock outputs phase by phase, power and the jitter bud
 | UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.63 | 0.67 | 1.60 | schematic, bench `cp` |
 | Lumped lane load against the trunk, delay and charge (own rows) | at most 2 % | 1.32, 0.42 | 1.26, 0.56 | 1.39, 0.53 | schematic converter and driver (their leaves), bench `steps` |
 | Timing margins of the own benches (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | benches `noc`, `div`, `div_hold`, `osc_div` |
+
+At ss_hot, N = 32, the model bench's ring deck found a spurious operating point of the bias
+line (VBNF at -1.48 V, IB_RING at -0.86 V, rerun by hand from that run's deck), and the IB_RING
+line read 1551.7 ps; the other lines there add to about 13.8 ps. A guess of the bias line's level
+(`.nodeset`, as the osc bench has) did not move that point, and a check that fails the bench there
+would leave the met bandwidth and phase margin rows without a value, so neither is taken; the case
+stands in `signoff/pending` (model-bias-op). The control
+line's mirror units at 4/2 (review Z1) were drawn and taken back in this issue: with them the
+loop benches' transistor rings ran 0.45-0.50 % fast at the fits' lock points
+(`doc/failures.md`, "The control line in 4/2 units").
 
 The lock bench works in two runs, as the specification allows. The settling run keeps every block
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
