@@ -112,28 +112,30 @@ drivers add the rest.
 The table gives every row of the specification and the project's own rows at the three corners
 (tt: 1.80 V, 27 °C; ss_hot: ss, 1.71 V, 125 °C, passives high; ff_cold: ff, 1.89 V, -40 °C,
 passives low), from `signoff run signoff/pll.toml` in the clean-clone CI run here of commit
-9c4eb71. Figures that involve the oscillator are simulated on the extracted `vco` with every
+e7870b3. Figures that involve the oscillator are simulated on the extracted `vco` with every
 other block a schematic with wire loads; signoff's table labels such a row "on the schematic"
 because the deck still holds schematics. Figures of the `model` bench are model estimates from
 blocks simulated at the corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 600 MHz | 334.3 | 305.1 | 398.1 | bench `osc`, between the monitor's trip points |
-| Highest band frequency | at least 800 MHz | 986.8 | 893.1 | 1149.0 | bench `osc` |
-| Least overlap of adjacent bands | at least 10 % | 41.7 | 13.0 | 57.5 | bench `osc` |
-| Loop bandwidth after trim, N = 24/28/32 | 600-1000 kHz | 835.1/770.8/829.9 | 802.2/780.7/814.2 | 789.8/819.2/839.8 | model, bench `model` |
-| Phase margin after trim, N = 24/28/32 | at least 55° | 63.0/63.5/63.1 | 63.4/63.6/63.3 | 63.2/62.9/62.8 | model, bench `model` |
-| Integrated jitter, 10 kHz-12.5 MHz, N = 24/28/32 | at most 15 ps | 16.6/15.9/16.6 | 13.1/13.5/15.1 | 19.4/19.4/19.5 | model estimate, bench `model`; **not met** |
-| Phase spacing error, worst pair, mean + 3σ | at most 8 ps | | 8.99 | | bench `phases`, 30 samples; **not met** |
-| Lowest duty cycle, mean − 3σ | at least 47 % | | 49.10 | | bench `phases`, 30 samples |
+| Lowest band frequency | at most 600 MHz | 331.1 | 302.5 | 393.7 | bench `osc`, between the monitor's trip points |
+| Highest band frequency | at least 800 MHz | 982.0 | 888.4 | 1142.4 | bench `osc` |
+| Least overlap of adjacent bands | at least 10 % | 43.6 | 15.5 | 59.0 | bench `osc` |
+| Loop bandwidth after trim, N = 24/28/32 | 600-1000 kHz | 833.8/771.7/828.6 | 802.2/783.1/812.9 | 789.4/818.5/839.3 | model, bench `model` |
+| Phase margin after trim, N = 24/28/32 | at least 55° | 62.8/63.2/62.8 | 63.1/63.2/63.0 | 63.0/62.7/62.6 | model, bench `model`, with the control line's pole |
+| Integrated jitter, 10 kHz-12.5 MHz, N = 24/28/32 | at most 15 ps | 16.1/15.4/15.9 | 12.6/13.0/(1551.7) | 18.7/19.6/18.4 | model estimate, bench `model`; **not met**; ss_hot at N = 32 from a spurious operating point (section 8) |
+| Phase spacing error, worst pair, mean + 3σ | at most 8 ps | | 9.00 | | bench `phases`, 30 samples; **not met** |
+| Lowest duty cycle, mean − 3σ | at least 47 % | | 49.11 | | bench `phases`, 30 samples |
 | Highest duty cycle, mean + 3σ | at most 53 % | | 50.62 | | bench `phases`, 30 samples |
-| Reference spur, N = 24/28/32 | at most -32 dBc | -72.8/-66.4/-69.1 | -72.6/-67.1/-75.8 | -51.1/-57.1/-51.5 | bench `spur` |
+| Reference spur, N = 24/28/32 | at most -32 dBc | -72.9/-67.4/-67.9 | -72.6/-67.0/-75.9 | -50.8/-51.9/-51.5 | bench `spur` |
 | Lock, N = 32 | 1 | 1 | 1 | 1 | bench `lock`, settling and transistor runs |
 | Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | | | bench `lock`, transistor run |
-| Model against transistors, phase step | at most 20 % | 10.16 | 11.44 | 17.84 | bench `steps` |
-| Model against transistors, frequency step | at most 20 % | 13.67 | 13.66 | 19.99 | bench `steps` |
-| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.209 | 0.328 | 0.187 | bench `osc`; **not met** |
+| Model against transistors, phase step | at most 20 % | 11.08 | 10.81 | 17.75 | bench `steps` |
+| Model against transistors, frequency step | at most 20 % | 14.18 | 13.25 | 19.93 | bench `steps` |
+| Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.200 | 0.321 | 0.173 | bench `osc`; **not met** |
+| The ring's rail alone, over \|Kvco\| (own row) | at most 0.1 | 0.347 | 0.652 | 0.263 | bench `osc`; **not met** |
+| The converters' rail alone, over \|Kvco\| (own row) | at most 0.1 | 0.175 | 0.236 | 0.090 | bench `osc`; **not met** at tt and ss_hot |
 | Net charge into VC1 a period (own row) | ±0.2 fC | 0.0078 | -0.0017 | 0.0215 | bench `sc_charge` |
 | UP against DN charge per ps (own row) | at most 5 % | 0.63 | 0.67 | 1.60 | bench `cp` |
 | Lumped lane load, driver delay (own row) | at most 2 % | 1.32 | 1.26 | 1.39 | bench `steps` |
@@ -191,27 +193,32 @@ inverters sit on bench supplies of their own, as in the lock bench, and are not 
 The integrated jitter is a model estimate from sensitivities and device noise simulated at each
 corner: the ring's devices through its impulse sensitivity function (charge kicks in the loaded
 ring, thermal and flicker noise at 16 points of its cycle), the VCTRL, IB_RING and VBP lines from
-.noise at the bias point, the pump, the switched capacitor's kT/C, the REF and FB edges, the
-supply (0.3 µV/√Hz white, an assumption of the architecture) and the reference. The table gives
-each source's share at N = 32, in ps rms, from bench `model` in the same CI run; the shares add
+.noise at the bias point (the VBP line with VBNV and VBNF held, so that the replica's own devices
+are counted once), the pump, the switched capacitor's kT/C, the REF and FB edges, the supply (0.3
+µV/√Hz white, an assumption of the architecture) and the reference. The table gives each source's
+share in ps rms from bench `model` in the clean-clone CI run here of commit e7870b3, at N = 32 for
+tt and ff_cold and at N = 28 for ss_hot, where the N = 32 run found a spurious operating point of
+the bias line's noise deck and read 1551.7 ps (`signoff/pending`, model-bias-op); the shares add
 in power.
 
-| Source | tt | ss_hot | ff_cold |
+| Source | tt, N = 32 | ss_hot, N = 28 | ff_cold, N = 32 |
 |---|---|---|---|
-| VCTRL line (V-to-I and tail) | 11.73 | 8.72 | 14.56 |
-| VBP line (replica bias) | 8.40 | 7.61 | 8.53 |
-| Supply | 5.20 | 7.80 | 6.63 |
-| Ring devices | 4.31 | 4.27 | 4.57 |
-| IB_RING line | 3.91 | 3.05 | 4.61 |
-| Switched capacitor | 1.83 | 1.46 | 2.06 |
-| Pump | 1.92 | 1.76 | 2.02 |
-| Edges (dividers, detector, clocks) | 0.46 | 0.67 | 0.31 |
+| VCTRL line (V-to-I and tail) | 11.75 | 7.71 | 14.58 |
+| VBP line (replica's own devices) | 6.85 | 6.19 | 6.74 |
+| Supply | 5.24 | 5.22 | 5.33 |
+| Ring devices | 4.33 | 4.99 | 4.58 |
+| IB_RING line | 3.93 | 3.64 | 4.61 |
+| Switched capacitor | 1.83 | 1.54 | 2.06 |
+| Pump | 1.92 | 1.80 | 2.02 |
+| Edges (dividers, detector, clocks) | 0.46 | 0.66 | 0.31 |
 | Reference | 0.39 | 0.38 | 0.39 |
-| Total | 16.63 | 15.11 | 19.47 |
+| Total | 15.94 | 13.01 | 18.36 |
 
-The VCTRL line dominates: the V-to-I device's and the tail's flicker noise move the frequency
-directly. `doc/plots/phase_noise_tt.png` draws the phase noise by source at tt, N = 32 (model,
-on the extracted vco, bench `model` in the same CI run).
+The VCTRL line dominates: MDV's flicker reaches the tails at four times its current. Its units at
+4/2 brought that line to 3.3-5.2 ps on the schematic but were taken back (`doc/failures.md`, "The
+control line in 4/2 units"). `doc/plots/phase_noise_tt.png` draws the phase noise by source at
+tt, N = 32 (model, on the extracted vco, bench `model` in the CI run of commit 9c4eb71, before the
+VBP line was counted once).
 
 ## 9. Layout
 
@@ -228,10 +235,11 @@ is not placed beside the analog blocks; no top-level layout is part of this rele
 Three rows of the specification are not met; each stands in `signoff/pending` with its best
 figure and three recorded attempts (`doc/failures.md`).
 
-- Jitter: 19.47 ps at ff_cold against 15 ps. The VCTRL line's flicker noise holds it.
-- Phase spacing: 8.99 ps against 8 ps. A path spreads by about 1.3 ps σ (converter, ring and
+- Jitter: 19.60 ps at ff_cold (N = 28) against 15 ps. The VCTRL line's flicker noise holds it.
+- Phase spacing: 9.00 ps against 8 ps. A path spreads by about 1.3 ps σ (converter, ring and
   driver in about equal shares), and the worst of eight pairs is judged.
-- Supply sensitivity: 0.328 at ss_hot against 0.1. The ring's rail is VDD.
+- Supply sensitivity: 0.321 at ss_hot against 0.1; the ring's rail alone reads 0.652 and the
+  converters' rail alone 0.236 there (own rows). The replica is open loop.
 
 The project's own open items stand in the same list. The converter and driver spread 1.40 ps σ
 on one output against the 1.25 ps budget (R9), after three attempts. The lock bench's settling
@@ -239,5 +247,5 @@ run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition as
 ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
-9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes about 100
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes about 90
 minutes against a plan of 75.

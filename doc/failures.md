@@ -1181,6 +1181,35 @@ lock_us is the first of the 32 REF edges under 50 ps.
   [[spec]] entry, which sits in the locked limits; the three unmet rows have their records in
   `signoff/pending` only. It was not rerun alone.
 
+- **The locked limits' new order starts steps, lock and osc first.** `signoff` starts its runs in
+  the order of the locked rows, and the limits now list the steps, lock, osc and flow rows first
+  (ci-order answered). In the clean-clone CI run here of commit e7870b3 the spec group took 73
+  minutes against 86 in that of commit d36fb6c. Each bench's runs started and took the wall
+  minutes below (minutes after the sign-off's start, from the run folders' file times); the
+  command benches' own CPU figures are in brackets.
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | steps | 0, 43.0 | 0, 39.4 | 0, 52.3 (settling run 9.2 CPU min) |
+  | lock | 0, 35.8 | 0, 34.8 | 0, 43.5 |
+  | osc | 0, 18.0 | 0, 16.3 | 16.5, 17.4 |
+  | flow | 18.2, 11.3 | | |
+  | spur, N = 24/28/32 | 29.5-35.0, 7.1/6.6/6.2 | 35.9-39.6, 6.0/5.5/5.4 | 40.6-41.9, 13.3/10.4/10.3 |
+  | model, N = 24/28/32 | 42.1-43.7, 7.1/6.3/6.1 | 45.0-49.5, 6.1/5.5/4.7 | 49.8-51.6, 8.4/8.0/7.6 |
+  | phases, 30 samples | | 52.2-62.7, about 2 each | |
+  | logic | 61.5, 0.6 | | |
+  | sc_charge, cp, noc | 61.7-62.4, 0.8/2.0/0.7 | 61.8-62.5, 0.8/2.2/0.7 | 61.8-62.6, 0.9/2.4/0.7 |
+  | div, div_hold, osc_div | 62.6-64.2, 3.1/1.2/3.3 | 62.7-64.4, 2.9/1.1/2.5 | 63.0-64.4, 3.0/1.2/5.3 |
+
+  The steps bench at ff_cold now ends the group's long runs at 52.5 minutes; the group then
+  waits on the 30 phases samples and the short benches, which start only once the long runs have
+  freed their slots (signoff runs 8 at a time). The whole run's time and CPU are below.
+- **A clean-clone CI run restarted in the folder of a stopped one ended SIGNOFF ERROR.** The
+  first run (commit 722050d) was stopped by killing its ngspice processes; its `signoff`
+  process lived on and wrote runs into the new clone made at the same path, and the new run's
+  `signoff run` refused its folder ("holds files that signoff did not write"). Fix: a stopped
+  run is ended by its process group, and the next clone goes to a new path.
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
