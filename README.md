@@ -92,16 +92,16 @@ filter and non-overlap clocks in transistors around the same fitted integrator; 
 settled (commit 6a19c85). The steps bench
 starts the whole transistor loop in lock from its own settling run's VCTRL and VC1, with the
 lane trunks lumped (`benches/lane_lumped.spice`, checked against the trunk at every corner). The
-frequency step at ff_cold meets its row with 0.01 % to spare.
+frequency step at ff_cold meets its row with 0.07 points to spare (19.93 %).
 
 The jitter estimate misses mainly through the VCTRL to tail-current line and the replica's VBP
 line; the ring's own devices, taken through its impulse sensitivity, give about 4.5 ps. The
 phase noise by source at tt, N = 32, is `doc/plots/phase_noise_tt.png` (model, on the extracted
-vco, bench `model` in the CI run above). Tuning curves at tt: `doc/plots/tuning_tt.png` (extracted vco,
-bench `osc` in the CI run above). The model's against the transistors' step responses at tt:
+vco, bench `model` in the clean-clone CI run here of commit 9c4eb71). Tuning curves at tt: `doc/plots/tuning_tt.png` (extracted vco,
+bench `osc` in the same run of commit 9c4eb71, before TAIL_HOLD was held through the band runs). The model's against the transistors' step responses at tt:
 `doc/plots/steps_tt.png` (extracted vco and model, bench `steps`, same run). The behavioural loop (`tests/behav_loop.sh`) locks in 2.31 us:
 `doc/plots/lock_behav.png` (behavioural, an earlier run). The lock transient at tt is
-`doc/plots/lock_tt.png` (bench `lock` in the CI run above: the settling run with the behavioural
+`doc/plots/lock_tt.png` (bench `lock` in the CI run of commit 9c4eb71: the settling run with the behavioural
 ring and dividers, then the transistor run on the extracted vco). The drawn `vco` is
 `doc/plots/vco_layout.png` (layout, rendered by `layout/plot_layout.py` from
 `build/layout/vco.gds`).
