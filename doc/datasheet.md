@@ -247,5 +247,5 @@ run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition as
 ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
-9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes about 90
-minutes against a plan of 75.
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes 82.5
+minutes against a plan of 75 (clean-clone run of commit e7870b3).

@@ -1183,8 +1183,12 @@ lock_us is the first of the 32 REF edges under 50 ps.
 
 - **The locked limits' new order starts steps, lock and osc first.** `signoff` starts its runs in
   the order of the locked rows, and the limits now list the steps, lock, osc and flow rows first
-  (ci-order answered). In the clean-clone CI run here of commit e7870b3 the spec group took 73
-  minutes against 86 in that of commit d36fb6c. Each bench's runs started and took the wall
+  (ci-order answered). The clean-clone CI run here of commit e7870b3 (`.ci/run` with an empty
+  HOME) was green in 82.5 minutes and 560 CPU minutes (user 556.1, system 4.0, the CI's process
+  tree) against 99.6 and 668 for commit d36fb6c: the pll spec group took 69.6 minutes (86.0),
+  its fault check 12.8, the vco configuration ran beside them. On 2 cores the whole would take
+  at least 280 minutes, over CI's 120. It is still over the plan's 75 minutes (`signoff/pending`,
+  ci-time). Each bench's runs started and took the wall
   minutes below (minutes after the sign-off's start, from the run folders' file times); the
   command benches' own CPU figures are in brackets.
 
@@ -1203,7 +1207,10 @@ lock_us is the first of the 32 REF edges under 50 ps.
 
   The steps bench at ff_cold now ends the group's long runs at 52.5 minutes; the group then
   waits on the 30 phases samples and the short benches, which start only once the long runs have
-  freed their slots (signoff runs 8 at a time). The whole run's time and CPU are below.
+  freed their slots (signoff runs 8 at a time). The CPU goes mostly to the whole-loop runs
+  (steps' two step runs of 1.49 us at each corner, 15-18 CPU minutes each, and lock's
+  transistor run), the model bench's impulse sensitivity at each N (three side-by-side kick runs
+  a corner and N), the spur bench's nine locked loops and the osc bench's sixteen bands.
 - **A clean-clone CI run restarted in the folder of a stopped one ended SIGNOFF ERROR.** The
   first run (commit 722050d) was stopped by killing its ngspice processes; its `signoff`
   process lived on and wrote runs into the new clone made at the same path, and the new run's
