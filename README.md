@@ -46,7 +46,7 @@ tables from earlier runs, as it says).
 |---|---|---|---|---|---|
 | Lowest band frequency | at most 600 MHz | 331.1 | 302.5 | 393.7 | extracted vco, bench `osc`, between the monitor's trip points |
 | Highest band frequency | at least 800 MHz | 982.0 | 888.4 | 1142.4 | extracted vco, bench `osc` |
-| Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` (CI run of commit 9c4eb71, the same layout) |
+| Highest band frequency, drawn block alone (`vco.toml`) | at least 800 MHz | 987.5 | 892.8 | 1150.1 | extracted vco, bench `vco` |
 | Least overlap of adjacent bands | at least 10 % | 43.6 | 15.5 | 59.0 | extracted vco, bench `osc` |
 | Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 833.8/771.7/828.6 | 802.2/783.1/812.9 | 789.4/818.5/839.3 | model, bench `model` |
 | Phase margin after trim | at least 55° | 62.8-63.2 | 63.0-63.2 | 62.6-63.0 | model, bench `model`, with the control line's pole |

@@ -151,7 +151,7 @@ transient at tt is `doc/plots/lock_tt.png` (bench `lock`, same run): the settlin
 behavioural ring and dividers from VC_MID, then the transistor run on the extracted vco from
 300 ps off the settled offset.
 
-The drawn block alone (`signoff run signoff/vco.toml`, same CI run) has no DRC error in KLayout's
+The drawn block alone (`signoff run signoff/vco.toml`, same CI run of commit e7870b3) has no DRC error in KLayout's
 deck or Magic's rules, matches its schematic in Netgen, and reaches 987.5, 892.8 and 1150.1 MHz
 in band 0 at the monitor's low trip at tt, ss_hot and ff_cold (row band_ceiling_drawn, at least
 800 MHz). Its area is 25235 µm².
