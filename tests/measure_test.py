@@ -242,37 +242,38 @@ check("each level holds from its read-out start to the next step",
       and all(pwl[2 * k - 1][0] >= starts[k - 1] + window for k in (1, 2)))
 check("an empty sweep fails", fails(bands.sweep_plan, [], [], 16))
 os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
-schematic_cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-schematic_cells.write(".subckt ring VCTRL VDD VSS\n.ends\n")
-schematic_cells.close()
-os.environ["SIGNOFF_NETLIST"] = schematic_cells.name
+
+
+def use_netlist(text):
+    """A netlist file of text as the bench's SIGNOFF_NETLIST, the cached cell names cleared."""
+    cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
+    cells.write(text)
+    cells.close()
+    os.environ["SIGNOFF_NETLIST"] = cells.name
+    sim.netlist_cells.cache_clear()
+    return cells.name
+
+
+schematic_cells = use_netlist(".subckt ring VCTRL VDD VSS\n.ends\n")
 deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], [1e-8, 1e-8], "out.txt", 16)
 check("the sweep deck sets band 6 and reads each level once",
       "Vb1 b1 0 1.8" in deck and "Vb0 b0 0 0" in deck and deck.count("echo f_") == 2
       and deck.rstrip().endswith(".end") and deck.count(".control") == 1)
 check("a schematic netlist takes spice/vco.spice and keeps the ring's own nets",
       "spice/vco.spice" in sim.header(1.8) and sim.inner("xvco.xring.t0") == "xvco.xring.t0")
-drawn_cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-drawn_cells.write(".subckt vco VCTRL VDD VSS\nX1 o0n o3n xring_t0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3\n"
-                  ".ends\n")
-drawn_cells.close()
-os.environ["SIGNOFF_NETLIST"] = drawn_cells.name
-sim.netlist_cells.cache_clear()
+use_netlist(".subckt vco VCTRL VDD VSS\nX1 o0n o3n xring_t0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3\n"
+            ".ends\n")
 check("the drawn vco leaves spice/vco.spice out and names the ring's nets flat",
       "spice/vco.spice" not in sim.header(1.8) and sim.inner("xvco.xring.t0") == "xvco.xring_t0"
       and sim.inner("xpll.xvco.xring.vbp") == "xpll.xvco.xring_vbp")
 check("stage 0's pair device is found in the drawn vco",
       blocks.pair_probe() == "@m.xvco.x1.msky130_fd_pr__nfet_01v8")
-sim_cells = tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False)
-sim_cells.write(".subckt ring VCTRL VDD VSS\n.ends\n.subckt vco VCTRL VDD VSS\n"
-                "xring VCTRL VDD VSS ring\n.ends\n")
-sim_cells.close()
-os.environ["SIGNOFF_NETLIST"] = sim_cells.name
-sim.netlist_cells.cache_clear()
+use_netlist(".subckt ring VCTRL VDD VSS\n.ends\n.subckt vco VCTRL VDD VSS\n"
+            "xring VCTRL VDD VSS ring\n.ends\n")
 check("the vco simulated as its schematic keeps the ring's nets and its own vco",
       not sim.vco_drawn() and "spice/vco.spice" not in sim.header(1.8)
       and sim.inner("xvco.xring.vbnv") == "xvco.xring.vbnv")
-os.environ["SIGNOFF_NETLIST"] = schematic_cells.name
+os.environ["SIGNOFF_NETLIST"] = schematic_cells
 sim.netlist_cells.cache_clear()
 check("ff_cold's first guess for 800 MHz is its band 3", bands.guess(800e6, corner="ff_cold") == 3)
 check("ss_hot's first guess lies below tt's",
