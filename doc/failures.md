@@ -1573,3 +1573,12 @@ to the ring's own settling.
   the amplifier's line carried 222 nA of noise against the VCTRL line's 59 nA on a stage's tail
   (10 kHz-10 MHz, tt), and the native device has no process corners in the kit. It is the next
   attempt for supply_sensitivity and supply_ratio_ring, with the converters' rail beside it.
+- **The model bench's ring deck found a spurious operating point at ss_hot, N = 32.** In the
+  clean-clone CI run here of commit e7870b3 (band 1, VCTRL 0.725 V) the deck's operating point
+  put VBNF at -1.48 V and IB_RING at -0.86 V (the deck rerun by hand with a print of both), so
+  the IB_RING line read 1551.7 ps and the row's figure there is no measurement; the other lines
+  add to about 13.8 ps. Cause: most likely the far solution of the xhigh_po filter resistor's
+  model that the osc bench meets with `.option rshunt` and a `.nodeset`. A `.nodeset` of both
+  nodes at 0.73 V left the same point (`signoff sim model --corner ss_hot --at n=32`, scratch),
+  and a check that fails the bench there would leave the met bandwidth and phase margin rows
+  without a value, so neither was taken. Not mended (`signoff/pending`, model-bias-op).
