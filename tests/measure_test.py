@@ -673,6 +673,11 @@ check("time constant between two fit levels",
       abs(blocks.tau_at([1.15, 1.0, 0.85], [20e-9, 12e-9, 9e-9], 0.925) - 10.5e-9) < 1e-15
       and abs(blocks.tau_at([0.85, 1.0, 1.15], [9e-9, 12e-9, 20e-9], 0.925) - 10.5e-9) < 1e-15)
 check("no lock point outside the span", blocks.lock_point(coeff, 500e6, 0.3) is None)
+check("the ring's own bias point passes", blocks.check_bias(0.7163, 0.7163) is None)
+check("VBNF away from IB_RING is a spurious bias point",
+      fails(blocks.check_bias, -0.86, -1.48) and fails(blocks.check_bias, 0.7163, 0.7213))
+check("IB_RING below its diode's threshold is a spurious bias point",
+      fails(blocks.check_bias, 0.1, 0.1))
 log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
 check("one tagged value", blocks.one(log, "noc_td") == 4.6e-9)
 check("a tagged row", list(blocks.parse_tagged(log, "pn_f")[0]) == [1, 2, 3])
