@@ -1539,10 +1539,23 @@ to the ring's own settling.
   The loop decks open TAIL_HOLD at 90 ns, so their rings keep VBNF about 0.6 mV high through RF's
   microseconds, while the new fit read most levels later, nearer the settled VBNF: the fit's
   lock point left the transistor ring fast. The old fit, read from 60 ns at the 5 ns waits,
-  matched the loop decks by reading early as they run. Not mended: the 4/2 units were taken back
-  with the fits' old order; the next attempt must start the loop decks' ring with IB_RING and
-  VBNF settled before the hold opens (or fit the band in the loop decks' own start), and then
-  retake the 4/2 units.
+  matched the loop decks by reading early as they run. The 4/2 units were taken back with the
+  fits' old order (commit fd99552).
+- **The start's kick on VBNF, measured, and the fits run as the loop decks start.** A scratch
+  deck of the spur bench's loaded ring on the 4/2 extraction (tt, band 2, VCTRL 0.85 V, 1.45 us)
+  read, with the hold high throughout, VBNF 0.73058, 0.73026, 0.73003, 0.72983 and 0.72979 V at
+  60, 100, 150, 300 and 600 ns and f 782.3, 781.0, 780.1, 779.2 and 779.1 MHz: the ring's start
+  kicks VBNF up by about 0.8 mV, and the kick drains through the hold and MB1 with a time
+  constant of about 80 ns. With the hold released at 90 ns through the kit inverter, as in the
+  loop decks, VBNF stayed at 0.73049-0.73042 V from 100 ns to 1.4 us (RF's microseconds) and f
+  at 781.9-782.1 MHz, 0.38 % above the settled ring. Fix (commit 9e3328b): each fit
+  level is a run of its own that starts the ring from .ic at its level and releases the hold
+  at 90 ns through the same inverter, read once the hold has opened and five of the control
+  line's time constants have passed since the start. The fit at tt read 781.7 MHz at VC_MID
+  against 782.1 for the released ring; it costs about 2.4 CPU minutes against 1.5 for the
+  stepped sweep. With the 4/2 units back (commit db0adeb), `signoff sim` on the extraction
+  printed ring.start_error_ppm 62.6 at ff_cold (steps) and lock 1 at tt (lock, transistor
+  run's error +297 to -32 ps, 14.95 mW).
 - **The model bench's pole and VBP line (review Z1, Z2), kept.** The model bench measures VBNV's
   pole at the lock point by an AC run and carries it in the sampled loop; the VBP line is taken
   with VBNV and VBNF held, which removed 24-36 % of that line's power, counted twice before. On
@@ -1581,4 +1594,9 @@ to the ring's own settling.
   model that the osc bench meets with `.option rshunt` and a `.nodeset`. A `.nodeset` of both
   nodes at 0.73 V left the same point (`signoff sim model --corner ss_hot --at n=32`, scratch),
   and a check that fails the bench there would leave the met bandwidth and phase margin rows
-  without a value, so neither was taken. Not mended (`signoff/pending`, model-bias-op).
+  without a value, so neither was taken. Fix, in part: the deck prints IB_RING and VBNF at its
+  operating point, and one with VBNF more than 1 mV from IB_RING (RF carries no DC current) or
+  IB_RING under 0.3 V leaves jitter_ps and its parts unprinted, so the row fails there, while
+  bandwidth and phase margin, printed before, stand. On the 4/2 extraction the same run
+  (`signoff sim model --corner ss_hot --at n=32` on commit d07221c before its check) found the ring's
+  own point (IB_RING 0.7163 V, VBNF 5 uV below it) and printed 14.12 ps.
