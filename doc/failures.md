@@ -1556,6 +1556,17 @@ to the ring's own settling.
   stepped sweep. With the 4/2 units back (commit db0adeb), `signoff sim` on the extraction
   printed ring.start_error_ppm 62.6 at ff_cold (steps) and lock 1 at tt (lock, transistor
   run's error +297 to -32 ps, 14.95 mW).
+  Lock held at ss_hot too (14.11 mW), and steps at ff_cold printed settle_phase 16.06 % and
+  settle_freq 17.00 % (17.75 and 19.93 in the CI run of commit e7870b3 on the 1/0.5 units),
+  54.6 CPU minutes against 62.0; the transistors' frequency step still peaks 14 % above the
+  model's (991 against 871 ps), so the aim of 15 % is not reached there.
+- **Jitter with the 4/2 units on the extraction.** `signoff sim model` at each corner and N
+  (the tree of commit d07221c) printed 10.70, 11.02 and 11.65 ps at tt (N = 24, 28, 32), 10.67,
+  12.56 and 14.12 at ss_hot and 11.40, 11.46 and 12.60 at ff_cold, with bandwidth 784.9-829.8
+  kHz, phase margin 60.2-61.3 degrees and VBNV's pole 13.6, 16.8 and 20.8 MHz at ss_hot, tt and
+  ff_cold (N = 32). The row is met at every corner and N; the aim of 12 ps is not, at ss_hot,
+  N = 28 and 32, where the supply share (10.9 ps at N = 32, at the assumed 0.3 uV/rtHz) leads
+  the VBP line (5.9), the control line (3.9) and the IB_RING line (3.0).
 - **The model bench's pole and VBP line (review Z1, Z2), kept.** The model bench measures VBNV's
   pole at the lock point by an AC run and carries it in the sampled loop; the VBP line is taken
   with VBNV and VBNF held, which removed 24-36 % of that line's power, counted twice before. On
