@@ -939,6 +939,56 @@ lock_us is the first of the 32 REF edges under 50 ps.
   its left end, so five tracks reached up to 100 µm past the right edge (seen in the layout plot).
   Each window now holds both ends and stays within the block; area 25235 µm².
 
+## Supply rejection by rail (bench `osc`, review Z3)
+
+Two attempts were made on the schematics in this stop, one on each rail, in clones of commit
+db0adeb; neither is drawn or taken, and both stand as branches of the repository
+(`attempt/z3-ring-cascode`, `attempt/z3-conv-neutralize`). Every bench figure below is
+`signoff sim signoff/pll.toml osc --schematic --corner C` (no wire loads, so bands are not
+comparable with the drawn block's).
+
+- **Where the ring's rail moves f.** Scratch decks of the schematic ring with its rails split
+  by device group (tt, VCTRL 0.85 V, TAIL_HOLD high, +-10 mV, f over 30 cycles from the 15th)
+  read +89.7 MHz/V on the whole ring rail (0.325 of |Kvco|; the bench 0.347 on the drawn
+  block), and +116 at ss_hot. The loads alone gave +976 MHz/V and the replica alone -887, so
+  the replica's tracking holds all but about a tenth; the V-to-I (+4.6) and the band switches
+  (-4.2) are small. With the stage tails as ideal DC sources the rail read +17.4 MHz/V, and
+  with only their drain junctions removed +53.4: about 80 % is the stage tails, about half of
+  that their drain junction at T0 (which follows VDD at 0.83 V/V) and the rest T0's dips at each
+  crossing reaching their triode edge. The tails' mean current moved only 0.94 %/V, so their DC
+  output conductance, named by the review, is a small part.
+- **The ring's rail: a cascode on every tail** (branch `attempt/z3-ring-cascode`,
+  commits 4752ab8 and 4196b5d). MC0-MC3 (nfet_01v8_lvt) between each pair's T node and its
+  tails, MRC on the replica's tail, VBC from one M07 unit at VBNF through a 1:1 PMOS mirror
+  into a standard-Vt diode (the tails' drains at the threshold difference, 0.27-0.31 V at the
+  three corners), and the pairs and MR1 in lvt to give the cascode headroom (T0 at ss_hot 0.416
+  to 0.505 V). With 5/0.15 x 32 cascodes the ring's rail read 0.110, 0.561 and 0.089 at tt,
+  ss_hot and ff_cold (whole 0.039, 0.351, 0.048; ceiling 1376.8, 1230.5, 1600.9 MHz; overlap
+  54.1, 15.0, 65.8 %; ring 6.5-7.8 mW); with 20/0.15 nf = 4 x 8, half the drain area at T, 0.370
+  at ss_hot. Cause of the miss: the cascodes' own drain junction at T carries the first
+  mechanism again, and at 1.71 V T's dips bring the cascode to its triode edge; a wider
+  cascode was worse, and 0.5-2 pF on T slowed the ring by 9-17 %. The VCTRL step settled with
+  no slow tail (1.5 % left 90 ns after a 0.1 V step at ss_hot against 5.7 % before, scratch,
+  without the cascodes' junctions), but VBC's line carried 70.6 nA of noise on a stage tail
+  (10 kHz-10 MHz, tt) against the VCTRL line's 60.1, with no filter on VBC yet.
+- **Scratch rings built by script had no junctions on the new devices.** The helper script's
+  device lines gave the cascodes no ad/as/pd/ps, and it read 0.055, 0.050 and 0.078 before
+  the bench's 0.110 and 0.561. Fix: scratch decks take the netlist of the edited schematic.
+- **The converters' rail: charge neutralization** (branch
+  `attempt/z3-conv-neutralize`, commit c2f825b). The input inverters' Miller charge, which grows
+  with their rail-to-rail swing, reached the ring node through C1 and C2: a scratch deck of one
+  converter driven as a ring node read its input capacitance rising 9.7 fF/V with VDD, nearly
+  all through the gates of M1 and M2. C3 and C4, MIM 1.1 x 1.1 um (about 3 fF) from each input
+  to the other side's inverter output, cancel it; 1.6 um cancelled the capacitance exactly but
+  added a conductance that grows with VDD and reversed the ring's pull (+30 MHz/V at tt). The
+  converters' rail then read 0.0042, 0.0166 and 0.0141 at tt, ss_hot and ff_cold (0.130 at tt
+  before), the ring ran about 1.8 % faster in the same band (input 30 to 25 fF a pin), and the
+  phases bench (ss_hot) read 7.75 ps of spacing against 8.11 on the same 10 samples and 8.37
+  on 30. It is not taken alone: the converters' pull had hidden part of the ring's, so the
+  whole rose from 0.211 to 0.334 at tt and to 0.632 at ss_hot, which would raise jitter's
+  supply share; and the pbuf bench's delay sigma on the PH path rose from 1.02 to 1.37 ps
+  (ss_hot, 30 samples), not yet explained.
+
 ## CI
 
 - **The clean-clone CI run took 85.5 minutes against the 75-minute aim** (commit a424f58, 5127 s,
@@ -1561,7 +1611,7 @@ to the ring's own settling.
   54.6 CPU minutes against 62.0; the transistors' frequency step still peaks 14 % above the
   model's (991 against 871 ps), so the aim of 15 % is not reached there.
 - **Jitter with the 4/2 units on the extraction.** `signoff sim model` at each corner and N
-  (the tree of commit d07221c) printed 10.70, 11.02 and 11.65 ps at tt (N = 24, 28, 32), 10.67,
+  (commits 9e3328b to 2342ff4, which differ only in its bias-point check) printed 10.70, 11.02 and 11.65 ps at tt (N = 24, 28, 32), 10.67,
   12.56 and 14.12 at ss_hot and 11.40, 11.46 and 12.60 at ff_cold, with bandwidth 784.9-829.8
   kHz, phase margin 60.2-61.3 degrees and VBNV's pole 13.6, 16.8 and 20.8 MHz at ss_hot, tt and
   ff_cold (N = 32). The row is met at every corner and N; the aim of 12 ps is not, at ss_hot,
