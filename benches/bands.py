@@ -11,10 +11,11 @@ import pll
 from sim import ROOT, Session, header, inner
 
 # A balanced ring sits on its DC point until round-off grows: one pair starts
-# 5 mV apart. TAIL_HOLD stays high through a search point, as in BIAS_WAIT.
-# The start's kick on VBNF has not drained at READ_FROM_S, so a search point
-# reads about as the loop decks' ring runs after its release (band 2 at tt:
-# 782.3 MHz from 60 ns, 782.1 with the hold released at 90 ns, 779.0 settled).
+# 5 mV apart. TAIL_HOLD stays high through a band point, as in BIAS_WAIT, so the
+# tail filter sits at its settled value; the start's kick on IB_RING itself
+# decays through the bias mirror in about 40 ns, so points are read from
+# READ_FROM_S (band 3 at tt: 0.33 % fast read from 6 ns, 0.10 % from 50 ns,
+# about 0.07 % from 60 ns by that decay, settled by 150 ns).
 RING_START = ".ic v({x}.o0p)={hi:.4f} v({x}.o0n)={lo:.4f}"
 READ_FROM_S = 60e-9
 
@@ -41,22 +42,15 @@ LUMPED_LANE = "lane_lumped"
 # the loop's start is a few hundred ppm (doc/failures.md, "CI").
 PERIODS = 8
 
-# f(VCTRL) fit points about VC_MID, volts; no fit point runs below FIT_FLOOR
-# of the band's frequency at VC_MID.
+# f(VCTRL) fit points about VC_MID, volts, run from the bottom up; no fit point
+# runs below FIT_FLOOR of the band's frequency at VC_MID. The loop decks open
+# TAIL_HOLD at 90 ns, before the start's kick on IB_RING has gone (VBNF still
+# about 0.6 mV high at tt, settling over microseconds through RF), and the fit,
+# read from 60 ns with the hold high, matched them within a few hundred ppm;
+# read later, from the top down after the 4/2 units' waits, it left the loop's
+# ring 0.45-0.50 % fast at the fit's lock point (doc/failures.md).
 FIT_OFFSETS = (-0.30, -0.15, 0.0, 0.15, 0.30)
 FIT_FLOOR   = 0.75
-
-# The loops' transistor decks start the ring from .ic with TAIL_HOLD high and
-# open the hold at TAIL_RELEASE_S, so that the tail filter then holds VBNF for
-# the rest of the run (RF's microseconds). The ring's start kicks VBNF up by
-# about 0.8 mV, which drains through the hold and MB1 with a time constant of
-# about 80 ns, so at the release VBNF still sits about 0.7 mV (0.4 % of f)
-# above its settled value. Each fit point is therefore a run of its own that
-# starts and releases the ring as the loop decks do, read once VBNV has also
-# settled from the start (five of its time constants).
-TAIL_RELEASE_S = 90e-9
-SETTLE_AFTER_S = 5e-9
-SETTLE_TAUS    = 5.0
 
 # First guess of the band: 1/f = PERIOD_BASE_S*(1 + PERIOD_STEP*code) at VC_MID,
 # fitted to bands 0 to 7 of the osc bench at tt; ss_hot and ff_cold scale the
@@ -126,45 +120,66 @@ def point_commands(vdd, tag, band, vc, out, periods, f_floor=450e6):
     return lines
 
 
-def hold_release(vdd):
-    """TAIL_HOLD from a kit inverter, high until TAIL_RELEASE_S, as in the loop decks."""
-    return [f"Vthi thi 0 pwl(0 0 {TAIL_RELEASE_S:.6e} 0 {TAIL_RELEASE_S + 100e-12:.6e} {vdd})",
-            "Vddr vddr 0 {vdd}",
-            "xthdrv thi 0 0 vddr vddr tail_hold sky130_fd_sc_hd__clkinv_4"]
+# A fit's levels run in one transient: VCTRL steps in STEP_RAMP_S and each level
+# is read once the ring and its control line have settled. The ring alone needs
+# SETTLE_AFTER_S (at ff_cold, band 6, loaded, the stepped levels read within
+# 0.02 % of points run from the start each). The control line (the V-to-I into
+# the tails' mirror at VBNV, in 4/2 units for their flicker) settles with a time
+# constant of 7 to 25 ns over the window and the corners; each level's constant
+# comes from an AC run of the same deck, and the level waits as long as five
+# constants leave a 0.25 V step (4.5 for the fit's 0.15 V steps, at least 3).
+STEP_RAMP_S    = 1e-9
+SETTLE_AFTER_S = 5e-9
+SETTLE_REF_V   = 0.25
 
 
-def read_start(tau):
-    """A fit point's read-out start: after the hold's release and five of the
-    control line's time constants from the ring's start."""
+def settle_time(step_v, tau):
+    """Wait after a step of step_v volts into a level whose control line has
+    the time constant tau."""
     if not tau > 0:
         raise ValueError("the control line's time constant must be positive")
-    return max(TAIL_RELEASE_S + SETTLE_AFTER_S, SETTLE_TAUS * tau)
+    if step_v == 0:
+        return SETTLE_AFTER_S
+    taus = max(3.0, 5.0 + math.log(abs(step_v) / SETTLE_REF_V))
+    return max(SETTLE_AFTER_S, taus * tau)
 
 
-def fit_deck(vdd, loaded, band, runs, taus, out, periods, f_floor=450e6, lane="lane_load"):
-    """One run a fit level of one band, each started and released as the loop
-    decks' ring is; f_TAG lines to out."""
-    if len(runs) < 1:
-        raise ValueError("a fit needs a level")
-    if len(taus) != len(runs):
-        raise ValueError("a fit needs the control line's time constant at every level")
+def sweep_plan(levels, taus, periods, f_floor=450e6):
+    """VCTRL's PWL points, each level's read-out start and the stop time: the
+    first level read from READ_FROM_S, each later one from its step's end plus
+    its settling, every window long enough for periods + 1 cycles at f_floor."""
+    if len(levels) < 1:
+        raise ValueError("a sweep needs a level")
+    if len(taus) != len(levels):
+        raise ValueError("a sweep needs the control line's time constant at every level")
     if not f_floor > 0:
-        raise ValueError("the fit's lowest frequency must be positive")
-    deck = band_deck(vdd, loaded, band, "0.85", lane)
-    deck = deck.replace("Vth tail_hold 0 {vdd}", "\n".join(hold_release(vdd)))
-    level = f"{vdd / 2:.4f}"
+        raise ValueError("the sweep's lowest frequency must be positive")
     window = (periods + 1) / f_floor
+    pwl = [(0.0, levels[0])]
+    starts = [READ_FROM_S]
+    t = READ_FROM_S + window
+    for k in range(1, len(levels)):
+        v = levels[k]
+        pwl += [(t, pwl[-1][1]), (t + STEP_RAMP_S, v)]
+        starts.append(t + STEP_RAMP_S + settle_time(v - levels[k - 1], taus[k]))
+        t = starts[-1] + window
+    return pwl, starts, t
+
+
+def sweep_deck(vdd, loaded, band, runs, taus, out, periods, f_floor=450e6, lane="lane_load"):
+    """One transient through the fit levels of one band; f_TAG lines to out."""
+    pwl, starts, t_stop = sweep_plan([vc for _, vc in runs], taus, periods, f_floor)
+    vct = "pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pwl) + ")"
+    deck = band_deck(vdd, loaded, band, vct, lane)
+    level = f"{vdd / 2:.4f}"
     lines = [".control",
-             "set num_threads=1"]
-    for (tag, vc), tau in zip(runs, taus):
-        start = read_start(tau)
-        lines += [f"alter vct dc={vc:.5f}",
-                  f"tran 10p {start + window:.6e} 0 {STEP_LIMIT}",
-                  f"meas tran ta_{tag} when v(ph0)={level} rise=1 td={start:.6e}",
+             "set num_threads=1",
+             f"tran 10p {t_stop:.6e} 0 {STEP_LIMIT}"]
+    for (tag, _), start in zip(runs, starts):
+        lines += [f"meas tran ta_{tag} when v(ph0)={level} rise=1 td={start:.6e}",
                   f"meas tran tb_{tag} when v(ph0)={level} rise={periods + 1} td={start:.6e}",
                   f"let f_{tag} = {periods}/(tb_{tag}-ta_{tag})",
-                  f"echo f_{tag} $&f_{tag} >> {out}",
-                  "destroy all"]
+                  f"echo f_{tag} $&f_{tag} >> {out}"]
     lines += [".endc"]
     body = deck.rstrip()
     if not body.endswith("\n.end"):
@@ -231,8 +246,8 @@ def read_taus(text, count, source):
 
 class Ring:
     """The oscillator's deck loaded once in an ngspice session, each search
-    point (band, VCTRL) a transient of its own; a band's fit points run in a
-    deck of their own with the loop decks' hold release, each read over PERIODS."""
+    point (band, VCTRL) a transient of its own; a band's fit points are one
+    transient of a deck of their own (sweep), each read over PERIODS."""
 
     def __init__(self, sim, vdd, loaded=False, lane="lane_load"):
         self.sim, self.vdd, self.loaded, self.lane = sim, vdd, loaded, lane
@@ -255,9 +270,9 @@ class Ring:
         text = open(self.out).read() if os.path.exists(self.out) else ""
         return read_points(text, [tag for tag, _, _ in runs], self.session.log)
 
-    def fit(self, band, runs, f_floor):
-        """f at each (tag, VCTRL) of runs, one band, one run a level in a deck
-        of its own; no level runs below f_floor."""
+    def sweep(self, band, runs, f_floor):
+        """f at each (tag, VCTRL) of runs, one band, in one transient of its own deck;
+        no level runs below f_floor."""
         name = f"{self.name}_fit"
         out = os.path.join(self.sim.workdir, name + ".txt")
         if os.path.exists(out):
@@ -265,8 +280,8 @@ class Ring:
         taus = self.taus.get((band, tuple(vc for _, vc in runs)))
         if taus is None:
             sys.exit(f"no control-line time constants measured for band {band}'s fit levels")
-        self.sim.run(name, fit_deck(self.vdd, self.loaded, band, runs, taus, out,
-                                    self.periods, f_floor, self.lane), 3600)
+        self.sim.run(name, sweep_deck(self.vdd, self.loaded, band, runs, taus, out,
+                                      self.periods, f_floor, self.lane), 3600)
         text = open(out).read() if os.path.exists(out) else ""
         return read_points(text, [tag for tag, _ in runs], os.path.join(self.sim.workdir,
                                                                         name + ".log"))
@@ -335,12 +350,14 @@ def fit_levels(vdd):
 
 
 def tuning(ring, band, f_mid):
-    """f at the fit points of one band; returns (VCTRL, f) arrays. Windows are
-    sized for FIT_FLOOR of f_mid, the band's frequency at VC_MID: its lowest
-    point runs at 0.88-0.91 of it."""
+    """f at the fit points of one band, VCTRL stepped through them in order in
+    one transient, so that no step is larger than the points' spacing (a
+    0.3 V step, VC_MID left out, read 0.045 % high at ff_cold); returns
+    (VCTRL, f) arrays. Windows are sized for FIT_FLOOR of f_mid, the band's
+    frequency at VC_MID: its lowest point runs at 0.88-0.91 of it."""
     levels = fit_levels(ring.vdd)
     runs = [(f"p{i}", vc) for i, vc in enumerate(levels)]
-    got = ring.fit(band, runs, FIT_FLOOR * f_mid)
+    got = ring.sweep(band, runs, FIT_FLOOR * f_mid)
     vctrl = np.array(levels)
     freq = np.array([got[f"p{i}"] for i in range(len(FIT_OFFSETS))])
     return vctrl, freq

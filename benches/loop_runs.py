@@ -38,6 +38,12 @@ TRAN_SAVED = ["v(ref)", "v(xpll.ref_d)", "v(fb)", "v(xpll.divclk)", "v(vctrl)",
 # ------------------------------------------------------------------------------
 # decks
 # ------------------------------------------------------------------------------
+# The ring starts from .ic with TAIL_HOLD high, as in the logic's BIAS_WAIT, and
+# the hold opens at TAIL_RELEASE_S, once the start's kick on IB_RING has
+# decayed (about 40 ns), so the tail filter is left at its settled value.
+TAIL_RELEASE_S   = 90e-9
+
+
 def supplies_and_controls(vdd, code, t_close, vc_force):
     icp = [(code >> i) & 1 for i in range(7)]
     lines = ["Vdd  vdd  0 {vdd}",
@@ -137,8 +143,7 @@ def transistor_deck(vdd, n, band, code, vctrl, vc1, t_ref, t_close, t_stop,
               f"Vn1 nsel1 0 {vdd if nsel >> 1 else 0}"]
     lines += ref_lines if ref_lines is not None else reference(vdd, t_ref)
     lines += ["* the logic's tail hold opens after BIAS_WAIT",
-              f"Vthi thi 0 pwl(0 0 {bands.TAIL_RELEASE_S:.6e} 0 {bands.TAIL_RELEASE_S + RAMP:.6e}"
-              f" {vdd})",
+              f"Vthi thi 0 pwl(0 0 {TAIL_RELEASE_S:.6e} 0 {TAIL_RELEASE_S + RAMP:.6e} {vdd})",
               "xthdrv thi 0 0 vddr vddr tail_hold sky130_fd_sc_hd__clkinv_4"]
     lines += ["xpll ref b0 b1 b2 b3 icp0 icp1 icp2 icp3 icp4 icp5 icp6 nsel0 nsel1 cp_en"
               " force_up force_dn vc_force trim_short div_hold tail_hold"

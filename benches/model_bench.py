@@ -12,8 +12,8 @@ import bands
 import logic_trim
 import noise
 import pll
-from blocks import (SpuriousBias, calibrate, measure_noc, measure_pole, measure_pump_noise,
-                    measure_ring, print_calibration)
+from blocks import (calibrate, measure_noc, measure_pole, measure_pump_noise, measure_ring,
+                    print_calibration)
 from edge_noise import PathBroken, measure_edge_noise
 from ring_noise import measure_ring_noise
 from sim import Sim, beside, env, figure, note, signoff_n
@@ -121,16 +121,8 @@ def main():
     figure("edge_ref_ps", edges["ref_s"] * 1e12)
     figure("edge_fb_ps", edges["fb_s"] * 1e12)
 
-    # ring, its lines and the pump at the lock point; an operating point that is
-    # not the ring's leaves the jitter without a figure (the row fails), as above
-    try:
-        ring = measure_ring(sim, vdd, band, v_lock)
-    except SpuriousBias as spurious:
-        note(f"jitter_ps not estimated: {spurious.code}; the bias lines' noise has no "
-             "figure, and jitter_ps and its parts are not printed")
-        figure("model_wall_min", (time.time() - started) / 60)
-        figure("model_cpu_min", Sim.cpu_s / 60)
-        return
+    # ring, its lines and the pump at the lock point
+    ring = measure_ring(sim, vdd, band, v_lock)
     figure("ring_f_mhz", ring["f_0"] / 1e6)
     figure("ring_power_mw", ring["i"] * vdd * 1e3)
     figure("ring_swing_v", ring["swing"])

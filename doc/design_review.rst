@@ -387,19 +387,18 @@ case stands in ``signoff/pending``.
        Attempt 3's 4/2 units met the row at ff_cold but put VBNV's pole near 18 MHz, and the osc
        bench read its windows 1.7-3.2 ns after each step.
      - serious
-     - MDV, MR5 and M08-M38 in 4/2 units, drawn. The benches wait for the line: osc opens each
-       window five of the line's time constants after a step (AC run at each level, TAIL_HOLD
-       high through the band runs), phases tunes from two held runs, and the model and steps
-       benches carry the pole. The band fits had left the loops' transistor rings 0.45-0.50 %
-       fast: the ring's start kicks VBNF by about 0.8 mV, which drains in about 80 ns, and the
-       loop decks release the hold at 90 ns. Each fit level is now a run of its own that starts
-       and releases the ring as the loop decks do.
-     - Bench ``model`` on the extraction (``signoff sim`` on commits 9e3328b-2342ff4): jitter 10.70,
-       11.02, 11.65 ps at tt, 10.67, 12.56, 14.12 at ss_hot and 11.40, 11.46, 12.60 at ff_cold
-       (N = 24, 28, 32), phase margin 60.2-61.3 degrees; bench ``steps`` at ff_cold:
-       ring.start_error_ppm 62.6 (4835 before the fix), settle_freq 17.00 %; bench ``lock``:
-       lock 1 at tt and ss_hot. The aim of 12 ps is missed at ss_hot, N = 28 and 32, where the
-       supply share leads (Z3). The CI run named in the README covers every corner.
+     - Open. The benches now wait for the line: osc opens each window five of the line's time
+       constants after a step (AC run at each level, TAIL_HOLD high through the band runs), the
+       band fits wait 4.5 constants measured at each level, phases tunes from two held runs, and
+       the model and steps benches carry the pole. The 4/2 units, drawn, were taken back: the
+       loop decks open the tail hold at 90 ns with VBNF still settling, and the fits read after
+       the new waits left the transistor rings 0.45-0.50 % fast, so lock and steps failed. The
+       loop decks' start must settle IB_RING and VBNF first.
+     - Bench ``model`` (``--schematic``, 4/2 units): VCTRL line 3.3-5.2 ps, jitter 12.44, 15.44
+       and 15.09 ps at tt, ss_hot and ff_cold, N = 32, pole 9.5-20.3 MHz, phase margin
+       59.2-61.0 degrees; the stopped CI run of commit 722050d (4/2 units): ring.start_error_ppm
+       5017, 4447 and 4835, lock 0 at tt and ss_hot, settle_phase 125.5 and 115.7 %
+       (``doc/failures.md``, "The control line in 4/2 units").
    * - Z2
      - The VBP line's .noise at VBP also carries VBNV's and VBNF's noise through MR5 and MR4,
        already counted in the VCTRL and IB_RING lines: a third of the line's power counted
@@ -414,17 +413,12 @@ case stands in ``signoff/pending``.
        gives about 0.38 of \|Kvco\| at tt, and the converters' rail cancels part of it, so the
        whole reads 0.209.
      - serious
-     - Open. The osc bench prints each rail alone (own rows supply_ratio_ring and
-       supply_ratio_conv, pending). Split by device group, about 80 % of the ring's rail is the
-       stage tails, half of it their drain junction at T0 and the rest T0's dips at their triode
-       edge, not their DC conductance. A replica amplifier that trims every tail (scratch, not
-       drawn) left a slow tail on VCTRL steps and more noise than the VCTRL line; a cascode on
-       every tail with lvt pairs read 0.110, 0.561 and 0.089 at tt, ss_hot and ff_cold, held at
-       ss_hot by the cascodes' own junction at T. Neutralizing caps in the converters (C3, C4)
-       bring their rail to 0.004-0.017, but are not taken until the ring's rail is mended, since
-       the whole then rises.
+     - Open. The osc bench now prints each rail alone (own rows supply_ratio_ring and
+       supply_ratio_conv, pending). A replica amplifier that trims every tail brought the ring's
+       rail to 0.006-0.024 on the 4/2 schematic but is not drawn, leaves a slow tail on VCTRL
+       steps and carries more noise than the VCTRL line; the converters' rail needs its own fix.
      - Bench ``osc`` (each rail alone) in the clean-clone CI run named in the README; the
-       attempts' runs and branches in ``doc/failures.md`` ("Supply rejection by rail").
+       amplifier's scratch decks in ``doc/failures.md``.
 
 2. Lock bench
 =============

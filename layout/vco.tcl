@@ -400,8 +400,8 @@ proc draw_stage {} {
     # rails and bias tracks; the VSS rail's tap is the bias block's
     p m1 0 0 $W 0.5
     p m1 0 0.99 $W 1.28
-    p m1 0 14.62 $W 14.91
-    p m1 0 26.79 $W 27.08
+    p m1 0 11.62 $W 11.91
+    p m1 0 19.29 $W 19.58
 
     # tail M7: 28 x 8/1, sources at even strips
     set x7 5.0
@@ -411,99 +411,89 @@ proc draw_stage {} {
     strip_vias $x7 1.0 [seq 1 27 2] 9.0
     hbus m2 [expr {[sx $x7 1.0 1]-0.16}] [expr {[sx $x7 1.0 27]+0.16}] 9.0
 
-    # The upper M8 row is over 15 um from the rail tap, so a p-tap strip
-    # runs between the tails (LU.2).
-    tap p 5.0 9.8 41.4 10.1
-    p m1 0.84 9.8 5.0 10.1
-    v1 1.0 9.95
-
-    # tail M8: 2 rows of 12 x 4/2 about one gate bar, sources at even strips
-    set x8 9.115
-    mos nfet $x8 10.4 4.0 2.0 12 {{t 0 11}}
-    mos nfet $x8 15.13 4.0 2.0 12 {{b 0 11}}
-    foreach y {10.65 18.88} {
-        strip_vias $x8 2.0 [seq 0 12 2] $y
-        hbus m2 0.84 [expr {[sx $x8 2.0 12]+0.16}] $y 0.26
-    }
-    foreach y {14.15 15.38} {
-        strip_vias $x8 2.0 [seq 1 11 2] $y
-        hbus m2 [expr {[sx $x8 2.0 1]-0.16}] 38.14 $y 0.26
-    }
+    # tail M8: 24 x 1/0.5
+    set x8 13.375
+    mos nfet $x8 10.4 1.0 0.5 24 {{t 0 23}}
+    strip_vias $x8 0.5 [seq 0 24 2] 10.65
+    hbus m2 0.84 [expr {[sx $x8 0.5 24]+0.16}] 10.65 0.26
+    strip_vias $x8 0.5 [seq 1 23 2] 11.15
+    hbus m2 [expr {[sx $x8 0.5 1]-0.16}] 34.16 11.15 0.26
 
     # VSS and T verticals
     v1 1.0 0.25
-    p m2 0.86 0.25 1.14 21.93
-    p m2 37.86 9.0 38.14 20.8
+    p m2 0.86 0.25 1.14 10.65
+    p m2 33.86 9.0 34.14 13.3
 
     # pair A A B B B B A A, common source T
     set xp 20.5
-    mos nfet $xp 20.3 5.0 0.3 8 {{t 0 1} {b 2 5} {t 6 7}}
-    p m1 [gx $xp 0.3 0] 25.52 [expr {[gx $xp 0.3 7]+0.3}] 25.81
-    strip_vias $xp 0.3 {0 2 4 6 8} 20.8
-    hbus m2 [expr {[sx $xp 0.3 0]-0.16}] 38.16 20.8
-    strip_vias $xp 0.3 {1 7} 22.8
-    hbus m2 [expr {[sx $xp 0.3 1]-0.16}] [expr {[sx $xp 0.3 7]+0.16}] 22.8
-    strip_vias $xp 0.3 {3 5} 24.8
-    hbus m2 [expr {[sx $xp 0.3 3]-0.16}] 24.67 24.8
+    mos nfet $xp 12.8 5.0 0.3 8 {{t 0 1} {b 2 5} {t 6 7}}
+    p m1 [gx $xp 0.3 0] 18.02 [expr {[gx $xp 0.3 7]+0.3}] 18.31
+    strip_vias $xp 0.3 {0 2 4 6 8} 13.3
+    hbus m2 [expr {[sx $xp 0.3 0]-0.16}] 34.16 13.3
+    strip_vias $xp 0.3 {1 7} 15.3
+    hbus m2 [expr {[sx $xp 0.3 1]-0.16}] [expr {[sx $xp 0.3 7]+0.16}] 15.3
+    strip_vias $xp 0.3 {3 5} 17.3
+    hbus m2 [expr {[sx $xp 0.3 3]-0.16}] 24.67 17.3
 
     # tap beside the pair
-    tap p 18.5 20.3 19.0 25.3
-    v1 18.75 21.8
-    p m2 0.86 21.67 18.75 21.93
+    tap p 18.5 12.8 19.0 17.8
+    v1 18.75 14.3
+    p m2 0.86 14.17 18.75 14.43
+    p m2 0.86 10.65 1.14 14.43
 
     # inputs: A bar to the left margin, B bar to the right
-    p m1 1.64 25.52 [gx $xp 0.3 0] 25.81
-    v1 1.8 25.665
-    p m2 1.66 25.665 1.94 60.1
-    p m1 [gx $xp 0.3 5] 19.79 44.36 20.08
-    v1 44.2 19.935
-    p m2 44.06 19.935 44.34 60.1
+    p m1 1.64 18.02 [gx $xp 0.3 0] 18.31
+    v1 1.8 18.165
+    p m2 1.66 18.165 1.94 52.6
+    p m1 [gx $xp 0.3 5] 12.29 44.36 12.58
+    v1 44.2 12.435
+    p m2 44.06 12.435 44.34 52.6
 
     # loads M4 M3 M5 M6 M6 M5 M3 M4, lvt 23/0.4 nf4 each
-    p nwell 0 26.4 $W 36.0
+    p nwell 0 18.9 $W 28.5
     set xl 17.335
-    mos pfetlvt $xl 27.3 5.75 0.4 16 {{b 0 1} {t 2 3} {t 4 5} {b 6 9} {t 10 11} {t 12 13} {b 14 15}}
+    mos pfetlvt $xl 19.8 5.75 0.4 16 {{b 0 1} {t 2 3} {t 4 5} {b 6 9} {t 10 11} {t 12 13} {b 14 15}}
     # diodes: drain strip into its own bar
     foreach j {3 5 11 13} {
         set c [sx $xl 0.4 $j]
-        p m1 [expr {$c-0.115}] 33.05 [expr {$c+0.115}] 33.3
+        p m1 [expr {$c-0.115}] 25.55 [expr {$c+0.115}] 25.8
     }
     # ON drains 1 3 13 15, OP drains 5 7 9 11, VDD even
-    strip_vias $xl 0.4 {1 3 13 15} 27.9
-    hbus m2 15.84 [expr {[sx $xl 0.4 15]+0.16}] 27.9
-    strip_vias $xl 0.4 {5 7 9 11} 29.3
-    hbus m2 [expr {[sx $xl 0.4 5]-0.16}] 35.16 29.3
-    strip_vias $xl 0.4 [seq 0 16 2] 32.55
-    hbus m2 [expr {[sx $xl 0.4 0]-0.16}] [expr {[sx $xl 0.4 16]+0.16}] 32.55
+    strip_vias $xl 0.4 {1 3 13 15} 20.4
+    hbus m2 15.84 [expr {[sx $xl 0.4 15]+0.16}] 20.4
+    strip_vias $xl 0.4 {5 7 9 11} 21.8
+    hbus m2 [expr {[sx $xl 0.4 5]-0.16}] 35.16 21.8
+    strip_vias $xl 0.4 [seq 0 16 2] 25.05
+    hbus m2 [expr {[sx $xl 0.4 0]-0.16}] [expr {[sx $xl 0.4 16]+0.16}] 25.05
     foreach j {0 4 8 12 16} {
         set c [sx $xl 0.4 $j]
-        v1 $c 34.15
-        p m2 [expr {$c-0.16}] 32.55 [expr {$c+0.16}] 34.15
+        v1 $c 26.65
+        p m2 [expr {$c-0.16}] 25.05 [expr {$c+0.16}] 26.65
     }
-    tap n 0.3 33.95 45.7 34.35
-    p m1 0 33.9 $W 34.4
+    tap n 0.3 26.45 45.7 26.85
+    p m1 0 26.4 $W 26.9
 
     # pair drains to loads on m3
-    v2 21.5 22.8
-    v2 21.5 27.9
-    p m3 21.33 22.8 21.67 27.9
-    v2 24.5 24.8
-    v2 24.5 29.3
-    p m3 24.33 24.8 24.67 29.3
+    v2 21.5 15.3
+    v2 21.5 20.4
+    p m3 21.33 15.3 21.67 20.4
+    v2 24.5 17.3
+    v2 24.5 21.8
+    p m3 24.33 17.3 24.67 21.8
 
     # band banks, B0..B3 tracks and node trunks
-    foreach y {36.55 37.15 37.75 38.35} { p m1 0 [expr {$y-0.15}] $W [expr {$y+0.15}] }
-    p m1 0 40.8 $W 41.3
+    foreach y {29.05 29.65 30.25 30.85} { p m1 0 [expr {$y-0.15}] $W [expr {$y+0.15}] }
+    p m1 0 33.3 $W 33.8
     bank 4.2
     bank 23.2
-    v2 16.0 27.9
-    v3 16.0 27.9
-    p m3 15.75 27.65 16.25 28.15
-    p m4 15.8 27.9 16.2 60.1
-    v2 35.0 29.3
-    v3 35.0 29.3
-    p m3 34.75 29.05 35.25 29.55
-    p m4 34.8 29.3 35.2 60.1
+    v2 16.0 20.4
+    v3 16.0 20.4
+    p m3 15.75 20.15 16.25 20.65
+    p m4 15.8 20.4 16.2 52.6
+    v2 35.0 21.8
+    v3 35.0 21.8
+    p m3 34.75 21.55 35.25 22.05
+    p m4 34.8 21.8 35.2 52.6
 }
 
 #-------------------------------------------------------------------------------
@@ -514,28 +504,28 @@ proc bank {xn} {
     # pull-ups 0.42/2, sources to the VDD rail
     foreach {x0 ga gb} {0.6 B3 B2 10.5 B0 B1} {
         set x0 [expr {$xn+$x0}]
-        mos pfet $x0 35.0 0.42 2.0 2 {{t 0 0} {t 1 1}}
+        mos pfet $x0 27.5 0.42 2.0 2 {{t 0 0} {t 1 1}}
         set c [sx $x0 2.0 1]
-        p m1 [expr {$c-0.115}] 34.4 [expr {$c+0.115}] 35.0
+        p m1 [expr {$c-0.115}] 26.9 [expr {$c+0.115}] 27.5
     }
 
     # switches 1/0.15, gate bars below
     foreach {x0 nf} {0.6 8 5.4 4 10.5 1 14.5 2} {
         set x0 [expr {$xn+$x0}]
-        mos nfet $x0 39.4 1.0 0.15 $nf [list [list b 0 [expr {$nf-1}]]]
+        mos nfet $x0 31.9 1.0 0.15 $nf [list [list b 0 [expr {$nf-1}]]]
     }
     # sources up to the VSS line
     foreach {x0 js} {0.6 {0 2 4 6 8} 5.4 {0 2 4} 10.5 {1} 14.5 {0 2}} {
         foreach j $js {
             set c [sx [expr {$xn+$x0}] 0.15 $j]
-            p m1 [expr {$c-0.115}] 40.4 [expr {$c+0.115}] 40.8
+            p m1 [expr {$c-0.115}] 32.9 [expr {$c+0.115}] 33.3
         }
     }
-    tap p [expr {$xn+0.3}] 40.85 [expr {$xn+18.5}] 41.25
+    tap p [expr {$xn+0.3}] 33.35 [expr {$xn+18.5}] 33.75
 
     # gate bars to tracks on li: {x y_from y_track}
-    foreach {x y1 y2} {3.6 38.92 38.35  1.5 35.9 38.35  6.4 38.92 37.75  4.0 35.9 37.75
-                       10.865 38.92 36.55  12.0 35.9 36.55  15.1 38.92 37.15  13.6 35.9 37.15} {
+    foreach {x y1 y2} {3.6 31.42 30.85  1.5 28.4 30.85  6.4 31.42 30.25  4.0 28.4 30.25
+                       10.865 31.42 29.05  12.0 28.4 29.05  15.1 31.42 29.65  13.6 28.4 29.65} {
         set x [expr {$xn+$x}]
         p li [expr {$x-0.085}] [expr {min($y1,$y2)-0.085}] [expr {$x+0.085}] [expr {max($y1,$y2)+0.085}]
         p mcon [expr {$x-0.085}] [expr {$y2-0.085}] [expr {$x+0.085}] [expr {$y2+0.085}]
@@ -543,46 +533,46 @@ proc bank {xn} {
 
     # BB nodes: pull-up drain, switch drains, plate
     # bit 3
-    v1 [expr {$xn+0.745}] 35.21
-    foreach j {1 3 5 7} { v1 [sx [expr {$xn+0.6}] 0.15 $j] 39.9 }
-    p m2 [expr {$xn+0.585}] 35.21 [expr {$xn+0.905}] 39.9
-    hbus m2 [expr {$xn+0.585}] [expr {$xn+3.985}] 39.9 0.26
-    p m2 [expr {$xn+1.86}] 39.9 [expr {$xn+2.14}] 42.0
-    v2 [expr {$xn+2.0}] 42.0
+    v1 [expr {$xn+0.745}] 27.71
+    foreach j {1 3 5 7} { v1 [sx [expr {$xn+0.6}] 0.15 $j] 32.4 }
+    p m2 [expr {$xn+0.585}] 27.71 [expr {$xn+0.905}] 32.4
+    hbus m2 [expr {$xn+0.585}] [expr {$xn+3.985}] 32.4 0.26
+    p m2 [expr {$xn+1.86}] 32.4 [expr {$xn+2.14}] 34.5
+    v2 [expr {$xn+2.0}] 34.5
     # bit 2
-    v1 [expr {$xn+5.325}] 35.21
-    foreach j {1 3} { v1 [sx [expr {$xn+5.4}] 0.15 $j] 39.9 }
-    p m2 [expr {$xn+5.165}] 35.21 [expr {$xn+5.485}] 39.9
-    hbus m2 [expr {$xn+5.165}] [expr {$xn+10.11}] 39.9 0.26
-    p m2 [expr {$xn+9.83}] 39.9 [expr {$xn+10.11}] 42.0
-    v2 [expr {$xn+9.97}] 42.0
+    v1 [expr {$xn+5.325}] 27.71
+    foreach j {1 3} { v1 [sx [expr {$xn+5.4}] 0.15 $j] 32.4 }
+    p m2 [expr {$xn+5.165}] 27.71 [expr {$xn+5.485}] 32.4
+    hbus m2 [expr {$xn+5.165}] [expr {$xn+10.11}] 32.4 0.26
+    p m2 [expr {$xn+9.83}] 32.4 [expr {$xn+10.11}] 34.5
+    v2 [expr {$xn+9.97}] 34.5
     # bit 0
-    v1 [expr {$xn+10.645}] 35.21
-    v1 [expr {$xn+10.645}] 39.9
-    p m2 [expr {$xn+10.485}] 35.21 [expr {$xn+10.805}] 57.0
-    hbus m2 [expr {$xn+10.485}] [expr {$xn+16.14}] 57.0 0.37
-    v2 [expr {$xn+16.0}] 57.0
-    p m3 [expr {$xn+14.5}] 55.0 [expr {$xn+18.0}] 57.5
+    v1 [expr {$xn+10.645}] 27.71
+    v1 [expr {$xn+10.645}] 32.4
+    p m2 [expr {$xn+10.485}] 27.71 [expr {$xn+10.805}] 49.5
+    hbus m2 [expr {$xn+10.485}] [expr {$xn+16.14}] 49.5 0.37
+    v2 [expr {$xn+16.0}] 49.5
+    p m3 [expr {$xn+14.5}] 47.5 [expr {$xn+18.0}] 50.0
     # bit 1
-    v1 [expr {$xn+15.225}] 35.21
-    v1 [expr {$xn+15.085}] 39.9
-    p m2 [expr {$xn+15.065}] 35.21 [expr {$xn+15.385}] 42.0
-    hbus m2 [expr {$xn+14.925}] [expr {$xn+15.385}] 39.9 0.26
-    v2 [expr {$xn+15.225}] 42.0
+    v1 [expr {$xn+15.225}] 27.71
+    v1 [expr {$xn+15.085}] 32.4
+    p m2 [expr {$xn+15.065}] 27.71 [expr {$xn+15.385}] 34.5
+    hbus m2 [expr {$xn+14.925}] [expr {$xn+15.385}] 32.4 0.26
+    v2 [expr {$xn+15.225}] 34.5
 
     # MIM units 3.1, pitch 4.7: plates by bit
     foreach c {0 1 2 3} {
         foreach r {0 1 2 3} {
             if {$c == 3 && $r == 3} continue
-            mim [expr {$xn+0.6+$c*4.7}] [expr {42.3+$r*4.7}] 3.1
+            mim [expr {$xn+0.6+$c*4.7}] [expr {34.8+$r*4.7}] 3.1
         }
     }
-    p m3 [expr {$xn+0.4}] 41.75 [expr {$xn+8.6}] 59.6
-    p m3 [expr {$xn+9.8}] 41.75 [expr {$xn+13.3}] 59.6
-    p m3 [expr {$xn+14.5}] 41.75 [expr {$xn+18.0}] 50.3
+    p m3 [expr {$xn+0.4}] 34.25 [expr {$xn+8.6}] 52.1
+    p m3 [expr {$xn+9.8}] 34.25 [expr {$xn+13.3}] 52.1
+    p m3 [expr {$xn+14.5}] 34.25 [expr {$xn+18.0}] 42.8
     # top plates: one m4 strap a row, joined by the node's trunk
     foreach r {0 1 2 3} {
-        set yc [expr {42.3+$r*4.7+1.55}]
+        set yc [expr {34.8+$r*4.7+1.55}]
         p m4 [expr {$xn+0.6}] [expr {$yc-0.4}] [expr {$xn+17.8}] [expr {$yc+0.4}]
     }
 }
@@ -746,33 +736,17 @@ proc draw_bias {} {
     v2         120.0   1.2
 
     #---------------------------------------------------------------------------
-    # MDV | MR5: 2 rows of 6 units 4/2 about one gate bar, gate VBNV
+    # MDV | MR5: 12 units 1/0.5, gate VBNV
     #---------------------------------------------------------------------------
-    # lower strips VSS TR VSS VBNV VSS TR VSS   (MR5 MDV MR5)
-    # upper strips VSS VBNV VSS TR VSS VBNV VSS (MDV MR5 MDV)
-    set x 16.0
-    mos nfet   $x      17.47   4 2 6 {{t 0 5}}
-    mos nfet   $x      22.2    4 2 6 {{b 0 5}}
-    foreach j {0 2 4 6} {
-        bias_strip $x 2 $j 26.2 26.5
-        v1 [sx $x 2 $j] 21.1
-        v1 [sx $x 2 $j] 22.6
-        p m2 [expr {[sx $x 2 $j]-0.14}] 21.1 [expr {[sx $x 2 $j]+0.14}] 22.6
-    }
-
-    # VBNV: drains into the bar, bar out to the left
-    bias_strip $x      2 3     21.47   21.69
-    foreach j {1 5} { bias_strip $x 2 $j 21.98 22.2 }
-    p m1       14.44   21.69   16.3    21.98
-    v1         14.6    21.835
-    p m2       14.46   16.9    14.74   21.835
-    v2         14.6    16.9
-
-    # TR: lower drains round the right end
-    foreach j {1 5} { v1 [sx $x 2 $j] 17.8 }
-    p m2       18.275  17.67   30.64   17.93
-    p m2       30.36   17.67   30.64   25.83
-    v1         23.015  25.7
+    # strips VSS VBNV VSS VBNV VSS VBNV VSS TR VSS TR VSS TR VSS
+    set x 20.0
+    mos nfet   $x      25.2    1 0.5 12 {{b 0 11}}
+    foreach j {0 2 4 6 8 10 12} { bias_strip $x 0.5 $j 26.2 26.5 }
+    foreach j {1 3 5}           { bias_strip $x 0.5 $j 24.98 25.2 }
+    foreach j {7 9 11}          { v1 [sx $x 0.5 $j] 25.7 }
+    v1         21.0    24.835
+    p m2       20.86   16.715  21.14   24.965
+    v2         21.0    16.9
 
     #---------------------------------------------------------------------------
     # MR4 | MB1: 7 + 1 units 8/1
@@ -804,7 +778,7 @@ proc draw_bias {} {
     p m1       42.35   0.5     42.65   20.98
 
     # TR
-    p m2       22.855  25.57   43.305  25.83
+    p m2       25.515  25.57   43.305  25.83
 
     #---------------------------------------------------------------------------
     # MR2, MR3 and MV: lvt pfets on VDD
@@ -890,7 +864,7 @@ set bus_nodes {O0P O1P O2P O3P O0N O1N O2N O3N}
 set bus_len   154.0
 set conv_h    24.8
 
-proc track_y {ys i} { return [expr {$ys + 61.5 + 1.6*$i}] }
+proc track_y {ys i} { return [expr {$ys + 54.0 + 1.6*$i}] }
 
 # trunk x of node OkP/OkN, input x of stage k's A and B gates
 proc trunk_x {node} {
@@ -919,7 +893,7 @@ proc draw_ring_bus {ys} {
         set x2 [expr {$x1 + $bus_len}]
         p m3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
         v3 $xt $y
-        p m2 [expr {$xi-0.14}] [expr {$ys+60.1}] [expr {$xi+0.14}] $y
+        p m2 [expr {$xi-0.14}] [expr {$ys+52.6}] [expr {$xi+0.14}] $y
         v2 $xi $y
         incr i
     }
@@ -941,7 +915,7 @@ proc draw_outputs {ys yc yd} {
         place pbuf_drv [expr {$x+23.5}] $yd
         # node trunks straight up into the converter's inputs
         foreach dx {16.0 35.0} {
-            p m4 [expr {$x+$dx-0.2}] [expr {$ys+60.1}] [expr {$x+$dx+0.2}] $yc
+            p m4 [expr {$x+$dx-0.2}] [expr {$ys+52.6}] [expr {$x+$dx+0.2}] $yc
         }
     }
     # driver VSS line across the gaps
@@ -965,7 +939,7 @@ proc draw_vco {} {
     global conv_h
     set hb  27.0
     set ys  [expr {$hb - 0.5}]
-    set yc  [expr {$ys + 74.3}]
+    set yc  [expr {$ys + 66.8}]
     set yd  [expr {$yc + $conv_h}]
     set top [expr {$yd + 14.1}]
 
@@ -975,7 +949,7 @@ proc draw_vco {} {
     draw_outputs $ys $yc $yd
 
     # bias lines up into stage 0's tracks
-    foreach {x dy} {2.0 1.135 2.8 14.765 3.6 26.935} {
+    foreach {x dy} {2.0 1.135 2.8 11.765 3.6 19.435} {
         set y [expr {$ys+$dy}]
         p m3 [expr {$x-0.2}] [expr {$hb-0.3}] [expr {$x+0.2}] $y
         v2 $x $y
@@ -984,12 +958,12 @@ proc draw_vco {} {
 
     # straps: VSS on m2 and VDDR on m3, both sides
     foreach x {-3.1 186.5} { p m2 [expr {$x-0.5}] 0 [expr {$x+0.5}] $top }
-    foreach x {-1.7 185.1} { p m3 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$ys+34.4}] }
-    foreach y [list [expr {$ys+0.25}] [expr {$ys+41.05}] [expr {$yc+0.25}] [expr {$yd+13.85}]] {
+    foreach x {-1.7 185.1} { p m3 [expr {$x-0.5}] 0 [expr {$x+0.5}] [expr {$ys+26.9}] }
+    foreach y [list [expr {$ys+0.25}] [expr {$ys+33.55}] [expr {$yc+0.25}] [expr {$yd+13.85}]] {
         p m1 -3.6 [expr {$y-0.25}] 187.0 [expr {$y+0.25}]
         foreach x {-3.1 186.5} { v1 $x $y }
     }
-    foreach y [list 0.25 [expr {$ys+34.15}]] {
+    foreach y [list 0.25 [expr {$ys+26.65}]] {
         p m1 -2.2 [expr {$y-0.25}] 185.6 [expr {$y+0.25}]
         foreach x {-1.7 185.1} { v1 $x $y; v2 $x $y }
     }
@@ -1001,7 +975,7 @@ proc draw_vco {} {
     pin VCTRL     m2 59.8  0 60.2  0.4
     pin IB_RING   m2 89.8  0 90.2  0.4
     pin TAIL_HOLD m2 119.8 0 120.2 0.4
-    foreach b {0 1 2 3} y {36.55 37.15 37.75 38.35} {
+    foreach b {0 1 2 3} y {29.05 29.65 30.25 30.85} {
         pin B$b m1 0 [expr {$ys+$y-0.15}] 0.4 [expr {$ys+$y+0.15}]
     }
     for {set k 0} {$k < 4} {incr k} {

@@ -172,7 +172,7 @@ class FakeRing:
         return {tag: self.scale * 1000 / (1.06 + 0.13 * band) * 1e6
                 for tag, band, _ in runs}
 
-    def fit(self, band, runs, f_floor):
+    def sweep(self, band, runs, f_floor):
         self.floor = f_floor
         return self.measure([(tag, band, vc) for tag, vc in runs])
 
@@ -187,16 +187,28 @@ for scale, target in ((1.0, 800e6), (1.25, 800e6), (0.8, 600e6), (1.0, 2e9), (1.
           f"{bands.FIT_FLOOR} of the target", ring.floors == [bands.FIT_FLOOR * target] * len(ring.points))
 ring = FakeRing(1.0)
 vctrl, freq = bands.tuning(ring, 5, 800e6)
-check("the fit reads every point of its band in order, from the bottom up",
+check("the fit steps through every point of its band in order, from the bottom up",
       ring.points == [5] * len(bands.FIT_OFFSETS) and list(np.diff(vctrl) > 0) == [True] * 4)
 check("the fit's windows are sized for FIT_FLOOR of the band's frequency",
       abs(ring.floor - bands.FIT_FLOOR * 800e6) < 1)
-# fit points: read after the hold's release and five of the line's time constants
-check("a fast line is read once the hold has opened",
-      abs(bands.read_start(1e-9) - (bands.TAIL_RELEASE_S + bands.SETTLE_AFTER_S)) < 1e-18)
-check("a slow line is read after five time constants", abs(bands.read_start(30e-9) - 150e-9) < 1e-18)
-check("a time constant of zero or below fails", fails(bands.read_start, 0.0)
-      and fails(bands.read_start, -1e-9))
+check("a sweep below zero frequency fails", fails(bands.sweep_plan, [0.6], [1e-8], 16, 0.0))
+_, starts_fast, stop_fast = bands.sweep_plan([0.6, 0.9], [1e-8, 1e-8], 16, 600e6)
+check("a higher floor shortens the windows",
+      stop_fast < bands.sweep_plan([0.6, 0.9], [1e-8, 1e-8], 16)[2])
+check("a sweep without a time constant at every level fails",
+      fails(bands.sweep_plan, [0.6, 0.9], [1e-8], 16))
+# settling: five time constants for a 0.25 V step, 5 + ln(dV/0.25) for others, at least
+# three, never under the ring's own SETTLE_AFTER_S, either direction of the step
+check("a 0.25 V step waits five time constants", abs(bands.settle_time(0.25, 20e-9) - 100e-9) < 1e-15)
+check("a falling step waits as long", abs(bands.settle_time(-0.25, 20e-9) - 100e-9) < 1e-15)
+check("a 0.15 V step waits 5 + ln(0.6) time constants",
+      abs(bands.settle_time(0.15, 20e-9) - (5 + np.log(0.6)) * 20e-9) < 1e-15)
+check("a small step waits at least three time constants",
+      abs(bands.settle_time(0.005, 20e-9) - 60e-9) < 1e-15)
+check("a fast line waits the ring's own settling",
+      abs(bands.settle_time(0.15, 0.1e-9) - bands.SETTLE_AFTER_S) < 1e-18)
+check("a time constant of zero or below fails", fails(bands.settle_time, 0.15, 0.0)
+      and fails(bands.settle_time, 0.15, -1e-9))
 taus = "tau_1 1.2e-08\ntau_0 2.5e-08\n"
 check("time constants read back by level", bands.read_taus(taus, 2, "x") == [2.5e-08, 1.2e-08])
 check("a missing time constant fails", fails(bands.read_taus, taus, 3, "x"))
@@ -217,6 +229,18 @@ check("a garbled point fails",
 check("a stray line fails", fails(bands.read_points, points + "Note: x\n", tags, "x"))
 check("the first guess for 800 MHz is tt's band 1", bands.guess(800e6) == 1)
 check("a faster corner moves the guess up", bands.guess(800e6, 780e6, 7) > bands.guess(800e6))
+pwl, starts, t_stop = bands.sweep_plan([0.6, 0.9, 1.2], [5e-9, 10e-9, 20e-9], 16)
+window = 17 / 450e6
+check("the first level is read from READ_FROM_S, the others after their step and settling",
+      abs(starts[0] - bands.READ_FROM_S) < 1e-15
+      and all(abs(starts[k] - (starts[k - 1] + window + bands.STEP_RAMP_S
+                               + (5 + np.log(0.3 / 0.25)) * tau)) < 1e-15
+              for k, tau in ((1, 10e-9), (2, 20e-9)))
+      and abs(t_stop - (starts[-1] + window)) < 1e-15)
+check("each level holds from its read-out start to the next step",
+      [v for _, v in pwl] == [0.6, 0.6, 0.9, 0.9, 1.2]
+      and all(pwl[2 * k - 1][0] >= starts[k - 1] + window for k in (1, 2)))
+check("an empty sweep fails", fails(bands.sweep_plan, [], [], 16))
 os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
 
 
@@ -231,21 +255,10 @@ def use_netlist(text):
 
 
 schematic_cells = use_netlist(".subckt ring VCTRL VDD VSS\n.ends\n")
-deck = bands.fit_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], [1e-8, 3e-8], "out.txt", 16)
-check("the fit deck sets band 6 and runs and reads each level once",
+deck = bands.sweep_deck(1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], [1e-8, 1e-8], "out.txt", 16)
+check("the sweep deck sets band 6 and reads each level once",
       "Vb1 b1 0 1.8" in deck and "Vb0 b0 0 0" in deck and deck.count("echo f_") == 2
-      and deck.count("\ntran ") == 2 and deck.count("alter vct dc=") == 2
       and deck.rstrip().endswith(".end") and deck.count(".control") == 1)
-check("the fit deck releases the hold as the loop decks do",
-      "Vth tail_hold" not in deck and "xthdrv thi 0 0 vddr vddr tail_hold" in deck
-      and f"pwl(0 0 {bands.TAIL_RELEASE_S:.6e}" in deck)
-check("the fit deck reads the slower level later", "td=1.500000e-07" in deck
-      and f"td={bands.TAIL_RELEASE_S + bands.SETTLE_AFTER_S:.6e}" in deck)
-check("a fit without a time constant at every level fails",
-      fails(bands.fit_deck, 1.8, True, 6, [("p0", 0.6), ("p1", 0.9)], [1e-8], "out.txt", 16))
-check("an empty fit fails", fails(bands.fit_deck, 1.8, True, 6, [], [], "out.txt", 16))
-check("a fit below zero frequency fails",
-      fails(bands.fit_deck, 1.8, True, 6, [("p0", 0.6)], [1e-8], "out.txt", 16, 0.0))
 check("a schematic netlist takes spice/vco.spice and keeps the ring's own nets",
       "spice/vco.spice" in sim.header(1.8) and sim.inner("xvco.xring.t0") == "xvco.xring.t0")
 use_netlist(".subckt vco VCTRL VDD VSS\nX1 o0n o3n xring_t0 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.3\n"
@@ -673,11 +686,6 @@ check("time constant between two fit levels",
       abs(blocks.tau_at([1.15, 1.0, 0.85], [20e-9, 12e-9, 9e-9], 0.925) - 10.5e-9) < 1e-15
       and abs(blocks.tau_at([0.85, 1.0, 1.15], [9e-9, 12e-9, 20e-9], 0.925) - 10.5e-9) < 1e-15)
 check("no lock point outside the span", blocks.lock_point(coeff, 500e6, 0.3) is None)
-check("the ring's own bias point passes", blocks.check_bias(0.7163, 0.7163) is None)
-check("VBNF away from IB_RING is a spurious bias point",
-      fails(blocks.check_bias, -0.86, -1.48) and fails(blocks.check_bias, 0.7163, 0.7213))
-check("IB_RING below its diode's threshold is a spurious bias point",
-      fails(blocks.check_bias, 0.1, 0.1))
 log = "noc_td 4.6e-09\nother 1\npn_f 1 2 3\n"
 check("one tagged value", blocks.one(log, "noc_td") == 4.6e-9)
 check("a tagged row", list(blocks.parse_tagged(log, "pn_f")[0]) == [1, 2, 3])
