@@ -393,12 +393,18 @@ case stands in ``signoff/pending``.
        the model and steps benches carry the pole. The 4/2 units, drawn, were taken back: the
        loop decks open the tail hold at 90 ns with VBNF still settling, and the fits read after
        the new waits left the transistor rings 0.45-0.50 % fast, so lock and steps failed. The
-       loop decks' start must settle IB_RING and VBNF first.
+       retake (branch ``attempt/z1-retake``) runs each fit level as the loop decks start, which
+       met jitter at every corner and N, but two benches failed in its CI run (the steps
+       bench's REF alignment at ss_hot, a spurious bias point in one phases sample), so the
+       units were taken back again.
      - Bench ``model`` (``--schematic``, 4/2 units): VCTRL line 3.3-5.2 ps, jitter 12.44, 15.44
        and 15.09 ps at tt, ss_hot and ff_cold, N = 32, pole 9.5-20.3 MHz, phase margin
        59.2-61.0 degrees; the stopped CI run of commit 722050d (4/2 units): ring.start_error_ppm
-       5017, 4447 and 4835, lock 0 at tt and ss_hot, settle_phase 125.5 and 115.7 %
-       (``doc/failures.md``, "The control line in 4/2 units").
+       5017, 4447 and 4835, lock 0 at tt and ss_hot, settle_phase 125.5 and 115.7 %; the
+       clean-clone CI run of commit 1a36088 (the retake): jitter 10.70-14.12 ps, phase margin
+       60.2-61.3 degrees, lock 1 at all three corners, start_error_ppm 345.5, -33.2 and 62.6,
+       steps at ss_hot and phases sample 27 without a value (``doc/failures.md``, "The control
+       line in 4/2 units").
    * - Z2
      - The VBP line's .noise at VBP also carries VBNV's and VBNF's noise through MR5 and MR4,
        already counted in the VCTRL and IB_RING lines: a third of the line's power counted
@@ -413,12 +419,17 @@ case stands in ``signoff/pending``.
        gives about 0.38 of \|Kvco\| at tt, and the converters' rail cancels part of it, so the
        whole reads 0.209.
      - serious
-     - Open. The osc bench now prints each rail alone (own rows supply_ratio_ring and
-       supply_ratio_conv, pending). A replica amplifier that trims every tail brought the ring's
-       rail to 0.006-0.024 on the 4/2 schematic but is not drawn, leaves a slow tail on VCTRL
-       steps and carries more noise than the VCTRL line; the converters' rail needs its own fix.
+     - Open. The osc bench prints each rail alone (own rows supply_ratio_ring and
+       supply_ratio_conv, pending). Split by device group, about 80 % of the ring's rail is the
+       stage tails, half of it their drain junction at T0 and the rest T0's dips at their triode
+       edge, not their DC conductance. A replica amplifier that trims every tail (scratch, not
+       drawn) left a slow tail on VCTRL steps and more noise than the VCTRL line; a cascode on
+       every tail with lvt pairs read 0.110, 0.561 and 0.089 at tt, ss_hot and ff_cold, held at
+       ss_hot by the cascodes' own junction at T. Neutralizing caps in the converters (C3, C4)
+       bring their rail to 0.004-0.017, but are not taken until the ring's rail is mended, since
+       the whole then rises.
      - Bench ``osc`` (each rail alone) in the clean-clone CI run named in the README; the
-       amplifier's scratch decks in ``doc/failures.md``.
+       attempts' runs and branches in ``doc/failures.md`` ("Supply rejection by rail").
 
 2. Lock bench
 =============

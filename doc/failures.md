@@ -1598,7 +1598,7 @@ to the ring's own settling.
   kicks VBNF up by about 0.8 mV, and the kick drains through the hold and MB1 with a time
   constant of about 80 ns. With the hold released at 90 ns through the kit inverter, as in the
   loop decks, VBNF stayed at 0.73049-0.73042 V from 100 ns to 1.4 us (RF's microseconds) and f
-  at 781.9-782.1 MHz, 0.38 % above the settled ring. Fix (commit 9e3328b): each fit
+  at 781.9-782.1 MHz, 0.38 % above the settled ring. Fix (commit 9e3328b, now on branch `attempt/z1-retake`): each fit
   level is a run of its own that starts the ring from .ic at its level and releases the hold
   at 90 ns through the same inverter, read once the hold has opened and five of the control
   line's time constants have passed since the start. The fit at tt read 781.7 MHz at VC_MID
@@ -1617,6 +1617,34 @@ to the ring's own settling.
   ff_cold (N = 32). The row is met at every corner and N; the aim of 12 ps is not, at ss_hot,
   N = 28 and 32, where the supply share (10.9 ps at N = 32, at the assumed 0.3 uV/rtHz) leads
   the VBP line (5.9), the control line (3.9) and the IB_RING line (3.0).
+- **The clean-clone CI run of commit 1a36088 failed, and the 4/2 units were taken back a
+  second time.** The run (4/2 units, each fit level run as the loops start, the model bench's
+  bias-point check) met jitter at every corner and N (10.70-14.12 ps, the figures above),
+  bandwidth, phase margin (60.2-61.3 degrees), spur (-50.2 dBc at worst), lock (1 at all
+  three corners), power (14.95 mW) and the osc bench's bands (ceiling 972.5 and 879.0 MHz,
+  overlap 49.1 and 22.5 % at tt and ss_hot; 15.5 % at ss_hot on the 1/0.5 units), and steps at
+  tt and ff_cold (phase 14.42 and 16.06 %, frequency 9.36 and 17.00 %). Two benches failed:
+  - *steps at ss_hot exited in its REF alignment* ("REF's first edge at -11.20 ns"). The
+    first pre-run (REF from 10.09 ns) put FB 13.86 ns after REF_D; `align` moved REF to 23.99
+    ns to meet the static offset, and the second pre-run's FB then ran 4.95 ns after REF_D:
+    the dividers are released on REF_D's first edge (W5), so moving REF moved the release and
+    FB by one /4 period (5 ns) more than the alignment assumed. The judged FB edge then lay
+    past the second pre-run's end, its error was read against the edge before (-35.1 ns), and
+    the correction put REF's first edge before zero. The earlier CI runs placed REF near the
+    first pre-run's start and never crossed a /4 edge. Not mended: `align` must keep the
+    release where the first pre-run had it (or repeat the pre-run until FB lands on its aim),
+    and check that the judged edge lies inside the run.
+  - *phases sample 27 (ss_hot) found no tuning.* Its deck's operating point put VBNF at about
+    0 V while IB_RING sat at 0.717 V with the hold high (scratch rerun of the run folder's
+    deck), a point that violates the current balance at VBNF and that ngspice's dynamic gmin
+    stepping accepted; with the fixed tails off, band 0 ran at about 314 MHz, the tuning
+    extrapolated VCTRL to -0.21 V and the measure found no edges. It is the same family as
+    model-bias-op: the ring's bias point must be checked (or steered) in every deck that
+    starts the ring from an operating point.
+  The change is kept on branch `attempt/z1-retake` (commits db0adeb to 1a36088), and the
+  project's tree is back at commit 8ac6c19's (the last green clean-clone CI run, commit
+  e7870b3, with documents). The run took 85 minutes to the end of its spec group and fault
+  check.
 - **The model bench's pole and VBP line (review Z1, Z2), kept.** The model bench measures VBNV's
   pole at the lock point by an AC run and carries it in the sampled loop; the VBP line is taken
   with VBNV and VBNF held, which removed 24-36 % of that line's power, counted twice before. On
@@ -1655,7 +1683,8 @@ to the ring's own settling.
   model that the osc bench meets with `.option rshunt` and a `.nodeset`. A `.nodeset` of both
   nodes at 0.73 V left the same point (`signoff sim model --corner ss_hot --at n=32`, scratch),
   and a check that fails the bench there would leave the met bandwidth and phase margin rows
-  without a value, so neither was taken. Fix, in part: the deck prints IB_RING and VBNF at its
+  without a value, so neither was taken. Fix, in part (commit d07221c, on branch
+  `attempt/z1-retake`, not in the tree): the deck prints IB_RING and VBNF at its
   operating point, and one with VBNF more than 1 mV from IB_RING (RF carries no DC current) or
   IB_RING under 0.3 V leaves jitter_ps and its parts unprinted, so the row fails there, while
   bandwidth and phase margin, printed before, stand. On the 4/2 extraction the same run
