@@ -1266,7 +1266,14 @@ comparable with the drawn block's).
   process lived on and wrote runs into the new clone made at the same path, and the new run's
   `signoff run` refused its folder ("holds files that signoff did not write"). Fix: a stopped
   run is ended by its process group, and the next clone goes to a new path.
-
+- **The clean-clone CI run of commit 1a36088 (branch `attempt/z1-retake`) was stopped after
+  89 minutes.** Its spec group took 71.3 minutes (4278 s; 69.6 for commit e7870b3) and ended
+  SIGNOFF FAIL on the steps bench at ss_hot and one phases sample ("The control line in 4/2
+  units"); in its fault check the layout fault, the inverted trim and the missing phi2 dummy
+  had failed their rows as intended, and it was stopped in the REF_D fault's last model run
+  once the verdict was known. Each
+  band fit in its own runs cost about 2.4 CPU minutes against 1.5, and steps at ff_cold 54.6
+  CPU minutes against 62.0.
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
