@@ -1274,6 +1274,10 @@ comparable with the drawn block's).
   once the verdict was known. Each
   band fit in its own runs cost about 2.4 CPU minutes against 1.5, and steps at ff_cold 54.6
   CPU minutes against 62.0.
+- **The clean-clone CI run here of commit db95626 (the tree back at commit 8ac6c19's circuits
+  and benches) was green** in 87.1 minutes and 601 CPU minutes (user 596.8, system 4.2): SIGNOFF
+  OPEN pll with every failure pending, its spec group 74.5 minutes, and SIGNOFF PASS vco. Its
+  figures are those of the run of commit e7870b3.
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
