@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout extract lock lock-long power spur-held steps crossings mismatch-path logic logic-check flow trim-target test behav signoff clean
+.PHONY: all netlist layout extract lock lock-early lock-long power spur-held steps crossings mismatch-path logic logic-check flow trim-target test behav signoff clean
 
 CORNER   ?= tt
 all: netlist
@@ -58,6 +58,10 @@ spur-held: netlist extract
 # each block's supply power in the locked loop, N = 32, at one corner (outside CI)
 power: netlist extract
 	signoff sim sweeps/power.toml power_blocks --corner $(CORNER)
+
+# the settling run with FB leading REF_D through acquisition, at one corner (review W5)
+lock-early: netlist extract
+	signoff sim sweeps/lock_early.toml lock_early --corner $(CORNER)
 
 # the whole transistor loop from its precharged start at tt (hours)
 lock-long: netlist extract

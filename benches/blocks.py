@@ -11,7 +11,8 @@ import numpy as np
 import bands
 import noise
 import pll
-from sim import ROOT, env, header, inner, vco_drawn
+import store
+from sim import ROOT, env, header, inner, note, vco_drawn
 
 # ------------------------------------------------------------------------------
 # bench constants
@@ -130,7 +131,13 @@ def noc_deck(vdd):
 
 
 def measure_noc(sim, vdd):
-    values = run_deck(sim, "noc", noc_deck(vdd), 600)
+    """Non-overlap and detector timing, run once for a corner's loop benches."""
+    deck = noc_deck(vdd)
+    return store.shared("noc", (vdd,), [deck], lambda: noc_run(sim, deck))[0]
+
+
+def noc_run(sim, deck):
+    values = run_deck(sim, "noc", deck, 600)
     got = {name: one(values, f"noc_{name}") for name in
            ("td", "tup", "tdn", "wup", "wdn", "p2on", "p1off", "p2off", "p1on", "duty")}
     for name in ("td", "tup", "p2on", "p1off", "p2off", "p1on"):
@@ -515,7 +522,28 @@ def tau_at(vctrl, taus, v):
 def calibrate(sim, vdd, n, loaded, lane="lane_load"):
     """Band nearest N fref at VC_MID, its f(VCTRL) fit, the lock point, and the
     pump code that the trim on counts sets from the measured pump and C_trim.
-    loaded: the ring with its divider and lane loads (lane), as the loop runs it."""
+    loaded: the ring with its divider and lane loads (lane), as the loop runs it.
+    The steps, spur and model benches at one corner and N share one calibration."""
+    decks = [bands.band_deck(vdd, loaded, lane=lane), caps_deck(vdd, bands.vc_mid(vdd), 0),
+             pump_deck(vdd, [0])]
+
+    def measure():
+        cal = measure_calibration(sim, vdd, n, loaded, lane)
+        pump = cal.pop("pump")
+        cal["pump_tables"] = (dict(pump.up), dict(pump.dn))
+        return cal
+
+    stored, run = store.shared("calibration", (vdd, n, loaded, lane), decks, measure)
+    cal = dict(stored)
+    up, dn = cal.pop("pump_tables")
+    cal["pump"] = Pump(sim, vdd)
+    cal["pump"].up.update(up)
+    cal["pump"].dn.update(dn)
+    cal["measured_in"] = run
+    return cal
+
+
+def measure_calibration(sim, vdd, n, loaded, lane):
     vmid = bands.vc_mid(vdd)
     f_target = n * pll.F_REF
     freqs, band, vctrl, freq, taus = bands.band_and_tuning(
@@ -557,6 +585,14 @@ def print_calibration(cal, figure):
         figure(f"trim{k}_code", record["code"] if record["code"] is not None else -1)
     figure("trim_ok", int(cal["trimmed"]))
     figure("icp_code", cal["code"])
+    shared = cal["measured_in"] != env("SIGNOFF_DIR")
+    figure("calibration_shared", int(shared))
+    if shared:
+        # a fault's copy of the project reads the sign-off's own runs
+        where = cal["measured_in"]
+        if where.startswith(ROOT + os.sep):
+            where = os.path.relpath(where, ROOT)
+        note(f"band, fit, caps and pump tables measured in {where}")
 
 
 # ------------------------------------------------------------------------------
@@ -564,9 +600,14 @@ def print_calibration(cal, figure):
 # ------------------------------------------------------------------------------
 def measure_release(sim, vdd):
     """HOLD's fall to FB's first rise (s), the latency osc_fb is given: the
-    div_hold deck's four copies of the dividers and their release flip-flop."""
+    div_hold deck's four copies of the dividers and their release flip-flop,
+    run once for a corner's loop benches."""
     text = open(os.path.join(ROOT, "benches", "div_hold.sp")).read()
     deck = "\n".join([header(vdd)] + text.splitlines()[1:]) + "\n"
+    return store.shared("release", (vdd,), [deck], lambda: release_run(sim, deck))[0]
+
+
+def release_run(sim, deck):
     log = sim.run("release", deck, 900)
     values = [line.split("=")[1] for line in log.splitlines() if line.startswith("tlat_ns =")]
     ok = [line.split("=")[1] for line in log.splitlines() if line.startswith("hold_ok =")]

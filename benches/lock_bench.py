@@ -6,16 +6,20 @@ import sys
 
 import numpy as np
 
+import bands
 import pll
 from blocks import calibrate, measure_release, print_calibration
 from loop_runs import (EARLY_FB_S, EARLY_SPAN_S, KICK_OFFSET_S, POWER_SPAN_S, REF_DELAY_S,
                        SETTLE_SAVED, SETTLE_SPAN_S, T_CLOSE, TRAN_SAVED, TRANSISTOR_EDGES,
-                       align, cosim_model, finish_pre_run, settling_deck, settling_figures,
-                       settling_result, settling_run_until_settled, start_pre_run,
-                       transistor_deck)
+                       align, cosim_model, settling_deck, settling_figures, settling_result,
+                       settling_run_until_settled, shared_pre_run, transistor_deck)
 from settle import (OFFSET_BUDGET_S, SETTLE_EDGES, counts_per_period, phase_errors,
                     right_correction, right_sign, settled)
 from sim import Sim, beside, env, figure, note, read_raw, rising_edges
+
+# The transistor run's lanes are the steps bench's lumped trunks (own rows lane_delay,
+# lane_charge), so the band, fit, settling run and pre-run are the steps bench's own.
+LANE = bands.LUMPED_LANE
 
 
 def early_speed(n, coeff):
@@ -25,14 +29,16 @@ def early_speed(n, coeff):
 
 def transistor_run(sim, vdd, n, band, code, start, kvco, pre):
     level = vdd / 2
-    timing = align(sim, vdd, n, band, code, start, start["offset"] + KICK_OFFSET_S, pre)
+    timing = align(sim, vdd, n, band, code, start, start["offset"] + KICK_OFFSET_S, pre,
+                   lane=LANE)
     t_ref, t_close, first_fb = timing["t_ref"], timing["t_close"], timing["first_fb"]
     t_d, period = timing["t_d"], timing["fb_period"]
     t_stop = first_fb + TRANSISTOR_EDGES * 40e-9 + 10e-9
 
     cpu0 = Sim.cpu_s
     sim.run("transistor", transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"],
-                                          t_ref, t_close, t_stop), 4 * 3600, raw=True)
+                                          t_ref, t_close, t_stop, lane=LANE), 4 * 3600,
+            raw=True)
     cpu = Sim.cpu_s - cpu0
     data = read_raw(os.path.join(sim.workdir, "transistor.raw"), TRAN_SAVED)
     t = data["time"]
@@ -96,47 +102,33 @@ def print_settling(name, s):
     figure(f"{name}.cpu_min", s["cpu"] / 60)
 
 
-def lock():
-    vdd = float(env("SIGNOFF_VDD"))
-    n = int(os.environ.get("SIGNOFF_N", "32"))
-    sim = Sim(env("SIGNOFF_DIR"))
-
-    # band, fit and trim on counts, on the loaded ring; the dividers' release beside
+def calibration(sim, vdd, n):
+    """Band, fit and trim on counts on the loaded ring, the dividers' release beside."""
     with beside() as side:
         release_run = side.submit(measure_release, sim, vdd)
-        cal = calibrate(sim, vdd, n, loaded=True)
+        cal = calibrate(sim, vdd, n, loaded=True, lane=LANE)
         tlat = release_run.result()
     print_calibration(cal, figure)
     for b in sorted(cal["freqs"]):
         figure(f"f_b{b:02d}_mid_mhz", cal["freqs"][b] / 1e6)
+    figure("release_latency_ns", tlat * 1e9)
+    return cal, (cal["coeff"], cal["vmid"], cal["span"]), tlat
+
+
+def lock():
+    vdd = float(env("SIGNOFF_VDD"))
+    n = int(os.environ.get("SIGNOFF_N", "32"))
+    sim = Sim(env("SIGNOFF_DIR"))
+    cal, band_fit, tlat = calibration(sim, vdd, n)
     band, code, kvco = cal["band"], cal["code"], cal["kvco"]
 
-    # the dividers' release, then the settling run, stopped once settled, with a
-    # second one beside it whose ring runs fast enough at VC_MID that FB gains
-    # EARLY_FB_S on REF_D every period from the release on (2.6 %, inside the half
-    # band step that the band search leaves), and the transistor loop's pre-run
-    figure("release_latency_ns", tlat * 1e9)
-    band_fit = (cal["coeff"], cal["vmid"], cal["span"])
-    speed = early_speed(n, cal["coeff"])
-    cosim_model(sim.workdir)
-    early_run = sim.start("early", settling_deck(vdd, n, band_fit, code, tlat, speed,
-                                                 EARLY_SPAN_S))
-    pre_run = start_pre_run(sim, "prerun", vdd, n, band, code, cal["v_lock"])
-    try:
-        runs = {"settling": settling_run_until_settled(sim, vdd, n, band_fit, code, tlat,
-                                                       SETTLE_SPAN_S)}
-        early_cpu = sim.finish(early_run, 3 * 3600)
-        pre = finish_pre_run(sim, pre_run)
-    finally:
-        sim.stop([early_run, pre_run])
-    data = read_raw(os.path.join(sim.workdir, "early.raw"), SETTLE_SAVED)
-    runs["early"] = settling_result(sim, "early", settling_figures(data["time"], data, vdd),
-                                    early_cpu)
-    for name, r in runs.items():
-        print_settling(name, r)
-    figure("early.ring_speed", speed)
-    figure("early.least_error_ns", float(np.min(runs["early"]["err"][:SETTLE_EDGES])) * 1e9)
-    s = runs["settling"]
+    # the settling run, stopped once settled, the transistor loop's pre-run beside it
+    with beside() as side:
+        pre_run = side.submit(shared_pre_run, sim, vdd, n, band, code, cal["v_lock"],
+                              lane=LANE)
+        s = settling_run_until_settled(sim, vdd, n, band_fit, code, tlat, SETTLE_SPAN_S)
+        pre = pre_run.result()
+    print_settling("settling", s)
     settled_ok = s["offset"] is not None
     if settled_ok:
         figure("static_offset_ps", s["offset"] * 1e12)
@@ -165,6 +157,28 @@ def lock():
     else:
         note("transistor run not made: the settling run did not settle")
     figure("locked", int(run1 and run2))
+
+
+# ------------------------------------------------------------------------------
+# FB leading REF_D through acquisition
+# ------------------------------------------------------------------------------
+def lock_early():
+    """A settling run whose ring runs fast enough at VC_MID that FB gains
+    EARLY_FB_S on REF_D every period from the release on (2.6 %, inside the half
+    band step that the band search leaves), for EARLY_SPAN_S."""
+    vdd = float(env("SIGNOFF_VDD"))
+    n = int(os.environ.get("SIGNOFF_N", "32"))
+    sim = Sim(env("SIGNOFF_DIR"))
+    cal, band_fit, tlat = calibration(sim, vdd, n)
+    speed = early_speed(n, cal["coeff"])
+    cosim_model(sim.workdir)
+    cpu = sim.finish(sim.start("early", settling_deck(vdd, n, band_fit, cal["code"], tlat,
+                                                      speed, EARLY_SPAN_S)), 3 * 3600)
+    data = read_raw(os.path.join(sim.workdir, "early.raw"), SETTLE_SAVED)
+    early = settling_result(sim, "early", settling_figures(data["time"], data, vdd), cpu)
+    print_settling("early", early)
+    figure("early.ring_speed", speed)
+    figure("early.least_error_ns", float(np.min(early["err"][:SETTLE_EDGES])) * 1e9)
 
 
 # ------------------------------------------------------------------------------

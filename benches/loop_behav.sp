@@ -8,8 +8,9 @@
 * VC_FORCE low and DIV_HOLD high for one REF cycle (CLOSE, from the edge at 191.6 ns), then
 * DIV_HOLD low (231.6 ns). pll_core retimes DIV_HOLD on REF_D, so the dividers are held from
 * 231.6 ns and released on the edge at 271.6 ns; CP_EN rises on that releasing edge, when FB's
-* first rise (about 2 ns later) clears the UP that the edge sets in the PFD (CP_EN on a REF cycle
-* earlier, with the dividers held, pumps UP for a whole cycle: doc/failures.md). At each REF_D
+* first rise (about 2 ns later) clears the UP that the edge sets in the PFD. pll_seq raises CP_EN a
+* REF cycle earlier, with the dividers held, and then pumps UP for a whole cycle when REF_D led FB
+* (doc/failures.md), so this deck does not show that first pulse. At each REF_D
 * rising edge the phase error is t(first FB rising edge after REF_D - T/2) - t(REF_D rising edge);
 * lock is |error| < 50 ps for 32 REF edges in a row. 5.5 us at 20 ps steps, ~110 s on one thread.
 * Figures: locked, lock_us (the first of those 32 edges), vctrl_v (mean VCTRL over the last REF

@@ -9,8 +9,9 @@ import numpy as np
 
 import bands
 import pll
+import store
 from settle import SETTLE_EDGES, drift_of, phase_errors, settled
-from sim import ROOT, Session, Sim, header, read_raw, rising_edges
+from sim import ROOT, Session, Sim, header, note, read_raw, rising_edges
 
 # ------------------------------------------------------------------------------
 # spans
@@ -226,25 +227,40 @@ def settling_figures(t, data, vdd):
     }
 
 
+def write_errors(sim, name, s):
+    with open(os.path.join(sim.workdir, name + "_error.txt"), "w") as f:
+        for tr, e in zip(s["t_refd"], s["err"]):
+            f.write(f"{tr:.6e} {e:.6e}\n")
+
+
 def settling_result(sim, name, s, cpu):
     """A settling run's figures with its CPU time; its errors written for the plot."""
     if s is None:
         sys.exit(f"the {name} run shows no close or fewer than {SETTLE_EDGES} REF_D edges "
                  "after it")
-    with open(os.path.join(sim.workdir, name + "_error.txt"), "w") as f:
-        for tr, e in zip(s["t_refd"], s["err"]):
-            f.write(f"{tr:.6e} {e:.6e}\n")
+    write_errors(sim, name, s)
     return dict(s, cpu=cpu)
 
 
 def settling_run_until_settled(sim, vdd, n, band_fit, code, tlat, span=SETTLE_SPAN_S,
                                name="settling"):
     """The settling run, stopped at the first check after SETTLE_MIN_S at which
-    its last SETTLE_EDGES errors hold, or at the end of its span."""
+    its last SETTLE_EDGES errors hold, or at the end of its span. The steps and
+    lock benches of a corner run the same deck, so it runs once for both."""
+    deck = settling_deck(vdd, n, band_fit, code, tlat, 1.0, span)
+    arguments = (vdd, n, [float(c) for c in band_fit[0]], float(band_fit[1]),
+                 float(band_fit[2]), code, float(tlat), span)
+    s, run = store.shared(name, arguments, [deck],
+                          lambda: settling_session(sim, vdd, name, deck, span))
+    if run != sim.workdir:
+        write_errors(sim, name, s)
+        note(f"the {name} run is the one made in {run}")
+    return s
+
+
+def settling_session(sim, vdd, name, deck, span):
     cosim_model(sim.workdir)
-    cpu0 = Sim.cpu_s
-    session = Session(sim.workdir, name, settling_deck(vdd, n, band_fit, code, tlat, 1.0, span),
-                      SETTLE_SAVED)
+    session = Session(sim.workdir, name, deck, SETTLE_SAVED)
     t_stop = T_CLOSE + SETTLE_MIN_S
     try:
         while True:
@@ -260,8 +276,8 @@ def settling_run_until_settled(sim, vdd, n, band_fit, code, tlat, span=SETTLE_SP
                 break
             t_stop = min(t_stop + SETTLE_CHECK_S, T_CLOSE + span)
     finally:
-        session.close()
-    return settling_result(sim, name, s, Sim.cpu_s - cpu0)
+        cpu = session.close()
+    return settling_result(sim, name, s, cpu)
 
 
 def pre_deck(vdd, n, band, code, vctrl, vc1, **deck):
@@ -272,6 +288,18 @@ def pre_deck(vdd, n, band, code, vctrl, vc1, **deck):
 def pre_run(sim, name, vdd, n, band, code, vctrl, vc1, **deck):
     sim.run(name, pre_deck(vdd, n, band, code, vctrl, vc1, **deck), 3600, raw=True)
     return read_raw(os.path.join(sim.workdir, name + ".raw"), TRAN_SAVED)
+
+
+def shared_pre_run(sim, vdd, n, band, code, v_lock, **deck):
+    """The pre-run from the band fit's lock point, run once for the steps and
+    lock benches of a corner (start_pre_run tells why it starts there)."""
+    pre, run = store.shared("prerun", (vdd, n, band, code, v_lock, sorted(deck.items())),
+                            [pre_deck(vdd, n, band, code, v_lock, v_lock, **deck)],
+                            lambda: pre_run(sim, "prerun", vdd, n, band, code, v_lock, v_lock,
+                                            **deck))
+    if run != sim.workdir:
+        note(f"the pre-run is the one made in {run}")
+    return pre
 
 
 def start_pre_run(sim, name, vdd, n, band, code, v_lock, **deck):

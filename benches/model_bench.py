@@ -208,8 +208,8 @@ def logic_code(binary, build_cpu, sim, cal, timing, vdd, n, corner, process):
              f"below are at model/pll.py's code {fallback}, not the logic's")
         return fallback
     note(f"loop figures at the logic's code {code} (band search and trim of rtl/ on the RNMs, "
-         f"table rnm_run.txt of this run's blocks, unmeasured bands from stored corner "
-         f"{logic['stored']}); icp_code is model/pll.py's trim on the same blocks")
+         f"table rnm_run.txt of the blocks measured at this corner, unmeasured bands from "
+         f"stored corner {logic['stored']}); icp_code is model/pll.py's trim on the same blocks")
     return code
 
 

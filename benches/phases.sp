@@ -49,15 +49,15 @@ let vdv = @vdd[dc]
 let vmid = 0.85*vdv/1.8
 let ftarget = 800e6
 
-* Tuning: band 0 runs nearest 800 MHz at VC_MID at ss_hot (bench osc), and a band that misses by
-* more than 4 % at VC_MID is stepped once at a time. Each try runs twice from the .ic, at VC_MID
-* and at VC_MID - 50 mV, each level held from the start: the control line (VBNV) settles with a
-* time constant of 10-25 ns, which a step inside one run would have to wait out. From 2 ns after
-* O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, each run reads 4 cycles,
-* and VCTRL for 800 MHz comes from the line through the two points. The ring's period settles
-* within a cycle of its start. A window that runs past the run's end (a late start-up) retries
-* with a longer run.
-let band = 0
+* Tuning: band 1 runs nearest 800 MHz at VC_MID at ss_hot on the drawn vco, and a band that
+* misses by more than 4 % at VC_MID is stepped once at a time. Each try runs twice from the .ic,
+* at VC_MID and at VC_MID - 50 mV, each level held from the start: the control line (VBNV)
+* settles with a time constant of 10-25 ns, which a step inside one run would have to wait out.
+* From 2 ns after O0P - O0N first reaches 0.2 V, and not before 2 ns after the hold opens, each
+* run reads 4 cycles, and VCTRL for 800 MHz comes from the line through the two points. The
+* ring's period settles within a cycle of its start. A window that runs past the run's end (a
+* late start-up) retries with a longer run.
+let band = 1
 let tries = 0
 let tuned = 0
 let trun = 16n

@@ -11,7 +11,8 @@ from loop_runs import (POWER_SPAN_S, SETTLE_SPAN_S, TRAN_SAVED, TRANSISTOR_EDGES
                        finish_pre_run, settling_run_until_settled, start_pre_run,
                        transistor_deck)
 from settle import counts_per_period, phase_errors
-from sim import ROOT, Sim, beside, env, figure, note, read_raw, rising_edges, vco_drawn
+from sim import (ROOT, Sim, beside, env, figure, note, read_raw, rising_edges, subcircuits,
+                 vco_drawn)
 
 SUM_TOLERANCE = 0.01          # blocks' sum against the main supply
 LOCK_ERROR_S  = 100e-12       # every error of the run this near the static offset
@@ -27,36 +28,6 @@ LABELS = {("vco", "VDDR"): "ring",
 # ------------------------------------------------------------------------------
 # bench copy of the top levels, a supply node for each block
 # ------------------------------------------------------------------------------
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """Each subcircuit's .subckt line and body, by lower-case name."""
-    found, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            found[name] = {"pins": words[2:], "body": []}
-        elif head == ".ends":
-            name = None
-        elif name is not None:
-            found[name]["body"].append(line)
-    return found
-
-
 def pin_names():
     """Pins of every subcircuit the deck can reach, by lower-case cell name."""
     texts = [open(env("SIGNOFF_NETLIST")).read()]

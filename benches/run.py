@@ -15,6 +15,11 @@ def lock():
     lock_bench.lock()
 
 
+def lock_early():
+    import lock_bench
+    lock_bench.lock_early()
+
+
 def lock_long():
     import lock_bench
     lock_bench.lock_long()
@@ -50,8 +55,9 @@ def steps():
     steps_bench.main()
 
 
-BENCHES = {"lock": lock, "lock_long": lock_long, "mismatch_path": mismatch_path, "model": model,
-           "power_blocks": power_blocks, "spur": spur, "spur_held": spur_held, "steps": steps}
+BENCHES = {"lock": lock, "lock_early": lock_early, "lock_long": lock_long,
+           "mismatch_path": mismatch_path, "model": model, "power_blocks": power_blocks,
+           "spur": spur, "spur_held": spur_held, "steps": steps}
 
 
 def main():

@@ -47,6 +47,41 @@ def note(text):
 
 
 # ------------------------------------------------------------------------------
+# netlist text
+# ------------------------------------------------------------------------------
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Each subcircuit's .subckt line and body, by lower-case name."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            # ngspice keeps a cell's first definition and ignores the rest
+            name = None if words[1].lower() in found else words[1].lower()
+            if name is not None:
+                found[name] = {"pins": words[2:], "body": []}
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            found[name]["body"].append(line)
+    return found
+
+
+# ------------------------------------------------------------------------------
 # the vco as drawn or as schematic
 # ------------------------------------------------------------------------------
 @functools.lru_cache(maxsize=None)
@@ -319,3 +354,4 @@ class Session:
         finally:
             self.out.close()
         Sim.count(cpu)
+        return cpu

@@ -208,7 +208,7 @@ def main(held=False):
     sim = Sim(env("SIGNOFF_DIR"))
     note(f"schematic figures at {corner}, N {n}: detector, pump, filter, non-overlap clocks, "
          "bias and monitor in transistors, REF from a kit inverter; ring and dividers a phase "
-         "integrator fitted to the loaded band measured in this run")
+         "integrator fitted to the loaded band measured at this corner")
 
     # band, its gain and the trim on counts; the dividers' release beside
     with beside() as side:

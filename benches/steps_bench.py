@@ -238,13 +238,12 @@ def main():
     # settling run, the open ring's pre-run beside it
     deck = {"lane": LANE}
     figure("release_latency_ns", tlat * 1e9)
-    pre_run = loop_runs.start_pre_run(sim, "prerun", vdd, n, band, code, cal["v_lock"], **deck)
-    try:
+    with beside() as side:
+        pre_run = side.submit(loop_runs.shared_pre_run, sim, vdd, n, band, code, cal["v_lock"],
+                              **deck)
         start = loop_runs.settling_run_until_settled(sim, vdd, n, (coeff, vmid, cal["span"]),
                                                      code, tlat, SETTLE_SPAN_S)
-        pre = loop_runs.finish_pre_run(sim, pre_run)
-    finally:
-        sim.stop([pre_run])
+        pre = pre_run.result()
     figure("settling.close_error_ns", start["close_error"] * 1e9)
     figure("settling.settled", int(start["offset"] is not None))
     figure("settling.span_us", (start["span"] - start["t_close"]) * 1e6)

@@ -319,13 +319,16 @@ case stands in ``signoff/pending``.
      - serious
      - HOLD on ``tspc_div4`` and ``div678`` stops both at the terminal count with FB low; a
        ``sky130_fd_sc_hd__dfxtp_1`` in ``pll_core`` retimes the logic's DIV_HOLD on REF_D, so FB
-       first rises 1.7-2.6 ns after the releasing edge (ss_hot, bench ``div_hold``) and clears
-       the UP that edge set. The lock
-       bench's settling runs close through the sequencer's RTL and that release.
+       first rises 1.7-2.6 ns after the releasing edge (ss_hot, bench ``div_hold``). That rise
+       clears the first UP only when FB led REF_D before CLOSE. CP_EN rises on the edge where the
+       hold begins, so an UP set on that edge stands for about one period. The lock bench's
+       settling runs close through the sequencer's RTL and that release.
      - Own bench ``div_hold`` (own row div_hold_ok, release_to_fb_ns, tlat_ns) at three
-       corners; bench ``lock``: the settling run through the sequencer and the release, and a
-       second one whose ring runs fast enough that FB gains 1 ns a period on REF_D (figures
-       ``settling.*``, ``early.*``).
+       corners; bench ``lock``: the settling run through the sequencer and the release
+       (figures ``settling.*``); ``make lock-early``, outside CI: a settling run whose ring
+       runs fast enough that FB gains 1 ns a period on REF_D (figures ``early.*``). No bench
+       measures the first UP when REF_D leads at CLOSE (``signoff/pending``,
+       close-first-pulse).
    * - W6
      - Figures that do not measure what their rows say: the jitter's ring term, a formula code
        in the lock bench, CP_EN from a PWL, a settled test that passes a slow tail, a 200 µA kick
@@ -440,11 +443,14 @@ transistors, and replaces the ring and dividers by a phase integrator fitted to 
 in the same bench on the loaded ring; the sequencer, the FB counter and lock detection are the RTL
 in Icarus through d_cosim, and the loop closes through the dividers' release on REF_D. The run
 stops at the first check (from 3.2 µs, every 0.4 µs) at which its last 32 errors hold the
-drift-bounded test; beside it run a second settling run whose ring runs 2 % fast, so that FB
-leads REF_D by up to about 5 ns in acquisition (W5, 3.2 µs), and the transistor loop's pre-run.
-The transistor run starts every block in transistors, with the lane loads, from the settling run's
-VCTRL and VC1 and 300 ps from its static offset, for 14 REF cycles. The table below gives what
-each run printed in the clean-clone CI run here of commit 7bdb080 (bench ``lock``, schematics).
+drift-bounded test, with the transistor loop's pre-run beside it. The transistor run starts every
+block in transistors from the settling run's VCTRL and VC1 and 300 ps from its static offset, for
+14 REF cycles, each phase driving the lumped lane load. The band, fit, settling run and pre-run
+are the steps bench's own at that corner (``benches/store.py``). A second settling run whose
+ring runs 2 % fast, so that FB leads REF_D by up to about 5 ns in acquisition (W5, 3.2 µs), is
+``make lock-early``, outside CI. The table below gives what each run printed in the clean-clone
+CI run here of commit 7bdb080 (bench ``lock``, schematics), when the transistor run drove the
+lane trunks and the second settling run ran in the bench.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,8 @@ its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 ## 2. Results
 
 The table gives the figures of the clean-clone CI run here of commit e7870b3 (`signoff run
-signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"). Every bench that holds the
+signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"), the lock and power rows
+those of commit 9119557, whose other rows read the same. Every bench that holds the
 oscillator simulates the extracted `vco` (capacitance only) with the other blocks as schematics
 with wire loads; the `model` bench's figures are model estimates from blocks simulated at the
 corner. A row not met stands in `signoff/pending` with its reason. `doc/datasheet.md` gives
@@ -51,8 +52,8 @@ tables from earlier runs, as it says).
 | Loop bandwidth after trim, N = 24/28/32 | 600 to 1000 kHz | 833.8/771.7/828.6 | 802.2/783.1/812.9 | 789.4/818.5/839.3 | model, bench `model` |
 | Phase margin after trim | at least 55° | 62.8-63.2 | 63.0-63.2 | 62.6-63.0 | model, bench `model`, with the control line's pole |
 | Integrated jitter, 10 kHz to 12.5 MHz | at most 15 ps | 15.4-16.1 | 12.6, 13.0, (1551.7) | 18.4-19.6 | model estimate, bench `model`; **unmet**; ss_hot at N = 32 is a spurious operating point of the bias line's noise deck, not a figure (below) |
-| Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 9.6, 19.8, -2.6 ps |
-| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.90 | 13.95 | 17.49 | extracted vco, bench `lock`, transistor run (the row holds at tt) |
+| Lock (locked), N = 32 | 1 | 1 | 1 | 1 | extracted vco, bench `lock`, both runs; static offset 4.8, 18.2, -2.1 ps (clean-clone CI run here of commit 9119557, lumped lanes) |
+| Power at 800 MHz, locked, lanes loaded | at most 30 mW | 14.88 | 13.93 | 17.45 | extracted vco, bench `lock`, transistor run, each phase on the lumped lane load (clean-clone CI run here of commit 9119557; the row holds at tt) |
 | Reference spur, N = 24/28/32 | at most -32 dBc | -72.9/-67.4/-67.9 | -72.6/-67.0/-75.9 | -50.8/-51.9/-51.5 | bench `spur` (a phase integrator fitted to the extracted ring) |
 | Phase spacing error, mean + 3σ | at most 8 ps | | 9.00 | | extracted vco, bench `phases`, 30 samples; **unmet** |
 | Lowest duty cycle, mean - 3σ | at least 47 % | | 49.11 | | extracted vco, bench `phases` |
@@ -84,15 +85,20 @@ The lock bench works in two runs, as the specification allows. The settling run 
 in transistors except the ring and the dividers, which become a phase integrator fitted to the
 band measured on the loaded extracted ring in the same bench; the sequencer, the FB counter and
 lock detection run as RTL through Icarus and close the loop through the dividers' release on
-REF_D. The transistor run starts every block and the lane loads from the settling run's
-voltages, 300 ps off the static offset, and shows 32 DIVCLK edges in every FB period and an
-error that returns towards the offset within its 14 cycles. The spur bench holds detector, pump,
-filter and non-overlap clocks in transistors around the same fitted integrator; its runs held at
-±1 ns (R1) are `make spur-held`, outside CI: -33.8 to -36.2 dBc at the three corners, each
-settled (commit 6a19c85). The steps bench
-starts the whole transistor loop in lock from its own settling run's VCTRL and VC1, with the
-lane trunks lumped (`benches/lane_lumped.spice`, checked against the trunk at every corner). The
-frequency step at ff_cold meets its row with 0.07 points to spare (19.93 %).
+REF_D. The transistor run starts every block from the settling run's voltages, 300 ps off the
+static offset, each phase driving the lumped lane load (`benches/lane_lumped.spice`, checked
+against the trunk and its four lane inputs at every corner, own rows lane_delay and
+lane_charge), and shows 32 DIVCLK edges in every FB period and an error that returns towards the
+offset within its 14 cycles. The spur bench holds detector, pump, filter and non-overlap clocks
+in transistors around the same fitted integrator; its runs held at ±1 ns (R1) are
+`make spur-held`, outside CI: -33.8 to -36.2 dBc at the three corners, each settled (commit
+6a19c85). The steps bench starts the whole transistor loop in lock from the same settling run's
+VCTRL and VC1, on the same lumped lanes. The frequency step at ff_cold meets its row with 0.07
+points to spare (19.93 %). The loop benches at one corner and N share one calibration (band
+search, fit, caps and pump tables), one release latency of the dividers and one set of clock
+timings, and the lock and steps benches one settling run and pre-run: the first run measures
+each into `build/store` and the others read it (`benches/store.py`). The settling run with FB
+leading REF_D through acquisition (review W5) is `make lock-early`, outside CI.
 
 The jitter estimate misses mainly through the VCTRL to tail-current line and the replica's VBP
 line; the ring's own devices, taken through its impulse sensitivity, give about 4.5 ps. The
@@ -124,6 +130,7 @@ The make targets are listed below.
 | `make steps` | the steps bench at one corner, `CORNER=tt` by default (45-70 minutes) |
 | `make spur-held` | the spur bench's runs held at ±1 ns of static phase error (R1), N = 32, `CORNER=tt` by default (outside CI) |
 | `make power` | the supply power of each block in the locked loop, N = 32, `CORNER=tt` by default (`sweeps/power.toml`, about 30 minutes, outside CI) |
+| `make lock-early` | the settling run with FB leading REF_D by up to about 5 ns in acquisition (review W5), `CORNER=tt` by default (outside CI) |
 | `make lock-long` | the whole transistor loop from its precharged start at tt (hours, outside CI) |
 | `make crossings` | the bias, osc, noc, div, cp, sc_charge, pbuf and model benches at the ranges' four crossings (`sweeps/crossings.toml`, outside CI) |
 | `make mismatch-path` | PH0's delay and duty by device for 1σ of each threshold on its path, `CORNER=tt` by default (`sweeps/mismatch.toml`, outside CI) |

@@ -73,11 +73,17 @@ filter tied to the bias line for 512 reference cycles (BIAS_WAIT). It then relea
 filter, precharges for 16 cycles and counts the divider's output over five windows of 256 cycles
 to choose the band nearest N·fref (BAND_SEARCH). The trim forces a known charge onto the filter
 in two passes of 4096 cycles and sets the pump code from the change of count (TRIM). The divider
-is held for one cycle and released on REF_D (CLOSE), so the detector's first pulse is short, and
-the loop closes (LOCK_WAIT). LOCKED is set when the lock detector has seen five windows of 64
-cycles within its bound. In LOCKED a window trip held for 64 cycles steps the band and trims
-again. A lost reference opens the pump within about 60 ns and holds VCTRL on C1 until REF
-returns; a lost FB does the same. Three failed trims stop the sequencer with the loop open.
+is held for one cycle and released on REF_D (CLOSE), and the loop closes (LOCK_WAIT). CP_EN rises
+on the edge at which the hold begins, so when REF_D led FB before CLOSE the first UP pulse lasts
+about one reference period and VCTRL steps before the loop acquires. LOCKED is set when the lock
+detector has seen five windows of 64 cycles within its bound. In LOCKED a window trip held for 64
+cycles steps the band and trims again. The band and pump code are held from calibration while the
+bands move with temperature, so one calibration does not hold lock over the whole temperature
+range. A temperature change after calibration can move the lock point out of the window, and
+LOCKED then stays low through the band step, the trim and the relock. A lost reference opens the
+pump within about 60 ns and holds VCTRL on C1 until REF returns, and a lost FB does the same. The
+loop resumes through the same CLOSE after REF_LOST or FB_LOST. Three failed trims stop the
+sequencer with the loop open.
 `doc/logic.md` gives the sequencer's states and rules in full.
 
 ## 5. Clock outputs
@@ -158,8 +164,10 @@ in band 0 at the monitor's low trip at tt, ss_hot and ff_cold (row band_ceiling_
 
 ## 7. Power
 
-The whole PLL draws 14.90 mW at tt, locked at 800 MHz with all eight lane trunks loaded (bench
-`lock`, transistor run). The ring with its bias line takes 6.97 mW at its lock point (bench
+The whole PLL draws 14.88 mW at tt, locked at 800 MHz with each of the eight phases driving
+the lumped lane load (bench `lock`, transistor run, clean-clone CI run here of commit 9119557).
+The lumped load stands for a lane trunk and its four lane inputs within 0.6 % of their supply
+charge (own row lane_charge). The ring with its bias line takes 6.97 mW at its lock point (bench
 `model`, tt, N = 32), and the ring, converters and drivers with the lane trunks 14.5 mW in the
 tt run of bench `phases` (supply of the vco and the lane trunks, the lane inputs on their own
 supply).
@@ -247,5 +255,11 @@ run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition as
 ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
-9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI takes 82.5
-minutes against a plan of 75 (clean-clone run of commit e7870b3).
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 123.6
+minutes in the clean-clone run of commit 9119557, against a plan of 75 and a limit of 120, where
+the same circuits took 82.5 and 127.5 minutes in the runs of commits e7870b3 and e074e60. The
+loop benches share each corner's calibration, settling run and pre-run, the eight CPUs here do
+about four cores' work, and the CPU time of one run moves by a third or more from day to day. The sequencer enables the pump one REF_D
+edge before the dividers' release (section 4), and no bench measures the long first pulse that
+this gives. The model bench's ring deck measures the ring's sensitivities with ideal currents
+stepped into IB_RING and VBP and with ideal capacitors on VBNV and VBNF in one noise run.

@@ -168,7 +168,13 @@ one that showed it (scratch runs were plain ngspice decks at the corner named; b
   raises CP_EN on the REF_D edge where DIV_HOLD falls, and pll_core's retiming releases the
   dividers one REF_D edge later; an UP that the detector holds when HOLD rises then pumps for up
   to a whole period. Not fixed here (the logic's): CP_EN must rise on the releasing edge, one
-  edge after DIV_HOLD falls, as benches/loop_behav.sp drives it.
+  edge after DIV_HOLD falls, as benches/loop_behav.sp drives it. The long pulse has since been
+  measured outside the project's runs, on the lock bench's kind of loop and on the whole
+  transistor loop at N = 32 with REF_D leading FB before CLOSE: an UP of about one reference
+  period and a step on VCTRL, after which the loop still locked. Those runs were not repeated
+  here, and that deck cannot show the pulse. The datasheet (section 4), doc/logic.md (section 2)
+  and review row W5 had said the first pulse is always short. They now say that it is short only
+  when FB led. The logic is unchanged (`signoff/pending`, close-first-pulse).
 - **The hold run inside bench `div` took 21.7 min at tt** (against 3.5 min before). Cause: each
   run evaluated the other runs' idle copies, the hold circuit (noc, six divider chains) doubling
   the deck. Fix: a bench of its own, `div_hold` (four copies, 25 ps steps, 94 ns): 2.0 min at tt.
@@ -487,6 +493,13 @@ Bench `div` on the same commit: div_pass = 1 and div4_ok_3g6 = 1 at tt, ss_hot a
   device evaluations. Fix, in part: KLU (~15 %). Device bypass made it ~1.0 s/ns but was dropped
   (below: it moved the ring 4.5 % slow), so the loop runs at 1.3-2.3 s/ns. Larger steps did not
   help: two thirds of the steps are set by the local error, not by the 25 ps limit. Not fixed.
+- **The datasheet let a user assume that one calibration holds lock over temperature.** Section
+  4 said only that a window trip steps the band and trims again. Cause: the band and pump code
+  are held from calibration while the bands move with temperature, so a change of temperature
+  after calibration can leave no lock point inside the window in the held band. The window
+  monitor then trips and LOCKED stays low through the band step, the trim and the relock. This
+  was found outside the project's runs and not run here, and the specification asks no lock
+  through a temperature change. Fix: datasheet section 4 states it. The design is unchanged.
 
 ## Bring-up of the loop: blocks swapped to transistors one at a time
 
@@ -1278,6 +1291,150 @@ comparable with the drawn block's).
   and benches) was green** in 87.1 minutes and 601 CPU minutes (user 596.8, system 4.2): SIGNOFF
   OPEN pll with every failure pending, its spec group 74.5 minutes, and SIGNOFF PASS vco. Its
   figures are those of the run of commit e7870b3.
+- **The clean-clone CI run here of commit 21f4069 (documents only on the circuits of commit
+  8ac6c19) was green but took 110.9 minutes** and 768.6 CPU minutes (user 763.5, system 5.1),
+  against 87.1 and 601 for the same circuits in the run of commit db95626: SIGNOFF OPEN pll with
+  the same five failures, each pending (jitter again 1551.7 ps at ss_hot, N = 32, from the
+  spurious bias point), its spec group 95.1 minutes (5704 s) and its fault check 15.7, and
+  SIGNOFF PASS vco. The five failing figures are those signoff/pending gives for the run of commit
+  e7870b3, and the slower run was not analysed further here. It stands against ci-time, which
+  stays pending.
+- **The clean-clone CI run here of commit 19f8105 (documents and the pending list only since
+  21f4069) was green but took 120.6 minutes**, over CI's limit of 120, and 822.9 CPU minutes
+  (user 817.5, system 5.4): SIGNOFF OPEN pll with the same five failures and figures, each
+  pending, its spec group 102.2 minutes (6131 s) and its fault check 18.3, and SIGNOFF PASS vco.
+  The circuits and benches are those of the run of commit e7870b3 (82.5 minutes, 560 CPU
+  minutes), so the CPU time of the same work rose by about half on this machine between those
+  runs. The cause was not found here. Each bench's runs started and took the wall minutes below
+  (minutes after the sign-off's start, from the run folders' file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | steps | 0, 67.7 | 0, 60.2 | 0, 82.7 |
+  | lock | 0, 54.3 | 0, 53.5 | 0, 64.2 |
+  | osc | 0, 26.6 | 0, 25.8 | 25.9, 23.4 |
+  | flow | 26.6, 13.9 | | |
+  | spur, N = 24/28/32 | 40.5-49.7, 9.1/9.4/11.5 | 53.6-58.7, 10.2/7.6/8.2 | 60.3-62.0, 19.3/15.7/14.4 |
+  | model, N = 24/28/32 | 63.8-66.8, 8.9/8.7/8.1 | 67.8-72.9, 8.8/7.4/7.4 | 74.9-76.6, 12.0/10.6/10.5 |
+  | phases, 30 samples | | 76.9-90.4, 1.5-4.3 each | |
+  | logic | 90.5, 0.7 | | |
+  | sc_charge, cp, noc | 90.6-91.9, 0.9/2.6/0.7 | 91.1-92.0, 0.9/2.5/0.8 | 91.1-92.0, 0.9/2.7/0.8 |
+  | div, div_hold, osc_div | 92.2-94.0, 4.4/2.2/4.6 | 92.5-94.3, 4.6/1.9/3.3 | 92.8-94.9, 4.9/2.2/7.2 |
+- **The project's CI did not finish commit 3ab0a2b within its 7200 s**, where the clean-clone
+  run here of commit 19f8105, with the same benches, had taken 120.6 minutes. A first fix
+  rested on a wrong reading. A 150 ns piece of the tt phase-step deck, run by hand without
+  signoff's init file, took 236 s of CPU at ngspice's default of two threads and 157 s at one,
+  so the command benches' batch runs were given a `.spiceinit` with `set num_threads=1` in their
+  run folders. Signoff already gives every run one thread through an init file of its own
+  (SPICE_USERINIT_DIR, with the model checks off and HSPICE compatibility), and ngspice reads a
+  `.spiceinit` in the working folder in its place. In the clean-clone run here of that change
+  the steps bench stopped at ss_hot on a BSIM4 parameter check (Pclm negative at 125 °C) and at
+  ff_cold on its settling run's operating point, so the run was stopped after 65 minutes and the
+  change was dropped.
+- **The loop benches of a corner now share their calibration and the dividers' release.** The
+  steps, spur and model benches each searched and fitted the same loaded band (lumped lanes) at
+  the same corner and N, 21 calibrations of which 9 differ, each 5-10 CPU minutes with its caps
+  and pump tables. The steps, lock and spur benches also ran the div_hold deck for the release
+  latency 15 times where 9 differ, 4-7 CPU minutes each. `benches/store.py` now keeps each
+  result in `build/store` under a key of the bench code, the corner's header, the cells that the
+  decks reach in the run's netlist, and the arguments. The first run to ask measures it while
+  later ones wait on a file lock and then read it, and each bench prints `calibration_shared`
+  and names the run folder that measured it. CI starts from a clean clone, so every entry it
+  reads was measured in the same sign-off run. `signoff sim spur` and `signoff sim model` at tt,
+  N = 32, side by side on the benches of that commit: the model bench read the spur bench's
+  calibration and printed the bandwidth, phase margin and jitter of the CI run of commit
+  19f8105 (828.6 kHz, 62.81°, 15.94 ps) in 5.7 CPU minutes against 8.7, and the spur bench
+  printed that run's -67.92 dBc.
+  The clean-clone CI run here of that commit (e074e60) was green but took 127.5 minutes, over
+  CI's 120, and 966 CPU minutes (user 961.3, system 5.2): SIGNOFF OPEN pll with the same
+  figures as the run of commit 19f8105 in every row (spec/values.csv equal), its spec group
+  123.4 minutes and its fault check 4.0 against 18.3, and SIGNOFF PASS vco. The fault check's
+  nine model runs under REF_D's bypass read the spec group's calibrations (noc is not among
+  their cells) and took 39-74 s each. The machine ran the same work slower than on the day of
+  the 19f8105 run: the steps bench at ff_cold, which measures its own calibration in both,
+  took 129.8 CPU minutes against 99.1, its step runs 47.6 and 48.9 against 34.0 and 34.6, and
+  the phases samples 2.2-6.1 minutes each against 1.5-4.3. The shared work is gone, but the CPU
+  time of the rest moves by a third or more from day to day, so the time to CI's limit is not
+  held. Each bench's runs started and took the wall minutes below (minutes after the
+  sign-off's start, from the run folders' file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | steps | 0, 89.5 | 0, 79.3 | 0, 109.5 |
+  | lock | 0, 64.6 | 0, 61.6 | 0, 79.8 |
+  | osc | 0, 31.2 | 0, 27.6 | 27.6, 25.1 |
+  | flow | 31.2, 15.0 | | |
+  | spur, N = 24/28/32 | 46.1-59.4, 13.2/13.9/9.2 | 61.6-66.6, 15.0/13.3/7.4 | 68.6-76.6, 28.8/22.7/12.5 |
+  | model, N = 24/28/32 | 77.9-79.8, 8.3/8.1/8.1 | 86.2-87.9, 8.3/7.6/7.0 | 89.1-94.5, 10.8/10.6/9.0 |
+  | phases, 30 samples | | 94.8-111.6, 2.2-6.1 each | |
+  | logic | 111.9, 0.8 | | |
+  | sc_charge, cp, noc | 112.2-113.4, 1.0/2.8/0.8 | 112.5-113.5, 1.0/2.8/0.9 | 112.7-113.6, 0.9/2.7/0.7 |
+  | div, div_hold, osc_div | 114.0-116.0, 5.2/2.0/4.8 | 114.1-116.1, 4.6/1.9/3.6 | 114.2-116.3, 5.4/2.6/7.1 |
+- **The project's CI did not finish commit c33d0ce within its 7200 s**, where the clean-clone
+  run here of commit e074e60, with the same benches, had taken 127.5 minutes. Cause: the total
+  work, on a machine that does less than its count of CPUs suggests. One 30 ns piece of the tt
+  phase-step deck took 38 s alone, 48 s with four copies side by side and 75 s with eight
+  (scratch runs here, ngspice with signoff's init file), so the 8 vCPUs do about four cores'
+  work, a CPU minute counted under full load is about half a minute of one core alone, and CI's
+  time follows the total. Of the 966 CPU minutes of the run of commit e074e60, the lock bench
+  spent 43.9 on settling runs, and more on a band, fit, pump tables and pre-run on the lane
+  trunks, all of which the steps bench made again on the lumped lanes, and 25.0 on its
+  FB-early settling runs (W5);
+  every phases sample spent two of its five runs on band 0 before it tuned band 1; the model and
+  steps benches each ran the clock timings. Fix: the lock bench's transistor run drives the
+  lumped lane load (`benches/lane_lumped.spice`, own rows lane_delay and lane_charge at every
+  corner), so its band, fit, settling run and pre-run are the steps bench's and come from
+  `build/store`; the FB-early settling run is `make lock-early`, outside CI; the phases samples
+  start their band search at band 1; the clock timings are measured once a corner.
+  `signoff sim lock` and `signoff sim steps` at tt side by side on that change: the lock bench
+  read the steps bench's calibration, settling run and pre-run, and locked (power 14.88 mW, the
+  error from 307.8 to 16.8 ps over 14 cycles, 32 DIVCLK edges in every FB period, its transistor
+  run 18.0 CPU minutes); the steps bench's step decks were those of the run of commit e074e60 to
+  the byte, but for the run folder's path. `make lock-early` at tt on commit 6653333 (the
+  benches of commit 9119557) closed 1.616 ns from FB; FB led REF_D by up to 4.55 ns in
+  acquisition, VCTRL stayed within 0.813-0.959 V and no window trip came in 3.2 us (9.0 CPU
+  minutes for the run), the figures of the early run in that `signoff sim lock`.
+  Samples 1-24 of a `signoff sim phases` run at ss_hot (stopped there) tuned band 1 in two runs
+  and gave the run of commit e074e60's VCTRL and spacing to every digit.
+  Solver settings were tried on a 100 ns piece of the same deck (scratch runs, each against the
+  deck as it stands, trapezoidal, truncation tolerance 14, 25 ps step limit): chgtol 1e-13 took
+  every rejected time point away and 9 % of the Newton iterations, but the ring ran 0.02 % slow;
+  with a 50 ps step limit beside it, 45 % fewer iterations and the ring 0.5 % slow; Gear 30 %
+  more iterations; xmu 0.45 3 % fewer and the ring 0.19 % fast. The 25 ps limit binds (every
+  step at it), so any of them moves the ring that the band fits and the loop decks share, and
+  none was taken.
+  The clean-clone CI run here of that commit (9119557) was green but took 123.6 minutes (7414
+  s), over CI's 120: SIGNOFF OPEN pll with the same five failures, each pending, its spec group
+  118.2 minutes and its fault check 5.2, and SIGNOFF PASS vco. Its `spec/values.csv` equals
+  that of the run of commit e074e60 in every row but power (14.88 mW on the lumped lanes against
+  14.90 on the trunks); lock is 1 at every corner, the transistor run's error falling from
+  307.8, 319.7 and 305.9 ps to 16.8, 37.8 and 62.2 ps at tt, ss_hot and ff_cold, power 14.88,
+  13.93 and 17.45 mW. The machine was as slow as on the day of the run of commit e074e60 (the
+  steps bench at ff_cold 118.4 CPU minutes against 129.8, its step runs 45.3 and 44.8 against
+  47.6 and 48.9). Its 8 CPUs were busy 872 minutes from the clone to the end (`/proc/stat`,
+  sampled each minute), about 24 of them a `signoff sim steps` run of the change that was
+  stopped 12 minutes in, against 966 for the run of commit e074e60. Three of the six lock and
+  steps benches held signoff's slots while they waited on the others' settling runs, and the
+  CPUs stood 17-27 % idle from 10 to 30 minutes after the clone. From minute 100 the group
+  waited on the short benches that start last (osc_div at ff_cold ended it, 11.7 minutes from
+  minute 106.3). About 118 CPU minutes less took 3.9 minutes off the whole, so CI's time is
+  still over its limit on such a day; the six step runs alone took 225 of the 848 CPU minutes
+  (`signoff/pending`, ci-time). Each bench's runs started and took the wall minutes below
+  (minutes after the sign-off's start, from the run folders' file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | steps | 0, 87.5 | 0, 74.3 | 0, 99.5 |
+  | lock | 0, 57.5 | 0, 50.3 | 0, 67.3 |
+  | osc | 0, 25.2 | 0, 21.4 | 21.4, 26.4 |
+  | flow | 25.2, 14.5 | | |
+  | spur, N = 24/28/32 | 39.7-50.3, 13.8/13.7/8.6 | 53.5-59.0, 15.2/12.8/6.5 | 61.5-67.3, 25.2/20.9/14.0 |
+  | model, N = 24/28/32 | 68.8-74.3, 6.8/7.5/6.2 | 75.6-80.4, 7.9/7.7/5.9 | 81.3-85.4, 8.8/8.6/7.5 |
+  | phases, 30 samples | | 86.3-99.9, 1.9-4.1 each | |
+  | logic | 100.6, 0.8 | | |
+  | sc_charge, cp, noc | 100.6-101.8, 1.2/3.8/1.1 | 100.6-101.8, 1.2/4.1/1.1 | 101.0-102.3, 1.3/5.2/0.9 |
+  | div, div_hold, osc_div | 102.3-105.5, 7.0/3.0/8.0 | 102.6-106.0, 6.9/3.2/5.9 | 102.8-106.3, 7.6/4.1/11.7 |
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path

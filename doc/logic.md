@@ -59,7 +59,10 @@ The rules that the design review asked for are kept as follows.
   sequencer resumes at CLOSE if REF stopped in CLOSE, LOCK_WAIT or LOCKED, and restarts at
   BIAS_WAIT otherwise.
 - At CLOSE the divider waits at its terminal count, so its first FB edge follows the release on
-  REF_D by less than one ÷4 period, and the detector's first pulse is that short.
+  REF_D by less than one ÷4 period. CP_EN rises on the edge at which the hold begins (pll_core
+  retimes DIV_HOLD by one REF_D edge), so when REF_D led FB before CLOSE the first UP pulse lasts
+  about one reference period and VCTRL steps before the loop acquires. A hold-over that resumes
+  at CLOSE (REF_LOST or FB_LOST) can start the same way.
 - FB unchanged for two cycles in LOCK_WAIT or LOCKED enters FB_LOST, a hold-over like REF_LOST.
 - Three failed trims in a row stop the sequencer in FAILED with the loop open and the default code.
 - TAIL_HOLD closes a switch across the resistor of the ring's tail filter, so that the filter's
