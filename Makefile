@@ -101,6 +101,7 @@ behav:
 
 signoff: netlist extract
 	signoff run signoff/vco.toml
+	signoff run signoff/core.toml
 	signoff run signoff/pll.toml
 
 test: netlist extract

@@ -332,24 +332,41 @@ def align(sim, vdd, n, band, code, start, aim, pre=None, **deck):
     t_d = float(refd[0] - ref[0])
     period = float(fb[-1] - fb[-2])
 
-    # REF_D leads the first judged FB edge by aim
+    # REF_D leads the first judged FB edge by the settling run's offset
     k = int(np.ceil((T_PRE - 20e-9 - fb[-1]) / period))
     first_fb = fb[-1] + max(k, 1) * period
-    t_ref = (first_fb - aim - t_d) % 40e-9
+    t_ref = (first_fb - start["offset"] - t_d) % 40e-9
     while t_ref < 2e-9:
         t_ref += 40e-9
     t_close = first_fb - period / 2
 
     # second pre-run: the same deck up to the first judged edge, REF then
-    # moved by what that edge missed the aim by
-    sim.run("prerun2", transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"],
-                                       t_ref, t_close, first_fb + 3e-9, **deck), 3600,
-            raw=True)
+    # moved by what that edge missed the aim by. The loop closes only half a
+    # period before that edge, which moves by well under a ps with REF, so the
+    # steps and lock benches of a corner share one run at the offset.
+    stop = first_fb + 3e-9
+    text = transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"], t_ref, t_close,
+                           stop, **deck)
+    measure = lambda: second_pre_run(sim, text, level, t_close)
+    if "edit" in deck:
+        miss = measure()
+    else:
+        arguments = (vdd, n, band, code, start["vctrl"], start["vc1"], t_ref, t_close, stop,
+                     sorted(deck.items()))
+        miss, run = store.shared("prerun2", arguments, [text], measure)
+        if run != sim.workdir:
+            note(f"the second pre-run is the one made in {run}")
+    t_ref -= aim - miss
+    return {"t_ref": t_ref, "t_close": t_close, "first_fb": first_fb, "t_d": t_d,
+            "fb_period": period}
+
+
+def second_pre_run(sim, text, level, t_close):
+    """The first judged edge's phase error."""
+    sim.run("prerun2", text, 3600, raw=True)
     pre = read_raw(os.path.join(sim.workdir, "prerun2.raw"), TRAN_SAVED)
     _, err = phase_errors(rising_edges(pre["time"], pre["v(xpll.ref_d)"], level),
                           rising_edges(pre["time"], pre["v(fb)"], level), t_close)
     if len(err) != 1:
         sys.exit(f"the second pre-run shows {len(err)} REF_D edges after the close, not 1")
-    t_ref -= aim - err[0]
-    return {"t_ref": t_ref, "t_close": t_close, "first_fb": first_fb, "t_d": t_d,
-            "fb_period": period}
+    return float(err[0])

@@ -138,7 +138,7 @@ The make targets are listed below.
 | `make extract` | Magic's extraction of `vco` through `signoff extract`, its parallel fingers merged (`layout/merge_fingers.py`) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make flow` | the logic through OpenROAD-flow-scripts on sky130hd, then its timing, DRC and LVS (`flow/run.sh`, about 12 minutes on one core) |
-| `make test` | what CI runs: the measurement tests, the behavioural loop, and `signoff run` of `signoff/pll.toml` and `signoff/vco.toml` |
+| `make test` | what CI runs: the measurement tests, the behavioural loop, and `signoff run` of `signoff/pll.toml`, `signoff/vco.toml` and `signoff/core.toml` side by side |
 
 `make test` is the test command that `.ci/run` calls.
 
@@ -149,7 +149,7 @@ The make targets are listed below.
 `rnm/` real-number models · `tb/` the logic's bench · `flow/` the logic's ORFS configuration, constraints
 and bench script · `model/` the loop model (`pll.py`) · `layout/` the
 drawn `vco` (Magic Tcl), its finger merge and plot · `benches/` also holds the command
-benches (`run.py`) and their shared modules · `sweeps/` runs outside CI · `signoff/` the sign-off configuration, the locked
-limits and the pending list · `tests/` own tests and their cases · `doc/` block ports
+benches (`run.py`) and their shared modules · `sweeps/` runs outside CI · `signoff/` the sign-off configurations (`pll.toml` the loop, `vco.toml` the drawn oscillator,
+`core.toml` the core's block benches), the locked limits and the pending list · `tests/` own tests and their cases · `doc/` block ports
 (`blocks.md`), the logic (`logic.md`), the review table (`design_review.rst`), failure notes
 (`failures.md`) and plots.
