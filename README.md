@@ -66,10 +66,10 @@ tables from earlier runs, as it says).
 | Failed checks, scenarios of the logic's bench | 0, at least 12 | 0, 21 | | | bench `logic` |
 | Logic setup and hold slack (ss 100 °C 1.60 V; ff -40 °C 1.95 V) | at least 0 ns | 0.260, 0.087 | | | layout, bench `flow`, 5 % derate |
 | Logic DRC errors, LVS mismatches | 0, 0 | 0, 0 | | | layout, bench `flow` |
-| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0078 | -0.0017 | 0.0215 | schematic, bench `sc_charge` |
-| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.63 | 0.67 | 1.60 | schematic, bench `cp` |
+| Net charge into VC1 a REF period (own row, V6) | -0.2 to 0.2 fC | 0.0078 | -0.0017 | 0.0215 | schematic, bench `sc_charge` (`signoff/core.toml`) |
+| UP against DN charge per ps of pulse (own row, W3) | at most 5 % | 0.63 | 0.67 | 1.60 | schematic, bench `cp` (`signoff/core.toml`) |
 | Lumped lane load against the trunk, delay and charge (own rows) | at most 2 % | 1.32, 0.42 | 1.26, 0.56 | 1.39, 0.53 | schematic converter and driver (their leaves), bench `steps` |
-| Timing margins of the own benches (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | benches `noc`, `div`, `div_hold`, `osc_div` |
+| Timing margins of the own benches (noc_pass, div_pass, div_hold_ok, div_ok_fast, div_ok_slow) | 1 | 1 | 1 | 1 | benches `noc`, `div`, `div_hold`, `osc_div` (`signoff/core.toml`) |
 
 At ss_hot, N = 32, the model bench's ring deck found a spurious operating point of the bias
 line (VBNF at -1.48 V, IB_RING at -0.86 V, rerun by hand from that run's deck), and the IB_RING
@@ -96,7 +96,7 @@ in transistors around the same fitted integrator; its runs held at ±1 ns (R1) a
 VCTRL and VC1, on the same lumped lanes. The frequency step at ff_cold meets its row with 0.07
 points to spare (19.93 %). The loop benches at one corner and N share one calibration (band
 search, fit, caps and pump tables), one release latency of the dividers and one set of clock
-timings, and the lock and steps benches one settling run and pre-run: the first run measures
+timings, and the lock and steps benches one settling run and both pre-runs: the first run measures
 each into `build/store` and the others read it (`benches/store.py`). The settling run with FB
 leading REF_D through acquisition (review W5) is `make lock-early`, outside CI.
 

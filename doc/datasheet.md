@@ -142,8 +142,8 @@ blocks simulated at the corner.
 | Supply sensitivity, ∂f/∂VDD over \|Kvco\| | at most 0.1 | 0.200 | 0.321 | 0.173 | bench `osc`; **not met** |
 | The ring's rail alone, over \|Kvco\| (own row) | at most 0.1 | 0.347 | 0.652 | 0.263 | bench `osc`; **not met** |
 | The converters' rail alone, over \|Kvco\| (own row) | at most 0.1 | 0.175 | 0.236 | 0.090 | bench `osc`; **not met** at tt and ss_hot |
-| Net charge into VC1 a period (own row) | ±0.2 fC | 0.0078 | -0.0017 | 0.0215 | bench `sc_charge` |
-| UP against DN charge per ps (own row) | at most 5 % | 0.63 | 0.67 | 1.60 | bench `cp` |
+| Net charge into VC1 a period (own row) | ±0.2 fC | 0.0078 | -0.0017 | 0.0215 | bench `sc_charge` (`signoff/core.toml` since commit cdf5f37, same figure) |
+| UP against DN charge per ps (own row) | at most 5 % | 0.63 | 0.67 | 1.60 | bench `cp` (`signoff/core.toml` since commit cdf5f37, same figure) |
 | Lumped lane load, driver delay (own row) | at most 2 % | 1.32 | 1.26 | 1.39 | bench `steps` |
 | Lumped lane load, supply charge (own row) | at most 2 % | 0.42 | 0.56 | 0.53 | bench `steps` |
 | Logic bench failures, scenarios | 0, at least 12 | 0, 21 | | | bench `logic` |
@@ -255,11 +255,11 @@ run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition as
 ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
-9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 123.6
-minutes in the clean-clone run of commit 9119557, against a plan of 75 and a limit of 120, where
-the same circuits took 82.5 and 127.5 minutes in the runs of commits e7870b3 and e074e60. The
-loop benches share each corner's calibration, settling run and pre-run, the eight CPUs here do
-about four cores' work, and the CPU time of one run moves by a third or more from day to day. The sequencer enables the pump one REF_D
-edge before the dividers' release (section 4), and no bench measures the long first pulse that
-this gives. The model bench's ring deck measures the ring's sensitivities with ideal currents
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 63.8
+minutes in the clean-clone run of commit cdf5f37, against an aim of 30 and a plan of 75. The
+run of commit 9119557, before the core's block benches ran beside the loop (`signoff/core.toml`),
+took 123.6 minutes, over CI's limit of 120, on a day when the same step runs took 1.5 times the
+CPU. The eight CPUs here do about four cores' work, and the steps bench at ff_cold ends the run.
+The sequencer enables the pump one REF_D edge before the dividers' release (section 4), and no
+bench measures the long first pulse that this gives. The model bench's ring deck measures the ring's sensitivities with ideal currents
 stepped into IB_RING and VBP and with ideal capacitors on VBNV and VBNF in one noise run.

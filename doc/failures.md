@@ -1435,6 +1435,47 @@ comparable with the drawn block's).
   | sc_charge, cp, noc | 100.6-101.8, 1.2/3.8/1.1 | 100.6-101.8, 1.2/4.1/1.1 | 101.0-102.3, 1.3/5.2/0.9 |
   | div, div_hold, osc_div | 102.3-105.5, 7.0/3.0/8.0 | 102.6-106.0, 6.9/3.2/5.9 | 102.8-106.3, 7.6/4.1/11.7 |
 
+- **The core's block benches ran after the loop benches, and the lock benches held slots
+  idle.** In the clean-clone CI run here of commit 9119557, signoff started the benches of the
+  own rows (cp, sc_charge, noc, div, div_hold, osc_div) only once every bench of a locked row had
+  started, so they ran from minute 100 to 118 on CPUs that stood mostly idle but for them
+  (osc_div at ff_cold ended the group), while from minute 10 to 30 the CPUs stood 17-27 % idle
+  with three lock benches waiting on the steps benches' runs. Fix: those benches, their own rows
+  and the phi2 dummy fault are `signoff/core.toml`, which CI runs beside `signoff/pll.toml` and
+  `signoff/vco.toml` at nice 5, so that they take the CPU that the loop benches leave. The steps
+  and lock benches of a corner also share one second pre-run (`align` runs it at the settling
+  run's offset and then moves REF by the aim; the loop closes half a period before the judged FB
+  edge), about 5 CPU minutes a corner, and the steps and lock benches get 150 minutes before
+  signoff's time-out. The clean-clone CI run here of commit cdf5f37 (`.ci/run` with an empty
+  HOME) was green in 63.8 minutes (3829 s) and 486 CPU minutes (user 482.7, system 3.7, the
+  CI's process tree), its 8 CPUs busy 488 of 512 minutes (`/proc/stat`, sampled each minute):
+  SIGNOFF OPEN pll with the same five failures, each pending, its spec group 61.6 minutes and
+  its fault check 2.1; SIGNOFF PASS vco; SIGNOFF PASS core, its fault caught. The worst, least
+  and greatest figure of every row in spec/table.md read as the README gives them for the runs
+  of commits e7870b3 and 9119557. The lock bench's transistor runs, on the shared second
+  pre-run, took the error from 309.4, 319.7 and 302.8 ps to 13.8, 37.8 and 52.7 ps at tt, ss_hot
+  and ff_cold (307.8, 319.7, 305.9 to 16.8, 37.8, 62.2 ps before), power 14.88, 13.93 and 17.45
+  mW as before. The machine ran faster that day than on the day of the run of commit 9119557:
+  the step runs at ff_cold took 29.1 and 29.6 CPU minutes against 45.3 and 44.8, so at that
+  day's speed the whole would take about 98 minutes (63.8 times 1.53) against 123.6. The steps
+  bench at ff_cold ended the group at 61.7 minutes; its step runs took 42.7 minutes for 29 CPU
+  minutes each, with 13 to 17 runnable processes on the 8 CPUs until minute 50, and the core
+  configuration ended about minute 38. Each bench's runs started and took the wall minutes below
+  (minutes after the clone, from the run folders' file times).
+
+  | Bench | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | steps | 0.2, 53.1 | 0.2, 42.8 | 0.2, 61.5 |
+  | lock | 0.2, 35.6 | 0.2, 27.9 | 0.2, 41.9 |
+  | osc | 0.2, 12.5 | 0.2, 11.5 | 11.7, 16.7 |
+  | flow | 12.7, 11.8 | | |
+  | spur, N = 24/28/32 | 24.5-28.5, 6.5/6.4/3.4 | 31.1-34.6, 7.2/6.3/3.1 | 35.8-38.2, 14.3/13.3/5.6 |
+  | model, N = 24/28/32 | 38.3-42.2, 3.9/4.0/4.0 | 43.0-46.1, 4.2/4.6/3.1 | 46.2-48.4, 6.0/5.0/4.9 |
+  | phases, 30 samples | | 49.3-60.3, 1.2-2.5 each | |
+  | logic | 58.3, 0.8 | | |
+  | core: osc_div, div, cp | 0.1-0.3, 22.0/16.2/11.3 | 0.1-0.3, 16.3/14.7/11.5 | 0.1-11.4, 32.6/16.3/12.2 |
+  | core: div_hold, sc_charge, noc | 11.6-19.9, 6.8/3.5/3.7 | 14.8-20.5, 8.3/3.8/4.1 | 16.4-22.4, 10.5/4.8/3.6 |
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
