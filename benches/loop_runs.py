@@ -342,8 +342,9 @@ def align(sim, vdd, n, band, code, start, aim, pre=None, **deck):
 
     # second pre-run: the same deck up to the first judged edge, REF then
     # moved by what that edge missed the aim by. The loop closes only half a
-    # period before that edge, which moves by well under a ps with REF, so the
-    # steps and lock benches of a corner share one run at the offset.
+    # period before that edge, so REF moves it little (the lock bench's first
+    # error lands within 5 ps of its aim), and the steps and lock benches of a
+    # corner share one run at the offset.
     stop = first_fb + 3e-9
     text = transistor_deck(vdd, n, band, code, start["vctrl"], start["vc1"], t_ref, t_close,
                            stop, **deck)
