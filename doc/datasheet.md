@@ -256,10 +256,11 @@ ff_cold, because the dividers are released on REF_D and FB's first edge follows 
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
 9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 63.8
-minutes in the clean-clone run of commit cdf5f37, against an aim of 30 and a plan of 75. The
-run of commit 9119557, before the core's block benches ran beside the loop (`signoff/core.toml`),
-took 123.6 minutes, over CI's limit of 120, on a day when the same step runs took 1.5 times the
-CPU. The eight CPUs here do about four cores' work, and the steps bench at ff_cold ends the run.
-The sequencer enables the pump one REF_D edge before the dividers' release (section 4), and no
-bench measures the long first pulse that this gives. The model bench's ring deck measures the ring's sensitivities with ideal currents
-stepped into IB_RING and VBP and with ideal capacitors on VBNV and VBNF in one noise run.
+and 81.1 minutes in two clean-clone runs of the same benches an hour apart (commits cdf5f37 and
+438ce98), against an aim of 30 and a plan of 75. The run of commit 9119557, before the core's
+block benches ran beside the loop (`signoff/core.toml`), took 123.6 minutes, over CI's limit of
+120, on a day when the same step runs took 1.35 to 1.5 times the CPU. The eight CPUs here do about
+four cores' work, and the steps bench at ff_cold ends the run. The sequencer enables the pump one
+REF_D edge before the dividers' release (section 4), and no bench measures the long first pulse
+that this gives. The model bench's ring deck measures the ring's sensitivities with ideal
+currents stepped into IB_RING and VBP and with ideal capacitors on VBNV and VBNF in one noise run.

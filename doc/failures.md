@@ -1476,6 +1476,15 @@ comparable with the drawn block's).
   | core: osc_div, div, cp | 0.1-0.3, 22.0/16.2/11.3 | 0.1-0.3, 16.3/14.7/11.5 | 0.1-11.4, 32.6/16.3/12.2 |
   | core: div_hold, sc_charge, noc | 11.6-19.9, 6.8/3.5/3.7 | 14.8-20.5, 8.3/3.8/4.1 | 16.4-22.4, 10.5/4.8/3.6 |
 
+  The clean-clone CI run here of commit 438ce98 (a comment changed since commit cdf5f37),
+  started an hour after that run ended, was green in 81.1 minutes (4868 s) and 630 CPU minutes
+  (user 625.8, system 4.0): its pll spec group took 78.2 minutes and its fault check 2.8, with
+  `spec/values.csv` equal to that of the run of commit cdf5f37, SIGNOFF PASS vco and SIGNOFF
+  PASS core. The step runs at ff_cold took 33.6 and 33.2 CPU minutes and the steps bench at
+  ff_cold again ended the group, at 78.3 minutes. The same work took 27 % longer within the same
+  morning. Scaled by the step runs' CPU to the day of the run of commit 9119557, the two runs
+  give about 98 and 109 minutes, under CI's 120 but not by much (`signoff/pending`, ci-time).
+
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
 - **Which devices hold the phase path's spread** (attempt 1's design, `make mismatch-path
