@@ -36,7 +36,8 @@ its own timing at the slow and fast corners, Magic's DRC and Magic/Netgen LVS.
 
 The table gives the figures of the clean-clone CI run here of commit e7870b3 (`signoff run
 signoff/pll.toml` and `signoff/vco.toml`; `doc/failures.md`, "CI"), the lock and power rows
-those of commit 9119557, whose other rows read the same. Every bench that holds the
+those of commit 9119557, whose other rows read the same, as do those of the runs of commits
+cdf5f37 and 438ce98 (the core's rows from `signoff/core.toml`). Every bench that holds the
 oscillator simulates the extracted `vco` (capacitance only) with the other blocks as schematics
 with wire loads; the `model` bench's figures are model estimates from blocks simulated at the
 corner. A row not met stands in `signoff/pending` with its reason. `doc/datasheet.md` gives
