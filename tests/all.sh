@@ -9,7 +9,7 @@ cd "$(dirname "$0")/.."
 mkdir -p build/test
 
 # side by side, one ngspice thread each
-{ python3 tests/measure_test.py && python3 tests/edge_noise_test.py \
+{ python3 tests/measure_test.py && python3 tests/edge_noise_test.py && python3 tests/config_test.py \
     && (cd model && python3 -m unittest test_pll test_noise); } \
   > build/test/measure.log 2>&1 & p_measure=$!
 bash tests/behav_loop.sh > build/test/behav.log 2>&1 & p_behav=$!
@@ -25,7 +25,7 @@ wait $p_vco; rc_vco=$?
 wait $p_core; rc_core=$?
 
 # reports
-echo "=== measurement code and loop model (tests/measure_test.py, tests/edge_noise_test.py, model/test_pll.py, model/test_noise.py): exit $rc_measure"; cat build/test/measure.log
+echo "=== measurement code, configurations and loop model (tests/measure_test.py, tests/edge_noise_test.py, tests/config_test.py, model/test_pll.py, model/test_noise.py): exit $rc_measure"; cat build/test/measure.log
 echo "=== behavioural loop (tests/behav_loop.sh): exit $rc_behav"; cat build/test/behav.log
 echo "=== signoff run signoff/pll.toml: exit $rc_signoff"; cat build/test/signoff.log
 echo "=== signoff run signoff/vco.toml: exit $rc_vco"; cat build/test/signoff_vco.log

@@ -139,7 +139,7 @@ The make targets are listed below.
 | `make extract` | Magic's extraction of `vco` through `signoff extract`, its parallel fingers merged (`layout/merge_fingers.py`) |
 | `make logic` | the logic's Verilator bench and the Icarus reset test |
 | `make flow` | the logic through OpenROAD-flow-scripts on sky130hd, then its timing, DRC and LVS (`flow/run.sh`, about 12 minutes on one core) |
-| `make test` | what CI runs: the measurement tests, the behavioural loop, and `signoff run` of `signoff/pll.toml`, `signoff/vco.toml` and `signoff/core.toml` side by side |
+| `make test` | what CI runs: the measurement and configuration tests, the behavioural loop, and `signoff run` of `signoff/pll.toml`, `signoff/vco.toml` and `signoff/core.toml` side by side |
 
 `make test` is the test command that `.ci/run` calls.
 
