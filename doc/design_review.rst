@@ -167,8 +167,8 @@ case stands in ``signoff/pending``.
        (7.68, 7.86, 22.08 and 4.28, 9.05, 6.48 % in the CI run of commit 52b7f83, the band then
        fitted on the lane trunks; 19.3, 12.6, 13.2 and 19.3, 11.0, 29.2 % in that of commit
        4295a0d); lumped lanes within 0.82 % (own rows ``lane_delay``, ``lane_charge``). CI's
-       time: 63.8 and 81.1 minutes (clean-clone CI runs here of commits cdf5f37 and 438ce98),
-       ``signoff/pending``, ci-time.
+       time: 63.8, 81.1 and 84.7 minutes (clean-clone CI runs here of commits cdf5f37, 438ce98
+       and 47e87b6), ``signoff/pending``, ci-time.
    * - V6
      - The switched capacitor's VC1 side leaves about 1.5 fC a cycle, held by a static offset
        of +128 ps.

@@ -255,9 +255,9 @@ run closes with 1.48 to 2.09 ns of phase error, under the 2 ns its definition as
 ff_cold, because the dividers are released on REF_D and FB's first edge follows by their
 latency. At the ranges' crossings the detector's reset lasts 547 ps at ss, -40 °C, 1.71 V
 against a 500 ps budget, no band reaches 800 MHz there, and the drawn ring's bands overlap by
-9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 63.8
-and 81.1 minutes in two clean-clone runs of the same benches an hour apart (commits cdf5f37 and
-438ce98), against an aim of 30 and a plan of 75. The run of commit 9119557, before the core's
+9.92 % and -3.79 % at the fast hot and the slow hot low-passive crossings. CI took 63.8,
+81.1 and 84.7 minutes in three clean-clone runs of the same benches within one morning (commits
+cdf5f37, 438ce98 and 47e87b6), against an aim of 30 and a plan of 75. The run of commit 9119557, before the core's
 block benches ran beside the loop (`signoff/core.toml`), took 123.6 minutes, over CI's limit of
 120, on a day when the same step runs took 1.35 to 1.5 times the CPU. The eight CPUs here do about
 four cores' work, and the steps bench at ff_cold ends the run. The sequencer enables the pump one

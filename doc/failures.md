@@ -1484,6 +1484,31 @@ comparable with the drawn block's).
   ff_cold again ended the group, at 78.3 minutes. The same work took 27 % longer within the same
   morning. Scaled by the step runs' CPU to the day of the run of commit 9119557, the two runs
   give about 98 and 109 minutes, under CI's 120 but not by much (`signoff/pending`, ci-time).
+  The clean-clone CI run here of commit 47e87b6 (tests/config_test.py added) was green in 84.7
+  minutes (5082 s) and 664 CPU minutes (user 660.3, system 4.1), over the plan's 75: SIGNOFF OPEN
+  pll with the same five failures, each pending, its spec group 82.7 minutes and its fault check
+  1.9, `spec/values.csv` equal to that of the run of commit 438ce98, SIGNOFF PASS vco (ended at
+  minute 7.5) and SIGNOFF PASS core (ended at minute 52.7). The step runs at ff_cold took 36.5
+  and 37.1 CPU minutes. osc_div at ff_cold, at nice 5, took 45.7 of its 60 minutes. Each bench's
+  runs spanned the wall minutes below (first start to last end, minutes after the clone, from
+  the run folders' file times) and its longest run took the minutes after them.
+
+  | Bench | Span | Longest run |
+  |---|---|---|
+  | steps | 0.2-82.1 | 81.9 (ff_cold) |
+  | lock | 0.2-55.9 | 55.7 |
+  | osc | 0.2-45.3 | 27.5 |
+  | flow | 21.6-35.0 | 13.4 |
+  | spur | 34.9-74.8 | 20.7 |
+  | model | 57.1-74.9 | 7.1 |
+  | phases, 30 samples | 69.4-82.8 | 3.5 |
+  | logic | 81.9-82.6 | 0.7 |
+  | core: osc_div | 0.4-46.1 | 45.7 |
+  | core: cp | 0.2-32.7 | 17.2 |
+  | core: div | 0.2-19.8 | 19.6 |
+  | core: div_hold | 16.4-27.8 | 8.8 |
+  | core: sc_charge | 19.8-27.9 | 5.3 |
+  | core: noc | 23.1-32.8 | 5.9 |
 
 ## Phase path spread by device and the ranges' crossings (`make mismatch-path`, `make crossings`)
 
